@@ -1,0 +1,57 @@
+# dogpll build and checks
+
+CELLS := pfd cp lpf ldo ring bandcap obuf tspc2 div345 bias
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+WIRE_SCALE ?= 1
+NETDIR := build/netlists$(if $(filter-out 1,$(WIRE_SCALE)),_w$(WIRE_SCALE))
+
+export PDK_ROOT
+export SPICE_USERINIT_DIR := $(CURDIR)/build/spice
+
+LEAVES := $(CELLS:%=$(NETDIR)/%.spice)
+SCHEMATICS := $(filter $(CELLS:%=xschem/%.sch),$(wildcard xschem/*.sch))
+
+.PHONY: all netlists spiceinit test unit signoff lock plots clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: netlists
+
+spiceinit: build/spice/.spiceinit
+
+build/spice/.spiceinit: spice/spiceinit
+	mkdir -p $(@D)
+	sed -e "s#\$$PDK_ROOT#$(PDK_ROOT)#" -e "s#\$$ROOT#$(CURDIR)#" $< > $@
+
+# xschem writes the bare cell; wirecap adds the estimated wire loads
+build/xschem/%.spice: xschem/%.sch $(wildcard sym/*.sym) xschemrc
+	mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set lvs_netlist 1' -o $(CURDIR)/$(@D) $< > $@.log 2>&1
+	grep -qi '^\.subckt $*\b' $@ && grep -qi '^\.ends' $@
+
+$(NETDIR)/%.spice: build/xschem/%.spice tools/wirecap.py
+	mkdir -p $(@D)
+	$(PYTHON) tools/wirecap.py --scale $(WIRE_SCALE) $< $@
+
+$(NETDIR)/pll.spice: spice/pll.spice tools/wirecap.py
+	mkdir -p $(@D)
+	$(PYTHON) tools/wirecap.py --scale $(WIRE_SCALE) $< $@
+
+netlists: spiceinit $(LEAVES) $(NETDIR)/pll.spice
+
+# checks
+unit:
+	$(PYTHON) -m pytest -q
+
+signoff: netlists
+	signoff run signoff/dogpll.toml
+
+test: netlists unit signoff
+
+# transistor lock at the typical corner, printing its figures
+lock: netlists
+	signoff sim signoff/dogpll.toml lock --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,215 @@
+#!/usr/bin/env python3
+"""Whole transistor loop at one corner: preset codes and vctrl, a late feedback edge, settling."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from dogbench import BenchError, corner as corners, ngspice  # noqa: E402
+from pllmeas import MeasurementError, edges, phase, power, waves  # noqa: E402
+
+REFERENCE = 250e6
+RATIO = 16
+SELECT = {12: (0, 0), 16: (1, 0), 20: (0, 1)}
+TRIM = 15
+TARGET = REFERENCE * RATIO
+STEP_ERROR = 0.1
+CYCLES = 150
+AVERAGED = 50
+SETTLE_BAND = 10e-12
+RESET_RELEASE = 2e-9
+EDGE = 25e-12
+LEAVES = ("pfd", "cp", "lpf", "ldo", "ring", "bandcap", "obuf", "tspc2", "div345", "bias")
+
+
+def cell_includes(corner, behavioural):
+    """The .include lines of the leaf cells, with the named ones taken from the behavioural stand-ins."""
+    lines = [line for line in corner.netlist.read_text().splitlines() if line.lower().startswith(".include")]
+    kept = [line for line in lines if not any(re.search(rf"\b{name}\.spice", line) for name in behavioural)]
+    if behavioural:
+        kept.append(behavioural_cells(behavioural))
+    return "\n".join(kept)
+
+
+def behavioural_cells(names):
+    text = (ROOT / "benches/lock/behavioural.spice").read_text()
+    blocks = re.findall(r"(?ms)^\.subckt (\w+) .*?^\.ends\s*$", text)
+    missing = set(names) - set(blocks)
+    if missing:
+        raise BenchError(f"no behavioural stand-in for {', '.join(sorted(missing))}")
+    shared = "\n".join(line for line in text.split(".subckt")[0].splitlines() if line.startswith((".model", ".param")))
+    chosen = [match.group(0) for match in re.finditer(r"(?ms)^\.subckt (\w+) .*?^\.ends\s*$", text) if match.group(1) in names]
+    return shared + "\n" + "\n".join(chosen)
+
+
+def preamble(corner, includes, title):
+    return (f"* dogpll lock bench: {title} at {corner.name}\n"
+            f".include {corner.header}\n"
+            ".param mmon=0\n"
+            f".include {ROOT}/spice/window.inc\n"
+            f"{includes}\n"
+            ".options method=trap\n")
+
+
+def code_sources(corner, band, select):
+    """Bench-side code drivers behind 1 kohm, as the logic's outputs would be."""
+    levels = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
+    levels |= {f"trim{bit}": (TRIM >> bit) & 1 for bit in range(5)}
+    levels |= {"sel0": select[0], "sel1": select[1], "bias_en": 1, "ldo_en": 1, "pre": 0}
+    return "\n".join(f"V{name} {name}_drive 0 {level * corner.vdd:g}\nR{name} {name}_drive {name} 1k"
+                     for name, level in levels.items())
+
+
+def oscillator_deck(corner, includes, band, vctrl):
+    bits = "\n".join(f"Vband{bit} band{bit} 0 {((band >> bit) & 1) * corner.vdd:g}" for bit in range(3))
+    return preamble(corner, includes, f"oscillator, band {band}, vctrl {vctrl * 1e3:.1f} mV") + f"""
+Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 {vctrl:.6f}
+Ven en 0 {{vdd}}
+{bits}
+Xbias en iunit ifloor vmid vdd 0 bias
+Rpump iunit 0 10k
+Xldo vctrl vreg en ifloor vdd 0 ldo
+Xring vreg n1 n2 n3 0 ring
+Xbandcap n1 n2 n3 band0 band1 band2 0 bandcap
+Xobuf n3 vreg clk_out clk_div vdd 0 obuf
+Xload clk_div half rst vdd 0 tspc2
+Vrst rst 0 0
+Cout clk_out 0 10f
+.ic v(n1)=0 v(n2)={vctrl:.6f}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 5n
+wrdata oscillator.txt v(clk_out)
+{ngspice.control_tail()}.endc
+.end
+"""
+
+
+def oscillator_frequency(corner, includes, band, vctrl):
+    deck = oscillator_deck(corner, includes, band, vctrl)
+    ngspice.run(deck, corner.folder, f"oscillator_{band}_{round(vctrl * 1e4)}")
+    wave = waves.read_wrdata(corner.folder / "oscillator.txt")
+    return edges.frequency(wave["time"], wave["v(clk_out)"], corner.vdd / 2, start=2e-9)
+
+
+def preset(corner, includes):
+    """Band nearest the target at the window centre, then vctrl for the target on that band."""
+    middle = (0.34 + corner.vdd - 0.15) / 2
+    at_middle = {band: oscillator_frequency(corner, includes, band, middle) for band in range(8)}
+    band = min(at_middle, key=lambda code: abs(at_middle[code] - TARGET))
+    below = oscillator_frequency(corner, includes, band, middle - 0.02)
+    above = oscillator_frequency(corner, includes, band, middle + 0.02)
+    slope = (above - below) / 0.04
+    if slope <= 0:
+        raise BenchError(f"band {band} does not speed up with vctrl ({below / 1e9:.3f} to {above / 1e9:.3f} GHz)")
+    vctrl = min(max(middle + (TARGET - at_middle[band]) / slope, 0.34), corner.vdd - 0.15)
+    return band, vctrl, slope, at_middle
+
+
+def loop_deck(corner, includes, band, vctrl, reference_delay, stop, maximum_step):
+    period = 1 / REFERENCE
+    if reference_delay is None:
+        reference = "Vref_drive ref_drive 0 0"
+    else:
+        reference = (f"Vref_drive ref_drive 0 PULSE(0 {corner.vdd:g} {reference_delay:.6e} {EDGE:.3e} {EDGE:.3e} "
+                     f"{period / 2 - EDGE:.6e} {period:.6e})")
+    release = f"PWL(0 {corner.vdd:g} {RESET_RELEASE:.4e} {corner.vdd:g} {RESET_RELEASE + 25e-12:.4e} 0)"
+    return preamble(corner, includes, "closed loop") + f""".include {ROOT}/build/netlists/pll.spice
+Vdd vdd 0 {{vdd}}
+{reference}
+Rref ref_drive ref 200
+{code_sources(corner, band, SELECT[RATIO])}
+Vrst_drive div_rst_drive 0 {release}
+Rrst div_rst_drive div_rst 1k
+Xpll ref clk_out fb band0 band1 band2 trim0 trim1 trim2 trim3 trim4 sel0 sel1 bias_en ldo_en pre div_rst vdd 0 pll
+Cout clk_out 0 10f
+.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.n1)=0 v(xpll.n2)={vctrl:.6f}
++ v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)={corner.vdd:g} v(xpll.dnb)={corner.vdd:g}
+{filter_state(vctrl)}
+.save v(ref) v(fb) i(vdd) v(xpll.vctrl)
+.control
+set wr_singlescale
+set wr_vecnames
+tran {maximum_step:.3e} {stop:.6e} 0 {maximum_step:.3e}
+wrdata loop.txt v(ref) v(fb) i(vdd) v(xpll.vctrl)
+{ngspice.control_tail()}.endc
+.end
+"""
+
+
+def filter_state(vctrl):
+    """Preset the integrating capacitor's node as well, so the filter starts at rest."""
+    netlist = (ROOT / "build/netlists/lpf.spice")
+    if not netlist.is_file():
+        return ""
+    nodes = re.findall(r"(?mi)^C1\s+(\S+)\s+(\S+)", netlist.read_text())
+    inner = [node for pair in nodes for node in pair if node.lower() not in ("vss", "0", "vctrl")]
+    return f".ic v(xpll.xlpf.{inner[0]})={vctrl:.6f}" if inner else ""
+
+
+def first_feedback_edge(corner, includes, band, vctrl, maximum_step):
+    stop = RESET_RELEASE + 3 / REFERENCE
+    ngspice.run(loop_deck(corner, includes, band, vctrl, None, stop, maximum_step), corner.folder, "align")
+    wave = waves.read_wrdata(corner.folder / "loop.txt")
+    rising = edges.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2)
+    rising = rising[rising > RESET_RELEASE]
+    if len(rising) == 0:
+        raise BenchError("no feedback edge after the divider reset; the oscillator or divider did not start")
+    return rising[0]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--behavioural", default="", help="cells replaced by bench-side stand-ins while designing")
+    args = parser.parse_args()
+    behavioural = args.behavioural.split()
+    unknown = set(behavioural) - set(LEAVES)
+    if unknown:
+        raise BenchError(f"not a leaf cell: {', '.join(sorted(unknown))}")
+
+    corner = corners.from_environment()
+    includes = cell_includes(corner, behavioural)
+    maximum_step = 1 / TARGET / 50
+
+    band, vctrl, slope, at_middle = preset(corner, includes)
+    for code, frequency in sorted(at_middle.items()):
+        print(f"band{code}_mid_ghz = {frequency / 1e9:.4f}")
+    print(f"band = {band}")
+    print(f"vctrl_preset_mv = {vctrl * 1e3:.2f}")
+    print(f"kvco_ghz_per_v = {slope / 1e9:.3f}")
+
+    aligned = first_feedback_edge(corner, includes, band, vctrl, maximum_step)
+    period = 1 / REFERENCE
+    delay = aligned - STEP_ERROR * period - EDGE / 2
+    stop = delay + CYCLES * period
+    text = ngspice.run(loop_deck(corner, includes, band, vctrl, delay, stop, maximum_step), corner.folder, "loop")
+    points, seconds = ngspice.effort(text)
+
+    wave = waves.read_wrdata(corner.folder / "loop.txt")
+    time = wave["time"]
+    reference_edges = edges.crossings(time, wave["v(ref)"], corner.vdd / 2)
+    feedback_edges = edges.crossings(time, wave["v(fb)"], corner.vdd / 2)
+    sampled, error = phase.phase_error(reference_edges, feedback_edges)
+    print(f"initial_error_ps = {error[0] * 1e12:.2f}")
+    end = time[-1]
+    average = power.average_power(time, wave["i(vdd)"], corner.vdd, end - AVERAGED * period, end)
+    print(f"power_mw = {average * 1e3:.4f}")
+    print(f"points = {points}")
+    print(f"cpu_s = {seconds:.1f}")
+    print(f"behavioural_cells = {len(behavioural)}")
+    settled, offset = phase.settle(sampled, error, SETTLE_BAND, AVERAGED)
+    print(f"offset_ps = {offset * 1e12:.3f}")
+    print(f"settle_ns = {(settled - delay) * 1e9:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasurementError) as failure:
+        sys.exit(f"lock bench: {failure}")

@@ -1,0 +1,64 @@
+"""Running ngspice decks in batch mode and reading what they print."""
+
+import re
+import subprocess
+from pathlib import Path
+
+from dogbench import BenchError
+
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small"
+                     r"|no such command|unable to open|^undefined parameter|too (few|many) parameters", re.I | re.M)
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
+POINTS = re.compile(r"^Transient timepoints\s*=\s*(\d+)", re.M)
+SECONDS = re.compile(r"^Transient analysis time\s*=\s*([0-9.eE+-]+)", re.M)
+FINISHED = "dogbench: run finished"
+
+
+def control_tail():
+    """Last lines of every .control block, so a run that stopped early is caught."""
+    return f"rusage tranpoints trantime\necho {FINISHED}\n"
+
+
+def run(deck, folder, name, minutes=20):
+    """Write the deck, run it, and return the log. Any error or an unfinished run raises BenchError."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice {name} ran over {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice {name} exited {done.returncode}; see {log}")
+    if found := FAILURE.search(text):
+        raise BenchError(f"ngspice {name} failed: {found.group(0).strip()}; see {log}")
+    if FINISHED not in text:
+        raise BenchError(f"ngspice {name} stopped before the end of its control block; see {log}")
+    return text
+
+
+def printed(text, names):
+    """The values of 'name = number' lines; a missing or non-numeric one raises BenchError."""
+    found = {match[1].lower(): match[2] for match in PRINTED.finditer(text)}
+    values = {}
+    for name in names:
+        if name.lower() not in found:
+            raise BenchError(f"the run printed no value for {name}")
+        try:
+            values[name] = float(found[name.lower()])
+        except ValueError:
+            raise BenchError(f"{name} printed as {found[name.lower()]!r}, not a number") from None
+    return values
+
+
+def effort(text):
+    """Time points and CPU seconds of every transient in the log, summed."""
+    points = sum(int(value) for value in POINTS.findall(text))
+    seconds = sum(float(value) for value in SECONDS.findall(text))
+    if points == 0:
+        raise BenchError("the log holds no transient time point count")
+    return points, seconds

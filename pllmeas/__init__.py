@@ -1,0 +1,5 @@
+"""Waveform measurements for the dogpll benches."""
+
+
+class MeasurementError(Exception):
+    pass

@@ -1,0 +1,26 @@
+"""Frequency overlap of adjacent oscillator bands."""
+
+import numpy as np
+
+from pllmeas import MeasurementError
+
+
+def overlap_pct(ranges):
+    try:
+        table = np.asarray(ranges, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"ranges: not a list of (fmin, fmax) pairs ({error})") from None
+    if table.ndim != 2 or table.shape[1] != 2:
+        raise MeasurementError(f"ranges: not a list of (fmin, fmax) pairs, shape {table.shape}")
+    if len(table) < 2:
+        raise MeasurementError(f"{len(table)} bands, need at least 2 for an overlap")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError("ranges: contains a NaN or infinite value")
+    low, high = table[:, 0], table[:, 1]
+    if np.any(low >= high):
+        band = int(np.argmax(low >= high))
+        raise MeasurementError(f"band {band}: fmin {low[band]} is not below fmax {high[band]}")
+
+    shared = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
+    narrower = np.minimum(high[:-1] - low[:-1], high[1:] - low[1:])
+    return float(np.min(100 * shared / narrower))

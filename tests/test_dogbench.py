@@ -1,0 +1,59 @@
+import pytest
+
+from dogbench import BenchError, corner, ngspice
+
+
+def environment(tmp_path, **changes):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    values = {"SIGNOFF_CORNER": "ss_cold", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "-40",
+              "SIGNOFF_KR": "1.15", "SIGNOFF_KC": "1.1", "SIGNOFF_CWIRE": "1.5e-16", "SIGNOFF_SIGVT": "0.025",
+              "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+              "SIGNOFF_DIR": str(tmp_path)}
+    values.update(changes)
+    return {key: value for key, value in values.items() if value is not None}
+
+
+def test_corner_is_read(tmp_path):
+    found = corner.from_environment(environment(tmp_path))
+    assert (found.name, found.vdd, found.temp, found.kr, found.kc) == ("ss_cold", 0.665, -40.0, 1.15, 1.1)
+
+
+@pytest.mark.parametrize("changes", [{"SIGNOFF_VDD": None}, {"SIGNOFF_VDD": "0.7V"}, {"SIGNOFF_PROCESS": "nokit"},
+                                     {"SIGNOFF_HEADER": "/nonexistent/header.spice"}, {"SIGNOFF_DIR": None}])
+def test_incomplete_corner_fails(tmp_path, changes):
+    with pytest.raises(BenchError):
+        corner.from_environment(environment(tmp_path, **changes))
+
+
+def test_printed_values():
+    text = "noise\nband = 3\n  vctrl_mv = 4.45e2\n"
+    assert ngspice.printed(text, ["band", "vctrl_mv"]) == {"band": 3.0, "vctrl_mv": 445.0}
+
+
+@pytest.mark.parametrize("text", ["band = \n", "band = three\n", "other = 1\n"])
+def test_missing_or_garbled_print_fails(text):
+    with pytest.raises(BenchError):
+        ngspice.printed(text, ["band"])
+
+
+def test_effort_adds_runs():
+    text = "Transient timepoints = 100\nTransient analysis time = 1.5\nTransient timepoints = 50\nTransient analysis time = 0.5\n"
+    assert ngspice.effort(text) == (150, 2.0)
+
+
+def test_effort_without_transient_fails():
+    with pytest.raises(BenchError):
+        ngspice.effort("No. of Data Rows : 1\n")
+
+
+def test_failed_run_is_caught(tmp_path):
+    deck = "* broken deck\nR1 a 0 1k\n.control\nnosuchcommand\n" + ngspice.control_tail() + ".endc\n.end\n"
+    with pytest.raises(BenchError):
+        ngspice.run(deck, tmp_path, "broken")
+
+
+def test_unfinished_run_is_caught(tmp_path):
+    deck = "* short deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(BenchError):
+        ngspice.run(deck, tmp_path, "short")

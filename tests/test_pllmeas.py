@@ -1,0 +1,210 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from pllmeas import MeasurementError
+from pllmeas.bands import overlap_pct
+from pllmeas.edges import crossings, frequency
+from pllmeas.phase import phase_error, settle
+from pllmeas.power import average_power
+from pllmeas.waves import read_wrdata
+
+CASES = pathlib.Path(__file__).parent / "cases"
+PS = 1e-12
+NS = 1e-9
+VDD = 0.7
+DELAY, RISE, FALL = 10 * PS, 20 * PS, 30 * PS
+
+
+def clock(periods, seed=1):
+    """Trapezoid clock on a random time grid, so a crossing falls between samples."""
+    starts = np.concatenate(([0.0], np.cumsum(periods)[:-1]))
+    corners_t, corners_v = [0.0], [0.0]
+    for start, period in zip(starts, periods):
+        high = start + DELAY + period / 2
+        corners_t += [start + DELAY, start + DELAY + RISE, high, high + FALL]
+        corners_v += [0.0, VDD, VDD, 0.0]
+    end = starts[-1] + periods[-1]
+    grid = np.random.default_rng(seed).uniform(0, end, 40 * len(periods))
+    t = np.union1d(np.union1d(corners_t, grid), [end])
+    return t, np.interp(t, corners_t, corners_v), starts
+
+
+# wrdata reader
+
+def test_read_wrdata_known_case():
+    data = read_wrdata(CASES / "wrdata_rc.txt")
+    assert list(data) == ["time", "v(in)", "v(out)", "i(v1)"]
+    assert np.allclose(data["time"], [0, 1.0e-9, 1.05e-9, 1.1e-9, 2.0e-9], rtol=0, atol=1e-21)
+    assert data["v(in)"][2] == pytest.approx(0.35)
+    assert data["v(out)"][4] == pytest.approx(0.42)
+    assert data["i(v1)"][3] == pytest.approx(-6.7e-4)
+
+
+@pytest.mark.parametrize("name", [
+    "no_such_file.txt", "wrdata_empty.txt", "wrdata_header_only.txt", "wrdata_no_names.txt",
+    "wrdata_two_scales.txt", "wrdata_short_row.txt", "wrdata_text_value.txt",
+    "wrdata_time_back.txt",
+])
+def test_read_wrdata_bad_file_fails(name):
+    with pytest.raises(MeasurementError):
+        read_wrdata(CASES / name)
+
+
+# crossings and frequency
+
+def test_crossings_rising_and_falling():
+    period = 250 * PS
+    t, v, starts = clock([period] * 8)
+    level = 0.25
+    rising = crossings(t, v, level)
+    falling = crossings(t, v, level, rising=False)
+    assert np.allclose(rising, starts + DELAY + RISE * level / VDD, rtol=0, atol=1e-18)
+    assert np.allclose(falling, starts + DELAY + period / 2 + FALL * (1 - level / VDD),
+                       rtol=0, atol=1e-18)
+
+
+def test_crossings_garbled_input_fails():
+    t, v, _ = clock([250 * PS] * 4)
+    with pytest.raises(MeasurementError):
+        crossings(t, v[:-1], 0.35)
+    v[10] = np.nan
+    with pytest.raises(MeasurementError):
+        crossings(t, v, 0.35)
+    with pytest.raises(MeasurementError):
+        crossings(t[::-1], v, 0.35)
+
+
+def test_frequency_in_window():
+    t, v, _ = clock([250 * PS] * 10 + [200 * PS] * 10)
+    assert frequency(t, v, 0.35) == pytest.approx(19 / (4.3 * NS), rel=1e-9)
+    assert frequency(t, v, 0.35, stop=2.4 * NS) == pytest.approx(4e9, rel=1e-9)
+    assert frequency(t, v, 0.35, start=2.6 * NS) == pytest.approx(5e9, rel=1e-9)
+
+
+def test_frequency_too_few_cycles_fails():
+    t, v, _ = clock([250 * PS] * 10)
+    with pytest.raises(MeasurementError):
+        frequency(t, v, 0.35, start=0, stop=0.6 * NS)
+    with pytest.raises(MeasurementError):
+        frequency(t, v, 0.35, start=2 * NS, stop=1 * NS)
+    with pytest.raises(MeasurementError):
+        frequency(t, np.zeros_like(v), 0.35)
+
+
+# phase error
+
+REF = 1 * NS + 4 * NS * np.arange(20)
+
+
+@pytest.mark.parametrize("skew", [30 * PS, -30 * PS])
+def test_phase_error_sign(skew):
+    t_ref, err = phase_error(REF, REF + skew)
+    assert np.array_equal(t_ref, REF)
+    assert np.allclose(err, skew, rtol=0, atol=1e-18)
+
+
+def test_phase_error_drops_unpaired_and_takes_nearest():
+    fb = np.sort(np.concatenate((np.delete(REF, 5) + 30 * PS, [REF[3] + 1.5 * NS])))
+    t_ref, err = phase_error(REF, fb)
+    assert np.array_equal(t_ref, np.delete(REF, 5))
+    assert np.allclose(err, 30 * PS, rtol=0, atol=1e-18)
+
+
+def test_phase_error_too_few_pairs_fails():
+    with pytest.raises(MeasurementError):
+        phase_error(REF, REF[:1] + 30 * PS)
+    with pytest.raises(MeasurementError):
+        phase_error(REF, [])
+    with pytest.raises(MeasurementError):
+        phase_error(REF[:1], REF[:1])
+    with pytest.raises(MeasurementError):
+        phase_error(REF, REF[-1] + 10 * NS + REF[:2])
+
+
+# settling
+
+CYCLE = 4 * NS
+T = CYCLE * np.arange(200)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_with_static_offset(sign):
+    # 100 ps exp(-t / 20 ns) falls inside 10 ps at 46 ns, so the first sample in band is at 48 ns.
+    # Measured from zero it would read 60 ns.
+    err = sign * (5 * PS + 100 * PS * np.exp(-T / (20 * NS)))
+    settle_time, offset = settle(T, err, 10 * PS, 50)
+    assert settle_time == pytest.approx(48 * NS, rel=1e-12)
+    assert offset == pytest.approx(sign * 5 * PS, rel=1e-9)
+
+
+def test_settle_uses_last_excursion():
+    err = np.full(len(T), 5 * PS)
+    err[100] = 30 * PS
+    settle_time, _ = settle(T, err, 10 * PS, 50)
+    assert settle_time == pytest.approx(T[101])
+
+
+def test_settle_not_settled_fails():
+    err = np.full(len(T), 5 * PS)
+    last_out = err.copy()
+    last_out[-1] = 30 * PS
+    in_window = err.copy()
+    in_window[len(T) - 45] = 30 * PS
+    with pytest.raises(MeasurementError):
+        settle(T, last_out, 10 * PS, 50)
+    with pytest.raises(MeasurementError):
+        settle(T, in_window, 10 * PS, 50)
+    with pytest.raises(MeasurementError):
+        settle(T[:40], err[:40], 10 * PS, 50)
+    with pytest.raises(MeasurementError):
+        settle(T, err[:-1], 10 * PS, 50)
+
+
+# power
+
+def test_average_power_on_uneven_grid():
+    t = np.union1d([0, 10 * NS], np.random.default_rng(2).uniform(0, 10 * NS, 300))
+    current = -(1e-3 + 2e-3 * t / (10 * NS))
+    # mean current over 2 to 6 ns is 1.8 mA
+    assert average_power(t, current, VDD, 2 * NS, 6 * NS) == pytest.approx(1.8e-3 * VDD, rel=1e-9)
+
+
+def test_average_power_bad_window_fails():
+    t = np.linspace(0, 10 * NS, 101)
+    current = np.full(len(t), -1e-3)
+    for start, stop in [(6 * NS, 2 * NS), (2 * NS, 2 * NS), (-1 * NS, 6 * NS), (2 * NS, 11 * NS)]:
+        with pytest.raises(MeasurementError):
+            average_power(t, current, VDD, start, stop)
+    with pytest.raises(MeasurementError):
+        average_power(t, current[:-1], VDD, 2 * NS, 6 * NS)
+    with pytest.raises(MeasurementError):
+        average_power(t, current, np.full(len(t) - 1, VDD), 2 * NS, 6 * NS)
+
+
+# band overlap
+
+@pytest.mark.parametrize("ranges", [
+    [(3.0e9, 3.7e9), (3.6e9, 4.4e9), (4.2e9, 5.0e9)],
+    [(3.0e9, 3.8e9), (3.6e9, 4.4e9), (4.3e9, 5.0e9)],
+])
+def test_overlap_takes_least_pair(ranges):
+    # least pair shares 0.1 GHz, over the narrower 0.7 GHz band
+    assert overlap_pct(ranges) == pytest.approx(100 / 7, rel=1e-9)
+
+
+def test_overlap_gap_is_negative():
+    assert overlap_pct([(3.0e9, 3.5e9), (3.6e9, 4.0e9)]) == pytest.approx(-25, rel=1e-9)
+
+
+@pytest.mark.parametrize("ranges", [
+    [(3.0e9, 3.8e9)],
+    [(3.0e9, 3.8e9), (4.4e9, 3.6e9)],
+    [(3.0e9, 3.8e9), (3.6e9, 3.6e9)],
+    [(3.0e9, 3.8e9), ("3.6 GHz", 4.4e9)],
+    [(3.0e9, 3.8e9), (3.6e9,)],
+])
+def test_overlap_bad_ranges_fail(ranges):
+    with pytest.raises(MeasurementError):
+        overlap_pct(ranges)
