@@ -12,11 +12,19 @@ export SPICE_USERINIT_DIR := $(CURDIR)/build/spice
 LEAVES := $(CELLS:%=$(NETDIR)/%.spice)
 SCHEMATICS := $(filter $(CELLS:%=xschem/%.sch),$(wildcard xschem/*.sch))
 
-.PHONY: all netlists spiceinit test unit signoff lock plots clean
+.PHONY: all setup netlists spiceinit test unit signoff lock plots clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: netlists
+
+# Python packages of the benches and the model
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 spiceinit: build/spice/.spiceinit
 
@@ -38,7 +46,7 @@ $(NETDIR)/pll.spice: spice/pll.spice tools/wirecap.py
 	mkdir -p $(@D)
 	$(PYTHON) tools/wirecap.py --scale $(WIRE_SCALE) $< $@
 
-netlists: spiceinit $(LEAVES) $(NETDIR)/pll.spice
+netlists: setup spiceinit $(LEAVES) $(NETDIR)/pll.spice
 
 # checks
 unit:
@@ -52,6 +60,13 @@ test: netlists unit signoff
 # transistor lock at the typical corner, printing its figures
 lock: netlists
 	signoff sim signoff/dogpll.toml lock --corner tt
+
+# tuning curves and lock transient at the typical corner, for the datasheet
+SIMDIR = build/signoff/dogpll.sim.$(1)/spec/$(1)/tt
+plots: netlists
+	signoff sim signoff/dogpll.toml vco --corner tt
+	signoff sim signoff/dogpll.toml lock --corner tt
+	$(PYTHON) tools/plots.py --corner tt --vdd 0.7 --tuning $(call SIMDIR,vco)/tuning.csv --lock $(call SIMDIR,lock)/loop.txt
 
 clean:
 	rm -rf build

@@ -24,3 +24,22 @@ def overlap_pct(ranges):
     shared = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
     narrower = np.minimum(high[:-1] - low[:-1], high[1:] - low[1:])
     return float(np.min(100 * shared / narrower))
+
+
+def supply_sensitivity(rail, frequency):
+    """S = d ln f / d ln vreg, from a least-squares line through the log-log points."""
+    try:
+        rail = np.asarray(rail, dtype=float)
+        frequency = np.asarray(frequency, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"rail and frequency must be numbers ({error})") from None
+    if rail.ndim != 1 or rail.shape != frequency.shape or len(rail) < 2:
+        raise MeasurementError(f"need two or more (rail, frequency) points, got shapes {rail.shape} and {frequency.shape}")
+    if not (np.all(np.isfinite(rail)) and np.all(np.isfinite(frequency))):
+        raise MeasurementError("rail or frequency holds a NaN or infinite value")
+    if np.any(rail <= 0) or np.any(frequency <= 0):
+        raise MeasurementError("rail and frequency must be positive")
+    if np.ptp(rail) <= 1e-6 * np.max(rail):
+        raise MeasurementError("the rail points do not spread, so no slope can be taken")
+    slope, _ = np.polyfit(np.log(rail), np.log(frequency), 1)
+    return float(slope)

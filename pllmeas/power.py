@@ -11,6 +11,12 @@ def average_power(t, current, vdd, start, stop):
     vdd = number("vdd", vdd) if np.ndim(vdd) == 0 else series("vdd", vdd)
     if np.ndim(vdd) and len(vdd) != len(t):
         raise MeasurementError(f"t has {len(t)} samples but vdd has {len(vdd)}")
+    # ngspice gives the current into the + terminal, so a delivering supply reads negative
+    return time_average(t, -current * vdd, start, stop)
+
+
+def time_average(t, values, start, stop):
+    t, values = waveform(t, values, "values")
     start, stop = number("start", start), number("stop", stop)
     if not start < stop:
         raise MeasurementError(f"empty window: start {start} is not before stop {stop}")
@@ -18,10 +24,8 @@ def average_power(t, current, vdd, start, stop):
         raise MeasurementError(
             f"window {start} to {stop} is outside the record {t[0]} to {t[-1]}")
 
-    # ngspice gives the current into the + terminal, so a delivering supply reads negative
-    power = -current * vdd
     inside = (t > start) & (t < stop)
     times = np.concatenate(([start], t[inside], [stop]))
-    values = np.concatenate(([np.interp(start, t, power)], power[inside], [np.interp(stop, t, power)]))
-    energy = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
-    return float(energy / (stop - start))
+    samples = np.concatenate(([np.interp(start, t, values)], values[inside], [np.interp(stop, t, values)]))
+    area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(times))
+    return float(area / (stop - start))

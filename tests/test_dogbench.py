@@ -1,6 +1,6 @@
 import pytest
 
-from dogbench import BenchError, corner, ngspice
+from dogbench import BenchError, corner, deck, ngspice
 
 
 def environment(tmp_path, **changes):
@@ -57,3 +57,28 @@ def test_unfinished_run_is_caught(tmp_path):
     deck = "* short deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
     with pytest.raises(BenchError):
         ngspice.run(deck, tmp_path, "short")
+
+
+def test_behavioural_cells_replace_only_the_named(tmp_path):
+    found = corner.from_environment(environment(tmp_path))
+    found.netlist.write_text('.include "/x/build/netlists/ring.spice"\n.include "/x/build/netlists/cp.spice"\n')
+    text = deck.cell_includes(found, ["ring"])
+    assert "cp.spice" in text and "ring.spice" not in text
+    assert ".subckt ring " in text and ".subckt cp " not in text and ".model beh_vco" in text
+
+
+def test_unknown_behavioural_cell_fails(tmp_path):
+    found = corner.from_environment(environment(tmp_path))
+    found.netlist.write_text('.include "/x/build/netlists/ring.spice"\n')
+    with pytest.raises(BenchError):
+        deck.cell_includes(found, ["nokit_cell"])
+
+
+def test_netlist_without_cells_fails(tmp_path):
+    with pytest.raises(BenchError):
+        deck.cell_includes(corner.from_environment(environment(tmp_path)))
+
+
+def test_window_follows_the_supply(tmp_path):
+    low, middle, high = deck.window(corner.from_environment(environment(tmp_path)))
+    assert (low, high) == pytest.approx((0.34, 0.515)) and middle == pytest.approx(0.4275)

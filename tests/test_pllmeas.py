@@ -4,10 +4,10 @@ import numpy as np
 import pytest
 
 from pllmeas import MeasurementError
-from pllmeas.bands import overlap_pct
+from pllmeas.bands import overlap_pct, supply_sensitivity
 from pllmeas.edges import crossings, frequency
 from pllmeas.phase import phase_error, settle
-from pllmeas.power import average_power
+from pllmeas.power import average_power, time_average
 from pllmeas.waves import read_wrdata
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -208,3 +208,32 @@ def test_overlap_gap_is_negative():
 def test_overlap_bad_ranges_fail(ranges):
     with pytest.raises(MeasurementError):
         overlap_pct(ranges)
+
+
+def test_time_average_of_a_ramp_on_uneven_grid():
+    t = np.array([0.0, 1.0, 1.5, 4.0, 10.0]) * NS
+    assert time_average(t, t / NS, 2 * NS, 4 * NS) == pytest.approx(3.0, rel=1e-12)
+    assert time_average(t, -t / NS, 0, 10 * NS) == pytest.approx(-5.0, rel=1e-12)
+
+
+def test_time_average_outside_the_record_fails():
+    t = np.array([0.0, 1.0, 2.0]) * NS
+    with pytest.raises(MeasurementError):
+        time_average(t, t, 1 * NS, 3 * NS)
+    with pytest.raises(MeasurementError):
+        time_average(t, t, 1 * NS, 1 * NS)
+
+
+def test_supply_sensitivity_of_a_power_law():
+    rail = np.array([0.42, 0.445, 0.47])
+    assert supply_sensitivity(rail, 4e9 * (rail / 0.445) ** 1.8) == pytest.approx(1.8, rel=1e-9)
+    assert supply_sensitivity(rail[::-1], 4e9 * (rail[::-1] / 0.445) ** 1.8) == pytest.approx(1.8, rel=1e-9)
+    assert supply_sensitivity(rail, 4e9 * (rail / 0.445) ** -0.9) == pytest.approx(-0.9, rel=1e-9)
+
+
+@pytest.mark.parametrize("rail, frequency", [([0.45], [4e9]), ([0.45, 0.45], [4e9, 4.1e9]),
+                                             ([0.44, 0.46], [4e9]), ([0.44, 0.46], [0, 4e9]),
+                                             ([0.44, float("nan")], [4e9, 4.1e9]), (["low", 0.46], [4e9, 4.1e9])])
+def test_supply_sensitivity_bad_points_fail(rail, frequency):
+    with pytest.raises(MeasurementError):
+        supply_sensitivity(rail, frequency)

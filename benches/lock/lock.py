@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from dogbench import BenchError, corner as corners, ngspice  # noqa: E402
+from dogbench import BenchError, corner as corners, deck, ngspice, oscillator  # noqa: E402
 from pllmeas import MeasurementError, edges, phase, power, waves  # noqa: E402
 
 REFERENCE = 250e6
@@ -23,36 +23,6 @@ AVERAGED = 50
 SETTLE_BAND = 10e-12
 RESET_RELEASE = 2e-9
 EDGE = 25e-12
-LEAVES = ("pfd", "cp", "lpf", "ldo", "ring", "bandcap", "obuf", "tspc2", "div345", "bias")
-
-
-def cell_includes(corner, behavioural):
-    """The .include lines of the leaf cells, with the named ones taken from the behavioural stand-ins."""
-    lines = [line for line in corner.netlist.read_text().splitlines() if line.lower().startswith(".include")]
-    kept = [line for line in lines if not any(re.search(rf"\b{name}\.spice", line) for name in behavioural)]
-    if behavioural:
-        kept.append(behavioural_cells(behavioural))
-    return "\n".join(kept)
-
-
-def behavioural_cells(names):
-    text = (ROOT / "benches/lock/behavioural.spice").read_text()
-    blocks = re.findall(r"(?ms)^\.subckt (\w+) .*?^\.ends\s*$", text)
-    missing = set(names) - set(blocks)
-    if missing:
-        raise BenchError(f"no behavioural stand-in for {', '.join(sorted(missing))}")
-    shared = "\n".join(line for line in text.split(".subckt")[0].splitlines() if line.startswith((".model", ".param")))
-    chosen = [match.group(0) for match in re.finditer(r"(?ms)^\.subckt (\w+) .*?^\.ends\s*$", text) if match.group(1) in names]
-    return shared + "\n" + "\n".join(chosen)
-
-
-def preamble(corner, includes, title):
-    return (f"* dogpll lock bench: {title} at {corner.name}\n"
-            f".include {corner.header}\n"
-            ".param mmon=0\n"
-            f".include {ROOT}/spice/window.inc\n"
-            f"{includes}\n"
-            ".options method=trap\n")
 
 
 def code_sources(corner, band, select):
@@ -64,51 +34,17 @@ def code_sources(corner, band, select):
                      for name, level in levels.items())
 
 
-def oscillator_deck(corner, includes, band, vctrl):
-    bits = "\n".join(f"Vband{bit} band{bit} 0 {((band >> bit) & 1) * corner.vdd:g}" for bit in range(3))
-    return preamble(corner, includes, f"oscillator, band {band}, vctrl {vctrl * 1e3:.1f} mV") + f"""
-Vdd vdd 0 {{vdd}}
-Vctrl vctrl 0 {vctrl:.6f}
-Ven en 0 {{vdd}}
-{bits}
-Xbias en iunit ifloor vmid vdd 0 bias
-Rpump iunit 0 10k
-Xldo vctrl vreg en ifloor vdd 0 ldo
-Xring vreg n1 n2 n3 0 ring
-Xbandcap n1 n2 n3 band0 band1 band2 0 bandcap
-Xobuf n3 vreg clk_out clk_div vdd 0 obuf
-Xload clk_div half rst vdd 0 tspc2
-Vrst rst 0 0
-Cout clk_out 0 10f
-.ic v(n1)=0 v(n2)={vctrl:.6f}
-.control
-set wr_singlescale
-set wr_vecnames
-tran 1p 5n
-wrdata oscillator.txt v(clk_out)
-{ngspice.control_tail()}.endc
-.end
-"""
-
-
-def oscillator_frequency(corner, includes, band, vctrl):
-    deck = oscillator_deck(corner, includes, band, vctrl)
-    ngspice.run(deck, corner.folder, f"oscillator_{band}_{round(vctrl * 1e4)}")
-    wave = waves.read_wrdata(corner.folder / "oscillator.txt")
-    return edges.frequency(wave["time"], wave["v(clk_out)"], corner.vdd / 2, start=2e-9)
-
-
 def preset(corner, includes):
     """Band nearest the target at the window centre, then vctrl for the target on that band."""
-    middle = (0.34 + corner.vdd - 0.15) / 2
-    at_middle = {band: oscillator_frequency(corner, includes, band, middle) for band in range(8)}
+    low, middle, high = deck.window(corner)
+    at_middle = {band: oscillator.measure(corner, includes, band, middle).frequency for band in range(8)}
     band = min(at_middle, key=lambda code: abs(at_middle[code] - TARGET))
-    below = oscillator_frequency(corner, includes, band, middle - 0.02)
-    above = oscillator_frequency(corner, includes, band, middle + 0.02)
+    below = oscillator.measure(corner, includes, band, middle - 0.02).frequency
+    above = oscillator.measure(corner, includes, band, middle + 0.02).frequency
     slope = (above - below) / 0.04
     if slope <= 0:
         raise BenchError(f"band {band} does not speed up with vctrl ({below / 1e9:.3f} to {above / 1e9:.3f} GHz)")
-    vctrl = min(max(middle + (TARGET - at_middle[band]) / slope, 0.34), corner.vdd - 0.15)
+    vctrl = min(max(middle + (TARGET - at_middle[band]) / slope, low), high)
     return band, vctrl, slope, at_middle
 
 
@@ -120,7 +56,7 @@ def loop_deck(corner, includes, band, vctrl, reference_delay, stop, maximum_step
         reference = (f"Vref_drive ref_drive 0 PULSE(0 {corner.vdd:g} {reference_delay:.6e} {EDGE:.3e} {EDGE:.3e} "
                      f"{period / 2 - EDGE:.6e} {period:.6e})")
     release = f"PWL(0 {corner.vdd:g} {RESET_RELEASE:.4e} {corner.vdd:g} {RESET_RELEASE + 25e-12:.4e} 0)"
-    return preamble(corner, includes, "closed loop") + f""".include {ROOT}/build/netlists/pll.spice
+    return deck.preamble(corner, includes, "lock", "closed loop") + f""".include {ROOT}/build/netlists/pll.spice
 Vdd vdd 0 {{vdd}}
 {reference}
 Rref ref_drive ref 200
@@ -145,7 +81,7 @@ wrdata loop.txt v(ref) v(fb) i(vdd) v(xpll.vctrl)
 
 def filter_state(vctrl):
     """Preset the integrating capacitor's node as well, so the filter starts at rest."""
-    netlist = (ROOT / "build/netlists/lpf.spice")
+    netlist = ROOT / "build/netlists/lpf.spice"
     if not netlist.is_file():
         return ""
     nodes = re.findall(r"(?mi)^C1\s+(\S+)\s+(\S+)", netlist.read_text())
@@ -169,12 +105,8 @@ def main():
     parser.add_argument("--behavioural", default="", help="cells replaced by bench-side stand-ins while designing")
     args = parser.parse_args()
     behavioural = args.behavioural.split()
-    unknown = set(behavioural) - set(LEAVES)
-    if unknown:
-        raise BenchError(f"not a leaf cell: {', '.join(sorted(unknown))}")
-
     corner = corners.from_environment()
-    includes = cell_includes(corner, behavioural)
+    includes = deck.cell_includes(corner, behavioural)
     maximum_step = 1 / TARGET / 50
 
     band, vctrl, slope, at_middle = preset(corner, includes)

@@ -1,0 +1,49 @@
+"""Pieces every bench deck starts with."""
+
+import re
+from pathlib import Path
+
+from dogbench import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+LEAVES = ("pfd", "cp", "lpf", "ldo", "ring", "bandcap", "obuf", "tspc2", "div345", "bias")
+BLOCK = re.compile(r"(?ms)^\.subckt (\w+) .*?^\.ends\s*$")
+
+
+def cell_includes(corner, behavioural=()):
+    """The .include lines of the leaf cells, with the named ones taken from the behavioural stand-ins."""
+    unknown = set(behavioural) - set(LEAVES)
+    if unknown:
+        raise BenchError(f"not a leaf cell: {', '.join(sorted(unknown))}")
+    lines = [line for line in corner.netlist.read_text().splitlines() if line.lower().startswith(".include")]
+    if not lines:
+        raise BenchError(f"{corner.netlist} includes no cell")
+    kept = [line for line in lines if not any(re.search(rf"\b{name}\.spice", line) for name in behavioural)]
+    if behavioural:
+        kept.append(behavioural_cells(behavioural))
+    return "\n".join(kept)
+
+
+def behavioural_cells(names, path=ROOT / "benches/lock/behavioural.spice"):
+    text = Path(path).read_text()
+    found = {match.group(1): match.group(0) for match in BLOCK.finditer(text)}
+    missing = set(names) - set(found)
+    if missing:
+        raise BenchError(f"no behavioural stand-in for {', '.join(sorted(missing))}")
+    shared = [line for line in text.split(".subckt")[0].splitlines() if line.startswith((".model", ".param"))]
+    return "\n".join(shared + [found[name] for name in names])
+
+
+def preamble(corner, includes, bench, title):
+    return (f"* dogpll {bench} bench: {title} at {corner.name}\n"
+            f".include {corner.header}\n"
+            ".param mmon=0\n"
+            f".include {ROOT}/spice/window.inc\n"
+            f"{includes}\n"
+            ".options method=trap\n")
+
+
+def window(corner):
+    """vc_lo, vc_mid and vc_hi at the corner's supply, as spice/window.inc defines them."""
+    low, high = 0.34, corner.vdd - 0.15
+    return low, (low + high) / 2, high

@@ -1,0 +1,58 @@
+"""The regulated oscillator (bias, ldo, ring, bandcap, obuf) at a fixed vctrl, loaded as in the loop."""
+
+import dataclasses
+
+from dogbench import deck, ngspice
+from pllmeas import edges, power, waves
+
+SETTLED = 2e-9
+STOP = 5e-9
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    band: int
+    vctrl: float
+    frequency: float
+    vreg: float
+    current: float
+
+
+def oscillator_deck(corner, includes, band, vctrl):
+    bits = "\n".join(f"Vband{bit} band{bit}_drive 0 {((band >> bit) & 1) * corner.vdd:g}\n"
+                     f"Rband{bit} band{bit}_drive band{bit} 1k" for bit in range(3))
+    title = f"oscillator, band {band}, vctrl {vctrl * 1e3:.1f} mV"
+    return deck.preamble(corner, includes, "oscillator", title) + f"""
+Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 {vctrl:.6f}
+Ven en 0 {{vdd}}
+{bits}
+Xbias en iunit ifloor vmid vdd 0 bias
+Rpump iunit 0 10k
+Xldo vctrl vreg en ifloor vdd 0 ldo
+Xring vreg n1 n2 n3 0 ring
+Xbandcap n1 n2 n3 band0 band1 band2 0 bandcap
+Xobuf n3 vreg clk_out clk_div vdd 0 obuf
+Xload clk_div half rst vdd 0 tspc2
+Vrst rst 0 0
+Cout clk_out 0 10f
+.ic v(n1)=0 v(n2)={vctrl:.6f}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {STOP:.3e}
+wrdata oscillator.txt v(clk_out) v(vreg) i(vdd)
+{ngspice.control_tail()}.endc
+.end
+"""
+
+
+def measure(corner, includes, band, vctrl):
+    name = f"oscillator_b{band}_{round(vctrl * 1e4)}"
+    ngspice.run(oscillator_deck(corner, includes, band, vctrl), corner.folder, name)
+    wave = waves.read_wrdata(corner.folder / "oscillator.txt")
+    time = wave["time"]
+    frequency = edges.frequency(time, wave["v(clk_out)"], corner.vdd / 2, start=SETTLED)
+    vreg = power.time_average(time, wave["v(vreg)"], SETTLED, time[-1])
+    current = -power.time_average(time, wave["i(vdd)"], SETTLED, time[-1])
+    return Point(band, vctrl, frequency, vreg, current)
