@@ -47,3 +47,12 @@ def window(corner):
     """vc_lo, vc_mid and vc_hi at the corner's supply, as spice/window.inc defines them."""
     low, high = 0.34, corner.vdd - 0.15
     return low, (low + high) / 2, high
+
+
+def driver(net, source):
+    """A bench-side logic driver: the source behind 1 kohm, with 2 fF of driver and wire capacitance.
+
+    The capacitance matters: a gate-only node behind a resistor is so stiff that ngspice stops with
+    'timestep too small' when a cell switches next to it.
+    """
+    return f"V{net}_drive {net}_drive 0 {source}\nR{net}_drive {net}_drive {net} 1k\nC{net}_drive {net} 0 2f"

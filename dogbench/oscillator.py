@@ -6,7 +6,8 @@ from dogbench import deck, ngspice
 from pllmeas import edges, power, waves
 
 SETTLED = 2e-9
-STOP = 5e-9
+STOPS = (5e-9, 20e-9)
+CYCLES = 6
 
 
 @dataclasses.dataclass(frozen=True)
@@ -18,9 +19,8 @@ class Point:
     current: float
 
 
-def oscillator_deck(corner, includes, band, vctrl):
-    bits = "\n".join(f"Vband{bit} band{bit}_drive 0 {((band >> bit) & 1) * corner.vdd:g}\n"
-                     f"Rband{bit} band{bit}_drive band{bit} 1k" for bit in range(3))
+def oscillator_deck(corner, includes, band, vctrl, stop):
+    bits = "\n".join(deck.driver(f"band{bit}", f"{((band >> bit) & 1) * corner.vdd:g}") for bit in range(3))
     title = f"oscillator, band {band}, vctrl {vctrl * 1e3:.1f} mV"
     return deck.preamble(corner, includes, "oscillator", title) + f"""
 Vdd vdd 0 {{vdd}}
@@ -40,7 +40,8 @@ Cout clk_out 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {STOP:.3e}
+set numdgt=15
+tran 1p {stop:.3e}
 wrdata oscillator.txt v(clk_out) v(vreg) i(vdd)
 {ngspice.control_tail()}.endc
 .end
@@ -48,11 +49,16 @@ wrdata oscillator.txt v(clk_out) v(vreg) i(vdd)
 
 
 def measure(corner, includes, band, vctrl):
+    """One point of a tuning curve; a slow point is run again over a longer record."""
     name = f"oscillator_b{band}_{round(vctrl * 1e4)}"
-    ngspice.run(oscillator_deck(corner, includes, band, vctrl), corner.folder, name)
-    wave = waves.read_wrdata(corner.folder / "oscillator.txt")
-    time = wave["time"]
-    frequency = edges.frequency(time, wave["v(clk_out)"], corner.vdd / 2, start=SETTLED)
+    for stop in STOPS:
+        ngspice.run(oscillator_deck(corner, includes, band, vctrl, stop), corner.folder, name)
+        wave = waves.read_wrdata(corner.folder / "oscillator.txt")
+        time = wave["time"]
+        rising = edges.crossings(time, wave["v(clk_out)"], corner.vdd / 2)
+        if sum(rising >= SETTLED) > CYCLES:
+            break
+    frequency = edges.frequency(time, wave["v(clk_out)"], corner.vdd / 2, start=SETTLED, min_cycles=CYCLES)
     vreg = power.time_average(time, wave["v(vreg)"], SETTLED, time[-1])
     current = -power.time_average(time, wave["i(vdd)"], SETTLED, time[-1])
     return Point(band, vctrl, frequency, vreg, current)

@@ -5,7 +5,7 @@ import pytest
 
 from pllmeas import MeasurementError
 from pllmeas.bands import overlap_pct, supply_sensitivity
-from pllmeas.edges import crossings, frequency
+from pllmeas.edges import counts_between, crossings, frequency
 from pllmeas.phase import phase_error, settle
 from pllmeas.power import average_power, time_average
 from pllmeas.waves import read_wrdata
@@ -237,3 +237,18 @@ def test_supply_sensitivity_of_a_power_law():
 def test_supply_sensitivity_bad_points_fail(rail, frequency):
     with pytest.raises(MeasurementError):
         supply_sensitivity(rail, frequency)
+
+
+def test_counts_between_markers():
+    clock = np.arange(0, 100) * 0.25 * NS + 0.1 * NS
+    marker = clock[::16] + 0.05 * NS
+    assert list(counts_between(clock, marker)) == [16] * (len(marker) - 1)
+    dropped = np.delete(clock, 40)
+    assert list(counts_between(dropped, marker)) == [16, 16, 15, 16, 16, 16]
+
+
+def test_counts_between_bad_edges_fail():
+    with pytest.raises(MeasurementError):
+        counts_between([0.0, 1.0], [0.5])
+    with pytest.raises(MeasurementError):
+        counts_between([0.0, 2.0, 1.0], [0.0, 3.0])

@@ -21,17 +21,15 @@ STEP_ERROR = 0.1
 CYCLES = 150
 AVERAGED = 50
 SETTLE_BAND = 10e-12
-RESET_RELEASE = 2e-9
+RESET_RELEASE = 4e-9
 EDGE = 25e-12
 
 
 def code_sources(corner, band, select):
-    """Bench-side code drivers behind 1 kohm, as the logic's outputs would be."""
     levels = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
     levels |= {f"trim{bit}": (TRIM >> bit) & 1 for bit in range(5)}
     levels |= {"sel0": select[0], "sel1": select[1], "bias_en": 1, "ldo_en": 1, "pre": 0}
-    return "\n".join(f"V{name} {name}_drive 0 {level * corner.vdd:g}\nR{name} {name}_drive {name} 1k"
-                     for name, level in levels.items())
+    return "\n".join(deck.driver(name, f"{level * corner.vdd:g}") for name, level in levels.items())
 
 
 def preset(corner, includes):
@@ -51,42 +49,51 @@ def preset(corner, includes):
 def loop_deck(corner, includes, band, vctrl, reference_delay, stop, maximum_step):
     period = 1 / REFERENCE
     if reference_delay is None:
-        reference = "Vref_drive ref_drive 0 0"
+        reference = deck.driver("ref", "0")
     else:
-        reference = (f"Vref_drive ref_drive 0 PULSE(0 {corner.vdd:g} {reference_delay:.6e} {EDGE:.3e} {EDGE:.3e} "
-                     f"{period / 2 - EDGE:.6e} {period:.6e})")
+        reference = deck.driver("ref", f"PULSE(0 {corner.vdd:g} {reference_delay:.6e} {EDGE:.3e} {EDGE:.3e} "
+                                       f"{period / 2 - EDGE:.6e} {period:.6e})")
     release = f"PWL(0 {corner.vdd:g} {RESET_RELEASE:.4e} {corner.vdd:g} {RESET_RELEASE + 25e-12:.4e} 0)"
     return deck.preamble(corner, includes, "lock", "closed loop") + f""".include {ROOT}/build/netlists/pll.spice
 Vdd vdd 0 {{vdd}}
 {reference}
-Rref ref_drive ref 200
 {code_sources(corner, band, SELECT[RATIO])}
-Vrst_drive div_rst_drive 0 {release}
-Rrst div_rst_drive div_rst 1k
+{deck.driver("div_rst", release)}
 Xpll ref clk_out fb band0 band1 band2 trim0 trim1 trim2 trim3 trim4 sel0 sel1 bias_en ldo_en pre div_rst vdd 0 pll
 Cout clk_out 0 10f
-.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.n1)=0 v(xpll.n2)={vctrl:.6f}
+.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.vreg)={vctrl:.6f} v(xpll.n1)=0 v(xpll.n2)={vctrl:.6f}
 + v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)={corner.vdd:g} v(xpll.dnb)={corner.vdd:g}
-{filter_state(vctrl)}
-.save v(ref) v(fb) i(vdd) v(xpll.vctrl)
+{filter_state(includes, vctrl)}
+.save v(ref) v(fb) i(vdd) v(xpll.vctrl) v(xpll.vreg)
 .control
 set wr_singlescale
 set wr_vecnames
-tran {maximum_step:.3e} {stop:.6e} 0 {maximum_step:.3e}
-wrdata loop.txt v(ref) v(fb) i(vdd) v(xpll.vctrl)
+set numdgt=15
+tran {maximum_step:.3e} {stop:.6e} 0 {maximum_step:.3e} uic
+wrdata loop.txt v(ref) v(fb) i(vdd) v(xpll.vctrl) v(xpll.vreg)
 {ngspice.control_tail()}.endc
 .end
 """
 
 
-def filter_state(vctrl):
-    """Preset the integrating capacitor's node as well, so the filter starts at rest."""
-    netlist = ROOT / "build/netlists/lpf.spice"
-    if not netlist.is_file():
-        return ""
-    nodes = re.findall(r"(?mi)^C1\s+(\S+)\s+(\S+)", netlist.read_text())
-    inner = [node for pair in nodes for node in pair if node.lower() not in ("vss", "0", "vctrl")]
-    return f".ic v(xpll.xlpf.{inner[0]})={vctrl:.6f}" if inner else ""
+def filter_state(includes, vctrl):
+    """Preset every node of the filter's capacitors, so the filter starts at rest at vctrl."""
+    found = re.search(r"(?ms)^\.subckt lpf (.*?)$(.*?)^\.ends", includes)
+    if not found:
+        path = re.search(r'(?m)^\.include "?(\S*\blpf\.spice)"?', includes)
+        if not path:
+            raise BenchError("no lpf cell among the included netlists")
+        found = re.search(r"(?ms)^\.subckt lpf (.*?)$(.*?)^\.ends", Path(path[1]).read_text())
+    ports = found[1].split()
+    nodes = set()
+    for card in found[2].splitlines():
+        words = card.split()
+        if len(words) >= 4 and words[0][0] in "Cc" and not words[0].lower().startswith("cwire") and "kc" in words[3]:
+            nodes.update(word for word in words[1:3] if word.lower() not in ("vss", "0"))
+    inner = sorted(nodes - set(ports))
+    if "vctrl" not in nodes or not inner:
+        raise BenchError("the lpf cell has no capacitor from vctrl and its series node to vss")
+    return ".ic " + " ".join(f"v(xpll.xlpf.{node})={vctrl:.6f}" for node in inner)
 
 
 def first_feedback_edge(corner, includes, band, vctrl, maximum_step):
@@ -94,7 +101,8 @@ def first_feedback_edge(corner, includes, band, vctrl, maximum_step):
     ngspice.run(loop_deck(corner, includes, band, vctrl, None, stop, maximum_step), corner.folder, "align")
     wave = waves.read_wrdata(corner.folder / "loop.txt")
     rising = edges.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2)
-    rising = rising[rising > RESET_RELEASE]
+    if any(rising <= RESET_RELEASE):
+        raise BenchError(f"fb rose at {rising[0] * 1e9:.3f} ns, while the dividers were held in reset")
     if len(rising) == 0:
         raise BenchError("no feedback edge after the divider reset; the oscillator or divider did not start")
     return rising[0]
