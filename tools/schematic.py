@@ -12,9 +12,10 @@ def escape(text):
 
 
 class Cell:
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, inputs=()):
         self.name = name
         self.ports = ports
+        self.inputs = set(inputs)
         self.items = []
         self.count = {}
         self.notes = []
@@ -63,7 +64,8 @@ class Cell:
         for k, text in enumerate(self.notes):
             out.append(f"T {{{escape(text)}}} -400 {top - 100 - 25 * k} 0 0 0.2 0.2 {{}}\n")
         for k, port in enumerate(self.ports):
-            out.append(f"C {{devices/iopin.sym}} -400 {top + 30 * k} 0 0 {{name=p{k + 1} lab={port}}}\n")
+            pin = "ipin" if port in self.inputs else "iopin"
+            out.append(f"C {{devices/{pin}.sym}} -400 {top + 30 * k} 0 0 {{name=p{k + 1} lab={port}}}\n")
         label = 0
         for k, (kind, name, nodes, value, note) in enumerate(self.items):
             x, y = PITCH * (k % PER_ROW), PITCH * (k // PER_ROW)

@@ -21,7 +21,8 @@ STEP_ERROR = 0.1
 CYCLES = 150
 AVERAGED = 50
 SETTLE_BAND = 10e-12
-RESET_RELEASE = 4e-9
+RESET_RELEASE = 20e-9
+POWER_UP = 0.5e-9
 EDGE = 25e-12
 
 
@@ -101,8 +102,10 @@ def first_feedback_edge(corner, includes, band, vctrl, maximum_step):
     ngspice.run(loop_deck(corner, includes, band, vctrl, None, stop, maximum_step), corner.folder, "align")
     wave = waves.read_wrdata(corner.folder / "loop.txt")
     rising = edges.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2)
-    if any(rising <= RESET_RELEASE):
-        raise BenchError(f"fb rose at {rising[0] * 1e9:.3f} ns, while the dividers were held in reset")
+    held = rising[(rising > POWER_UP) & (rising <= RESET_RELEASE)]
+    if len(held):
+        raise BenchError(f"fb rose at {held[0] * 1e9:.3f} ns, while the dividers were held in reset")
+    rising = rising[rising > RESET_RELEASE]
     if len(rising) == 0:
         raise BenchError("no feedback edge after the divider reset; the oscillator or divider did not start")
     return rising[0]

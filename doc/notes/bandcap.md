@@ -8,15 +8,15 @@ The bank sets the band of the ring. Each ring node carries three binary-weighted
 | band0, band1, band2 | in | band code, bit 0 first, 0 to VDD |
 | vss | supply | ground |
 
-Because the capacitors are linear in the code, the steps are not equal. At tt at vc_mid the frequency falls by 28, 23, 19, 16, 14, 12 and 11% from one code to the next, 17.5% on average, and band 0 runs 3.09 times as fast as band 7 (ring_tb, schematic). The span is between 3.00 and 3.15 at the other corners. Adjacent bands overlap by 77% or more of the narrower band at every corner, since each band alone tunes over a factor of 3 or more across the control window.
+Because the capacitors are linear in the code, the steps are not equal. At tt at vc_mid the frequency falls by 28, 23, 19, 16, 14, 12 and 11% from one code to the next, 17.5% on average, and band 0 runs 3.09 times as fast as band 7 (ring_tb, schematic). The span is between 3.00 and 3.15 at the other corners. Adjacent bands overlap by 77% or more of the narrower band at every corner, since each band alone tunes over a factor of 2.2 (band 0 at ss_hot) to 4.4 (band 2 at ff_cold) across the control window.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | f at vc_mid, tt (GHz) | 6.99 | 5.46 | 4.44 | 3.73 | 3.21 | 2.82 | 2.51 | 2.26 |
 
-The switch width is a trade. A wider switch lowers the series resistance of a capacitor that is switched in, but its drain adds to the plate parasitic of a capacitor that is switched out. With twice the width band 0 slows by 3.4% and band 7 by 1.1%, and with half the width band 0 speeds up by 1.9% and band 7 by 2.5% (ring_tb, tt, vc_mid, schematic). Both shrink the span, so 210 fins a unit was kept.
+The switch width is a trade. A wider switch lowers the series resistance of a capacitor that is switched in, but its drain adds to the plate parasitic of a capacitor that is switched out. With twice the width band 0 slows by 3.4% and band 7 by 1.0%, and with half the width band 0 speeds up by 1.8% and band 7 by 2.5% (ring_tb, tt, vc_mid, schematic). Both shrink the span, so 210 fins a unit was kept.
 
-The plate of a switched-out capacitor has no DC path other than leakage, so its voltage depends on history. It follows the gate through the capacitor and swings almost rail to rail. The frequency does not depend on where the plate started: 3.7299 GHz from ring_tb, which starts all plates at 0 V, against 3.7294 GHz from ring_start, which ramps the rail from a DC solution (tt, band 3, vc_mid, schematic).
+The plate of a switched-out capacitor has no DC path other than leakage, so its voltage depends on history. It follows the gate through the capacitor and swings almost rail to rail. The frequency does not depend on where the plate started. ring_tb, which starts all plates at 0 V, and ring_start, which ramps the rail from a DC solution, agree within 0.02% (3.730 GHz at tt, band 3, vc_mid, schematic).
 
 The band bits only drive switch gates, so they carry no DC current. The band2 line carries the gates of three 840-fin switches.
 

@@ -1,25 +1,39 @@
 # bias notes
 
-A weak-inversion beta multiplier (diode 1 fin, degenerated device 4 fins, Rs = 22 kohm x kr) sets the core current, and a resistor to vdd with an NMOS sense forms the start-up. The start-up pulls the PMOS mirror gate down whenever the core NMOS gate is low. ifloor is a PMOS copy of the core branch. vmid comes from a 2 Mohm divider of VDD (ratio 0.6357, centred at 0.70 V) through a five-transistor OTA and a 16-fin PMOS pull-up, so the buffer can precharge the loop filter. A second OTA forces the divider voltage across Rp = 111 kohm x kr, and a PMOS copy of that branch is iunit. en low turns the core, the divider, both OTAs and the outputs off.
+The cell has 20 transistors. A weak-inversion beta multiplier (diode 4 fins, degenerated device 16 fins, Rs = 22 kohm x kr, about 2 uA a branch) sets the core current. The start-up resistor (1 Meg x kr) is fed from en rather than vdd, so nothing flows when the cell is disabled, and its sense device pulls the kick gate low once vnb rises.
 
-Figures are schematic, from `benches/blocks/bias_tb.sp` (iunit into the cp at code 15, ifloor into a 0.35 V stand-in, en rising at 100 ns).
+vmid is a 2 Mohm divider of vdd (ratio 0.6357, exact at 0.70 V) buffered by a five-transistor OTA and a 6-fin PMOS pull-up. The buffer's only DC load is Rp = 111 kohm x kr from vmid to vss, so the pull-up carries vmid/Rp. iunit and ifloor are 6-fin copies of the pull-up, which makes both vmid/Rp (finding 7) and keeps ifloor flat over temperature. Most of the OTA tail (4 uA) is mirrored from a third copy of the pull-up, so the load and pull-up current densities track over temperature and kr. The other 0.5 uA comes from the core and starts the buffer. A 2 pF cap on vmid is the dominant pole when the loop filter is not attached.
 
-| Corner | iunit (uA) | ifloor (uA) | vmid (V) | vmid error (mV) | Supply (uA) | Disabled (nA) | Start after en (ns) |
+en low holds the core mirror, the pull-up gate and the divider off. No inverter is needed.
+
+| Port | Direction | Value |
+|---|---|---|
+| en | in | high enables |
+| iunit | out | vmid/Rp, about 4 uA into the cp diode |
+| ifloor | out | vmid/Rp, about 4 uA into the ldo 2-fin diode |
+| vmid | out | (vdd + 0.19)/2 |
+
+## Results
+
+Schematic figures from `benches/blocks/bias_tb.sp`: iunit into the cp at code 15, ifloor into a 2-fin NMOS diode, en from 1 kohm with 2 fF at the pin rising at 100 ns, and the lpf cell precharged from 0 V at 500 ns. Supply current includes the two output currents.
+
+| Corner | iunit (uA) | ifloor (uA) | vmid error (mV) | Supply (uA) | Disabled (nA) | Start after en (ns) | Precharge to 5 mV (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 4.15 | 6.06 | 0.4482 | +3.2 | 39.6 | 6.7 | 70 |
-| ss_cold | 3.37 | 3.80 | 0.4242 | -3.3 | 26.3 | 0.4 | 118 |
-| ss_hot | 3.44 | 6.99 | 0.4317 | +4.2 | 42.3 | 197 | 65 |
-| ff_cold | aborted | | | | | | |
-| ff_hot | 5.24 | 10.71 | 0.4765 | +14.0 | 65.8 | 375 | 42 |
+| tt | 4.61 | 4.53 | +0.45 | 26.2 | 13.8 | 6.4 | 348 |
+| ff_cold | 5.95 | 5.83 | +5.12 (fails) | 31.9 | 3.8 | 4.2 | 233 |
 
-From `benches/blocks/lpf_tb.sp` with this cell driving the filter from empty, vctrl came within 5 mV of vmid 484 ns after pre at ss_hot and 244 ns at ff_hot. C1 took 610 ns and 333 ns.
+The ss_cold, ss_hot and ff_hot rows of this version have not been run yet.
+
+The pull-up also slews the loop filter during precharge, so iunit and ifloor rise with it for those few hundred nanoseconds. The pump is off during calibration, and the ldo follows vctrl then anyway.
 
 ## Open items
 
-- The vmid buffer sits about 9 mV above the divider at the hot corners. The 16-fin pull-up runs at a different vsg from the OTA load, and the OTA's gain is too low to hide it. At ff_hot this, added to the 4.7 mV divider error at 0.735 V, gives +14 mV against the 5 mV limit. The fix is a second gain stage, or a pull-up whose standing current puts its vsg on the OTA load.
-- ifloor is PTAT and runs from 3.8 to 10.7 uA against the 4 uA plan.
-- At ff_cold the transient aborts on the en edge (timestep too small at node en), and the tt run aborted the same way at a 0.5 ns maximum step.
+- vmid sits above the divider by a buffer offset that grows with temperature (about 0.2 mV cold to 1.2 mV hot at 0.70 V). Most of it comes from the pull-up's vds (vdd - vmid) differing from the OTA load's vsg, and the OTA gain (about 16) is too low to hide it. Because a plain ratio already uses 4.75 mV of the 5 mV limit at 0.665 and 0.735 V, the offset must stay within about 0.25 mV, which this design does not yet do at the fast corners.
+- Precharge pull-down is only vmid/Rp, so a filter that starts above vmid will settle slowly. The benches start it empty.
 
 ## Design failures
 
-- The start-up resistor was written as `1M`, which SPICE reads as one milliohm. The start-up device stayed on and the core ran at about 18 uA. It must be written `1Meg`.
+- The start-up resistor was written as `1M`, which SPICE reads as one milliohm. It must be written `1Meg`.
+- The old ratiometric divider used a 1-fin NMOS switch at its foot. Its drop raised vtap by 0.6 to 0.75 mV. The switch is now 8 fins (under 0.1 mV).
+- A core-fed OTA tail with a vmid/Rp pull-up gave a PTAT density mismatch and a buffer offset from 0.6 mV cold to 2.8 mV hot. The tail now mostly tracks the pull-up.
+- The transient aborted at the en edge at the ff corners with "timestep too small at node en". en is a 2 ps node (1 kohm and 2 fF), and trap integration rang on it at a 0.1 ns maximum step. The bench now uses a 20 ps maximum step.
