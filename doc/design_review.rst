@@ -93,4 +93,5 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
      - blocks a row
      - obuf, tspc2 and div345 must count correctly at the band-0 frequency with vctrl at VDD, at every
        corner.
-     - See the divider notes in ``doc/notes/divider.md``.
+     - rail bench and the project's own row ``divider_at_rail``: band 0 with vctrl at VDD, every feedback
+       period counted at ratios 12, 16 and 20, at every corner.

@@ -49,10 +49,11 @@ def window(corner):
     return low, (low + high) / 2, high
 
 
-def driver(net, source):
-    """A bench-side logic driver: the source behind 1 kohm, with 2 fF of driver and wire capacitance.
+def driver(net, source, load="2f"):
+    """A bench-side logic driver: the source behind 1 kohm, with driver and wire capacitance at the pin.
 
     The capacitance matters: a gate-only node behind a resistor is so stiff that ngspice stops with
-    'timestep too small' when a cell switches next to it.
+    'timestep too small' when a cell switches next to it. A clock needs 20 fF, so that its time constant
+    is longer than the 5 ps step the trapezoidal rule takes between edges.
     """
-    return f"V{net}_drive {net}_drive 0 {source}\nR{net}_drive {net}_drive {net} 1k\nC{net}_drive {net} 0 2f"
+    return f"V{net}_drive {net}_drive 0 {source}\nR{net}_drive {net}_drive {net} 1k\nC{net}_drive {net} 0 {load}"

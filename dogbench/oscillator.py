@@ -5,8 +5,8 @@ import dataclasses
 from dogbench import deck, ngspice
 from pllmeas import edges, power, waves
 
-SETTLED = 2e-9
-STOPS = (5e-9, 20e-9)
+SETTLED = 4e-9
+STOPS = (7e-9, 22e-9)
 CYCLES = 6
 
 
@@ -36,12 +36,12 @@ Xobuf n3 vreg clk_out clk_div vdd 0 obuf
 Xload clk_div half rst vdd 0 tspc2
 Vrst rst 0 0
 Cout clk_out 0 10f
-.ic v(n1)=0 v(n2)={vctrl:.6f}
+.ic v(n1)=0 v(n2)={vctrl:.6f} v(vreg)={vctrl:.6f}
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 1p {stop:.3e}
+tran 1p {stop:.3e} 0 1p uic
 wrdata oscillator.txt v(clk_out) v(vreg) i(vdd)
 {ngspice.control_tail()}.endc
 .end

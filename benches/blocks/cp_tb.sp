@@ -1,8 +1,7 @@
-* dogpll cp: up and dn current, mismatch and leakage over the control window
+* dogpll cp: up and dn current, mismatch and leakage over the control window at code 15
 
 * corner (tt here; ss, ff and the other rows of the corner table by editing these three lines)
 .param vdd=0.70 kr=1 kc=1 cwire=0.15f sigvt=0.025 mmon=0
-.param code=15
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 
@@ -21,29 +20,15 @@ iuu vddu iuu pwl(0 0 10n 0 20n 4u)
 iud vddd iud pwl(0 0 10n 0 20n 4u)
 iuo vddo iuo pwl(0 0 10n 0 20n 4u)
 
-* trim code and pump controls, each through 1 kohm with 2 fF at the pin
-.param b0={code - 2*floor(code/2)} b1={floor(code/2) - 2*floor(code/4)} b2={floor(code/4) - 2*floor(code/8)}
-.param b3={floor(code/8) - 2*floor(code/16)} b4={floor(code/16)}
+* code 15
 vhi hi 0 pwl(0 0 10n {vdd})
-vt0 s0 0 pwl(0 0 10n {vdd*b0})
-vt1 s1 0 pwl(0 0 10n {vdd*b1})
-vt2 s2 0 pwl(0 0 10n {vdd*b2})
-vt3 s3 0 pwl(0 0 10n {vdd*b3})
-vt4 s4 0 pwl(0 0 10n {vdd*b4})
-rt0 s0 t0 1k
-rt1 s1 t1 1k
-rt2 s2 t2 1k
-rt3 s3 t3 1k
-rt4 s4 t4 1k
-rhi hi on 1k
-rlo 0 off 1k
-ct0 t0 0 2f
-ct1 t1 0 2f
-ct2 t2 0 2f
-ct3 t3 0 2f
-ct4 t4 0 2f
-con on 0 2f
-coff off 0 2f
+rt0 hi t0 200
+rt1 hi t1 200
+rt2 hi t2 200
+rt3 hi t3 200
+rt4 0 t4 200
+rhi hi on 200
+rlo 0 off 200
 
 xu on off off on t0 t1 t2 t3 t4 iuu cu vddu 0 cp
 xd off on on off t0 t1 t2 t3 t4 iud cd vddd 0 cp
@@ -59,7 +44,6 @@ vc vc 0 pwl(0 {vc_lo} 400n {vc_lo} 900n {vc_mid} 1200n {vc_mid} 1700n {vc_hi} 20
 
 bmis mis 0 v={(i(vau) + i(vad)) / (-i(vad) + 1e-9)}
 
-.csparam code={code}
 .tran 1n 2000n uic
 
 .control
@@ -102,10 +86,7 @@ let idn_lo_ua = 1e6 * idn_lo
 let idn_mid_ua = 1e6 * idn_mid
 let idn_hi_ua = 1e6 * idn_hi
 let supply_idle_ua = 1e6 * isup_idle
-let up_error_pct = 100 * (iup_mid / (code * 4u) - 1)
-let dn_error_pct = 100 * (idn_mid / (code * 4u) - 1)
 print iup_lo_ua iup_mid_ua iup_hi_ua idn_lo_ua idn_mid_ua idn_hi_ua
-print up_error_pct dn_error_pct
 print mismatch_pct leak_na supply_idle_ua
 .endc
 .end

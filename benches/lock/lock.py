@@ -50,12 +50,13 @@ def preset(corner, includes):
 def loop_deck(corner, includes, band, vctrl, reference_delay, stop, maximum_step):
     period = 1 / REFERENCE
     if reference_delay is None:
-        reference = deck.driver("ref", "0")
+        reference = deck.driver("ref", "0", load="20f")
     else:
         reference = deck.driver("ref", f"PULSE(0 {corner.vdd:g} {reference_delay:.6e} {EDGE:.3e} {EDGE:.3e} "
-                                       f"{period / 2 - EDGE:.6e} {period:.6e})")
+                                       f"{period / 2 - EDGE:.6e} {period:.6e})", load="20f")
     release = f"PWL(0 {corner.vdd:g} {RESET_RELEASE:.4e} {corner.vdd:g} {RESET_RELEASE + 25e-12:.4e} 0)"
-    return deck.preamble(corner, includes, "lock", "closed loop") + f""".include {ROOT}/build/netlists/pll.spice
+    # Gear: the trapezoidal rule stops with 'timestep too small' at the first PFD edges at the ff corners
+    return deck.preamble(corner, includes, "lock", "closed loop").replace("method=trap", "method=gear") + f""".include {ROOT}/build/netlists/pll.spice
 Vdd vdd 0 {{vdd}}
 {reference}
 {code_sources(corner, band, SELECT[RATIO])}

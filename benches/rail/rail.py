@@ -12,7 +12,7 @@ from pllmeas import MeasurementError, edges, waves  # noqa: E402
 
 RATIOS = {12: (0, 0), 16: (1, 0), 20: (0, 1)}
 RELEASE = 1e-9
-STOP = 12e-9
+STOP = 16e-9
 
 
 def rail_deck(corner, includes, select):

@@ -1,0 +1,52 @@
+# dogpll
+
+dogpll is a 3.0 to 5.0 GHz integer-N charge-pump PLL on ASAP7 low-threshold FinFETs at 0.7 V, the forwarded-clock source of a die-to-die link. It multiplies a 250 MHz reference by 12, 16 or 20. The loop filter voltage `vctrl` is the reference of a capacitor-less LDO whose rail `vreg` supplies a three-stage inverter ring, so the ring is tuned through its own supply and shielded from VDD. The regulator's error amplifier is self-biased: its tail current is a mirror of the pass device's current, so its pole follows the ring current from band to band, and a floor current from the bias cell lets it start. A 3-bit MOS-capacitor bank sets the band, and a 5-bit pump trim holds the loop bandwidth.
+
+```
+ ref ──► pfd ──up/upb/dn/dnb──► cp ──► vctrl ──┬──► ldo ──► vreg ──► ring ◄── bandcap (band2:0)
+ 250 MHz  ▲                     ▲ trim4:0       lpf (R1 C1 ∥ C2, precharge to vmid)  │ n3
+          │                     │ iunit                                               ▼
+          └── fb ◄── div345 (sel1:0) ◄── tspc2 ◄── tspc2 ◄── clk_div ◄──────────── obuf ──► clk_out (10 fF)
+ bias ──► iunit = vmid/Rp, ifloor, vmid
+```
+
+This is a pre-layout design. Every figure below comes from the schematic netlists (with an estimated 0.15 fF wire load on every local net) and names the run that made it. Nothing is extracted yet.
+
+## Results
+
+| Row | Limit | Figure | Corners | Run |
+|---|---|---|---|---|
+RESULTS
+
+The rows of the specification that have no bench yet, and every part not built yet, are listed in `signoff/pending`, which CI prints.
+
+## Getting started
+
+Two commands do all the set-up on a fresh machine (Python packages from `requirements.txt`, the schematic netlists and the ngspice start-up file):
+
+```
+make lock    # the whole transistor loop at the typical corner, printing its figures
+make test    # unit tests, then signoff run signoff/dogpll.toml at every corner
+```
+
+The project needs `signoff`, the sign-off command installed on the machine. `make test` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN.
+
+Other targets: `make schematics` writes every leaf schematic from its generator in `tools/cells`, `make netlists` netlists them (`WIRE_SCALE=2` doubles the wire loads into `build/netlists_w2`), and `make plots` runs the vco and lock benches at tt and redraws the plots in `doc/plots`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `tools/cells/*.py`, `xschem/*.sch` | leaf cells: the generator of each schematic, and the schematic it writes |
+| `sym/` | nmos_lvt and pmos_lvt symbols that netlist as BSIM-CMG N devices with optional threshold mismatch |
+| `spice/pll.spice` | hand-written top level |
+| `spice/window.inc` | control window of vctrl, read by every bench |
+| `benches/blocks/` | short block testbenches, plain ngspice decks |
+| `benches/lock`, `benches/vco`, `benches/rail` | command benches that signoff runs at every corner |
+| `dogbench/`, `pllmeas/` | bench plumbing and the measurement code, with tests in `tests/` |
+| `tools/wirecap.py` | adds the wire load to every local net of a netlist |
+| `doc/` | design review, design notes of each block, plots |
+
+## Run time
+
+CI_TIME

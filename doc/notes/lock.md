@@ -1,0 +1,21 @@
+# Closed-loop lock bench
+
+The lock bench (`benches/lock/lock.py`) runs the whole loop on transistors at one corner, at ratio 16. It first plays the part of calibration: it runs the regulated oscillator (bias, ldo, ring, bandcap, obuf loaded by a tspc2) at vc_mid for every band, takes the band nearest 4.0 GHz, and finds the vctrl that gives 4.0 GHz on that band from two more points 20 mV either side. The trim code is 15. A short run with the reference held low then finds the first feedback edge after the dividers leave reset, and the closed-loop run places the first reference edge 0.1 Tref (400 ps) ahead of it. The loop runs 150 reference cycles at a 5 ps maximum step (50 steps a cycle at 4 GHz).
+
+Settling is judged on the reference-to-feedback edge error of every cycle: the offset is the mean of the last 50 cycles, and the settling time is when the error last enters a 10 ps band around that offset. Power is the VDD supply's average over the last 50 cycles, with the bench's clock and code drivers on their own sources.
+
+## Design failures
+
+**Operating point of the whole loop.** ngspice could not find the DC point of the loop with the ring, the TSPC dividers and the PFD latches all in it (gmin and source stepping fail, then "timestep too small" at the initial point). The dynamic nodes of the TSPC stages float at DC, and the ring and latches are bistable. The loop run now starts with `uic` from preset voltages (vctrl and the C1 node of the filter, vreg, one ring node low and the next high, the PFD outputs reset) and holds the dividers in reset for 20 ns while the bias cell and the regulator settle.
+
+**The first feedback edge at power-up.** With `uic`, fb starts at 0 V and the reset divider drives it high for a moment, which is an edge at 1 ps. The check that the dividers stay quiet in reset now ignores the first 0.5 ns.
+
+**Stiff bench drivers.** A code or clock pin driven through 1 kohm with only gate capacitance has a time constant well under a picosecond. The trapezoidal rule rings on such a node once its step grows past the time constant, and ngspice stopped with "timestep too small, trouble with node ref". Every bench-side driver now has 2 fF at the pin (20 fF on the reference, which switches every cycle), a fair stand-in for the driver's own drain and the wire.
+
+**Trapezoidal rule at the ff corners.** Even with the driver capacitance, the run stopped at the first PFD edges at ff_cold and ff_hot with the trapezoidal rule. The loop run uses Gear integration, which damps the fast modes. The oscillator, rail and block benches keep the trapezoidal rule.
+
+**Unstarted filter capacitor.** The first behavioural runs preset only vctrl, so C1 started at 0 V and pulled vctrl down through R1 within a few nanoseconds. The bench now presets every node of the filter's kit-scaled capacitors.
+
+**Printed time resolution.** `wrdata` prints nine digits, so at 500 ns two time points 0.5 fs apart print as the same time, and the waveform reader rightly rejects a record whose time does not increase. The decks set `numdgt=15`.
+
+**Run time.** A BSIM-CMG evaluation costs about 10 us here whatever the fin count, so the loop's cost is set by its device count. With 276 transistors the closed-loop run takes about 10 ms of CPU a time point with other runs on the machine, and a 150-cycle run has about 120,000 points. The pump was redesigned from 128 to 48 transistors and the bias cell from 36 to 20 for this reason. The PFD (88 transistors) and the dividers (68) are the next candidates.
