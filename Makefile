@@ -65,12 +65,10 @@ test: netlists unit signoff
 lock: netlists
 	signoff sim signoff/dogpll.toml lock --corner tt
 
-# tuning curves and lock transient at the typical corner, for the datasheet
-SIMDIR = build/signoff/dogpll.sim.$(1)/spec/$(1)/tt
-plots: netlists
-	signoff sim signoff/dogpll.toml vco --corner tt
-	signoff sim signoff/dogpll.toml lock --corner tt
-	$(PYTHON) tools/plots.py --corner tt --vdd 0.7 --tuning $(call SIMDIR,vco)/tuning.csv --lock $(call SIMDIR,lock)/loop.txt
+# tuning curves and lock transient at the typical corner, drawn from the benches of the last signoff run
+RUN ?= build/signoff/dogpll
+plots:
+	$(PYTHON) tools/plots.py --corner tt --vdd 0.7 --tuning $(RUN)/spec/vco/tt/tuning.csv --lock $(RUN)/spec/lock/tt/loop.txt
 
 clean:
 	rm -rf build

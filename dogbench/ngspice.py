@@ -19,6 +19,14 @@ def control_tail():
     return f"rusage tranpoints trantime\necho {FINISHED}\n"
 
 
+def transient(step, stop, record, vectors, maximum=None):
+    """The .control block of a transient that writes the named vectors to a record for pllmeas."""
+    maximum = step if maximum is None else maximum
+    return (".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
+            f"tran {step:.3e} {stop:.6e} 0 {maximum:.3e} uic\n"
+            f"wrdata {record} {' '.join(vectors)}\n{control_tail()}.endc\n.end\n")
+
+
 def run(deck, folder, name, minutes=20):
     """Write the deck, run it, and return the log. Any error or an unfinished run raises BenchError."""
     folder = Path(folder)

@@ -37,15 +37,7 @@ Xload clk_div half rst vdd 0 tspc2
 Vrst rst 0 0
 Cout clk_out 0 10f
 .ic v(n1)=0 v(n2)={vctrl:.6f} v(vreg)={vctrl:.6f}
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-tran 1p {stop:.3e} 0 1p uic
-wrdata oscillator.txt v(clk_out) v(vreg) i(vdd)
-{ngspice.control_tail()}.endc
-.end
-"""
+""" + ngspice.transient(1e-12, stop, "oscillator.txt", ["v(clk_out)", "v(vreg)", "i(vdd)"])
 
 
 def measure(corner, includes, band, vctrl):

@@ -23,6 +23,7 @@ AVERAGED = 50
 SETTLE_BAND = 10e-12
 RESET_RELEASE = 20e-9
 POWER_UP = 0.5e-9
+RECORDED = ["v(ref)", "v(fb)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.vreg)"]
 EDGE = 25e-12
 
 
@@ -66,16 +67,8 @@ Cout clk_out 0 10f
 .ic v(xpll.vctrl)={vctrl:.6f} v(xpll.vreg)={vctrl:.6f} v(xpll.n1)=0 v(xpll.n2)={vctrl:.6f}
 + v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)={corner.vdd:g} v(xpll.dnb)={corner.vdd:g}
 {filter_state(includes, vctrl)}
-.save v(ref) v(fb) i(vdd) v(xpll.vctrl) v(xpll.vreg)
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-tran {maximum_step:.3e} {stop:.6e} 0 {maximum_step:.3e} uic
-wrdata loop.txt v(ref) v(fb) i(vdd) v(xpll.vctrl) v(xpll.vreg)
-{ngspice.control_tail()}.endc
-.end
-"""
+.save {' '.join(RECORDED)}
+""" + ngspice.transient(maximum_step, stop, "loop.txt", RECORDED)
 
 
 def filter_state(includes, vctrl):

@@ -34,15 +34,7 @@ Xhalf2 div2 div4 rst vdd 0 tspc2
 Xdiv div4 sel0 sel1 fb rst vdd 0 div345
 Cpfd fb 0 1f
 .ic v(n1)=0 v(n2)={corner.vdd:g} v(vreg)={corner.vdd - 0.05:g}
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-tran 1p {STOP:.3e} 0 1p uic
-wrdata rail.txt v(clk_div) v(fb) v(vreg)
-{ngspice.control_tail()}.endc
-.end
-"""
+""" + ngspice.transient(1e-12, STOP, "rail.txt", ["v(clk_div)", "v(fb)", "v(vreg)"])
 
 
 def main():

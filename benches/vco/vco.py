@@ -11,14 +11,13 @@ from dogbench import BenchError, corner as corners, deck, oscillator  # noqa: E4
 from pllmeas import MeasurementError, bands  # noqa: E402
 
 BANDS = range(8)
-NEAR = 0.02
 
 
 def main():
     corner = corners.from_environment()
     includes = deck.cell_includes(corner)
     low, middle, high = deck.window(corner)
-    settings = (low, middle - NEAR, middle, middle + NEAR, high)
+    settings = (low, middle, high)
 
     curves = {band: [oscillator.measure(corner, includes, band, vctrl) for vctrl in settings] for band in BANDS}
 
@@ -35,14 +34,13 @@ def main():
 
     ranges = [(points[0].frequency, points[-1].frequency) for points in curves.values()]
     for band, points in curves.items():
-        near = points[1:4]
-        sensitivity = bands.supply_sensitivity([point.vreg for point in near], [point.frequency for point in near])
-        gain = (near[-1].frequency - near[0].frequency) / (near[-1].vctrl - near[0].vctrl)
+        sensitivity = bands.supply_sensitivity([point.vreg for point in points], [point.frequency for point in points])
+        gain = (points[-1].frequency - points[0].frequency) / (points[-1].vctrl - points[0].vctrl)
         print(f"band{band}_lo_ghz = {points[0].frequency / 1e9:.4f}")
         print(f"band{band}_hi_ghz = {points[-1].frequency / 1e9:.4f}")
-        print(f"band{band}_s = {sensitivity:.3f}")
-        print(f"band{band}_kvco_ghz_per_v = {gain / 1e9:.3f}")
-        print(f"band{band}_mid_ma = {points[2].current * 1e3:.3f}")
+        print(f"band{band}_window_s = {sensitivity:.3f}")
+        print(f"band{band}_window_kvco_ghz_per_v = {gain / 1e9:.3f}")
+        print(f"band{band}_mid_ma = {points[1].current * 1e3:.3f}")
     print(f"fmin_ghz = {min(low for low, _ in ranges) / 1e9:.4f}")
     print(f"fmax_ghz = {max(high for _, high in ranges) / 1e9:.4f}")
     print(f"overlap_pct = {bands.overlap_pct(ranges):.2f}")
