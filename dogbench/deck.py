@@ -49,11 +49,23 @@ def window(corner):
     return low, (low + high) / 2, high
 
 
-def driver(net, source, load="2f"):
-    """A bench-side logic driver: the source behind 1 kohm, with driver and wire capacitance at the pin.
+def driver(net, source):
+    """A bench-side static code driver: the source behind 1 kohm, with 2 fF of driver and wire at the pin.
 
     The capacitance matters: a gate-only node behind a resistor is so stiff that ngspice stops with
-    'timestep too small' when a cell switches next to it. A clock needs 20 fF, so that its time constant
-    is longer than the 5 ps step the trapezoidal rule takes between edges.
+    'timestep too small' when a cell switches next to it.
     """
-    return f"V{net}_drive {net}_drive 0 {source}\nR{net}_drive {net}_drive {net} 1k\nC{net}_drive {net} 0 {load}"
+    return f"V{net}_drive {net}_drive 0 {source}\nR{net}_drive {net}_drive {net} 1k\nC{net}_drive {net} 0 2f"
+
+
+def clock_driver(net, source, vdd):
+    """A bench-side clock driver: two inverters of 4 and 8 fins on their own supply, fed by the source.
+
+    A resistor and capacitor in their place stopped the whole loop with 'timestep too small' at a pin
+    that was not even switching, whatever the capacitance and integration method.
+    """
+    return (f"V{net}_drive {net}_drive 0 {source}\nV{net}_supply {net}_supply 0 {vdd:g}\n"
+            f"N{net}_p1 {net}_b {net}_drive {net}_supply {net}_supply pmos_lvt l=20n nfin=4\n"
+            f"N{net}_n1 {net}_b {net}_drive 0 0 nmos_lvt l=20n nfin=4\n"
+            f"N{net}_p2 {net} {net}_b {net}_supply {net}_supply pmos_lvt l=20n nfin=8\n"
+            f"N{net}_n2 {net} {net}_b 0 0 nmos_lvt l=20n nfin=8")

@@ -51,17 +51,17 @@ def preset(corner, includes):
 def loop_deck(corner, includes, band, vctrl, reference_delay, stop, maximum_step):
     period = 1 / REFERENCE
     if reference_delay is None:
-        reference = deck.driver("ref", "0", load="20f")
+        reference = deck.clock_driver("ref", "0", corner.vdd)
     else:
-        reference = deck.driver("ref", f"PULSE(0 {corner.vdd:g} {reference_delay:.6e} {EDGE:.3e} {EDGE:.3e} "
-                                       f"{period / 2 - EDGE:.6e} {period:.6e})", load="20f")
+        reference = deck.clock_driver("ref", f"PULSE(0 {corner.vdd:g} {reference_delay:.6e} {EDGE:.3e} {EDGE:.3e} "
+                                             f"{period / 2 - EDGE:.6e} {period:.6e})", corner.vdd)
     release = f"PWL(0 {corner.vdd:g} {RESET_RELEASE:.4e} {corner.vdd:g} {RESET_RELEASE + 25e-12:.4e} 0)"
     # Gear: the trapezoidal rule stops with 'timestep too small' at the first PFD edges at the ff corners
     return deck.preamble(corner, includes, "lock", "closed loop").replace("method=trap", "method=gear") + f""".include {ROOT}/build/netlists/pll.spice
 Vdd vdd 0 {{vdd}}
 {reference}
 {code_sources(corner, band, SELECT[RATIO])}
-{deck.driver("div_rst", release)}
+{deck.clock_driver("div_rst", release, corner.vdd)}
 Xpll ref clk_out fb band0 band1 band2 trim0 trim1 trim2 trim3 trim4 sel0 sel1 bias_en ldo_en pre div_rst vdd 0 pll
 Cout clk_out 0 10f
 .ic v(xpll.vctrl)={vctrl:.6f} v(xpll.vreg)={vctrl:.6f} v(xpll.n1)=0 v(xpll.n2)={vctrl:.6f}

@@ -20,7 +20,7 @@ def rail_deck(corner, includes, select):
     return deck.preamble(corner, includes, "rail", "band 0 with vctrl at VDD") + f"""
 Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
-{deck.driver("rst", f"PWL(0 {corner.vdd:g} {RELEASE:.3e} {corner.vdd:g} {RELEASE + 25e-12:.4e} 0)")}
+{deck.clock_driver("rst", f"PWL(0 {corner.vdd:g} {RELEASE:.3e} {corner.vdd:g} {RELEASE + 25e-12:.4e} 0)", corner.vdd)}
 {drivers}
 Xbias en iunit ifloor vmid vdd 0 bias
 Rpump iunit 0 10k

@@ -10,12 +10,12 @@ Settling is judged on the reference-to-feedback edge error of every cycle: the o
 
 **The first feedback edge at power-up.** With `uic`, fb starts at 0 V and the reset divider drives it high for a moment, which is an edge at 1 ps. The check that the dividers stay quiet in reset now ignores the first 0.5 ns.
 
-**Stiff bench drivers.** A code or clock pin driven through 1 kohm with only gate capacitance has a time constant well under a picosecond. The trapezoidal rule rings on such a node once its step grows past the time constant, and ngspice stopped with "timestep too small, trouble with node ref". Every bench-side driver now has 2 fF at the pin (20 fF on the reference, which switches every cycle), a fair stand-in for the driver's own drain and the wire.
+**Stiff bench drivers.** A code or clock pin driven through 1 kohm with only gate capacitance has a time constant well under a picosecond. The trapezoidal rule rings on such a node once its step grows past the time constant, and ngspice stopped with "timestep too small, trouble with node ref". Every static code driver now has 2 fF at the pin, a fair stand-in for the driver's own drain and the wire. On the reference and the divider reset, which switch, no resistor and capacitor cured it: with 20 fF and Gear integration the run still stopped near the first divider edges at ff_cold. Those two pins are now driven by a bench-side pair of inverters (4 and 8 fins) on their own supply, fed by the 25 ps source, and the run goes through. The first reference edge therefore reaches the PFD two inverter delays after the source's own edge, and the bench prints the initial error it measures (`initial_error_ps`).
 
-**Trapezoidal rule at the ff corners.** Even with the driver capacitance, the run stopped at the first PFD edges at ff_cold and ff_hot with the trapezoidal rule. The loop run uses Gear integration, which damps the fast modes. The oscillator, rail and block benches keep the trapezoidal rule.
+**Trapezoidal rule in the loop run.** The loop run uses Gear integration, which damps the fast modes, because the trapezoidal rule stopped at the first PFD edges at tt and ss_cold before the clock drivers were changed. The oscillator, rail and block benches keep the trapezoidal rule.
 
 **Unstarted filter capacitor.** The first behavioural runs preset only vctrl, so C1 started at 0 V and pulled vctrl down through R1 within a few nanoseconds. The bench now presets every node of the filter's kit-scaled capacitors.
 
 **Printed time resolution.** `wrdata` prints nine digits, so at 500 ns two time points 0.5 fs apart print as the same time, and the waveform reader rightly rejects a record whose time does not increase. The decks set `numdgt=15`.
 
-**Run time.** A BSIM-CMG evaluation costs about 10 us here whatever the fin count, so the loop's cost is set by its device count. With 276 transistors the closed-loop run takes about 10 ms of CPU a time point with other runs on the machine, and a 150-cycle run has about 120,000 points. The pump was redesigned from 128 to 48 transistors and the bias cell from 36 to 20 for this reason. The PFD (88 transistors) and the dividers (68) are the next candidates.
+**Run time.** A BSIM-CMG evaluation costs about 10 us here whatever the fin count, so the loop's cost is set by its device count. The loop has 356 transistors (the pump 133 of them, the PFD 88, the dividers 68), and the closed-loop run takes about 10 to 25 ms of CPU a time point, depending on what else runs on the machine, over about 120,000 points. The bias cell was redesigned from 36 to 20 transistors for this reason. A 48-transistor pump did not hold its current or let the loop run converge (see the cp notes), so the pump and the PFD remain the cells to make leaner.
