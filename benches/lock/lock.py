@@ -23,6 +23,7 @@ AVERAGED = 50
 SETTLE_BAND = 10e-12
 RESET_RELEASE = 20e-9
 POWER_UP = 0.5e-9
+LOOP_MINUTES = 110
 RECORDED = ["v(ref)", "v(fb)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.vreg)"]
 EDGE = 25e-12
 
@@ -125,7 +126,8 @@ def main():
     period = 1 / REFERENCE
     delay = aligned - STEP_ERROR * period - EDGE / 2
     stop = delay + CYCLES * period
-    text = ngspice.run(loop_deck(corner, includes, band, vctrl, delay, stop, maximum_step), corner.folder, "loop")
+    text = ngspice.run(loop_deck(corner, includes, band, vctrl, delay, stop, maximum_step), corner.folder, "loop",
+                       minutes=LOOP_MINUTES)
     points, seconds = ngspice.effort(text)
 
     wave = waves.read_wrdata(corner.folder / "loop.txt")
