@@ -12,7 +12,7 @@ export SPICE_USERINIT_DIR := $(CURDIR)/build/spice
 LEAVES := $(CELLS:%=$(NETDIR)/%.spice)
 SCHEMATICS := $(filter $(CELLS:%=xschem/%.sch),$(wildcard xschem/*.sch))
 
-.PHONY: all setup schematics netlists spiceinit test unit signoff lock plots clean
+.PHONY: all setup schematics netlists spiceinit test unit signoff lock plots tuning-plot clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -69,6 +69,9 @@ lock: netlists
 RUN ?= build/signoff/dogpll
 plots:
 	$(PYTHON) tools/plots.py --corner tt --vdd 0.7 --tuning $(RUN)/spec/vco/tt/tuning.csv --lock $(RUN)/spec/lock/tt/loop.txt
+
+tuning-plot:
+	$(PYTHON) tools/plots.py --corner tt --vdd 0.7 --tuning $(RUN)/spec/vco/tt/tuning.csv
 
 clean:
 	rm -rf build

@@ -66,13 +66,14 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--tuning", type=Path, required=True, help="tuning.csv of the vco bench")
-    parser.add_argument("--lock", type=Path, required=True, help="loop.txt of the lock bench")
+    parser.add_argument("--lock", type=Path, help="loop.txt of the lock bench")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/plots")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
     try:
         tuning(args.tuning, args.corner, args.out / f"tuning_{args.corner}.png")
-        lock(args.lock, args.corner, args.vdd, args.out / f"lock_{args.corner}.png")
+        if args.lock:
+            lock(args.lock, args.corner, args.vdd, args.out / f"lock_{args.corner}.png")
     except (OSError, KeyError, ValueError, MeasurementError) as failure:
         sys.exit(f"plots: {failure}")
 

@@ -16,9 +16,14 @@ This is a pre-layout design. Every figure below comes from the schematic netlist
 
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
-RESULTS
+| Output range, lowest (range_low) | at most 3.0 GHz | 1.69 GHz (worst, ff_hot) | all five | vco bench, schematic |
+| Output range, highest (range_high) | at least 5.0 GHz | 8.27 GHz (worst, ss_hot) | all five | vco bench, schematic |
+| Band overlap (band_overlap) | at least 10 % | 77.7 % (worst, ss_hot) | all five | vco bench, schematic |
+| Divider at the rail (divider_at_rail, the project's own row) | 0 wrong periods | 0 | all five | rail bench, schematic |
+| Lock from a 0.1 Tref step (lock_typical, lock_corners) | settled within 1000 ns | not met: the run stops after the divider reset | all five | lock bench, schematic |
+| Power (power) | at most 13 mW | not measured: the lock run does not complete | tt | lock bench, schematic |
 
-The rows of the specification that have no bench yet, and every part not built yet, are listed in `signoff/pending`, which CI prints.
+The figures come from `signoff run signoff/dogpll.toml` in a clean clone (the CI run), with every leaf as schematic transistors. The range is wide because each band tunes over a factor of about three across the control window, so the overlap of adjacent bands is large at every corner. The whole transistor loop does not lock in simulation yet: ngspice stops with 'timestep too small' within half a nanosecond of the divider reset release at four corners, and `doc/notes/lock.md` records what was tried. The rows of the specification that have no bench yet, the rows not met, and every part not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -49,4 +54,4 @@ Other targets: `make schematics` writes every leaf schematic from its generator 
 
 ## Run time
 
-CI_TIME
+The CI run (`bash .ci/run` in a clean clone, 8 cores) took 1589 s of wall time with the loop run stopping early at every corner but ss_hot, where it was cut off at 20 minutes. Each band point of the vco bench takes 10 to 50 s of CPU (a 7 ns transient, or 22 ns where the band is slow), so the vco bench takes about 10 to 20 minutes a corner and the rail bench about 4. A BSIM-CMG evaluation costs about 10 us here whatever its fin count, so the 356-transistor loop costs 10 to 25 ms of CPU a time point, and a 150-cycle lock run has about 120,000 points. That is well over the 10 CPU-minute budget a corner, and it is why the loop run now has a limit of 110 minutes.

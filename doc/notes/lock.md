@@ -19,3 +19,17 @@ Settling is judged on the reference-to-feedback edge error of every cycle: the o
 **Printed time resolution.** `wrdata` prints nine digits, so at 500 ns two time points 0.5 fs apart print as the same time, and the waveform reader rightly rejects a record whose time does not increase. The decks set `numdgt=15`.
 
 **Run time.** A BSIM-CMG evaluation costs about 10 us here whatever the fin count, so the loop's cost is set by its device count. The loop has 356 transistors (the pump 133 of them, the PFD 88, the dividers 68), and the closed-loop run takes about 10 to 25 ms of CPU a time point, depending on what else runs on the machine, over about 120,000 points. The bias cell was redesigned from 36 to 20 transistors for this reason. A 48-transistor pump did not hold its current or let the loop run converge (see the cp notes), so the pump and the PFD remain the cells to make leaner.
+
+## Open: the run stops at the divider release
+
+The loop run still stops with 'timestep too small' within half a nanosecond of the divider reset release, at tt (21.98 ns), ff_cold (20.37 ns) and ff_hot (21.34 ns) in the short alignment run, and at ss_cold (29.6 ns) in the closed-loop run. ss_hot goes on. The node ngspice names is the first node of the deck (ref, or the driver's own inner node once the driver changed), so it does not point at the cause. What was run at ff_cold, each a short copy of the alignment deck:
+
+| Change | Result |
+|---|---|
+| Gear or trapezoidal rule, with itl4 = 100, trtol = 20, gmin = 1e-10, rshunt = 1e9, or reltol = 2e-3 | stops within 0.2 ns of the release |
+| Reference driver of 1 ohm, or a bench-side inverter pair, in place of 1 kohm and 20 fF | each passed to 32 ns; the bench then took the inverter pair for the reference and the divider reset, and that deck stops at 20.37 ns |
+| Feedback disconnected from the PFD, or the pump's dn input tied off | stops, so the PFD and the pump are not the cause |
+| Pump off (trim code 0), on the 48-transistor pump tried earlier | passed to 23 ns |
+| Release at 5, 20.05, 20.1 or 20.125 ns | stops 0.2 to 0.7 ns after each release |
+
+The same dividers, ring and regulator start from their reset release at every corner in the rail bench, which differs in the band (0), vctrl (at VDD) and in having no pump, filter or PFD. The first tspc2's stage-1 node swings from -0.1 V to 0.76 V around the release, past both rails, which points at the TSPC stage as it leaves reset while its clock is running. The next step is a bench of the divider chain alone on the lock run's band and vctrl, released in the same way.
