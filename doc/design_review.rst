@@ -39,8 +39,9 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
        good loop may never read as settled.
      - costs margin
      - Settling is judged against the mean of the last 50 cycles and the offset is printed on its own.
-     - lock bench (``settle_ns``, ``offset_ps``) at every corner; ``tests/test_pllmeas.py`` settles an
-       error that decays to a 5 ps offset at its known time.
+     - ``tests/test_pllmeas.py`` settles an error that decays to a 5 ps offset at its known time. The lock
+       bench prints ``settle_ns`` and ``offset_ps``, but its run does not complete yet
+       (``dogpll:spec:lock_corners`` is open).
    * - 5
      - Three search counts for eight bands never count the band chosen last, so an unreachable
        reference on one side is missed.
@@ -71,7 +72,9 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
      - A lock run at 200 steps a cycle over 1.3 us is about 1 M time points, over 20 minutes a corner.
      - blocks CI
      - The lock run takes 50 steps an output cycle over 150 reference cycles (0.6 us).
-     - lock bench prints ``points`` and ``cpu_s``; CI wall time and bench CPU times are in the README.
+     - The lock bench prints ``points`` and ``cpu_s`` at the end of its run, which does not complete yet.
+       The device cost measured here (about 10 us an evaluation, 10 to 25 ms a point for 356 transistors)
+       is in the README; a 150-cycle run is well over 10 CPU-minutes, so this stays open.
    * - 10
      - The range rows use the whole control window, but calibration judges the band at vmid with 25 %
        allowed, so 3 or 5 GHz can pass range_low or range_high at a corner where calibration refuses

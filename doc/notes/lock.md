@@ -32,4 +32,7 @@ The loop run still stops with 'timestep too small' within half a nanosecond of t
 | Pump off (trim code 0), on the 48-transistor pump tried earlier | passed to 23 ns |
 | Release at 5, 20.05, 20.1 or 20.125 ns | stops 0.2 to 0.7 ns after each release |
 
-The same dividers, ring and regulator start from their reset release at every corner in the rail bench, which differs in the band (0), vctrl (at VDD) and in having no pump, filter or PFD. The first tspc2's stage-1 node swings from -0.1 V to 0.76 V around the release, past both rails, which points at the TSPC stage as it leaves reset while its clock is running. The next step is a bench of the divider chain alone on the lock run's band and vctrl, released in the same way.
+| The divider chain, ring and regulator alone (the rail bench's deck) on the lock run's band 4 and vctrl of 0.467 V, released at 20 ns, 1 ps maximum step | runs through |
+| The alignment deck with a 2.5 ps or 1 ps maximum step | runs through the release (to 22 ns and 21 ns) |
+
+The first tspc2's stage-1 node swings from -0.1 V to 0.76 V around the release, past both rails, and the dynamic TSPC stages leaving reset with a running clock can't be integrated at the 5 ps step that the rest of the loop allows. A 2.5 ps step (100 steps an output cycle) doubles the cost of a run that is already far over budget, so the fix has to come with a cheaper loop: fewer devices in the pump and the PFD, or the two-run scheme of the specification (a settling run with behavioural oscillator and dividers fitted at the corner, and ten reference cycles on transistors alone, started in lock).
