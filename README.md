@@ -36,7 +36,7 @@ make test    # unit tests, then signoff run signoff/dogpll.toml at every corner
 
 The project needs `signoff`, the sign-off command installed on the machine. `make test` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN.
 
-Other targets: `make schematics` writes every leaf schematic from its generator in `tools/cells`, `make netlists` netlists them (`WIRE_SCALE=2` doubles the wire loads into `build/netlists_w2`), and `make plots` runs the vco and lock benches at tt and redraws the plots in `doc/plots`.
+Other targets: `make schematics` writes every leaf schematic from its generator in `tools/cells`, `make netlists` netlists them (`WIRE_SCALE=2` doubles the wire loads into `build/netlists_w2`), and `make plots` draws the tuning curves and the lock transient at tt in `doc/plots` from the bench records of the last `make test` (`make tuning-plot` draws the tuning curves alone, while the lock run does not complete).
 
 ## Layout of the repository
 
