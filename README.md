@@ -25,6 +25,10 @@ This is a pre-layout design. Every figure below comes from the schematic netlist
 
 The figures come from `signoff run signoff/dogpll.toml` in a clean clone (the CI run), with every leaf as schematic transistors. The range is wide because each band tunes over a factor of about three across the control window, so the overlap of adjacent bands is large at every corner. The whole transistor loop does not lock in simulation yet: ngspice stops with 'timestep too small' within half a nanosecond of the divider reset release at four corners, and `doc/notes/lock.md` records what was tried. The rows of the specification that have no bench yet, the rows not met, and every part not built yet are listed in `signoff/pending`, which CI prints.
 
+![Tuning curves at tt](doc/plots/tuning_tt.png)
+
+The tuning curves above are from the vco bench at tt in the same run (schematic, through the regulator, 10 fF on clk_out). The grey band is the 3.0 to 5.0 GHz output range.
+
 ## Getting started
 
 Two commands do all the set-up on a fresh machine (Python packages from `requirements.txt`, the schematic netlists and the ngspice start-up file):
