@@ -50,7 +50,7 @@ def lock(record, corner, vdd, output):
     top.plot(1e9 * (sampled - start), 1e12 * error, marker=".", markersize=2, linewidth=0.8)
     top.axhline(0, color="0.6", linewidth=0.6)
     top.set_ylabel("fb - ref (ps)")
-    top.set_title(f"Lock from a 0.1 Tref late feedback edge, {corner}, schematic (lock bench)", fontsize=9)
+    top.set_title(f"Lock from a 0.1 Tref late fb edge, {corner}, schematic (lock bench)", fontsize=8)
     top.grid(alpha=0.3)
     bottom.plot(1e9 * (time - start), 1e3 * wave["v(xpll.vctrl)"], linewidth=0.6)
     bottom.set_xlabel("time after the first reference edge (ns)")

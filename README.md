@@ -20,14 +20,16 @@ This is a pre-layout design. Every figure below comes from the schematic netlist
 | Output range, highest (range_high) | at least 5.0 GHz | 8.27 GHz (worst, ss_hot) | all five | vco bench, schematic |
 | Band overlap (band_overlap) | at least 10 % | 77.7 % (worst, ss_hot) | all five | vco bench, schematic |
 | Divider at the rail (divider_at_rail, the project's own row) | 0 wrong periods | 0 | all five | rail bench, schematic |
-| Lock from a 0.1 Tref step (lock_typical, lock_corners) | settled within 1000 ns | not met: the run stops after the divider reset | all five | lock bench, schematic |
-| Power (power) | at most 13 mW | not measured: the lock run does not complete | tt | lock bench, schematic |
+| Lock from a 0.1 Tref step (lock_typical, lock_corners) | settled within 1000 ns | 284 ns at ss_hot (offset 3.0 ps); not met at tt, ss_cold, ff_cold, ff_hot, where the run stops after the divider reset | all five | lock bench, schematic |
+| Power (power) | at most 13 mW | not measured at tt (the run does not complete); 2.74 mW at ss_hot | tt | lock bench, schematic |
 
-The figures come from `signoff run signoff/dogpll.toml` in a clean clone (the CI run), with every leaf as schematic transistors. The range is wide because each band tunes over a factor of about three across the control window, so the overlap of adjacent bands is large at every corner. The whole transistor loop does not lock in simulation yet: ngspice stops with 'timestep too small' within half a nanosecond of the divider reset release at four corners, and `doc/notes/lock.md` records what was tried. The rows of the specification that have no bench yet, the rows not met, and every part not built yet are listed in `signoff/pending`, which CI prints.
+The figures come from `signoff run signoff/dogpll.toml` in a clean clone (the CI run), with every leaf as schematic transistors. The range is wide because each band tunes over a factor of about three across the control window, so the overlap of adjacent bands is large at every corner. The whole transistor loop locks at ss_hot: from a 390 ps late feedback edge it settles within 10 ps of its 3.0 ps static offset in 284 ns, in a run of 126,173 time points and 1477 CPU seconds. At the other four corners ngspice stops with 'timestep too small' within half a nanosecond of the divider reset release, and `doc/notes/lock.md` records what was tried and the step-size finding. The rows of the specification that have no bench yet, the rows not met, and every part not built yet are listed in `signoff/pending`, which CI prints.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The tuning curves above are from the vco bench at tt in the same run (schematic, through the regulator, 10 fF on clk_out). The grey band is the 3.0 to 5.0 GHz output range.
+![Lock transient at ss_hot](doc/plots/lock_ss_hot.png)
+
+The tuning curves are from the vco bench at tt, and the lock transient from the lock bench at ss_hot, both in the same run (schematic, through the regulator, 10 fF on clk_out). The grey band is the 3.0 to 5.0 GHz output range. In the lock transient the error first grows to 700 ps, because the preset vctrl (437 mV, found with the oscillator alone) is 10 mV below where the loop settles, so the step is a frequency step as well as a phase step.
 
 ## Getting started
 
@@ -58,4 +60,4 @@ Other targets: `make schematics` writes every leaf schematic from its generator 
 
 ## Run time
 
-The CI run (`bash .ci/run` in a clean clone, 8 cores) took 1589 s of wall time with the loop run stopping early at every corner but ss_hot, where it was cut off at 20 minutes. Each band point of the vco bench takes 10 to 50 s of CPU (a 7 ns transient, or 22 ns where the band is slow), so the vco bench takes about 10 to 20 minutes a corner and the rail bench about 4. A BSIM-CMG evaluation costs about 10 us here whatever its fin count, so the 356-transistor loop costs 10 to 25 ms of CPU a time point, and a 150-cycle lock run has about 120,000 points. That is well over the 10 CPU-minute budget a corner, and it is why the loop run now has a limit of 110 minutes.
+The CI run (`bash .ci/run` in a clean clone, 8 cores) took 1876 s of wall time. The lock run at ss_hot took 1477 CPU seconds for its 126,173 time points, and the loop stopped early at the other corners. Each band point of the vco bench takes 10 to 50 s of CPU (a 7 ns transient, or 22 ns where the band is slow), so the vco bench takes about 10 to 20 minutes a corner and the rail bench about 4. A BSIM-CMG evaluation costs about 10 us here whatever its fin count, so the 356-transistor loop costs 10 to 25 ms of CPU a time point, and a 150-cycle lock run has about 120,000 points. That is well over the 10 CPU-minute budget a corner (24.6 minutes at ss_hot), and it is why the loop run has a limit of 110 minutes.

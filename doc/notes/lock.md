@@ -20,9 +20,13 @@ Settling is judged on the reference-to-feedback edge error of every cycle: the o
 
 **Run time.** A BSIM-CMG evaluation costs about 10 us here whatever the fin count, so the loop's cost is set by its device count. The loop has 356 transistors (the pump 133 of them, the PFD 88, the dividers 68), and the closed-loop run takes about 10 to 25 ms of CPU a time point, depending on what else runs on the machine, over about 120,000 points. The bias cell was redesigned from 36 to 20 transistors for this reason. A 48-transistor pump did not hold its current or let the loop run converge (see the cp notes), so the pump and the PFD remain the cells to make leaner.
 
+## Result at ss_hot
+
+In the clean-clone CI run the loop locks at ss_hot (band 2, vctrl preset 437 mV, Kvco 16.7 GHz/V from the preset runs). The first error is 390 ps rather than 400 ps, because the reference reaches the PFD two driver delays after the source's edge. The error first grows to 700 ps, because the loop settles at 447 mV, 10 mV above the preset that the oscillator alone gave, so the run is a frequency step as well as a phase step. It settles within 10 ps of its 3.0 ps static offset in 284 ns, and the supply power over the last 50 cycles is 2.74 mW. The run has 126,173 time points and took 1477 CPU seconds.
+
 ## Open: the run stops at the divider release
 
-The loop run still stops with 'timestep too small' within half a nanosecond of the divider reset release, at tt (21.98 ns), ff_cold (20.37 ns) and ff_hot (21.34 ns) in the short alignment run, and at ss_cold (29.6 ns) in the closed-loop run. ss_hot goes on. The node ngspice names is the first node of the deck (ref, or the driver's own inner node once the driver changed), so it does not point at the cause. What was run at ff_cold, each a short copy of the alignment deck:
+The loop run still stops with 'timestep too small' within half a nanosecond of the divider reset release, at tt (21.98 ns), ff_cold (20.37 ns) and ff_hot (21.34 ns) in the short alignment run, and at ss_cold (29.6 ns) in the closed-loop run. ss_hot goes on and locks. The node ngspice names is the first node of the deck (ref, or the driver's own inner node once the driver changed), so it does not point at the cause. What was run at ff_cold, each a short copy of the alignment deck:
 
 | Change | Result |
 |---|---|
