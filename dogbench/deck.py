@@ -43,9 +43,14 @@ def preamble(corner, includes, bench, title):
             ".options method=trap\n")
 
 
-def window(corner):
-    """vc_lo, vc_mid and vc_hi at the corner's supply, as spice/window.inc defines them."""
-    low, high = 0.34, corner.vdd - 0.15
+def window(corner, path=ROOT / "spice/window.inc"):
+    """vc_lo, vc_mid and vc_hi at the corner's supply, read from the include every deck uses."""
+    text = Path(path).read_text()
+    low = re.search(r"(?m)^\.param vc_lo = ([0-9.]+)\s*$", text)
+    high = re.search(r"(?m)^\.param vc_hi = \{vdd - ([0-9.]+)\}\s*$", text)
+    if not (low and high):
+        raise BenchError(f"{path} does not define vc_lo and vc_hi in the expected form")
+    low, high = float(low[1]), corner.vdd - float(high[1])
     return low, (low + high) / 2, high
 
 

@@ -82,3 +82,9 @@ def test_netlist_without_cells_fails(tmp_path):
 def test_window_follows_the_supply(tmp_path):
     low, middle, high = deck.window(corner.from_environment(environment(tmp_path)))
     assert (low, high) == pytest.approx((0.34, 0.515)) and middle == pytest.approx(0.4275)
+
+
+def test_garbled_window_include_fails(tmp_path):
+    (tmp_path / "window.inc").write_text(".param vc_lo = low\n")
+    with pytest.raises(BenchError):
+        deck.window(corner.from_environment(environment(tmp_path)), tmp_path / "window.inc")
