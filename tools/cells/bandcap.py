@@ -26,7 +26,7 @@ def build():
                 switch_note = (f"x{weight} of {SWITCH} fins: twice as wide slows band 0 by 3.4%, "
                                "half as wide speeds band 7 by 2.5% (ring_tb, tt, schematic)")
             else:
-                cap_note, switch_note = f"same as n1 bit {bit}", ""
+                cap_note = switch_note = f"same as n1 bit {bit}"
             cell.n(plate, node, plate, "vss", CAP * weight, name=f"NC{index}{bit}", note=cap_note)
             cell.n(plate, f"band{bit}", "vss", "vss", SWITCH * weight, name=f"NS{index}{bit}", note=switch_note)
     return cell

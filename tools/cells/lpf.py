@@ -22,7 +22,7 @@ def build():
     cell.inv("pre", "preb", 2, 3, note="complement for the precharge gate")
     cell.n("vctrl", "pre", "vmid", nfin=24, note="precharge gate, a few hundred ohms against the 1.25k of R1 at ss_hot")
     cell.p("vctrl", "preb", "pm", nfin=32, note="PMOS half stacked: off at vc_hi its vsg is only -0.15 V")
-    cell.p("pm", "preb", "vmid", nfin=32)
+    cell.p("pm", "preb", "vmid", nfin=32, note="series partner of the stacked PMOS half")
     return cell
 
 

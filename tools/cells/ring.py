@@ -23,9 +23,10 @@ def build():
         cell.p(pstack, node_in, "vreg", "vreg", FINS, name=f"NP{stage}A",
                note=f"{FINS} fins a device: 4.3 mA at vc_mid, band 3 (ring_tb, tt, schematic)" if first else "same as stage 1")
         cell.p(node_out, node_in, pstack, "vreg", FINS, name=f"NP{stage}B",
-               note="series pairs: twice the minimum length for flicker" if first else "")
-        cell.n(node_out, node_in, nstack, "vss", FINS, name=f"NN{stage}A")
-        cell.n(nstack, node_in, "vss", "vss", FINS, name=f"NN{stage}B")
+               note="series pairs: twice the minimum length for flicker" if first else "series partner, as stage 1")
+        cell.n(node_out, node_in, nstack, "vss", FINS, name=f"NN{stage}A",
+               note=f"{FINS} fins, equal to the PMOS: near 50% duty at vc_mid (ring_tb, tt, schematic)" if first else "same as stage 1")
+        cell.n(nstack, node_in, "vss", "vss", FINS, name=f"NN{stage}B", note="series partner for twice the minimum length")
 
         # fixed gate load
         cell.n("vss", node_out, "vss", "vss", LOAD, name=f"NC{stage}",
