@@ -12,7 +12,7 @@ export SPICE_USERINIT_DIR := $(CURDIR)/build/spice
 LEAVES := $(CELLS:%=$(NETDIR)/%.spice)
 SCHEMATICS := $(filter $(CELLS:%=xschem/%.sch),$(wildcard xschem/*.sch))
 
-.PHONY: all setup schematics netlists spiceinit test unit signoff lock plots tuning-plot clean
+.PHONY: all setup schematics netlists spiceinit test unit signoff lock block plots tuning-plot clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -64,6 +64,12 @@ test: netlists unit signoff
 # transistor lock at the typical corner, printing its figures
 lock: netlists
 	signoff sim signoff/dogpll.toml lock --corner tt
+
+# one block bench at one corner: make block BENCH=cp_tb CORNER=ss_hot
+BENCH ?= cp_tb
+CORNER ?= tt
+block: netlists
+	$(PYTHON) -m dogbench.block $(BENCH) --corner $(CORNER) --netlists $(NETDIR)
 
 # tuning curves and lock transient at the typical corner, drawn from the benches of the last signoff run
 RUN ?= build/signoff/dogpll

@@ -1,6 +1,8 @@
+from pathlib import Path
+
 import pytest
 
-from dogbench import BenchError, corner, deck, ngspice
+from dogbench import BenchError, block, corner, deck, ngspice
 
 
 def environment(tmp_path, **changes):
@@ -88,3 +90,34 @@ def test_garbled_window_include_fails(tmp_path):
     (tmp_path / "window.inc").write_text(".param vc_lo = low\n")
     with pytest.raises(BenchError):
         deck.window(corner.from_environment(environment(tmp_path)), tmp_path / "window.inc")
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_block_header_of_a_locked_corner():
+    text = block.header("ss_hot", pdk_root="/kit")
+    assert "/kit/asap7/models/ngspice/7nm_SS.pm" in text
+    assert ".temp 125\n" in text and ".param vdd=0.665\n" in text
+    assert ".param kr=1.15\n" in text and ".param kc=1.1\n" in text and ".param cwire=1.5e-16\n" in text
+
+
+def test_block_header_cold_and_fast():
+    text = block.header("ff_cold", pdk_root="/kit")
+    assert "7nm_FF.pm" in text and ".temp -40\n" in text and ".param kr=0.85\n" in text
+
+
+@pytest.mark.parametrize("name, path", [("nocorner", block.LIMITS), ("ss_hot", CASES / "corners_missing_param.toml"),
+                                        ("tt", CASES / "corners_garbled.toml"), ("tt", CASES / "corners_bad_process.toml"),
+                                        ("tt", CASES / "no_such_table.toml")])
+def test_unusable_corner_table_fails(name, path):
+    with pytest.raises(BenchError):
+        block.header(name, path)
+
+
+def test_block_cells_need_netlists(tmp_path):
+    with pytest.raises(BenchError):
+        block.cell_includes(tmp_path)
+    (tmp_path / "ring.spice").write_text(".subckt ring a\n.ends\n")
+    (tmp_path / "pll.spice").write_text("* top\n")
+    assert block.cell_includes(tmp_path) == f".include {(tmp_path / 'ring.spice').resolve()}\n"

@@ -1,10 +1,9 @@
 * ring_tb: ring and band bank on an ideal rail, frequency and rail current
 
-* corner
-.param vdd=0.7 kr=1 kc=1 cwire=0.15f sigvt=0.025 mmon=0
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
+.include corner.spice
+.param mmon=0
 .include spice/window.inc
+.include cells.spice
 
 * operating point
 .param band=3
@@ -12,10 +11,6 @@
 .param tstop=5n
 .csparam band={band}
 .csparam tstop={tstop}
-
-.include build/netlists/ring.spice
-.include build/netlists/bandcap.spice
-.include build/netlists/obuf.spice
 
 * rail, with a copy for obuf so the ring current reads alone
 Vreg vreg 0 {vrail}
@@ -112,6 +107,7 @@ echo "obuf_i_ma = $&buf_i_ma"
 echo "duty = $&duty"
 echo "swing_low = $&v_low"
 echo "swing_high = $&v_high"
+echo dogbench: run finished
 quit 0
 .endc
 .end

@@ -1,0 +1,92 @@
+"""Block testbenches at any corner of the locked corner table, outside signoff."""
+
+import argparse
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+from dogbench import BenchError, ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff/dogpll.limits.toml"
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+PARAMETERS = ("kr", "kc", "cwire", "sigvt")
+
+
+def corners(path=LIMITS):
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as failure:
+        raise BenchError(f"cannot read the corner table {path}: {failure}") from None
+    found = {entry.get("name"): entry for entry in table.get("corner", [])}
+    if not found:
+        raise BenchError(f"{path} has no [[corner]] entries")
+    return found
+
+
+def header(name, path=LIMITS, pdk_root=None):
+    """Model card, temperature and parameters of one corner, as signoff sets them for its own benches."""
+    table = corners(path)
+    if name not in table:
+        raise BenchError(f"no corner {name!r} in {path} (has {', '.join(sorted(table))})")
+    entry = table[name]
+    process = entry.get("process")
+    if process not in MODELS:
+        raise BenchError(f"corner {name} has no usable process: {process!r}")
+    params = entry.get("params", {})
+    missing = [key for key in PARAMETERS if key not in params]
+    if missing or "vdd" not in entry or "temp" not in entry:
+        raise BenchError(f"corner {name} lacks {', '.join(missing + [k for k in ('vdd', 'temp') if k not in entry])}")
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = [f"* {name}",
+             f".include {pdk_root}/asap7/models/ngspice/{MODELS[process]}",
+             ".option seed=1",
+             f".temp {entry['temp']:g}",
+             f".param vdd={entry['vdd']:g}"]
+    lines += [f".param {key}={params[key]:g}" for key in PARAMETERS]
+    return "\n".join(lines) + "\n"
+
+
+def cell_includes(netlists):
+    netlists = Path(netlists)
+    leaves = sorted(path for path in netlists.glob("*.spice") if path.stem != "pll")
+    if not leaves:
+        raise BenchError(f"no leaf netlists in {netlists}; run make netlists")
+    return "".join(f".include {path.resolve()}\n" for path in leaves)
+
+
+def run(bench, corner, netlists=ROOT / "build/netlists", minutes=30):
+    deck = ROOT / "benches/blocks" / f"{bench}.sp"
+    if not deck.is_file():
+        raise BenchError(f"no block bench {deck}")
+    folder = ROOT / "build/blocks" / corner / bench
+    folder.mkdir(parents=True, exist_ok=True)
+    init = ROOT / "build/spice/.spiceinit"
+    if not init.is_file():
+        raise BenchError(f"{init} is missing; run make spiceinit")
+
+    # the deck finds these two beside it, and the project's files through the start-up file's sourcepath
+    (folder / ".spiceinit").write_text(init.read_text())
+    (folder / "corner.spice").write_text(header(corner))
+    (folder / "cells.spice").write_text(cell_includes(netlists))
+    return ngspice.run(deck.read_text(), folder, bench, minutes=minutes)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run one block bench at one corner")
+    parser.add_argument("bench", help="deck name under benches/blocks, without .sp")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--netlists", default=str(ROOT / "build/netlists"))
+    parser.add_argument("--minutes", type=int, default=30)
+    args = parser.parse_args()
+    text = run(args.bench, args.corner, args.netlists, args.minutes)
+    shown = [line for line in text.splitlines() if ngspice.PRINTED.match(line)]
+    print("\n".join(shown))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as failure:
+        sys.exit(f"block bench: {failure}")
