@@ -113,7 +113,7 @@ def main():
     behavioural = args.behavioural.split()
     corner = corners.from_environment()
     includes = deck.cell_includes(corner, behavioural)
-    maximum_step = 1 / TARGET / 50
+    maximum_step = 1 / TARGET / 100
 
     band, vctrl, slope, at_middle = preset(corner, includes)
     for code, frequency in sorted(at_middle.items()):
