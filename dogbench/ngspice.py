@@ -11,6 +11,8 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted d
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 POINTS = re.compile(r"^Transient timepoints\s*=\s*(\d+)", re.M)
 SECONDS = re.compile(r"^Transient analysis time\s*=\s*([0-9.eE+-]+)", re.M)
+NAN = re.compile(r"non-convergence, node (\S+) is nan", re.I)
+TOO_SMALL = re.compile(r"timestep too small; time = ([0-9.eE+-]+)", re.I)
 FINISHED = "dogbench: run finished"
 
 
@@ -22,7 +24,8 @@ def control_tail():
 def transient(step, stop, record, vectors, maximum=None):
     """The .control block of a transient that writes the named vectors to a record for pllmeas."""
     maximum = step if maximum is None else maximum
-    return (".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
+    # ngdebug makes ngspice name a node that went NaN, which is how a model overflow is told apart
+    return (".control\nset ngdebug\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
             f"tran {step:.3e} {stop:.6e} 0 {maximum:.3e} uic\n"
             f"wrdata {record} {' '.join(vectors)}\n{control_tail()}.endc\n.end\n")
 
@@ -40,6 +43,8 @@ def run(deck, folder, name, minutes=20):
         raise BenchError(f"ngspice {name} ran over {minutes} minutes") from None
     text = done.stdout + done.stderr
     log.write_text(text)
+    if nan := nan_stop(text):
+        raise BenchError(f"ngspice {name} {nan}; see {log}")
     if done.returncode != 0:
         raise BenchError(f"ngspice {name} exited {done.returncode}; see {log}")
     if found := FAILURE.search(text):
@@ -47,6 +52,20 @@ def run(deck, folder, name, minutes=20):
     if FINISHED not in text:
         raise BenchError(f"ngspice {name} stopped before the end of its control block; see {log}")
     return text
+
+
+def nan_stop(text):
+    """How a run stopped on a NaN from the device model, or None where it did not.
+
+    The compiled BSIM-CMG has no voltage limiting, so a wild Newton trial can overflow inside it. ngspice
+    then retries from the NaN values and cuts the step until it gives up, naming a stale node.
+    """
+    nodes = NAN.findall(text)
+    stop = TOO_SMALL.search(text)
+    if not (nodes and stop):
+        return None
+    return (f"stopped on a NaN from the device model at {float(stop[1]) * 1e9:.4f} ns "
+            f"('timestep too small' after non-convergence to NaN, first named node {nodes[0]})")
 
 
 def printed(text, names):
