@@ -1,10 +1,9 @@
 * ldo_tb: regulator start-up on en and the regulated rail under the ring
 
-* corner
-.param vdd=0.7 kr=1 kc=1 cwire=0.15f sigvt=0.025 mmon=0
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
+.include corner.spice
+.param mmon=0
 .include spice/window.inc
+.include cells.spice
 
 * operating point
 .param band=3
@@ -18,11 +17,6 @@
 .csparam ten={ten}
 .csparam toff={toff}
 
-.include build/netlists/ldo.spice
-.include build/netlists/ring.spice
-.include build/netlists/bandcap.spice
-.include build/netlists/obuf.spice
-
 * supply
 Vdd vdd 0 {vdd}
 
@@ -33,8 +27,23 @@ C2 vref 0 {2.7p*kc}
 R1 vref f1 {1.25k*kr}
 C1 f1 0 {53p*kc}
 
-* floor current from the bias cell
-Ifloor vdd ifloor 4u
+* floor current from the bias cell, enabled from the start
+* The bias cell has its own supply source so that i(vdd) still reads the regulator and ring alone.
+Vddbias vdd_bias 0 {vdd}
+Rbiasen vdd_bias bias_en 1k
+Rtap0 tap0 0 500
+Rtap1 tap1 0 500
+* For the bias cell with the vtap selector, use the second Xbias line instead (taps 00 give vmid).
+Xbias bias_en iunit ifloor_bias vtap vdd_bias 0 bias
+*Xbias bias_en tap0 tap1 iunit ifloor_bias vtap vdd_bias 0 bias
+Vfloor ifloor_bias ifloor 0
+
+* A start value on the floor diode keeps the operating point out of a NaN at ss_cold, vc_hi, band 0.
+.nodeset v(ifloor)=0.3
+
+* iunit into a copy of the pump's input diode
+Niunit1 iunit iunit iunit_mid 0 nmos_lvt l=20n nfin=2
+Niunit2 iunit_mid iunit 0 0 nmos_lvt l=20n nfin=2
 
 * en: 25 ps edge behind 300 ohm, low again at toff
 Ven en_drive 0 pwl(0 0 {ten} 0 {ten+25p} {vdd} {toff} {vdd} {toff+25p} 0)
@@ -87,6 +96,7 @@ let v_ref = -1
 let i_dd = 1
 let i_ring = 1
 let i_buf = 1
+let i_floor = -1
 let v_pp = -1
 let t_en = -1
 let t_up = -1
@@ -98,6 +108,7 @@ meas tran v_ref avg v(vref) from=$&t_a to=$&t_b
 meas tran i_dd avg i(vdd) from=$&t_a to=$&t_b
 meas tran i_ring avg i(vring) from=$&t_a to=$&t_b
 meas tran i_buf avg i(vbufrail) from=$&t_a to=$&t_b
+meas tran i_floor avg i(vfloor) from=$&t_a to=$&t_b
 meas tran v_pp pp v(vreg) from=$&t_a to=$&t_b
 meas tran t_en when v(en)=$&half rise=1
 let v_95 = 0.95 * vset
@@ -109,7 +120,7 @@ let t_late = tstop - 0.1n
 meas tran v_off find v(vreg) at=$&t_late
 
 let ok = 1
-if (v_reg < 0) | (v_ref < 0) | (i_dd > 0) | (i_ring < 0) | (i_buf < 0) | (v_pp < 0) | (v_off < 0)
+if (v_reg < 0) | (v_ref < 0) | (i_dd > 0) | (i_ring < 0) | (i_buf < 0) | (i_floor <= 0) | (v_pp < 0) | (v_off < 0)
   let ok = 0
 end
 if (t_en < 0) | (t_up < t_en) | (t_r1 < 0) | (t_r2 <= t_r1)
@@ -128,6 +139,7 @@ let ripple_mv = v_pp * 1e3
 let startup_ns = (t_up - t_en) * 1e9
 let ring_ghz = 3 / (t_r2 - t_r1) / 1e9
 let off_mv = v_off * 1e3
+let ifloor_ua = i_floor * 1e6
 
 echo "vref = $&v_ref"
 echo "vreg = $&v_reg"
@@ -139,6 +151,8 @@ echo "ripple_mv = $&ripple_mv"
 echo "ring_ghz = $&ring_ghz"
 echo "startup_ns = $&startup_ns"
 echo "off_mv = $&off_mv"
+echo "ifloor_ua = $&ifloor_ua"
+echo dogbench: run finished
 quit 0
 .endc
 .end

@@ -1,10 +1,9 @@
 * ring_load: small-signal admittance that the oscillating ring presents to its rail
 
-* corner
-.param vdd=0.7 kr=1 kc=1 cwire=0.15f sigvt=0.025 mmon=0
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
+.include corner.spice
+.param mmon=0
 .include spice/window.inc
+.include cells.spice
 
 * operating point
 .param band=3
@@ -18,10 +17,6 @@
 .csparam tmod0={tmod0}
 .csparam tmod={tmod}
 .csparam vrail={vrail}
-
-.include build/netlists/ring.spice
-.include build/netlists/bandcap.spice
-.include build/netlists/obuf.spice
 
 * rail with a small sine from tmod0 on, and a copy for obuf
 Vreg vreg 0 dc {vrail} sin({vrail} {amod} {fmod} {tmod0})
@@ -103,6 +98,7 @@ echo "fmod_ghz = $&f_mod_ghz"
 echo "i_ma = $&i_ma"
 echo "g_ms = $&g_ms"
 echo "c_pf = $&c_pf"
+echo dogbench: run finished
 quit 0
 .endc
 .end

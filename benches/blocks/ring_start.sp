@@ -1,10 +1,9 @@
 * ring_start: ring and band bank started by a rail ramp, with no initial condition
 
-* corner
-.param vdd=0.7 kr=1 kc=1 cwire=0.15f sigvt=0.025 mmon=0
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
+.include corner.spice
+.param mmon=0
 .include spice/window.inc
+.include cells.spice
 
 * operating point
 .param band=3
@@ -15,10 +14,6 @@
 .csparam tstop={tstop}
 .csparam tramp={tramp}
 .csparam vrail={vrail}
-
-.include build/netlists/ring.spice
-.include build/netlists/bandcap.spice
-.include build/netlists/obuf.spice
 
 * rail ramp, as when the regulator is enabled
 Vreg vreg 0 pwl(0 0 {tramp} {vrail})
@@ -86,6 +81,7 @@ echo "vreg = $&vrail"
 echo "start_ns = $&start_ns"
 echo "f_ghz = $&f_ghz"
 echo "swing_fraction = $&swing"
+echo dogbench: run finished
 quit 0
 .endc
 .end

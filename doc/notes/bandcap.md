@@ -8,6 +8,14 @@ The bank sets the band of the ring. Each ring node carries three binary-weighted
 | band0, band1, band2 | in | band code, bit 0 first, 0 to VDD |
 | vss | supply | ground |
 
+## Schematic
+
+`xschem/bandcap.sch` is drawn by hand with one row per ring node (n1, n2, n3 from the top). Each row holds bits 0, 1 and 2 from left to right, each bit a capacitor with its switch directly below it, so the plate is the short wire between them. The node and the vss rail of each row are wires, and the band bits reach the switch gates by labels. The reasons for the unit and switch sizes stand beside the n1 row, and the other rows refer to it.
+
+The redraw kept every device name, size and net. We netlisted the generated schematic of commit 2877634 and the drawn one with the same commands as for the ring (see the ring notes, with bandcap in place of ring) and compared the sorted device lines. The 18 device lines are identical, and so is the `.subckt bandcap n1 n2 n3 band0 band1 band2 vss` line. The bank is only simulated inside the ring benches, and ring_tb at tt, band 3, vc_mid gave 3.730 GHz with the drawn schematic, as in the code table below.
+
+## Bands
+
 Because the capacitors are linear in the code, the steps are not equal. At tt at vc_mid the frequency falls by 28, 23, 19, 16, 14, 12 and 11% from one code to the next, 17.5% on average, and band 0 runs 3.09 times as fast as band 7 (ring_tb, schematic). The span is between 3.00 and 3.15 at the other corners. Adjacent bands overlap by 77% or more of the narrower band at every corner, since each band alone tunes over a factor of 2.2 (band 0 at ss_hot) to 4.4 (band 2 at ff_cold) across the control window.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |

@@ -8,11 +8,29 @@ The ring is three single-ended inverters on the regulated rail, n1 to n2 to n3 a
 | n1, n2, n3 | inout | ring nodes, swinging 0 to vreg |
 | vss | supply | ground |
 
+## Schematic
+
+`xschem/ring.sch` is drawn by hand. The three stages stand left to right (n1 to n2, n2 to n3, n3 to n1), each with its PMOS pair stacked above the output and its NMOS pair below, and the stage's MOS load to the right of the output. The rails and the stage-to-stage nodes are wires. The bodies and the feedback from n3's stage back to n1 are labels. The size reasons of stage 1 stand beside its devices, and stages 2 and 3 refer to them.
+
+The redraw kept every device name, size and net. We checked it by netlisting the generated schematic of commit 2877634 and the drawn one the way make does, and comparing the sorted device lines (in bash from the repository root, with two scratch folders old and new):
+
+```
+git show 2877634:xschem/ring.sch > old/ring.sch
+cp xschem/ring.sch new/ring.sch
+xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set lvs_netlist 1' -o old old/ring.sch
+xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set lvs_netlist 1' -o new new/ring.sch
+diff <(grep -v -e '^\*' -e '^\.' -e '^$' old/ring.spice | sort) <(grep -v -e '^\*' -e '^\.' -e '^$' new/ring.spice | sort)
+```
+
+The 15 device lines are identical, and so is the `.subckt ring vreg n1 n2 n3 vss` line.
+
+## Sizing
+
 We sized the devices for current and the load for frequency. At a given rail the ring current depends on the fin count and hardly at all on the load, because a heavier load slows the ring by as much as it adds charge per cycle. With 1400 fins the ring draws 4.3 mA at vc_mid (0.445 V) at tt, about 1.9 mW of its own. The fixed load then puts band 0 at 7.0 GHz at vc_mid at tt, which lets the bank reach 5.0 GHz at ss_cold and 3.0 GHz at ff_hot near vc_mid.
 
 ## Measured tuning
 
-All figures below are schematic, from `benches/blocks/ring_tb.sp` with a bench-side ideal rail, obuf on n3 and 10 fF on clk_out. S is d ln f / d ln vreg from ±2% steps of the rail.
+All figures below are schematic, from `benches/blocks/ring_tb.sp` with a bench-side ideal rail, obuf on n3 and 10 fF on clk_out. The block benches run at any corner of the locked table through `make block BENCH=ring_tb CORNER=tt` (likewise for ring_load and ring_start). S is d ln f / d ln vreg from ±2% steps of the rail.
 
 | Corner | vc_mid (V) | Band 0 at vc_mid (GHz) | Band 7 at vc_mid (GHz) | S at vc_mid, band 3 | Current at vc_mid (mA) | Range over the window (GHz) |
 |---|---|---|---|---|---|---|
@@ -28,6 +46,8 @@ At this rail the kit's LVT devices show temperature inversion. At vc_mid ss_cold
 
 Stacking costs area, not gain. A sizing run with single 700-fin devices in place of the 1400-fin pairs (same current) gave S of 2.20 against 2.23 at tt and 2.98 against 3.04 at ss_cold (band 3 at vc_mid, schematic), so S is set by the threshold of the LVT devices and not by the series pairs.
 
+After the redraw, ring_tb at tt (band 3, vc_mid) gave 3.730 GHz, 4.32 mA, 52.3% duty and a swing of -10 to 438 mV, the same as the table and the bank's code table (make block, tt, drawn schematic).
+
 ## Load on the regulator
 
 `benches/blocks/ring_load.sp` puts a 5 mV sine on the rail and demodulates the rail current under a Hann window. It gives the conductance and capacitance that the running ring presents to vreg. At tt, band 3, vc_mid it reads 35.7 mS and 0.63 pF at 300 MHz and 36.3 mS and 0.61 pF at 1 GHz. The conductance agrees with the static dI/dvreg of 35.6 mS from ring_tb. The capacitance grows with the band, since the bank capacitance reaches the rail through the conducting PMOS.
@@ -40,11 +60,11 @@ Stacking costs area, not gain. A sizing run with single 700-fin devices in place
 | ff_cold | 0.27 to 0.44 pF | 0.65 to 1.46 pF |
 | ff_hot | 0.32 to 0.45 pF | 1.00 to 1.48 pF |
 
-These are at 1 GHz, schematic. Where the ring runs below the modulation frequency (band 7 at vc_lo at the cold corners) the figure is only a rough guide.
+These are at 1 GHz, schematic. Where the ring runs below the modulation frequency (band 7 at vc_lo at the cold corners) the figure is only a rough guide. The converted bench at tt, band 3, vc_mid gave 36.30 mS, 0.606 pF and 4.32 mA at 1 GHz after the redraw (make block, tt, drawn schematic), as before.
 
 ## Start-up
 
-`benches/blocks/ring_start.sp` ramps the rail from 0 in 1 ns with no initial condition. The ring starts from a 0.1 fC seed on n1, about the kT/C noise of a node, and from whatever the ramp couples in. At vc_mid it reaches full swing 0.5 ns after the ramp at tt and 1.9 ns at ss_cold (band 3). At vc_lo the growth is slow at the cold corners: 5.8 ns at ss_cold in band 0, 14.4 ns at ff_cold in band 7, and 23.6 ns at ss_cold in band 7 in an 80 ns run. All are schematic, and the times shift with the size of the first disturbance. A closed-loop bench that starts the ring at a low rail should therefore kick it with an initial condition, as ring_tb does.
+`benches/blocks/ring_start.sp` ramps the rail from 0 in 1 ns with no initial condition. The ring starts from a 0.1 fC seed on n1, about the kT/C noise of a node, and from whatever the ramp couples in. At vc_mid it reaches full swing 0.5 ns after the ramp at tt and 1.9 ns at ss_cold (band 3). At vc_lo the growth is slow at the cold corners: 5.8 ns at ss_cold in band 0, 14.4 ns at ff_cold in band 7, and 23.6 ns at ss_cold in band 7 in an 80 ns run. All are schematic, and the times shift with the size of the first disturbance. A closed-loop bench that starts the ring at a low rail should therefore kick it with an initial condition, as ring_tb does. The converted bench in band 3 at vc_mid gave 0.51 ns (3.730 GHz) at tt and 1.93 ns (2.823 GHz) at ss_cold after the redraw (make block, drawn schematic).
 
 ## Design failures
 
@@ -58,4 +78,4 @@ These are at 1 GHz, schematic. Where the ring runs below the modulation frequenc
 
 ## Not covered yet
 
-Mismatch (mmon=1) and doubled wire loads have not been run on the ring. The wire load tool adds nothing to n1, n2 and n3 because they are ports of both cells, and 0.15 fF would be lost against about 1 pF a node anyway. The ring has only been run on an ideal rail here, not behind the regulator. There is no layout, and an extracted ring usually runs well below its schematic, so the band set has to be checked again once there is one.
+After the redraw only band 3 at vc_mid has been rerun, at tt for ring_tb, ring_load and ring_start and at ss_cold for ring_start. The other corners, bands and rail points in the tables come from the generated schematic, which netlists to the same devices. Mismatch (mmon=1) and doubled wire loads have not been run on the ring. The wire load tool adds nothing to n1, n2 and n3 because they are ports of both cells, and 0.15 fF would be lost against about 1 pF a node anyway. The ring's own benches use an ideal rail, and behind the regulator it has only been run in ldo_tb (see the ldo notes). There is no layout, and an extracted ring usually runs well below its schematic, so the band set has to be checked again once there is one.
