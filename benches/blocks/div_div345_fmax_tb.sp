@@ -1,12 +1,11 @@
-* dogpll div345 speed: highest input frequency divided correctly by 3, 4 and 5
+* div_div345_fmax_tb: highest input frequency that div345 divides correctly by 3, 4 and 5
 
-* corner
-.param vdd=0.7 kr=1 kc=1 cwire=0.15f sigvt=0.025 mmon=0
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
+.include corner.spice
+.param mmon=0
+.include spice/window.inc
+.include cells.spice
 
 .options method=trap
-.include build/netlists/div345.spice
 
 .param per=250p code=0
 .param edge={min(25p, per/5)}
@@ -44,6 +43,8 @@ xn1 fb vdd up1 vdd vss nand2
 xn2 fb vdd up2 vdd vss nand2
 
 .control
+set noaskquit
+let failed = 0
 * Search upwards in coarse steps, then again from the last pass in fine steps.
 let fine = 1.02
 let coarse = 1.25
@@ -71,11 +72,18 @@ foreach label m3 m4 m5
     let t1 = -1
     let t2 = -1
     let t3 = -1
-    meas tran t1 when v(fb)=$&vh rise=1 td=$&tskip
-    meas tran t2 when v(fb)=$&vh rise=5 td=$&tskip
-    meas tran t3 when v(fb)=$&vh rise=9 td=$&tskip
-    let ok = (t3 gt 0)
+    * Count the rising edges first, because a failed meas prints an error that stops the runner.
+    let npts = length(time)
+    let last = npts - 1
+    let before = npts - 2
+    let late = time gt tskip
+    let above = v(fb) gt vh
+    let rises = mean(late[1,$&last] * above[1,$&last] * (1 - above[0,$&before])) * last
+    let ok = (rises gt 8.5)
     if ok gt 0
+      meas tran t1 when v(fb)=$&vh rise=1 td=$&tskip
+      meas tran t2 when v(fb)=$&vh rise=5 td=$&tskip
+      meas tran t3 when v(fb)=$&vh rise=9 td=$&tskip
       meas tran qmax max v(fb) from=$&t1 to=$&t3
       meas tran qmin min v(fb) from=$&t1 to=$&t3
       let r1 = (t2 - t1)/(4*modulus*per)
@@ -98,8 +106,17 @@ foreach label m3 m4 m5
     end
   end
   let fmax_ghz = fpass/1e9
+  if fpass eq 0
+    let failed = failed + 1
+  end
   echo "div345_fmax_ghz_$label = $&fmax_ghz"
   let selcode = selcode + 1
 end
+if failed gt 0
+  echo "div_div345_fmax_tb: a ratio did not divide at the first frequency"
+  quit 1
+end
+echo dogbench: run finished
+quit 0
 .endc
 .end

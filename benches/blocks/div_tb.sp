@@ -1,13 +1,11 @@
-* dogpll divider chain: tspc2, tspc2 and div345 from a 25 ps clock into PFD inputs
+* div_tb: tspc2, tspc2 and div345 from a 25 ps clock into PFD inputs
 
-* corner
-.param vdd=0.7 kr=1 kc=1 cwire=0.15f sigvt=0.025 mmon=0
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
+.include corner.spice
+.param mmon=0
+.include spice/window.inc
+.include cells.spice
 
 .options method=trap
-.include build/netlists/tspc2.spice
-.include build/netlists/div345.spice
 
 .param per=250p code=1
 .param edge={min(25p, per/5)}
@@ -50,6 +48,8 @@ xn1 fb vdd up1 vdd vss nand2
 xn2 fb vdd up2 vdd vss nand2
 
 .control
+set noaskquit
+let failed = 0
 compose codes values 0 1 2 0 1 2 0 1 2
 compose freqs values 3e9 4e9 5e9 8e9 8e9 8e9 12e9 12e9 12e9
 let k = 0
@@ -115,9 +115,13 @@ foreach label m3_3g m4_4g m5_5g m3_8g m4_8g m5_8g m3_12g m4_12g m5_12g
   meas tran e10 when v(fb)=$&v10 rise=1 td=$&tskip
   meas tran e90 when v(fb)=$&v90 rise=1 td=$&e10
   let rise_ps = 1e12*(e90 - e10)
+  let idiv = 1
   meas tran idiv avg i(vddiv) from=$&f1 to=$&f5
   let supply_ua = -1e6*idiv
   let ok = (abs(ratio - modulus) lt 0.02) * (f5 gt 0)
+  if ok eq 0
+    let failed = failed + 1
+  end
   echo "ok_$label = $&ok"
   echo "ratio_$label = $&ratio"
   echo "duty_pct_$label = $&duty"
@@ -127,5 +131,12 @@ foreach label m3_3g m4_4g m5_5g m3_8g m4_8g m5_8g m3_12g m4_12g m5_12g
   echo "vdd_ua_$label = $&supply_ua"
   let k = k + 1
 end
+echo "failed = $&failed"
+if failed gt 0
+  echo "div_tb: a code or frequency did not divide by its ratio"
+  quit 1
+end
+echo dogbench: run finished
+quit 0
 .endc
 .end

@@ -1,12 +1,11 @@
-* dogpll tspc2 speed: highest input frequency that is divided by 2 correctly
+* div_tspc2_fmax_tb: highest input frequency that tspc2 divides by 2 correctly
 
-* corner
-.param vdd=0.7 kr=1 kc=1 cwire=0.15f sigvt=0.025 mmon=0
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
+.include corner.spice
+.param mmon=0
+.include spice/window.inc
+.include cells.spice
 
 .options method=trap
-.include build/netlists/tspc2.spice
 
 .param per=250p
 .param edge={min(25p, per/5)}
@@ -33,6 +32,7 @@ xt2 q1 q2 rst vdd vss tspc2
 cq2 q2 0 1f
 
 .control
+set noaskquit
 * Search upwards in coarse steps, then again from the last pass in fine steps.
 let fine = 1.02
 let coarse = 1.15
@@ -56,11 +56,18 @@ while going gt 0
   let t1 = -1
   let t2 = -1
   let t3 = -1
-  meas tran t1 when v(q1)=$&vh rise=1 td=$&tskip
-  meas tran t2 when v(q1)=$&vh rise=5 td=$&tskip
-  meas tran t3 when v(q1)=$&vh rise=9 td=$&tskip
-  let ok = (t3 gt 0)
+  * Count the rising edges first, because a failed meas prints an error that stops the runner.
+  let npts = length(time)
+  let last = npts - 1
+  let before = npts - 2
+  let late = time gt tskip
+  let above = v(q1) gt vh
+  let rises = mean(late[1,$&last] * above[1,$&last] * (1 - above[0,$&before])) * last
+  let ok = (rises gt 8.5)
   if ok gt 0
+    meas tran t1 when v(q1)=$&vh rise=1 td=$&tskip
+    meas tran t2 when v(q1)=$&vh rise=5 td=$&tskip
+    meas tran t3 when v(q1)=$&vh rise=9 td=$&tskip
     meas tran qmax max v(q1) from=$&t1 to=$&t3
     meas tran qmin min v(q1) from=$&t1 to=$&t3
     let r1 = (t2 - t1)/(4*2*per)
@@ -84,5 +91,11 @@ while going gt 0
 end
 let tspc2_fmax_ghz = fpass/1e9
 echo "tspc2_fmax_ghz = $&tspc2_fmax_ghz"
+if fpass eq 0
+  echo "div_tspc2_fmax_tb: tspc2 did not divide at the first frequency"
+  quit 1
+end
+echo dogbench: run finished
+quit 0
 .endc
 .end

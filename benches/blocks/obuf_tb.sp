@@ -1,39 +1,27 @@
-* dogpll obuf: duty, delay and supply current from a ring-like vreg-domain input
+* obuf_tb: duty, delay, supply current and input load from a ring-like vreg-domain input
 
-* corner
-.param vdd=0.7 kr=1 kc=1 cwire=0.15f sigvt=0.025 mmon=0
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-
-.options method=trap
+.include corner.spice
+.param mmon=0
 .include spice/window.inc
-.include build/netlists/obuf.spice
-.include build/netlists/tspc2.spice
+.include cells.spice
 
-* rail: 0 vc_lo, 1 vc_mid, 2 vc_hi, 3 vdd, 4 ring stopped
+* rail: 0 vc_lo, 1 vc_mid, 2 vc_hi, 3 vdd, 4 ring stopped (vreg at 0)
 .param rail=1 per=250p
 .param vrail={rail==0 ? vc_lo : (rail==1 ? vc_mid : (rail==2 ? vc_hi : (rail==3 ? vdd : 0)))}
-.param edge={min(25p, per/5)}
-
-.subckt benchinv a y vdd vss fins=3
-Np y a vdd vdd pmos_lvt l=20n nfin={fins}
-Nn y a vss vss nmos_lvt l=20n nfin={fins}
-.ends
+.param edge={per/4}
 
 * supplies
 * The supply ramps from zero because the dynamic nodes of the TSPC load float at a DC point.
 vdd vdd 0 pwl(0 0 50p {vdd})
 vddb vddb 0 pwl(0 0 50p {vdd})
 vreg vreg 0 {vrail}
-vregb vregb 0 {vrail}
 vss vss 0 0
 vrst rst 0 0
 
-* ring stand-in: a vreg inverter whose load gives the slow edges of a ring node
+* ring stand-in: 50% trapezoid with ring-like edges behind 300 ohm, on the ring node load
 vstim src 0 pulse(0 {vrail} 0 {edge} {edge} {per/2-edge} {per})
-rstim src gate 300
-xring gate n3 vregb vss benchinv fins=16
-cn3 n3 0 {per/250p*(rail==0 ? 12f : 24f)}
+rstim src n3 300
+cn3 n3 0 20f
 
 * obuf with its loads: the link input and the first divider stage
 xbuf n3 vreg clk_out clk_div vdd vss obuf
@@ -41,19 +29,23 @@ cload clk_out 0 10f
 xt1 clk_div q1 rst vddb vss tspc2
 xt2 q1 q2 rst vddb vss tspc2
 
+* input load: a second cell on its own supplies, its input stepped by 0 to vc_mid in 50 ps at 1 ns
+vddl vddl 0 pwl(0 0 50p {vdd})
+vregl vregl 0 {vc_mid}
+vinl inl 0 pwl(0 0 1n 0 1.05n {vc_mid})
+xload inl vregl outl divl vddl vss obuf
+cloadl outl 0 10f
+
+.options method=trap
+.tran 1p 3n
+
 .control
+set noaskquit
+let failed = 0
 compose rails values 0 0 1 2 2 3
 compose freqs values 3e9 5e9 4e9 5e9 8e9 10e9
 let k = 0
 foreach label lo_3g lo_5g mid_4g hi_5g hi_8g rail_10g
-  let duty = -1
-  let duty_div = -1
-  let duty_in = -1
-  let edge_in = -1
-  let delay_ps = -1
-  let supply_ua = -1
-  let rail_ua = -1
-  let power_uw = -1
   let railnow = rails[k]
   let per = 1/freqs[k]
   alterparam rail = $&railnow
@@ -94,24 +86,17 @@ foreach label lo_3g lo_5g mid_4g hi_5g hi_8g rail_10g
   meas tran nf1 when v(n3)=$&vrh fall=1 td=$&nr1
   meas tran nr2 when v(n3)=$&vrh rise=2 td=$&tsettle
   let duty_in = 100*(nf1 - nr1)/(nr2 - nr1)
-  let v10 = 0.2*vrh
-  let v90 = 1.8*vrh
-  let e10 = -1
-  let e90 = -1
-  meas tran e10 when v(n3)=$&v10 rise=1 td=$&tsettle
-  meas tran e90 when v(n3)=$&v90 rise=1 td=$&e10
-  let edge_in = 100*(e90 - e10)/per
 
   * delay from n3 to clk_out, averaged over both edges
-  * Each output edge is searched from half a period before its input edge, because the coupled
-  * stage switches at the average of n3 and can lead the vreg/2 crossing when the edges are slow.
-  let out_rise = -1
+  * clk_out is inverted from n3. Each output edge is searched from half a period before its
+  * input edge, because the coupled stage can switch before the vreg/2 crossing of a slow edge.
   let out_fall = -1
-  let rise_from = nr1 - per/2
-  let fall_from = nf1 - per/2
-  meas tran out_rise when v(clk_out)=$&vh rise=1 td=$&rise_from
+  let out_rise = -1
+  let fall_from = nr1 - per/2
+  let rise_from = nf1 - per/2
   meas tran out_fall when v(clk_out)=$&vh fall=1 td=$&fall_from
-  let delay_ps = 1e12*((out_rise - nr1) + (out_fall - nf1))/2
+  meas tran out_rise when v(clk_out)=$&vh rise=1 td=$&rise_from
+  let delay_ps = 1e12*((out_fall - nr1) + (out_rise - nf1))/2
 
   * swing of clk_out and current of the obuf supplies over whole cycles
   let tend = tr1 + 4*per
@@ -119,8 +104,11 @@ foreach label lo_3g lo_5g mid_4g hi_5g hi_8g rail_10g
   meas tran omin min v(clk_out) from=$&tr1 to=$&tend
   meas tran ivdd avg i(vdd) from=$&tr1 to=$&tend
   meas tran ivreg avg i(vreg) from=$&tr1 to=$&tend
-  let ok = (tr1 gt 0) * (tf1 gt 0) * (tr2 gt 0) * (nr2 gt 0) * (out_rise gt 0) * (dr2 gt 0)
+  let ok = (tr1 gt 0) * (tf1 gt 0) * (tr2 gt 0) * (nr2 gt 0) * (out_rise gt 0) * (out_fall gt 0) * (dr2 gt 0)
   let ok = ok * (omax gt 1.8*vh) * (omin lt 0.2*vh) * (abs(fout*per - 1) lt 0.01)
+  if (ok eq 0) | (duty lt 45) | (duty gt 55)
+    let failed = failed + 1
+  end
   let supply_ua = -1e6*ivdd
   let rail_ua = -1e6*ivreg
   let power_uw = -1e6*(ivdd*2*vh + ivreg*2*vrh)
@@ -128,7 +116,6 @@ foreach label lo_3g lo_5g mid_4g hi_5g hi_8g rail_10g
   echo "duty_pct_$label = $&duty"
   echo "duty_div_pct_$label = $&duty_div"
   echo "duty_in_pct_$label = $&duty_in"
-  echo "edge_in_pct_$label = $&edge_in"
   echo "delay_ps_$label = $&delay_ps"
   echo "vdd_ua_$label = $&supply_ua"
   echo "vreg_ua_$label = $&rail_ua"
@@ -136,13 +123,28 @@ foreach label lo_3g lo_5g mid_4g hi_5g hi_8g rail_10g
   let k = k + 1
 end
 
-* ring stopped: the chain rests near its trip points
+* ring stopped, vreg at 0: the footer holds y high and the chain rests
 alterparam rail = 4
 alterparam per = 250e-12
 reset
 tran 1e-12 3e-9 0 1e-12
 meas tran istop avg i(vdd) from=2e-9 to=3e-9
+meas tran ystop min v(xbuf.y) from=2e-9 to=3e-9
 let stop_ua = -1e6*istop
 echo "vdd_ua_stopped = $&stop_ua"
+echo "y_stopped = $&ystop"
+
+* input load, from the charge of the step edge and 20 ps after it
+meas tran qin integ i(vinl) from=0.99e-9 to=1.07e-9
+let cin_ff = -1e15*qin/v(vregl)[0]
+echo "cin_ff = $&cin_ff"
+
+echo "failed = $&failed"
+if failed gt 0
+  echo "obuf_tb: a point failed its measurement or the 45 to 55% duty budget"
+  quit 1
+end
+echo dogbench: run finished
+quit 0
 .endc
 .end
