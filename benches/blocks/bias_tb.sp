@@ -1,67 +1,121 @@
-* dogpll bias: start-up, iunit into the pump, ifloor into a regulator diode, vmid, precharge of the loop filter, supply current
+* bias_tb: iunit and ifloor into their loads, tap voltages, supply and disabled current, start-up after en
 
-* corner (tt here; ss, ff and the other rows of the corner table by editing these three lines)
-.param vdd=0.70 kr=1 kc=1 cwire=0.15f sigvt=0.025 mmon=0
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
+.include corner.spice
+.param mmon=0
+.include spice/window.inc
+.include cells.spice
 
-.include /work/main/spice/window.inc
-.include /work/main/build/netlists/bias.spice
-.include /work/main/build/netlists/cp.spice
-.include /work/main/build/netlists/lpf.spice
-.options method=trap
+.csparam vcmid={vc_mid}
+.csparam kr={kr}
 
-* supplies; only vs feeds the cell
-vs vdd 0 pwl(0 0 20n {vdd})
-vsx vddx 0 pwl(0 0 20n {vdd})
-vlo lo 0 0
+Vdd vdd 0 pwl(0 0 20n {vdd})
 
-* enable from a driver behind 1 kohm, 2 fF at the pin
-ven ens 0 pwl(0 0 100n 0 101n {vdd})
-ren ens en 1k
-cen en 0 2f
+* en and the tap code from logic drivers behind 1 kohm, 2 fF at each pin
+Ven endrive 0 pwl(0 0 100n 0 100.03n {vdd})
+Ren endrive en 1k
+Cen en 0 2f
+* codes 00, 01, 10, 11 for 1.2 us each
+Vtap0 drive0 0 pwl(0 0 1.2u 0 1.20003u {vdd} 2.4u {vdd} 2.40003u 0 3.6u 0 3.60003u {vdd})
+Vtap1 drive1 0 pwl(0 0 2.4u 0 2.40003u {vdd})
+Rtap0 drive0 tap0 1k
+Rtap1 drive1 tap1 1k
+Ctap0 tap0 0 2f
+Ctap1 tap1 0 2f
 
-xb en iu ifl vm vdd 0 bias
+Xbias en tap0 tap1 iunit ifloor vtap vdd 0 bias
 
-* pump diode, idle at code 15; ammeter on iunit
-viu iu iuc 0
-xc lo vddx lo vddx vddx vddx vddx vddx lo iuc vc vddx 0 cp
+* iunit into a copy of the pump's input stack (two 2-fin diodes, two on switches)
+Viunit iunit pdiode 0
+Npd1 pdiode pdiode pd1 0 nmos_lvt l=20n nfin=2
+Npd2 pd1 pdiode pd2 0 nmos_lvt l=20n nfin=2
+Npd3 pd2 vdd pd3 0 nmos_lvt l=20n nfin=2
+Npd4 pd3 vdd 0 0 nmos_lvt l=20n nfin=2
+Cpd pdiode 0 {0.5p*kc}
 
-* regulator floor diode, 2 fins
-vif ifl ifd 0
-nfl ifd ifd 0 0 nmos_lvt l=20n nfin=2
+* ifloor into the regulator's 2-fin diode
+Vifloor ifloor fdiode 0
+Nfd fdiode fdiode 0 0 nmos_lvt l=20n nfin=2
 
-* loop filter from empty, precharge at 500 ns
-vpr prs 0 pwl(0 0 500n 0 501n {vdd})
-rpr prs pre 1k
-xf vc pre vm vddx 0 lpf
+* loop filter on vtap with the precharge open, on its own supply
+Vddf vddf 0 pwl(0 0 20n {vdd})
+Vpre pre 0 0
+Xlpf vctrl pre vtap vddf 0 lpf
 
-.csparam vtarget={vc_mid}
-.csparam vstart={vc_mid - 0.005}
-.tran 0.1n 1500n 0 0.02n uic
+.options method=trap reltol=1e-5
 
 .control
-run
-let isup = -i(vs)
-meas tran i_unit avg i(viu) from=1400n to=1500n
-meas tran i_floor avg i(vif) from=1400n to=1500n
-meas tran v_mid avg v(vm) from=1400n to=1500n
-meas tran i_on avg isup from=1400n to=1500n
-meas tran i_off avg isup from=60n to=95n
-meas tran t_on when v(vm)=$&vstart rise=1
-let vcerr = abs(v(vc) - v(vm))
-meas tran t_pre when vcerr=0.005 fall=last
-if length(i_on) = 0
-  echo bias_tb failed
+set noaskquit
+tran 0.1n 4.8u 0 0.2n uic
+
+let isupply = -i(vdd)
+meas tran i_off avg isupply from=60n to=95n
+meas tran i_on avg isupply from=1.1u to=1.2u
+meas tran iu avg i(viunit) from=1.1u to=1.2u
+meas tran ifl avg i(vifloor) from=1.1u to=1.2u
+meas tran vmid avg v(vtap) from=1.1u to=1.2u
+meas tran vlow avg v(vtap) from=2.3u to=2.4u
+meas tran vhigh avg v(vtap) from=3.5u to=3.6u
+meas tran vmid11 avg v(vtap) from=4.7u to=4.8u
+meas tran vstring avg v(xbias.vmid) from=1.1u to=1.2u
+meas tran vr avg v(xbias.vr) from=1.1u to=1.2u
+meas tran iu01 avg i(viunit) from=2.3u to=2.4u
+meas tran iu10 avg i(viunit) from=3.5u to=3.6u
+meas tran iu11 avg i(viunit) from=4.7u to=4.8u
+meas tran iu_glitch_min min i(viunit) from=1.1u to=4.8u
+meas tran iu_glitch_max max i(viunit) from=1.1u to=4.8u
+if (iu le 0) | (vmid le 0) | (vmid11 le 0)
+  echo "bias_tb: the cell did not start"
   quit 1
 end
-let iunit_ua = 1e6 * i_unit
-let ifloor_ua = 1e6 * i_floor
-let vmid_err_mv = 1e3 * (v_mid - vtarget)
+
+* start-up: iunit within 1% and vtap within 1 mV of their settled values
+let iu_dev = abs(i(viunit) / iu - 1)
+let vt_dev = abs(v(vtap) - vmid)
+meas tran t_iu when iu_dev=0.01 fall=last from=100n to=1.1u
+meas tran t_vt when vt_dev=1m fall=last from=100n to=1.1u
+
+let iunit_ua = 1e6 * iu
+let ifloor_ua = 1e6 * ifl
+let iunit_vs_rp = iu / (vstring / (222.5k * kr))
+let iu_codes = vector(4)
+let iu_codes[0] = iu
+let iu_codes[1] = iu01
+let iu_codes[2] = iu10
+let iu_codes[3] = iu11
+let iunit_code_spread_pct = 100 * (maximum(iu_codes) - minimum(iu_codes)) / iu
+let iunit_glitch_pct = 100 * max(iu_glitch_max - iu, iu - iu_glitch_min) / iu
+let vr_err_mv = 1e3 * (vr - vstring)
+let vmid_err_mv = 1e3 * (vmid - vcmid)
+let vmid11_err_mv = 1e3 * (vmid11 - vcmid)
+let string_err_mv = 1e3 * (vstring - vcmid)
+let buffer_offset_mv = 1e3 * (vmid - vstring)
+let step_high_mv = 1e3 * (vhigh - vmid)
+let step_low_mv = 1e3 * (vmid - vlow)
 let supply_ua = 1e6 * i_on
 let disabled_na = 1e9 * i_off
-let startup_ns = 1e9 * (t_on - 100n)
-let precharge_ns = 1e9 * (t_pre - 500n)
-print iunit_ua ifloor_ua v_mid vmid_err_mv supply_ua disabled_na startup_ns precharge_ns
+let startup_iunit_ns = 1e9 * (t_iu - 100n)
+let startup_vtap_ns = 1e9 * (t_vt - 100n)
+
+echo "iunit_ua = $&iunit_ua"
+echo "ifloor_ua = $&ifloor_ua"
+echo "iunit_vs_rp = $&iunit_vs_rp"
+echo "iunit_code_spread_pct = $&iunit_code_spread_pct"
+echo "iunit_glitch_pct = $&iunit_glitch_pct"
+echo "vr_err_mv = $&vr_err_mv"
+echo "vmid_v = $&vmid"
+echo "vmid_err_mv = $&vmid_err_mv"
+echo "vmid11_err_mv = $&vmid11_err_mv"
+echo "string_err_mv = $&string_err_mv"
+echo "buffer_offset_mv = $&buffer_offset_mv"
+echo "vlow_v = $&vlow"
+echo "vhigh_v = $&vhigh"
+echo "step_high_mv = $&step_high_mv"
+echo "step_low_mv = $&step_low_mv"
+echo "supply_ua = $&supply_ua"
+echo "disabled_na = $&disabled_na"
+echo "startup_iunit_ns = $&startup_iunit_ns"
+echo "startup_vtap_ns = $&startup_vtap_ns"
+echo dogbench: run finished
+quit 0
 .endc
 .end

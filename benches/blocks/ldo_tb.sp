@@ -33,9 +33,7 @@ Vddbias vdd_bias 0 {vdd}
 Rbiasen vdd_bias bias_en 1k
 Rtap0 tap0 0 500
 Rtap1 tap1 0 500
-* For the bias cell with the vtap selector, use the second Xbias line instead (taps 00 give vmid).
-Xbias bias_en iunit ifloor_bias vtap vdd_bias 0 bias
-*Xbias bias_en tap0 tap1 iunit ifloor_bias vtap vdd_bias 0 bias
+Xbias bias_en tap0 tap1 iunit ifloor_bias vtap vdd_bias 0 bias
 Vfloor ifloor_bias ifloor 0
 
 * A start value on the floor diode keeps the operating point out of a NaN at ss_cold, vc_hi, band 0.

@@ -1,61 +1,134 @@
-* dogpll lpf: precharge from 0 V through the bias cell, and leakage of the open precharge gate
+* lpf_tb: precharge switch resistance when closed and vctrl leakage when open, over the control window
 
-* corner (tt here; ss, ff and the other rows of the corner table by editing these three lines)
-.param vdd=0.70 kr=1 kc=1 cwire=0.15f sigvt=0.025 mmon=0
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
+.include corner.spice
+.param mmon=0
+.include spice/window.inc
+.include cells.spice
 
-.include /work/main/spice/window.inc
-.include /work/main/build/netlists/lpf.spice
-.include /work/main/build/netlists/bias.spice
-.include /work/main/build/netlists/cp.spice
+.param vset={vc_mid}
+.param vtapset={vc_mid}
+.param prelevel=0
+.csparam vclo={vc_lo}
+.csparam vchi={vc_hi}
+.csparam vcmid={vc_mid}
+
+Vdd vdd 0 {vdd}
+Vpre predrive 0 {prelevel*vdd}
+Rpre predrive pre 1k
+
+* vctrl and vtap from sources, with ammeters
+Vset vsource 0 {vset}
+Vmeter vsource vctrl 0
+Vtap vtap 0 {vtapset}
+
+Xlpf vctrl pre vtap vdd 0 lpf
+
+* ten more cells, open, for the leakage with threshold mismatch (mmon is raised after the nominal runs)
+.subckt sample vset vtap vdd
+Vmeter vset vctrl 0
+Xlpf vctrl 0 vtap vdd 0 lpf
+.ends
+X1 vsource vtap vdd sample
+X2 vsource vtap vdd sample
+X3 vsource vtap vdd sample
+X4 vsource vtap vdd sample
+X5 vsource vtap vdd sample
+X6 vsource vtap vdd sample
+X7 vsource vtap vdd sample
+X8 vsource vtap vdd sample
+X9 vsource vtap vdd sample
+X10 vsource vtap vdd sample
+
 .options method=trap
 
-vs vdd 0 pwl(0 0 10n {vdd})
-ven ens 0 pwl(0 0 20n 0 45n {vdd})
-ren ens en 200
-vpr prs 0 pwl(0 0 300n 0 325n {vdd})
-rpr prs pre 200
-vlo lo 0 0
-
-* bias feeds the pump and a floor-current stand-in for the regulator
-xb en iu ifl vm vdd 0 bias
-vif ifl 0 0.35
-xc lo vdd lo vdd vdd vdd vdd vdd lo iu vc vdd 0 cp
-
-* filter under test, starting empty
-xf vc pre vm vdd 0 lpf
-
-* open gate at both ends of the window, vmid from a source
-vmx vmx 0 {vc_mid}
-vlk1 lk1 0 {vc_lo}
-vlk2 lk2 0 {vc_hi}
-vak1 lk1 f1 0
-vak2 lk2 f2 0
-xl1 f1 lo vmx vdd 0 lpf
-xl2 f2 lo vmx vdd 0 lpf
-
-.csparam vtarget={vc_mid}
-.tran 0.2n 1300n 0 0.2n uic
-
 .control
-run
-let err = abs(v(vc) - v(vm))
-let errz = abs(v(xf.vz) - v(vm))
-meas tran vmid_end avg v(vm) from=1250n to=1300n
-meas tran t_band when err=5m td=300n fall=1
-meas tran t_bandz when errz=5m td=300n fall=1
-meas tran leak_lo avg i(vak1) from=1200n to=1300n
-meas tran leak_hi avg i(vak2) from=1200n to=1300n
-if length(leak_hi) = 0
-  echo lpf_tb failed
+set noaskquit
+let points = 8
+let rmax = 0
+let rmin = 1e9
+let vrmax = 0
+let leakmax = 0
+let vleakmax = 0
+let leakmc = 0
+let failures = 0
+
+* closed switch, 1 mV across it at each point of the window
+alterparam prelevel = 1
+let k = 0
+while k lt points
+  let vnow = vclo + (vchi - vclo) * k / (points - 1)
+  let vplus = vnow + 1m
+  alterparam vtapset = $&vnow
+  alterparam vset = $&vplus
+  reset
+  op
+  let ion = i(vmeter)
+  if ion le 0
+    let failures = failures + 1
+  else
+    let ron = 1m / ion
+    echo "closed at $&vnow: $&ron ohm"
+    if ron gt rmax
+      let rmax = ron
+      let vrmax = vnow
+    end
+    if ron lt rmin
+      let rmin = ron
+    end
+  end
+  let k = k + 1
+end
+
+* open switch, vtap at vc_mid as in tracking, vctrl across the window
+alterparam prelevel = 0
+alterparam vtapset = $&vcmid
+let k = 0
+while k lt points
+  let vnow = vclo + (vchi - vclo) * k / (points - 1)
+  alterparam vset = $&vnow
+  reset
+  op
+  let ileak = abs(i(vmeter))
+  echo "open at $&vnow: $&ileak A"
+  if ileak gt leakmax
+    let leakmax = ileak
+    let vleakmax = vnow
+  end
+  let k = k + 1
+end
+
+* the same with mismatch, worst of the ten cells; the header's seed is applied again at each reset
+alterparam mmon = 1
+let k = 0
+while k lt points
+  let vnow = vclo + (vchi - vclo) * k / (points - 1)
+  alterparam vset = $&vnow
+  reset
+  op
+  foreach n 1 2 3 4 5 6 7 8 9 10
+    let ileak = abs(i(v.x{$n}.vmeter))
+    if ileak gt leakmc
+      let leakmc = ileak
+    end
+  end
+  let k = k + 1
+end
+
+let ron_max_ohm = rmax
+let ron_min_ohm = rmin
+let leak_max_na = leakmax * 1e9
+echo "ron_max_ohm = $&ron_max_ohm"
+echo "ron_max_at_v = $&vrmax"
+echo "ron_min_ohm = $&ron_min_ohm"
+echo "leak_max_na = $&leak_max_na"
+echo "leak_max_at_v = $&vleakmax"
+let leak_mismatch_max_na = leakmc * 1e9
+echo "leak_mismatch_max_na = $&leak_mismatch_max_na"
+echo "failures = $&failures"
+if failures gt 0
   quit 1
 end
-let precharge_ns = 1e9 * (t_band - 300n)
-let precharge_c1_ns = 1e9 * (t_bandz - 300n)
-let vmid_err_mv = 1e3 * (vmid_end - vtarget)
-let leak_lo_na = 1e9 * leak_lo
-let leak_hi_na = 1e9 * leak_hi
-print precharge_ns precharge_c1_ns vmid_err_mv leak_lo_na leak_hi_na
+echo dogbench: run finished
+quit 0
 .endc
 .end
