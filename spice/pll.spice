@@ -1,13 +1,13 @@
 * dogpll top level
 
-.subckt pll ref clk_out fb band0 band1 band2 trim0 trim1 trim2 trim3 trim4 sel0 sel1
-+ bias_en ldo_en pre div_rst vdd vss
+.subckt pll ref clk_out fb band0 band1 band2 trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1
++ tap0 tap1 bias_en ldo_en pre div_rst vdd vss
 
 * phase detector and pump
 Xpfd ref fb up upb dn dnb vdd vss pfd
-Xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 iunit vctrl vdd vss cp
-Xlpf vctrl pre vmid vdd vss lpf
-Xbias bias_en iunit ifloor vmid vdd vss bias
+Xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 trim5 iunit vctrl vdd vss cp
+Xlpf vctrl pre vtap vdd vss lpf
+Xbias bias_en tap0 tap1 iunit ifloor vtap vdd vss bias
 
 * regulated oscillator
 Xldo vctrl vreg ldo_en ifloor vdd vss ldo

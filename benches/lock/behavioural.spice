@@ -24,12 +24,12 @@ a_out [dup dupb ddn ddnb] [up upb dn dnb] beh_dac
 .model beh_delay d_buffer(rise_delay = 40p fall_delay = 40p)
 .ends
 
-* Pump of code x 4 uA, switched by up and dn
-.subckt cp up upb dn dnb trim0 trim1 trim2 trim3 trim4 iunit vctrl vdd vss
+* Pump of code x 2 uA, switched by up and dn
+.subckt cp up upb dn dnb trim0 trim1 trim2 trim3 trim4 trim5 iunit vctrl vdd vss
 Rterm iunit vss 60k
-Bcode code 0 V = (v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3) + 16*v(trim4)) / vdd
-Bsrc vdd vctrl I = 4u * v(code) * (v(up) / vdd)
-Bsnk vctrl vss I = 4u * v(code) * (v(dn) / vdd)
+Bcode code 0 V = (v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3) + 16*v(trim4) + 32*v(trim5)) / vdd
+Bsrc vdd vctrl I = 2u * v(code) * (v(up) / vdd)
+Bsnk vctrl vss I = 2u * v(code) * (v(dn) / vdd)
 .ends
 
 * Regulator as an ideal follower behind 1 ohm, zero when disabled
@@ -40,11 +40,11 @@ Rout out vreg 1
 .ends
 
 * Loop filter with an ideal precharge switch
-.subckt lpf vctrl pre vmid vdd vss
+.subckt lpf vctrl pre vtap vdd vss
 R1 vctrl zero {1.25k*kr}
 C1 zero vss {53p*kc}
 C2 vctrl vss {2.65p*kc}
-Spre vctrl vmid pre vss beh_switch
+Spre vctrl vtap pre vss beh_switch
 .model beh_switch sw(vt = {vdd/2} vh = 0.01 ron = 100 roff = 1e12)
 .ends
 
@@ -89,8 +89,12 @@ R1 sel1 vss 1meg
 .ends
 
 * Ideal currents and window centre
-.subckt bias en iunit ifloor vmid vdd vss
-Iunit vdd iunit 4u
-Ifloor vdd ifloor 4u
-Bmid vmid vss V = (v(vdd) + 0.19) / 2
+.subckt bias en tap0 tap1 iunit ifloor vtap vdd vss
+Iunit vdd iunit 2u
+Ifloor vdd ifloor 4.5u
+Rtap0 tap0 vss 1meg
+Rtap1 tap1 vss 1meg
+Bhigh high 0 V = (v(tap1) > vdd/2 ? 1 : 0) * (v(tap0) > vdd/2 ? 0 : 1)
+Blow low 0 V = (v(tap0) > vdd/2 ? 1 : 0) * (v(tap1) > vdd/2 ? 0 : 1)
+Btap vtap vss V = (v(vdd) + 0.19) / 2 * (1 + 0.09 * (v(high) - v(low)))
 .ends

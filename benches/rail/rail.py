@@ -22,7 +22,7 @@ Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
 {deck.clock_driver("rst", f"PWL(0 {corner.vdd:g} {RELEASE:.3e} {corner.vdd:g} {RELEASE + 25e-12:.4e} 0)", corner.vdd)}
 {drivers}
-Xbias en iunit ifloor vmid vdd 0 bias
+Xbias en 0 0 iunit ifloor vtap vdd 0 bias
 Rpump iunit 0 10k
 Xldo vdd vreg en ifloor vdd 0 ldo
 Xring vreg n1 n2 n3 0 ring
