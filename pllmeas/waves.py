@@ -48,3 +48,53 @@ def read_wrdata(path):
         raise MeasurementError(f"{path}:{number}: time does not increase")
 
     return {name: table[:, column].copy() for column, name in enumerate(names)}
+
+
+def read_raw_last(path):
+    """Node voltages at the last point of an ASCII raw file, keyed by node name."""
+    try:
+        lines = open(path).read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot read ({error})") from None
+
+    header = {}
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    else:
+        raise MeasurementError(f"{path}: no Variables section (not an ASCII raw file?)")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasurementError(f"{path}: no usable variable or point count") from None
+    if count < 2 or points < 1:
+        raise MeasurementError(f"{path}: {count} variables and {points} points")
+
+    names = [line.split() for line in lines[number + 1:number + 1 + count]]
+    if len(names) != count or any(len(fields) < 3 or fields[0] != str(index) for index, fields in enumerate(names)):
+        raise MeasurementError(f"{path}: garbled variable list")
+    try:
+        values = lines.index("Values:", number + 1 + count)
+    except ValueError:
+        raise MeasurementError(f"{path}: no Values section") from None
+
+    # the last point: its index, then one value a line
+    fields = " ".join(lines[values + 1:]).split()
+    if len(fields) != points * (count + 1):
+        raise MeasurementError(f"{path}: {len(fields)} fields, expected {points * (count + 1)}")
+    last = fields[-(count + 1):]
+    if last[0] != str(points - 1):
+        raise MeasurementError(f"{path}: last point is numbered {last[0]}, expected {points - 1}")
+    try:
+        numbers = [float(field) for field in last[1:]]
+    except ValueError:
+        raise MeasurementError(f"{path}: non-numeric value at the last point") from None
+    if not all(np.isfinite(numbers)):
+        raise MeasurementError(f"{path}: NaN or infinite value at the last point")
+    voltages = {}
+    for (_, name, kind, *_), value in zip(names, numbers):
+        if kind == "voltage":
+            voltages[name[2:-1] if name.startswith("v(") and name.endswith(")") else name] = value
+    return voltages

@@ -8,7 +8,7 @@ from pllmeas.bands import overlap_pct, supply_sensitivity
 from pllmeas.edges import counts_between, crossings, frequency
 from pllmeas.phase import phase_error, settle
 from pllmeas.power import average_power, time_average
-from pllmeas.waves import read_wrdata
+from pllmeas.waves import read_raw_last, read_wrdata
 
 CASES = pathlib.Path(__file__).parent / "cases"
 PS = 1e-12
@@ -252,3 +252,15 @@ def test_counts_between_bad_edges_fail():
         counts_between([0.0, 1.0], [0.5])
     with pytest.raises(MeasurementError):
         counts_between([0.0, 2.0, 1.0], [0.0, 3.0])
+
+
+def test_raw_last_point_known_case():
+    # the last of two points, currents left out
+    assert read_raw_last(CASES / "raw_two_points.raw") == {"in": 1.0, "x1.m": 0.25}
+
+
+@pytest.mark.parametrize("name", ["raw_no_values.raw", "raw_short.raw", "raw_nan.raw", "raw_bad_count.raw",
+                                  "wrdata_rc.txt", "no_such_file.raw"])
+def test_raw_garbled_or_missing_fails(name):
+    with pytest.raises(MeasurementError):
+        read_raw_last(CASES / name)
