@@ -27,7 +27,7 @@ Vdd vdd 0 {{vdd}}
 Vctrl vctrl 0 {vctrl:.6f}
 Ven en 0 {{vdd}}
 {bits}
-Xbias en iunit ifloor vmid vdd 0 bias
+Xbias en 0 0 iunit ifloor vtap vdd 0 bias
 Rpump iunit 0 10k
 Xldo vctrl vreg en ifloor vdd 0 ldo
 Xring vreg n1 n2 n3 0 ring

@@ -15,7 +15,7 @@ from pllmeas import MeasurementError, edges, phase, power, waves  # noqa: E402
 REFERENCE = 250e6
 RATIO = 16
 SELECT = {12: (0, 0), 16: (1, 0), 20: (0, 1)}
-TRIM = 15
+TRIM = 30
 TARGET = REFERENCE * RATIO
 STEP_ERROR = 0.1
 CYCLES = 150
@@ -26,12 +26,16 @@ POWER_UP = 0.5e-9
 LOOP_MINUTES = 110
 RECORDED = ["v(ref)", "v(fb)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.vreg)"]
 EDGE = 25e-12
+STATIC = ("xbias", "xcp", "xlpf")
+STATIC_RAMP = 100e-9
+STATIC_STOP = 2e-6
+STATIC_STEP = 0.2e-9
 
 
 def code_sources(corner, band, select):
     levels = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
-    levels |= {f"trim{bit}": (TRIM >> bit) & 1 for bit in range(5)}
-    levels |= {"sel0": select[0], "sel1": select[1], "bias_en": 1, "ldo_en": 1, "pre": 0}
+    levels |= {f"trim{bit}": (TRIM >> bit) & 1 for bit in range(6)}
+    levels |= {"sel0": select[0], "sel1": select[1], "tap0": 0, "tap1": 0, "bias_en": 1, "ldo_en": 1, "pre": 0}
     return "\n".join(deck.driver(name, f"{level * corner.vdd:g}") for name, level in levels.items())
 
 
@@ -49,7 +53,71 @@ def preset(corner, includes):
     return band, vctrl, slope, at_middle
 
 
-def loop_deck(corner, includes, band, vctrl, reference_delay, stop, maximum_step):
+def top_cards():
+    """Port list of the pll top and its cards, continuation lines joined."""
+    cards = []
+    for line in (ROOT / "spice/pll.spice").read_text().splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:].strip()
+        else:
+            cards.append(line.strip())
+    header = [card for card in cards if card.lower().startswith(".subckt pll ")]
+    if len(header) != 1:
+        raise BenchError("spice/pll.spice has no single .subckt pll")
+    return header[0].split()[2:], cards
+
+
+def static_deck(corner, includes, band, vctrl):
+    ports, cards = top_cards()
+    instances = [card for card in cards if card and card.split()[0].lower() in STATIC]
+    if len(instances) != len(STATIC):
+        raise BenchError(f"spice/pll.spice lacks one of {', '.join(STATIC)}")
+    nets = {net for card in instances for net in card.split()[1:-1]}
+    outside = [port for port in ports if port in nets and port not in ("vdd", "vss")]
+    return deck.preamble(corner, includes, "lock", "bias, pump and filter settling") + f"""
+.subckt static {' '.join(outside)} vdd vss
+{chr(10).join(instances)}
+Vup up vss 0
+Vupb upb vss {{vdd}}
+Vdn dn vss 0
+Vdnb dnb vss {{vdd}}
+Vhold vctrl vss {vctrl:.6f}
+Nfloor ifloor ifloor vss vss nmos_lvt l=20n nfin=2
+.ends
+Vdd vdd 0 PWL(0 0 {STATIC_RAMP:.3e} {corner.vdd:g})
+{code_sources(corner, band, SELECT[RATIO])}
+Xpll {' '.join(outside)} vdd 0 static
+.control
+set ngdebug
+set filetype=ascii
+tran 0.1n {STATIC_STOP:.3e} 0 {STATIC_STEP:.3e} uic
+write static.raw
+{ngspice.control_tail()}.endc
+.end
+"""
+
+
+def static_state(corner, includes, band, vctrl):
+    """Node voltages of the bias, pump and filter settled with the pump idle and vctrl held.
+
+    The pump's replica loops and the bias cell need hundreds of nanoseconds to start, which the
+    loop run can't afford at its step, so the loop starts from where they settle alone.
+    """
+    ngspice.run(static_deck(corner, includes, band, vctrl), corner.folder, "static")
+    voltages = waves.read_raw_last(corner.folder / "static.raw")
+    return {node: value for node, value in voltages.items() if node.startswith("xpll.") and "#" not in node}
+
+
+def initial_conditions(corner, includes, vctrl, static):
+    """Every preset node voltage of the loop, as .ic cards."""
+    preset = dict(static)
+    preset |= {"xpll.vctrl": vctrl, "xpll.vreg": vctrl, "xpll.n1": 0, "xpll.n2": vctrl,
+               "xpll.up": 0, "xpll.dn": 0, "xpll.upb": corner.vdd, "xpll.dnb": corner.vdd}
+    preset |= filter_state(includes, vctrl)
+    return "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(preset.items()))
+
+
+def loop_deck(corner, includes, band, vctrl, static, reference_delay, stop, maximum_step):
     period = 1 / REFERENCE
     if reference_delay is None:
         reference = deck.clock_driver("ref", "0", corner.vdd)
@@ -63,11 +131,10 @@ Vdd vdd 0 {{vdd}}
 {reference}
 {code_sources(corner, band, SELECT[RATIO])}
 {deck.clock_driver("div_rst", release, corner.vdd)}
-Xpll ref clk_out fb band0 band1 band2 trim0 trim1 trim2 trim3 trim4 sel0 sel1 bias_en ldo_en pre div_rst vdd 0 pll
+Xpll ref clk_out fb band0 band1 band2 trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 tap0 tap1 bias_en ldo_en pre div_rst
++ vdd 0 pll
 Cout clk_out 0 10f
-.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.vreg)={vctrl:.6f} v(xpll.n1)=0 v(xpll.n2)={vctrl:.6f}
-+ v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)={corner.vdd:g} v(xpll.dnb)={corner.vdd:g}
-{filter_state(includes, vctrl)}
+{initial_conditions(corner, includes, vctrl, static)}
 .save {' '.join(RECORDED)}
 """ + ngspice.transient(maximum_step, stop, "loop.txt", RECORDED)
 
@@ -89,12 +156,12 @@ def filter_state(includes, vctrl):
     inner = sorted(nodes - set(ports))
     if "vctrl" not in nodes or not inner:
         raise BenchError("the lpf cell has no capacitor from vctrl and its series node to vss")
-    return ".ic " + " ".join(f"v(xpll.xlpf.{node})={vctrl:.6f}" for node in inner)
+    return {f"xpll.xlpf.{node}": vctrl for node in inner}
 
 
-def first_feedback_edge(corner, includes, band, vctrl, maximum_step):
+def first_feedback_edge(corner, includes, band, vctrl, static, maximum_step):
     stop = RESET_RELEASE + 3 / REFERENCE
-    ngspice.run(loop_deck(corner, includes, band, vctrl, None, stop, maximum_step), corner.folder, "align")
+    ngspice.run(loop_deck(corner, includes, band, vctrl, static, None, stop, maximum_step), corner.folder, "align")
     wave = waves.read_wrdata(corner.folder / "loop.txt")
     rising = edges.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2)
     held = rising[(rising > POWER_UP) & (rising <= RESET_RELEASE)]
@@ -122,11 +189,12 @@ def main():
     print(f"vctrl_preset_mv = {vctrl * 1e3:.2f}")
     print(f"kvco_ghz_per_v = {slope / 1e9:.3f}")
 
-    aligned = first_feedback_edge(corner, includes, band, vctrl, maximum_step)
+    static = static_state(corner, includes, band, vctrl)
+    aligned = first_feedback_edge(corner, includes, band, vctrl, static, maximum_step)
     period = 1 / REFERENCE
     delay = aligned - STEP_ERROR * period - EDGE / 2
     stop = delay + CYCLES * period
-    text = ngspice.run(loop_deck(corner, includes, band, vctrl, delay, stop, maximum_step), corner.folder, "loop",
+    text = ngspice.run(loop_deck(corner, includes, band, vctrl, static, delay, stop, maximum_step), corner.folder, "loop",
                        minutes=LOOP_MINUTES)
     points, seconds = ngspice.effort(text)
 
