@@ -256,11 +256,11 @@ def test_counts_between_bad_edges_fail():
 
 def test_raw_last_point_known_case():
     # the last of two points, currents left out
-    assert read_raw_last(CASES / "raw_two_points.raw") == {"in": 1.0, "x1.m": 0.25}
+    assert read_raw_last(CASES / "raw_two_points.ascii") == {"in": 1.0, "x1.m": 0.25}
 
 
-@pytest.mark.parametrize("name", ["raw_no_values.raw", "raw_short.raw", "raw_nan.raw", "raw_bad_count.raw",
-                                  "wrdata_rc.txt", "no_such_file.raw"])
+@pytest.mark.parametrize("name", ["raw_no_values.ascii", "raw_short.ascii", "raw_nan.ascii", "raw_bad_count.ascii",
+                                  "wrdata_rc.txt", "no_such_file.ascii"])
 def test_raw_garbled_or_missing_fails(name):
     with pytest.raises(MeasurementError):
         read_raw_last(CASES / name)
