@@ -10,9 +10,8 @@ export PDK_ROOT
 export SPICE_USERINIT_DIR := $(CURDIR)/build/spice
 
 LEAVES := $(CELLS:%=$(NETDIR)/%.spice)
-SCHEMATICS := $(filter $(CELLS:%=xschem/%.sch),$(wildcard xschem/*.sch))
 
-.PHONY: all setup schematics netlists spiceinit test unit signoff lock block plots tuning-plot clean
+.PHONY: all setup netlists spiceinit test unit signoff lock block plots tuning-plot clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -31,10 +30,6 @@ spiceinit: build/spice/.spiceinit
 build/spice/.spiceinit: spice/spiceinit
 	mkdir -p $(@D)
 	sed -e "s#\$$PDK_ROOT#$(PDK_ROOT)#" -e "s#\$$ROOT#$(CURDIR)#" $< > $@
-
-# leaf schematics from their generators in tools/cells
-schematics:
-	for generator in tools/cells/*.py; do $(PYTHON) $$generator || exit 1; done
 
 # xschem writes the bare cell; wirecap adds the estimated wire loads
 build/xschem/%.spice: xschem/%.sch $(wildcard sym/*.sym) xschemrc
