@@ -124,18 +124,18 @@ def test_block_cells_need_netlists(tmp_path):
 
 
 def test_nan_stop_is_named():
-    text = (CASES / "ngspice_nan_stop.log").read_text()
+    text = (CASES / "ngspice_nan_stop.txt").read_text()
     assert ngspice.nan_stop(text).startswith("stopped on a NaN from the device model at 21.5943 ns")
 
 
 def test_plain_step_failure_is_not_a_nan():
-    assert ngspice.nan_stop((CASES / "ngspice_too_small.log").read_text()) is None
+    assert ngspice.nan_stop((CASES / "ngspice_too_small.txt").read_text()) is None
     nan_only = "Warning: non-convergence, node n1 is nan\n"
     assert ngspice.nan_stop(nan_only) is None
 
 
 def test_nan_stop_fails_the_run(tmp_path, monkeypatch):
-    text = (CASES / "ngspice_nan_stop.log").read_text()
+    text = (CASES / "ngspice_nan_stop.txt").read_text()
     monkeypatch.setattr(ngspice.subprocess, "run",
                         lambda *args, **kwargs: ngspice.subprocess.CompletedProcess(args, 1, text, ""))
     with pytest.raises(BenchError, match="NaN from the device model"):
