@@ -1,8 +1,11 @@
+import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from dogbench import BenchError, block, corner, deck, ngspice
+from dogbench import BenchError, block, corner, deck, ngspice, oscillator
+from pllmeas import MeasurementError, waves
 
 
 def environment(tmp_path, **changes):
@@ -140,3 +143,149 @@ def test_nan_stop_fails_the_run(tmp_path, monkeypatch):
                         lambda *args, **kwargs: ngspice.subprocess.CompletedProcess(args, 1, text, ""))
     with pytest.raises(BenchError, match="NaN from the device model"):
         ngspice.run("* deck\n.end\n", tmp_path, "loop")
+
+
+# oscillator bench
+
+def clock_record(path, step, stop, frequency, vdd=0.665):
+    """A clock whose frequency may change with time (a function of t), sampled every step, in wrdata form."""
+    time = np.arange(0, stop + step / 2, step)
+    rate = np.array([frequency(value) for value in time])
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))))
+    clock = vdd / 2 * (1 + np.tanh(np.sin(2 * np.pi * phase) / 0.2))
+    rows = ["time v(clk_out) v(vreg) i(vdd)"]
+    rows += [f"{t:.15e} {v:.15e} 4.4e-01 -4.0e-03" for t, v in zip(time, clock)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+class FakeNgspice:
+    """Stands in for ngspice.run: each call plays the next outcome, a frequency function or 'nan'."""
+
+    def __init__(self, outcomes):
+        self.outcomes = list(outcomes)
+        self.runs = []
+
+    def __call__(self, text, folder, name, minutes=20):
+        found = re.search(r"^tran (\S+) (\S+) 0 (\S+)( uic)?$", text, re.M)
+        step, stop = float(found[3]), float(found[2])
+        self.runs.append((step, stop, bool(found[4])))
+        outcome = self.outcomes.pop(0)
+        log = Path(folder) / f"{name}.log"
+        if outcome == "nan":
+            log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1.3e-09\nTransient timepoints = 400\n"
+                           "Transient analysis time = 0.5\n")
+            raise ngspice.BenchError(f"ngspice {name} exited 1; see {log}")
+        if outcome == "no operating point":
+            log.write_text("Error: The operating point could not be simulated successfully.\n"
+                           "doAnalyses: TRAN:  Timestep too small; initial timepoint\nTransient timepoints = 0\n")
+            raise ngspice.BenchError(f"ngspice {name} exited 1; see {log}")
+        if outcome == "broken":
+            log.write_text("Error: unknown subckt: obuf\n")
+            raise ngspice.BenchError(f"ngspice {name} exited 1; see {log}")
+        clock_record(Path(folder) / "oscillator.txt", step, stop, outcome)
+        text = "Transient timepoints = 1000\nTransient analysis time = 2.0\n"
+        log.write_text(text)
+        return text
+
+
+@pytest.fixture
+def oscillator_corner(tmp_path):
+    return corner.from_environment(environment(tmp_path, SIGNOFF_CORNER="ss_hot", SIGNOFF_TEMP="125"))
+
+
+def steady(hertz):
+    return lambda t: hertz
+
+
+def test_settled_frequency_of_a_steady_clock(tmp_path):
+    clock_record(tmp_path / "clock.txt", 1e-12, 10e-9, steady(4e9))
+    wave = waves.read_wrdata(tmp_path / "clock.txt")
+    frequency, drift = oscillator.settled_frequency(wave["time"], wave["v(clk_out)"], 0.3325, 3e-9)
+    assert frequency == pytest.approx(4e9, rel=1e-4) and abs(drift) < 1e-4
+
+
+@pytest.mark.parametrize("start, end", [(3.8e9, 4.0e9), (4.0e9, 3.8e9)])
+def test_settled_frequency_shows_the_sign_of_a_drift(tmp_path, start, end):
+    clock_record(tmp_path / "clock.txt", 1e-12, 10e-9, lambda t: start + (end - start) * t / 10e-9)
+    wave = waves.read_wrdata(tmp_path / "clock.txt")
+    _, drift = oscillator.settled_frequency(wave["time"], wave["v(clk_out)"], 0.3325, 3e-9)
+    assert drift * (end - start) > 0 and abs(drift) > oscillator.DRIFT
+
+
+def test_settled_frequency_needs_edges_after_settling(tmp_path):
+    clock_record(tmp_path / "clock.txt", 1e-12, 4e-9, steady(1e9))
+    wave = waves.read_wrdata(tmp_path / "clock.txt")
+    with pytest.raises(MeasurementError):
+        oscillator.settled_frequency(wave["time"], wave["v(clk_out)"], 0.3325, 3e-9)
+    with pytest.raises(MeasurementError):
+        oscillator.settled_frequency(wave["time"], wave["v(clk_out)"] * np.nan, 0.3325, 0.0)
+
+
+def test_step_is_fifty_a_cycle_under_the_ceiling():
+    assert oscillator.maximum_step(10e9) == pytest.approx(2e-12)
+    assert oscillator.maximum_step(4e9) == pytest.approx(oscillator.CEILING)
+    assert oscillator.maximum_step(4e9, ceiling=20e-12) == pytest.approx(5e-12)
+    assert oscillator.run_length(4e9) == pytest.approx((3e-9, 7e-9))
+    assert oscillator.run_length(1e9) == pytest.approx((4e-9, 20e-9))
+
+
+def test_oscillator_deck_starts_from_the_operating_point(oscillator_corner):
+    text = oscillator.oscillator_deck(oscillator_corner, "* cells", 2, 0.44, 2.5e-12, 7e-9)
+    assert re.search(r"^tran 2\.500e-12 7\.000000e-09 0 2\.500e-12$", text, re.M)
+    assert "uic" not in text and ".ic v(n1)=0 v(n2)=0.440000\n" in text
+
+
+def test_measure_of_a_settled_oscillator(oscillator_corner, monkeypatch):
+    fake = FakeNgspice([steady(4e9)])
+    monkeypatch.setattr(ngspice, "run", fake)
+    point = oscillator.measure(oscillator_corner, "* cells", 2, 0.44)
+    assert point.frequency == pytest.approx(4e9, rel=1e-4) and point.vreg == pytest.approx(0.44)
+    assert point.current == pytest.approx(4e-3) and (point.points, point.seconds) == (1000, 2.0)
+    assert fake.runs == [(pytest.approx(2.5e-12), pytest.approx(7e-9), False)]
+
+
+def test_measure_repeats_a_nan_stop_at_a_shorter_step(oscillator_corner, monkeypatch):
+    fake = FakeNgspice(["nan", steady(4e9)])
+    monkeypatch.setattr(ngspice, "run", fake)
+    point = oscillator.measure(oscillator_corner, "* cells", 2, 0.44)
+    assert point.step == pytest.approx(1.5e-12) and point.ceiling == pytest.approx(1.5e-12)
+    assert (point.points, point.seconds) == (1400, 2.5)
+
+
+def test_measure_repeats_a_faster_oscillator_at_its_own_step(oscillator_corner, monkeypatch):
+    fake = FakeNgspice([steady(5e9), steady(5e9)])
+    monkeypatch.setattr(ngspice, "run", fake)
+    point = oscillator.measure(oscillator_corner, "* cells", 2, 0.44, expected=2e9, ceiling=20e-12)
+    assert [run[0] for run in fake.runs] == [pytest.approx(10e-12), pytest.approx(4e-12, rel=1e-3)]
+    assert point.frequency == pytest.approx(5e9, rel=1e-4)
+
+
+def test_measure_takes_a_slower_oscillator_at_its_ceiling(oscillator_corner, monkeypatch):
+    fake = FakeNgspice([steady(3e9)])
+    monkeypatch.setattr(ngspice, "run", fake)
+    assert oscillator.measure(oscillator_corner, "* cells", 2, 0.44).frequency == pytest.approx(3e9, rel=1e-4)
+
+
+def test_measure_waits_longer_for_a_drifting_oscillator(oscillator_corner, monkeypatch):
+    fake = FakeNgspice([lambda t: 4e9 * (1 + 0.02 * t / 7e-9), steady(4e9)])
+    monkeypatch.setattr(ngspice, "run", fake)
+    oscillator.measure(oscillator_corner, "* cells", 2, 0.44)
+    assert fake.runs[1][1] == pytest.approx(4 * 3e-9 + 4e-9)
+
+
+@pytest.mark.parametrize("outcomes", [["nan"] * oscillator.ATTEMPTS, ["broken"], [steady(0.0)]])
+def test_measure_fails_without_a_settled_run(oscillator_corner, monkeypatch, outcomes):
+    fake = FakeNgspice(outcomes)
+    monkeypatch.setattr(ngspice, "run", fake)
+    with pytest.raises(BenchError):
+        oscillator.measure(oscillator_corner, "* cells", 2, 0.44)
+    assert len(fake.runs) == len(outcomes)
+
+
+def test_measure_falls_back_to_uic_without_an_operating_point(oscillator_corner, monkeypatch):
+    fake = FakeNgspice(["no operating point", steady(4e9)])
+    monkeypatch.setattr(ngspice, "run", fake)
+    point = oscillator.measure(oscillator_corner, "* cells", 2, 0.44)
+    assert [run[2] for run in fake.runs] == [False, True]
+    assert fake.runs[1][1] == pytest.approx(oscillator.START_UP_TIME + 4e-9)
+    assert point.step == pytest.approx(oscillator.CEILING) and point.points == 1000

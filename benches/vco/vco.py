@@ -19,12 +19,22 @@ def main():
     low, middle, high = deck.window(corner)
     settings = (low, middle, high)
 
-    curves = {band: [oscillator.measure(corner, includes, band, vctrl) for vctrl in settings] for band in BANDS}
+    # each band is slower than the one before it, so its points set the step of the next band's
+    curves = {}
+    expected = [oscillator.GUESS] * len(settings)
+    ceiling = oscillator.CEILING
+    for band in BANDS:
+        curves[band] = []
+        for vctrl, guess in zip(settings, expected):
+            point = oscillator.measure(corner, includes, band, vctrl, guess, ceiling)
+            ceiling = point.ceiling
+            curves[band].append(point)
+        expected = [point.frequency for point in curves[band]]
 
-    rows = ["corner,band,vctrl_v,vreg_v,f_ghz,i_ma"]
+    rows = ["corner,band,vctrl_v,vreg_v,f_ghz,i_ma,step_ps"]
     for band, points in curves.items():
         rows += [f"{corner.name},{band},{point.vctrl:.4f},{point.vreg:.4f},{point.frequency / 1e9:.4f},"
-                 f"{point.current * 1e3:.4f}" for point in points]
+                 f"{point.current * 1e3:.4f},{point.step * 1e12:.3f}" for point in points]
         frequencies = [point.frequency for point in points]
         if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
             (corner.folder / "tuning.csv").write_text("\n".join(rows) + "\n")
@@ -44,6 +54,9 @@ def main():
     print(f"fmin_ghz = {min(low for low, _ in ranges) / 1e9:.4f}")
     print(f"fmax_ghz = {max(high for _, high in ranges) / 1e9:.4f}")
     print(f"overlap_pct = {bands.overlap_pct(ranges):.2f}")
+    every = [point for points in curves.values() for point in points]
+    print(f"points = {sum(point.points for point in every)}")
+    print(f"cpu_s = {sum(point.seconds for point in every):.1f}")
 
 
 if __name__ == "__main__":
