@@ -26,6 +26,7 @@ POWER_UP = 0.5e-9
 LOOP_MINUTES = 110
 RECORDED = ["v(ref)", "v(fb)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.vreg)"]
 EDGE = 25e-12
+STEPS = 100
 STATIC = ("xbias", "xcp", "xlpf")
 STATIC_RAMP = 100e-9
 STATIC_STOP = 2e-6
@@ -176,11 +177,12 @@ def first_feedback_edge(corner, includes, band, vctrl, static, maximum_step):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", default="", help="cells replaced by bench-side stand-ins while designing")
+    parser.add_argument("--steps", type=int, default=STEPS, help="maximum time step as steps an output cycle")
     args = parser.parse_args()
     behavioural = args.behavioural.split()
     corner = corners.from_environment()
     includes = deck.cell_includes(corner, behavioural)
-    maximum_step = 1 / TARGET / 100
+    maximum_step = 1 / TARGET / args.steps
 
     band, vctrl, slope, at_middle = preset(corner, includes)
     for code, frequency in sorted(at_middle.items()):
