@@ -40,8 +40,8 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
      - costs margin
      - Settling is judged against the mean of the last 50 cycles and the offset is printed on its own.
      - ``tests/test_pllmeas.py`` settles an error that decays to a 5 ps offset at its known time. The lock
-       bench prints ``settle_ns`` and ``offset_ps``, but its run does not complete yet
-       (``dogpll:spec:lock_corners`` is open).
+       bench prints ``settle_ns`` and ``offset_ps`` at every corner; the offset itself is over its 5 ps
+       budget (``lock_static_offset`` in ``signoff/pending``).
    * - 5
      - Three search counts for eight bands never count the band chosen last, so an unreachable
        reference on one side is missed.
@@ -71,10 +71,9 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
    * - 9
      - A lock run at 200 steps a cycle over 1.3 us is about 1 M time points, over 20 minutes a corner.
      - blocks CI
-     - The lock run takes 50 steps an output cycle over 150 reference cycles (0.6 us).
-     - The lock bench prints ``points`` and ``cpu_s`` at the end of its run, which does not complete yet.
-       The device cost measured here (about 10 us an evaluation, 10 to 25 ms a point for 356 transistors)
-       is in the README; a 150-cycle run is well over 10 CPU-minutes, so this stays open.
+     - The lock run covers 150 reference cycles (0.6 us) at 100 steps an output cycle (R1 below), and the
+       PFD and pump were made leaner to pay for the finer step (R2 below).
+     - The lock bench prints ``points`` and ``cpu_s`` at every corner; the README gives each run's figures.
    * - 10
      - The range rows use the whole control window, but calibration judges the band at vmid with 25 %
        allowed, so 3 or 5 GHz can pass range_low or range_high at a corner where calibration refuses
@@ -98,3 +97,74 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
        corner.
      - rail bench and the project's own row ``divider_at_rail``: band 0 with vctrl at VDD, every feedback
        period counted at ratios 12, 16 and 20, at every corner.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed after it landed, with its netlists, notes and lock runs. These are
+its findings and what covers each one now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 25 25
+
+   * - R1
+     - The lock run stops with 'timestep too small' near the divider release at four corners. The compiled
+       BSIM-CMG has no voltage limiting, a wild Newton trial returns NaN, and ngspice retries from the NaN.
+     - blocks a row
+     - A 2.5 ps maximum step through the whole run (100 steps an output cycle); the runner reads ngspice's
+       NaN warnings and names a NaN stop as such. No model card was touched.
+     - ``dogbench/ngspice.py`` with its tests on two logged stops; the lock bench at every corner
+       (``lock_corners``). ff_cold is covered by its own step, see ``doc/notes/lock.md``.
+   * - R2
+     - The loop run costs too much: 370 devices, 92% of the time in device evaluation.
+     - blocks CI
+     - A 56-device NAND PFD and a 53-device pump with its trim on the reference side (216 devices before).
+       The vco bench runs at 50 steps a cycle, capped at 2.5 ps.
+     - ``points`` and ``cpu_s`` of every lock and vco run, in the README.
+   * - R3
+     - Precharge could only pull vctrl up, and the bias currents collapsed while it slewed.
+     - blocks a row
+     - One resistor string for vlow, vmid and vhigh, one class-AB buffer on vtap that sinks and sources,
+       iunit and ifloor from a cascoded branch the buffer cannot throttle, a 6-bit pump trim with a 2 uA unit.
+     - ``benches/blocks/precharge_tb.sp`` (from 0.60 V and from vc_lo to every tap), ``bias_tb``,
+       ``bias_drive_tb``, ``bias_mc_tb`` and ``cp_tb`` at every corner; ``ldo_tb`` takes its floor from the
+       bias cell.
+   * - R4
+     - A trim set by band and ratio alone cannot hold the bandwidth over temperature.
+     - blocks a row
+     - Calibration measures the oscillator's gain at three precharge taps (the plan's GAIN state).
+     - ``dogpll:spec:bandwidth_low``, ``bandwidth_high`` and ``every_ratio_calibrates`` (pending, logic and
+       model not built).
+   * - R5
+     - The regulator's phase margin at the least load was read above the ring's own frequency.
+     - blocks a row
+     - The ldo command bench reads the loop gain only where it is valid and adds large-signal cases.
+     - ``dogpll:spec:regulator_pm_low`` and ``regulator_pm_high`` (pending, ldo command bench not built).
+   * - R6
+     - The loop settled 10 mV above the oscillator bench's preset at ss_hot.
+     - costs margin
+     - The oscillator bench measured during the bias cell's start-up. It now starts from its operating point
+       and accepts a point only when its record has stopped drifting.
+     - ``doc/notes/oscillator.md``; the lock bench prints the preset and the loop's settled vctrl at every
+       corner.
+   * - R7
+     - Block benches named machine paths and fixed corners in their decks.
+     - costs margin
+     - Every block deck includes ``corner.spice`` and ``cells.spice``, written by ``make block`` from the
+       locked corner table.
+     - ``tests/test_benches.py``; ``make block BENCH=... CORNER=...``.
+   * - R8
+     - The schematics were written by a program as a grid of labelled devices.
+     - costs margin
+     - Every ``.sch`` is drawn by hand and edited as a schematic; the writer and the generators are gone.
+       Redrawn cells netlist to the same sorted device lines as before (see each cell's notes).
+     - The cell notes record each comparison.
+   * - R9
+     - obuf's vreg port was unused and it drew 51 to 307 uA with the ring stopped; bias vmid was 5.1 mV off
+       at ff_cold; the lpf switch leaked 1.39 nA at ff_hot.
+     - costs margin
+     - obuf's first stage runs on vreg with a footer gated by vreg (under 1 uA stopped); vmid within 5 mV at
+       every corner; the guarded lpf switch leaks 0.22 nA at ff_hot.
+     - ``obuf_tb``, ``bias_tb`` and ``lpf_tb`` at every corner; the mismatch cases that still miss are in
+       ``signoff/pending``.

@@ -149,8 +149,8 @@ C {devices/lab_pin.sym} 1120 210 0 1 {name=l48 sig_type=std_logic lab=vss}
 
 T {up drivers} 1360 -180 0 0 0.25 0.25 {}
 
-T {8/6 fins: drives 50 fins and,
-through the pass gate, 6 fF} 1340 -110 0 0 0.15 0.15 {}
+T {8/6 fins: drives 52 fins and,
+through the pass gate, the up line} 1340 -110 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 1400 0 0 0 {name=NP10 model=pmos_lvt l=20n nfin=8}
 C {nmos_lvt.sym} 1400 100 0 0 {name=N10 model=nmos_lvt l=20n nfin=6}
 N 1420 30 1420 50 {lab=up_pre}
@@ -166,10 +166,11 @@ C {devices/lab_pin.sym} 1420 0 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 100 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 130 0 1 {name=l53 sig_type=std_logic lab=vss}
 
-T {28/22 fins: upb edges within
-1 ps of up into 6 fF (pfd_tb,
-all corners, schematic)} 1520 -110 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1560 0 0 0 {name=NP11 model=pmos_lvt l=20n nfin=28}
+T {30/22 fins: P up from 28 so the up
+switches close with the dn switches,
+closing skew +0.4 ps at tt, -0.1 ps
+at ss_hot (pfd_cp_tb, schematic)} 1520 -130 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1560 0 0 0 {name=NP11 model=pmos_lvt l=20n nfin=30}
 C {nmos_lvt.sym} 1560 100 0 0 {name=N11 model=nmos_lvt l=20n nfin=22}
 N 1580 30 1580 50 {lab=upb}
 N 1580 50 1580 70 {lab=upb}
@@ -385,9 +386,13 @@ C {devices/lab_pin.sym} 1120 900 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 980 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 1010 0 1 {name=l133 sig_type=std_logic lab=vss}
 
-T {dn drivers, sized as the up side} 1360 620 0 0 0.25 0.25 {}
+T {dn drivers, sized as the up side but for NP30 and NP31} 1360 600 0 0 0.25 0.25 {}
 
-C {pmos_lvt.sym} 1400 800 0 0 {name=NP30 model=pmos_lvt l=20n nfin=8}
+T {11/6 fins: P up from 8 because dn reaches the
+dn switches through the pass gate and rose 3 ps
+after upb fell with 8 (pfd_cp_tb, tt, schematic)} 1340 670 0 0 0.15 0.15 {}
+
+C {pmos_lvt.sym} 1400 800 0 0 {name=NP30 model=pmos_lvt l=20n nfin=11}
 C {nmos_lvt.sym} 1400 900 0 0 {name=N30 model=nmos_lvt l=20n nfin=6}
 N 1420 830 1420 850 {lab=dn_pre}
 N 1420 850 1420 870 {lab=dn_pre}
@@ -402,6 +407,8 @@ C {devices/lab_pin.sym} 1420 800 0 1 {name=l136 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 900 0 1 {name=l137 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 930 0 1 {name=l138 sig_type=std_logic lab=vss}
 
+T {28/22 fins as before: dnb drives
+only the hold and the dummy gate} 1520 960 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 1560 800 0 0 {name=NP31 model=pmos_lvt l=20n nfin=28}
 C {nmos_lvt.sym} 1560 900 0 0 {name=N31 model=nmos_lvt l=20n nfin=22}
 N 1580 830 1580 850 {lab=dnb}

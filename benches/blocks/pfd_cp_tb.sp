@@ -1,4 +1,4 @@
-* pfd_cp_tb: pfd_tb with the cp (code 30) and lpf cells as the load in place of 6 fF
+* pfd_cp_tb: pfd_tb with the cp (code 30) and lpf cells as the load in place of fixed capacitors
 
 .include corner.spice
 .param mmon=0
@@ -12,6 +12,8 @@
 .csparam vhalf={vdd/2}
 .csparam tmeas={first + 2*period - 0.5n}
 .csparam tend={first + 2*period + 1n}
+.csparam tstop_run={tstop}
+.csparam cycle={period}
 
 * supply ramp, so the latches start from a real power-up; the pump has its own supply
 Vdd vdd 0 pwl(0 0 1n {vdd})
@@ -40,6 +42,7 @@ Xlpf vctrl pre mid high 0 lpf
 
 .control
 set noaskquit
+save all @n.xcp.np18[ids] @n.xcp.n29[ids]
 run
 
 * third edge pair, after the power-up state has been cleared
@@ -71,6 +74,39 @@ meas tran dnb_min min v(dnb) from=$&tmeas to=$&tend
 meas tran up_max max v(up) from=$&tmeas to=$&tend
 meas tran dn_max max v(dn) from=$&tmeas to=$&tend
 
+* output sources of the pump during the pulse, against 90% of code x iunit
+let i_up = abs(@n.xcp.np18[ids])
+let i_dn = abs(@n.xcp.n29[ids])
+let i_full = 0.9 * 30 * 2e-6
+let up_peak = 0
+let dn_peak = 0
+let q_up = 0
+let q_dn = 0
+let t_up_full = -1
+let t_up_drop = -1
+let t_dn_full = -1
+let t_dn_drop = -1
+meas tran up_peak max i_up from=$&tmeas to=$&tend
+meas tran dn_peak max i_dn from=$&tmeas to=$&tend
+meas tran q_up integ i_up from=$&tmeas to=$&tend
+meas tran q_dn integ i_dn from=$&tmeas to=$&tend
+let t_prev = tmeas - cycle
+let t_prev_end = tend - cycle
+let up_peak_prev = 0
+let dn_peak_prev = 0
+meas tran up_peak_prev max i_up from=$&t_prev to=$&t_prev_end
+meas tran dn_peak_prev max i_dn from=$&t_prev to=$&t_prev_end
+
+* a crossing that never happens would stop the run, so look for it only above the peak
+if up_peak > i_full
+  meas tran t_up_full when i_up=$&i_full rise=1 from=$&tmeas
+  meas tran t_up_drop when i_up=$&i_full fall=1 from=$&tmeas
+end
+if dn_peak > i_full
+  meas tran t_dn_full when i_dn=$&i_full rise=1 from=$&tmeas
+  meas tran t_dn_drop when i_dn=$&i_full fall=1 from=$&tmeas
+end
+
 * supply over whole cycles, output loads included
 let t_cycle = tmeas - 8e-9
 meas tran i_vdd avg i(vdd) from=$&t_cycle to=$&tmeas
@@ -97,11 +133,29 @@ let dnb_on_ps = 1e12 * (t_dnb_fall - t_dn_rise)
 let dnb_off_ps = 1e12 * (t_dnb_rise - t_dn_fall)
 let align_ps = max(max(abs(upb_on_ps), abs(upb_off_ps)), max(abs(dnb_on_ps), abs(dnb_off_ps)))
 let skew_ps = max(abs(skew_rise_ps), abs(skew_fall_ps))
+let up_on_ps = 1e12 * (t_upb_rise - t_upb_fall)
+let dn_on_ps = dn_width_ps
+let on_diff_ps = up_on_ps - dn_on_ps
+let open_skew_ps = 1e12 * (t_upb_fall - t_dn_rise)
+let close_skew_ps = 1e12 * (t_upb_rise - t_dn_fall)
 let upb_low_mv = 1e3 * upb_min
 let dnb_low_mv = 1e3 * dnb_min
 let up_high_mv = 1e3 * up_max
 let dn_high_mv = 1e3 * dn_max
 let supply_ua = -1e6 * i_vdd
+let up_peak_ua = 1e6 * up_peak
+let dn_peak_ua = 1e6 * dn_peak
+let up_peak_prev_ua = 1e6 * up_peak_prev
+let dn_peak_prev_ua = 1e6 * dn_peak_prev
+let charge_diff_ps = 1e12 * (q_up - q_dn) / (30 * 2e-6)
+let up_full_ps = 0
+let dn_full_ps = 0
+if (t_up_full > tmeas) & (t_up_drop > t_up_full)
+  let up_full_ps = 1e12 * (t_up_drop - t_up_full)
+end
+if (t_dn_full > tmeas) & (t_dn_drop > t_dn_full)
+  let dn_full_ps = 1e12 * (t_dn_drop - t_dn_full)
+end
 
 echo "reset_ps = $&reset_ps"
 echo "up_width_ps = $&up_width_ps"
@@ -114,12 +168,52 @@ echo "upb_on_ps = $&upb_on_ps"
 echo "upb_off_ps = $&upb_off_ps"
 echo "dnb_on_ps = $&dnb_on_ps"
 echo "dnb_off_ps = $&dnb_off_ps"
+echo "up_on_ps = $&up_on_ps"
+echo "dn_on_ps = $&dn_on_ps"
+echo "on_diff_ps = $&on_diff_ps"
+echo "open_skew_ps = $&open_skew_ps"
+echo "close_skew_ps = $&close_skew_ps"
 echo "upb_low_mv = $&upb_low_mv"
 echo "dnb_low_mv = $&dnb_low_mv"
 echo "up_high_mv = $&up_high_mv"
 echo "dn_high_mv = $&dn_high_mv"
 echo "delay_ps = $&delay_ps"
 echo "supply_ua = $&supply_ua"
+echo "up_peak_ua = $&up_peak_ua"
+echo "dn_peak_ua = $&dn_peak_ua"
+echo "up_peak_prev_ua = $&up_peak_prev_ua"
+echo "dn_peak_prev_ua = $&dn_peak_prev_ua"
+echo "charge_diff_ps = $&charge_diff_ps"
+echo "up_full_ps = $&up_full_ps"
+echo "dn_full_ps = $&dn_full_ps"
+
+* same edges again at the 2.5 ps maximum step of the loop run, which must run through
+let t_up_rise = -1
+let t_up_fall = -1
+let t_dn_rise = -1
+let t_dn_fall = -1
+let t_upb_fall = -1
+let t_upb_rise = -1
+tran 0.5p $&tstop_run 0 2.5p uic
+meas tran t_up_rise when v(up)=$&vhalf rise=1 from=$&tmeas
+meas tran t_up_fall when v(up)=$&vhalf fall=1 from=$&tmeas
+meas tran t_dn_rise when v(dn)=$&vhalf rise=1 from=$&tmeas
+meas tran t_dn_fall when v(dn)=$&vhalf fall=1 from=$&tmeas
+meas tran t_upb_fall when v(upb)=$&vhalf fall=1 from=$&tmeas
+meas tran t_upb_rise when v(upb)=$&vhalf rise=1 from=$&tmeas
+let tend_coarse = time[length(time) - 1]
+if (tend_coarse < 41.99e-9) | (t_up_rise < tmeas) | (t_dn_rise < tmeas) | (t_upb_fall < tmeas) | (t_up_fall <= t_up_rise) | (t_dn_fall <= t_dn_rise) | (t_upb_rise <= t_upb_fall)
+  echo "pfd_cp_tb: the run at a 2.5 ps step was cut short or lost an edge"
+  quit 1
+end
+let reset_coarse_ps = 1e12 * min(t_up_fall - t_up_rise, t_dn_fall - t_dn_rise)
+let on_diff_coarse_ps = 1e12 * ((t_upb_rise - t_upb_fall) - (t_dn_fall - t_dn_rise))
+let open_skew_coarse_ps = 1e12 * (t_upb_fall - t_dn_rise)
+let close_skew_coarse_ps = 1e12 * (t_upb_rise - t_dn_fall)
+echo "reset_coarse_ps = $&reset_coarse_ps"
+echo "on_diff_coarse_ps = $&on_diff_coarse_ps"
+echo "open_skew_coarse_ps = $&open_skew_coarse_ps"
+echo "close_skew_coarse_ps = $&close_skew_coarse_ps"
 echo dogbench: run finished
 quit 0
 .endc

@@ -1,4 +1,4 @@
-* pfd_freq_tb: mean output with fb 10% slow and 10% fast, 6 fF on each output
+* pfd_freq_tb: mean output with fb 10% slow and 10% fast, 4.8 fF on each output
 
 .include corner.spice
 .param mmon=0
@@ -25,15 +25,15 @@ Rfast fast_src fb2 200
 Xslow ref1 fb1 up1 upb1 dn1 dnb1 vdd 0 pfd
 Xfast ref2 fb2 up2 upb2 dn2 dnb2 vdd 0 pfd
 
-* pump switch gates
-Cup1 up1 0 6f
-Cupb1 upb1 0 6f
-Cdn1 dn1 0 6f
-Cdnb1 dnb1 0 6f
-Cup2 up2 0 6f
-Cupb2 upb2 0 6f
-Cdn2 dn2 0 6f
-Cdnb2 dnb2 0 6f
+* pump switch and dummy gates
+Cup1 up1 0 4.8f
+Cupb1 upb1 0 4.8f
+Cdn1 dn1 0 4.8f
+Cdnb1 dnb1 0 4.8f
+Cup2 up2 0 4.8f
+Cupb2 upb2 0 4.8f
+Cdn2 dn2 0 4.8f
+Cdnb2 dnb2 0 4.8f
 
 .options method=trap
 .tran 0.5p {tstop} 0 0.5p uic

@@ -1,4 +1,4 @@
-* pfd_phase_tb: mean up minus dn width against input phase, 6 fF on each output
+* pfd_phase_tb: up switch (upb low) minus dn switch (dn high) width against input phase, 4.8 fF on each output
 
 .include corner.spice
 .param mmon=0
@@ -28,11 +28,11 @@ Rfb fb_src fb 200
 
 Xpfd ref fb up upb dn dnb vdd 0 pfd
 
-* pump switch gates
-Cup up 0 6f
-Cupb upb 0 6f
-Cdn dn 0 6f
-Cdnb dnb 0 6f
+* pump switch and dummy gates
+Cup up 0 4.8f
+Cupb upb 0 4.8f
+Cdn dn 0 4.8f
+Cdnb dnb 0 4.8f
 
 .options method=trap
 .tran 0.5p {tstop} 0 0.5p uic
@@ -62,18 +62,22 @@ let k = 0
 while k < 7
   let t_from = 3e-9 + (2 * k + 1) * 4e-9 - 0.5e-9
   let t_to = t_from + 2e-9
-  let area_up = -1
+  let area_upb = -1
   let area_dn = -1
-  let peak = -1
-  meas tran area_up integ v(up) from=$&t_from to=$&t_to
+  let dip = 1
+  meas tran area_upb integ v(upb) from=$&t_from to=$&t_to
   meas tran area_dn integ v(dn) from=$&t_from to=$&t_to
-  meas tran peak max v(up) from=$&t_from to=$&t_to
-  if (area_up <= 0) | (area_dn <= 0) | (peak < vsupply / 2)
+  meas tran dip min v(upb) from=$&t_from to=$&t_to
+  let area_up = vsupply * (t_to - t_from) - area_upb
+  if (area_upb <= 0) | (area_up <= 0) | (area_dn <= 0) | (dip > vsupply / 2)
     echo "pfd_phase_tb: no up and dn pulses at phase index $&k"
     quit 1
   end
   let net_ps = 1e12 * (area_up - area_dn) / vsupply
-  let error_ps = net_ps - phases[k]
+  if k = 0
+    let offset_ps = net_ps
+  end
+  let error_ps = net_ps - offset_ps - phases[k]
   if abs(error_ps) > abs(worst_error_ps)
     let worst_error_ps = error_ps
   end
@@ -87,6 +91,7 @@ while k < 7
   let k = k + 1
 end
 
+echo "offset_ps = $&offset_ps"
 echo "worst_error_ps = $&worst_error_ps"
 echo dogbench: run finished
 quit 0

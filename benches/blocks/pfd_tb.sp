@@ -1,4 +1,4 @@
-* pfd_tb: reset pulse, up/dn skew and complement alignment with aligned inputs, 6 fF on each output
+* pfd_tb: reset pulse, up/dn skew and complement alignment with aligned inputs, 4.8 fF on each output
 
 .include corner.spice
 .param mmon=0
@@ -24,11 +24,11 @@ Rfb fb_src fb 200
 
 Xpfd ref fb up upb dn dnb vdd 0 pfd
 
-* pump switch gates
-Cup up 0 6f
-Cupb upb 0 6f
-Cdn dn 0 6f
-Cdnb dnb 0 6f
+* pump switch and dummy gates
+Cup up 0 4.8f
+Cupb upb 0 4.8f
+Cdn dn 0 4.8f
+Cdnb dnb 0 4.8f
 
 .options method=trap
 .tran 0.5p {tstop} 0 0.5p uic
@@ -92,6 +92,9 @@ let dnb_on_ps = 1e12 * (t_dnb_fall - t_dn_rise)
 let dnb_off_ps = 1e12 * (t_dnb_rise - t_dn_fall)
 let align_ps = max(max(abs(upb_on_ps), abs(upb_off_ps)), max(abs(dnb_on_ps), abs(dnb_off_ps)))
 let skew_ps = max(abs(skew_rise_ps), abs(skew_fall_ps))
+let open_skew_ps = 1e12 * (t_upb_fall - t_dn_rise)
+let close_skew_ps = 1e12 * (t_upb_rise - t_dn_fall)
+let on_diff_ps = close_skew_ps - open_skew_ps
 let upb_low_mv = 1e3 * upb_min
 let dnb_low_mv = 1e3 * dnb_min
 let up_high_mv = 1e3 * up_max
@@ -109,6 +112,9 @@ echo "upb_on_ps = $&upb_on_ps"
 echo "upb_off_ps = $&upb_off_ps"
 echo "dnb_on_ps = $&dnb_on_ps"
 echo "dnb_off_ps = $&dnb_off_ps"
+echo "open_skew_ps = $&open_skew_ps"
+echo "close_skew_ps = $&close_skew_ps"
+echo "on_diff_ps = $&on_diff_ps"
 echo "upb_low_mv = $&upb_low_mv"
 echo "dnb_low_mv = $&dnb_low_mv"
 echo "up_high_mv = $&up_high_mv"

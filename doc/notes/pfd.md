@@ -19,7 +19,11 @@ Take the up side while it waits for a reference edge. ref_n is high and up_n is 
 
 Once up and dn are both high, rst_n falls, and two inverters later rst_dly falls. That raises clear_up, which pulls set_up low, and up_n returns high. If ref is still high, arm_up stays high and set_up stays low, so the side waits without a second pulse until ref falls and arm_up drops again. Note that rst_n is taken from the outputs themselves. Reset cannot start before both pump switches are driven, so a small phase error still gives two full pulses and there is no dead zone. The reset pulse is the delay of the loop from the outputs through rst_n, the two inverters, clear, set and up_n, and back through the drivers.
 
-The drivers take up_n through an 8/6-fin inverter to up_pre. A 28/22-fin inverter makes upb from up_pre, and an always-on pass gate (N 7, P 8 fins) makes up. The pass gate stands in for the delay of the inverter, so up and upb cross together. Each output is sized for the 6 fF switch-gate budget of the pump.
+The drivers take up_n through an 8/6-fin inverter to up_pre. A 30/22-fin inverter makes upb from up_pre, and an always-on pass gate (N 7, P 8 fins) makes up. The pass gate stands in for the delay of the inverter, so up and upb cross close together. The dn side has the same stages, but its first inverter has an 11-fin PMOS and its dnb inverter keeps 28/22 fins.
+
+The two sides differ because of the pump. It switches its up side with two series 40-fin PMOS on upb and its dn side with two series 40-fin NMOS on dn, and up and dnb drive only the holds and the dummy gates. The edges that matter to the loop are therefore the upb fall and rise (up switches on and off) against the dn rise and fall (dn switches on and off). upb comes from an inverter and dn from a pass gate, so they do not track each other by construction. With both sides sized alike, dn rose 3.2 ps after upb fell and fell 1.5 ps before upb rose (pfd_cp_tb, tt, schematic), so the dn switches were on 4.7 ps less than the up switches every cycle. The wider NP30 pulls dn_pre and dn up earlier, and the wider NP11 makes upb rise earlier. up and dnb are no longer timed to their complements within a picosecond, which matters little because they only drive the holds and the dummy gates.
+
+Note that equal capacitors are not a fair stand-in for this timing, although the dummy gates make the gate charge of all four lines equal (4.75 to 4.80 fF at tt in cp_tb). We think the PMOS switches take most of their gate charge late in the upb fall and the NMOS switches late in the dn rise, since each turns on only past its threshold. We therefore tune the drivers on pfd_cp_tb, with the real pump as the load. pfd_tb and the other fixed-load benches now put 4.8 fF on each output in place of 6 fF, and we use them for the reset pulse, the levels, the supply and the mismatch spread.
 
 The flip-flop gates have 6 fins and the input inverters 4, far more than speed needs. We sized them for the up/dn skew under threshold mismatch (see the design failures). Fins are cheap in the loop run, since the cost follows the device count.
 
@@ -27,64 +31,71 @@ Every stack is two devices deep. The compiled device model has returned NaN at a
 
 ## Results
 
-All figures are from the schematic (`xschem/pfd.sch`, netlisted by `make netlists` with the 0.15 fF wire load on every local net) and were run with `make block`. The budgets are a reset pulse of at least 50 ps at every corner and an up/dn skew of at most 2 ps.
+All figures are from the schematic (`xschem/pfd.sch`, netlisted by `make netlists` with the 0.15 fF wire load on every local net) and were run with `make block`. The budgets are a reset pulse of at least 50 ps at every corner, long enough for both pump sides to reach full current at ss_hot, and at most 2 ps between the up and dn switches, both in on-time and on each edge.
 
-### Aligned inputs into 6 fF
+### The real pump as the load
 
-`benches/blocks/pfd_tb.sp` drives ref and fb with aligned 250 MHz edges of 25 ps through 200 ohm and puts 6 fF on each output. The figures come from the third edge pair. Reset pulse is the up (dn) width at VDD/2, skew is the larger of the rising and falling differences between up and dn, and alignment is the worst gap between a true edge and its complement edge. The low level of upb (dnb) is its minimum during the pulse, and the high level of up (dn) is its maximum.
+`benches/blocks/pfd_cp_tb.sp` drives ref and fb with aligned 250 MHz edges of 25 ps through 200 ohm into the cell, with the cp cell (code 30, a 2 uA unit from a bench source) and the lpf cell as its load. The figures come from the third edge pair, at VDD/2. The opening skew is the upb fall minus the dn rise and the closing skew is the upb rise minus the dn fall, so a positive figure means the up switches act later. The on-time difference is the upb low time minus the dn high time. After the first run the deck runs the same edges again at the 2.5 ps maximum step of the loop run.
 
-| Corner | Reset pulse (ps) | up/dn skew (ps) | Complement alignment (ps) | upb, dnb low (mV) | up, dn high (mV) | ref to up (ps) | Supply (uA) |
-|---|---|---|---|---|---|---|---|
-| tt | 71.7 | 0.01 | 0.26 | -9.6 | 695 | 34.9 | 9.9 |
-| ss_cold | 83.7 | 0.02 | 0.42 | -9.6 | 662 | 40.7 | 8.4 |
-| ss_hot | 95.8 | 0.02 | 0.99 | -6.8 | 653 | 46.4 | 9.8 |
-| ff_cold | 55.8 | 0.02 | 0.56 | -11.6 | 733 | 27.0 | 11.1 |
-| ff_hot | 64.8 | 0.02 | 0.71 | -8.6 | 728 | 30.9 | 13.6 |
+| Corner | Reset pulse (ps) | Opening skew (ps) | Closing skew (ps) | On-time difference (ps) | On-time difference at 2.5 ps step (ps) | ref to up (ps) |
+|---|---|---|---|---|---|---|
+| tt | 70.7 | -0.32 | +0.43 | +0.75 | +0.25 | 30.8 |
+| ss_cold | 81.8 | +1.18 | +0.33 | -0.85 | -1.48 | 34.3 |
+| ss_hot | 91.5 | +1.05 | -0.14 | -1.19 | -1.16 | 39.5 |
+| ff_cold | 57.5 | -0.39 | +0.54 | +0.93 | +0.47 | 24.8 |
+| ff_hot | 66.0 | +1.15 | +0.19 | -0.96 | -0.81 | 28.8 |
 
-The complement lines reach the rail during the pulse, and up and dn reach 98% of VDD or more.
+Every corner runs through at the 2.5 ps step, and the step moves the on-time difference by at most 0.63 ps. Before this change the same bench at tt gave an opening skew of -3.16 ps, a closing skew of +1.49 ps and an on-time difference of +4.65 ps.
 
-Copies of this bench with a maximum step of 1, 2.5 and 5 ps ran through at every corner, and the reset pulse moved by at most 1.7 ps, except ff_cold at 5 ps. That run stopped with 'timestep too small' at 5.03 ns, on the falling ref edge, and `set ngdebug` showed the NaN node message. At ff_cold, steps of 0.5, 2, 3 and 4 ps ran through. The same bench on the earlier cell with 2-fin flip-flop gates had run through at 5 ps. As in the loop run, whether a run meets the NaN depends on its step history, so the loop should keep its maximum step at 2.5 ps or less around the PFD edges.
+The deck also reads the drain current of the pump's output sources (NP18 and N29) during the pulse. Neither side comes near its full 60 uA in these pulses. The peaks are 15 uA (up) and 14 uA (dn) at tt, 18 and 16 uA at ss_hot, 22 and 13 uA at ff_cold and 35 and 12 uA at ff_hot. These figures are not settled, though. The pump starts from zero 30 ns before the measured edge, and the peaks of the cycle before differ (dn at tt 16.7 against 14.1 uA, dn at ss_cold 96 against 50 uA). The charge that the dn side delivers over the pulse also exceeds that of the up side, by the charge of 8.5 ps of full current at tt and 13.8 ps at ss_hot, although the dn switches are on for about as long. So the bench cannot yet say how long a reset pulse the pump needs, and the full-current requirement at ss_hot is open.
+
+### Fixed 4.8 fF loads
+
+`benches/blocks/pfd_tb.sp` is the same drive with 4.8 fF on each output in place of the pump. Skew is the larger of the rising and falling differences between up and dn, and alignment is the worst gap between a true edge and its complement.
+
+| Corner | Reset pulse (ps) | up/dn skew (ps) | Alignment (ps) | Switch on-time difference (ps) | upb, dnb low (mV) | up, dn high (mV) | ref to up (ps) | Supply (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 68.1 | 2.73 | 0.66 | -3.77 | -10.4, -10.1 | 700, 705 | 32.9 | 9.1 |
+| ss_cold | 79.3 | 3.16 | 0.62 | -3.95 | -10.5, -10.2 | 667, 671 | 38.3 | 7.7 |
+| ss_hot | 90.5 | 3.87 | 1.49 | -6.81 | -7.4, -7.3 | 659, 667 | 43.5 | 9.0 |
+| ff_cold | 53.4 | 2.00 | 0.73 | -2.35 | -12.5, -12.2 | 738, 742 | 25.7 | 10.3 |
+| ff_hot | 61.7 | 2.44 | 1.00 | -3.88 | -9.2, -9.2 | 733, 739 | 29.4 | 12.7 |
+
+The skews here are the price of matching the pump and are not budget figures. The reset pulse into 4.8 fF is the shortest of the nominal runs, 53.4 ps at ff_cold, and the worst mismatch copy below has 52.0 ps.
 
 ### Mismatch
 
-`benches/blocks/pfd_mc_tb.sp` is pfd_tb on eight copies of the cell with mmon = 1, so every device of every copy draws its own threshold shift. It prints the skew of each copy and the worst over the eight.
+`benches/blocks/pfd_mc_tb.sp` is pfd_tb on eight copies of the cell with mmon = 1, so every device of every copy draws its own threshold shift. The mean of the eight copies carries the fixed-capacitor offset of pfd_tb, so the spread about that mean is the figure that adds to the pump results.
 
-| Run | Worst skew (ps) | Worst alignment (ps) | Least reset pulse (ps) |
-|---|---|---|---|
-| pfd_mc_tb, tt | -1.80 | 1.15 | 69.3 |
-| pfd_mc_tb, ss_hot | -2.49 | 2.05 | 92.0 |
-| pfd_mc_tb, ff_cold | -1.33 | 1.19 | 54.3 |
+| Run | Least reset pulse (ps) | Mean on-time difference (ps) | Spread of opening skew (ps rms) | Spread of closing skew (ps rms) | Spread of on-time difference (ps rms) |
+|---|---|---|---|---|---|
+| pfd_mc_tb, tt | 66.1 | -3.71 | 0.76 | 0.83 | 1.11 |
+| pfd_mc_tb, ss_hot | 87.3 | -6.87 | 0.97 | 1.16 | 1.57 |
+| pfd_mc_tb, ff_cold | 52.0 | -2.26 | 0.62 | 0.61 | 0.81 |
 
-At ss_hot the worst copy misses the 2 ps skew budget on its falling edge. The skews of the eight copies have a spread of about 0.9 ps rms at tt and 1.2 ps rms at ss_hot, so eight copies say little about the 3-sigma tail.
+At three sigma the on-time difference moves by about 3.3 ps at tt and 4.7 ps at ss_hot, so the 2 ps budget holds for the nominal cell only. Eight copies give only a rough spread.
 
 ### Phase and frequency transfer at tt
 
-`benches/blocks/pfd_phase_tb.sp` moves fb against ref for two cycles at each phase, with the same drive and load. The net width is the area of up minus the area of dn over the second cycle, divided by VDD. A positive phase means fb is late.
+`benches/blocks/pfd_phase_tb.sp` moves fb against ref for two cycles at each phase, with 4.8 fF loads. The net width is the low area of upb minus the high area of dn over the second cycle, divided by VDD, and a positive phase means fb is late. The offset at zero phase is the fixed-capacitor offset of pfd_tb.
 
 | Phase (ps) | 0 | +5 | -5 | +20 | -20 | +100 | -100 |
 |---|---|---|---|---|---|---|---|
-| Net width (ps) | 0.00 | 5.09 | -5.09 | 20.26 | -20.25 | 100.32 | -100.32 |
+| Net width (ps) | -3.87 | 1.17 | -8.90 | 16.29 | -23.94 | 96.33 | -103.95 |
 
-The gain stays within 2% of one down to 5 ps, so there is no dead zone there.
+Taken from the zero-phase offset, every point is within 0.2 ps of the phase, so there is no dead zone down to 5 ps.
 
-`benches/blocks/pfd_freq_tb.sp` runs two copies for ten reference cycles, one with fb 10% slow and one with fb 10% fast. The mean of up minus dn, as a fraction of VDD, is 0.450 with fb slow and -0.459 with fb fast. A tristate detector should give about 0.45 here, since the phase error walks through one whole cycle.
-
-### Today's pump and filter as the load
-
-`benches/blocks/pfd_cp_tb.sp` is pfd_tb at tt with the present cp cell (code 15, 4 uA unit) and lpf cell as the load in place of the 6 fF capacitors.
-
-| Run | Reset pulse (ps) | up width (ps) | dn width (ps) | Rising skew (ps) | Falling skew (ps) | Complement alignment (ps) | upb, dnb low (mV) | up, dn high (mV) |
-|---|---|---|---|---|---|---|---|---|
-| pfd_cp_tb, tt | 70.6 | 70.6 | 76.0 | 2.98 | -2.43 | 1.24 | -8.7, -9.3 | 695, 681 |
-
-This misses the 2 ps skew budget. The present cp loads up with 9 PMOS fins and a 5.7 fF capacitor, but dn with 124 NMOS and 9 PMOS fins, and here dn rises 3.0 ps before up and stays on 5.4 ps longer. With equal 6 fF loads the skew is 0.01 ps, so the skew comes from the unequal loads of this pump and not from the cell.
+`benches/blocks/pfd_freq_tb.sp` runs two copies for ten reference cycles with 4.8 fF loads, one with fb 10% slow and one with fb 10% fast. The mean of up minus dn, as a fraction of VDD, is 0.449 with fb slow and -0.460 with fb fast. A tristate detector should give about 0.45 here, since the phase error walks through one whole cycle.
 
 ## Design failures
 
 - The first drivers (a 12/8-fin inverter for upb and a 5/7-fin pass gate for up) left upb 5.5 ps behind up at tt and 8.6 ps at ss_hot. These two figures come from pfd_tb on a hand-written trial netlist of the same circuit, run before the schematic was drawn. A wider inverter and a narrower pass-gate PMOS brought every corner within 1.4 ps.
 - The wire from the first driver inverter to the upb inverter had no label, so xschem named it `net1` and left the pass gate on a separate `up_pre` net. The netlist showed it before any run. Every net between devices now carries a label.
 - With 2-fin flip-flop gates, 2-fin input inverters and drivers of 6/4, 20/16 and N 5, P 6 fins, the nominal skew was 0.02 ps but the eight mismatch copies of pfd_mc_tb at tt reached 3.25 ps, mostly on the falling edge through clear, set and up_n. We widened the flip-flop gates to 6 fins, the input inverters to 4 and the drivers by about 40%, which brought the same eight copies to 1.80 ps. At ss_hot the worst copy is still 2.49 ps. Trial netlists of the same circuit, whose eight copies draw other random values, gave a worst ss_hot skew of 1.48 ps at the present sizes, 1.55 ps with every per-side device doubled again and 1.82 ps with rst_dly driven from a 4-fin inverter (which also cut the ff_cold reset pulse to 49 ps). With the mismatch kept on one group of devices at a time (trial netlists at the present sizes, ss_hot), the falling-edge spread is about 0.7 ps rms from the set and clear gates, 0.8 ps rms from the up and dn drivers and 0.3 ps rms from the up_n and dn_n gates, and nothing from the shared reset gate and delay. We think more width alone did not help because the wider clear gates also slow the rst_dly edge that they receive, and a fix that sharpens that edge must give the reset pulse its delay elsewhere.
+- Sized for equal 6 fF loads, the drivers left the dn switches on 4.7 ps less than the up switches with the real pump at tt (pfd_cp_tb, schematic). The cause is the different gate-charge curves of the PMOS and NMOS switches described under Operation. NP30 went from 8 to 11 fins and NP11 from 28 to 30.
+- A 14-fin N11 (slowing the upb fall) with a 36-fin NP11 brought tt to +0.7 ps but left ss_hot at -1.9 ps, and a 4-fin N30 moved the dn fall by 7 ps. These come from development copies of pfd_cp_tb with the sizes changed in the netlist. Every sizing we tried moved the opening skew by about +1.7 ps and the closing skew by about -0.8 ps from tt to the hot corners, so tt is set slightly towards the cold side.
+- The first pump-current measurements in pfd_cp_tb looked for a crossing of 90% of the full current that never happened, and ngspice's failed `meas` stopped the run with an error. The deck now looks for the crossing only when the peak is above it.
 
 ## Not run
 
-The cell has not been run in the whole loop, so the NaN case at ff_cold is checked only in the block benches. The phase and frequency transfer and the load of today's pump were run at tt only, and mismatch at tt, ss_hot and ff_cold only. No run used doubled wire loads.
+The cell has not been run in the whole loop, so the NaN case at ff_cold is checked only in the block benches, and the 2.5 ps step only in pfd_cp_tb. The pump in pfd_cp_tb is not settled, so the pump current during the reset pulse and the full-current requirement at ss_hot are open. Mismatch was run with 4.8 fF loads at tt, ss_hot and ff_cold only, not with the pump as the load. The pump was run at code 30 only. The phase and frequency transfer were run at tt only. No run used doubled wire loads.
