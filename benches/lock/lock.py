@@ -26,7 +26,10 @@ POWER_UP = 0.5e-9
 LOOP_MINUTES = 110
 RECORDED = ["v(ref)", "v(fb)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.vreg)"]
 EDGE = 25e-12
+# Steps an output cycle. ff_cold has the fastest edges (clk_out falls in 4.7 ps, 20 to 80%), and its
+# run stopped on a NaN of the device model at 2.5 ps and at 2.0 ps, so it takes a 1.5 ps step.
 STEPS = 100
+CORNER_STEPS = {"ff_cold": 167}
 STATIC = ("xbias", "xcp", "xlpf")
 STATIC_RAMP = 100e-9
 STATIC_STOP = 2e-6
@@ -177,12 +180,12 @@ def first_feedback_edge(corner, includes, band, vctrl, static, maximum_step):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", default="", help="cells replaced by bench-side stand-ins while designing")
-    parser.add_argument("--steps", type=int, default=STEPS, help="maximum time step as steps an output cycle")
+    parser.add_argument("--steps", type=int, help="maximum time step as steps an output cycle")
     args = parser.parse_args()
     behavioural = args.behavioural.split()
     corner = corners.from_environment()
     includes = deck.cell_includes(corner, behavioural)
-    maximum_step = 1 / TARGET / args.steps
+    maximum_step = 1 / TARGET / (args.steps or CORNER_STEPS.get(corner.name, STEPS))
 
     band, vctrl, slope, at_middle = preset(corner, includes)
     for code, frequency in sorted(at_middle.items()):
