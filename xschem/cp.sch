@@ -332,6 +332,11 @@ C {devices/lab_pin.sym} 1620 -400 0 1 {name=l178 lab=vss}
 N 1620 -370 1620 -330 {lab=dn_src}
 C {devices/lab_pin.sym} 1620 -370 0 1 {name=l179 lab=dn_src}
 T {32 fins: code 63 at vc_lo with 0.3 V across it} 1660 -420 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1500 -340 0 0 {name=C9 value="\{2.6f*kc\}" m=1}
+C {devices/lab_pin.sym} 1500 -370 0 0 {name=l198 lab=dn_src}
+C {devices/lab_pin.sym} 1500 -310 0 0 {name=l199 lab=vss}
+T {2.6 fF: dn_src refills from vctrl after every dn pulse, which balances the charge up_src} 1300 -290 0 0 0.12 0.12 {}
+T {dumps into vctrl after every up pulse.} 1300 -275 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 1600 -300 0 0 {name=N30 model=nmos_lvt l=20n nfin=40}
 C {devices/lab_pin.sym} 1580 -300 0 0 {name=l180 lab=dn}
 C {devices/lab_pin.sym} 1620 -300 0 1 {name=l181 lab=vss}

@@ -36,11 +36,14 @@ STATIC_STOP = 2e-6
 STATIC_STEP = 0.2e-9
 
 
-def code_sources(corner, band, select):
+def code_levels(band, select):
     levels = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
     levels |= {f"trim{bit}": (TRIM >> bit) & 1 for bit in range(6)}
-    levels |= {"sel0": select[0], "sel1": select[1], "tap0": 0, "tap1": 0, "bias_en": 1, "ldo_en": 1, "pre": 0}
-    return "\n".join(deck.driver(name, f"{level * corner.vdd:g}") for name, level in levels.items())
+    return levels | {"sel0": select[0], "sel1": select[1], "tap0": 0, "tap1": 0, "bias_en": 1, "ldo_en": 1, "pre": 0}
+
+
+def code_sources(corner, band, select):
+    return "\n".join(deck.driver(name, f"{level * corner.vdd:g}") for name, level in code_levels(band, select).items())
 
 
 def preset(corner, includes):
@@ -112,9 +115,15 @@ def static_state(corner, includes, band, vctrl):
     return {node: value for node, value in voltages.items() if node.startswith("xpll.") and "#" not in node}
 
 
-def initial_conditions(corner, includes, vctrl, static):
-    """Every preset node voltage of the loop, as .ic cards."""
-    preset = dict(static)
+def initial_conditions(corner, includes, band, vctrl, static):
+    """Every preset node voltage of the loop, as .ic cards.
+
+    With uic, ngspice starts every capacitor from the .ic voltages and takes 0 V for a node without one,
+    the supply included. A capacitor returned to vdd would then throw its other node by VDD at the first
+    time point, so vdd and the code pins are preset as well.
+    """
+    preset = {"vdd": corner.vdd} | {pin: level * corner.vdd for pin, level in code_levels(band, SELECT[RATIO]).items()}
+    preset |= static
     preset |= {"xpll.vctrl": vctrl, "xpll.vreg": vctrl, "xpll.n1": 0, "xpll.n2": vctrl,
                "xpll.up": 0, "xpll.dn": 0, "xpll.upb": corner.vdd, "xpll.dnb": corner.vdd}
     preset |= filter_state(includes, vctrl)
@@ -138,7 +147,7 @@ Vdd vdd 0 {{vdd}}
 Xpll ref clk_out fb band0 band1 band2 trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 tap0 tap1 bias_en ldo_en pre div_rst
 + vdd 0 pll
 Cout clk_out 0 10f
-{initial_conditions(corner, includes, vctrl, static)}
+{initial_conditions(corner, includes, band, vctrl, static)}
 .save {' '.join(RECORDED)}
 """ + ngspice.transient(maximum_step, stop, "loop.txt", RECORDED)
 
