@@ -214,8 +214,11 @@ def main():
 
     wave = waves.read_wrdata(corner.folder / "loop.txt")
     time = wave["time"]
+    # the drivers and the reset divider glitch at the uic start, so edges before the release are dropped
     reference_edges = edges.crossings(time, wave["v(ref)"], corner.vdd / 2)
     feedback_edges = edges.crossings(time, wave["v(fb)"], corner.vdd / 2)
+    reference_edges = reference_edges[reference_edges > RESET_RELEASE]
+    feedback_edges = feedback_edges[feedback_edges > RESET_RELEASE]
     sampled, error = phase.phase_error(reference_edges, feedback_edges)
     print(f"initial_error_ps = {error[0] * 1e12:.2f}")
     end = time[-1]
