@@ -40,19 +40,25 @@ def tuning(table, corner, output):
     figure.savefig(output)
 
 
-def lock(record, corner, vdd, output):
+def lock(record, corner, vdd, output, release=20e-9):
     wave = waves.read_wrdata(record)
     time = wave["time"]
-    sampled, error = phase.phase_error(edges.crossings(time, wave["v(ref)"], vdd / 2),
-                                       edges.crossings(time, wave["v(fb)"], vdd / 2))
+
+    # edges of the start-up glitch, before the divider release, are not the loop's
+    reference = edges.crossings(time, wave["v(ref)"], vdd / 2)
+    feedback = edges.crossings(time, wave["v(fb)"], vdd / 2)
+    sampled, error = phase.phase_error(reference[reference > release], feedback[feedback > release])
     start = sampled[0]
+    shown = time >= start - 2e-9
+    time = time[shown]
+    vctrl = wave["v(xpll.vctrl)"][shown]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5, 4.2), dpi=100)
     top.plot(1e9 * (sampled - start), 1e12 * error, marker=".", markersize=2, linewidth=0.8)
     top.axhline(0, color="0.6", linewidth=0.6)
     top.set_ylabel("fb - ref (ps)")
     top.set_title(f"Lock from a 0.1 Tref late fb edge, {corner}, schematic (lock bench)", fontsize=8)
     top.grid(alpha=0.3)
-    bottom.plot(1e9 * (time - start), 1e3 * wave["v(xpll.vctrl)"], linewidth=0.6)
+    bottom.plot(1e9 * (time - start), 1e3 * vctrl, linewidth=0.6)
     bottom.set_xlabel("time after the first reference edge (ns)")
     bottom.set_ylabel("vctrl (mV)")
     bottom.grid(alpha=0.3)

@@ -1,42 +1,51 @@
 # Closed-loop lock bench
 
-The lock bench (`benches/lock/lock.py`) runs the whole loop on transistors at one corner, at ratio 16. It first plays the part of calibration: it runs the regulated oscillator (bias, ldo, ring, bandcap, obuf loaded by a tspc2) at vc_mid for every band, takes the band nearest 4.0 GHz, and finds the vctrl that gives 4.0 GHz on that band from two more points 20 mV either side. The trim code is 15. A short run with the reference held low then finds the first feedback edge after the dividers leave reset, and the closed-loop run places the first reference edge 0.1 Tref (400 ps) ahead of it. The loop runs 150 reference cycles at a 5 ps maximum step (50 steps a cycle at 4 GHz).
+The lock bench (`benches/lock/lock.py`) runs the whole loop on transistors at one corner, at ratio 16. It plays the part of calibration first. The oscillator bench gives the band nearest 4.0 GHz at vc_mid and the vctrl for 4.0 GHz on that band, from two more points 20 mV either side. The pump trim is code 30 (60 uA at the 2 uA unit) and the precharge tap selects vmid, with the precharge switch off. A short run with the reference held low finds the first feedback edge after the dividers leave reset, and the closed-loop run places the first reference edge 0.1 Tref (400 ps) ahead of it. The loop then runs 150 reference cycles.
 
-Settling is judged on the reference-to-feedback edge error of every cycle: the offset is the mean of the last 50 cycles, and the settling time is when the error last enters a 10 ps band around that offset. Power is the VDD supply's average over the last 50 cycles, with the bench's clock and code drivers on their own sources.
+Settling is judged on the reference-to-feedback edge error of every cycle. The offset is the mean of the last 50 cycles, and the settling time is when the error last enters a 10 ps band around that offset. Power is the VDD supply's average over the last 50 cycles, with the bench's clock and code drivers on their own sources. The bench also prints the preset, the number of time points and the CPU seconds of the loop run.
+
+## Time step and NaN stops
+
+The compiled BSIM-CMG has no voltage limiting. A wild Newton trial at a fast edge can overflow an exponential inside it, and ngspice then retries from the NaN values until the step underflows and the run stops with 'timestep too small'. No step size recovers from that, so the step has to be small enough that the wild trial never happens. The loop run takes a maximum step of 2.5 ps (100 steps an output cycle) at every corner except ff_cold, which has the fastest edges (clk_out falls in 4.7 ps from 80 to 20%, against 5.7 to 8.9 ps at the other corners) and runs at 1.5 ps. At ff_cold the 2.5 ps run stopped on a NaN at 85.6 ns, and a 2.0 ps run stopped at the end of its alignment run.
+
+Whether a run meets the NaN depends on its step history, not only on the step, so every change of a netlist or of the bench must be rerun at all five corners. The runner sets `ngdebug`, which makes ngspice name the node that went NaN, and `dogbench.ngspice` reports such a stop as a NaN of the device model with its time. A failed lock run therefore says in the CI log whether it met the simulator's limit or a circuit fault.
+
+## Starting state
+
+ngspice cannot find the loop's DC operating point. The ring and the PFD latches are bistable, the TSPC dynamic nodes float, and Newton's method meets the same NaN from a cold start. The loop run therefore starts with `uic` from preset node voltages: vctrl, both filter capacitors, vreg, one ring node low and the next high, the PFD outputs reset, and every node of the bias cell, the pump and the filter. Those last come from a 2 us run of the three cells alone with the pump idle and vctrl held at the preset, which the bench makes first (`static.sp`). The pump's replica loops and the bias cell need hundreds of nanoseconds to start, far more than the loop run can afford at its step.
+
+With `uic`, ngspice takes 0 V as the start of every capacitor whose node has no preset, the supply included, so vdd and the code pins are preset as well. ngspice cannot preset the internal nodes of the compiled device model, and the dividers stay in reset for the first 20 ns while the cells settle from that.
+
+## Results
+
+These come from the lock bench run outside signoff on the final netlists, one corner a process with six to eight runs sharing the 8-core machine (schematic). The CI run repeats them, and the README gives its figures.
+
+| Corner | Band | Preset (mV) | Settled vctrl | Initial error (ps) | Settle (ns) | Offset (ps) | Power (mW) | Step (ps) | Points | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 461.9 | 462.2 | 388 | 128 | 2.0 | 3.91 | 2.5 | 250,486 | 1258 |
+| ss_cold | 1 | 424.7 | 424.3 | 388 | 156 | 0.8 | 2.03 | 2.5 | 250,471 | 1283 |
+| ss_hot | 2 | 445.7 | 446.0 | 388 | 156 | 9.9 | 2.84 | 2.5 | 250,470 | 1278 |
+| ff_cold | 4 | 466.9 | 466.2 | 388 | 128 | -0.4 | 5.31 | 1.5 | 417,024 | 1942 |
+| ff_hot | 4 | 455.5 | 455.8 | 388 | 128 | 3.7 | 5.49 | 2.5 | 250,454 | 1281 |
+
+The error falls from 388 ps to an undershoot of 30 to 60 ps within five reference cycles and then settles, with no frequency step, because the preset lands within 0.7 mV of where the loop settles (the oscillator notes). The offset at ss_hot is over its 5 ps budget. It comes from the PFD's drivers against the pump's switches, whose opening there trails by 5.2 ps (pfd notes), and stays on the pending list. The run at ff_cold, at its finer step, takes 1942 CPU seconds under this load, over the 25 CPU-minute budget and over the 30 minutes past which the specification's two-run scheme would serve. That scheme is not built yet. No run was timed on an idle core.
 
 ## Design failures
 
-**Operating point of the whole loop.** ngspice could not find the DC point of the loop with the ring, the TSPC dividers and the PFD latches all in it (gmin and source stepping fail, then "timestep too small" at the initial point). The dynamic nodes of the TSPC stages float at DC, and the ring and latches are bistable. The loop run now starts with `uic` from preset voltages (vctrl and the C1 node of the filter, vreg, one ring node low and the next high, the PFD outputs reset) and holds the dividers in reset for 20 ns while the bias cell and the regulator settle.
+**Operating point of the whole loop.** ngspice could not find the DC point of the loop (gmin and source stepping fail, then NaN), so the run starts from preset voltages with `uic`, as above.
 
-**The first feedback edge at power-up.** With `uic`, fb starts at 0 V and the reset divider drives it high for a moment, which is an edge at 1 ps. The check that the dividers stay quiet in reset now ignores the first 0.5 ns.
+**The first feedback edge at power-up.** With `uic`, fb starts at 0 V and the reset divider drives it high for a moment. The check that the dividers stay quiet in reset ignores the first 0.5 ns.
 
-**Stiff bench drivers.** A code or clock pin driven through 1 kohm with only gate capacitance has a time constant well under a picosecond. The trapezoidal rule rings on such a node once its step grows past the time constant, and ngspice stopped with "timestep too small, trouble with node ref". Every static code driver now has 2 fF at the pin, a fair stand-in for the driver's own drain and the wire. On the reference and the divider reset, which switch, no resistor and capacitor cured it: with 20 fF and Gear integration the run still stopped near the first divider edges at ff_cold. Those two pins are now driven by a bench-side pair of inverters (4 and 8 fins) on their own supply, fed by the 25 ps source, and the run goes through. The first reference edge therefore reaches the PFD two inverter delays after the source's own edge, and the bench prints the initial error it measures (`initial_error_ps`).
+**Stiff bench drivers.** A code pin driven through 1 kohm with only gate capacitance made ngspice stop with 'timestep too small'. Every static code driver has 2 fF at the pin, and the reference and the divider reset are driven by a bench-side pair of inverters on their own supply. The first reference edge therefore reaches the PFD two inverter delays after the source's own edge, and the bench prints the initial error it measures.
 
-**Trapezoidal rule in the loop run.** The loop run uses Gear integration, which damps the fast modes, because the trapezoidal rule stopped at the first PFD edges at tt and ss_cold before the clock drivers were changed. The oscillator, rail and block benches keep the trapezoidal rule.
+**Trapezoidal rule in the loop run.** The loop run uses Gear integration, because the trapezoidal rule stopped at the first PFD edges at tt and ss_cold.
 
-**Unstarted filter capacitor.** The first behavioural runs preset only vctrl, so C1 started at 0 V and pulled vctrl down through R1 within a few nanoseconds. The bench now presets every node of the filter's kit-scaled capacitors.
+**Unstarted filter capacitor.** With only vctrl preset, C1 started at 0 V and pulled vctrl down through R1. Every node of the filter is now preset.
 
-**Printed time resolution.** `wrdata` prints nine digits, so at 500 ns two time points 0.5 fs apart print as the same time, and the waveform reader rightly rejects a record whose time does not increase. The decks set `numdgt=15`.
+**Printed time resolution.** `wrdata` prints nine digits by default, and two time points 0.5 fs apart at 500 ns printed as the same time. The decks set `numdgt=15`.
 
-**Run time.** A BSIM-CMG evaluation costs about 10 us here whatever the fin count, so the loop's cost is set by its device count. The loop has 356 transistors (the pump 133 of them, the PFD 88, the dividers 68), and the closed-loop run takes about 10 to 25 ms of CPU a time point, depending on what else runs on the machine, over about 120,000 points. The bias cell was redesigned from 36 to 20 transistors for this reason. A 48-transistor pump did not hold its current or let the loop run converge (see the cp notes), so the pump and the PFD remain the cells to make leaner.
+**NaN at the divider release.** At a 5 ps step the first loop stopped within half a nanosecond of the divider release at tt, ss_cold, ff_cold and ff_hot. At 2.5 ps it ran through at four corners, and ff_cold needs 1.5 ps.
 
-## Result at ss_hot
+**Dead pump after the start.** With the first lean pump the loop sank charge for the first five cycles although the reference led by 400 ps: the `uic` kick left the pump's summing node and its up replica near a dead state, from which they took 200 to 600 ns to recover. The cause was the start itself. The bench preset every node but vdd, so with `uic` ngspice started every capacitor returned to vdd as if vdd were 0 V, and the pump's 0.5 pF on gp threw gp to 1.13 V. The loop run now presets vdd and the code pins too, and the pump delivers its full charge from the first cycle.
 
-In the clean-clone CI run the loop locks at ss_hot (band 2, vctrl preset 437 mV, Kvco 16.7 GHz/V from the preset runs). The first error is 390 ps rather than 400 ps, because the reference reaches the PFD two driver delays after the source's edge. The error first grows to 700 ps, because the loop settles at 447 mV, 10 mV above the preset that the oscillator alone gave, so the run is a frequency step as well as a phase step. It settles within 10 ps of its 3.0 ps static offset in 284 ns, and the supply power over the last 50 cycles is 2.74 mW. The run has 126,173 time points and took 1477 CPU seconds.
-
-## Open: the run stops at the divider release
-
-The loop run still stops with 'timestep too small' within half a nanosecond of the divider reset release, at tt (21.98 ns), ff_cold (20.37 ns) and ff_hot (21.34 ns) in the short alignment run, and at ss_cold (29.6 ns) in the closed-loop run. ss_hot goes on and locks. The node ngspice names is the first node of the deck (ref, or the driver's own inner node once the driver changed), so it does not point at the cause. What was run at ff_cold, each a short copy of the alignment deck:
-
-| Change | Result |
-|---|---|
-| Gear or trapezoidal rule, with itl4 = 100, trtol = 20, gmin = 1e-10, rshunt = 1e9, or reltol = 2e-3 | stops within 0.2 ns of the release |
-| Reference driver of 1 ohm, or a bench-side inverter pair, in place of 1 kohm and 20 fF | each passed to 32 ns; the bench then took the inverter pair for the reference and the divider reset, and that deck stops at 20.37 ns |
-| Feedback disconnected from the PFD, or the pump's dn input tied off | stops, so the PFD and the pump are not the cause |
-| Pump off (trim code 0), on the 48-transistor pump tried earlier | passed to 23 ns |
-| Release at 5, 20.05, 20.1 or 20.125 ns | stops 0.2 to 0.7 ns after each release |
-
-| The divider chain, ring and regulator alone (the rail bench's deck) on the lock run's band 4 and vctrl of 0.467 V, released at 20 ns, 1 ps maximum step | runs through |
-| The alignment deck with a 2.5 ps or 1 ps maximum step | runs through the release (to 22 ns and 21 ns) |
-
-The first tspc2's stage-1 node swings from -0.1 V to 0.76 V around the release, past both rails, and the dynamic TSPC stages leaving reset with a running clock can't be integrated at the 5 ps step that the rest of the loop allows. A 2.5 ps step (100 steps an output cycle) doubles the cost of a run that is already far over budget, so the fix has to come with a cheaper loop: fewer devices in the pump and the PFD, or the two-run scheme of the specification (a settling run with behavioural oscillator and dividers fitted at the corner, and ten reference cycles on transistors alone, started in lock).
+**A pump dummy that left the operating point singular.** MOS dummy gates on up and dnb, with drain, source and body on one rail, balanced the PFD's outputs well over the corners, but their internal drain nodes made the matrix singular at an operating point. The dummies are now capacitors.
