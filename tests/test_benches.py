@@ -22,8 +22,8 @@ def test_block_deck_stands_alone(deck):
     assert "echo dogbench: run finished" in text
 
 
-@pytest.mark.parametrize("text", ["* deck\n.include /work/main/build/netlists/cp.spice\n",
-                                  "* deck\n.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm\n"])
+@pytest.mark.parametrize("text", ["* deck\n.include /home/designer/build/netlists/cp.spice\n",
+                                  "* deck\n.include /opt/nokit/models/7nm_TT.pm\n"])
 def test_machine_path_is_seen(text):
     assert MACHINE_PATH.search(text)
 
