@@ -18,7 +18,7 @@ With `uic`, ngspice takes 0 V as the start of every capacitor whose node has no 
 
 ## Results
 
-These come from the lock bench run outside signoff on the final netlists, one corner a process with six to eight runs sharing the 8-core machine (schematic). The CI run repeats them, and the README gives its figures.
+These come from the lock bench run outside signoff on the final netlists, one corner a process with six to eight runs sharing the 8-core machine (schematic). The CI run in a clean clone gave the same settling times, offsets, powers and point counts at every corner, with 10% to 21% more CPU seconds under its load (1408 to 1462 s at a 2.5 ps step, 2353 s at ff_cold).
 
 | Corner | Band | Preset (mV) | Settled vctrl | Initial error (ps) | Settle (ns) | Offset (ps) | Power (mW) | Step (ps) | Points | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
