@@ -26,8 +26,9 @@ POWER_UP = 0.5e-9
 LOOP_MINUTES = 110
 RECORDED = ["v(ref)", "v(fb)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.vreg)"]
 EDGE = 25e-12
-# Steps an output cycle. ff_cold has the fastest edges (clk_out falls in 4.7 ps, 20 to 80%), and its
-# run stopped on a NaN of the device model at 2.5 ps and at 2.0 ps, so it takes a 1.5 ps step.
+# Steps an output cycle. ff_cold has the fastest edges (clk_out falls in 4.7 ps, 80 to 20%). Its run
+# stopped on a NaN of the device model at 2.5 ps, and at 2.0 ps at the end of the alignment run, so it
+# takes a 1.5 ps step.
 STEPS = 100
 CORNER_STEPS = {"ff_cold": 167}
 STATIC = ("xbias", "xcp", "xlpf")
