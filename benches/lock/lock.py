@@ -18,7 +18,9 @@ SELECT = {12: (0, 0), 16: (1, 0), 20: (0, 1)}
 TRIM = 30
 TARGET = REFERENCE * RATIO
 STEP_ERROR = 0.1
-CYCLES = 150
+# 100 reference cycles: the slowest corner settled at 156 ns (39 cycles), ahead of the 50 averaged
+# cycles at the end; 150 cycles cost 39 CPU-minutes at ff_cold in CI
+CYCLES = 100
 AVERAGED = 50
 SETTLE_BAND = 10e-12
 RESET_RELEASE = 20e-9
@@ -174,7 +176,7 @@ def filter_state(includes, vctrl):
 
 
 def first_feedback_edge(corner, includes, band, vctrl, static, maximum_step):
-    stop = RESET_RELEASE + 3 / REFERENCE
+    stop = RESET_RELEASE + 3.1 / REFERENCE
     ngspice.run(loop_deck(corner, includes, band, vctrl, static, None, stop, maximum_step), corner.folder, "align")
     wave = waves.read_wrdata(corner.folder / "loop.txt")
     rising = edges.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2)

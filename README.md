@@ -61,4 +61,4 @@ Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` dou
 
 ## Run time
 
-The lock run is 150 reference cycles at a maximum step of 2.5 ps (100 steps an output cycle), and 1.5 ps at ff_cold, whose faster edges otherwise meet a NaN of the compiled device model (`doc/notes/lock.md`). The loop has 291 transistors. In the CI run each 250,000-point run at tt, ss_cold, ss_hot and ff_hot took 1408 to 1462 CPU seconds and the 417,000-point run at ff_cold 2353 s, with eight benches sharing the machine. The vco bench took 149 to 949 CPU seconds a corner (50 steps a cycle, never over 2.5 ps, and finer after a NaN stop), and the rail bench a few minutes. The whole CI run (`bash .ci/run` in a clean clone, 8 cores) took 3029 s of wall time. The run at ff_cold is over the plan's budget of 25 CPU-minutes a corner, and the specification's two-run scheme, which would serve there, is not built yet. Both are listed in `signoff/pending`.
+The lock run is 100 reference cycles (150 in the CI run quoted in this paragraph; the 100-cycle figures, run outside signoff, are in `doc/notes/lock.md`) at a maximum step of 2.5 ps (100 steps an output cycle), and 1.5 ps at ff_cold, whose faster edges otherwise meet a NaN of the compiled device model (`doc/notes/lock.md`). The loop has 291 transistors. In the CI run each 250,000-point run at tt, ss_cold, ss_hot and ff_hot took 1408 to 1462 CPU seconds and the 417,000-point run at ff_cold 2353 s, with eight benches sharing the machine. The vco bench took 149 to 949 CPU seconds a corner (50 steps a cycle, never over 2.5 ps, and finer after a NaN stop), and the rail bench a few minutes. The whole CI run (`bash .ci/run` in a clean clone, 8 cores) took 3029 s of wall time. The run at ff_cold is over the plan's budget of 25 CPU-minutes a corner, and the specification's two-run scheme, which would serve there, is not built yet. Both are listed in `signoff/pending`.

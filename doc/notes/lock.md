@@ -1,6 +1,6 @@
 # Closed-loop lock bench
 
-The lock bench (`benches/lock/lock.py`) runs the whole loop on transistors at one corner, at ratio 16. It plays the part of calibration first. The oscillator bench gives the band nearest 4.0 GHz at vc_mid and the vctrl for 4.0 GHz on that band, from two more points 20 mV either side. The pump trim is code 30 (60 uA at the 2 uA unit) and the precharge tap selects vmid, with the precharge switch off. A short run with the reference held low finds the first feedback edge after the dividers leave reset, and the closed-loop run places the first reference edge 0.1 Tref (400 ps) ahead of it. The loop then runs 150 reference cycles.
+The lock bench (`benches/lock/lock.py`) runs the whole loop on transistors at one corner, at ratio 16. It plays the part of calibration first. The oscillator bench gives the band nearest 4.0 GHz at vc_mid and the vctrl for 4.0 GHz on that band, from two more points 20 mV either side. The pump trim is code 30 (60 uA at the 2 uA unit) and the precharge tap selects vmid, with the precharge switch off. A short run with the reference held low finds the first feedback edge after the dividers leave reset, and the closed-loop run places the first reference edge 0.1 Tref (400 ps) ahead of it. The loop then runs 100 reference cycles.
 
 Settling is judged on the reference-to-feedback edge error of every cycle. The offset is the mean of the last 50 cycles, and the settling time is when the error last enters a 10 ps band around that offset. Power is the VDD supply's average over the last 50 cycles, with the bench's clock and code drivers on their own sources. The bench also prints the preset, the number of time points and the CPU seconds of the loop run.
 
@@ -17,6 +17,8 @@ ngspice cannot find the loop's DC operating point. The ring and the PFD latches 
 With `uic`, ngspice takes 0 V as the start of every capacitor whose node has no preset, the supply included, so vdd and the code pins are preset as well. ngspice cannot preset the internal nodes of the compiled device model, and the dividers stay in reset for the first 20 ns while the cells settle from that.
 
 ## Results
+
+With 100 reference cycles (run outside signoff, seven lock runs sharing the 8-core machine, schematic): settle 128.02 / 144.02 / 144.02 / 128.02 / 128.02 ns, offset 1.47 / -0.98 / 8.25 / -0.72 / 3.65 ps, power 3.914 / 2.027 / 2.837 / 5.314 / 5.492 mW, 169,886 / 169,871 / 169,870 / 282,824 / 169,854 points and 777 / 761 / 768 / 1214 / 756 CPU s at tt / ss_cold / ss_hot / ff_cold / ff_hot. At ff_cold a 1.75 ps step also ran through (242,356 points, 1044 s) and a 2.0 ps step stopped in the alignment run; the bench keeps 1.5 ps. These have not run in CI yet. The table below is from the 150-cycle bench.
 
 These come from the lock bench run outside signoff on the final netlists, one corner a process with six to eight runs sharing the 8-core machine (schematic). The CI run in a clean clone gave the same settling times, offsets, powers and point counts at every corner, with 10% to 21% more CPU seconds under its load (1408 to 1462 s at a 2.5 ps step, 2353 s at ff_cold).
 
