@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from dogbench import BenchError, ngspice
+from dogbench import BenchError, deck, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/dogpll.limits.toml"
@@ -45,6 +45,8 @@ def header(name, path=LIMITS, pdk_root=None):
              f".temp {entry['temp']:g}",
              f".param vdd={entry['vdd']:g}"]
     lines += [f".param {key}={params[key]:g}" for key in PARAMETERS]
+    # not a signoff parameter: the maximum step of the loop run, for decks that repeat an edge at it
+    lines.append(f".param loop_step={deck.loop_step(name):.4g}")
     return "\n".join(lines) + "\n"
 
 

@@ -14,6 +14,7 @@
 .csparam tend={first + 2*period + 1n}
 .csparam tstop_run={tstop}
 .csparam cycle={period}
+.csparam loopstep={loop_step}
 
 * supply ramp, so the latches start from a real power-up; the pump has its own supply
 Vdd vdd 0 pwl(0 0 1n {vdd})
@@ -187,14 +188,16 @@ echo "charge_diff_ps = $&charge_diff_ps"
 echo "up_full_ps = $&up_full_ps"
 echo "dn_full_ps = $&dn_full_ps"
 
-* same edges again at the 2.5 ps maximum step of the loop run, which must run through
+* same edges again at the loop run's maximum step and integration (2.5 ps, 1.5 ps at ff_cold, gear),
+* which must run through
 let t_up_rise = -1
 let t_up_fall = -1
 let t_dn_rise = -1
 let t_dn_fall = -1
 let t_upb_fall = -1
 let t_upb_rise = -1
-tran 0.5p $&tstop_run 0 2.5p uic
+option method=gear
+tran 0.5p $&tstop_run 0 $&loopstep uic
 meas tran t_up_rise when v(up)=$&vhalf rise=1 from=$&tmeas
 meas tran t_up_fall when v(up)=$&vhalf fall=1 from=$&tmeas
 meas tran t_dn_rise when v(dn)=$&vhalf rise=1 from=$&tmeas
@@ -203,7 +206,7 @@ meas tran t_upb_fall when v(upb)=$&vhalf fall=1 from=$&tmeas
 meas tran t_upb_rise when v(upb)=$&vhalf rise=1 from=$&tmeas
 let tend_coarse = time[length(time) - 1]
 if (tend_coarse < 41.99e-9) | (t_up_rise < tmeas) | (t_dn_rise < tmeas) | (t_upb_fall < tmeas) | (t_up_fall <= t_up_rise) | (t_dn_fall <= t_dn_rise) | (t_upb_rise <= t_upb_fall)
-  echo "pfd_cp_tb: the run at a 2.5 ps step was cut short or lost an edge"
+  echo "pfd_cp_tb: the run at the loop step was cut short or lost an edge"
   quit 1
 end
 let reset_coarse_ps = 1e12 * min(t_up_fall - t_up_rise, t_dn_fall - t_dn_rise)

@@ -28,11 +28,6 @@ POWER_UP = 0.5e-9
 LOOP_MINUTES = 110
 RECORDED = ["v(ref)", "v(fb)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.vreg)"]
 EDGE = 25e-12
-# Steps an output cycle. ff_cold has the fastest edges (clk_out falls in 4.7 ps, 80 to 20%). Its run
-# stopped on a NaN of the device model at 2.5 ps, and at 2.0 ps at the end of the alignment run, so it
-# takes a 1.5 ps step.
-STEPS = 100
-CORNER_STEPS = {"ff_cold": 167}
 STATIC = ("xbias", "xcp", "xlpf")
 STATIC_RAMP = 100e-9
 STATIC_STOP = 2e-6
@@ -197,7 +192,8 @@ def main():
     behavioural = args.behavioural.split()
     corner = corners.from_environment()
     includes = deck.cell_includes(corner, behavioural)
-    maximum_step = 1 / TARGET / (args.steps or CORNER_STEPS.get(corner.name, STEPS))
+    # the step table is shared with the block benches that repeat an edge at the loop's step
+    maximum_step = deck.loop_step(corner.name, args.steps)
 
     band, vctrl, slope, at_middle = preset(corner, includes)
     for code, frequency in sorted(at_middle.items()):

@@ -105,7 +105,11 @@ iunit does not move while the buffer is held at either end (under 0.001%).
 |---|---|---|---|---|---|
 | tt | 0.027 | 0.22 | from 0.60 V to vlow | 0.41 | 0.41 |
 | ss_cold | 0.21 | 1.31 | from 0.60 V to vlow | 0.44 | 0.43 |
+| ss_hot | 0.19 | 1.25 | not named | 0.29 | 0.29 |
+| ff_cold | 0.002 | 0.021 | not named | 0.50 | 0.50 |
 | ff_hot | 0.007 | 0.027 | from 0.60 V to vlow | 0.32 | 0.32 |
+
+The bench prints only the worst residual over the six cases, so the ss_hot and ff_cold rows (later `make block` runs) do not name their case.
 
 The slowest case is the restart from 0.60 V down to vlow at ss_cold. The buffer's sink current is the limit early in the slew, and the R1 C1 time constant of 84 ns at ss_cold sets the tail. vctrl itself is within 0.2 mV because the switch holds it on the tap while C1 catches up through R1.
 
@@ -144,6 +148,6 @@ The tap differences hold to 0.3% because the one buffer's offset is common to al
 
 ## Not run
 
-- bias_tb, bias_drive_tb and bias_mc_tb ran at all five corners, and precharge_tb at tt, ss_cold and ff_hot only.
+- bias_tb, bias_drive_tb, bias_mc_tb and precharge_tb ran at all five corners.
 - The cell has not been run in the whole loop, and the ldo bench still uses its ideal floor current.
 - Noise of vtap and iunit was not simulated.

@@ -46,7 +46,10 @@ All figures are schematic. The speed figures come from `benches/blocks/div_tspc2
 | Corner | tspc2 fmax | div345 fmax M = 3 / 4 / 5 |
 |---|---|---|
 | tt | 46.6 GHz | 31.6 / 33.6 / ≥ 37.3 GHz |
+| ss_cold | 41.3 GHz | 26.3 / 28.5 / 32.3 GHz |
 | ss_hot | 34.5 GHz | 23.3 / 24.8 / 27.4 GHz |
+| ff_cold | 61.6 GHz | ≥ 37.3 GHz for every M |
+| ff_hot | 51.5 GHz | ≥ 37.3 GHz for every M |
 
 At ss_hot tspc2 counts at more than four times the band-0 frequency of the ring at vc_hi (7.80 GHz in `benches/blocks/obuf_ring_tb.sp`), and the input of div345 is a quarter of the ring frequency. With vctrl at VDD the ring reaches 9.71 GHz at ss_hot and 15.70 GHz at ff_cold (rail bench below), still well under the tspc2 figures of those corners.
 
@@ -55,21 +58,18 @@ The chain figures come from `benches/blocks/div_tb.sp`, which runs the whole cha
 | Corner | Delay, M = 3 / 4 / 5 | fb rise (10 to 90%) | fb duty M = 3 / 4 / 5 | Chain current at 4 GHz, M = 4 |
 |---|---|---|---|---|
 | tt | 38.3 / 38.7 / 38.7 ps | 8.0 to 8.3 ps | 33.5 / 50.1 / 40.1% | 8.1 µA |
+| ss_cold | 42.9 / 43.4 / 43.4 ps | 8.2 to 8.5 ps | 33.5 / 50.2 / 40.2% | 6.8 µA |
 | ss_hot | 48.4 / 49.0 / 49.1 ps | 11.2 to 11.5 ps | 33.6 / 50.2 / 40.2% | 7.5 µA |
+| ff_cold | 31.4 / 31.8 / 31.8 ps | 6.3 to 6.5 ps | 33.4 / 50.1 / 40.1% | 9.2 µA |
+| ff_hot | 35.7 / 36.3 / 36.3 ps | 8.4 to 8.7 ps | 33.5 / 50.1 / 40.1% | 10.4 µA |
 
 At tt and 4 GHz the two tspc2 stages and div345 draw 8.1 µA together (5.6 µW).
 
-The dynamic nodes also have to hold at low frequency. `benches/blocks/div_slow_tb.sp` runs the same chain from a 1 GHz clock, so div345 runs at 250 MHz and holds its nodes for 2 ns. It divided by exactly 12 and 20 (codes 0 and 2) at tt, ss_hot and ff_hot, the leakiest corner. Lower input frequencies were not run.
+The dynamic nodes also have to hold at low frequency. `benches/blocks/div_slow_tb.sp` runs the same chain from a 1 GHz clock, so div345 runs at 250 MHz and holds its nodes for 2 ns. It divided by exactly 12 and 20 (codes 0 and 2) at every corner, ff_hot being the leakiest. Lower input frequencies were not run.
 
 With the mended obuf in front, the rail bench (`signoff sim signoff/dogpll.toml rail`, band 0 with vctrl at VDD, ratios 12, 16 and 20) counted every feedback period correctly at ss_hot (ring at 9.71 GHz) and at ff_cold (15.70 GHz), rail.misses = 0 at both.
 
-Before the benches were put in the block form, the same decks with the corner written into them gave the following at the other corners, on the same devices. They were not rerun.
-
-| Corner | tspc2 fmax | div345 fmax M = 3 / 4 / 5 | Delay, M = 3 / 4 / 5 | Chain current at 4 GHz |
-|---|---|---|---|---|
-| ss_cold | 41.3 GHz | 26.3 / 28.5 / 32.3 GHz | 42.9 / 43.4 / 43.4 ps | 6.8 µA |
-| ff_cold | 61.6 GHz | ≥ 37.3 GHz for every M | 31.4 / 31.8 / 31.8 ps | 9.2 µA |
-| ff_hot | 51.5 GHz | ≥ 37.3 GHz for every M | 35.7 / 36.3 / 36.3 ps | 10.4 µA |
+The two tables and the slow-clock runs come from `make block` runs of the final schematics, one corner at a time. The ss_cold, ff_cold and ff_hot rows match, to the digits given, the runs made there before the benches took the block form.
 
 ## Problems met
 

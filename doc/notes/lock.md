@@ -18,19 +18,25 @@ With `uic`, ngspice takes 0 V as the start of every capacitor whose node has no 
 
 ## Results
 
-With 100 reference cycles (run outside signoff, seven lock runs sharing the 8-core machine, schematic): settle 128.02 / 144.02 / 144.02 / 128.02 / 128.02 ns, offset 1.47 / -0.98 / 8.25 / -0.72 / 3.65 ps, power 3.914 / 2.027 / 2.837 / 5.314 / 5.492 mW, 169,886 / 169,871 / 169,870 / 282,824 / 169,854 points and 777 / 761 / 768 / 1214 / 756 CPU s at tt / ss_cold / ss_hot / ff_cold / ff_hot. At ff_cold a 1.75 ps step also ran through (242,356 points, 1044 s) and a 2.0 ps step stopped in the alignment run; the bench keeps 1.5 ps. These have not run in CI yet. The table below is from the 150-cycle bench.
+These figures are schematic, from the lock bench run outside signoff on the final netlists with seven lock runs sharing the 8-core machine (`signoff sim signoff/dogpll.toml lock --corner C`).
 
-These come from the lock bench run outside signoff on the final netlists, one corner a process with six to eight runs sharing the 8-core machine (schematic). The CI run in a clean clone gave the same settling times, offsets, powers and point counts at every corner, with 10% to 21% more CPU seconds under its load (1408 to 1462 s at a 2.5 ps step, 2353 s at ff_cold).
+| Corner | Band | Preset (mV) | Settle (ns) | Offset (ps) | Power (mW) | Step (ps) | Points | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 461.9 | 128.02 | 1.47 | 3.914 | 2.5 | 169,886 | 777 |
+| ss_cold | 1 | 424.7 | 144.02 | -0.98 | 2.027 | 2.5 | 169,871 | 761 |
+| ss_hot | 2 | 445.7 | 144.02 | 8.25 | 2.837 | 2.5 | 169,870 | 768 |
+| ff_cold | 4 | 466.9 | 128.02 | -0.72 | 5.314 | 1.5 | 282,824 | 1214 |
+| ff_hot | 4 | 455.5 | 128.02 | 3.65 | 5.492 | 2.5 | 169,854 | 756 |
 
-| Corner | Band | Preset (mV) | Settled vctrl | Initial error (ps) | Settle (ns) | Offset (ps) | Power (mW) | Step (ps) | Points | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 461.9 | 462.2 | 388 | 128 | 2.0 | 3.91 | 2.5 | 250,486 | 1258 |
-| ss_cold | 1 | 424.7 | 424.3 | 388 | 156 | 0.8 | 2.03 | 2.5 | 250,471 | 1283 |
-| ss_hot | 2 | 445.7 | 446.0 | 388 | 156 | 9.9 | 2.84 | 2.5 | 250,470 | 1278 |
-| ff_cold | 4 | 466.9 | 466.2 | 388 | 128 | -0.4 | 5.31 | 1.5 | 417,024 | 1942 |
-| ff_hot | 4 | 455.5 | 455.8 | 388 | 128 | 3.7 | 5.49 | 2.5 | 250,454 | 1281 |
+The initial error is 386 to 388 ps at every corner. It falls to an undershoot of 30 to 60 ps within five reference cycles and then settles, with no frequency step, because the preset lands within 0.7 mV of where the loop settles (the oscillator notes).
 
-The error falls from 388 ps to an undershoot of 30 to 60 ps within five reference cycles and then settles, with no frequency step, because the preset lands within 0.7 mV of where the loop settles (the oscillator notes). The offset at ss_hot is over its 5 ps budget. It comes from the PFD's drivers against the pump's switches, whose opening there trails by 5.2 ps (pfd notes), and stays on the pending list. The run at ff_cold, at its finer step, takes 1942 CPU seconds under this load, over the 25 CPU-minute budget and over the 30 minutes past which the specification's two-run scheme would serve. That scheme is not built yet. No run was timed on an idle core.
+The ff_cold run, the costliest, was also run alone on the machine, so on an idle core. Its loop run took 1203 CPU seconds for the same 282,824 points, within the 25 CPU-minute budget, and the whole bench (the oscillator runs for the preset, the static and alignment runs and the loop run) took 26.9 minutes of wall time. At ff_cold a 1.75 ps step also ran through (242,356 points, 1044 s with seven runs sharing the machine) and a 2.0 ps step stopped in the alignment run, so the bench keeps 1.5 ps.
+
+The offset at ss_hot is over its 5 ps budget. It comes from the PFD's drivers against the pump's switches, whose opening there trails by 5.2 ps (pfd notes), and stays on the pending list.
+
+### The 150-cycle bench
+
+The bench first ran 150 reference cycles. The slowest corner settled at 156 ns (39 cycles), well ahead of the 50 cycles averaged at the end, so 100 cycles still average a settled loop. The powers above are those of the 150-cycle run, and the settling times and offsets differ from it by up to 12 ns and 1.8 ps, because the mean they are judged against is taken over other cycles. In the clean-clone CI run of that bench the runs took 1408 to 1462 CPU seconds at a 2.5 ps step and 2353 s at ff_cold, over the budget there.
 
 ## Design failures
 

@@ -35,7 +35,7 @@ All figures are from the schematic (`xschem/pfd.sch`, netlisted by `make netlist
 
 ### The real pump as the load
 
-`benches/blocks/pfd_cp_tb.sp` drives ref and fb with aligned 250 MHz edges of 25 ps through 200 ohm into the cell, with the cp cell (code 30, a 2 uA unit from a bench source) and the lpf cell as its load. The figures come from the third edge pair, at VDD/2. The opening skew is the upb fall minus the dn rise and the closing skew is the upb rise minus the dn fall, so a positive figure means the up switches act later. The on-time difference is the upb low time minus the dn high time. After the first run the deck runs the same edges again at the 2.5 ps maximum step of the loop run.
+`benches/blocks/pfd_cp_tb.sp` drives ref and fb with aligned 250 MHz edges of 25 ps through 200 ohm into the cell, with the cp cell (code 30, a 2 uA unit from a bench source) and the lpf cell as its load. The figures come from the third edge pair, at VDD/2. The opening skew is the upb fall minus the dn rise and the closing skew is the upb rise minus the dn fall, so a positive figure means the up switches act later. The on-time difference is the upb low time minus the dn high time. After the first run the deck runs the same edges again at the loop run's maximum step and integration method (gear, 2.5 ps, and 1.5 ps at ff_cold, from the step table that the lock bench uses).
 
 The drivers were tuned while the pump's dummy loads on up and dnb were MOS gates. Those gave these figures:
 
@@ -47,19 +47,21 @@ The drivers were tuned while the pump's dummy loads on up and dnb were MOS gates
 | ff_cold | 57.5 | -0.39 | +0.54 | +0.93 | +0.47 | 24.8 |
 | ff_hot | 66.0 | +1.15 | +0.19 | -0.96 | -0.81 | 28.8 |
 
-Before that tuning the same bench at tt gave an opening skew of -3.16 ps, a closing skew of +1.49 ps and an on-time difference of +4.65 ps. The MOS dummies left a singular node at an operating point, so the pump now carries 4.8 fF capacitors (scaled by kc) in their place, and a 2.6 fF capacitor on dn_src that balances its switching charge. A capacitor does not follow the gate charge over the corners, and the same bench on the final pump gives:
+Before that tuning the same bench at tt gave an opening skew of -3.16 ps, a closing skew of +1.49 ps and an on-time difference of +4.65 ps. The MOS dummies left a singular node at an operating point, so the pump now carries 4.8 fF capacitors (scaled by kc) in their place, and a 2.6 fF capacitor on dn_src that balances its switching charge. A capacitor does not follow the gate charge over the corners, and the same bench on the final pump gives (`make block BENCH=pfd_cp_tb`, every corner; the last two columns are the repeat at the loop run's step):
 
-| Corner | Reset pulse (ps) | Opening skew (ps) | Closing skew (ps) | On-time difference (ps) |
-|---|---|---|---|---|
-| tt | 68.1 | +1.53 | -0.86 | -2.39 |
-| ss_cold | 80.4 | +4.15 | -0.05 | -4.20 |
-| ss_hot | 91.4 | +5.21 | -0.34 | -5.55 |
-| ff_cold | stopped on a NaN of the device model at 33.0 ns | | | |
-| ff_hot | 61.2 | +2.31 | -2.00 | -4.31 |
+| Corner | Reset pulse (ps) | Opening skew (ps) | Closing skew (ps) | On-time difference (ps) | Opening / closing skew at the loop step (ps) | On-time difference at the loop step (ps) |
+|---|---|---|---|---|---|---|
+| tt | 68.1 | +1.53 | -0.86 | -2.39 | +2.06 / -1.13 | -3.19 |
+| ss_cold | 80.4 | +4.15 | -0.05 | -4.20 | +4.30 / -0.25 | -4.55 |
+| ss_hot | 91.4 | +5.21 | -0.34 | -5.55 | +5.21 / -0.50 | -5.71 |
+| ff_cold | 52.8 | +0.37 | -1.85 | -2.22 | +0.61 / -2.00 | -2.61 |
+| ff_hot | 61.2 | +2.31 | -2.00 | -4.31 | +1.97 / -2.20 | -4.17 |
+
+The repeat first ran at a fixed 2.5 ps step with the trapezoidal rule, and at ff_cold it stopped on a NaN of the device model at the first reference edge (33.0 ns), as the loop run does at that step. It now takes the loop run's own step and method, and runs through at every corner. The reset pulse at ff_cold, 52.8 ps with the pump as the load, is the least of the five, 2.8 ps over the 50 ps budget.
 
 So the opening of the up switches now trails the dn switches by up to 5.2 ps at ss_hot, against the 2 ps budget. The whole-loop offset that results is in the lock notes.
 
-The deck also reads the drain current of the pump's output sources (NP18 and N29) during the pulse. Neither side comes near its full 60 uA in these pulses. The peaks are 15 uA (up) and 14 uA (dn) at tt, 18 and 16 uA at ss_hot, 22 and 13 uA at ff_cold and 35 and 12 uA at ff_hot. These figures are not settled, though. The pump starts from zero 30 ns before the measured edge, and the peaks of the cycle before differ (dn at tt 16.7 against 14.1 uA, dn at ss_cold 96 against 50 uA). The charge that the dn side delivers over the pulse also exceeds that of the up side, by the charge of 8.5 ps of full current at tt and 13.8 ps at ss_hot, although the dn switches are on for about as long. So the bench cannot yet say how long a reset pulse the pump needs, and the full-current requirement at ss_hot is open.
+The deck also reads the drain current of the pump's output sources (NP18 and N29) during the pulse. Neither side comes near its full current (60 uA at tt) in these pulses. On the final pump (the runs of the table above) the peaks are 17 uA (up) and 13 uA (dn) at tt, 11 and 50 uA at ss_cold, 18 and 16 uA at ss_hot, 28 and 11 uA at ff_cold and 43 and 12 uA at ff_hot. These figures are not settled, though. The pump starts from zero 30 ns before the measured edge, and the peaks of the cycle before differ (dn at tt 15.9 against 13.3 uA, dn at ss_cold 96 against 50 uA). The charge that the dn side delivers over the pulse also exceeds that of the up side, by the charge of 13.4 ps of 60 uA at tt, 20.5 ps at ss_hot and 59 ps at ss_cold, although the dn switches are on for about as long. So the bench cannot yet say how long a reset pulse the pump needs, and the full-current requirement at ss_hot is open.
 
 ### Fixed 4.8 fF loads
 
