@@ -121,7 +121,8 @@ its findings and what covers each one now.
      - blocks CI
      - A 56-device NAND PFD and a 53-device pump with its trim on the reference side (216 devices before).
        The vco bench runs at 50 steps a cycle, capped at 2.5 ps.
-     - ``points`` and ``cpu_s`` of every lock and vco run, in the README.
+     - ``points`` and ``cpu_s`` of every lock and vco run, in the README; the ff_cold lock run, the costliest,
+       timed alone on the machine (1203 CPU s, ``doc/notes/lock.md``).
    * - R3
      - Precharge could only pull vctrl up, and the bias currents collapsed while it slewed.
      - blocks a row

@@ -20,17 +20,17 @@ This is a pre-layout design. Every figure below comes from the schematic netlist
 | Output range, highest (range_high) | at least 5.0 GHz | 7.81 GHz (worst, ss_hot) | all five | vco bench, schematic |
 | Band overlap (band_overlap) | at least 10 % | 76.7 % (worst, ss_hot) | all five | vco bench, schematic |
 | Divider at the rail (divider_at_rail, the project's own row) | 0 wrong periods | 0 | all five | rail bench, schematic |
-| Lock from a 0.1 Tref step (lock_typical) | settled within 1000 ns | 128 ns (static offset 2.0 ps) | tt | lock bench, schematic |
-| Lock from a 0.1 Tref step (lock_corners) | settled within 1000 ns | 156 ns (worst, ss_cold and ss_hot); 128 ns at tt, ff_cold and ff_hot | all five | lock bench, schematic |
+| Lock from a 0.1 Tref step (lock_typical) | settled within 1000 ns | 128 ns (static offset 1.5 ps) | tt | lock bench, schematic |
+| Lock from a 0.1 Tref step (lock_corners) | settled within 1000 ns | 144 ns (worst, ss_cold and ss_hot); 128 ns at tt, ff_cold and ff_hot | all five | lock bench, schematic |
 | Power (power) | at most 13 mW | 3.91 mW | tt | lock bench, schematic |
 
-The figures come from `signoff run signoff/dogpll.toml` in a clean clone (the CI run), with every leaf as schematic transistors. The whole transistor loop settles from a 388 ps late feedback edge at every corner, with static offsets of 2.0 ps (tt), 0.8 ps (ss_cold), 9.9 ps (ss_hot), -0.4 ps (ff_cold) and 3.7 ps (ff_hot). The offset at ss_hot is over the plan's 5 ps budget and is listed in `signoff/pending`. The range is wide because each band tunes over a factor of two to four across the control window, so adjacent bands overlap by 77% or more at every corner.
+The figures come from `signoff run signoff/dogpll.toml` in a clean clone (the CI run), with every leaf as schematic transistors. The whole transistor loop settles from a 388 ps late feedback edge at every corner, with static offsets of 1.5 ps (tt), -1.0 ps (ss_cold), 8.2 ps (ss_hot), -0.7 ps (ff_cold) and 3.6 ps (ff_hot). The offset at ss_hot is over the plan's 5 ps budget and is listed in `signoff/pending`. The range is wide because each band tunes over a factor of two to four across the control window, so adjacent bands overlap by 77% or more at every corner.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The tuning curves are from the vco bench at tt and the lock transient from the lock bench at tt, both in the CI run (schematic, through the regulator, 10 fF on clk_out). The grey band is the 3.0 to 5.0 GHz output range. In the lock transient the feedback edge starts 388 ps late, the loop overshoots by about 40 ps and settles within 10 ps of its 2.0 ps static offset in 128 ns. The preset vctrl, found with the oscillator alone, lands within 0.7 mV of where the loop settles at every corner, so the step is a pure phase step. The rows of the specification that have no bench yet, the budgets not met and every part not built yet are listed in `signoff/pending`, which CI prints.
+The tuning curves are from the vco bench at tt and the lock transient from the lock bench at tt, both in the CI run (schematic, through the regulator, 10 fF on clk_out). The grey band is the 3.0 to 5.0 GHz output range. In the lock transient the feedback edge starts 388 ps late, the loop overshoots by about 40 ps and settles within 10 ps of its 1.5 ps static offset in 128 ns. The preset vctrl, found with the oscillator alone, lands within 0.7 mV of where the loop settles at every corner, so the step is a pure phase step. The rows of the specification that have no bench yet, the budgets not met and every part not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -61,4 +61,4 @@ Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` dou
 
 ## Run time
 
-The lock run is 100 reference cycles (150 in the CI run quoted in this paragraph; the 100-cycle figures, run outside signoff, are in `doc/notes/lock.md`) at a maximum step of 2.5 ps (100 steps an output cycle), and 1.5 ps at ff_cold, whose faster edges otherwise meet a NaN of the compiled device model (`doc/notes/lock.md`). The loop has 291 transistors. In the CI run each 250,000-point run at tt, ss_cold, ss_hot and ff_hot took 1408 to 1462 CPU seconds and the 417,000-point run at ff_cold 2353 s, with eight benches sharing the machine. The vco bench took 149 to 949 CPU seconds a corner (50 steps a cycle, never over 2.5 ps, and finer after a NaN stop), and the rail bench a few minutes. The whole CI run (`bash .ci/run` in a clean clone, 8 cores) took 3029 s of wall time. The run at ff_cold is over the plan's budget of 25 CPU-minutes a corner, and the specification's two-run scheme, which would serve there, is not built yet. Both are listed in `signoff/pending`.
+The lock run is 100 reference cycles at a maximum step of 2.5 ps (100 steps an output cycle), and 1.5 ps at ff_cold, whose faster edges otherwise meet a NaN of the compiled device model (`doc/notes/lock.md`). The loop has 291 transistors. In the CI run, with eight benches sharing the machine, the 170,000-point loop runs at tt, ss_cold, ss_hot and ff_hot took 722 to 804 CPU seconds and the 283,000-point run at ff_cold 1389 s, all within the plan's budget of 25 CPU-minutes a corner. Alone on the machine the ff_cold loop run took 1203 s. The vco bench took 131 to 807 CPU seconds a corner (50 steps a cycle, never over 2.5 ps, and finer after a NaN stop), and the rail bench a few minutes. The whole CI run (`bash .ci/run` in a clean clone, 8 cores) took 1933 s of wall time.

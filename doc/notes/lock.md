@@ -28,6 +28,8 @@ These figures are schematic, from the lock bench run outside signoff on the fina
 | ff_cold | 4 | 466.9 | 128.02 | -0.72 | 5.314 | 1.5 | 282,824 | 1214 |
 | ff_hot | 4 | 455.5 | 128.02 | 3.65 | 5.492 | 2.5 | 169,854 | 756 |
 
+The clean-clone CI run (`bash .ci/run`, eight benches sharing the machine) gave the same bands, presets, settling times, offsets, powers and point counts at every corner, at 739, 804, 734, 1389 and 722 CPU seconds in the order of the table.
+
 The initial error is 386 to 388 ps at every corner. It falls to an undershoot of 30 to 60 ps within five reference cycles and then settles, with no frequency step, because the preset lands within 0.7 mV of where the loop settles (the oscillator notes).
 
 The ff_cold run, the costliest, was also run alone on the machine, so on an idle core. Its loop run took 1203 CPU seconds for the same 282,824 points, within the 25 CPU-minute budget, and the whole bench (the oscillator runs for the preset, the static and alignment runs and the loop run) took 26.9 minutes of wall time. At ff_cold a 1.75 ps step also ran through (242,356 points, 1044 s with seven runs sharing the machine) and a 2.0 ps step stopped in the alignment run, so the bench keeps 1.5 ps.
