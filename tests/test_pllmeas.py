@@ -264,3 +264,51 @@ def test_raw_last_point_known_case():
 def test_raw_garbled_or_missing_fails(name):
     with pytest.raises(MeasurementError):
         read_raw_last(CASES / name)
+
+
+# pump current error and up/dn mismatch
+
+def test_current_errors_known_case():
+    from pllmeas.match import current_errors
+    errors, mismatch = current_errors([8, 30], [16.4e-6, 60e-6], [15.6e-6, 57e-6], [2e-6, 2e-6])
+    assert errors == pytest.approx([0.025, 0.0, -0.025, -0.05])
+    assert mismatch == pytest.approx([0.05, 3 / 58.5])
+
+
+def test_current_errors_catch_a_doubled_unit_and_a_swapped_side():
+    from pllmeas.match import current_errors
+    errors, _ = current_errors([30], [60e-6], [60e-6], [4e-6])
+    assert errors == pytest.approx([-0.5, -0.5])
+    _, mismatch = current_errors([30], [57e-6], [60e-6], [2e-6])
+    assert mismatch[0] < 0
+
+
+@pytest.mark.parametrize("code, up, down, unit", [
+    ([30], [60e-6], [-60e-6], [2e-6]),
+    ([0], [60e-6], [60e-6], [2e-6]),
+    ([7.5], [15e-6], [15e-6], [2e-6]),
+    ([30], [60e-6], [60e-6], [0.0]),
+    ([30, 8], [60e-6], [60e-6], [2e-6]),
+    ([], [], [], []),
+    ([30], [float("nan")], [60e-6], [2e-6]),
+    ([30], ["sixty"], [60e-6], [2e-6]),
+])
+def test_current_errors_bad_input_fails(code, up, down, unit):
+    from pllmeas.match import current_errors
+    with pytest.raises(MeasurementError):
+        current_errors(code, up, down, unit)
+
+
+def test_spread_rms_and_signed_worst_in_both_orders():
+    from pllmeas.match import spread
+    assert spread([0.03, -0.04]) == pytest.approx((np.sqrt(0.00125), -0.04))
+    assert spread([-0.04, 0.03]) == pytest.approx((np.sqrt(0.00125), -0.04))
+    assert spread([0.05, -0.01, 0.02]) == pytest.approx((np.sqrt(0.001), 0.05))
+
+
+@pytest.mark.parametrize("values", [[], [float("inf")], [[0.1, 0.2]]])
+def test_spread_bad_input_fails(values):
+    from pllmeas.match import spread
+    with pytest.raises(MeasurementError):
+        spread(values)
+

@@ -1,0 +1,209 @@
+#!/usr/bin/env python3
+"""Pump current against code x vmid/Rp over mismatch seeds, with iunit from the bias cell."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from dogbench import BenchError, corner as corners, deck, ngspice  # noqa: E402
+from pllmeas import MeasurementError, match, waves  # noqa: E402
+
+SEEDS = range(1, 17)
+CODES = (8, 30, 60)
+NOMINAL_CODES = (1, 2, 4, 8, 16, 30, 32, 60, 63)
+# The unit current is vmid over 222.5 kohm x kr, the bias cell's Rp in its plain form
+UNIT_OHMS = 222.5e3
+# off between up and dn, so no ramp passes through both sides half on
+SIDES = {"up": (1, 0), "off": (0, 0), "dn": (0, 1)}
+WINDOW = ("lo", "mid", "hi")
+# Each state is held until the pump's replica loops settle and is read over its last part. A lead-in
+# in the settled state takes the sample from the nominal settled nodes to its own. Operating points
+# of single states, and a DC sweep from state to state, both stopped on NaNs of the device model.
+LEAD = (30, "off", "mid")
+LEAD_TIME = 300e-9
+HOLD = 200e-9
+RAMP = 40e-9
+READ = 20e-9
+MAXIMUM_STEP = 1e-9
+# a state whose current still moves by more than this between its last two reads has not settled
+DRIFT = 2e-3
+SETTLE_RAMP = 100e-9
+SETTLE_STOP = 1.5e-6
+SETTLE_STEP = 0.5e-9
+# a bias cell at its zero-current state gives no usable unit
+UNIT_RANGE = (0.5, 1.5)
+
+
+def pin_levels(code, side):
+    up, down = SIDES[side]
+    levels = {f"trim{bit}": (code >> bit) & 1 for bit in range(6)}
+    return levels | {"up": up, "upb": 1 - up, "dn": down, "dnb": 1 - down}
+
+
+def states(codes, sides):
+    return [LEAD] + [(code, side, label) for code in codes for label in WINDOW for side in sides]
+
+
+def circuit(corner, includes, mismatch, sources, supply=None):
+    """Bias cell into the pump, vctrl held behind a meter; sources maps each driven pin and vctrl to its level."""
+    pins = "\n".join(deck.driver(name, source) for name, source in sources.items() if name != "vctrl")
+    return (deck.preamble(corner, includes, "cp_match", "pump current with mismatch")
+            .replace(".param mmon=0", f".param mmon={int(mismatch)}") + f"""
+Vdd vdd 0 {supply or f"{corner.vdd:g}"}
+{pins}
+Xbias en tap0 tap1 iunit ifloor vtap vdd 0 bias
+Nfloor ifloor ifloor 0 0 nmos_lvt l=20n nfin=2
+Cvtap vtap 0 {{0.5p*kc}}
+Viunit iunit iunit_pump 0
+Xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 trim5 iunit_pump pump_out vdd 0 cp
+Vpump pump_out vctrl 0
+Vhold vctrl 0 {sources["vctrl"]}
+""")
+
+
+def settle_deck(corner, includes, window):
+    # the bias cell's operating point lands on the core's zero-current state, so a supply ramp finds the right one
+    code, side, label = LEAD
+    levels = pin_levels(code, side) | {"en": 1, "tap0": 0, "tap1": 0}
+    sources = {name: f"{level * corner.vdd:g}" for name, level in levels.items()}
+    sources["vctrl"] = f"{window[WINDOW.index(label)]:.6f}"
+    ramp = f"PWL(0 0 {SETTLE_RAMP:.3e} {corner.vdd:g})"
+    return circuit(corner, includes, False, sources, ramp) + f""".control
+set ngdebug
+set filetype=ascii
+tran 0.1n {SETTLE_STOP:.3e} 0 {SETTLE_STEP:.3e} uic
+write settle.raw
+{ngspice.control_tail()}.endc
+.end
+"""
+
+
+def settled_nodes(corner, includes, window):
+    ngspice.run(settle_deck(corner, includes, window), corner.folder, "settle")
+    voltages = waves.read_raw_last(corner.folder / "settle.raw")
+    if not any(node.startswith("xcp.") for node in voltages) or "iunit" not in voltages:
+        raise BenchError("the settling run recorded no pump or bias node")
+    return {node: value for node, value in voltages.items() if "#" not in node}
+
+
+def schedule(sequence):
+    """Start and end time of every state."""
+    times, start = [], 0.0
+    for index, _ in enumerate(sequence):
+        end = start + (LEAD_TIME if index == 0 else HOLD)
+        times.append((start, end))
+        start = end
+    return times
+
+
+def stepped(values, times):
+    """A PWL source that ramps to each state's value at the start of the state."""
+    points = [f"0 {values[0]:.6g}"]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            start = times[index][0]
+            points.append(f"{start:.6e} {values[index - 1]:.6g} {start + RAMP:.6e} {values[index]:.6g}")
+    return f"PWL({' '.join(points)})"
+
+
+def sweep_deck(corner, includes, seed, sequence, window, nodes):
+    """One transient a sample: every state of the sequence in turn, from the nominal settled nodes."""
+    times = schedule(sequence)
+    levels = [pin_levels(code, side) for code, side, _ in sequence]
+    sources = {name: stepped([level[name] * corner.vdd for level in levels], times) for name in levels[0]}
+    sources |= {"en": f"{corner.vdd:g}", "tap0": "0", "tap1": "0",
+                "vctrl": stepped([window[WINDOW.index(label)] for _, _, label in sequence], times)}
+    text = circuit(corner, includes, seed is not None, sources)
+    if seed is not None:
+        # the first .option seed of a deck wins over the header's, so the sample's own goes above it
+        text = f"* dogpll cp_match sample with seed {seed}\n.option seed={seed}\n" + text
+    initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(nodes.items()))
+    recorded = ["i(vpump)", "i(viunit)", "v(xbias.vmid)"]
+    return text + initial + "\n" + ngspice.transient(0.1e-9, times[-1][1], "sweep.txt", recorded, MAXIMUM_STEP)
+
+
+def read_sweep(path, sequence, kr):
+    """Per code and vctrl: up and dn currents, iunit, the unit vmid/Rp and the leakage, each read at the end of its state."""
+    wave = waves.read_wrdata(path)
+    time = wave["time"]
+    read = {}
+    for key, (start, end) in list(zip(sequence, schedule(sequence)))[1:]:
+        late = (time > end - READ) & (time <= end)
+        early = (time > end - 2 * READ) & (time <= end - READ)
+        if late.sum() < 3 or early.sum() < 3:
+            raise BenchError(f"too few points at the end of state {' '.join(map(str, key))}")
+        read[key] = {name: float(np.mean(wave[vector][late])) for name, vector in
+                     (("pump", "i(vpump)"), ("iunit", "i(viunit)"), ("vmid", "v(xbias.vmid)"))}
+        before = float(np.mean(wave["i(vpump)"][early]))
+        if key[1] != "off" and abs(read[key]["pump"] - before) > DRIFT * abs(read[key]["pump"]):
+            raise BenchError(f"state {' '.join(map(str, key))} has not settled: "
+                             f"{before * 1e6:.4f} then {read[key]['pump'] * 1e6:.4f} uA")
+    rows = []
+    for code, label in dict.fromkeys((code, label) for code, _, label in sequence[1:]):
+        up, down = read[code, "up", label], read[code, "dn", label]
+        unit = up["vmid"] / (UNIT_OHMS * kr)
+        if not UNIT_RANGE[0] < up["iunit"] / unit < UNIT_RANGE[1]:
+            raise BenchError(f"iunit is {up['iunit'] * 1e6:.3f} uA against {unit * 1e6:.3f} uA: "
+                             "the bias cell did not start")
+        off = read.get((code, "off", label))
+        rows.append({"code": code, "vctrl": label, "up": up["pump"], "dn": -down["pump"],
+                     "leak": off["pump"] if off else None, "iunit": up["iunit"], "unit": unit})
+    return rows
+
+
+def summary(rows):
+    code = [row["code"] for row in rows]
+    errors, mismatch = match.current_errors(code, [row["up"] for row in rows], [row["dn"] for row in rows],
+                                            [row["unit"] for row in rows])
+    unit_errors = np.array([row["iunit"] / row["unit"] - 1 for row in rows])
+    return errors, mismatch, unit_errors
+
+
+def run_sample(corner, includes, seed, sequence, window, nodes):
+    name = "nominal" if seed is None else f"seed{seed}"
+    ngspice.run(sweep_deck(corner, includes, seed, sequence, window, nodes), corner.folder, name)
+    try:
+        return read_sweep(corner.folder / "sweep.txt", sequence, corner.kr)
+    except BenchError as failure:
+        raise BenchError(f"{name}: {failure}") from None
+
+
+def main():
+    argparse.ArgumentParser(description=__doc__).parse_args()
+    corner = corners.from_environment()
+    includes = deck.cell_includes(corner)
+    window = deck.window(corner)
+    nodes = settled_nodes(corner, includes, window)
+
+    # nominal: every code, and the leakage with both sides off
+    rows = run_sample(corner, includes, None, states(NOMINAL_CODES, SIDES), window, nodes)
+    errors, mismatch, unit_errors = summary(rows)
+    print(f"nominal_err_pct = {abs(match.spread(errors)[1]) * 100:.3f}")
+    print(f"nominal_updn_pct = {abs(match.spread(mismatch)[1]) * 100:.3f}")
+    print(f"nominal_iunit_err_pct = {match.spread(unit_errors)[1] * 100:.3f}")
+    print(f"leak_na = {max(abs(row['leak']) for row in rows) * 1e9:.3f}")
+    print(f"iunit_ua = {np.mean([row['iunit'] for row in rows]) * 1e6:.4f}")
+
+    # mismatch samples
+    errors, mismatch, unit_errors = [], [], []
+    for seed in SEEDS:
+        sample = summary(run_sample(corner, includes, seed, states(CODES, SIDES), window, nodes))
+        for collected, values in zip((errors, mismatch, unit_errors), sample):
+            collected.extend(values)
+    for name, values in (("current", errors), ("updn", mismatch), ("iunit", unit_errors)):
+        rms, worst = match.spread(values)
+        print(f"{name}_rms_pct = {rms * 100:.3f}")
+        print(f"{name}_worst_pct = {worst * 100:.3f}")
+    print(f"seeds = {len(SEEDS)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasurementError) as failure:
+        sys.exit(f"cp_match bench: {failure}")
