@@ -35,6 +35,21 @@ def cell_includes(corner, behavioural=()):
     return "\n".join(kept)
 
 
+def top_netlist(corner):
+    """The pll top level from the folder of the leaf netlists, so both carry the same wire loads."""
+    folders = set()
+    for line in corner.netlist.read_text().splitlines():
+        found = re.match(r'(?i)^\.include\s+"?([^"\s]+)"?', line)
+        if found and Path(found[1]).stem in LEAVES:
+            folders.add(Path(found[1]).parent)
+    if len(folders) != 1:
+        raise BenchError(f"{corner.netlist} takes its leaf cells from {len(folders)} folders, expected one")
+    top = folders.pop() / "pll.spice"
+    if not top.is_file():
+        raise BenchError(f"no top level {top} beside the leaf netlists")
+    return top
+
+
 def behavioural_cells(names, path=ROOT / "benches/lock/behavioural.spice"):
     text = Path(path).read_text()
     found = {match.group(1): match.group(0) for match in BLOCK.finditer(text)}

@@ -79,6 +79,30 @@ def test_unknown_behavioural_cell_fails(tmp_path):
         deck.cell_includes(found, ["nokit_cell"])
 
 
+def test_top_level_comes_from_the_leaves_folder(tmp_path):
+    found = corner.from_environment(environment(tmp_path))
+    for folder in ("netlists", "netlists_w2"):
+        (tmp_path / folder).mkdir()
+        (tmp_path / folder / "pll.spice").write_text("* top\n")
+    found.netlist.write_text(f'.include "{tmp_path}/netlists_w2/ring.spice"\n.include "{tmp_path}/netlists_w2/cp.spice"\n')
+    assert deck.top_netlist(found) == tmp_path / "netlists_w2/pll.spice"
+
+
+@pytest.mark.parametrize("includes", [
+    ["netlists/ring.spice", "netlists_w2/cp.spice"],
+    ["netlists_w3/ring.spice"],
+    [],
+])
+def test_top_level_without_one_folder_or_its_top_fails(tmp_path, includes):
+    found = corner.from_environment(environment(tmp_path))
+    for folder in ("netlists", "netlists_w2"):
+        (tmp_path / folder).mkdir()
+        (tmp_path / folder / "pll.spice").write_text("* top\n")
+    found.netlist.write_text("".join(f'.include "{tmp_path}/{name}"\n' for name in includes))
+    with pytest.raises(BenchError):
+        deck.top_netlist(found)
+
+
 def test_netlist_without_cells_fails(tmp_path):
     with pytest.raises(BenchError):
         deck.cell_includes(corner.from_environment(environment(tmp_path)))
@@ -297,3 +321,22 @@ def test_measure_falls_back_to_uic_without_an_operating_point(oscillator_corner,
     assert [run[2] for run in fake.runs] == [False, True]
     assert fake.runs[1][1] == pytest.approx(oscillator.START_UP_TIME + 4e-9)
     assert point.step == pytest.approx(oscillator.CEILING) and point.points == 1000
+
+
+def lock_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("lock_bench", Path(__file__).resolve().parents[1] / "benches/lock/lock.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("preset, settled", [(0.4619, 0.4622), (0.4622, 0.4619), (0.4500, 0.4519), (0.4519, 0.4500)])
+def test_preset_within_two_millivolts_passes(preset, settled):
+    lock_bench().check_preset(preset, settled)
+
+
+@pytest.mark.parametrize("preset, settled", [(0.4500, 0.4521), (0.4521, 0.4500), (0.4619, 0.4659), (0.4619, float("nan"))])
+def test_preset_off_the_settled_loop_fails(preset, settled):
+    with pytest.raises(BenchError):
+        lock_bench().check_preset(preset, settled)

@@ -18,6 +18,8 @@ SELECT = {12: (0, 0), 16: (1, 0), 20: (0, 1)}
 TRIM = 30
 TARGET = REFERENCE * RATIO
 STEP_ERROR = 0.1
+# the preset must land this close to where the loop settles, or the phase step is also a frequency step
+PRESET_TOLERANCE = 2e-3
 # 100 reference cycles: the slowest corner settled at 156 ns (39 cycles), ahead of the 50 averaged
 # cycles at the end; 150 cycles cost 39 CPU-minutes at ff_cold in CI
 CYCLES = 100
@@ -137,7 +139,7 @@ def loop_deck(corner, includes, band, vctrl, static, reference_delay, stop, maxi
                                              f"{period / 2 - EDGE:.6e} {period:.6e})", corner.vdd)
     release = f"PWL(0 {corner.vdd:g} {RESET_RELEASE:.4e} {corner.vdd:g} {RESET_RELEASE + 25e-12:.4e} 0)"
     # Gear: the trapezoidal rule stops with 'timestep too small' at the first PFD edges at the ff corners
-    return deck.preamble(corner, includes, "lock", "closed loop").replace("method=trap", "method=gear") + f""".include {ROOT}/build/netlists/pll.spice
+    return deck.preamble(corner, includes, "lock", "closed loop").replace("method=trap", "method=gear") + f""".include {deck.top_netlist(corner)}
 Vdd vdd 0 {{vdd}}
 {reference}
 {code_sources(corner, band, SELECT[RATIO])}
@@ -229,6 +231,20 @@ def main():
     settled, offset = phase.settle(sampled, error, SETTLE_BAND, AVERAGED)
     print(f"offset_ps = {offset * 1e12:.3f}")
     print(f"settle_ns = {(settled - delay) * 1e9:.2f}")
+
+    # preset against the settled loop
+    window = (end - AVERAGED * period, end)
+    vctrl_settled = power.time_average(time, wave["v(xpll.vctrl)"], *window)
+    ratio = edges.frequency(time, wave["v(fb)"], corner.vdd / 2, *window) * RATIO / TARGET
+    print(f"vctrl_settled_mv = {vctrl_settled * 1e3:.2f}")
+    print(f"freq_error_ppm = {(ratio - 1) * 1e6:.1f}")
+    check_preset(vctrl, vctrl_settled)
+
+
+def check_preset(preset, settled, tolerance=PRESET_TOLERANCE):
+    if not abs(preset - settled) <= tolerance:
+        raise BenchError(f"the preset vctrl {preset * 1e3:.2f} mV is {(preset - settled) * 1e3:+.2f} mV from the "
+                         f"settled {settled * 1e3:.2f} mV, over {tolerance * 1e3:.1f} mV: the step was not a pure phase step")
 
 
 if __name__ == "__main__":
