@@ -2,16 +2,21 @@
 
 import argparse
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 from dogbench import BenchError, deck, ngspice
+from pllmeas import MeasurementError, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/dogpll.limits.toml"
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 PARAMETERS = ("kr", "kc", "cwire", "sigvt")
+SETTLED = "settled.spice"
+SETTLED_RAW = "settled.raw"
+SETTLED_INCLUDE = re.compile(r"(?im)^\.include\s+settled\.spice\s*$")
 
 
 def corners(path=LIMITS):
@@ -58,6 +63,18 @@ def cell_includes(netlists):
     return "".join(f".include {path.resolve()}\n" for path in leaves)
 
 
+def settled_cards(raw):
+    """The last point of a settling run as .ic cards for every node, with settling switched off."""
+    try:
+        voltages = waves.read_raw_last(raw)
+    except MeasurementError as failure:
+        raise BenchError(f"the settling run left no usable state: {failure}") from None
+    nodes = {node: value for node, value in voltages.items() if "#" not in node}
+    if not nodes:
+        raise BenchError(f"{raw} holds no node voltage")
+    return ".param settling=0\n" + "".join(f".ic v({node})={value:.6f}\n" for node, value in sorted(nodes.items()))
+
+
 def run(bench, corner, netlists=ROOT / "build/netlists", minutes=30):
     deck = ROOT / "benches/blocks" / f"{bench}.sp"
     if not deck.is_file():
@@ -72,7 +89,17 @@ def run(bench, corner, netlists=ROOT / "build/netlists", minutes=30):
     (folder / ".spiceinit").write_text(init.read_text())
     (folder / "corner.spice").write_text(header(corner))
     (folder / "cells.spice").write_text(cell_includes(netlists))
-    return ngspice.run(deck.read_text(), folder, bench, minutes=minutes)
+    text = deck.read_text()
+
+    # A deck that includes settled.spice runs twice. The first run has settling=1 and writes its state
+    # to settled.raw, and the second starts with uic from that state, because the bias cell and the
+    # pump take microseconds to settle, far longer than a run at the deck's own step can afford.
+    if SETTLED_INCLUDE.search(text):
+        (folder / SETTLED_RAW).unlink(missing_ok=True)
+        (folder / SETTLED).write_text(".param settling=1\n")
+        ngspice.run(text, folder, f"{bench}_settling", minutes=minutes)
+        (folder / SETTLED).write_text(settled_cards(folder / SETTLED_RAW))
+    return ngspice.run(text, folder, bench, minutes=minutes)
 
 
 def main():

@@ -297,3 +297,70 @@ def test_measure_falls_back_to_uic_without_an_operating_point(oscillator_corner,
     assert [run[2] for run in fake.runs] == [False, True]
     assert fake.runs[1][1] == pytest.approx(oscillator.START_UP_TIME + 4e-9)
     assert point.step == pytest.approx(oscillator.CEILING) and point.points == 1000
+
+
+# block runner: decks that start from a settled state
+
+def test_settled_cards_of_a_known_state():
+    assert block.settled_cards(CASES / "raw_two_points.ascii") == (
+        ".param settling=0\n.ic v(in)=1.000000\n.ic v(x1.m)=0.250000\n")
+
+
+@pytest.mark.parametrize("name", ["raw_short.ascii", "raw_nan.ascii", "wrdata_rc.txt", "no_such_file.ascii"])
+def test_settled_cards_of_a_garbled_or_missing_state_fail(name):
+    with pytest.raises(BenchError):
+        block.settled_cards(CASES / name)
+
+
+def test_settled_cards_need_a_node(tmp_path):
+    raw = tmp_path / "settled.raw"
+    raw.write_text((CASES / "raw_two_points.ascii").read_text().replace("v(in)", "n.x1.n1#dbody")
+                   .replace("v(x1.m)", "n.x1.n1#sbody"))
+    with pytest.raises(BenchError):
+        block.settled_cards(raw)
+
+
+def block_folder(tmp_path, monkeypatch, deck_text):
+    monkeypatch.setattr(block, "ROOT", tmp_path)
+    (tmp_path / "benches/blocks").mkdir(parents=True)
+    (tmp_path / "benches/blocks/settle_tb.sp").write_text(deck_text)
+    (tmp_path / "build/spice").mkdir(parents=True)
+    (tmp_path / "build/spice/.spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists/cp.spice").write_text(".subckt cp a\n.ends\n")
+    monkeypatch.setattr(block, "header", lambda name: "* header\n")
+    return tmp_path / "build/blocks/tt/settle_tb"
+
+
+def test_settling_deck_runs_twice_from_its_own_state(tmp_path, monkeypatch):
+    folder = block_folder(tmp_path, monkeypatch, "* deck\n.include settled.spice\n.end\n")
+    calls = []
+
+    def fake_run(text, where, name, minutes=20):
+        calls.append((name, (Path(where) / "settled.spice").read_text()))
+        if len(calls) == 1:
+            (Path(where) / "settled.raw").write_text((CASES / "raw_two_points.ascii").read_text())
+        return "done\n"
+
+    monkeypatch.setattr(block.ngspice, "run", fake_run)
+    assert block.run("settle_tb", "tt", tmp_path / "netlists") == "done\n"
+    assert calls == [("settle_tb_settling", ".param settling=1\n"),
+                     ("settle_tb", ".param settling=0\n.ic v(in)=1.000000\n.ic v(x1.m)=0.250000\n")]
+    assert folder.is_dir()
+
+
+def test_settling_deck_without_a_state_fails(tmp_path, monkeypatch):
+    folder = block_folder(tmp_path, monkeypatch, "* deck\n.include settled.spice\n.end\n")
+    folder.mkdir(parents=True)
+    (folder / "settled.raw").write_text((CASES / "raw_two_points.ascii").read_text())
+    monkeypatch.setattr(block.ngspice, "run", lambda text, where, name, minutes=20: "done\n")
+    with pytest.raises(BenchError):
+        block.run("settle_tb", "tt", tmp_path / "netlists")
+
+
+def test_plain_deck_runs_once(tmp_path, monkeypatch):
+    block_folder(tmp_path, monkeypatch, "* deck\n.include cells.spice\n.end\n")
+    calls = []
+    monkeypatch.setattr(block.ngspice, "run", lambda text, where, name, minutes=20: calls.append(name) or "done\n")
+    block.run("settle_tb", "tt", tmp_path / "netlists")
+    assert calls == ["settle_tb"]
