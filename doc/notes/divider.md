@@ -35,9 +35,11 @@ The flops alternate in polarity, so flop 2 holds q2 inverted on its stage 3 node
 
 ## Schematics
 
-Both sheets are drawn by function. Each TSPC flop is its three stages from left to right, every stage a stack with its PMOS above its NMOS and the clocked device in its place in the stack. In tspc2 the stages are joined by wires, and qb goes back to stage 1 by label. In div345 the select decode is its own group at the upper left, the four-high stack of flop 1 shows the two parallel pairs side by side with the four pull-down branches and the reset device in a row under it, flops 2 and 3 sit below flop 1, and the fb buffer sits beside flop 2, whose q2b it inverts. Signals between flops go by label. The reason for each size is written beside the device or its group.
+Both sheets are drawn by function. Each TSPC flop is its three stages from left to right, every stage a stack with its PMOS above its NMOS and the clocked device in its place in the stack. In tspc2 the stages are joined by wires, and qb goes back to stage 1 by label. In div345 the select decode is its own group at the upper left, the four-high stack of flop 1 shows the two parallel pairs side by side with the four pull-down branches and the reset device in a row under it, flops 2 and 3 sit below flop 1, and the fb buffer sits beside flop 2, whose q2b it inverts. Signals between flops go by label. Every device has its size and the reason for it written beside it, with the device name, and a note on each sheet gives the speed figure that the 2-fin flop devices rest on and, in div345, the clock load.
 
 The hand-drawn sheets netlist to the same devices and nets as the generated ones they replace. The old sheets (`git show 2877634:xschem/tspc2.sch` and the same for div345) and the new ones were netlisted with the Makefile's xschem command (`xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set lvs_netlist 1' -o DIR NAME.sch`), and the device lines of each pair were sorted and compared with `diff`. They were identical, 12 lines for tspc2 and 44 for div345, and so were the `.subckt` lines. Only the pin directions in the `*.PININFO` comment changed, because the ports are now drawn as input and output pins.
+
+The texts beside each device were added later by hand to the sheets' text form. The device lines did not change: both sheets were netlisted before and after with the Makefile's xschem command, and the sorted netlists were compared with `diff`. They were identical apart from the `sch_path` comment, 12 device lines for tspc2 and 44 for div345, and so were the sorted outputs of `make netlists` with the wire loads (20 and 70 lines).
 
 ## Results
 
