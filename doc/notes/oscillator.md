@@ -71,6 +71,8 @@ The whole transistor loop was then run from the new preset (lock bench, schemati
 
 The frequency error is gone from the step response. At ss_hot the phase error now falls from its initial 390 ps and undershoots to -40 ps, where it used to grow to 700 ps first, and the loop settles within 10 ps of its 2.87 ps offset in 148 ns, against 276 ns from the old preset at the same step (Review of the first loop, R1). At tt it settles in 112 ns against 172 ns.
 
+These two loop runs used the netlists of that round and 150 reference cycles. The lock notes give the loop on the final netlists at every corner (100 cycles, ff_cold at a 1.5 ps step). Its presets there differ from the table above by at most 0.9 mV (466.9 mV at ff_cold, 424.7 mV at ss_cold), and at ss_hot it settles in 144 ns with an 8.25 ps offset.
+
 ## Step size of the vco bench
 
 The vco bench used to run every point at a 1 ps step for 7 ns, or 22 ns when the band was slow, which is about 7,000 to 22,000 time points a point. It now uses the rules above. A step of 1/(50 f) alone cannot be used, because the compiled BSIM-CMG returns NaN on a wild Newton trial at obuf's fast VDD-domain edges once the step passes about 3.5 ps at tt, and ngspice does not recover. A floating-point trap under gdb put the NaN in obuf's clk_out driver (N7) in all three stops we traced (tt band 7, ss_hot band 2 and ff_cold band 3). Its edges take about 10 ps at ff_cold whatever the ring frequency, so the ceiling is set by obuf and not by the ring. Each run below is one point at vc_mid, from the operating point, band 0 to 7.
@@ -112,4 +114,4 @@ fmax falls by 3% because band 0 at vc_hi was read inside the bias cell's start-u
 
 ## Not run
 
-The lock bench with the new preset was not run at ss_cold, ff_cold or ff_hot, so the agreement with the loop itself is shown at tt and ss_hot only, and the other corners rest on the 80 ns oscillator runs above. The loop does not run through at ff_cold at its present step. The old vco bench was timed at tt only.
+The lock bench now runs through at every corner, ff_cold included (lock notes). It prints the preset but not the vctrl at which the loop settles, so the agreement between the two has been read at tt and ss_hot only, in the two loop runs above, and the other corners rest on the 80 ns oscillator runs. The old vco bench was timed at tt only.
