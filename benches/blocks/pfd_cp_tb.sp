@@ -263,13 +263,18 @@ let dn_peak_pct = 100 * dn_peak / dn_set
 let up_peak_prev_ua = 1e6 * up_peak_prev
 let dn_peak_prev_ua = 1e6 * dn_peak_prev
 let charge_diff_ps = 1e12 * (q_up - q_dn) / ((up_set + dn_set) / 2)
+* time at or above 90% in the pulse, and from the gate edge to reaching it (-1 if never reached)
 let up_full_ps = 0
 let dn_full_ps = 0
+let up_reach90_ps = -1
+let dn_reach90_ps = -1
 if (t_up_full > tmeas) & (t_up_drop > t_up_full)
   let up_full_ps = 1e12 * (t_up_drop - t_up_full)
+  let up_reach90_ps = 1e12 * (t_up_full - t_upb_fall)
 end
 if (t_dn_full > tmeas) & (t_dn_drop > t_dn_full)
   let dn_full_ps = 1e12 * (t_dn_drop - t_dn_full)
+  let dn_reach90_ps = 1e12 * (t_dn_full - t_dn_rise)
 end
 
 echo "reset_ps = $&reset_ps"
@@ -311,6 +316,8 @@ echo "dn_peak_prev_ua = $&dn_peak_prev_ua"
 echo "charge_diff_ps = $&charge_diff_ps"
 echo "up_full_ps = $&up_full_ps"
 echo "dn_full_ps = $&dn_full_ps"
+echo "up_reach90_ps = $&up_reach90_ps"
+echo "dn_reach90_ps = $&dn_reach90_ps"
 
 * same edges again at the loop run's maximum step and integration (2.5 ps, 1.5 ps at ff_cold, gear),
 * which must run through
