@@ -35,7 +35,11 @@ All figures are from the schematic (`xschem/pfd.sch`, netlisted by `make netlist
 
 ### The real pump as the load
 
-`benches/blocks/pfd_cp_tb.sp` drives ref and fb with aligned 250 MHz edges of 25 ps through 200 ohm into the cell, with the cp cell (code 30, a 2 uA unit from a bench source) and the lpf cell as its load. The figures come from the third edge pair, at VDD/2. The opening skew is the upb fall minus the dn rise and the closing skew is the upb rise minus the dn fall, so a positive figure means the up switches act later. The on-time difference is the upb low time minus the dn high time. After the first run the deck runs the same edges again at the loop run's maximum step and integration method (gear, 2.5 ps, and 1.5 ps at ff_cold, from the step table that the lock bench uses).
+`benches/blocks/pfd_cp_tb.sp` drives ref and fb with aligned 250 MHz edges of 25 ps through 200 ohm (2 fF at each pin) into the cell. Its load is the bias, cp and lpf cells, connected as the loop has them: code 30, iunit from the bias cell, tap vmid with the precharge switch off, and a 2-fin diode on ifloor. The figures come from the third edge pair, at VDD/2. The opening skew is the upb fall minus the dn rise and the closing skew is the upb rise minus the dn fall, so a positive figure means the up switches act later. The on-time difference is the upb low time minus the dn high time. After the first run the deck runs the same edges again at the loop run's maximum step and integration method (gear, 2.5 ps, and 1.5 ps at ff_cold, from the step table that the lock bench uses).
+
+The bias cell and the pump's replica loops take hundreds of nanoseconds to settle, as in the lock bench, so `make block` runs the deck twice. The first run ramps the supply with ref and fb rising along with it, so the latches clear themselves, holds vctrl at vc_mid through 1 ohm and lets the three cells settle for 2 us with the pump idle. It checks that iunit has moved by less than 0.1% over the last 200 ns and that up and dn are low, and writes its last point. The second run starts with uic from every node voltage of that point, vdd and the code pins included. ref and fb fall 1 ns later and the first pair rises at 2 ns. At the third pair vctrl is within 0.25 mV of vc_mid at every corner.
+
+After the edge pairs a bench switch holds vctrl at vc_mid, and each side is turned on alone for 3 ns (ref 3 ns ahead of fb, then fb 3 ns ahead of ref). The current into the held node over the last 0.5 ns of each pulse is that side's settled current. It agrees with the 0.5 ns before it within 0.35%. The held rise time runs from the switch gate edge (upb falling or dn rising) to the last time that current rises through 90% of its settled value. In the third edge pair the deck reads the drain currents of the output sources (NP18 and N29) from the first switch opening to the last switch closing, and from them the peak of each side, the time from its gate edge to 90% of its settled current, and how long it stays above 90%.
 
 The drivers were tuned while the pump's dummy loads on up and dnb were MOS gates. Those gave these figures:
 
@@ -47,21 +51,33 @@ The drivers were tuned while the pump's dummy loads on up and dnb were MOS gates
 | ff_cold | 57.5 | -0.39 | +0.54 | +0.93 | +0.47 | 24.8 |
 | ff_hot | 66.0 | +1.15 | +0.19 | -0.96 | -0.81 | 28.8 |
 
-Before that tuning the same bench at tt gave an opening skew of -3.16 ps, a closing skew of +1.49 ps and an on-time difference of +4.65 ps. The MOS dummies left a singular node at an operating point, so the pump now carries 4.8 fF capacitors (scaled by kc) in their place, and a 2.6 fF capacitor on dn_src that balances its switching charge. A capacitor does not follow the gate charge over the corners, and the same bench on the final pump gives (`make block BENCH=pfd_cp_tb`, every corner; the last two columns are the repeat at the loop run's step):
+Before that tuning the same bench at tt gave an opening skew of -3.16 ps, a closing skew of +1.49 ps and an on-time difference of +4.65 ps. The MOS dummies left a singular node at an operating point, so the pump now carries 4.8 fF capacitors (scaled by kc) in their place, and a 2.6 fF capacitor on dn_src that balances its switching charge. A capacitor does not follow the gate charge over the corners. The same bench on the final pump, started from the settled state, gives (`make block BENCH=pfd_cp_tb`, every corner; the last two columns are the repeat at the loop run's step):
 
 | Corner | Reset pulse (ps) | Opening skew (ps) | Closing skew (ps) | On-time difference (ps) | Opening / closing skew at the loop step (ps) | On-time difference at the loop step (ps) |
 |---|---|---|---|---|---|---|
-| tt | 68.1 | +1.53 | -0.86 | -2.39 | +2.06 / -1.13 | -3.19 |
-| ss_cold | 80.4 | +4.15 | -0.05 | -4.20 | +4.30 / -0.25 | -4.55 |
-| ss_hot | 91.4 | +5.21 | -0.34 | -5.55 | +5.21 / -0.50 | -5.71 |
-| ff_cold | 52.8 | +0.37 | -1.85 | -2.22 | +0.61 / -2.00 | -2.61 |
-| ff_hot | 61.2 | +2.31 | -2.00 | -4.31 | +1.97 / -2.20 | -4.17 |
+| tt | 68.0 | +1.46 | -0.74 | -2.20 | +2.09 / -0.99 | -3.08 |
+| ss_cold | 80.3 | +4.09 | +0.23 | -3.86 | +4.05 / -0.06 | -4.11 |
+| ss_hot | 91.3 | +5.24 | -0.20 | -5.44 | +5.19 / -0.35 | -5.54 |
+| ff_cold | 52.7 | +0.30 | -1.74 | -2.04 | +0.61 / -1.82 | -2.43 |
+| ff_hot | 61.2 | +2.36 | -1.92 | -4.28 | +2.11 / -2.15 | -4.26 |
 
-The repeat first ran at a fixed 2.5 ps step with the trapezoidal rule, and at ff_cold it stopped on a NaN of the device model at the first reference edge (33.0 ns), as the loop run does at that step. It now takes the loop run's own step and method, and runs through at every corner. The reset pulse at ff_cold, 52.8 ps with the pump as the load, is the least of the five, 2.8 ps over the 50 ps budget.
+The earlier form of the deck, whose pump had not settled (below), gave the same timing within 0.44 ps (the on-time difference at the loop step, ss_cold). The repeat first ran at a fixed 2.5 ps step with the trapezoidal rule, and at ff_cold it stopped on a NaN of the device model at the first reference edge, as the loop run does at that step. It now takes the loop run's own step and method, and runs through at every corner. The reset pulse at ff_cold, 52.7 ps with the pump as the load, is the least of the five, 2.7 ps over the 50 ps budget.
 
-So the opening of the up switches now trails the dn switches by up to 5.2 ps at ss_hot, against the 2 ps budget. The whole-loop offset that results is in the lock notes.
+So the opening of the up switches trails the dn switches by up to 5.2 ps at ss_hot, against the 2 ps budget. The whole-loop offset that results is in the lock notes.
 
-The deck also reads the drain current of the pump's output sources (NP18 and N29) during the pulse. Neither side comes near its full current (60 uA at tt) in these pulses. On the final pump (the runs of the table above) the peaks are 17 uA (up) and 13 uA (dn) at tt, 11 and 50 uA at ss_cold, 18 and 16 uA at ss_hot, 28 and 11 uA at ff_cold and 43 and 12 uA at ff_hot. These figures are not settled, though. The pump starts from zero 30 ns before the measured edge, and the peaks of the cycle before differ (dn at tt 15.9 against 13.3 uA, dn at ss_cold 96 against 50 uA). The charge that the dn side delivers over the pulse also exceeds that of the up side, by the charge of 13.4 ps of 60 uA at tt, 20.5 ps at ss_hot and 59 ps at ss_cold, although the dn switches are on for about as long. So the bench cannot yet say how long a reset pulse the pump needs, and the full-current requirement at ss_hot is open.
+The pump currents in the same runs:
+
+| Corner | iunit (uA) | Settled current up / dn (uA) | Held rise to 90% up / dn (ps) | Peak in the pulse up / dn (uA) | 90% reached in the pulse up / dn (ps after the gate edge) | Time above 90% up / dn (ps) | Switch on-time up / dn (ps) | Charge difference (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.01 | 60.0 / 60.1 | 17.3 / 27.2 | 135.0 / 73.5 | 12.8 / 25.1 | 61.2 / 50.2 | 70.0 / 72.2 | -1.8 |
+| ss_cold | 1.65 | 49.1 / 49.3 | 19.0 / 31.3 | 102.3 / 59.0 | 14.0 / 28.8 | 73.1 / 61.1 | 83.3 / 87.2 | -1.0 |
+| ss_hot | 1.68 | 50.2 / 50.4 | 20.3 / 32.5 | 84.2 / 57.6 | 15.5 / 29.8 | 81.1 / 69.9 | 90.8 / 96.2 | -7.3 |
+| ff_cold | 2.49 | 74.2 / 74.4 | 15.1 / 25.1 | 228.0 / 98.5 | 11.0 / 23.3 | 47.2 / 36.5 | 55.2 / 57.2 | +0.2 |
+| ff_hot | 2.52 | 75.6 / 75.7 | 15.9 / 27.0 | 171.8 / 92.8 | 12.1 / 25.0 | 54.4 / 44.2 | 61.8 / 66.1 | -3.4 |
+
+Both sides reach 90% of their settled current well inside the reset pulse at every corner. The slowest is dn at ss_hot, 29.8 ps after dn rises against 96.2 ps of dn on-time, after which it stays above 90% for 69.9 ps. The up side overshoots. Its source node up_src sits near vdd while the side is off and empties into vctrl through NP18 when the switches close, so the up current peaks at 1.7 to 3.1 times its settled value (135 uA at tt, 84 uA at ss_hot). The dn peak is 1.14 to 1.32 times its settled value. The peaks of the pulse before agree with these within 1%, so the pump has settled.
+
+The charge difference is the charge of the up source minus that of the dn source over 1.5 ns around the pulse, in ps of the mean settled current. It follows the on-time difference within 3 ps at every corner, so the switching charge of the output sources adds little to the timing error.
 
 ### Fixed 4.8 fF loads
 
@@ -109,7 +125,9 @@ Taken from the zero-phase offset, every point is within 0.2 ps of the phase, so 
 - Sized for equal 6 fF loads, the drivers left the dn switches on 4.7 ps less than the up switches with the real pump at tt (pfd_cp_tb, schematic). The cause is the different gate-charge curves of the PMOS and NMOS switches described under Operation. NP30 went from 8 to 11 fins and NP11 from 28 to 30.
 - A 14-fin N11 (slowing the upb fall) with a 36-fin NP11 brought tt to +0.7 ps but left ss_hot at -1.9 ps, and a 4-fin N30 moved the dn fall by 7 ps. These come from development copies of pfd_cp_tb with the sizes changed in the netlist. Every sizing we tried moved the opening skew by about +1.7 ps and the closing skew by about -0.8 ps from tt to the hot corners, so tt is set slightly towards the cold side.
 - The first pump-current measurements in pfd_cp_tb looked for a crossing of 90% of the full current that never happened, and ngspice's failed `meas` stopped the run with an error. The deck now looks for the crossing only when the peak is above it.
+- pfd_cp_tb first fed the pump an ideal iunit ramped from 10 to 20 ns, with the first edges at 33 ns, and the pump had not settled by the measured pair. It read peaks of 17 uA (up) and 13 uA (dn) at tt where the settled pump gives 135 and 74 uA, peaks that differed from the pulse before (dn at ss_cold 96 against 50 uA), and a dn charge that exceeded the up charge by 13 to 59 ps of 60 uA. From that bench we had concluded that neither side reached full current within the pulse, which the settled pump shows to be wrong. The deck now starts from the settled bias cell, pump and filter.
+- In the first settling run an aligned edge pair at 500 ns, meant to clear the latches, stopped on a NaN of the device model at node ref (tt, 0.2 ns step), with 2 ns edges as well as 25 ps ones. ref and fb now rise with the supply, so the reset loop clears the latches during the ramp.
 
 ## Not run
 
-The cell has not been run in the whole loop, so the NaN case at ff_cold is checked only in the block benches, and the 2.5 ps step only in pfd_cp_tb. The pump in pfd_cp_tb is not settled, so the pump current during the reset pulse and the full-current requirement at ss_hot are open. Mismatch was run with 4.8 fF loads at tt, ss_hot and ff_cold only, not with the pump as the load. The pump was run at code 30 only. The phase and frequency transfer were run at tt only. No run used doubled wire loads.
+The cell now runs in the whole loop at every corner (lock notes). Mismatch was run with 4.8 fF loads at tt, ss_hot and ff_cold only, not with the pump as the load. pfd_cp_tb runs the pump at code 30 and vctrl at vc_mid only. It reads the pump's output sources by their names in the cp cell (NP18 and N29), so a pump whose output devices are renamed needs the deck changed, and it stops with an error until then. The phase and frequency transfer were run at tt only. No run used doubled wire loads.
