@@ -113,6 +113,8 @@ The bench prints only the worst residual over the six cases, so the ss_hot and f
 
 The slowest case is the restart from 0.60 V down to vlow at ss_cold. The buffer's sink current is the limit early in the slew, and the R1 C1 time constant of 84 ns at ss_cold sets the tail. vctrl itself is within 0.2 mV because the switch holds it on the tap while C1 catches up through R1.
 
+The resistance of the whole path from vctrl through the switch and the buffer to the tap is in the lpf notes (`precharge_path_tb`). The worst at ss_cold is 315 ohm at vmid, against the 500 ohm budget.
+
 ### Tap differences with mismatch (bias_mc_tb)
 
 `benches/blocks/bias_mc_tb.sp` places ten cells with mmon=1 in one run, each drawing its own thresholds (the header's `.option seed=1` is applied again on every reset, so a setseed loop would repeat one draw). The step error is vhigh - vmid and vmid - vlow at vtap against the same differences on the string, worst over the ten cells and both steps.

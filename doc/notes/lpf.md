@@ -30,7 +30,21 @@ All figures are from the schematic netlist (xschem/lpf.sch, with the 0.15 fF wir
 | ff_cold | 140 | 0.515 | 108 | 0.21 | 0.585 | 0.21 |
 | ff_hot | 157 | 0.55 | 119 | 0.22 | 0.585 | 10.1 |
 
-The limits are 500 ohm with the buffer at ss_cold and 1 nA at every corner. The bias buffer adds about 12 ohm at DC at ss_cold (`bias_drive_tb`), so the path from vctrl to the tap is at most about 318 ohm there. The settling of the whole filter through the buffer is in the bias notes (`precharge_tb`).
+The limits are 500 ohm with the buffer at ss_cold and 1 nA at every corner. The settling of the whole filter through the buffer is in the bias notes (`precharge_tb`).
+
+### Path through the bias buffer
+
+`benches/blocks/precharge_path_tb.sp` measures the whole precharge path, from vctrl through the closed switch and the bias cell's buffer to the selected tap. The bias cell drives the lpf cell as in the loop, with the pump's input stack on iunit and a 2-fin diode on ifloor, and en, pre and the tap code come from 1 kohm drivers. After 1.5 us of settling a bench source steps the current into vctrl to +10 uA and then to -10 uA, 1.5 us each. The resistance is the change of vctrl at the end of each step over 10 uA, so it covers both the buffer sinking and the buffer sourcing. The three taps are run as the code selects them. Since precharge never holds vctrl outside the taps, the window ends and centre are reached by forcing the buffer's input (sel) through 1 ohm, and the deck checks that vtap follows within 5 mV.
+
+| Corner | vlow | vmid | vhigh | vc_lo | vc_mid | vc_hi | Worst (ohm) |
+|---|---|---|---|---|---|---|---|
+| tt | 199 | 216 | 221 | 174 | 216 | 206 | 221 at vhigh |
+| ss_cold | 313 | 315 | 285 | 275 | 313 | 243 | 315 at vmid |
+| ss_hot | 290 | 313 | 327 | 262 | 315 | 326 | 327 at vhigh |
+| ff_cold | 132 | 145 | 150 | 117 | 144 | 136 | 150 at vhigh |
+| ff_hot | 146 | 156 | 167 | 133 | 154 | 179 | 179 at vc_hi |
+
+Each entry is the larger of the sinking and sourcing figures, which differ by under 3.5 ohm. The taps sit at 0.385, 0.423 and 0.461 V at ss_cold, near the 0.415 V where the switch alone is weakest, so the worst path at ss_cold is 315 ohm at vmid, 185 ohm under the 500 ohm budget. The worst of any corner is 327 ohm at ss_hot. The switch alone gave 306 ohm at ss_cold in lpf_tb, and the buffer adds about 10 ohm, as its output resistance in bias_drive_tb (12 ohm) suggests.
 
 ## Open items
 
@@ -39,6 +53,7 @@ The limits are 500 ohm with the buffer at ss_cold and 1 nA at every corner. The 
 ## Not run
 
 - The pump's and the regulator's own leakage on vctrl are not part of this bench.
+- precharge_path_tb ran at all five corners with nominal devices only. The buffer's offset with mismatch moves the tap (bias notes) but was not run against the path's resistance.
 
 ## Design failures
 
