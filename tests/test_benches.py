@@ -30,3 +30,11 @@ def test_machine_path_is_seen(text):
 
 def test_project_path_is_not_a_machine_path():
     assert not MACHINE_PATH.search(".include spice/window.inc\n.include build/netlists/cp.spice\n")
+
+
+@pytest.mark.parametrize("deck", [deck for deck in DECKS if re.search(r"(?im)^\.include\s+settled\.spice\s*$", deck.read_text())],
+                         ids=lambda path: path.stem)
+def test_settling_deck_writes_its_state(deck):
+    text = deck.read_text()
+    assert re.search(r"(?im)^\s*write\s+settled\.raw\s*$", text)
+    assert re.search(r"(?im)^\s*if\s+settling\b", text)
