@@ -1,0 +1,298 @@
+#!/usr/bin/env python3
+"""Charge the PFD and pump deliver into a held vctrl each reference cycle, against the ref-to-fb phase."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches/lock"))
+
+import lock  # noqa: E402
+from dogbench import BenchError, corner as corners, deck, ngspice  # noqa: E402
+from pllmeas import MeasurementError, charge, edges, phase, waves  # noqa: E402
+
+REFERENCE = 250e6
+EDGE = 25e-12
+FIRST_EDGE = 1.2e-9
+# fb against ref in each cycle. The first cycle lets the pump settle at the held vctrl and is not
+# used; one cycle a phase is enough, since a cycle's charge moved by less than 0.002 fC when the cycle
+# before it had another phase (tt). Four cycles keep the 51 runs of a corner near 6 CPU-minutes, and
+# the wide steps keep the slope clear of the loop step's numerical error (up to 0.06 fC a cycle).
+SCHEDULE = [0, -10e-12, 0, 10e-12]
+SETTLING = 1
+ALIGNED = 2
+LEAD = 0.25
+# loop-step windows around every drive edge: before, after a rising edge, after a falling edge
+WINDOW_BEFORE = 20e-12
+WINDOW_RISING = 250e-12
+WINDOW_FALLING = 50e-12
+QUIET_STEP = 100e-12
+START_WINDOW = 300e-12
+SETTLE_RAMP = 100e-9
+SETTLE_STOP = 1.5e-6
+SETTLE_STEP = 0.5e-9
+# ngspice cuts the step to a tenth of the gap after each breakpoint and at most doubles it after that,
+# so breakpoints 2.5 loop steps apart hold every step inside a window to the loop step
+BREAK_SPACING = 2.5
+LEVELS = ("lo", "mid", "hi")
+SEEDS = range(1, 17)
+RECORDED = ["v(ref_drive)", "v(fb_drive)", "v(ref)", "v(fb)", "i(vhold)"]
+# the pins may differ from the drive sources by no more than this
+PIN_AGREEMENT = 1e-12
+NAN_RETRY_STEP = 0.6
+PUMP = ("xpfd", "xcp", "xbias")
+# cwire loads of pll.spice on the nets between the pump, its bias cell and the filter
+SHARED_NETS = ("up", "upb", "dn", "dnb", "iunit", "ifloor")
+# The PFD waiting for both edges, as logic levels. Without them the operating point of the latches
+# failed to converge at vc_hi (tt) even with the pump and bias preset.
+IDLE = {"ref_n": 1, "arm_up": 0, "set_up": 1, "clear_up": 0, "up_n": 1, "up_pre": 0,
+        "fb_n": 1, "arm_dn": 0, "set_dn": 1, "clear_dn": 0, "dn_n": 1, "dn_pre": 0,
+        "rst_n": 1, "rst_mid": 0, "rst_dly": 1}
+
+
+def top_level_netlist(corner):
+    """pll.spice from the folder of the cells this run was handed, so wire loads follow the cells."""
+    found = re.search(r'(?m)^\.include "?(\S*?)/pfd\.spice"?\s*$', corner.netlist.read_text())
+    if not found:
+        raise BenchError(f"{corner.netlist} does not include pfd.spice")
+    path = Path(found[1]) / "pll.spice"
+    if not path.is_file():
+        raise BenchError(f"no {path} beside the cells; run make netlists")
+    return path
+
+
+def pump_cards(corner):
+    cards = []
+    for line in top_level_netlist(corner).read_text().splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:].strip()
+        else:
+            cards.append(line.strip())
+    instances = [card for card in cards if card and card.split()[0].lower() in PUMP + ("xlpf",)]
+    if len(instances) != len(PUMP) + 1:
+        raise BenchError(f"the pll top lacks one of {', '.join(PUMP)}, xlpf")
+    loads = [card for card in cards if card.lower().startswith("cwire_") and card.split()[1] in SHARED_NETS + ("vctrl", "vtap")]
+    return instances, loads
+
+
+def drive(times, corner):
+    """PWL of a clock whose rising edges cross VDD/2 at the given times, high for half a period."""
+    half = 0.5 / REFERENCE
+    corners_ = [(0.0, 0.0)]
+    for time in times:
+        corners_ += [(time - EDGE / 2, 0.0), (time + EDGE / 2, corner.vdd),
+                     (time + half - EDGE / 2, corner.vdd), (time + half + EDGE / 2, 0.0)]
+    return "PWL(" + " ".join(f"{time:.6e} {level:g}" for time, level in corners_) + ")"
+
+
+def breakpoints(times, step, stop):
+    """A dummy PWL whose corners keep the step at the loop step around every drive edge and at the start."""
+    half = 0.5 / REFERENCE
+    spans = sorted([(0.0, START_WINDOW)] + [(time - WINDOW_BEFORE, time + WINDOW_RISING) for time in times]
+                   + [(time + half - WINDOW_BEFORE, time + half + WINDOW_FALLING) for time in times])
+    merged = []
+    for start, end in spans:
+        if merged and start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], end)
+        else:
+            merged.append([start, end])
+    marks = np.concatenate([np.arange(start, end, BREAK_SPACING * step) for start, end in merged])
+    marks = marks[(marks > 0) & (marks < stop)]
+    level = np.arange(len(marks)) % 2
+    cards = [f"0 0"] + [f"{time:.6e} {value}" for time, value in zip(marks, level)]
+    lines = [" ".join(cards[index:index + 8]) for index in range(0, len(cards), 8)]
+    return "Vbreak break 0 PWL(" + "\n+ ".join(lines) + ")\nRbreak break 0 1k"
+
+
+def initial_conditions(settled, corner, includes, vctrl):
+    """.ic cards: the settled bias, pump and filter, the idle PFD, the clock drivers, vdd and vctrl.
+
+    With uic every node without a card starts at 0 V, the supply included, which throws every
+    capacitor returned to vdd at the first time point, so every known node is preset.
+    """
+    preset = {node: value for node, value in settled.items() if "#" not in node and node != "break"}
+    preset |= {f"xpll.xpfd.{node}": level * corner.vdd for node, level in IDLE.items()}
+    preset |= {"ref": 0, "fb": 0, "ref_b": corner.vdd, "fb_b": corner.vdd, "ref_drive": 0, "fb_drive": 0,
+               "ref_supply": corner.vdd, "fb_supply": corner.vdd, "vdd": corner.vdd, "vctrl": vctrl}
+    # the filter settled at vc_mid, so its capacitors are moved to the held vctrl
+    preset |= {node[len("xpll."):]: value for node, value in lock.filter_state(includes, vctrl).items()}
+    return "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(preset.items()))
+
+
+def netlist(corner, includes, seed, vctrl, title, with_pfd):
+    """The pump, its bias cell and the filter, with the PFD or with the pump's inputs held idle.
+
+    The PFD comes last in the subcircuit, so the pump and bias cell draw the same threshold shifts
+    with or without it, and the settling run without it stands for the charge run with it.
+    """
+    instances, loads = pump_cards(corner)
+    cards = {card.split()[0].lower(): card for card in instances}
+    inner = [card.replace(" 0 ", " vss ", 1) for card in loads if card.split()[1] in SHARED_NETS]
+    outer = [card for card in loads if card.split()[1] not in SHARED_NETS]
+    pins = (["ref", "fb"] if with_pfd else []) + [*(f"trim{bit}" for bit in range(6)), "bias_en", "tap0", "tap1",
+                                                  "vctrl", "vtap"]
+    if with_pfd:
+        inputs = cards["xpfd"]
+    else:
+        inputs = "Vup up vss 0\nVupb upb vss {vdd}\nVdn dn vss 0\nVdnb dnb vss {vdd}"
+    levels = lock.code_levels(0, lock.SELECT[lock.RATIO])
+    codes = "\n".join(deck.driver(name, f"{levels[name] * corner.vdd:g}")
+                      for name in (*(f"trim{bit}" for bit in range(6)), "bias_en", "tap0", "tap1", "pre"))
+    text = deck.preamble(corner, includes, "cp_charge", title).replace("method=trap", "method=gear")
+    if seed is not None:
+        # the first .option seed in a deck wins, so this goes ahead of the header and its seed=1
+        text = text.replace(f".include {corner.header}\n", f".option seed={seed}\n.include {corner.header}\n", 1)
+    return text + f"""
+.subckt charge {' '.join(pins)} vdd vss mmon=0
+{cards["xcp"]}
+{cards["xbias"]}
+Nfloor ifloor ifloor vss vss nmos_lvt l=20n nfin=2
+{chr(10).join(inner)}
+{inputs}
+.ends
+Xpll {' '.join(pins)} vdd 0 charge mmon={0 if seed is None else 1}
+{cards["xlpf"].replace(' vss ', ' 0 ')}
+{chr(10).join(outer)}
+Vhold vctrl 0 {vctrl:.6f}
+{codes}
+"""
+
+
+def settle_deck(corner, includes, seed, vctrl):
+    title = f"{'nominal' if seed is None else f'seed {seed}'} settling from power-up, vctrl at {vctrl * 1e3:.1f} mV"
+    return netlist(corner, includes, seed, vctrl, title, with_pfd=False) + f"""Vdd vdd 0 PWL(0 0 {SETTLE_RAMP:.3e} {corner.vdd:g})
+.control
+set ngdebug
+set filetype=ascii
+tran 0.1n {SETTLE_STOP:.3e} 0 {SETTLE_STEP:.3e} uic
+write settle.raw
+{ngspice.control_tail()}.endc
+.end
+"""
+
+
+def charge_deck(corner, includes, seed, level, vctrl, settled, step, schedule=SCHEDULE):
+    period = 1 / REFERENCE
+    reference = [FIRST_EDGE + index * period for index in range(len(schedule))]
+    feedback = [time + shift for time, shift in zip(reference, schedule)]
+    stop = reference[-1] + (1 - LEAD) * period + 50e-12
+    title = f"{'nominal' if seed is None else f'seed {seed}'}, vctrl at vc_{level}"
+    return netlist(corner, includes, seed, vctrl, title, with_pfd=True) + f"""Vdd vdd 0 {{vdd}}
+{deck.clock_driver("ref", drive(reference, corner), corner.vdd)}
+{deck.clock_driver("fb", drive(feedback, corner), corner.vdd)}
+{breakpoints(reference + feedback, step, stop)}
+{initial_conditions(settled, corner, includes, vctrl)}
+.control
+set ngdebug
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+tran {step:.3e} {stop:.6e} 0 {QUIET_STEP:.3e} uic
+wrdata charge.txt {' '.join(RECORDED)}
+{ngspice.control_tail()}.endc
+.end
+"""
+
+
+class Effort:
+    def __init__(self):
+        self.points, self.seconds, self.retries = 0, 0.0, 0
+
+    def add(self, text):
+        points, seconds = ngspice.effort(text)
+        self.points += points
+        self.seconds += seconds
+
+
+def settle(corner, includes, seed, vctrl, effort):
+    effort.add(ngspice.run(settle_deck(corner, includes, seed, vctrl), corner.folder, "settle"))
+    return waves.read_raw_last(corner.folder / "settle.raw")
+
+
+def measure(corner, includes, seed, level, vctrl, settled, effort):
+    """Fit of charge against phase over the stepped cycles, and the charge of the aligned cycle.
+
+    The phase is read at the drive sources, whose piecewise-linear edges cross VDD/2 exactly between
+    two time points. At the pins a crossing interpolated between loop-step points was off by up to
+    0.4 ps (ss_hot, against a 0.2 ps step), while the pins of the two identical drivers carried the
+    same phase as the sources within 0.01 ps. The pins are still checked against the sources.
+    """
+    step = deck.loop_step(corner.name)
+    name = f"charge_{'nominal' if seed is None else f'seed{seed}'}_{level}"
+    try:
+        text = ngspice.run(charge_deck(corner, includes, seed, level, vctrl, settled, step), corner.folder, name)
+    except BenchError as failure:
+        # a NaN of the device model at an edge is retried once at a shorter step, as the oscillator bench does
+        if "NaN" not in str(failure):
+            raise
+        effort.retries += 1
+        step *= NAN_RETRY_STEP
+        text = ngspice.run(charge_deck(corner, includes, seed, level, vctrl, settled, step), corner.folder, name)
+    effort.add(text)
+
+    wave = waves.read_wrdata(corner.folder / "charge.txt")
+    time = wave["time"]
+    drive = {net: edges.crossings(time, wave[f"v({net}_drive)"], corner.vdd / 2) for net in ("ref", "fb")}
+    pins = {net: edges.crossings(time, wave[f"v({net})"], corner.vdd / 2) for net in ("ref", "fb")}
+    if len(drive["ref"]) != len(SCHEDULE) or len(drive["fb"]) != len(SCHEDULE):
+        raise BenchError(f"{name}: {len(drive['ref'])} ref and {len(drive['fb'])} fb edges, expected {len(SCHEDULE)}")
+    _, source_phase = phase.phase_error(drive["ref"], drive["fb"])
+    _, pin_phase = phase.phase_error(pins["ref"][pins["ref"] > FIRST_EDGE / 2], pins["fb"][pins["fb"] > FIRST_EDGE / 2])
+    if len(pin_phase) != len(source_phase) or np.max(np.abs(pin_phase - source_phase)) > PIN_AGREEMENT:
+        raise BenchError(f"{name}: the phase at the PFD pins departs from the drive sources by more than "
+                         f"{PIN_AGREEMENT * 1e12:g} ps")
+
+    cycles, phases, charges = charge.charge_against_phase(time, wave["i(vhold)"], drive["ref"], drive["fb"], LEAD)
+    if len(cycles) != len(SCHEDULE):
+        raise BenchError(f"{name}: {len(cycles)} measured cycles, expected {len(SCHEDULE)}")
+    line = charge.zero_crossing(phases[SETTLING:], charges[SETTLING:])
+    return line, charges[ALIGNED]
+
+
+def main():
+    argparse.ArgumentParser(description=__doc__).parse_args()
+    corner = corners.from_environment()
+    includes = deck.cell_includes(corner)
+    low, middle, high = deck.window(corner)
+    window = {"lo": low, "mid": middle, "hi": high}
+    effort = Effort()
+
+    # nominal
+    settled = settle(corner, includes, None, middle, effort)
+    nominal = {level: measure(corner, includes, None, level, window[level], settled, effort) for level in LEVELS}
+    for level, (line, aligned) in nominal.items():
+        print(f"zero_phase_ps_{level} = {line.zero_phase * 1e12:.3f}")
+        print(f"aligned_charge_fc_{level} = {aligned * 1e15:.4f}")
+        print(f"slope_ua_{level} = {line.slope * 1e6:.2f}")
+    print(f"zero_phase_ps = {charge.worst([line.zero_phase for line, _ in nominal.values()]) * 1e12:.3f}")
+    print(f"aligned_charge_fc = {charge.worst([aligned for _, aligned in nominal.values()]) * 1e15:.4f}")
+    print(f"fit_residual_fc = {max(line.residual for line, _ in nominal.values()) * 1e15:.4f}")
+
+    # mismatch seeds, each settled once at vc_mid and measured at the three levels
+    spread = {level: [] for level in LEVELS}
+    for seed in SEEDS:
+        settled = settle(corner, includes, seed, middle, effort)
+        for level in LEVELS:
+            line, _ = measure(corner, includes, seed, level, window[level], settled, effort)
+            spread[level].append(line.zero_phase)
+    for level in LEVELS:
+        print(f"seed_zero_phase_rms_ps_{level} = {charge.rms(spread[level]) * 1e12:.3f}")
+    every = [value for values in spread.values() for value in values]
+    print(f"seed_zero_phase_rms_ps = {charge.rms(every) * 1e12:.3f}")
+    print(f"seed_zero_phase_worst_ps = {charge.worst(every) * 1e12:.3f}")
+    print(f"seeds = {len(SEEDS)}")
+    print(f"retries = {effort.retries}")
+    print(f"points = {effort.points}")
+    print(f"cpu_s = {effort.seconds:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasurementError) as failure:
+        sys.exit(f"cp_charge bench: {failure}")
