@@ -1,0 +1,52 @@
+# Charge a cycle against phase
+
+The `cp_charge` bench (`benches/charge/charge.py`) measures the net charge that the PFD and pump deliver into vctrl in each 4 ns reference cycle, against the phase between ref and fb, and fits the phase at which that charge is zero. In a locked loop vctrl stays put only where the net charge a cycle is zero, so this zero-charge phase is the loop's static phase offset with the oscillator, divider and filter dynamics taken out. The plan's budget for the static offset is 5 ps at every corner.
+
+## The bench
+
+The circuit is the real pfd, cp (code 30), lpf and bias cells, connected as in `spice/pll.spice` with the same wire loads. ref and fb come through the project's clock drivers (two inverters on their own supply) at 250 MHz, and vctrl is held by a voltage source. The charge of a cycle is the integral of that source's current over one reference period, from a quarter period before the reference edge to three quarters after. We take the whole period because the pump's current does not stop with the pulse: at tt a tail of 20 to 50 nA runs through the rest of the cycle and carries about -0.16 fC, most of the aligned-edge charge.
+
+Each run holds vctrl at one of vc_lo, vc_mid and vc_hi and steps fb against ref from cycle to cycle:
+
+| Cycle | 1 | 2 | 3 | 4 |
+|---|---|---|---|---|
+| fb minus ref (ps) | 0 | -10 | 0 | +10 |
+| Use | settling at the held vctrl | fit | fit, aligned-edge charge | fit |
+
+A straight line through the three fitted points gives the slope (the pump current) and the zero-charge phase. The phase has the sign of the lock bench's `offset_ps`, the fb edge time minus the ref edge time, so a positive figure means the loop settles with fb late. A cycle's charge moved by less than 0.002 fC when the cycle before it had another phase, so one cycle a phase is enough.
+
+The phase is read at the drive sources. Their piecewise-linear edges cross VDD/2 exactly, whereas at the PFD pins a crossing interpolated between loop-step time points was off by up to 0.4 ps. The two drivers are identical, and in a run at a 0.5 ps step the pins carried the source phase within 0.01 ps. The bench still fails when the pins depart from the sources by more than 1 ps.
+
+Every corner runs the nominal cells (mmon = 0) and 16 mismatch seeds (1 to 16, mmon = 1 on the pfd, cp and bias cells, the filter nominal), each at the three vctrl levels, so 51 charge runs in all. For seed K the deck puts `.option seed=K` ahead of the corner header, because the first seed option in a deck wins.
+
+### Starting state
+
+Each case (nominal or one seed) first settles the bias cell, pump and filter from power-up, as the lock bench's static run does: vdd ramps over 100 ns and the run goes on to 1.5 us at a 0.5 ns step, with the pump idle and vctrl at vc_mid. The PFD sits last in the subcircuit, so the pump and bias cell draw the same threshold shifts in the settling run as in the charge run. The charge runs then start with uic from that state, with vdd, the code pins, the clock drivers and the idle PFD preset as well, and the filter's capacitors moved to the held vctrl. The settling cycle absorbs the step from vc_mid to vc_lo or vc_hi: from the second cycle on, the aligned-edge charge drifts by less than 0.001 fC a cycle.
+
+An operating point with `.nodeset` from the settled state would be cheaper, but it did not converge reliably. It failed at tt at vc_hi, at ss_cold at vc_lo and vc_hi, and at ss_cold for mismatch seeds, whatever subset of nodes was preset. Every failure was a NaN of the device model in the first Newton iteration, from which gmin stepping, source stepping and the transient operating point did not recover.
+
+### Time step
+
+Around every drive edge (20 ps before to 250 ps after a rising edge, 50 ps after a falling edge) the step is held to the lock run's maximum step (`dogbench.deck.loop_step`, 2.5 ps and 1.5 ps at ff_cold) with gear integration. A dummy source puts a breakpoint every 2.5 steps there. ngspice cuts the step to a tenth of the gap after a breakpoint and at most doubles it afterwards, so no step inside a window exceeds the loop step. Elsewhere the step may grow to 100 ps, which moved a cycle's charge by 0.003 fC against a 25 ps limit. A run that stops on a NaN of the device model is repeated once at 0.6 times the step, and the bench prints the count as `retries`.
+
+Note that the loop step itself carries a numerical error. In development decks of the same circuit at tt (nominal, vc_mid), single cycles at the loop step differed from a run at a 0.5 ps maximum step by up to 0.06 fC, about 1 ps of pump current, depending on where the time points fell on the edges. The lock run has the same error. At the fine step the charge is a straight line in phase (slope 59.8 uA at tt from -6 to +12 ps and 50.3 uA at ss_hot from -4 to +4 ps, every point within 0.005 fC of the line). The steps of ±10 ps keep the error's effect on the slope small, and the fitted zero-charge phase at tt, vc_mid came out 2.87 ps against 3.25 ps from the fine development run.
+
+### Cost
+
+A seed costs one settling run and three charge runs. At tt the 68 runs took 317 CPU seconds of transient analysis (134,000 time points), and a corner takes about 5 to 7 minutes of wall time on one core.
+
+## Figures with the present pump
+
+Schematic figures, from `signoff sim signoff/dogpll.toml cp_charge --corner X` for each corner. Phases in ps, charges in fC, slopes in uA. The worst is the value farthest from zero, and the seed rms is about zero over the 16 seeds, so it counts the nominal offset too.
+
+| Corner | Zero phase lo / mid / hi | Aligned charge lo / mid / hi | Slope lo / mid / hi | Seed rms lo / mid / hi | Seed worst | Retries | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 2.53 / 2.87 / 5.31 | -0.167 / -0.188 / -0.336 | 60.1 / 60.1 / 59.9 | 14.2 / 14.5 / 16.3 | -38.2 | 5 | 317 |
+
+The nominal zero-charge phase at tt exceeds the 5 ps budget at vc_hi. Over the seeds the zero-charge phase spreads 15 ps rms at tt, so mismatch, not the nominal switching charge, dominates the static offset. That agrees with the pump's up/dn mismatch under the same threshold spread (about 19% rms, which the pump's matching work addresses). No specification row reads these figures yet; rows come with the repaired pump.
+
+The lock bench's fb comes from the divider, whose edge differs from the bench's clock driver, and its offset is an average over a settled loop at one vctrl, so the two figures agree only to a few ps.
+
+## Not run
+
+The bench runs code 30 only, with the bias cell at tap 00. It was not run with doubled wire loads. The fine-step comparison was run at tt and ss_hot at vc_mid only, in development decks.
