@@ -42,8 +42,9 @@ Schematic figures, from `signoff sim signoff/dogpll.toml cp_charge --corner X` f
 | Corner | Zero phase lo / mid / hi | Aligned charge lo / mid / hi | Slope lo / mid / hi | Seed rms lo / mid / hi | Seed worst | Retries | CPU s |
 |---|---|---|---|---|---|---|---|
 | tt | 2.53 / 2.87 / 5.31 | -0.167 / -0.188 / -0.336 | 60.1 / 60.1 / 59.9 | 14.2 / 14.5 / 16.3 | -38.2 | 5 | 317 |
+| ss_hot | 8.33 / 10.56 / 13.49 | -0.426 / -0.541 / -0.701 | 51.4 / 51.3 / 52.5 | 15.2 / 16.2 / 18.7 | +38.7 | 0 | 319 |
 
-The nominal zero-charge phase at tt exceeds the 5 ps budget at vc_hi. Over the seeds the zero-charge phase spreads 15 ps rms at tt, so mismatch, not the nominal switching charge, dominates the static offset. That agrees with the pump's up/dn mismatch under the same threshold spread (about 19% rms, which the pump's matching work addresses). No specification row reads these figures yet; rows come with the repaired pump.
+The nominal zero-charge phase exceeds the 5 ps budget at vc_hi at tt and at every level at ss_hot, and it grows from vc_lo to vc_hi at both corners. At ss_hot, vc_mid it is 10.6 ps, where the lock bench settles with an offset of 8.25 ps. Over the seeds the zero-charge phase spreads 15 ps rms at tt, so mismatch, not the nominal switching charge, dominates the static offset. That agrees with the pump's up/dn mismatch under the same threshold spread (about 19% rms, which the pump's matching work addresses). No specification row reads these figures yet; rows come with the repaired pump.
 
 The lock bench's fb comes from the divider, whose edge differs from the bench's clock driver, and its offset is an average over a settled loop at one vctrl, so the two figures agree only to a few ps.
 
