@@ -43,11 +43,19 @@ Schematic figures, from `signoff sim signoff/dogpll.toml cp_charge --corner X` f
 |---|---|---|---|---|---|---|---|
 | tt | 2.53 / 2.87 / 5.31 | -0.167 / -0.188 / -0.336 | 60.1 / 60.1 / 59.9 | 14.2 / 14.5 / 16.3 | -38.2 | 5 | 317 |
 | ss_hot | 8.33 / 10.56 / 13.49 | -0.426 / -0.541 / -0.701 | 51.4 / 51.3 / 52.5 | 15.2 / 16.2 / 18.7 | +38.7 | 0 | 319 |
+| ff_hot | 3.38 / 4.83 / 8.05 | -0.251 / -0.358 / -0.601 | 74.0 / 74.1 / 74.6 | 11.8 / 12.2 / 15.1 | +30.1 | 0 | 332 |
 
-The nominal zero-charge phase exceeds the 5 ps budget at vc_hi at tt and at every level at ss_hot, and it grows from vc_lo to vc_hi at both corners. At ss_hot, vc_mid it is 10.6 ps, where the lock bench settles with an offset of 8.25 ps. Over the seeds the zero-charge phase spreads 15 ps rms at tt, so mismatch, not the nominal switching charge, dominates the static offset. That agrees with the pump's up/dn mismatch under the same threshold spread (about 19% rms, which the pump's matching work addresses). No specification row reads these figures yet; rows come with the repaired pump.
+ss_cold and ff_cold gave no figures (see the failures below).
+
+The nominal zero-charge phase exceeds the 5 ps budget at vc_hi at tt and ff_hot and at every level at ss_hot, and it grows from vc_lo to vc_hi at both corners. At ss_hot, vc_mid it is 10.6 ps, where the lock bench settles with an offset of 8.25 ps. Over the seeds the zero-charge phase spreads 15 ps rms at tt, so mismatch, not the nominal switching charge, dominates the static offset. That agrees with the pump's up/dn mismatch under the same threshold spread (about 19% rms, which the pump's matching work addresses). No specification row reads these figures yet; rows come with the repaired pump.
 
 The lock bench's fb comes from the divider, whose edge differs from the bench's clock driver, and its offset is an average over a settled loop at one vctrl, so the two figures agree only to a few ps.
 
+## Bench failures
+
+- ss_cold: seed 6 at vc_lo gave charges of +0.31, -0.17 and +0.18 fC at -10, 0 and +10 ps, so the fit's slope came out negative and the bench stopped. The same seed at vc_mid and vc_hi ran. The cause is not known yet; the first cycle of that run delivered +1.0 fC, so the pump may not have settled at vc_lo from the vc_mid state.
+- ff_cold: the settling run of seed 2 stopped on a NaN of the device model at 520.75 ns, at its 0.5 ns step. The nominal run and seed 1 had gone through.
+
 ## Not run
 
-The bench runs code 30 only, with the bias cell at tap 00. It was not run with doubled wire loads. The fine-step comparison was run at tt and ss_hot at vc_mid only, in development decks.
+ss_cold and ff_cold have no figures. The bench runs code 30 only, with the bias cell at tap 00. It was not run with doubled wire loads. The fine-step comparison was run at tt and ss_hot at vc_mid only, in development decks.
