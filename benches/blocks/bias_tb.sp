@@ -36,6 +36,13 @@ Cpd pdiode 0 {0.5p*kc}
 Vifloor ifloor fdiode 0
 Nfd fdiode fdiode 0 0 nmos_lvt l=20n nfin=2
 
+* iunit through a 0.5 ns low-pass for the glitch and start-up figures. The trapezoidal rule can leave a
+* current circulating between Cpd and the drain capacitance at the pin, alternating sign every step at
+* a constant pin voltage. It carries no charge but reads as a glitch of several percent in i(viunit).
+Fiu 0 iusense Viunit 1
+Riu iusense 0 1
+Ciu iusense 0 0.5n
+
 * loop filter on vtap with the precharge open, on its own supply
 Vddf vddf 0 pwl(0 0 20n {vdd})
 Vpre pre 0 0
@@ -57,19 +64,23 @@ meas tran vlow avg v(vtap) from=2.3u to=2.4u
 meas tran vhigh avg v(vtap) from=3.5u to=3.6u
 meas tran vmid11 avg v(vtap) from=4.7u to=4.8u
 meas tran vstring avg v(xbias.vmid) from=1.1u to=1.2u
-meas tran vr avg v(xbias.vr) from=1.1u to=1.2u
+meas tran vsu avg v(xbias.su) from=1.1u to=1.2u
+meas tran vsf avg v(xbias.sf) from=1.1u to=1.2u
+meas tran vhi avg v(xbias.vhigh) from=1.1u to=1.2u
+meas tran vpin avg v(iunit) from=1.1u to=1.2u
+meas tran vfpin avg v(ifloor) from=1.1u to=1.2u
 meas tran iu01 avg i(viunit) from=2.3u to=2.4u
 meas tran iu10 avg i(viunit) from=3.5u to=3.6u
 meas tran iu11 avg i(viunit) from=4.7u to=4.8u
-meas tran iu_glitch_min min i(viunit) from=1.1u to=4.8u
-meas tran iu_glitch_max max i(viunit) from=1.1u to=4.8u
+meas tran iu_glitch_min min v(iusense) from=1.1u to=4.8u
+meas tran iu_glitch_max max v(iusense) from=1.1u to=4.8u
 if (iu le 0) | (vmid le 0) | (vmid11 le 0)
   echo "bias_tb: the cell did not start"
   quit 1
 end
 
 * start-up: iunit within 1% and vtap within 1 mV of their settled values
-let iu_dev = abs(i(viunit) / iu - 1)
+let iu_dev = abs(v(iusense) / iu - 1)
 let vt_dev = abs(v(vtap) - vmid)
 meas tran t_iu when iu_dev=0.01 fall=last from=100n to=1.1u
 meas tran t_vt when vt_dev=1m fall=last from=100n to=1.1u
@@ -77,6 +88,7 @@ meas tran t_vt when vt_dev=1m fall=last from=100n to=1.1u
 let iunit_ua = 1e6 * iu
 let ifloor_ua = 1e6 * ifl
 let iunit_vs_rp = iu / (vstring / (222.5k * kr))
+let ifloor_vs_rp = ifl / (2.25 * vstring / (222.5k * kr))
 let iu_codes = vector(4)
 let iu_codes[0] = iu
 let iu_codes[1] = iu01
@@ -84,7 +96,10 @@ let iu_codes[2] = iu10
 let iu_codes[3] = iu11
 let iunit_code_spread_pct = 100 * (maximum(iu_codes) - minimum(iu_codes)) / iu
 let iunit_glitch_pct = 100 * max(iu_glitch_max - iu, iu - iu_glitch_min) / iu
-let vr_err_mv = 1e3 * (vr - vstring)
+let su_err_mv = 1e3 * (vsu - vhi)
+let sf_err_mv = 1e3 * (vsf - vhi)
+let npu_vsd_mv = 1e3 * (vsu - vpin)
+let npf_vsd_mv = 1e3 * (vsf - vfpin)
 let vmid_err_mv = 1e3 * (vmid - vcmid)
 let vmid11_err_mv = 1e3 * (vmid11 - vcmid)
 let string_err_mv = 1e3 * (vstring - vcmid)
@@ -101,7 +116,11 @@ echo "ifloor_ua = $&ifloor_ua"
 echo "iunit_vs_rp = $&iunit_vs_rp"
 echo "iunit_code_spread_pct = $&iunit_code_spread_pct"
 echo "iunit_glitch_pct = $&iunit_glitch_pct"
-echo "vr_err_mv = $&vr_err_mv"
+echo "ifloor_vs_rp = $&ifloor_vs_rp"
+echo "su_err_mv = $&su_err_mv"
+echo "sf_err_mv = $&sf_err_mv"
+echo "npu_vsd_mv = $&npu_vsd_mv"
+echo "npf_vsd_mv = $&npf_vsd_mv"
 echo "vmid_v = $&vmid"
 echo "vmid_err_mv = $&vmid_err_mv"
 echo "vmid11_err_mv = $&vmid11_err_mv"

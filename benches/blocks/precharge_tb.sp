@@ -38,6 +38,15 @@ Cpd pdiode 0 {0.5p*kc}
 Vifloor ifloor fdiode 0
 Nfd fdiode fdiode 0 0 nmos_lvt l=20n nfin=2
 
+* iunit and ifloor through 0.5 ns low-passes for the deviation figures, because the trapezoidal rule can
+* leave a current circulating between the pin's capacitances that alternates sign every step
+Fiu 0 iusense Viunit 1
+Riu iusense 0 1
+Ciu iusense 0 0.5n
+Fif 0 ifsense Vifloor 1
+Rif ifsense 0 1
+Cif ifsense 0 0.5n
+
 * filter preset to vstart by a bench switch that opens 100 ns before pre, buffer current read at vtap
 Vbuffer vtapb vtap 0
 Xlpf vctrl pre vtap vddf 0 lpf
@@ -82,10 +91,10 @@ foreach start 0.6 0.34
     meas tran target avg v(vtap) from=1.4u to=1.49u
     meas tran iu0 avg i(viunit) from=1.4u to=1.49u
     meas tran if0 avg i(vifloor) from=1.4u to=1.49u
-    meas tran iu_lo min i(viunit) from=$&tpre to=$&tend
-    meas tran iu_hi max i(viunit) from=$&tpre to=$&tend
-    meas tran if_lo min i(vifloor) from=$&tpre to=$&tend
-    meas tran if_hi max i(vifloor) from=$&tpre to=$&tend
+    meas tran iu_lo min v(iusense) from=$&tpre to=$&tend
+    meas tran iu_hi max v(iusense) from=$&tpre to=$&tend
+    meas tran if_lo min v(ifsense) from=$&tpre to=$&tend
+    meas tran if_hi max v(ifsense) from=$&tpre to=$&tend
     meas tran ib_lo min i(vbuffer) from=$&tpre to=$&tend
     meas tran ib_hi max i(vbuffer) from=$&tpre to=$&tend
     meas tran vc_end find v(vctrl) at=$&tend
