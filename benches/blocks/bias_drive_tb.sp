@@ -61,7 +61,7 @@ foreach code 00 01 10
       alterparam vforce = $&vchi
     end
     reset
-    tran 0.1n 1.2u 0 1n uic
+    tran 0.1n 1.2u 0 0.5n uic
     meas tran ibuf avg i(vmeter) from=1.1u to=1.2u
     meas tran iu avg i(viunit) from=1.1u to=1.2u
     echo "code $code, vtap at window end $edge: $&ibuf A, iunit $&iu A"
@@ -101,13 +101,13 @@ foreach code 00 01 10
   end
   alterparam iload = 0
   reset
-  tran 0.1n 1.2u 0 1n uic
+  tran 0.1n 1.2u 0 0.5n uic
   meas tran vt_open avg v(vtap) from=1.1u to=1.2u
   set vt_open = "$&vt_open"
   destroy all
   alterparam iload = 10u
   reset
-  tran 0.1n 1.2u 0 1n uic
+  tran 0.1n 1.2u 0 0.5n uic
   meas tran vt_loaded avg v(vtap) from=1.1u to=1.2u
   let rout = ($vt_open - vt_loaded) / 10u
   echo "code $code: output resistance $&rout ohm"

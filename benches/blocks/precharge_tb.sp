@@ -85,7 +85,7 @@ foreach start 0.6 0.34
       alterparam code1 = 1
     end
     reset
-    tran 0.1n 2.1u 0 1n uic
+    tran 0.1n 2.1u 0 0.5n uic
 
     * the tap as the buffer holds it just before pre, and the filter at 512 ns
     meas tran target avg v(vtap) from=1.4u to=1.49u
