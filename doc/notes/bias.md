@@ -208,4 +208,4 @@ The hot corners are worst because the first stage's gain falls to about 10 there
 - bias_tb, bias_pin_tb, bias_drive_tb, bias_mc_tb and precharge_tb ran at all five corners on the schematic.
 - The cell has not been run in the whole loop with the regulated sources, and the lock bench's preset of the bias nodes has not been rerun.
 - Noise of vtap and iunit was not simulated, and neither was the amplifiers' response to supply noise beyond a 10 mV step.
-- The loop gain and phase margin of the two regulators were not simulated in `.ac` (the operating point did not converge). Their stability rests on step responses at every corner and on the sixteen seeds and sixteen cells, none of which rang.
+- No phase margin of the two regulators was measured. A single voltage injection at the pair gate (development deck at tt, operating point from nodesets of a settled run) gave 56.6 dB of loop gain at DC and a crossing at 17 MHz with 135 degrees of phase left, but the pair's gate capacitance loads that injection near and above the crossing, so the figure is only a guide. The stability rests on 10 mV supply steps at every corner (development deck) and on the sixteen seeds and sixteen cells, none of which rang.
