@@ -11,6 +11,8 @@ from pllmeas.power import time_average
 
 # a reference period may differ from the median by this much before the edges count as garbled
 PERIOD_TOLERANCE = 0.02
+# two cycles count as having the same phase when their phases differ by less than this
+SAME_PHASE = 0.1e-12
 
 
 @dataclasses.dataclass(frozen=True)
@@ -84,6 +86,27 @@ def zero_crossing(phases, charges):
         raise MeasurementError(f"charge falls with phase (slope {slope:.4g}); the reading or the detector is reversed")
     residual = float(np.max(np.abs(charges - (slope * phases + intercept))))
     return Line(float(slope), float(intercept), float(-intercept / slope), residual)
+
+
+def aligned_drift(phases, charges, earlier, later):
+    """Charge of the later cycle minus that of the earlier one, two cycles run at the same phase.
+
+    A pump that is still settling shows up here long before it bends the line through the stepped
+    cycles, so a bench compares a thrown-away cycle with a measured one at the same phase.
+    """
+    phases = series("phases", phases)
+    charges = series("charges", charges)
+    if len(phases) != len(charges):
+        raise MeasurementError(f"{len(phases)} phases but {len(charges)} charges")
+    for name, index in (("earlier", earlier), ("later", later)):
+        if not isinstance(index, (int, np.integer)) or not 0 <= index < len(charges):
+            raise MeasurementError(f"{name} cycle {index!r} is not one of the {len(charges)} cycles")
+    if earlier >= later:
+        raise MeasurementError(f"cycle {earlier} does not come before cycle {later}")
+    if abs(phases[later] - phases[earlier]) >= SAME_PHASE:
+        raise MeasurementError(f"cycles {earlier} and {later} ran at {phases[earlier] * 1e12:.3f} and "
+                               f"{phases[later] * 1e12:.3f} ps, not at the same phase")
+    return float(charges[later] - charges[earlier])
 
 
 def worst(values):

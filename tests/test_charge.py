@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from pllmeas import MeasurementError
-from pllmeas.charge import charge_against_phase, cycle_charge, rms, worst, zero_crossing
+from pllmeas.charge import aligned_drift, charge_against_phase, cycle_charge, rms, worst, zero_crossing
 from pllmeas.phase import phase_error
 
 PS = 1e-12
@@ -19,7 +19,8 @@ def record(phases, offset=0.0, tail=0.0, first=1.5 * NS, grid=0.5 * PS, seed=3):
 
     Each cycle has an up pulse from the earlier edge to the reset and a dn pulse from the later edge
     to the reset, so the net charge is ICP x phase, plus a fixed offset charge spread over 200 ps
-    after the edges and a tail of the given charge spread over the rest of the cycle.
+    after the edges (one for all cycles or one a cycle) and a tail of the given charge spread over the rest
+    of the cycle.
     """
     ref = first + PERIOD * np.arange(len(phases))
     fb = ref + np.asarray(phases)
@@ -28,7 +29,8 @@ def record(phases, offset=0.0, tail=0.0, first=1.5 * NS, grid=0.5 * PS, seed=3):
     points += np.random.default_rng(seed).uniform(0, 0.5 * grid, len(points))
     t = np.union1d(points, [0.0, end])
     current = np.zeros_like(t)
-    for r, f in zip(ref, fb):
+    offsets = np.broadcast_to(offset, len(ref))
+    for r, f, offset in zip(ref, fb, offsets):
         reset = max(r, f) + PULSE
         current += np.where((t >= r) & (t < reset), ICP, 0.0)
         current -= np.where((t >= f) & (t < reset), ICP, 0.0)
@@ -140,6 +142,38 @@ def test_bad_line_input_fails(phases, charges):
     # the last case falls with phase: a reversed current reading or a reversed detector
     with pytest.raises(MeasurementError):
         zero_crossing(phases, charges)
+
+
+# drift between aligned cycles
+
+@pytest.mark.parametrize("start", [1.0 * FC, -1.0 * FC])
+def test_drift_of_a_settling_offset(start):
+    # the offset charge decays from start towards -0.2 fC by half a cycle, as a pump still settling does
+    phases = [0.0, -10 * PS, 0.0, 10 * PS]
+    offsets = [-0.2 * FC + (start + 0.2 * FC) * 0.5 ** cycle for cycle in range(4)]
+    _, measured, charges = charge_against_phase(*record(phases, offset=offsets))
+    assert aligned_drift(measured, charges, 0, 2) == pytest.approx(offsets[2] - offsets[0], abs=0.04 * FC)
+    assert np.sign(aligned_drift(measured, charges, 0, 2)) == -np.sign(start + 0.2 * FC)
+
+
+def test_drift_keeps_the_order_of_the_cycles():
+    phases = [0.0, 5 * PS, 0.0]
+    assert aligned_drift(phases, [0.3 * FC, 0.0, 0.1 * FC], 0, 2) == pytest.approx(-0.2 * FC)
+    assert aligned_drift(phases, [0.1 * FC, 0.0, 0.3 * FC], 0, 2) == pytest.approx(0.2 * FC)
+
+
+@pytest.mark.parametrize("phases, charges, earlier, later", [
+    ([0.0, 5 * PS, 1 * PS], [0.0, 0.0, 0.0], 0, 2),
+    ([0.0, 5 * PS, 0.0], [0.0, 0.0], 0, 2),
+    ([0.0, 5 * PS, 0.0], [0.0, float("nan"), 0.0], 0, 2),
+    ([0.0, 5 * PS, 0.0], [0.0, 0.0, 0.0], 2, 0),
+    ([0.0, 5 * PS, 0.0], [0.0, 0.0, 0.0], 0, 3),
+    ([0.0, 5 * PS, 0.0], [0.0, 0.0, 0.0], 0, 2.0),
+    ([0.0, 5 * PS, 0.0], [0.0, 0.0, 0.0], -1, 2),
+])
+def test_bad_drift_input_fails(phases, charges, earlier, later):
+    with pytest.raises(MeasurementError):
+        aligned_drift(phases, charges, earlier, later)
 
 
 # worst and rms

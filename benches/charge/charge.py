@@ -19,13 +19,17 @@ from pllmeas import MeasurementError, charge, edges, phase, waves  # noqa: E402
 REFERENCE = 250e6
 EDGE = 25e-12
 FIRST_EDGE = 1.2e-9
-# fb against ref in each cycle. The first cycle lets the pump settle at the held vctrl and is not
-# used; one cycle a phase is enough, since a cycle's charge moved by less than 0.002 fC when the cycle
-# before it had another phase (tt). Four cycles keep the 51 runs of a corner near 6 CPU-minutes, and
-# the wide steps keep the slope clear of the loop step's numerical error (up to 0.06 fC a cycle).
+# fb against ref in each cycle. The first cycle takes up the step from vc_mid, where the pump settled,
+# to the held vctrl and is not fitted; one cycle a phase is enough, since a cycle's charge moved by less
+# than 0.002 fC when the cycle before it had another phase (tt). Four cycles keep the 51 runs of a
+# corner near 6 CPU-minutes, and the wide steps keep the slope clear of the loop step's numerical error
+# (up to 0.06 fC a cycle).
 SCHEDULE = [0, -10e-12, 0, 10e-12]
 SETTLING = 1
 ALIGNED = 2
+# The first and third cycles both run aligned. A pump still settling moves its charge from one to the
+# other by far more than this (1.2 fC in seed 6 at ss_cold, against under 0.02 fC once settled).
+DRIFT = 0.05e-15
 LEAD = 0.25
 # loop-step windows around every drive edge: before, after a rising edge, after a falling edge
 WINDOW_BEFORE = 20e-12
@@ -36,6 +40,9 @@ START_WINDOW = 300e-12
 SETTLE_RAMP = 100e-9
 SETTLE_STOP = 1.5e-6
 SETTLE_STEP = 0.5e-9
+# A settling run that leaves the pump still moving is run again from power-up for longer. The bias
+# cell of seed 6 at ss_cold started 1.1 us after the supply ramp.
+SETTLE_LONGER = (2, 4)
 # ngspice cuts the step to a tenth of the gap after each breakpoint and at most doubles it after that,
 # so breakpoints 2.5 loop steps apart hold every step inside a window to the loop step
 BREAK_SPACING = 2.5
@@ -163,13 +170,13 @@ Vhold vctrl 0 {vctrl:.6f}
 """
 
 
-def settle_deck(corner, includes, seed, vctrl):
+def settle_deck(corner, includes, seed, vctrl, step=SETTLE_STEP, stop=SETTLE_STOP):
     title = f"{'nominal' if seed is None else f'seed {seed}'} settling from power-up, vctrl at {vctrl * 1e3:.1f} mV"
     return netlist(corner, includes, seed, vctrl, title, with_pfd=False) + f"""Vdd vdd 0 PWL(0 0 {SETTLE_RAMP:.3e} {corner.vdd:g})
 .control
 set ngdebug
 set filetype=ascii
-tran 0.1n {SETTLE_STOP:.3e} 0 {SETTLE_STEP:.3e} uic
+tran 0.1n {stop:.3e} 0 {step:.3e} uic
 write settle.raw
 {ngspice.control_tail()}.endc
 .end
@@ -201,39 +208,54 @@ wrdata charge.txt {' '.join(RECORDED)}
 
 class Effort:
     def __init__(self):
-        self.points, self.seconds, self.retries = 0, 0.0, 0
+        self.points, self.seconds, self.retries, self.resettled = 0, 0.0, 0, 0
 
     def add(self, text):
         points, seconds = ngspice.effort(text)
         self.points += points
         self.seconds += seconds
 
+    def add_stopped(self, log):
+        """The points and time a run spent before it stopped count too."""
+        text = log.read_text() if log.is_file() else ""
+        self.points += sum(int(value) for value in ngspice.POINTS.findall(text))
+        self.seconds += sum(float(value) for value in ngspice.SECONDS.findall(text))
 
-def settle(corner, includes, seed, vctrl, effort):
-    effort.add(ngspice.run(settle_deck(corner, includes, seed, vctrl), corner.folder, "settle"))
+
+def run(corner, make_deck, step, name, effort):
+    """Run a deck, and once more at a shorter step if the device model returned a NaN.
+
+    The compiled model has no voltage limiting, and a shorter step is the known remedy.
+    """
+    try:
+        text = ngspice.run(make_deck(step), corner.folder, name)
+    except BenchError as failure:
+        if "NaN" not in str(failure):
+            raise
+        effort.add_stopped(corner.folder / f"{name}.log")
+        effort.retries += 1
+        text = ngspice.run(make_deck(step * NAN_RETRY_STEP), corner.folder, name)
+    effort.add(text)
+    return text
+
+
+def settle(corner, includes, seed, vctrl, effort, scale=1):
+    run(corner, lambda step: settle_deck(corner, includes, seed, vctrl, step, scale * SETTLE_STOP), SETTLE_STEP,
+        "settle", effort)
     return waves.read_raw_last(corner.folder / "settle.raw")
 
 
 def measure(corner, includes, seed, level, vctrl, settled, effort):
-    """Fit of charge against phase over the stepped cycles, and the charge of the aligned cycle.
+    """Phase and charge of every cycle, and the drift of the aligned charge from the first cycle to the third.
 
     The phase is read at the drive sources, whose piecewise-linear edges cross VDD/2 exactly between
     two time points. At the pins a crossing interpolated between loop-step points was off by up to
     0.4 ps (ss_hot, against a 0.2 ps step), while the pins of the two identical drivers carried the
     same phase as the sources within 0.01 ps. The pins are still checked against the sources.
     """
-    step = deck.loop_step(corner.name)
     name = f"charge_{'nominal' if seed is None else f'seed{seed}'}_{level}"
-    try:
-        text = ngspice.run(charge_deck(corner, includes, seed, level, vctrl, settled, step), corner.folder, name)
-    except BenchError as failure:
-        # a NaN of the device model at an edge is retried once at a shorter step, as the oscillator bench does
-        if "NaN" not in str(failure):
-            raise
-        effort.retries += 1
-        step *= NAN_RETRY_STEP
-        text = ngspice.run(charge_deck(corner, includes, seed, level, vctrl, settled, step), corner.folder, name)
-    effort.add(text)
+    run(corner, lambda step: charge_deck(corner, includes, seed, level, vctrl, settled, step),
+        deck.loop_step(corner.name), name, effort)
 
     wave = waves.read_wrdata(corner.folder / "charge.txt")
     time = wave["time"]
@@ -250,8 +272,27 @@ def measure(corner, includes, seed, level, vctrl, settled, effort):
     cycles, phases, charges = charge.charge_against_phase(time, wave["i(vhold)"], drive["ref"], drive["fb"], LEAD)
     if len(cycles) != len(SCHEDULE):
         raise BenchError(f"{name}: {len(cycles)} measured cycles, expected {len(SCHEDULE)}")
-    line = charge.zero_crossing(phases[SETTLING:], charges[SETTLING:])
-    return line, charges[ALIGNED]
+    return phases, charges, charge.aligned_drift(phases, charges, 0, ALIGNED)
+
+
+def measure_case(corner, includes, seed, window, effort):
+    """Line, aligned charge and drift at the three vctrl levels of one case, settled at vc_mid.
+
+    A case whose aligned charge still moves is settled again for longer before any line is fitted, so
+    the fit and its slope check only see a settled pump.
+    """
+    for scale in (1, *SETTLE_LONGER):
+        if scale > 1:
+            effort.resettled += 1
+        settled = settle(corner, includes, seed, window["mid"], effort, scale)
+        runs = {level: measure(corner, includes, seed, level, window[level], settled, effort) for level in LEVELS}
+        drifts = [f"{level} {drift * 1e15:+.3f} fC" for level, (_, _, drift) in runs.items() if abs(drift) > DRIFT]
+        if not drifts:
+            return {level: (charge.zero_crossing(phases[SETTLING:], charges[SETTLING:]), charges[ALIGNED], drift)
+                    for level, (phases, charges, drift) in runs.items()}
+    case = "nominal" if seed is None else f"seed {seed}"
+    raise BenchError(f"{case}: the aligned charge still moved between the first and third cycle after "
+                     f"{scale * SETTLE_STOP * 1e6:g} us of settling ({', '.join(drifts)}; limit {DRIFT * 1e15:g} fC)")
 
 
 def main():
@@ -263,30 +304,31 @@ def main():
     effort = Effort()
 
     # nominal
-    settled = settle(corner, includes, None, middle, effort)
-    nominal = {level: measure(corner, includes, None, level, window[level], settled, effort) for level in LEVELS}
-    for level, (line, aligned) in nominal.items():
+    nominal = measure_case(corner, includes, None, window, effort)
+    drifts = [drift for _, _, drift in nominal.values()]
+    for level, (line, aligned, _) in nominal.items():
         print(f"zero_phase_ps_{level} = {line.zero_phase * 1e12:.3f}")
         print(f"aligned_charge_fc_{level} = {aligned * 1e15:.4f}")
         print(f"slope_ua_{level} = {line.slope * 1e6:.2f}")
-    print(f"zero_phase_ps = {charge.worst([line.zero_phase for line, _ in nominal.values()]) * 1e12:.3f}")
-    print(f"aligned_charge_fc = {charge.worst([aligned for _, aligned in nominal.values()]) * 1e15:.4f}")
-    print(f"fit_residual_fc = {max(line.residual for line, _ in nominal.values()) * 1e15:.4f}")
+    print(f"zero_phase_ps = {charge.worst([line.zero_phase for line, _, _ in nominal.values()]) * 1e12:.3f}")
+    print(f"aligned_charge_fc = {charge.worst([aligned for _, aligned, _ in nominal.values()]) * 1e15:.4f}")
+    print(f"fit_residual_fc = {max(line.residual for line, _, _ in nominal.values()) * 1e15:.4f}")
 
-    # mismatch seeds, each settled once at vc_mid and measured at the three levels
+    # mismatch seeds
     spread = {level: [] for level in LEVELS}
     for seed in SEEDS:
-        settled = settle(corner, includes, seed, middle, effort)
-        for level in LEVELS:
-            line, _ = measure(corner, includes, seed, level, window[level], settled, effort)
+        for level, (line, _, drift) in measure_case(corner, includes, seed, window, effort).items():
             spread[level].append(line.zero_phase)
+            drifts.append(drift)
     for level in LEVELS:
         print(f"seed_zero_phase_rms_ps_{level} = {charge.rms(spread[level]) * 1e12:.3f}")
     every = [value for values in spread.values() for value in values]
     print(f"seed_zero_phase_rms_ps = {charge.rms(every) * 1e12:.3f}")
     print(f"seed_zero_phase_worst_ps = {charge.worst(every) * 1e12:.3f}")
+    print(f"settling_drift_fc = {charge.worst(drifts) * 1e15:.4f}")
     print(f"seeds = {len(SEEDS)}")
     print(f"retries = {effort.retries}")
+    print(f"resettled = {effort.resettled}")
     print(f"points = {effort.points}")
     print(f"cpu_s = {effort.seconds:.1f}")
 
