@@ -19,16 +19,18 @@ from pllmeas import MeasurementError, charge, edges, phase, waves  # noqa: E402
 REFERENCE = 250e6
 EDGE = 25e-12
 FIRST_EDGE = 1.2e-9
-# fb against ref in each cycle. The first cycle takes up the step from vc_mid, where the pump settled,
-# to the held vctrl and is not fitted; one cycle a phase is enough, since a cycle's charge moved by less
-# than 0.002 fC when the cycle before it had another phase (tt). Four cycles keep the 51 runs of a
-# corner near 6 CPU-minutes, and the wide steps keep the slope clear of the loop step's numerical error
-# (up to 0.06 fC a cycle).
-SCHEDULE = [0, -10e-12, 0, 10e-12]
+# fb against ref in each cycle. The first cycle is not used: its pulses find the switch nodes of the
+# pump at their idle levels, and it came out 0.3 to 0.5 fC off the later aligned cycles at vc_hi
+# (ss_cold, ff_cold). One cycle a phase is enough
+# for the fit, since a cycle's charge moved by less than 0.002 fC when the cycle before it had another
+# phase (tt), and the wide steps keep the slope clear of the loop step's numerical error (up to 0.06 fC
+# a cycle).
+SCHEDULE = [0, 0, -10e-12, 10e-12, 0]
 SETTLING = 1
-ALIGNED = 2
-# The first and third cycles both run aligned. A pump still settling moves its charge from one to the
-# other by far more than this (1.2 fC in seed 6 at ss_cold, against under 0.02 fC once settled).
+# The second and last cycles both run aligned, and the last one is the aligned charge reported. A pump
+# still settling moves the charge from one to the other by far more than this (0.6 fC in seed 6 at
+# ss_cold after 1.5 us of settling, against under 0.005 fC once settled).
+ALIGNED = (1, 4)
 DRIFT = 0.05e-15
 LEAD = 0.25
 # loop-step windows around every drive edge: before, after a rising edge, after a falling edge
@@ -40,8 +42,11 @@ START_WINDOW = 300e-12
 SETTLE_RAMP = 100e-9
 SETTLE_STOP = 1.5e-6
 SETTLE_STEP = 0.5e-9
-# A settling run that leaves the pump still moving is run again from power-up for longer. The bias
-# cell of seed 6 at ss_cold started 1.1 us after the supply ramp.
+# The pump settles at vc_mid from power-up, and then at vc_lo and vc_hi from that state. After a step
+# of vctrl from vc_mid to vc_hi the pump's replica loops took over 40 ns to settle (seed 2, ss_cold).
+SHIFT_STOP = 0.5e-6
+# A case whose pump is still moving is settled again for longer. The bias cell of seed 6 at ss_cold
+# started 1.1 us after the supply ramp.
 SETTLE_LONGER = (2, 4)
 # ngspice cuts the step to a tenth of the gap after each breakpoint and at most doubles it after that,
 # so breakpoints 2.5 loop steps apart hold every step inside a window to the loop step
@@ -126,7 +131,7 @@ def initial_conditions(settled, corner, includes, vctrl):
     preset |= {f"xpll.xpfd.{node}": level * corner.vdd for node, level in IDLE.items()}
     preset |= {"ref": 0, "fb": 0, "ref_b": corner.vdd, "fb_b": corner.vdd, "ref_drive": 0, "fb_drive": 0,
                "ref_supply": corner.vdd, "fb_supply": corner.vdd, "vdd": corner.vdd, "vctrl": vctrl}
-    # the filter settled at vc_mid, so its capacitors are moved to the held vctrl
+    # the filter's capacitors are preset to the held vctrl
     preset |= {node[len("xpll."):]: value for node, value in lock.filter_state(includes, vctrl).items()}
     return "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(preset.items()))
 
@@ -173,6 +178,24 @@ Vhold vctrl 0 {vctrl:.6f}
 def settle_deck(corner, includes, seed, vctrl, step=SETTLE_STEP, stop=SETTLE_STOP):
     title = f"{'nominal' if seed is None else f'seed {seed}'} settling from power-up, vctrl at {vctrl * 1e3:.1f} mV"
     return netlist(corner, includes, seed, vctrl, title, with_pfd=False) + f"""Vdd vdd 0 PWL(0 0 {SETTLE_RAMP:.3e} {corner.vdd:g})
+.control
+set ngdebug
+set filetype=ascii
+tran 0.1n {stop:.3e} 0 {step:.3e} uic
+write settle.raw
+{ngspice.control_tail()}.endc
+.end
+"""
+
+
+def shift_deck(corner, includes, seed, vctrl, settled, step, stop):
+    title = f"{'nominal' if seed is None else f'seed {seed}'} settling from vc_mid, vctrl at {vctrl * 1e3:.1f} mV"
+    preset = {node: value for node, value in settled.items() if "#" not in node}
+    preset |= {"vdd": corner.vdd, "vctrl": vctrl}
+    preset |= {node[len("xpll."):]: value for node, value in lock.filter_state(includes, vctrl).items()}
+    cards = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(preset.items()))
+    return netlist(corner, includes, seed, vctrl, title, with_pfd=False) + f"""Vdd vdd 0 {{vdd}}
+{cards}
 .control
 set ngdebug
 set filetype=ascii
@@ -239,14 +262,21 @@ def run(corner, make_deck, step, name, effort):
     return text
 
 
-def settle(corner, includes, seed, vctrl, effort, scale=1):
-    run(corner, lambda step: settle_deck(corner, includes, seed, vctrl, step, scale * SETTLE_STOP), SETTLE_STEP,
-        "settle", effort)
-    return waves.read_raw_last(corner.folder / "settle.raw")
+def settle(corner, includes, seed, window, effort, scale=1):
+    """The settled state of the idle pump at each vctrl level."""
+    run(corner, lambda step: settle_deck(corner, includes, seed, window["mid"], step, scale * SETTLE_STOP),
+        SETTLE_STEP, "settle", effort)
+    middle = waves.read_raw_last(corner.folder / "settle.raw")
+    states = {"mid": middle}
+    for level in ("lo", "hi"):
+        run(corner, lambda step: shift_deck(corner, includes, seed, window[level], middle, step, scale * SHIFT_STOP),
+            SETTLE_STEP, f"settle_{level}", effort)
+        states[level] = waves.read_raw_last(corner.folder / "settle.raw")
+    return states
 
 
 def measure(corner, includes, seed, level, vctrl, settled, effort):
-    """Phase and charge of every cycle, and the drift of the aligned charge from the first cycle to the third.
+    """Phase and charge of every cycle, and the drift between the two aligned cycles.
 
     The phase is read at the drive sources, whose piecewise-linear edges cross VDD/2 exactly between
     two time points. At the pins a crossing interpolated between loop-step points was off by up to
@@ -272,11 +302,11 @@ def measure(corner, includes, seed, level, vctrl, settled, effort):
     cycles, phases, charges = charge.charge_against_phase(time, wave["i(vhold)"], drive["ref"], drive["fb"], LEAD)
     if len(cycles) != len(SCHEDULE):
         raise BenchError(f"{name}: {len(cycles)} measured cycles, expected {len(SCHEDULE)}")
-    return phases, charges, charge.aligned_drift(phases, charges, 0, ALIGNED)
+    return phases, charges, charge.aligned_drift(phases, charges, *ALIGNED)
 
 
 def measure_case(corner, includes, seed, window, effort):
-    """Line, aligned charge and drift at the three vctrl levels of one case, settled at vc_mid.
+    """Line, aligned charge and drift at the three vctrl levels of one case, each settled at its level.
 
     A case whose aligned charge still moves is settled again for longer before any line is fitted, so
     the fit and its slope check only see a settled pump.
@@ -284,15 +314,17 @@ def measure_case(corner, includes, seed, window, effort):
     for scale in (1, *SETTLE_LONGER):
         if scale > 1:
             effort.resettled += 1
-        settled = settle(corner, includes, seed, window["mid"], effort, scale)
-        runs = {level: measure(corner, includes, seed, level, window[level], settled, effort) for level in LEVELS}
+        settled = settle(corner, includes, seed, window, effort, scale)
+        runs = {level: measure(corner, includes, seed, level, window[level], settled[level], effort)
+                for level in LEVELS}
         drifts = [f"{level} {drift * 1e15:+.3f} fC" for level, (_, _, drift) in runs.items() if abs(drift) > DRIFT]
         if not drifts:
-            return {level: (charge.zero_crossing(phases[SETTLING:], charges[SETTLING:]), charges[ALIGNED], drift)
+            return {level: (charge.zero_crossing(phases[SETTLING:], charges[SETTLING:]), charges[ALIGNED[1]], drift)
                     for level, (phases, charges, drift) in runs.items()}
     case = "nominal" if seed is None else f"seed {seed}"
-    raise BenchError(f"{case}: the aligned charge still moved between the first and third cycle after "
-                     f"{scale * SETTLE_STOP * 1e6:g} us of settling ({', '.join(drifts)}; limit {DRIFT * 1e15:g} fC)")
+    raise BenchError(f"{case}: the aligned charge still moved between cycles {ALIGNED[0] + 1} and {ALIGNED[1] + 1} "
+                     f"after {scale * SETTLE_STOP * 1e6:g} us of settling ({', '.join(drifts)}; "
+                     f"limit {DRIFT * 1e15:g} fC)")
 
 
 def main():
