@@ -19,18 +19,18 @@ from pllmeas import MeasurementError, charge, edges, phase, waves  # noqa: E402
 REFERENCE = 250e6
 EDGE = 25e-12
 FIRST_EDGE = 1.2e-9
-# fb against ref in each cycle. The first cycle is not used: its pulses find the switch nodes of the
-# pump at their idle levels, and it came out 0.3 to 0.5 fC off the later aligned cycles at vc_hi
-# (ss_cold, ff_cold). One cycle a phase is enough
-# for the fit, since a cycle's charge moved by less than 0.002 fC when the cycle before it had another
-# phase (tt), and the wide steps keep the slope clear of the loop step's numerical error (up to 0.06 fC
-# a cycle).
-SCHEDULE = [0, 0, -10e-12, 10e-12, 0]
-SETTLING = 1
-# The second and last cycles both run aligned, and the last one is the aligned charge reported. A pump
-# still settling moves the charge from one to the other by far more than this (0.6 fC in seed 6 at
-# ss_cold after 1.5 us of settling, against under 0.005 fC once settled).
-ALIGNED = (1, 4)
+# fb against ref in each cycle, after the leading aligned cycles. Only the last leading cycle is fitted:
+# the first pulses find the switch nodes of the pump at their idle levels, and the first cycle came out
+# 0.3 to 0.5 fC off the later ones at vc_hi (ss_cold, ff_cold). One cycle a phase is enough for the
+# fit, since a cycle's charge moved by less than 0.002 fC when the cycle before it had another phase
+# (tt), and the wide steps keep the slope clear of the loop step's numerical error (up to 0.06 fC a
+# cycle).
+STEPPED = [-10e-12, 10e-12, 0]
+# The last leading cycle and the last cycle both run aligned, and the last one is the aligned charge
+# reported. While the charge between them moves by more than DRIFT the run is repeated with more
+# leading cycles. In seed 2 at ss_cold, vc_hi, the aligned charge rose from +1.29 to +1.52 fC over the
+# first five cycles while dn_src and gn found their switching levels, and then held within 0.01 fC.
+LEADING = (2, 6, 14)
 DRIFT = 0.05e-15
 LEAD = 0.25
 # loop-step windows around every drive edge: before, after a rising edge, after a falling edge
@@ -45,9 +45,6 @@ SETTLE_STEP = 0.5e-9
 # The pump settles at vc_mid from power-up, and then at vc_lo and vc_hi from that state. After a step
 # of vctrl from vc_mid to vc_hi the pump's replica loops took over 40 ns to settle (seed 2, ss_cold).
 SHIFT_STOP = 0.5e-6
-# A case whose pump is still moving is settled again for longer. The bias cell of seed 6 at ss_cold
-# started 1.1 us after the supply ramp.
-SETTLE_LONGER = (2, 4)
 # ngspice cuts the step to a tenth of the gap after each breakpoint and at most doubles it after that,
 # so breakpoints 2.5 loop steps apart hold every step inside a window to the loop step
 BREAK_SPACING = 2.5
@@ -206,7 +203,7 @@ write settle.raw
 """
 
 
-def charge_deck(corner, includes, seed, level, vctrl, settled, step, schedule=SCHEDULE):
+def charge_deck(corner, includes, seed, level, vctrl, settled, step, schedule):
     period = 1 / REFERENCE
     reference = [FIRST_EDGE + index * period for index in range(len(schedule))]
     feedback = [time + shift for time, shift in zip(reference, schedule)]
@@ -231,7 +228,7 @@ wrdata charge.txt {' '.join(RECORDED)}
 
 class Effort:
     def __init__(self):
-        self.points, self.seconds, self.retries, self.resettled = 0, 0.0, 0, 0
+        self.points, self.seconds, self.retries, self.extended = 0, 0.0, 0, 0
 
     def add(self, text):
         points, seconds = ngspice.effort(text)
@@ -262,69 +259,61 @@ def run(corner, make_deck, step, name, effort):
     return text
 
 
-def settle(corner, includes, seed, window, effort, scale=1):
+def settle(corner, includes, seed, window, effort):
     """The settled state of the idle pump at each vctrl level."""
-    run(corner, lambda step: settle_deck(corner, includes, seed, window["mid"], step, scale * SETTLE_STOP),
+    run(corner, lambda step: settle_deck(corner, includes, seed, window["mid"], step, SETTLE_STOP),
         SETTLE_STEP, "settle", effort)
     middle = waves.read_raw_last(corner.folder / "settle.raw")
     states = {"mid": middle}
     for level in ("lo", "hi"):
-        run(corner, lambda step: shift_deck(corner, includes, seed, window[level], middle, step, scale * SHIFT_STOP),
+        run(corner, lambda step: shift_deck(corner, includes, seed, window[level], middle, step, SHIFT_STOP),
             SETTLE_STEP, f"settle_{level}", effort)
         states[level] = waves.read_raw_last(corner.folder / "settle.raw")
     return states
 
 
 def measure(corner, includes, seed, level, vctrl, settled, effort):
-    """Phase and charge of every cycle, and the drift between the two aligned cycles.
+    """Line, aligned charge and drift at one vctrl level, with more leading cycles while the charge drifts."""
+    name = f"charge_{'nominal' if seed is None else f'seed{seed}'}_{level}"
+    for leading in LEADING:
+        if leading > LEADING[0]:
+            effort.extended += 1
+        schedule = [0] * leading + STEPPED
+        phases, charges = cycles(corner, name, lambda step: charge_deck(corner, includes, seed, level, vctrl, settled,
+                                                                        step, schedule), effort, len(schedule))
+        drift = charge.aligned_drift(phases, charges, leading - 1, len(schedule) - 1)
+        if abs(drift) <= DRIFT:
+            return charge.zero_crossing(phases[leading - 1:], charges[leading - 1:]), charges[-1], drift
+    raise BenchError(f"{name}: the aligned charge still moved by {drift * 1e15:+.3f} fC after {leading} leading "
+                     f"cycles (limit {DRIFT * 1e15:g} fC)")
+
+
+def cycles(corner, name, make_deck, effort, count):
+    """Phase and charge of every cycle of one charge run.
 
     The phase is read at the drive sources, whose piecewise-linear edges cross VDD/2 exactly between
     two time points. At the pins a crossing interpolated between loop-step points was off by up to
     0.4 ps (ss_hot, against a 0.2 ps step), while the pins of the two identical drivers carried the
     same phase as the sources within 0.01 ps. The pins are still checked against the sources.
     """
-    name = f"charge_{'nominal' if seed is None else f'seed{seed}'}_{level}"
-    run(corner, lambda step: charge_deck(corner, includes, seed, level, vctrl, settled, step),
-        deck.loop_step(corner.name), name, effort)
+    run(corner, make_deck, deck.loop_step(corner.name), name, effort)
 
     wave = waves.read_wrdata(corner.folder / "charge.txt")
     time = wave["time"]
     drive = {net: edges.crossings(time, wave[f"v({net}_drive)"], corner.vdd / 2) for net in ("ref", "fb")}
     pins = {net: edges.crossings(time, wave[f"v({net})"], corner.vdd / 2) for net in ("ref", "fb")}
-    if len(drive["ref"]) != len(SCHEDULE) or len(drive["fb"]) != len(SCHEDULE):
-        raise BenchError(f"{name}: {len(drive['ref'])} ref and {len(drive['fb'])} fb edges, expected {len(SCHEDULE)}")
+    if len(drive["ref"]) != count or len(drive["fb"]) != count:
+        raise BenchError(f"{name}: {len(drive['ref'])} ref and {len(drive['fb'])} fb edges, expected {count}")
     _, source_phase = phase.phase_error(drive["ref"], drive["fb"])
     _, pin_phase = phase.phase_error(pins["ref"][pins["ref"] > FIRST_EDGE / 2], pins["fb"][pins["fb"] > FIRST_EDGE / 2])
     if len(pin_phase) != len(source_phase) or np.max(np.abs(pin_phase - source_phase)) > PIN_AGREEMENT:
         raise BenchError(f"{name}: the phase at the PFD pins departs from the drive sources by more than "
                          f"{PIN_AGREEMENT * 1e12:g} ps")
 
-    cycles, phases, charges = charge.charge_against_phase(time, wave["i(vhold)"], drive["ref"], drive["fb"], LEAD)
-    if len(cycles) != len(SCHEDULE):
-        raise BenchError(f"{name}: {len(cycles)} measured cycles, expected {len(SCHEDULE)}")
-    return phases, charges, charge.aligned_drift(phases, charges, *ALIGNED)
-
-
-def measure_case(corner, includes, seed, window, effort):
-    """Line, aligned charge and drift at the three vctrl levels of one case, each settled at its level.
-
-    A case whose aligned charge still moves is settled again for longer before any line is fitted, so
-    the fit and its slope check only see a settled pump.
-    """
-    for scale in (1, *SETTLE_LONGER):
-        if scale > 1:
-            effort.resettled += 1
-        settled = settle(corner, includes, seed, window, effort, scale)
-        runs = {level: measure(corner, includes, seed, level, window[level], settled[level], effort)
-                for level in LEVELS}
-        drifts = [f"{level} {drift * 1e15:+.3f} fC" for level, (_, _, drift) in runs.items() if abs(drift) > DRIFT]
-        if not drifts:
-            return {level: (charge.zero_crossing(phases[SETTLING:], charges[SETTLING:]), charges[ALIGNED[1]], drift)
-                    for level, (phases, charges, drift) in runs.items()}
-    case = "nominal" if seed is None else f"seed {seed}"
-    raise BenchError(f"{case}: the aligned charge still moved between cycles {ALIGNED[0] + 1} and {ALIGNED[1] + 1} "
-                     f"after {scale * SETTLE_STOP * 1e6:g} us of settling ({', '.join(drifts)}; "
-                     f"limit {DRIFT * 1e15:g} fC)")
+    measured, phases, charges = charge.charge_against_phase(time, wave["i(vhold)"], drive["ref"], drive["fb"], LEAD)
+    if len(measured) != count:
+        raise BenchError(f"{name}: {len(measured)} measured cycles, expected {count}")
+    return phases, charges
 
 
 def main():
@@ -336,7 +325,9 @@ def main():
     effort = Effort()
 
     # nominal
-    nominal = measure_case(corner, includes, None, window, effort)
+    settled = settle(corner, includes, None, window, effort)
+    nominal = {level: measure(corner, includes, None, level, window[level], settled[level], effort)
+               for level in LEVELS}
     drifts = [drift for _, _, drift in nominal.values()]
     for level, (line, aligned, _) in nominal.items():
         print(f"zero_phase_ps_{level} = {line.zero_phase * 1e12:.3f}")
@@ -349,7 +340,9 @@ def main():
     # mismatch seeds
     spread = {level: [] for level in LEVELS}
     for seed in SEEDS:
-        for level, (line, _, drift) in measure_case(corner, includes, seed, window, effort).items():
+        settled = settle(corner, includes, seed, window, effort)
+        for level in LEVELS:
+            line, _, drift = measure(corner, includes, seed, level, window[level], settled[level], effort)
             spread[level].append(line.zero_phase)
             drifts.append(drift)
     for level in LEVELS:
@@ -360,7 +353,7 @@ def main():
     print(f"settling_drift_fc = {charge.worst(drifts) * 1e15:.4f}")
     print(f"seeds = {len(SEEDS)}")
     print(f"retries = {effort.retries}")
-    print(f"resettled = {effort.resettled}")
+    print(f"extended = {effort.extended}")
     print(f"points = {effort.points}")
     print(f"cpu_s = {effort.seconds:.1f}")
 
