@@ -54,6 +54,8 @@ RECORDED = ["v(ref_drive)", "v(fb_drive)", "v(ref)", "v(fb)", "i(vhold)"]
 # the pins may differ from the drive sources by no more than this
 PIN_AGREEMENT = 1e-12
 NAN_RETRY_STEP = 0.6
+# the settling run of seed 5 at ff_cold stopped at 0.5 and at 0.3 ns, and ran at 0.18 ns
+NAN_RETRIES = 2
 PUMP = ("xpfd", "xcp", "xbias")
 # cwire loads of pll.spice on the nets between the pump, its bias cell and the filter
 SHARED_NETS = ("up", "upb", "dn", "dnb", "iunit", "ifloor")
@@ -243,20 +245,21 @@ class Effort:
 
 
 def run(corner, make_deck, step, name, effort):
-    """Run a deck, and once more at a shorter step if the device model returned a NaN.
+    """Run a deck, and again at a shorter step each time the device model returned a NaN.
 
     The compiled model has no voltage limiting, and a shorter step is the known remedy.
     """
-    try:
-        text = ngspice.run(make_deck(step), corner.folder, name)
-    except BenchError as failure:
-        if "NaN" not in str(failure):
-            raise
-        effort.add_stopped(corner.folder / f"{name}.log")
-        effort.retries += 1
-        text = ngspice.run(make_deck(step * NAN_RETRY_STEP), corner.folder, name)
-    effort.add(text)
-    return text
+    for attempt in range(NAN_RETRIES + 1):
+        try:
+            text = ngspice.run(make_deck(step * NAN_RETRY_STEP ** attempt), corner.folder, name)
+        except BenchError as failure:
+            if "NaN" not in str(failure) or attempt == NAN_RETRIES:
+                raise
+            effort.add_stopped(corner.folder / f"{name}.log")
+            effort.retries += 1
+            continue
+        effort.add(text)
+        return text
 
 
 def settle(corner, includes, seed, window, effort):
