@@ -19,13 +19,19 @@ from pllmeas import MeasurementError, charge, edges, phase, waves  # noqa: E402
 REFERENCE = 250e6
 EDGE = 25e-12
 FIRST_EDGE = 1.2e-9
-# fb against ref in each cycle. The first cycle lets the pump settle at the held vctrl and is not
-# used; one cycle a phase is enough, since a cycle's charge moved by less than 0.002 fC when the cycle
-# before it had another phase (tt). Four cycles keep the 51 runs of a corner near 6 CPU-minutes, and
-# the wide steps keep the slope clear of the loop step's numerical error (up to 0.06 fC a cycle).
-SCHEDULE = [0, -10e-12, 0, 10e-12]
-SETTLING = 1
-ALIGNED = 2
+# fb against ref in each cycle, after the leading aligned cycles. Only the last leading cycle is fitted:
+# the first pulses find the switch nodes of the pump at their idle levels, and the first cycle came out
+# 0.3 to 0.5 fC off the later ones at vc_hi (ss_cold, ff_cold). One cycle a phase is enough for the
+# fit, since a cycle's charge moved by less than 0.002 fC when the cycle before it had another phase
+# (tt), and the wide steps keep the slope clear of the loop step's numerical error (up to 0.06 fC a
+# cycle).
+STEPPED = [-10e-12, 10e-12, 0]
+# The last leading cycle and the last cycle both run aligned, and the last one is the aligned charge
+# reported. While the charge between them moves by more than DRIFT the run is repeated with more
+# leading cycles. In seed 2 at ss_cold, vc_hi, the aligned charge rose from +1.29 to +1.52 fC over the
+# first five cycles while dn_src and gn found their switching levels, and then held within 0.01 fC.
+LEADING = (2, 6, 14)
+DRIFT = 0.05e-15
 LEAD = 0.25
 # loop-step windows around every drive edge: before, after a rising edge, after a falling edge
 WINDOW_BEFORE = 20e-12
@@ -36,6 +42,9 @@ START_WINDOW = 300e-12
 SETTLE_RAMP = 100e-9
 SETTLE_STOP = 1.5e-6
 SETTLE_STEP = 0.5e-9
+# The pump settles at vc_mid from power-up, and then at vc_lo and vc_hi from that state. After a step
+# of vctrl from vc_mid to vc_hi the pump's replica loops took over 40 ns to settle (seed 2, ss_cold).
+SHIFT_STOP = 0.5e-6
 # ngspice cuts the step to a tenth of the gap after each breakpoint and at most doubles it after that,
 # so breakpoints 2.5 loop steps apart hold every step inside a window to the loop step
 BREAK_SPACING = 2.5
@@ -45,6 +54,8 @@ RECORDED = ["v(ref_drive)", "v(fb_drive)", "v(ref)", "v(fb)", "i(vhold)"]
 # the pins may differ from the drive sources by no more than this
 PIN_AGREEMENT = 1e-12
 NAN_RETRY_STEP = 0.6
+# the settling run of seed 5 at ff_cold stopped at 0.5 and at 0.3 ns, and ran at 0.18 ns
+NAN_RETRIES = 2
 PUMP = ("xpfd", "xcp", "xbias")
 # cwire loads of pll.spice on the nets between the pump, its bias cell and the filter
 SHARED_NETS = ("up", "upb", "dn", "dnb", "iunit", "ifloor")
@@ -119,7 +130,7 @@ def initial_conditions(settled, corner, includes, vctrl):
     preset |= {f"xpll.xpfd.{node}": level * corner.vdd for node, level in IDLE.items()}
     preset |= {"ref": 0, "fb": 0, "ref_b": corner.vdd, "fb_b": corner.vdd, "ref_drive": 0, "fb_drive": 0,
                "ref_supply": corner.vdd, "fb_supply": corner.vdd, "vdd": corner.vdd, "vctrl": vctrl}
-    # the filter settled at vc_mid, so its capacitors are moved to the held vctrl
+    # the filter's capacitors are preset to the held vctrl
     preset |= {node[len("xpll."):]: value for node, value in lock.filter_state(includes, vctrl).items()}
     return "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(preset.items()))
 
@@ -163,20 +174,38 @@ Vhold vctrl 0 {vctrl:.6f}
 """
 
 
-def settle_deck(corner, includes, seed, vctrl):
+def settle_deck(corner, includes, seed, vctrl, step=SETTLE_STEP, stop=SETTLE_STOP):
     title = f"{'nominal' if seed is None else f'seed {seed}'} settling from power-up, vctrl at {vctrl * 1e3:.1f} mV"
     return netlist(corner, includes, seed, vctrl, title, with_pfd=False) + f"""Vdd vdd 0 PWL(0 0 {SETTLE_RAMP:.3e} {corner.vdd:g})
 .control
 set ngdebug
 set filetype=ascii
-tran 0.1n {SETTLE_STOP:.3e} 0 {SETTLE_STEP:.3e} uic
+tran 0.1n {stop:.3e} 0 {step:.3e} uic
 write settle.raw
 {ngspice.control_tail()}.endc
 .end
 """
 
 
-def charge_deck(corner, includes, seed, level, vctrl, settled, step, schedule=SCHEDULE):
+def shift_deck(corner, includes, seed, vctrl, settled, step, stop):
+    title = f"{'nominal' if seed is None else f'seed {seed}'} settling from vc_mid, vctrl at {vctrl * 1e3:.1f} mV"
+    preset = {node: value for node, value in settled.items() if "#" not in node}
+    preset |= {"vdd": corner.vdd, "vctrl": vctrl}
+    preset |= {node[len("xpll."):]: value for node, value in lock.filter_state(includes, vctrl).items()}
+    cards = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(preset.items()))
+    return netlist(corner, includes, seed, vctrl, title, with_pfd=False) + f"""Vdd vdd 0 {{vdd}}
+{cards}
+.control
+set ngdebug
+set filetype=ascii
+tran 0.1n {stop:.3e} 0 {step:.3e} uic
+write settle.raw
+{ngspice.control_tail()}.endc
+.end
+"""
+
+
+def charge_deck(corner, includes, seed, level, vctrl, settled, step, schedule):
     period = 1 / REFERENCE
     reference = [FIRST_EDGE + index * period for index in range(len(schedule))]
     feedback = [time + shift for time, shift in zip(reference, schedule)]
@@ -201,57 +230,93 @@ wrdata charge.txt {' '.join(RECORDED)}
 
 class Effort:
     def __init__(self):
-        self.points, self.seconds, self.retries = 0, 0.0, 0
+        self.points, self.seconds, self.retries, self.extended = 0, 0.0, 0, 0
 
     def add(self, text):
         points, seconds = ngspice.effort(text)
         self.points += points
         self.seconds += seconds
 
+    def add_stopped(self, log):
+        """The points and time a run spent before it stopped count too."""
+        text = log.read_text() if log.is_file() else ""
+        self.points += sum(int(value) for value in ngspice.POINTS.findall(text))
+        self.seconds += sum(float(value) for value in ngspice.SECONDS.findall(text))
 
-def settle(corner, includes, seed, vctrl, effort):
-    effort.add(ngspice.run(settle_deck(corner, includes, seed, vctrl), corner.folder, "settle"))
-    return waves.read_raw_last(corner.folder / "settle.raw")
+
+def run(corner, make_deck, step, name, effort):
+    """Run a deck, and again at a shorter step each time the device model returned a NaN.
+
+    The compiled model has no voltage limiting, and a shorter step is the known remedy.
+    """
+    for attempt in range(NAN_RETRIES + 1):
+        try:
+            text = ngspice.run(make_deck(step * NAN_RETRY_STEP ** attempt), corner.folder, name)
+        except BenchError as failure:
+            if "NaN" not in str(failure) or attempt == NAN_RETRIES:
+                raise
+            effort.add_stopped(corner.folder / f"{name}.log")
+            effort.retries += 1
+            continue
+        effort.add(text)
+        return text
+
+
+def settle(corner, includes, seed, window, effort):
+    """The settled state of the idle pump at each vctrl level."""
+    run(corner, lambda step: settle_deck(corner, includes, seed, window["mid"], step, SETTLE_STOP),
+        SETTLE_STEP, "settle", effort)
+    middle = waves.read_raw_last(corner.folder / "settle.raw")
+    states = {"mid": middle}
+    for level in ("lo", "hi"):
+        run(corner, lambda step: shift_deck(corner, includes, seed, window[level], middle, step, SHIFT_STOP),
+            SETTLE_STEP, f"settle_{level}", effort)
+        states[level] = waves.read_raw_last(corner.folder / "settle.raw")
+    return states
 
 
 def measure(corner, includes, seed, level, vctrl, settled, effort):
-    """Fit of charge against phase over the stepped cycles, and the charge of the aligned cycle.
+    """Line, aligned charge and drift at one vctrl level, with more leading cycles while the charge drifts."""
+    name = f"charge_{'nominal' if seed is None else f'seed{seed}'}_{level}"
+    for leading in LEADING:
+        if leading > LEADING[0]:
+            effort.extended += 1
+        schedule = [0] * leading + STEPPED
+        phases, charges = cycles(corner, name, lambda step: charge_deck(corner, includes, seed, level, vctrl, settled,
+                                                                        step, schedule), effort, len(schedule))
+        drift = charge.aligned_drift(phases, charges, leading - 1, len(schedule) - 1)
+        if abs(drift) <= DRIFT:
+            return charge.zero_crossing(phases[leading - 1:], charges[leading - 1:]), charges[-1], drift
+    raise BenchError(f"{name}: the aligned charge still moved by {drift * 1e15:+.3f} fC after {leading} leading "
+                     f"cycles (limit {DRIFT * 1e15:g} fC)")
+
+
+def cycles(corner, name, make_deck, effort, count):
+    """Phase and charge of every cycle of one charge run.
 
     The phase is read at the drive sources, whose piecewise-linear edges cross VDD/2 exactly between
     two time points. At the pins a crossing interpolated between loop-step points was off by up to
     0.4 ps (ss_hot, against a 0.2 ps step), while the pins of the two identical drivers carried the
     same phase as the sources within 0.01 ps. The pins are still checked against the sources.
     """
-    step = deck.loop_step(corner.name)
-    name = f"charge_{'nominal' if seed is None else f'seed{seed}'}_{level}"
-    try:
-        text = ngspice.run(charge_deck(corner, includes, seed, level, vctrl, settled, step), corner.folder, name)
-    except BenchError as failure:
-        # a NaN of the device model at an edge is retried once at a shorter step, as the oscillator bench does
-        if "NaN" not in str(failure):
-            raise
-        effort.retries += 1
-        step *= NAN_RETRY_STEP
-        text = ngspice.run(charge_deck(corner, includes, seed, level, vctrl, settled, step), corner.folder, name)
-    effort.add(text)
+    run(corner, make_deck, deck.loop_step(corner.name), name, effort)
 
     wave = waves.read_wrdata(corner.folder / "charge.txt")
     time = wave["time"]
     drive = {net: edges.crossings(time, wave[f"v({net}_drive)"], corner.vdd / 2) for net in ("ref", "fb")}
     pins = {net: edges.crossings(time, wave[f"v({net})"], corner.vdd / 2) for net in ("ref", "fb")}
-    if len(drive["ref"]) != len(SCHEDULE) or len(drive["fb"]) != len(SCHEDULE):
-        raise BenchError(f"{name}: {len(drive['ref'])} ref and {len(drive['fb'])} fb edges, expected {len(SCHEDULE)}")
+    if len(drive["ref"]) != count or len(drive["fb"]) != count:
+        raise BenchError(f"{name}: {len(drive['ref'])} ref and {len(drive['fb'])} fb edges, expected {count}")
     _, source_phase = phase.phase_error(drive["ref"], drive["fb"])
     _, pin_phase = phase.phase_error(pins["ref"][pins["ref"] > FIRST_EDGE / 2], pins["fb"][pins["fb"] > FIRST_EDGE / 2])
     if len(pin_phase) != len(source_phase) or np.max(np.abs(pin_phase - source_phase)) > PIN_AGREEMENT:
         raise BenchError(f"{name}: the phase at the PFD pins departs from the drive sources by more than "
                          f"{PIN_AGREEMENT * 1e12:g} ps")
 
-    cycles, phases, charges = charge.charge_against_phase(time, wave["i(vhold)"], drive["ref"], drive["fb"], LEAD)
-    if len(cycles) != len(SCHEDULE):
-        raise BenchError(f"{name}: {len(cycles)} measured cycles, expected {len(SCHEDULE)}")
-    line = charge.zero_crossing(phases[SETTLING:], charges[SETTLING:])
-    return line, charges[ALIGNED]
+    measured, phases, charges = charge.charge_against_phase(time, wave["i(vhold)"], drive["ref"], drive["fb"], LEAD)
+    if len(measured) != count:
+        raise BenchError(f"{name}: {len(measured)} measured cycles, expected {count}")
+    return phases, charges
 
 
 def main():
@@ -263,30 +328,35 @@ def main():
     effort = Effort()
 
     # nominal
-    settled = settle(corner, includes, None, middle, effort)
-    nominal = {level: measure(corner, includes, None, level, window[level], settled, effort) for level in LEVELS}
-    for level, (line, aligned) in nominal.items():
+    settled = settle(corner, includes, None, window, effort)
+    nominal = {level: measure(corner, includes, None, level, window[level], settled[level], effort)
+               for level in LEVELS}
+    drifts = [drift for _, _, drift in nominal.values()]
+    for level, (line, aligned, _) in nominal.items():
         print(f"zero_phase_ps_{level} = {line.zero_phase * 1e12:.3f}")
         print(f"aligned_charge_fc_{level} = {aligned * 1e15:.4f}")
         print(f"slope_ua_{level} = {line.slope * 1e6:.2f}")
-    print(f"zero_phase_ps = {charge.worst([line.zero_phase for line, _ in nominal.values()]) * 1e12:.3f}")
-    print(f"aligned_charge_fc = {charge.worst([aligned for _, aligned in nominal.values()]) * 1e15:.4f}")
-    print(f"fit_residual_fc = {max(line.residual for line, _ in nominal.values()) * 1e15:.4f}")
+    print(f"zero_phase_ps = {charge.worst([line.zero_phase for line, _, _ in nominal.values()]) * 1e12:.3f}")
+    print(f"aligned_charge_fc = {charge.worst([aligned for _, aligned, _ in nominal.values()]) * 1e15:.4f}")
+    print(f"fit_residual_fc = {max(line.residual for line, _, _ in nominal.values()) * 1e15:.4f}")
 
-    # mismatch seeds, each settled once at vc_mid and measured at the three levels
+    # mismatch seeds
     spread = {level: [] for level in LEVELS}
     for seed in SEEDS:
-        settled = settle(corner, includes, seed, middle, effort)
+        settled = settle(corner, includes, seed, window, effort)
         for level in LEVELS:
-            line, _ = measure(corner, includes, seed, level, window[level], settled, effort)
+            line, _, drift = measure(corner, includes, seed, level, window[level], settled[level], effort)
             spread[level].append(line.zero_phase)
+            drifts.append(drift)
     for level in LEVELS:
         print(f"seed_zero_phase_rms_ps_{level} = {charge.rms(spread[level]) * 1e12:.3f}")
     every = [value for values in spread.values() for value in values]
     print(f"seed_zero_phase_rms_ps = {charge.rms(every) * 1e12:.3f}")
     print(f"seed_zero_phase_worst_ps = {charge.worst(every) * 1e12:.3f}")
+    print(f"settling_drift_fc = {charge.worst(drifts) * 1e15:.4f}")
     print(f"seeds = {len(SEEDS)}")
     print(f"retries = {effort.retries}")
+    print(f"extended = {effort.extended}")
     print(f"points = {effort.points}")
     print(f"cpu_s = {effort.seconds:.1f}")
 
