@@ -359,13 +359,18 @@ C {devices/lab_pin.sym} 1760 -260 0 1 {name=l189 lab=vss}
 T {hold: dn_mid at vdd - vth while dn is off, so N30 blocks at vgs < 0} 1800 -260 0 0 0.12 0.12 {}
 
 T {dummy loads, so each PFD output sees one switch load} 2000 -880 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 -700 0 0 {name=C7 value="\{4.8f*kc\}" m=1}
-C {devices/lab_pin.sym} 2100 -730 0 0 {name=l192 lab=up}
-C {devices/lab_pin.sym} 2100 -670 0 0 {name=l193 lab=vss}
-T {4.8 fF on up: the gate charge of NP16 and NP17 on upb at tt (cp_tb)} 2160 -700 0 0 0.12 0.12 {}
-T {A MOS dummy with drain, source and body on one rail tracks better, but it leaves its internal} 2160 -680 0 0 0.12 0.12 {}
-T {drain node singular at an operating point, so the loop could not start from one.} 2160 -665 0 0 0.12 0.12 {}
-C {devices/capa.sym} 2100 -260 0 0 {name=C8 value="\{4.8f*kc\}" m=1}
-C {devices/lab_pin.sym} 2100 -290 0 0 {name=l196 lab=dnb}
-C {devices/lab_pin.sym} 2100 -230 0 0 {name=l197 lab=vss}
-T {4.8 fF on dnb: the gate charge of N30 and N31 on dn at tt (cp_tb)} 2160 -260 0 0 0.12 0.12 {}
+C {nmos_lvt.sym} 2100 -700 0 0 {name=N33 model=nmos_lvt l=20n nfin=80}
+C {devices/lab_pin.sym} 2080 -700 0 0 {name=l192 lab=up}
+C {devices/lab_pin.sym} 2120 -730 0 1 {name=l193 lab=vss}
+C {devices/lab_pin.sym} 2120 -670 0 1 {name=l194 lab=vss}
+C {devices/lab_pin.sym} 2120 -700 0 1 {name=l195 lab=vss}
+T {N33, 80 fins on up with drain, source and body at vss: a copy of the dn switch gates N30 and N31,} 2160 -720 0 0 0.12 0.12 {}
+T {so up and dn, which start the reset, see the same gate charge at every corner (pfd_cp_tb).} 2160 -705 0 0 0.12 0.12 {}
+T {Tied to dn_mid it kicked the switch nodes (up peak 230 uA at tt); the operating point with vss ties converges.} 2160 -690 0 0 0.12 0.12 {}
+C {pmos_lvt.sym} 2100 -260 0 0 {name=NP20 model=pmos_lvt l=20n nfin=80}
+C {devices/lab_pin.sym} 2080 -260 0 0 {name=l196 lab=dnb}
+C {devices/lab_pin.sym} 2120 -290 0 1 {name=l197 lab=vdd}
+C {devices/lab_pin.sym} 2120 -230 0 1 {name=l200 lab=vdd}
+C {devices/lab_pin.sym} 2120 -260 0 1 {name=l201 lab=vdd}
+T {NP20, 80 fins on dnb with drain, source and body at vdd: a copy of the up switch gates NP16 and NP17,} 2160 -280 0 0 0.12 0.12 {}
+T {so dnb sees what upb sees. Tied to up or to up_mid instead it coupled the two sides (pfd_cp_tb, tt).} 2160 -265 0 0 0.12 0.12 {}
