@@ -168,7 +168,7 @@ C {devices/lab_pin.sym} 1420 130 0 1 {name=l53 sig_type=std_logic lab=vss}
 
 T {30/22 fins: P up from 28 so the up
 switches close with the dn switches,
-closing skew +0.4 ps at tt, -0.1 ps
+closing skew -0.5 ps at tt, -1.1 ps
 at ss_hot (pfd_cp_tb, schematic)} 1520 -130 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 1560 0 0 0 {name=NP11 model=pmos_lvt l=20n nfin=30}
 C {nmos_lvt.sym} 1560 100 0 0 {name=N11 model=nmos_lvt l=20n nfin=22}

@@ -1,6 +1,6 @@
 # cp notes
 
-The pump has one current source a side, switched at its source, and the whole 6-bit trim sits on the reference side. The output current is code x iunit, from 2 uA at code 1 to 126 uA at code 63 with the nominal 2 uA unit. The cell has 51 transistors (32 NMOS, 19 PMOS), nine capacitors and one resistor, against 128 transistors for the 5-bit pump it replaces.
+The pump has one current source a side, switched at its source, and the whole 6-bit trim sits on the reference side. The output current is code x iunit, from 2 uA at code 1 to 126 uA at code 63 with the nominal 2 uA unit. The cell has 53 transistors (33 NMOS, 20 PMOS), seven capacitors and one resistor, against 128 transistors for the 5-bit pump it replaces.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -27,6 +27,7 @@ A few choices are not obvious:
 - The dn amplifier compares rep_b with rep_a rather than with vctrl, so NP10 copies NP9 at the same drain voltage and only one amplifier's offset reaches the dn side.
 - C3 (0.3 pF on out_c) is the dominant pole of the dn loop and goes to vss, so NP15 starts on at power-up and gn comes up first. C4 on gn stays small (50 fF) to keep the gn pole above the crossover.
 - C6 adds 0.15 fF on dn, because the PMOS switch gates on upb carry 0.1 to 0.3 fF more than the NMOS ones on dn.
+- up and dnb carry MOS dummies that copy the other line's switch gates. N33 (80 NMOS fins on up, drain, source and body at vss) copies N30 and N31 on dn, and NP20 (80 PMOS fins on dnb, at vdd) copies NP16 and NP17 on upb. The PFD's up side then drives a PMOS load on its inverter and an NMOS load on its pass gate, exactly as its dn side does, and the gate charge of each pair follows the corners together. Capacitors in their place (4.8 fF each) left the dn switches on 5.4 ps longer than the up switches at ss_hot (pfd notes).
 - C9 (2.6 fF on dn_src) balances the switching charge. When up turns off, up_src still sits near vdd and empties into vctrl through NP18, which adds charge to every up pulse. dn_src does the same in reverse, refilling from vctrl through N29 after a dn pulse, but it had less capacitance. Without C9 the pump delivers +0.45 fC a cycle with ref and fb aligned (tt), about 7.6 ps of Icp at code 30.
 
 The pump draws about 120 uA at tt and code 30 while idle (DAC, off legs, dn replica and amplifiers), 85 uW.
@@ -60,23 +61,27 @@ Worst error over the window by code, up / dn, in %:
 
 The hot corners are worst at code 1, where every device runs far below its size. At ff_hot the 96-fin NP18 carries 2.4 uA, only about three times what it leaks at zero gate drive, and the amplifier offsets there are a few mV. The leakage at vc_hi in the hot corners comes through NP17, whose negative gate drive is only VDD - vctrl = 0.15 V.
 
-Not run yet: mismatch seeds, the charge at lead 0 at vc_lo and vc_hi and at other codes, a project bench for the charge per cycle, code 0, supply rejection and the whole loop. A run starts from zero with 100 ns supply ramps and every code settles by its first measurement at 750 ns, but a start-up time was not measured on its own.
+Not run yet: the charge at other codes, code 0, supply rejection and the whole loop with the MOS dummies. A run starts from zero with 100 ns supply ramps and every code settles by its first measurement at 750 ns, but a start-up time was not measured on its own.
 
-## Switching charge with aligned edges
+## Switching charge and the zero-charge phase
 
-With ref and fb aligned, the PFD turns up and dn on together for its reset width, and the pump should deliver no net charge. We measure the charge into vctrl in each 4 ns reference cycle with the pfd cell driving the pump, code 30, vctrl held at vc_mid and the bias cell supplying iunit. Every node of the bias cell and pump, vdd included, is preset from a 2 us settling run of the two cells with the pump idle, and the figure is the tenth cycle after the first edge. The time is that charge over the corner's own Icp at code 30 from cp_tb. The goal is 0.3 fC (5 ps at 60 uA).
+With ref and fb aligned, the PFD turns up and dn on together for its reset width, and the pump should deliver no net charge. The project bench `cp_charge` (`signoff sim signoff/dogpll.toml cp_charge --corner C`) drives the pfd cell into the pump with the bias cell and filter, code 30, and vctrl held at vc_lo, vc_mid and vc_hi. It starts from a settled state, steps fb against ref by 0 and ±10 ps, and fits the charge a reference cycle against the phase. The zero-charge phase is where that line crosses zero, and the aligned charge is the charge of the aligned cycle. A positive zero-phase means the loop settles with fb that much late. The slope equals Icp, so there is no dead zone. The bench repeats the three levels over 16 mismatch seeds.
 
-These figures are schematic, from development decks (pfd and pump, lead 0, 2.5 ps maximum step), not from a project bench.
+Two things set the zero-charge phase. One is the PFD's switch timing, which pfd_cp_tb now puts within 1.6 ps of on-time difference at every corner (pfd notes). The other is the pump's own switching charge on its source nodes. While a side is on, up_src sits near vdd and dn_src near vss. When the switches open, up_src empties into vctrl through NP18 and dn_src refills from vctrl through N29, each until its output device is off. In a development copy of the charge deck (tt, vc_mid, capacitor dummies) up_src fell from 0.687 V to 0.459 V over the cycle, only 14 mV above vctrl, and dn_src rose from 0.005 V to 0.234 V. Most of that charge moves in the first 50 ps, but the slow tail after the pulse was 0.22 fC on the up side and 0.55 fC on the dn side.
 
-| Corner | C9 = 2.6 fF (fC) | C9 = 2.6 fF (ps) | C9 = 2.2 fF (fC) | No C9 (fC) |
-|---|---|---|---|---|
-| tt | +0.089 | +1.5 | +0.155 | +0.455 |
-| ss_cold | +0.146 | +2.9 | +0.205 | not run |
-| ss_hot | -0.247 | -4.9 | -0.162 | not run |
-| ff_cold | +0.249 | +3.3 | +0.301 | not run |
-| ff_hot | -0.063 | -0.8 | +0.012 | not run |
+The two nodes do not stop for the same reason. dn_src stops where N29 runs out of gate drive, whatever vctrl is, while up_src stops only because NP18 runs out of drain voltage near vctrl. So the up side gives less charge at vc_hi, and the dn tail grows more in the hot corners, where the subthreshold current is larger. C9 (2.6 fF on dn_src) still sets the balance at the centre of the corners.
 
-Each femtofarad on dn_src moves the net charge by about -0.18 fC (tt). The spread between ss_hot and ff_cold is 0.5 fC, so 2.6 fF centres it, but the margin at those two corners is only 0.05 fC. Note that the figures are still drifting at the tenth cycle by about 0.01 fC a cycle at ss_hot and ff_cold, so a longer run may put them past 0.3 fC. The PFD's own timing (about 4.7 ps of on-time difference in pfd_cp_tb) is not included here and adds to these figures in the loop.
+Nominal figures from `cp_charge` on the schematic (the nominal part of the bench, and development runs of the same code for the corners marked *):
+
+| Corner | Zero-charge phase vc_lo / vc_mid / vc_hi (ps) | Aligned charge vc_mid (fC) | Slope vc_mid (uA) |
+|---|---|---|---|
+| tt | -0.43 / -0.10 / +2.28 | +0.003 | 60.3 |
+| ss_cold | -1.79 / -1.71 / -0.07 | +0.095 | 49.4 |
+| ss_hot | +3.87 / +6.06 / +9.02 | -0.310 | 51.3 |
+| ff_cold | -2.35 / -2.30 / -0.93 | +0.163 | 72.5 |
+| ff_hot | +1.12 / +2.54 / +5.71 | -0.189 | 75.9 |
+
+With the capacitor dummies the same bench gave +2.53, +2.87 and +5.31 ps at tt. The aim is within about 3 ps at every corner and vctrl, so that the loop offset stays inside the plan's 5 ps. ss_hot misses at every level and ff_hot at vc_hi. Taken alone, the spread between the cold and hot corners (about 8 ps at vc_mid) cannot be removed by moving C9 or the PFD timing, since each shifts every corner by about the same amount. Each femtofarad on dn_src moves the aligned charge by about -0.18 fC (tt, development deck with the capacitor dummies).
 
 ## Start from preset nodes
 
@@ -106,3 +111,4 @@ Returning C2 to rep_src instead of vdd removes the pump's own part of the kick, 
 - 44-fin switches loaded upb and dn with 6.0 fF at ff_cold (cp_tb, schematic). 40 fins give 5.6 fF.
 - With C2 returned to rep_src, cp_tb at ss_cold stopped with 'timestep too small' at 540 ns in the code 32 run (trouble with node en, schematic). In that run the pump sits dead from power-up until about 530 ns, with gp near vdd and sum at 0 V, while gp slews down at about 1.2 mV/ns, and the run stops as sum and rep_a come back within a few ns. The same deck with C2 to vdd and C9 in place runs through. C2 went back to vdd.
 - ngspice stopped with 'timestep too small' (a NaN from the device model) just after a dn edge at tt, a few ns after a code change at tt, and during a 10 ns supply ramp at ss_hot (cp_tb, schematic). In a development deck the dn edge kicked dn_mid from 0.65 V to 0.76 V, above VDD, through the switch gates, and without the dn hold the run went through but leaked 80 nA. The bench therefore has breakpoints every 2.5 ps around every edge, one run a code and 100 ns ramps. The whole-loop run will need the same care around the pump's edges.
+- The dummies on up and dnb were first MOS gates with drain, source and body on one rail, and were then replaced by 4.8 fF capacitors (C7, C8) because their internal drain nodes were thought to leave the operating point singular. The capacitors did not follow the gate charge over the corners and left the dn switches on up to 5.4 ps longer than the up switches (ss_hot, pfd notes). The dummies are MOS gates on the rails again. An operating point of the pump and bias cell with them (development deck, tt, code 30, vctrl at 0.445 V) converged through gmin stepping, and the benches and the loop start with uic from preset nodes in any case. Dummies tied to the switch nodes or to the other lines failed (pfd notes).

@@ -51,33 +51,33 @@ The drivers were tuned while the pump's dummy loads on up and dnb were MOS gates
 | ff_cold | 57.5 | -0.39 | +0.54 | +0.93 | +0.47 | 24.8 |
 | ff_hot | 66.0 | +1.15 | +0.19 | -0.96 | -0.81 | 28.8 |
 
-Before that tuning the same bench at tt gave an opening skew of -3.16 ps, a closing skew of +1.49 ps and an on-time difference of +4.65 ps. The MOS dummies left a singular node at an operating point, so the pump now carries 4.8 fF capacitors (scaled by kc) in their place, and a 2.6 fF capacitor on dn_src that balances its switching charge. A capacitor does not follow the gate charge over the corners. The same bench on the final pump, started from the settled state, gives (`make block BENCH=pfd_cp_tb`, every corner; the last two columns are the repeat at the loop run's step):
+Before that tuning the same bench at tt gave an opening skew of -3.16 ps, a closing skew of +1.49 ps and an on-time difference of +4.65 ps.
+
+The pump now carries MOS dummies again (N33, 80 NMOS fins on up, and NP20, 80 PMOS fins on dnb, tied to their rails), after a period with 4.8 fF capacitors in their place (see the design failures). The drivers needed no change. The same bench on this pump, started from the settled state, gives (`make block BENCH=pfd_cp_tb`, every corner; the last two columns are the repeat at the loop run's step):
 
 | Corner | Reset pulse (ps) | Opening skew (ps) | Closing skew (ps) | On-time difference (ps) | Opening / closing skew at the loop step (ps) | On-time difference at the loop step (ps) |
 |---|---|---|---|---|---|---|
-| tt | 68.0 | +1.46 | -0.74 | -2.20 | +2.09 / -0.99 | -3.08 |
-| ss_cold | 80.3 | +4.09 | +0.23 | -3.86 | +4.05 / -0.06 | -4.11 |
-| ss_hot | 91.3 | +5.24 | -0.20 | -5.44 | +5.19 / -0.35 | -5.54 |
-| ff_cold | 52.7 | +0.30 | -1.74 | -2.04 | +0.61 / -1.82 | -2.43 |
-| ff_hot | 61.2 | +2.36 | -1.92 | -4.28 | +2.11 / -2.15 | -4.26 |
+| tt | 69.2 | -1.09 | -0.47 | +0.62 | -0.38 / -0.73 | -0.35 |
+| ss_cold | 78.5 | +0.17 | -0.54 | -0.71 | +0.51 / -0.82 | -1.33 |
+| ss_hot | 89.6 | +0.11 | -1.08 | -1.19 | +0.22 / -1.23 | -1.45 |
+| ff_cold | 55.9 | -0.95 | -0.28 | +0.67 | -0.65 / -0.43 | +0.22 |
+| ff_hot | 64.2 | +0.93 | -0.64 | -1.57 | +0.78 / -0.86 | -1.64 |
 
-The earlier form of the deck, whose pump had not settled (below), gave the same timing within 0.44 ps (the on-time difference at the loop step, ss_cold). The repeat first ran at a fixed 2.5 ps step with the trapezoidal rule, and at ff_cold it stopped on a NaN of the device model at the first reference edge, as the loop run does at that step. It now takes the loop run's own step and method, and runs through at every corner. The reset pulse at ff_cold, 52.7 ps with the pump as the load, is the least of the five, 2.7 ps over the 50 ps budget.
-
-So the opening of the up switches trails the dn switches by up to 5.2 ps at ss_hot, against the 2 ps budget. The whole-loop offset that results is in the lock notes.
+Every skew and on-time difference is within the 2 ps budget at every corner, at both steps. The reset pulse at ff_cold, 55.9 ps with the pump as the load, is the least of the five. The repeat runs through at every corner.
 
 The pump currents in the same runs:
 
 | Corner | iunit (uA) | Settled current up / dn (uA) | Held rise to 90% up / dn (ps) | Peak in the pulse up / dn (uA) | 90% reached in the pulse up / dn (ps after the gate edge) | Time above 90% up / dn (ps) | Switch on-time up / dn (ps) | Charge difference (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.01 | 60.0 / 60.1 | 17.3 / 27.2 | 135.0 / 73.5 | 12.8 / 25.1 | 61.2 / 50.2 | 70.0 / 72.2 | -1.8 |
-| ss_cold | 1.65 | 49.1 / 49.3 | 19.0 / 31.3 | 102.3 / 59.0 | 14.0 / 28.8 | 73.1 / 61.1 | 83.3 / 87.2 | -1.0 |
-| ss_hot | 1.68 | 50.2 / 50.4 | 20.3 / 32.5 | 84.2 / 57.6 | 15.5 / 29.8 | 81.1 / 69.9 | 90.8 / 96.2 | -7.3 |
-| ff_cold | 2.49 | 74.2 / 74.4 | 15.1 / 25.1 | 228.0 / 98.5 | 11.0 / 23.3 | 47.2 / 36.5 | 55.2 / 57.2 | +0.2 |
-| ff_hot | 2.52 | 75.6 / 75.7 | 15.9 / 27.0 | 171.8 / 92.8 | 12.1 / 25.0 | 54.4 / 44.2 | 61.8 / 66.1 | -3.4 |
+| tt | 2.01 | 60.0 / 60.1 | 17.0 / 27.0 | 132.2 / 73.5 | 12.6 / 24.9 | 61.3 / 47.3 | 69.8 / 69.2 | +1.1 |
+| ss_cold | 1.65 | 49.2 / 49.3 | 18.2 / 30.5 | 108.1 / 59.0 | 13.2 / 28.0 | 70.1 / 54.6 | 79.6 / 80.3 | +2.5 |
+| ss_hot | 1.68 | 50.2 / 50.4 | 19.8 / 32.1 | 89.4 / 57.5 | 14.9 / 29.4 | 79.3 / 63.3 | 88.6 / 89.8 | -2.7 |
+| ff_cold | 2.49 | 74.2 / 74.4 | 15.0 / 25.1 | 200.7 / 98.7 | 11.0 / 23.3 | 49.1 / 35.7 | 57.0 / 56.3 | +2.6 |
+| ff_hot | 2.52 | 75.6 / 75.7 | 16.0 / 27.0 | 158.2 / 93.0 | 12.2 / 25.0 | 56.2 / 43.7 | 63.7 / 65.3 | -1.1 |
 
-Both sides reach 90% of their settled current well inside the reset pulse at every corner. The slowest is dn at ss_hot, 29.8 ps after dn rises against 96.2 ps of dn on-time, after which it stays above 90% for 69.9 ps. The up side overshoots. Its source node up_src sits near vdd while the side is off and empties into vctrl through NP18 when the switches close, so the up current peaks at 1.7 to 3.1 times its settled value (135 uA at tt, 84 uA at ss_hot). The dn peak is 1.14 to 1.32 times its settled value. The peaks of the pulse before agree with these within 1%, so the pump has settled.
+Both sides reach 90% of their settled current well inside the reset pulse at every corner. The slowest is dn at ss_hot, 29.4 ps after dn rises against 89.8 ps of dn on-time. The up side overshoots. Its source node up_src sits near vdd while the side is on and empties into vctrl through NP18 when the switches open, so the up current peaks at 1.8 to 2.7 times its settled value. The dn peak is 1.14 to 1.33 times its settled value. The peaks of the pulse before agree with these within 2% except up at ff_cold (213 against 201 uA).
 
-The charge difference is the charge of the up source minus that of the dn source over 1.5 ns around the pulse, in ps of the mean settled current. It follows the on-time difference within 3 ps at every corner, so the switching charge of the output sources adds little to the timing error.
+The charge difference is the charge of the up source minus that of the dn source over 1.5 ns around the pulse, in ps of the mean settled current. With the switch timing balanced it is the pump's own switching charge, +2.6 to -2.7 ps, positive cold and negative hot. The charge a whole cycle and the zero-charge phase are in the cp notes.
 
 ### Fixed 4.8 fF loads
 
@@ -124,6 +124,8 @@ Taken from the zero-phase offset, every point is within 0.2 ps of the phase, so 
 - With 2-fin flip-flop gates, 2-fin input inverters and drivers of 6/4, 20/16 and N 5, P 6 fins, the nominal skew was 0.02 ps but the eight mismatch copies of pfd_mc_tb at tt reached 3.25 ps, mostly on the falling edge through clear, set and up_n. We widened the flip-flop gates to 6 fins, the input inverters to 4 and the drivers by about 40%, which brought the same eight copies to 1.80 ps. At ss_hot the worst copy is still 2.49 ps. Trial netlists of the same circuit, whose eight copies draw other random values, gave a worst ss_hot skew of 1.48 ps at the present sizes, 1.55 ps with every per-side device doubled again and 1.82 ps with rst_dly driven from a 4-fin inverter (which also cut the ff_cold reset pulse to 49 ps). With the mismatch kept on one group of devices at a time (trial netlists at the present sizes, ss_hot), the falling-edge spread is about 0.7 ps rms from the set and clear gates, 0.8 ps rms from the up and dn drivers and 0.3 ps rms from the up_n and dn_n gates, and nothing from the shared reset gate and delay. We think more width alone did not help because the wider clear gates also slow the rst_dly edge that they receive, and a fix that sharpens that edge must give the reset pulse its delay elsewhere.
 - Sized for equal 6 fF loads, the drivers left the dn switches on 4.7 ps less than the up switches with the real pump at tt (pfd_cp_tb, schematic). The cause is the different gate-charge curves of the PMOS and NMOS switches described under Operation. NP30 went from 8 to 11 fins and NP11 from 28 to 30.
 - A 14-fin N11 (slowing the upb fall) with a 36-fin NP11 brought tt to +0.7 ps but left ss_hot at -1.9 ps, and a 4-fin N30 moved the dn fall by 7 ps. These come from development copies of pfd_cp_tb with the sizes changed in the netlist. Every sizing we tried moved the opening skew by about +1.7 ps and the closing skew by about -0.8 ps from tt to the hot corners, so tt is set slightly towards the cold side.
+- With 4.8 fF capacitors in place of the MOS dummies on up and dnb, the dn switches stayed on longer than the up switches at every corner (pfd_cp_tb, schematic). The on-time difference was -2.20 ps at tt, -3.86 at ss_cold, -5.44 at ss_hot, -2.04 at ff_cold and -4.28 at ff_hot, and at ss_hot the up switches opened 5.24 ps after the dn switches. The cause is that a capacitor does not follow the corners and does not take its charge late in the edge as a gate does, so up (which starts the reset) and dnb no longer loaded the drivers as dn and upb do. 80-fin MOS dummies tied to the rails brought every corner within 1.6 ps without touching the drivers.
+- Dummies with their drain and source on a driven node instead of a rail failed in development copies of pfd_cp_tb and of the charge bench (tt, schematic). N33 on dn_mid and NP20 on up_mid dumped their channel charge into the switch nodes, which raised the up peak from 132 to 230 uA and moved the charge difference to +7.8 ps. N33 on dnb and NP20 on up form a channel only while both sides are on, so the load depends on the phase. The slope of charge against phase came out 74 uA against an Icp of 60 uA, with an opening skew of +4.4 ps and a closing skew of +5.6 ps.
 - The first pump-current measurements in pfd_cp_tb looked for a crossing of 90% of the full current that never happened, and ngspice's failed `meas` stopped the run with an error. The deck now looks for the crossing only when the peak is above it.
 - pfd_cp_tb first fed the pump an ideal iunit ramped from 10 to 20 ns, with the first edges at 33 ns, and the pump had not settled by the measured pair. It read peaks of 17 uA (up) and 13 uA (dn) at tt where the settled pump gives 135 and 74 uA, peaks that differed from the pulse before (dn at ss_cold 96 against 50 uA), and a dn charge that exceeded the up charge by 13 to 59 ps of 60 uA. From that bench we had concluded that neither side reached full current within the pulse, which the settled pump shows to be wrong. The deck now starts from the settled bias cell, pump and filter.
 - In the first settling run an aligned edge pair at 500 ns, meant to clear the latches, stopped on a NaN of the device model at node ref (tt, 0.2 ns step), with 2 ns edges as well as 25 ps ones. ref and fb now rise with the supply, so the reset loop clears the latches during the ramp.
