@@ -58,4 +58,4 @@ The bench first ran 150 reference cycles. The slowest corner settled at 156 ns (
 
 **Dead pump after the start.** With the first lean pump the loop sank charge for the first five cycles although the reference led by 400 ps: the `uic` kick left the pump's summing node and its up replica near a dead state, from which they took 200 to 600 ns to recover. The cause was the start itself. The bench preset every node but vdd, so with `uic` ngspice started every capacitor returned to vdd as if vdd were 0 V, and the pump's 0.5 pF on gp threw gp to 1.13 V. The loop run now presets vdd and the code pins too, and the pump delivers its full charge from the first cycle.
 
-**A pump dummy that left the operating point singular.** MOS dummy gates on up and dnb, with drain, source and body on one rail, balanced the PFD's outputs well over the corners, but their internal drain nodes made the matrix singular at an operating point. The dummies are now capacitors.
+**A pump dummy that left the operating point singular.** MOS dummy gates on up and dnb, with drain, source and body on one rail, balanced the PFD's outputs well over the corners, but their internal drain nodes were thought to make the matrix singular at an operating point, so they became capacitors for a while. The capacitors did not follow the corners, and the dummies are MOS gates on the rails again (cp notes). The loop run starts with uic from preset nodes and needs no operating point. The lock results above were run with the capacitors.
