@@ -78,8 +78,8 @@ Nominal figures from `cp_charge` on the schematic (the nominal part of the bench
 | tt | -0.43 / -0.10 / +2.28 | +0.003 | 60.3 |
 | ss_cold | -1.79 / -1.71 / -0.07 | +0.095 | 49.4 |
 | ss_hot | +3.87 / +6.06 / +9.02 | -0.310 | 51.3 |
-| ff_cold | -2.35 / -2.30 / -0.93 | +0.163 | 72.5 |
-| ff_hot | +1.12 / +2.54 / +5.71 | -0.189 | 75.9 |
+| ff_cold * | -2.35 / -2.30 / -0.93 | +0.163 | 72.5 |
+| ff_hot * | +1.12 / +2.54 / +5.71 | -0.189 | 75.9 |
 
 With the capacitor dummies the same bench gave +2.53, +2.87 and +5.31 ps at tt.
 
