@@ -79,11 +79,11 @@ Nominal figures from `cp_charge` on the schematic (the nominal part of the bench
 | ss_cold | -1.79 / -1.71 / -0.07 | +0.095 | 49.4 |
 | ss_hot | +3.87 / +6.06 / +9.02 | -0.310 | 51.3 |
 | ff_cold * | -2.35 / -2.30 / -0.93 | +0.163 | 72.5 |
-| ff_hot * | +1.12 / +2.54 / +5.71 | -0.189 | 75.9 |
+| ff_hot | +1.12 / +2.54 / +5.71 | -0.189 | 75.9 |
 
 With the capacitor dummies the same bench gave +2.53, +2.87 and +5.31 ps at tt.
 
-Over the 16 mismatch seeds the zero-charge phase spreads by 14.4 ps rms at tt (worst -38.1 ps) and 14.9 ps rms at ss_hot (worst +42.6 ps), and by 110 ps rms at ss_cold (worst +311 ps). The spread comes from the pump's DC part, whose up/dn balance falls apart under mismatch, and not from the switching charge. At ff_cold the bench stopped on a NaN of the device model in the settling run of seed 2 (246.75 ns, node iunit), after its nominal part had run, so the ff_cold row above is from a development run of the same code. The aim is within about 3 ps at every corner and vctrl, so that the loop offset stays inside the plan's 5 ps. ss_hot misses at every level and ff_hot at vc_hi. Taken alone, the spread between the cold and hot corners (about 8 ps at vc_mid) cannot be removed by moving C9 or the PFD timing, since each shifts every corner by about the same amount. Each femtofarad on dn_src moves the aligned charge by about -0.18 fC (tt, development deck with the capacitor dummies).
+Over the 16 mismatch seeds the zero-charge phase spreads by 14.4 ps rms at tt (worst -38.1 ps) 14.9 ps rms at ss_hot (worst +42.6 ps) and 12.4 ps rms at ff_hot (worst +32.8 ps), and by 110 ps rms at ss_cold (worst +311 ps). The spread comes from the pump's DC part, whose up/dn balance falls apart under mismatch, and not from the switching charge. At ff_cold the bench stopped on a NaN of the device model in the settling run of seed 2 (246.75 ns, node iunit), after its nominal part had run, so the ff_cold row above is from a development run of the same code. The aim is within about 3 ps at every corner and vctrl, so that the loop offset stays inside the plan's 5 ps. ss_hot misses at every level and ff_hot at vc_hi. Taken alone, the spread between the cold and hot corners (about 8 ps at vc_mid) cannot be removed by moving C9 or the PFD timing, since each shifts every corner by about the same amount. Each femtofarad on dn_src moves the aligned charge by about -0.18 fC (tt, development deck with the capacitor dummies).
 
 ## Start from preset nodes
 
