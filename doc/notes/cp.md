@@ -44,7 +44,7 @@ Figures are schematic, from `benches/blocks/cp_tb.sp` run with `make block BENCH
 | ff_cold | 2.49 | 74.5 | -0.56 (code 63, dn) | 0.30 | 0.48 | 5.47 / 5.61 | 4.34 / 4.34 | 153 |
 | ff_hot | 2.52 | 75.9 | +3.43 (code 1, up) | 1.74 | -5.08 | 5.74 / 5.57 | 4.34 / 4.34 | 156 |
 
-The limits are 5% current error and mismatch, 10 nA leakage and 6 fF a gate input. Leakage is the current at vctrl with both sides off, worst over codes and window, and it is negative where the pump sinks. Up and dnb carry the 4.8 fF dummies (C7, C8) and the 1-fin holds, and the pairs that must match (up with dnb, upb with dn) are within 3%.
+The limits are 5% current error and mismatch, 10 nA leakage and 6 fF a gate input. Leakage is the current at vctrl with both sides off, worst over codes and window, and it is negative where the pump sinks. The up / dnb column is from the 4.8 fF capacitor dummies. With the 80-fin MOS dummies cp_tb was rerun at ff_cold only, where it gives up 4.51, upb 5.47, dn 5.61 and dnb 4.50 fF, with 0.48 nA of leakage and the same currents. The dummies sit on the rails and touch no node of the current path, so the current and leakage figures of the other corners stand.
 
 Worst error over the window by code, up / dn, in %:
 

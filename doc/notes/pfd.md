@@ -23,7 +23,7 @@ The drivers take up_n through an 8/6-fin inverter to up_pre. A 30/22-fin inverte
 
 The two sides differ because of the pump. It switches its up side with two series 40-fin PMOS on upb and its dn side with two series 40-fin NMOS on dn, and up and dnb drive only the holds and the dummy gates. The edges that matter to the loop are therefore the upb fall and rise (up switches on and off) against the dn rise and fall (dn switches on and off). upb comes from an inverter and dn from a pass gate, so they do not track each other by construction. With both sides sized alike, dn rose 3.2 ps after upb fell and fell 1.5 ps before upb rose (pfd_cp_tb, tt, schematic), so the dn switches were on 4.7 ps less than the up switches every cycle. The wider NP30 pulls dn_pre and dn up earlier, and the wider NP11 makes upb rise earlier. up and dnb are no longer timed to their complements within a picosecond, which matters little because they only drive the holds and the dummy gates.
 
-Note that equal capacitors are not a fair stand-in for this timing, although the dummy gates make the gate charge of all four lines equal (4.75 to 4.80 fF at tt in cp_tb). We think the PMOS switches take most of their gate charge late in the upb fall and the NMOS switches late in the dn rise, since each turns on only past its threshold. We therefore tune the drivers on pfd_cp_tb, with the real pump as the load. pfd_tb and the other fixed-load benches now put 4.8 fF on each output in place of 6 fF, and we use them for the reset pulse, the levels, the supply and the mismatch spread.
+Note that equal capacitors are not a fair stand-in for this timing, although the gate charge of the four lines is close (4.5 to 5.6 fF at ff_cold in cp_tb, with the 80-fin dummies). We think the PMOS switches take most of their gate charge late in the upb fall and the NMOS switches late in the dn rise, since each turns on only past its threshold. We therefore tune the drivers on pfd_cp_tb, with the real pump as the load. pfd_tb and the other fixed-load benches now put 4.8 fF on each output in place of 6 fF, and we use them for the reset pulse, the levels, the supply and the mismatch spread.
 
 The flip-flop gates have 6 fins and the input inverters 4, far more than speed needs. We sized them for the up/dn skew under threshold mismatch (see the design failures). Fins are cheap in the loop run, since the cost follows the device count.
 
