@@ -60,7 +60,27 @@ Worst error over the window by code, up / dn, in %:
 
 The hot corners are worst at code 1, where every device runs far below its size. At ff_hot the 96-fin NP18 carries 2.4 uA, only about three times what it leaks at zero gate drive, and the amplifier offsets there are a few mV. The leakage at vc_hi in the hot corners comes through NP17, whose negative gate drive is only VDD - vctrl = 0.15 V.
 
-Not run yet: mismatch seeds, the charge at lead 0 at vc_lo and vc_hi and at other codes, a project bench for the charge per cycle, code 0, supply rejection and the whole loop. A run starts from zero with 100 ns supply ramps and every code settles by its first measurement at 750 ns, but a start-up time was not measured on its own.
+Not run yet: a mismatch bench (see the matching section for development decks), the charge at lead 0 at vc_lo and vc_hi and at other codes, a project bench for the charge per cycle, code 0, supply rejection and the whole loop. A run starts from zero with 100 ns supply ramps and every code settles by its first measurement at 750 ns, but a start-up time was not measured on its own.
+
+## Matching under threshold mismatch
+
+The cell as drawn misses the plan's matching budget by a wide margin. The figures in this section come from development decks of operating points, not from a project bench: the schematic netlist with mmon=1, an ideal iunit at the corner's nominal vmid/(222.5 kohm x kr), seeds 1 to 16, codes 8, 30 and 60, vctrl held at vc_lo, vc_mid and vc_hi, up held on and then dn held on. Trial sizes were applied to the netlist in those decks and have not been drawn.
+
+| Deck (tt unless named) | Current error, rms (%) | Up/dn mismatch, rms (%) |
+|---|---|---|
+| cell as drawn | 71.5 | 38.4 |
+| drawn, mismatch on the DAC, sum amplifier and N17 only | 53.6 | 1.0 |
+| drawn, mismatch on NP9 and NP18 only | 10.4 | 4.7 |
+| drawn, mismatch on N18 and N29 only | 11.8 | 16.8 |
+| drawn, mismatch on NP10 only | 6.2 | 7.3 |
+| drawn, mismatch on the two replica amplifiers | 2.9 and 7.0 | 5.0 and 10.1 |
+| degenerated DAC (below), mismatch on the DAC group only | 1.5 | 0.1 |
+
+The degenerated DAC runs every leg at 1/64 uA a fin with the same drop across its source resistor: the reference diode N2 has 128 fins over 60 kohm x kr, leg k has 64 x 2^k fins over 120 kohm x kr / 2^k, the sum amplifier inputs N15 and N16 are copies of the reference (128 fins over 60 kohm x kr), its mirror NP6 and NP7 has 64 fins over 60 kohm x kr, and N17 has 128 fins. The iunit pin sits at 0.259 V (tt), 0.304 V (ss_cold) and 0.194 V (ff_hot), nearly where it was. The sum node follows the pin, and it must stay below vc_lo by the drop of N17, which is what holds the degeneration to about 0.12 V. With this DAC alone the whole pump still spreads 29.7% rms at code 8 (tt) and 23.9% (ff_hot), because the output copies are untouched.
+
+The output copies are the limit. In weak inversion a copy's error is the pair's threshold spread over n kT/q, so NP18 against NP9 needs several thousand fins a device to reach 1% at code 8. Resistive degeneration cannot help much at code 8, because its drop scales with the code and the up side has only 0.15 V at vc_hi, so a resistor that fits code 60 gives under 10 mV at code 8. Fins are limited too, from the other end: at ff_hot a PMOS leaks about 3 nA a fin at zero gate drive, so with NP18 at 768 fins and NP9 at 384, gp reaches vdd at code 1 and the pump sources +110% there. The original 96 fins already give +3.4%. With the amplifier pairs at 16 fins their inputs sit at low density, the tails rise with vctrl, and at vc_hi, code 60 gn and gp run out of range (dn -17% at ff_hot). The 1-fin pairs are there for that headroom.
+
+Meeting the budget needs output devices that run at one current density whatever the code, for example output sources split into binary segments that the trim code selects, each with its own resistor scaled to its weight like the DAC legs, so that the degeneration drop stays about 0.1 V at every code and code 1 runs at a usable density. That change moves the trim to the output side, changes the switching nodes and adds transistors, so it has not been made here.
 
 ## Switching charge with aligned edges
 
@@ -106,3 +126,6 @@ Returning C2 to rep_src instead of vdd removes the pump's own part of the kick, 
 - 44-fin switches loaded upb and dn with 6.0 fF at ff_cold (cp_tb, schematic). 40 fins give 5.6 fF.
 - With C2 returned to rep_src, cp_tb at ss_cold stopped with 'timestep too small' at 540 ns in the code 32 run (trouble with node en, schematic). In that run the pump sits dead from power-up until about 530 ns, with gp near vdd and sum at 0 V, while gp slews down at about 1.2 mV/ns, and the run stops as sum and rep_a come back within a few ns. The same deck with C2 to vdd and C9 in place runs through. C2 went back to vdd.
 - ngspice stopped with 'timestep too small' (a NaN from the device model) just after a dn edge at tt, a few ns after a code change at tt, and during a 10 ns supply ramp at ss_hot (cp_tb, schematic). In a development deck the dn edge kicked dn_mid from 0.65 V to 0.76 V, above VDD, through the switch gates, and without the dn hold the run went through but leaked 80 nA. The bench therefore has breakpoints every 2.5 ps around every edge, one run a code and 100 ns ramps. The whole-loop run will need the same care around the pump's edges.
+- The degenerated DAC with NP18 at 384 and 1536 fins (replicas and N29 scaled with it, N29 degenerated by 1.5 kohm x kr and NP18 by 0.5 kohm x kr) brought the spread at tt to 6.8% and 4.0% rms, but at ff_hot and ss_hot code 1 the sources leak more than code x iunit at zero gate drive (+110% at 768 fins, ff_hot). N17 at 512 fins had the same fault, since the sum amplifier could not pull cas_gate below its degenerated input's source. N17 went to 128 fins and the output devices back to their drawn sizes (development decks, not drawn).
+- The degenerated DAC alone, with the output side as drawn, gave +4.4% at ff_hot, code 1 (development deck, nominal), against +3.4% drawn. It was not drawn, since it is worse than the cell at that point and does not fix the output copies.
+- Degenerating the gn diode and the tails (N28, N21, N25 with N29) needed the diode and tails at the density of N29, otherwise gn could not rise far enough at code 60, vc_hi (dn -25% at tt). With the output at 64 fins the dn loop then sat 35% high at ff_hot, code 1.
