@@ -204,15 +204,15 @@ T {20 fins, gate at vss: on copy of the two 40-fin up switches,} -480 -850 0 0 0
 T {since NP9 and NP10 together carry the output current} -480 -835 0 0 0.12 0.12 {}
 C {pmos_lvt.sym} -300 -660 0 0 {name=NP9 model=pmos_lvt l=20n nfin=48}
 C {devices/lab_pin.sym} -320 -660 0 0 {name=l96 lab=gp}
-C {devices/lab_pin.sym} -280 -630 0 1 {name=l97 lab=rep_a_stack1}
+C {devices/lab_pin.sym} -280 -630 0 1 {name=l97 lab=rep_a}
 C {devices/lab_pin.sym} -280 -660 0 1 {name=l98 lab=vdd}
 C {pmos_lvt.sym} -100 -660 0 0 {name=NP10 model=pmos_lvt l=20n nfin=48}
 C {devices/lab_pin.sym} -80 -690 0 1 {name=l99 lab=rep_src}
 C {devices/lab_pin.sym} -120 -660 0 0 {name=l100 lab=gp}
 C {devices/lab_pin.sym} -80 -660 0 1 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} -80 -630 0 1 {name=l102 lab=rep_b_stack1}
-C {devices/lab_pin.sym} -80 -590 0 1 {name=l211 lab=rep_sink_stack1}
-T {NP9 and NP10 are stacks of 48 + 3 x 192 fins (NP9b to NP10d, right), half of NP18 at half its current} -300 -610 0 0 0.12 0.12 {}
+N -80 -630 -80 -590 {lab=rep_b}
+C {devices/lab_pin.sym} -80 -630 0 1 {name=l102 lab=rep_b}
+T {48 fins each: half of NP18 at half its current} -300 -610 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} -100 -560 0 0 {name=N18 model=nmos_lvt l=20n nfin=16}
 C {devices/lab_pin.sym} -120 -560 0 0 {name=l103 lab=gn}
 C {devices/lab_pin.sym} -80 -560 0 1 {name=l104 lab=vss}
@@ -222,7 +222,7 @@ C {nmos_lvt.sym} -100 -460 0 0 {name=N19 model=nmos_lvt l=20n nfin=10}
 C {devices/lab_pin.sym} -120 -460 0 0 {name=l106 lab=vdd}
 C {devices/lab_pin.sym} -80 -430 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} -80 -460 0 1 {name=l108 lab=vss}
-T {N18 to N18d, 16 + 3 x 32 fins: half of the N29 stack at half its current} -40 -580 0 0 0.12 0.12 {}
+T {16 fins: half of N29 at half its current} -40 -580 0 0 0.12 0.12 {}
 T {10 fins, gate at vdd: on copy of the two 40-fin dn switches at half their current} -40 -480 0 0 0.12 0.12 {}
 
 T {up replica amplifier} 260 -880 0 0 0.2 0.2 {}
@@ -239,17 +239,17 @@ C {devices/lab_pin.sym} 520 -760 0 1 {name=l115 lab=vdd}
 N 520 -730 520 -690 {lab=gp}
 C {devices/lab_pin.sym} 520 -730 0 1 {name=l116 lab=gp}
 T {2 fins: at a tail of I_DAC/8, load_b sits near gp at every code, which keeps the offset small} 260 -850 0 0 0.12 0.12 {}
-C {nmos_lvt.sym} 300 -660 0 0 {name=N22 model=nmos_lvt l=20n nfin=3}
+C {nmos_lvt.sym} 300 -660 0 0 {name=N22 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 280 -660 0 0 {name=l117 lab=rep_a}
 C {devices/lab_pin.sym} 320 -660 0 1 {name=l118 lab=vss}
 N 320 -630 320 -590 {lab=tail_b}
 C {devices/lab_pin.sym} 320 -630 0 1 {name=l119 lab=tail_b}
-C {nmos_lvt.sym} 500 -660 0 0 {name=N23 model=nmos_lvt l=20n nfin=3}
+C {nmos_lvt.sym} 500 -660 0 0 {name=N23 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 480 -660 0 0 {name=l120 lab=vctrl}
 C {devices/lab_pin.sym} 520 -660 0 1 {name=l121 lab=vss}
-C {devices/lab_pin.sym} 520 -590 0 1 {name=l212 lab=tail_b_stack1}
+N 520 -630 520 -590 {lab=tail_b}
 C {devices/lab_pin.sym} 520 -630 0 1 {name=l122 lab=tail_b}
-T {3-fin pair: 20 mV offset (1 sigma) against 35 mV for 1 fin. 4 fins kept tail_b too high for gp at ss_hot, code 63, vc_hi} 560 -700 0 0 0.12 0.12 {}
+T {1 fin pair: high density keeps tail_b low, so gp can fall to 0.3 V at vc_hi} 560 -700 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 300 -560 0 0 {name=N20 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 280 -560 0 0 {name=l123 lab=iunit}
 C {devices/lab_pin.sym} 320 -530 0 1 {name=l124 lab=vss}
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 480 -560 0 0 {name=l126 lab=gn}
 C {devices/lab_pin.sym} 520 -530 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 520 -560 0 1 {name=l128 lab=vss}
 T {N20, 1 fin on iunit: start-up floor, gp must come down before gn exists} 260 -500 0 0 0.12 0.12 {}
-T {N21 to N21d, 2 + 3 x 4 fins on gn: a sixteenth of the N29 stack, so the tail follows the DAC current} 260 -485 0 0 0.12 0.12 {}
+T {N21, 2 fins on gn: tail follows the DAC current} 260 -485 0 0 0.12 0.12 {}
 C {devices/capa.sym} 620 -760 0 0 {name=C2 value="\{0.5p*kc\}" m=1}
 C {devices/lab_pin.sym} 620 -790 0 0 {name=l129 lab=vdd}
 C {devices/lab_pin.sym} 620 -730 0 0 {name=l130 lab=gp}
@@ -279,17 +279,17 @@ C {devices/lab_pin.sym} 1020 -760 0 1 {name=l137 lab=vdd}
 N 1020 -730 1020 -690 {lab=out_c}
 C {devices/lab_pin.sym} 1020 -730 0 1 {name=l138 lab=out_c}
 T {1 fin: load_c at the density of NP15} 860 -850 0 0 0.12 0.12 {}
-C {nmos_lvt.sym} 800 -660 0 0 {name=N26 model=nmos_lvt l=20n nfin=4}
+C {nmos_lvt.sym} 800 -660 0 0 {name=N26 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 780 -660 0 0 {name=l139 lab=rep_a}
 C {devices/lab_pin.sym} 820 -660 0 1 {name=l140 lab=vss}
 N 820 -630 820 -590 {lab=tail_c}
 C {devices/lab_pin.sym} 820 -630 0 1 {name=l141 lab=tail_c}
-C {nmos_lvt.sym} 1000 -660 0 0 {name=N27 model=nmos_lvt l=20n nfin=4}
+C {nmos_lvt.sym} 1000 -660 0 0 {name=N27 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 980 -660 0 0 {name=l142 lab=rep_b}
 C {devices/lab_pin.sym} 1020 -660 0 1 {name=l143 lab=vss}
-C {devices/lab_pin.sym} 1020 -590 0 1 {name=l213 lab=tail_c_stack1}
+N 1020 -630 1020 -590 {lab=tail_c}
 C {devices/lab_pin.sym} 1020 -630 0 1 {name=l144 lab=tail_c}
-T {compares rep_b with rep_a, not vctrl: NP10 then copies NP9 exactly. 4-fin pair, tail N25 to N25d like N21} 760 -620 0 0 0.12 0.12 {}
+T {compares rep_b with rep_a, not vctrl: NP10 then copies NP9 exactly} 760 -620 0 0 0.12 0.12 {}
 T {and only this loop's own offset reaches the dn side} 760 -605 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 800 -560 0 0 {name=N24 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 780 -560 0 0 {name=l145 lab=iunit}
@@ -312,13 +312,13 @@ C {pmos_lvt.sym} 1250 -760 0 0 {name=NP15 model=pmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1270 -790 0 1 {name=l154 lab=vdd}
 C {devices/lab_pin.sym} 1230 -760 0 0 {name=l155 lab=out_c}
 C {devices/lab_pin.sym} 1270 -760 0 1 {name=l156 lab=vdd}
-C {devices/lab_pin.sym} 1270 -690 0 1 {name=l214 lab=gn_stack1}
+N 1270 -730 1270 -690 {lab=gn}
 C {devices/lab_pin.sym} 1270 -730 0 1 {name=l157 lab=gn}
 C {nmos_lvt.sym} 1250 -660 0 0 {name=N28 model=nmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1230 -660 0 0 {name=l158 lab=gn}
 C {devices/lab_pin.sym} 1270 -630 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 1270 -660 0 1 {name=l160 lab=vss}
-T {NP15 4 fins, N28 to N28d 4 + 3 x 8 fins (an eighth of the N29 stack): gn is a diode node at I_DAC/4, because} 1200 -850 0 0 0.12 0.12 {}
+T {NP15 and N28, 4 fins: gn is a diode node at I_DAC/4, because} 1200 -850 0 0 0.12 0.12 {}
 T {no NMOS-input amplifier reaches gn (0.1 V at ff_hot, code 1) at vc_hi} 1200 -835 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1370 -660 0 0 {name=C4 value="\{50f*kc\}" m=1}
 C {devices/lab_pin.sym} 1370 -690 0 0 {name=l161 lab=gn}
@@ -341,9 +341,9 @@ T {40 fins each: 5.5 fF on upb at ff_cold (limit 6 fF); 44 fins gave 6.0 fF} 136
 C {pmos_lvt.sym} 1600 -560 0 0 {name=NP18 model=pmos_lvt l=20n nfin=96}
 C {devices/lab_pin.sym} 1580 -560 0 0 {name=l170 lab=gp}
 C {devices/lab_pin.sym} 1620 -560 0 1 {name=l171 lab=vdd}
-C {devices/lab_pin.sym} 1620 -430 0 1 {name=l215 lab=dn_stack1}
-C {devices/lab_pin.sym} 1620 -530 0 1 {name=l172 lab=up_stack1}
-T {NP18 to NP18d, 96 + 3 x 384 fins: code 63 at vc_hi, ss_hot with 0.08 V across the stack;} 1660 -580 0 0 0.12 0.12 {}
+N 1620 -530 1620 -430 {lab=vctrl}
+C {devices/lab_pin.sym} 1620 -530 0 1 {name=l172 lab=vctrl}
+T {96 fins: code 63 at vc_hi, ss_hot with 0.08 V across it;} 1660 -580 0 0 0.12 0.12 {}
 T {the replica sits at the same point, so triode is fine} 1660 -565 0 0 0.12 0.12 {}
 C {pmos_lvt.sym} 1740 -700 0 0 {name=NP19 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1760 -730 0 1 {name=l173 lab=up_mid}
@@ -356,7 +356,7 @@ C {devices/lab_pin.sym} 1580 -400 0 0 {name=l177 lab=gn}
 C {devices/lab_pin.sym} 1620 -400 0 1 {name=l178 lab=vss}
 N 1620 -370 1620 -330 {lab=dn_src}
 C {devices/lab_pin.sym} 1620 -370 0 1 {name=l179 lab=dn_src}
-T {N29 to N29d, 32 + 3 x 64 fins: code 63 at vc_lo with 0.3 V across it} 1660 -420 0 0 0.12 0.12 {}
+T {32 fins: code 63 at vc_lo with 0.3 V across it} 1660 -420 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1500 -340 0 0 {name=C9 value="\{2.6f*kc\}" m=1}
 C {devices/lab_pin.sym} 1500 -370 0 0 {name=l198 lab=dn_src}
 C {devices/lab_pin.sym} 1500 -310 0 0 {name=l199 lab=vss}
@@ -394,128 +394,3 @@ C {devices/capa.sym} 2100 -260 0 0 {name=C8 value="\{4.8f*kc\}" m=1}
 C {devices/lab_pin.sym} 2100 -290 0 0 {name=l196 lab=dnb}
 C {devices/lab_pin.sym} 2100 -230 0 0 {name=l197 lab=vss}
 T {4.8 fF on dnb: the gate charge of N30 and N31 on dn at tt (cp_tb)} 2160 -260 0 0 0.12 0.12 {}
-
-T {output and replica stacks} 2400 -880 0 0 0.2 0.2 {}
-T {Each stack matches like its fins together, since the thresholds average, and the switched node still sees only the first device.} 2400 -850 0 0 0.12 0.12 {}
-T {The first device keeps its old size, so up_src and dn_src keep their capacitance. The upper devices are wider,} 2400 -835 0 0 0.12 0.12 {}
-T {because the stack then needs less gate drive at vc_hi, and a stack weighs its narrow devices most (see the cell notes).} 2400 -820 0 0 0.12 0.12 {}
-C {pmos_lvt.sym} 2400 -740 0 0 {name=NP9b model=pmos_lvt l=20n nfin=192}
-C {devices/lab_pin.sym} 2380 -740 0 0 {name=l216 lab=gp}
-C {devices/lab_pin.sym} 2420 -740 0 1 {name=l217 lab=vdd}
-C {devices/lab_pin.sym} 2420 -770 0 1 {name=l218 lab=rep_a_stack1}
-C {devices/lab_pin.sym} 2420 -710 0 1 {name=l219 lab=rep_a_stack2}
-C {pmos_lvt.sym} 2400 -640 0 0 {name=NP9c model=pmos_lvt l=20n nfin=192}
-C {devices/lab_pin.sym} 2380 -640 0 0 {name=l220 lab=gp}
-C {devices/lab_pin.sym} 2420 -640 0 1 {name=l221 lab=vdd}
-C {devices/lab_pin.sym} 2420 -670 0 1 {name=l222 lab=rep_a_stack2}
-C {devices/lab_pin.sym} 2420 -610 0 1 {name=l223 lab=rep_a_stack3}
-C {pmos_lvt.sym} 2400 -540 0 0 {name=NP9d model=pmos_lvt l=20n nfin=192}
-C {devices/lab_pin.sym} 2380 -540 0 0 {name=l224 lab=gp}
-C {devices/lab_pin.sym} 2420 -540 0 1 {name=l225 lab=vdd}
-C {devices/lab_pin.sym} 2420 -570 0 1 {name=l226 lab=rep_a_stack3}
-C {devices/lab_pin.sym} 2420 -510 0 1 {name=l227 lab=rep_a}
-C {pmos_lvt.sym} 2620 -740 0 0 {name=NP10b model=pmos_lvt l=20n nfin=192}
-C {devices/lab_pin.sym} 2600 -740 0 0 {name=l228 lab=gp}
-C {devices/lab_pin.sym} 2640 -740 0 1 {name=l229 lab=vdd}
-C {devices/lab_pin.sym} 2640 -770 0 1 {name=l230 lab=rep_b_stack1}
-C {devices/lab_pin.sym} 2640 -710 0 1 {name=l231 lab=rep_b_stack2}
-C {pmos_lvt.sym} 2620 -640 0 0 {name=NP10c model=pmos_lvt l=20n nfin=192}
-C {devices/lab_pin.sym} 2600 -640 0 0 {name=l232 lab=gp}
-C {devices/lab_pin.sym} 2640 -640 0 1 {name=l233 lab=vdd}
-C {devices/lab_pin.sym} 2640 -670 0 1 {name=l234 lab=rep_b_stack2}
-C {devices/lab_pin.sym} 2640 -610 0 1 {name=l235 lab=rep_b_stack3}
-C {pmos_lvt.sym} 2620 -540 0 0 {name=NP10d model=pmos_lvt l=20n nfin=192}
-C {devices/lab_pin.sym} 2600 -540 0 0 {name=l236 lab=gp}
-C {devices/lab_pin.sym} 2640 -540 0 1 {name=l237 lab=vdd}
-C {devices/lab_pin.sym} 2640 -570 0 1 {name=l238 lab=rep_b_stack3}
-C {devices/lab_pin.sym} 2640 -510 0 1 {name=l239 lab=rep_b}
-C {pmos_lvt.sym} 2840 -740 0 0 {name=NP18b model=pmos_lvt l=20n nfin=384}
-C {devices/lab_pin.sym} 2820 -740 0 0 {name=l240 lab=gp}
-C {devices/lab_pin.sym} 2860 -740 0 1 {name=l241 lab=vdd}
-C {devices/lab_pin.sym} 2860 -770 0 1 {name=l242 lab=up_stack1}
-C {devices/lab_pin.sym} 2860 -710 0 1 {name=l243 lab=up_stack2}
-C {pmos_lvt.sym} 2840 -640 0 0 {name=NP18c model=pmos_lvt l=20n nfin=384}
-C {devices/lab_pin.sym} 2820 -640 0 0 {name=l244 lab=gp}
-C {devices/lab_pin.sym} 2860 -640 0 1 {name=l245 lab=vdd}
-C {devices/lab_pin.sym} 2860 -670 0 1 {name=l246 lab=up_stack2}
-C {devices/lab_pin.sym} 2860 -610 0 1 {name=l247 lab=up_stack3}
-C {pmos_lvt.sym} 2840 -540 0 0 {name=NP18d model=pmos_lvt l=20n nfin=384}
-C {devices/lab_pin.sym} 2820 -540 0 0 {name=l248 lab=gp}
-C {devices/lab_pin.sym} 2860 -540 0 1 {name=l249 lab=vdd}
-C {devices/lab_pin.sym} 2860 -570 0 1 {name=l250 lab=up_stack3}
-C {devices/lab_pin.sym} 2860 -510 0 1 {name=l251 lab=vctrl}
-C {nmos_lvt.sym} 3060 -740 0 0 {name=N18b model=nmos_lvt l=20n nfin=32}
-C {devices/lab_pin.sym} 3040 -740 0 0 {name=l252 lab=gn}
-C {devices/lab_pin.sym} 3080 -740 0 1 {name=l253 lab=vss}
-C {devices/lab_pin.sym} 3080 -710 0 1 {name=l254 lab=rep_sink_stack1}
-C {devices/lab_pin.sym} 3080 -770 0 1 {name=l255 lab=rep_sink_stack2}
-C {nmos_lvt.sym} 3060 -640 0 0 {name=N18c model=nmos_lvt l=20n nfin=32}
-C {devices/lab_pin.sym} 3040 -640 0 0 {name=l256 lab=gn}
-C {devices/lab_pin.sym} 3080 -640 0 1 {name=l257 lab=vss}
-C {devices/lab_pin.sym} 3080 -610 0 1 {name=l258 lab=rep_sink_stack2}
-C {devices/lab_pin.sym} 3080 -670 0 1 {name=l259 lab=rep_sink_stack3}
-C {nmos_lvt.sym} 3060 -540 0 0 {name=N18d model=nmos_lvt l=20n nfin=32}
-C {devices/lab_pin.sym} 3040 -540 0 0 {name=l260 lab=gn}
-C {devices/lab_pin.sym} 3080 -540 0 1 {name=l261 lab=vss}
-C {devices/lab_pin.sym} 3080 -510 0 1 {name=l262 lab=rep_sink_stack3}
-C {devices/lab_pin.sym} 3080 -570 0 1 {name=l263 lab=rep_b}
-C {nmos_lvt.sym} 3280 -740 0 0 {name=N29b model=nmos_lvt l=20n nfin=64}
-C {devices/lab_pin.sym} 3260 -740 0 0 {name=l264 lab=gn}
-C {devices/lab_pin.sym} 3300 -740 0 1 {name=l265 lab=vss}
-C {devices/lab_pin.sym} 3300 -710 0 1 {name=l266 lab=dn_stack1}
-C {devices/lab_pin.sym} 3300 -770 0 1 {name=l267 lab=dn_stack2}
-C {nmos_lvt.sym} 3280 -640 0 0 {name=N29c model=nmos_lvt l=20n nfin=64}
-C {devices/lab_pin.sym} 3260 -640 0 0 {name=l268 lab=gn}
-C {devices/lab_pin.sym} 3300 -640 0 1 {name=l269 lab=vss}
-C {devices/lab_pin.sym} 3300 -610 0 1 {name=l270 lab=dn_stack2}
-C {devices/lab_pin.sym} 3300 -670 0 1 {name=l271 lab=dn_stack3}
-C {nmos_lvt.sym} 3280 -540 0 0 {name=N29d model=nmos_lvt l=20n nfin=64}
-C {devices/lab_pin.sym} 3260 -540 0 0 {name=l272 lab=gn}
-C {devices/lab_pin.sym} 3300 -540 0 1 {name=l273 lab=vss}
-C {devices/lab_pin.sym} 3300 -510 0 1 {name=l274 lab=dn_stack3}
-C {devices/lab_pin.sym} 3300 -570 0 1 {name=l275 lab=vctrl}
-C {nmos_lvt.sym} 3500 -740 0 0 {name=N28b model=nmos_lvt l=20n nfin=8}
-C {devices/lab_pin.sym} 3480 -740 0 0 {name=l276 lab=gn}
-C {devices/lab_pin.sym} 3520 -740 0 1 {name=l277 lab=vss}
-C {devices/lab_pin.sym} 3520 -710 0 1 {name=l278 lab=gn_stack1}
-C {devices/lab_pin.sym} 3520 -770 0 1 {name=l279 lab=gn_stack2}
-C {nmos_lvt.sym} 3500 -640 0 0 {name=N28c model=nmos_lvt l=20n nfin=8}
-C {devices/lab_pin.sym} 3480 -640 0 0 {name=l280 lab=gn}
-C {devices/lab_pin.sym} 3520 -640 0 1 {name=l281 lab=vss}
-C {devices/lab_pin.sym} 3520 -610 0 1 {name=l282 lab=gn_stack2}
-C {devices/lab_pin.sym} 3520 -670 0 1 {name=l283 lab=gn_stack3}
-C {nmos_lvt.sym} 3500 -540 0 0 {name=N28d model=nmos_lvt l=20n nfin=8}
-C {devices/lab_pin.sym} 3480 -540 0 0 {name=l284 lab=gn}
-C {devices/lab_pin.sym} 3520 -540 0 1 {name=l285 lab=vss}
-C {devices/lab_pin.sym} 3520 -510 0 1 {name=l286 lab=gn_stack3}
-C {devices/lab_pin.sym} 3520 -570 0 1 {name=l287 lab=gn}
-C {nmos_lvt.sym} 3720 -740 0 0 {name=N21b model=nmos_lvt l=20n nfin=4}
-C {devices/lab_pin.sym} 3700 -740 0 0 {name=l288 lab=gn}
-C {devices/lab_pin.sym} 3740 -740 0 1 {name=l289 lab=vss}
-C {devices/lab_pin.sym} 3740 -710 0 1 {name=l290 lab=tail_b_stack1}
-C {devices/lab_pin.sym} 3740 -770 0 1 {name=l291 lab=tail_b_stack2}
-C {nmos_lvt.sym} 3720 -640 0 0 {name=N21c model=nmos_lvt l=20n nfin=4}
-C {devices/lab_pin.sym} 3700 -640 0 0 {name=l292 lab=gn}
-C {devices/lab_pin.sym} 3740 -640 0 1 {name=l293 lab=vss}
-C {devices/lab_pin.sym} 3740 -610 0 1 {name=l294 lab=tail_b_stack2}
-C {devices/lab_pin.sym} 3740 -670 0 1 {name=l295 lab=tail_b_stack3}
-C {nmos_lvt.sym} 3720 -540 0 0 {name=N21d model=nmos_lvt l=20n nfin=4}
-C {devices/lab_pin.sym} 3700 -540 0 0 {name=l296 lab=gn}
-C {devices/lab_pin.sym} 3740 -540 0 1 {name=l297 lab=vss}
-C {devices/lab_pin.sym} 3740 -510 0 1 {name=l298 lab=tail_b_stack3}
-C {devices/lab_pin.sym} 3740 -570 0 1 {name=l299 lab=tail_b}
-C {nmos_lvt.sym} 3940 -740 0 0 {name=N25b model=nmos_lvt l=20n nfin=4}
-C {devices/lab_pin.sym} 3920 -740 0 0 {name=l300 lab=gn}
-C {devices/lab_pin.sym} 3960 -740 0 1 {name=l301 lab=vss}
-C {devices/lab_pin.sym} 3960 -710 0 1 {name=l302 lab=tail_c_stack1}
-C {devices/lab_pin.sym} 3960 -770 0 1 {name=l303 lab=tail_c_stack2}
-C {nmos_lvt.sym} 3940 -640 0 0 {name=N25c model=nmos_lvt l=20n nfin=4}
-C {devices/lab_pin.sym} 3920 -640 0 0 {name=l304 lab=gn}
-C {devices/lab_pin.sym} 3960 -640 0 1 {name=l305 lab=vss}
-C {devices/lab_pin.sym} 3960 -610 0 1 {name=l306 lab=tail_c_stack2}
-C {devices/lab_pin.sym} 3960 -670 0 1 {name=l307 lab=tail_c_stack3}
-C {nmos_lvt.sym} 3940 -540 0 0 {name=N25d model=nmos_lvt l=20n nfin=4}
-C {devices/lab_pin.sym} 3920 -540 0 0 {name=l308 lab=gn}
-C {devices/lab_pin.sym} 3960 -540 0 1 {name=l309 lab=vss}
-C {devices/lab_pin.sym} 3960 -510 0 1 {name=l310 lab=tail_c_stack3}
-C {devices/lab_pin.sym} 3960 -570 0 1 {name=l311 lab=tail_c}
