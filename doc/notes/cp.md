@@ -1,6 +1,6 @@
 # cp notes
 
-The pump has one current source a side, switched at its source, and the whole 6-bit trim sits on the reference side. The output current is code x iunit, from 2 uA at code 1 to 126 uA at code 63 with the nominal 2 uA unit. The cell has 51 transistors (32 NMOS, 19 PMOS), nine capacitors and one resistor, against 128 transistors for the 5-bit pump it replaces.
+The pump has one current source a side, switched at its source, and the whole 6-bit trim sits on the reference side. The output current is code x iunit, from 2 uA at code 1 to 126 uA at code 63 with the nominal 2 uA unit. The cell has 51 transistors (32 NMOS, 19 PMOS), nine capacitors and twelve resistors, against 128 transistors for the 5-bit pump it replaces.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -13,7 +13,7 @@ The pump has one current source a side, switched at its source, and the whole 6-
 
 ## How it works
 
-We start from iunit. It enters a 2-fin diode (N2) behind N1, a copy of an on trim switch. Six binary legs (N4 to N14, 2^k fins, 1 uA a fin) mirror that diode, and each leg has its own trim switch between the leg and the node sum, so sum sinks code x iunit/2. The legs only copy the diode well if their drains sit at the diode voltage, so a small amplifier with no tail (N15, N16, NP6, NP7) compares sum with iunit and drives the cascode N17. N17 then carries the DAC current up to rep_a at whatever voltage rep_a needs.
+We start from iunit. It enters the diode N2 (128 fins over R2, 60 kohm x kr) behind N1, a copy of an on trim switch. Six binary legs (N4 to N14, 64 x 2^k fins over 120 kohm x kr / 2^k) mirror that diode, and each leg has its own trim switch between the leg and the node sum, so sum sinks code x iunit/2. Every leg runs at the diode's 1/64 uA a fin with the same 0.12 V across its resistor, so the legs match like wide degenerated devices rather than like 1- and 2-fin copies. The legs only copy the diode well if their drains sit at the diode voltage, so a small amplifier with no tail (N15, N16, NP6, NP7) compares sum with iunit and drives the cascode N17. N15 and N16 are copies of the diode with their own 60 kohm, and NP6 and NP7 are 64 fins over 60 kohm. N17 then carries the DAC current up to rep_a at whatever voltage rep_a needs.
 
 The up replica NP9 is half of the output source NP18 and sits behind NP8, a copy of the two up switches. The up amplifier holds rep_a at vctrl by driving gp, so NP9 carries the DAC current under exactly the conditions of NP18, which then carries twice that, code x iunit. NP10 copies NP9 into rep_b, where the dn replica N18 (half of N29, behind N19, a copy of the dn switches) sinks it. The dn amplifier compares rep_b with rep_a and sets gn. The replicas make the DC current independent of vctrl and of whether an output source is saturated, which matters at vc_hi, ss_hot, code 63, where NP18 has only about 0.08 V across it.
 
@@ -31,17 +31,39 @@ A few choices are not obvious:
 
 The pump draws about 120 uA at tt and code 30 while idle (DAC, off legs, dn replica and amplifiers), 85 uW.
 
+## Sizes
+
+| Devices | Fins | Resistor (x kr) | Reason |
+|---|---|---|---|
+| N1 | 2 | | on copy of the trim switches at 1 uA a fin |
+| N2 | 128 | R2, 60 kohm | unit diode at 1/64 uA a fin, 0.12 V across R2 |
+| N3, N5, N7, N9, N11, N13 | 1, 2, 4, 8, 16, 32 | | trim switches at 1 uA a fin |
+| N4, N6, N8, N10, N12, N14 | 64, 128, 256, 512, 1024, 2048 | R3 to R8, 120 kohm / 2^k | legs at the diode's density and drop |
+| NP1 to NP5 | 1, 1, 1, 1, 2 | | lifts of the off legs |
+| N15, N16 | 128 | R9, R10, 60 kohm | sum amplifier inputs, copies of N2 |
+| NP6, NP7 | 64 | R11, R12, 60 kohm | sum amplifier mirror |
+| N17 | 128 | | cascode; 512 fins leaked past code 1 at ff_hot |
+| NP8, N19 | 20, 10 | | on copies of the switches |
+| NP9, NP10 | 48 | | up replica and its copy into rep_b |
+| N18 | 16 | | dn replica |
+| NP11, NP12 / N22, N23 / N20, N21 | 2 / 1 / 1, 2 | | up amplifier |
+| NP13, NP14 / N26, N27 / N24, N25 | 1 / 1 / 1, 2 | R1, 100 kohm | dn amplifier |
+| NP15, N28 | 4 | | gn diode at I_DAC/4 |
+| NP16, NP17 / N30, N31 | 40 | | switches |
+| NP18, N29 | 96, 32 | | output sources |
+| NP19, N32 | 1 | | holds |
+
 ## Results
 
-Figures are schematic, from `benches/blocks/cp_tb.sp` run with `make block BENCH=cp_tb CORNER=...` at each corner. The bench has one pump. vctrl is held by a source at vc_lo, vc_mid and vc_hi in turn, with the lpf cell on the same node and the meter between the pump and the node. In each 600 ns step the pump is on up for 100 ns, off for 100 ns and on dn for 100 ns, and the currents are averaged over the last 45 ns of each state. Each code (1, 2, 4, 8, 16, 32, 30, 63) is its own run. iunit comes from the bias cell at tap 00, with a 2-fin diode on its ifloor output. The gate load is the charge drawn through each input over its turn-on edge, divided by VDD. The current error is against code x the measured iunit, and the mismatch is (Iup - Idn) over their mean.
+Figures are schematic, from `benches/blocks/cp_tb.sp` (cell with the degenerated DAC) run with `make block BENCH=cp_tb CORNER=...` at each corner. The bench has one pump. vctrl is held by a source at vc_lo, vc_mid and vc_hi in turn, with the lpf cell on the same node and the meter between the pump and the node. In each 600 ns step the pump is on up for 100 ns, off for 100 ns and on dn for 100 ns, and the currents are averaged over the last 45 ns of each state. Each code (1, 2, 4, 8, 16, 32, 30, 63) is its own run. iunit comes from the bias cell at tap 00, with a 2-fin diode on its ifloor output. The gate load is the charge drawn through each input over its turn-on edge, divided by VDD. The current error is against code x the measured iunit, and the mismatch is (Iup - Idn) over their mean.
 
 | Corner | iunit (uA) | Icp at code 30 (uA) | Worst current error (%) | Mismatch (%) | Leakage (nA) | upb / dn (fF) | up / dnb (fF) | Idle supply (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.02 | 60.4 | +0.61 (code 1, up) | 0.28 | 0.48 | 4.75 / 4.77 | 4.82 / 4.81 | 122 |
-| ss_cold | 1.66 | 49.6 | -0.87 (code 63, dn) | 0.28 | 0.45 | 4.06 / 4.20 | 5.29 / 5.29 | 99 |
-| ss_hot | 1.68 | 50.5 | +2.38 (code 1, up) | 1.22 | -2.99 | 4.30 / 4.22 | 5.30 / 5.29 | 101 |
-| ff_cold | 2.49 | 74.5 | -0.56 (code 63, dn) | 0.30 | 0.48 | 5.47 / 5.61 | 4.34 / 4.34 | 153 |
-| ff_hot | 2.52 | 75.9 | +3.43 (code 1, up) | 1.74 | -5.08 | 5.74 / 5.57 | 4.34 / 4.34 | 156 |
+| tt | 2.02 | 60.5 | +0.63 (code 1, up) | 0.28 | 0.48 | 4.75 / 4.77 | 4.82 / 4.81 | 119 |
+| ss_cold | 1.66 | 49.7 | -0.58 (code 63, dn) | 0.33 | 0.45 | 4.06 / 4.21 | 5.29 / 5.29 | 97 |
+| ss_hot | 1.68 | 50.9 | +2.69 (code 1, up) | 0.91 | -2.99 | 4.30 / 4.22 | 5.30 / 5.29 | 100 |
+| ff_cold | stopped on a NaN at 286 ns of the code 32 run (see the design failures) | | | | | | | |
+| ff_hot | 2.52 | 76.6 | +4.29 (code 1, up) | 1.41 | -5.08 | 5.74 / 5.57 | 4.34 / 4.34 | 152 |
 
 The limits are 5% current error and mismatch, 10 nA leakage and 6 fF a gate input. Leakage is the current at vctrl with both sides off, worst over codes and window, and it is negative where the pump sinks. Up and dnb carry the 4.8 fF dummies (C7, C8) and the 1-fin holds, and the pairs that must match (up with dnb, upb with dn) are within 3%.
 
@@ -49,44 +71,93 @@ Worst error over the window by code, up / dn, in %:
 
 | Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 1 | +0.61 / +0.38 | +0.08 / -0.15 | +2.38 / +1.44 | +0.46 / +0.28 | +3.43 / +2.73 |
-| 2 | +0.42 / +0.25 | -0.08 / -0.24 | +1.16 / +0.66 | +0.28 / +0.14 | +1.95 / +1.55 |
-| 4 | +0.24 / +0.12 | -0.18 / -0.31 | +0.73 / +0.47 | +0.11 / -0.12 | +1.39 / +1.18 |
-| 8 | +0.09 / -0.11 | -0.28 / -0.37 | +0.47 / +0.33 | -0.07 / -0.21 | +1.03 / +0.96 |
-| 16 | -0.11 / -0.20 | -0.38 / -0.44 | +0.30 / +0.25 | -0.20 / -0.30 | +0.81 / +0.84 |
-| 30 | -0.23 / -0.31 | -0.48 / -0.54 | -0.13 / -0.23 | -0.32 / -0.41 | +0.61 / +0.80 |
-| 32 | -0.24 / -0.32 | -0.49 / -0.55 | +0.14 / -0.20 | -0.33 / -0.42 | +0.65 / +0.87 |
-| 63 | -0.44 / -0.59 | -0.59 / -0.87 | -1.49 / -2.11 | -0.43 / -0.56 | +0.20 / +0.70 |
+| 1 | +0.63 / +0.40 | +0.35 / +0.13 | +2.69 / +2.10 | - | +4.29 / +3.96 |
+| 2 | +0.46 / +0.29 | +0.24 / -0.05 | +1.63 / +1.43 | - | +2.88 / +2.71 |
+| 4 | +0.32 / +0.19 | +0.13 / -0.10 | +1.30 / +1.22 | - | +2.34 / +2.29 |
+| 8 | +0.20 / +0.12 | +0.03 / -0.15 | +1.09 / +1.07 | - | +2.00 / +2.03 |
+| 16 | +0.11 / +0.08 | -0.11 / -0.21 | +0.94 / +0.96 | - | +1.77 / +1.87 |
+| 30 | +0.06 / -0.13 | -0.16 / -0.29 | +0.74 / +0.82 | - | +1.54 / +1.78 |
+| 32 | +0.06 / -0.14 | -0.17 / -0.30 | +0.77 / +0.86 | - | +1.58 / +1.84 |
+| 63 | -0.22 / -0.37 | -0.29 / -0.58 | -0.99 / -1.67 | - | +1.15 / +1.53 |
 
 The hot corners are worst at code 1, where every device runs far below its size. At ff_hot the 96-fin NP18 carries 2.4 uA, only about three times what it leaks at zero gate drive, and the amplifier offsets there are a few mV. The leakage at vc_hi in the hot corners comes through NP17, whose negative gate drive is only VDD - vctrl = 0.15 V.
 
-Not run yet: a mismatch bench (see the matching section for development decks), the charge at lead 0 at vc_lo and vc_hi and at other codes, a project bench for the charge per cycle, code 0, supply rejection and the whole loop. A run starts from zero with 100 ns supply ramps and every code settles by its first measurement at 750 ns, but a start-up time was not measured on its own.
+Not run yet: the charge at lead 0 at vc_lo and vc_hi and at other codes, a project bench for the charge per cycle, code 0, supply rejection and the whole loop. A run starts from zero with 100 ns supply ramps and every code settles by its first measurement at 750 ns, but a start-up time was not measured on its own.
 
 ## Matching under threshold mismatch
 
-The cell as drawn misses the plan's matching budget by a wide margin. The figures in this section come from development decks of operating points, not from a project bench: the schematic netlist with mmon=1, an ideal iunit at the corner's nominal vmid/(222.5 kohm x kr), seeds 1 to 16, codes 8, 30 and 60, vctrl held at vc_lo, vc_mid and vc_hi, up held on and then dn held on. Trial sizes were applied to the netlist in those decks and have not been drawn.
+The plan's budget is 3.3% rms current error and 1.7% rms up/dn mismatch over 16 seeds, codes 8, 30 and 60 and vctrl at vc_lo, vc_mid and vc_hi, with the bias cell included. The cell misses it by a wide margin, even with the degenerated DAC. The output copies now set the spread.
 
-| Deck (tt unless named) | Current error, rms (%) | Up/dn mismatch, rms (%) |
+Figures from `cp_match` (schematic, `signoff sim signoff/dogpll.toml cp_match --corner ...`), with the bias cell as it is on this branch:
+
+| Corner | Current error, rms / worst (%) | Up/dn mismatch, rms / worst (%) | iunit, rms (%) | Nominal error, worst (%) | Leakage (nA) |
+|---|---|---|---|---|---|
+| tt | 20.4 / 69.8 | 23.5 / 78.5 | 8.7 | 1.44 | 0.32 |
+| ss_cold | stopped on a NaN at 2.12 us of the nominal sweep | | | | |
+| ss_hot | 17.2 / -58.9 | 20.5 / 80.7 | 8.4 | 4.72 | 3.06 |
+| ff_cold | stopped on a NaN at 2.12 us of the nominal sweep | | | | |
+| ff_hot | 18.1 / 77.5 | 20.3 / 67.9 | 7.9 | 6.28 | 5.11 |
+
+The nominal error is against code x vmid/Rp over codes 1 to 63, so it carries the bias cell's own +1.9% at the hot corners. At ff_hot it is code 1, where cp_tb gives +4.3% against the measured unit.
+
+The bias cell's unit alone spreads about 8% rms (iunit column). The pump alone, with an ideal iunit at vmid/(222.5 kohm x kr) of the corner, comes from development decks of operating points over the same seeds, codes and vctrl levels (up held on, then dn held on):
+
+| Deck (tt, ideal iunit) | Current error, rms (%) | Up/dn mismatch, rms (%) |
 |---|---|---|
-| cell as drawn | 71.5 | 38.4 |
-| drawn, mismatch on the DAC, sum amplifier and N17 only | 53.6 | 1.0 |
-| drawn, mismatch on NP9 and NP18 only | 10.4 | 4.7 |
-| drawn, mismatch on N18 and N29 only | 11.8 | 16.8 |
-| drawn, mismatch on NP10 only | 6.2 | 7.3 |
-| drawn, mismatch on the two replica amplifiers | 2.9 and 7.0 | 5.0 and 10.1 |
-| degenerated DAC (below), mismatch on the DAC group only | 1.5 | 0.1 |
+| vc_lo and vc_mid, codes 8, 30 and 60 | 22.0 | 23.4 |
+| code 8 alone | 29.7 | 31.7 |
+| code 60 alone | 14.3 | 15.1 |
 
-The degenerated DAC runs every leg at 1/64 uA a fin with the same drop across its source resistor: the reference diode N2 has 128 fins over 60 kohm x kr, leg k has 64 x 2^k fins over 120 kohm x kr / 2^k, the sum amplifier inputs N15 and N16 are copies of the reference (128 fins over 60 kohm x kr), its mirror NP6 and NP7 has 64 fins over 60 kohm x kr, and N17 has 128 fins. The iunit pin sits at 0.259 V (tt), 0.304 V (ss_cold) and 0.194 V (ff_hot), nearly where it was. The sum node follows the pin, and it must stay below vc_lo by the drop of N17, which is what holds the degeneration to about 0.12 V. With this DAC alone the whole pump still spreads 29.7% rms at code 8 (tt) and 23.9% (ff_hot), because the output copies are untouched.
+At vc_hi several seeds settled into the state with the pump dead (-99%) or did not converge in these decks, so vc_hi is left out here. The transient bench does not have that trouble. The other corners were not run with these decks.
 
-The output copies are the limit. In weak inversion a copy's error is the pair's threshold spread over n kT/q, so NP18 against NP9 needs several thousand fins a device to reach 1% at code 8. Resistive degeneration cannot help much at code 8, because its drop scales with the code and the up side has only 0.15 V at vc_hi, so a resistor that fits code 60 gives under 10 mV at code 8. Fins are limited too, from the other end: at ff_hot a PMOS leaks about 3 nA a fin at zero gate drive, so with NP18 at 768 fins and NP9 at 384, gp reaches vdd at code 1 and the pump sources +110% there. The original 96 fins already give +3.4%. With the amplifier pairs at 16 fins their inputs sit at low density, the tails rise with vctrl, and at vc_hi, code 60 gn and gp run out of range (dn -17% at ff_hot). The 1-fin pairs are there for that headroom.
+### First attempt: degenerated DAC (drawn)
 
-Meeting the budget needs output devices that run at one current density whatever the code, for example output sources split into binary segments that the trim code selects, each with its own resistor scaled to its weight like the DAC legs, so that the degeneration drop stays about 0.1 V at every code and code 1 runs at a usable density. That change moves the trim to the output side, changes the switching nodes and adds transistors, so it has not been made here.
+Development decks at tt with mismatch on one group at a time gave these shares of the spread, before and after the DAC was degenerated:
+
+| Mismatch on (tt) | Current error, rms (%) | Up/dn mismatch, rms (%) |
+|---|---|---|
+| whole cell, DAC with 1- and 2-fin legs | 71.5 | 38.4 |
+| DAC, sum amplifier and N17 only, as before | 53.6 | 1.0 |
+| DAC group only, degenerated | 1.5 | 0.1 |
+| NP9 and NP18 only | 10.4 | 4.7 |
+| N18 and N29 only | 11.8 | 16.8 |
+| NP10 only | 6.2 | 7.3 |
+| up and dn replica amplifiers | 2.9 and 7.0 | 5.0 and 10.1 |
+
+The degenerated DAC costs no transistor and no switching speed, and it is the drawn cell. The sum node follows the iunit pin and must stay below vc_lo by the drop of N17, which holds the degeneration to about 0.12 V. The iunit pin sits at 0.259 V (tt), 0.304 V (ss_cold and ff_cold) and 0.194 V (ss_hot and ff_hot) with the ideal unit.
+
+### Second attempt: stacked copies (not drawn)
+
+A series stack of devices with one gate matches like the sum of its fins, because in weak inversion each device acts as a resistance proportional to exp(Vt/(n kT/q))/fins and the stack's current follows their sum. A stack of k equal devices of N fins therefore matches like k x N fins and leaks like a device k times longer, while the switched source node sees only the first device. We replaced NP18, NP9, NP10, N29, N18, the gn diode N28 and the tails N21 and N25 by stacks of four, with the first device of each at its drawn size, and enlarged the amplifier pairs. That is 75 transistors. Development decks, tt, ideal iunit:
+
+| Trial | Upper devices (fins) | Pairs N22, N23 / N26, N27 | Current error, rms (%) | Up/dn mismatch, rms (%) | Nominal, worst (%) |
+|---|---|---|---|---|---|
+| equal stacks | as the first | 1 / 1 | 9.1 | 7.7 | -8.0 (tt, code 63, vc_hi, up) |
+| stacks at 2x | NP18 192, NP9 96, N29 64 | 4 / 4 | 5.9 | 5.5 | -9.6 (ss_hot, code 63, vc_hi, up) |
+| up side at 4x | NP18 384, NP9 192, N29 64 | 3 / 4 | 7.3 | 5.9 | -4.7 (ss_hot, code 63, vc_hi, up) |
+
+In the last trial the shares at codes 8 and 60 were 5.3% (up stacks), 2.5% (NP10), 3.9% (dn stacks), 1.9% and 1.3% (the two amplifiers) and 1.6% (DAC) rms current error. The stacks need more gate drive, so at vc_hi the up amplifier runs out of range unless the upper devices are wide, and wide upper devices leave the narrow first device to dominate the match. In transient the trial failed outright, which is why it was not kept (see the design failures).
+
+### Floor
+
+In weak inversion a copy's error is the pair's threshold difference over n kT/q, about 40 mV in these decks (from the NP9 and NP18 share above). With 25 mV/sqrt(fins) a device, a copy at a ratio of 2 needs 25 mV x sqrt(3/N) = 0.4 mV for 1%, so N is about 12000 fins for the larger device. A plain device cannot get there, because at ff_hot a PMOS leaks about 3 nA a fin at zero gate drive and code 1 is only 2.5 uA. NP18 at 768 fins already sourced +110% at code 1. A stack avoids the leakage, but with its first device held at the drawn size it matches at best like about five times that device (N29 about 150 fins, NP18 about 450), which leaves several percent a copy.
+
+The up side cannot be degenerated. Resistive degeneration helps only while its drop is a few n kT/q at the lowest budget code (code 8), so at code 63 the drop would be eight times that, more than the 0.15 V between vdd and vc_hi that the two switches and NP18 share.
+
+### Open: a third attempt
+
+The figures suggest that the pump current has to be made by devices that are not copied in weak inversion at all, which would be a new architecture and has not been tried. Two directions:
+
+- Build the dn side from the degenerated DAC itself. The DAC's legs already match to about 1.5%, and vctrl never falls below 0.34 V, so a second set of legs (or the same legs switched between sum and the dn output) can sink code x iunit directly, degenerated like the DAC, with no gn copy.
+- Null the up/dn difference with a slow servo that compares the two output currents (for example through the replica at vctrl) and trims the up side, which the current copies cannot do open loop.
+
+Either needs the switching charge, the start from preset nodes and the loop stability checked again, since all of them depend on the output devices.
 
 ## Switching charge with aligned edges
 
 With ref and fb aligned, the PFD turns up and dn on together for its reset width, and the pump should deliver no net charge. We measure the charge into vctrl in each 4 ns reference cycle with the pfd cell driving the pump, code 30, vctrl held at vc_mid and the bias cell supplying iunit. Every node of the bias cell and pump, vdd included, is preset from a 2 us settling run of the two cells with the pump idle, and the figure is the tenth cycle after the first edge. The time is that charge over the corner's own Icp at code 30 from cp_tb. The goal is 0.3 fC (5 ps at 60 uA).
 
-These figures are schematic, from development decks (pfd and pump, lead 0, 2.5 ps maximum step), not from a project bench.
+These figures are schematic, from development decks (pfd and pump, lead 0, 2.5 ps maximum step), not from a project bench. They were taken with the 2-fin DAC and have not been repeated with the degenerated one, which leaves the switched nodes as they were.
 
 | Corner | C9 = 2.6 fF (fC) | C9 = 2.6 fF (ps) | C9 = 2.2 fF (fC) | No C9 (fC) |
 |---|---|---|---|---|
@@ -126,6 +197,10 @@ Returning C2 to rep_src instead of vdd removes the pump's own part of the kick, 
 - 44-fin switches loaded upb and dn with 6.0 fF at ff_cold (cp_tb, schematic). 40 fins give 5.6 fF.
 - With C2 returned to rep_src, cp_tb at ss_cold stopped with 'timestep too small' at 540 ns in the code 32 run (trouble with node en, schematic). In that run the pump sits dead from power-up until about 530 ns, with gp near vdd and sum at 0 V, while gp slews down at about 1.2 mV/ns, and the run stops as sum and rep_a come back within a few ns. The same deck with C2 to vdd and C9 in place runs through. C2 went back to vdd.
 - ngspice stopped with 'timestep too small' (a NaN from the device model) just after a dn edge at tt, a few ns after a code change at tt, and during a 10 ns supply ramp at ss_hot (cp_tb, schematic). In a development deck the dn edge kicked dn_mid from 0.65 V to 0.76 V, above VDD, through the switch gates, and without the dn hold the run went through but leaked 80 nA. The bench therefore has breakpoints every 2.5 ps around every edge, one run a code and 100 ns ramps. The whole-loop run will need the same care around the pump's edges.
+- The stacked copies of the second matching attempt (75 transistors, development decks) ran in operating points but not in transient. The gn node carried about seven times its former gate load (about 400 fins against 56), which put the gn pole near the crossover of the dn loop, and in the cp_match nominal sweep at tt rep_b swung between 0.26 and 0.60 V with a period of a few ns until ngspice stopped on a NaN at 59 ns. cp_tb stopped the same way at tt, 4 ns after a dn edge in the code 4 run. With C3 at 3 pF the sweep ran to 5.7 us before a NaN, and at 1.5 pF it ran but code 1 (up, vc_lo) had not settled within 200 ns (2.09 then 1.96 uA). The up loop, whose tail also hangs on gn, would need the same work. The stacks were taken out and the amplifier pairs went back to 1 fin.
+- A cp_match sample started from preset nodes with uic stopped on a NaN 1.8 ns into the run (tt, seed 13, degenerated DAC). The model's internal nodes start at 0 V, so the first point pulls the pump's nodes down (a 2.5 mA spike at the output), and the long steps through the recovery diverge. The bench now places breakpoints every 20 ps over the first 20 ns. The whole-loop run starts the same way and can meet the same stop.
+- cp_tb at ff_cold stopped on a NaN at 286 ns in the code 32 run (schematic, degenerated DAC). The pump sits dead after power-up with gp near vdd and sum and rep_a at 0 V while gp slews down at about 3 mV/ns on the N20 floor, and the run stops as sum and rep_a come back within a few ns. It is the same start-up hazard as with C2 returned to rep_src. Not fixed yet: a faster gp recovery at start-up (a larger floor, or a clamp that keeps rep_a from collapsing) must be checked at every corner, since the floor also sets the code 1 offset at ff_hot.
+- cp_match at ss_cold and ff_cold stopped on a NaN at 2.12 us of the nominal sweep (schematic, degenerated DAC), about 20 ns into the 40 ns ramp from code 1 at vc_hi to code 2 at vc_lo. The cause has not been looked at yet. The hot corners and tt ran through.
 - The degenerated DAC with NP18 at 384 and 1536 fins (replicas and N29 scaled with it, N29 degenerated by 1.5 kohm x kr and NP18 by 0.5 kohm x kr) brought the spread at tt to 6.8% and 4.0% rms, but at ff_hot and ss_hot code 1 the sources leak more than code x iunit at zero gate drive (+110% at 768 fins, ff_hot). N17 at 512 fins had the same fault, since the sum amplifier could not pull cas_gate below its degenerated input's source. N17 went to 128 fins and the output devices back to their drawn sizes (development decks, not drawn).
-- The degenerated DAC alone, with the output side as drawn, gave +4.4% at ff_hot, code 1 (development deck, nominal), against +3.4% drawn. It was not drawn, since it is worse than the cell at that point and does not fix the output copies.
+- The degenerated DAC alone, with the output side as before, gave +4.4% at ff_hot, code 1 (development deck, nominal), against +3.4% with the 2-fin DAC. It is drawn anyway, since it removes the DAC's share of the spread (53.6% to 1.5% rms), and cp_tb at ff_hot gives +4.29% there.
 - Degenerating the gn diode and the tails (N28, N21, N25 with N29) needed the diode and tails at the density of N29, otherwise gn could not rise far enough at code 60, vc_hi (dn -25% at tt). With the output at 64 fins the dn loop then sat 35% high at ff_hot, code 1.
