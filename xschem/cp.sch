@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {cp, a switched-source pump with its 6-bit trim on the reference side} -1400 -1180 0 0 0.3 0.3 {}
-T {sizes checked with benches/blocks/cp_tb.sp at all five corners} -1400 -1140 0 0 0.15 0.15 {}
+T {sizes checked with cp_tb and cp_match; the cell notes list the corners that still stop on a NaN} -1400 -1140 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -1400 -1100 0 0 {name=p1 lab=up}
 C {devices/iopin.sym} -1400 -1070 0 0 {name=p2 lab=upb}
 C {devices/iopin.sym} -1400 -1040 0 0 {name=p3 lab=dn}
