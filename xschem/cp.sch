@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {cp, a switched-source pump with its 6-bit trim on the reference side} -1400 -1180 0 0 0.3 0.3 {}
-T {sizes checked with benches/blocks/cp_tb.sp at all five corners} -1400 -1140 0 0 0.15 0.15 {}
+T {sizes checked with cp_tb and cp_match; the cell notes list the corners that still stop on a NaN} -1400 -1140 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -1400 -1100 0 0 {name=p1 lab=up}
 C {devices/iopin.sym} -1400 -1070 0 0 {name=p2 lab=upb}
 C {devices/iopin.sym} -1400 -1040 0 0 {name=p3 lab=dn}
@@ -28,12 +28,15 @@ C {devices/lab_pin.sym} -1120 -200 0 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} -1080 -200 0 1 {name=l3 lab=vss}
 N -1080 -170 -1080 -130 {lab=unit}
 C {devices/lab_pin.sym} -1080 -170 0 1 {name=l4 lab=unit}
-C {nmos_lvt.sym} -1100 -100 0 0 {name=N2 model=nmos_lvt l=20n nfin=2}
+C {nmos_lvt.sym} -1100 -100 0 0 {name=N2 model=nmos_lvt l=20n nfin=128}
 C {devices/lab_pin.sym} -1120 -100 0 0 {name=l5 lab=iunit}
-C {devices/lab_pin.sym} -1080 -70 0 1 {name=l6 lab=vss}
+C {devices/lab_pin.sym} -1080 -70 0 1 {name=l6 lab=ref_src}
+C {devices/res.sym} -1080 -40 0 0 {name=R2 value="\{60k*kr\}" m=1}
+C {devices/lab_pin.sym} -1080 -10 0 1 {name=l200 lab=vss}
 C {devices/lab_pin.sym} -1080 -100 0 1 {name=l7 lab=vss}
 T {2 fins, gate at vdd: on copy of the trim switches at the same 1 uA a fin} -1240 -260 0 0 0.12 0.12 {}
-T {2 fins: unit diode, 2 uA at the density of the legs} -1240 -40 0 0 0.12 0.12 {}
+T {N2, 128 fins over R2: unit diode at 1/64 uA a fin with 0.12 V across R2, so a fin's threshold} -1240 40 0 0 0.12 0.12 {}
+T {moves its current by a few percent instead of tens. The pin stays near 0.26 V (tt).} -1240 55 0 0 0.12 0.12 {}
 C {devices/capa.sym} -1200 -150 0 0 {name=C5 value="\{0.5p*kc\}" m=1}
 C {devices/lab_pin.sym} -1200 -180 0 0 {name=l8 lab=iunit}
 C {devices/lab_pin.sym} -1200 -120 0 0 {name=l9 lab=vss}
@@ -45,11 +48,13 @@ C {devices/lab_pin.sym} -920 -200 0 0 {name=l11 lab=trim0}
 C {devices/lab_pin.sym} -880 -200 0 1 {name=l12 lab=vss}
 N -880 -170 -880 -130 {lab=leg0}
 C {devices/lab_pin.sym} -880 -170 0 1 {name=l13 lab=leg0}
-C {nmos_lvt.sym} -900 -100 0 0 {name=N4 model=nmos_lvt l=20n nfin=1}
+C {nmos_lvt.sym} -900 -100 0 0 {name=N4 model=nmos_lvt l=20n nfin=64}
 C {devices/lab_pin.sym} -920 -100 0 0 {name=l14 lab=iunit}
-C {devices/lab_pin.sym} -880 -70 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} -880 -70 0 1 {name=l15 lab=leg0_src}
+C {devices/res.sym} -880 -40 0 0 {name=R3 value="\{120k*kr\}" m=1}
+C {devices/lab_pin.sym} -880 -10 0 1 {name=l201 lab=vss}
 C {devices/lab_pin.sym} -880 -100 0 1 {name=l16 lab=vss}
-T {bit 0: 1 fin, 1 uA. No lift: its 4 nA at ff_hot is 0.2% of code 2} -960 -20 0 0 0.12 0.12 {}
+T {bit 0: 1-fin switch, 1 uA. No lift: its 4 nA at ff_hot is 0.2% of code 2} -960 100 0 0 0.12 0.12 {}
 
 C {nmos_lvt.sym} -700 -200 0 0 {name=N5 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} -680 -230 0 1 {name=l17 lab=sum}
@@ -57,9 +62,11 @@ C {devices/lab_pin.sym} -720 -200 0 0 {name=l18 lab=trim1}
 C {devices/lab_pin.sym} -680 -200 0 1 {name=l19 lab=vss}
 N -680 -170 -680 -130 {lab=leg1}
 C {devices/lab_pin.sym} -680 -170 0 1 {name=l20 lab=leg1}
-C {nmos_lvt.sym} -700 -100 0 0 {name=N6 model=nmos_lvt l=20n nfin=2}
+C {nmos_lvt.sym} -700 -100 0 0 {name=N6 model=nmos_lvt l=20n nfin=128}
 C {devices/lab_pin.sym} -720 -100 0 0 {name=l21 lab=iunit}
-C {devices/lab_pin.sym} -680 -70 0 1 {name=l22 lab=vss}
+C {devices/lab_pin.sym} -680 -70 0 1 {name=l22 lab=leg1_src}
+C {devices/res.sym} -680 -40 0 0 {name=R4 value="\{60k*kr\}" m=1}
+C {devices/lab_pin.sym} -680 -10 0 1 {name=l202 lab=vss}
 C {devices/lab_pin.sym} -680 -100 0 1 {name=l23 lab=vss}
 C {pmos_lvt.sym} -600 -300 0 0 {name=NP1 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} -580 -330 0 1 {name=l24 lab=vdd}
@@ -73,9 +80,11 @@ C {devices/lab_pin.sym} -520 -200 0 0 {name=l29 lab=trim2}
 C {devices/lab_pin.sym} -480 -200 0 1 {name=l30 lab=vss}
 N -480 -170 -480 -130 {lab=leg2}
 C {devices/lab_pin.sym} -480 -170 0 1 {name=l31 lab=leg2}
-C {nmos_lvt.sym} -500 -100 0 0 {name=N8 model=nmos_lvt l=20n nfin=4}
+C {nmos_lvt.sym} -500 -100 0 0 {name=N8 model=nmos_lvt l=20n nfin=256}
 C {devices/lab_pin.sym} -520 -100 0 0 {name=l32 lab=iunit}
-C {devices/lab_pin.sym} -480 -70 0 1 {name=l33 lab=vss}
+C {devices/lab_pin.sym} -480 -70 0 1 {name=l33 lab=leg2_src}
+C {devices/res.sym} -480 -40 0 0 {name=R5 value="\{30k*kr\}" m=1}
+C {devices/lab_pin.sym} -480 -10 0 1 {name=l203 lab=vss}
 C {devices/lab_pin.sym} -480 -100 0 1 {name=l34 lab=vss}
 C {pmos_lvt.sym} -400 -300 0 0 {name=NP2 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} -380 -330 0 1 {name=l35 lab=vdd}
@@ -89,9 +98,11 @@ C {devices/lab_pin.sym} -320 -200 0 0 {name=l40 lab=trim3}
 C {devices/lab_pin.sym} -280 -200 0 1 {name=l41 lab=vss}
 N -280 -170 -280 -130 {lab=leg3}
 C {devices/lab_pin.sym} -280 -170 0 1 {name=l42 lab=leg3}
-C {nmos_lvt.sym} -300 -100 0 0 {name=N10 model=nmos_lvt l=20n nfin=8}
+C {nmos_lvt.sym} -300 -100 0 0 {name=N10 model=nmos_lvt l=20n nfin=512}
 C {devices/lab_pin.sym} -320 -100 0 0 {name=l43 lab=iunit}
-C {devices/lab_pin.sym} -280 -70 0 1 {name=l44 lab=vss}
+C {devices/lab_pin.sym} -280 -70 0 1 {name=l44 lab=leg3_src}
+C {devices/res.sym} -280 -40 0 0 {name=R6 value="\{15k*kr\}" m=1}
+C {devices/lab_pin.sym} -280 -10 0 1 {name=l204 lab=vss}
 C {devices/lab_pin.sym} -280 -100 0 1 {name=l45 lab=vss}
 C {pmos_lvt.sym} -200 -300 0 0 {name=NP3 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} -180 -330 0 1 {name=l46 lab=vdd}
@@ -105,9 +116,11 @@ C {devices/lab_pin.sym} -120 -200 0 0 {name=l51 lab=trim4}
 C {devices/lab_pin.sym} -80 -200 0 1 {name=l52 lab=vss}
 N -80 -170 -80 -130 {lab=leg4}
 C {devices/lab_pin.sym} -80 -170 0 1 {name=l53 lab=leg4}
-C {nmos_lvt.sym} -100 -100 0 0 {name=N12 model=nmos_lvt l=20n nfin=16}
+C {nmos_lvt.sym} -100 -100 0 0 {name=N12 model=nmos_lvt l=20n nfin=1024}
 C {devices/lab_pin.sym} -120 -100 0 0 {name=l54 lab=iunit}
-C {devices/lab_pin.sym} -80 -70 0 1 {name=l55 lab=vss}
+C {devices/lab_pin.sym} -80 -70 0 1 {name=l55 lab=leg4_src}
+C {devices/res.sym} -80 -40 0 0 {name=R7 value="\{7.5k*kr\}" m=1}
+C {devices/lab_pin.sym} -80 -10 0 1 {name=l205 lab=vss}
 C {devices/lab_pin.sym} -80 -100 0 1 {name=l56 lab=vss}
 C {pmos_lvt.sym} 0 -300 0 0 {name=NP4 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l57 lab=vdd}
@@ -121,52 +134,64 @@ C {devices/lab_pin.sym} 80 -200 0 0 {name=l62 lab=trim5}
 C {devices/lab_pin.sym} 120 -200 0 1 {name=l63 lab=vss}
 N 120 -170 120 -130 {lab=leg5}
 C {devices/lab_pin.sym} 120 -170 0 1 {name=l64 lab=leg5}
-C {nmos_lvt.sym} 100 -100 0 0 {name=N14 model=nmos_lvt l=20n nfin=32}
+C {nmos_lvt.sym} 100 -100 0 0 {name=N14 model=nmos_lvt l=20n nfin=2048}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=l65 lab=iunit}
-C {devices/lab_pin.sym} 120 -70 0 1 {name=l66 lab=vss}
+C {devices/lab_pin.sym} 120 -70 0 1 {name=l66 lab=leg5_src}
+C {devices/res.sym} 120 -40 0 0 {name=R8 value="\{3.75k*kr\}" m=1}
+C {devices/lab_pin.sym} 120 -10 0 1 {name=l206 lab=vss}
 C {devices/lab_pin.sym} 120 -100 0 1 {name=l67 lab=vss}
 C {pmos_lvt.sym} 200 -300 0 0 {name=NP5 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 220 -330 0 1 {name=l68 lab=vdd}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l69 lab=trim5}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l70 lab=leg5}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=l71 lab=vdd}
-T {bits 1 to 5: switch and leg scale as 2^k fins, so every fin carries 1 uA at the drop of N1} -760 -20 0 0 0.12 0.12 {}
-T {lifts (1 fin, 2 for bit 5): an off bit keeps drawing its current from vdd, so its leg stays above sum} -760 0 0 0 0.12 0.12 {}
-T {and its trim switch sits at vgs = -v(sum). A plain off switch leaked 4 nA a fin at ff_hot, 12% of code 1} -760 20 0 0 0.12 0.12 {}
+T {switches scale as 2^k fins, so every switch fin carries 1 uA at the drop of N1. Leg k is 64 x 2^k fins over 120 kohm / 2^k:} -760 40 0 0 0.12 0.12 {}
+T {the reference's density and its 0.12 V drop, so leg and reference match like 64 x 2^k fins degenerated by 4 n kT/q} -760 55 0 0 0.12 0.12 {}
+T {lifts (1 fin, 2 for bit 5): an off bit keeps drawing its current from vdd, so its leg stays above sum} -760 80 0 0 0.12 0.12 {}
+T {and its trim switch sits at vgs = -v(sum). A plain off switch leaked 4 nA a fin at ff_hot, 12% of code 1} -760 95 0 0 0.12 0.12 {}
 
 T {sum amplifier and cascode} -1220 -620 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} -1000 -520 0 0 {name=NP6 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} -980 -550 0 1 {name=l72 lab=vdd}
+C {pmos_lvt.sym} -1000 -520 0 0 {name=NP6 model=pmos_lvt l=20n nfin=64}
+C {devices/lab_pin.sym} -980 -550 0 1 {name=l72 lab=mirror_src_a}
+C {devices/res.sym} -980 -580 0 0 {name=R11 value="\{60k*kr\}" m=1}
+C {devices/lab_pin.sym} -980 -610 0 1 {name=l207 lab=vdd}
 C {devices/lab_pin.sym} -1020 -520 0 0 {name=l73 lab=cas_ref}
 C {devices/lab_pin.sym} -980 -520 0 1 {name=l74 lab=vdd}
 N -980 -490 -980 -450 {lab=cas_ref}
 C {devices/lab_pin.sym} -980 -490 0 1 {name=l75 lab=cas_ref}
-C {nmos_lvt.sym} -1000 -420 0 0 {name=N15 model=nmos_lvt l=20n nfin=2}
+C {nmos_lvt.sym} -1000 -420 0 0 {name=N15 model=nmos_lvt l=20n nfin=128}
 C {devices/lab_pin.sym} -1020 -420 0 0 {name=l76 lab=iunit}
-C {devices/lab_pin.sym} -980 -390 0 1 {name=l77 lab=vss}
+C {devices/lab_pin.sym} -980 -390 0 1 {name=l77 lab=amp_src_a}
+C {devices/res.sym} -980 -360 0 0 {name=R9 value="\{60k*kr\}" m=1}
+C {devices/lab_pin.sym} -980 -330 0 1 {name=l209 lab=vss}
 C {devices/lab_pin.sym} -980 -420 0 1 {name=l78 lab=vss}
-C {pmos_lvt.sym} -800 -520 0 0 {name=NP7 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} -780 -550 0 1 {name=l79 lab=vdd}
+C {pmos_lvt.sym} -800 -520 0 0 {name=NP7 model=pmos_lvt l=20n nfin=64}
+C {devices/lab_pin.sym} -780 -550 0 1 {name=l79 lab=mirror_src_b}
+C {devices/res.sym} -780 -580 0 0 {name=R12 value="\{60k*kr\}" m=1}
+C {devices/lab_pin.sym} -780 -610 0 1 {name=l208 lab=vdd}
 C {devices/lab_pin.sym} -820 -520 0 0 {name=l80 lab=cas_ref}
 C {devices/lab_pin.sym} -780 -520 0 1 {name=l81 lab=vdd}
 N -780 -490 -780 -450 {lab=cas_gate}
 C {devices/lab_pin.sym} -780 -490 0 1 {name=l82 lab=cas_gate}
-C {nmos_lvt.sym} -800 -420 0 0 {name=N16 model=nmos_lvt l=20n nfin=2}
+C {nmos_lvt.sym} -800 -420 0 0 {name=N16 model=nmos_lvt l=20n nfin=128}
 C {devices/lab_pin.sym} -820 -420 0 0 {name=l83 lab=sum}
-C {devices/lab_pin.sym} -780 -390 0 1 {name=l84 lab=vss}
+C {devices/lab_pin.sym} -780 -390 0 1 {name=l84 lab=amp_src_b}
+C {devices/res.sym} -780 -360 0 0 {name=R10 value="\{60k*kr\}" m=1}
+C {devices/lab_pin.sym} -780 -330 0 1 {name=l210 lab=vss}
 C {devices/lab_pin.sym} -780 -420 0 1 {name=l85 lab=vss}
-T {no tail: N15 and N16 are unit copies at about 2 uA, so sum settles} -1240 -360 0 0 0.12 0.12 {}
-T {at the diode voltage with no bias of its own} -1240 -345 0 0 0.12 0.12 {}
+T {no tail: N15 and N16 are copies of N2 with R9 and R10 equal to R2, so sum settles at the pin voltage} -1240 -700 0 0 0.12 0.12 {}
+T {with no bias of its own. NP6 and NP7, 64 fins over 60 kohm: the mirror degenerated at the same density} -1240 -685 0 0 0.12 0.12 {}
 C {devices/capa.sym} -680 -420 0 0 {name=C1 value="\{0.1p*kc\}" m=1}
 C {devices/lab_pin.sym} -680 -450 0 0 {name=l86 lab=cas_gate}
 C {devices/lab_pin.sym} -680 -390 0 0 {name=l87 lab=vss}
-C {nmos_lvt.sym} -500 -420 0 0 {name=N17 model=nmos_lvt l=20n nfin=32}
+C {nmos_lvt.sym} -500 -420 0 0 {name=N17 model=nmos_lvt l=20n nfin=128}
 C {devices/lab_pin.sym} -480 -450 0 1 {name=l88 lab=rep_a}
 C {devices/lab_pin.sym} -520 -420 0 0 {name=l89 lab=cas_gate}
 C {devices/lab_pin.sym} -480 -390 0 1 {name=l90 lab=sum}
 C {devices/lab_pin.sym} -480 -420 0 1 {name=l91 lab=vss}
-T {32 fins: carries the DAC current (up to 77 uA) up to rep_a,} -560 -360 0 0 0.12 0.12 {}
-T {so the legs see the diode voltage and the replica sees vctrl} -560 -345 0 0 0.12 0.12 {}
+T {128 fins: carries the DAC current (up to 77 uA) up to rep_a. 512 fins leaked past code 1 at ff_hot,} -560 -360 0 0 0.12 0.12 {}
+T {since the sum amplifier could not pull cas_gate below its degenerated input's source} -560 -345 0 0 0.12 0.12 {}
+T {The legs see the diode voltage and the replica sees vctrl.} -560 -330 0 0 0.12 0.12 {}
 
 T {replicas at vctrl} -380 -880 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} -300 -760 0 0 {name=NP8 model=pmos_lvt l=20n nfin=20}
