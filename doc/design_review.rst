@@ -169,3 +169,92 @@ its findings and what covers each one now.
        every corner; the guarded lpf switch leaks 0.22 nA at ff_hot.
      - ``obuf_tb``, ``bias_tb`` and ``lpf_tb`` at every corner; the mismatch cases that still miss are in
        ``signoff/pending``.
+
+Review of the locked loop
+-------------------------
+
+The whole transistor loop was reviewed again once it settled at every corner. These are its findings and
+what covers each one now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Under the specification's mismatch the pump's current at code 30 spread 47% rms at tt, and its
+       up/dn mismatch 19% rms. The trim DAC (2-fin diode, 1- and 2-fin legs in weak inversion) gave most
+       of it; calibration measures the oscillator's gain and can't see Icp.
+     - blocks a row
+     - The trim DAC is degenerated (every leg at 1/64 uA a fin over its own resistor), which takes the
+       DAC's share from 53.6% to 1.5% rms. The output copies (NP9 to NP18, NP10, N18 to N29) stay in
+       weak inversion, where a copy's error is dVt/(n kT/q), and the up side has only 0.15 V at vc_hi, so
+       it can't be degenerated. Two attempts are recorded in ``doc/notes/cp.md`` (larger and degenerated
+       output devices, stacked copies); the third needs a new output architecture.
+     - ``cp_match`` at every corner, rows ``cp_current_match``, ``cp_updn_match``, ``cp_nominal_current``
+       and ``cp_leakage``; the first two are open in ``signoff/pending`` with their best figures.
+   * - L2
+     - The bias cell's unit current was up to 41% off vmid/Rp under mismatch at ss_cold, and its PMOS
+       copies had 57 to 60 mV of source-drain voltage there. A pending row claimed that calibration
+       absorbs the error; it passes one for one into the bandwidth.
+     - blocks a row
+     - No copies: iunit and ifloor are the drop across Rtop forced across their own resistors (Ru, Rf
+       x kr) by a pass PMOS and a large-pair amplifier, so iunit = vmid/(222.5 kohm x kr) in form. The
+       pass devices have 139 mV or more at ss_cold. The false pending row is gone.
+     - ``bias_tb``, ``bias_mc_tb``, ``bias_pin_tb`` at every corner (``doc/notes/bias.md``);
+       ``cp_match`` prints ``iunit_rms_pct`` over 16 seeds at every corner.
+   * - L3
+     - The oscillator preset's agreement with the loop was claimed, not checked, so a phase step could
+       silently become a phase-and-frequency step.
+     - costs margin
+     - The lock bench prints ``vctrl_settled_mv`` and ``freq_error_ppm`` over the averaged window and
+       fails when the preset is more than 2 mV from the settled vctrl.
+     - ``benches/lock/lock.py`` with its tests in ``tests/test_dogbench.py``; the lock bench at every
+       corner.
+   * - L4
+     - The pump's switching charge was balanced by fixed capacitors tuned between two corners; with the
+       PFD's on-time difference the zero-charge phase was +10.8 ps at ss_hot.
+     - blocks a row
+     - MOS dummies copy the switch gates on up and dnb, and the PFD switch timing is within 2 ps at every
+       corner. The two source nodes still stop for different reasons (``doc/notes/cp.md``), so C9 stays.
+     - ``cp_charge`` at every corner (zero-charge phase at three vctrl levels, nominal and 16 seeds);
+       ``pfd_cp_tb``; the row ``static_offset`` on the lock bench.
+   * - L5
+     - ``pfd_cp_tb`` measured a pump that had not settled (17 and 13 uA peaks at tt against 135 and 74 uA
+       settled), so ``pfd_full_current`` and its charge figures misled.
+     - costs margin
+     - The deck starts from the settled bias cell, pump and filter (a settling pass first) with iunit
+       from the bias cell, and reads each side's settled current and rise time.
+     - ``pfd_cp_tb`` at every corner (``doc/notes/pfd.md``); both sides reach 90% of their current inside
+       the reset pulse, so ``pfd_full_current`` is closed.
+   * - L6
+     - Doubled wire loads did not reach the top level: the lock bench always took ``build/netlists/pll.spice``.
+     - costs margin
+     - The lock bench takes the top level from the folder of the leaf netlists, and
+       ``signoff/dogpll.toml`` names that folder in ``[vars]`` (``-D netlists=build/netlists_w2``).
+     - ``tests/test_dogbench.py`` (top level beside the leaves, one folder only); the doubled-load runs
+       themselves stay open as ``wire_loads_doubled``.
+   * - L7
+     - ff_hot code 1 was about +5.3% against code x vmid/Rp (pump +3.4%, bias cell +1.8%).
+     - costs margin
+     - The bias cell's error is now +0.25% at ff_hot.
+     - ``cp_match`` row ``cp_nominal_current`` at every corner.
+   * - L8
+     - No bench reported the precharge path's resistance at ss_cold against its 500 ohm budget.
+     - costs margin
+     - ``precharge_path_tb`` steps 10 uA into vctrl through the closed switch and the real buffer at
+       every tap and at the window's ends.
+     - ``precharge_path_tb`` at every corner, worst 315 ohm at ss_cold (``doc/notes/lpf.md``).
+   * - L9
+     - Stale notes (the oscillator notes said the loop stops at ff_cold), a 0.05 mV vmid margin, and
+       schematics with one reason a gate.
+     - costs margin
+     - Oscillator notes corrected; ``div345.sch`` and ``tspc2.sch`` give a reason beside every device,
+       with their sorted netlists unchanged. ``pfd.sch`` still gives one reason a gate, and vmid's margin
+       at ss_hot is 0.042 mV.
+     - ``doc/notes/divider.md``, ``doc/notes/bias.md``; ``pfd_device_reasons`` and ``bias_vmid_margin``
+       in ``signoff/pending``.

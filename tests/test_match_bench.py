@@ -2,6 +2,8 @@ import importlib.util
 import re
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -24,3 +26,70 @@ def test_start_train_has_a_corner_every_twenty_picoseconds_for_twenty_nanosecond
     assert max(steps) < 20.01e-12 and min(steps) > 19.99e-12
     # every point a corner: the level alternates
     assert levels[:4] == [0, 1, 0, 1] and all(a != b for a, b in zip(levels, levels[1:]))
+
+
+def test_states_never_change_side_with_code_or_vctrl():
+    bench = load_bench()
+    sequence = bench.states((8, 30), bench.SIDES)
+    assert sequence[0] == bench.LEAD and len(sequence) == 1 + 2 * 3 * 3
+    for (code, side, label), (next_code, next_side, next_label) in zip(sequence[1:], sequence[2:]):
+        assert side == next_side or (code, label) == (next_code, next_label)
+    assert {(code, label) for code, _, label in sequence[1:]} == {(c, l) for c in (8, 30) for l in bench.WINDOW}
+
+
+def test_a_nan_stop_is_repeated_at_a_shorter_step(monkeypatch, tmp_path):
+    bench = load_bench()
+    steps = []
+
+    def run(deck, folder, name, minutes=20):
+        steps.append(float(re.search(r"^tran \S+ \S+ 0 (\S+)", deck, re.M).group(1)))
+        if len(steps) == 1:
+            raise bench.BenchError("ngspice nominal stopped on a NaN from the device model at 2.1 ns")
+        return ""
+
+    monkeypatch.setattr(bench.ngspice, "run", run)
+    monkeypatch.setattr(bench, "sweep_deck", lambda *args: f"tran 1e-10 1e-6 0 {args[6]:.3e} uic\n")
+    monkeypatch.setattr(bench, "read_sweep", lambda *args: ["row"])
+    corner = type("Corner", (), {"folder": tmp_path, "kr": 1.0})()
+    assert bench.run_sample(corner, "", None, [], (0.3, 0.4, 0.5), {}) == (["row"], 1)
+    assert steps[1] < steps[0] / 2
+
+
+def test_other_failures_are_not_repeated(monkeypatch, tmp_path):
+    bench = load_bench()
+    calls = []
+
+    def run(deck, folder, name, minutes=20):
+        calls.append(name)
+        raise bench.BenchError("ngspice seed3 exited 1")
+
+    monkeypatch.setattr(bench.ngspice, "run", run)
+    monkeypatch.setattr(bench, "sweep_deck", lambda *args: "")
+    corner = type("Corner", (), {"folder": tmp_path, "kr": 1.0})()
+    with pytest.raises(bench.BenchError):
+        bench.run_sample(corner, "", 3, [], (0.3, 0.4, 0.5), {})
+    assert calls == ["seed3"]
+
+
+def test_an_unsettled_sample_is_repeated_with_longer_holds_and_then_fails(monkeypatch, tmp_path):
+    bench = load_bench()
+    holds = []
+    monkeypatch.setattr(bench.ngspice, "run", lambda *args, **kwargs: "")
+    monkeypatch.setattr(bench, "sweep_deck", lambda *args: holds.append(args[7]) or "")
+
+    def read(path, sequence, kr, hold):
+        if hold < bench.HOLDS[-1]:
+            raise bench.Unsettled("state 30 dn hi has not settled")
+        return ["row"]
+
+    monkeypatch.setattr(bench, "read_sweep", read)
+    corner = type("Corner", (), {"folder": tmp_path, "kr": 1.0})()
+    assert bench.run_sample(corner, "", 9, [], (0.3, 0.4, 0.5), {}) == (["row"], 1)
+    assert holds == list(bench.HOLDS)
+
+    def never(path, sequence, kr, hold):
+        raise bench.Unsettled("state 30 dn hi has not settled")
+
+    monkeypatch.setattr(bench, "read_sweep", never)
+    with pytest.raises(bench.BenchError, match="seed9"):
+        bench.run_sample(corner, "", 9, [], (0.3, 0.4, 0.5), {})

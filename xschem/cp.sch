@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 520 -660 0 1 {name=l121 lab=vss}
 N 520 -630 520 -590 {lab=tail_b}
 C {devices/lab_pin.sym} 520 -630 0 1 {name=l122 lab=tail_b}
 T {1 fin pair: high density keeps tail_b low, so gp can fall to 0.3 V at vc_hi} 560 -700 0 0 0.12 0.12 {}
-C {nmos_lvt.sym} 300 -560 0 0 {name=N20 model=nmos_lvt l=20n nfin=1}
+C {nmos_lvt.sym} 300 -560 0 0 {name=N20 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 280 -560 0 0 {name=l123 lab=iunit}
 C {devices/lab_pin.sym} 320 -530 0 1 {name=l124 lab=vss}
 C {devices/lab_pin.sym} 320 -560 0 1 {name=l125 lab=vss}
@@ -258,7 +258,7 @@ C {nmos_lvt.sym} 500 -560 0 0 {name=N21 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 480 -560 0 0 {name=l126 lab=gn}
 C {devices/lab_pin.sym} 520 -530 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 520 -560 0 1 {name=l128 lab=vss}
-T {N20, 1 fin on iunit: start-up floor, gp must come down before gn exists} 260 -500 0 0 0.12 0.12 {}
+T {N20, 2 fins on iunit: start-up floor, gp must come down before gn exists. 1 fin slewed gp so slowly at ff_cold that the recovery stopped on a NaN} 260 -500 0 0 0.12 0.12 {}
 T {N21, 2 fins on gn: tail follows the DAC current} 260 -485 0 0 0.12 0.12 {}
 C {devices/capa.sym} 620 -760 0 0 {name=C2 value="\{0.5p*kc\}" m=1}
 C {devices/lab_pin.sym} 620 -790 0 0 {name=l129 lab=vdd}

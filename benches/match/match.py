@@ -2,6 +2,7 @@
 """Pump current against code x vmid/Rp over mismatch seeds, with iunit from the bias cell."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -26,7 +27,7 @@ WINDOW = ("lo", "mid", "hi")
 # of single states, and a DC sweep from state to state, both stopped on NaNs of the device model.
 LEAD = (30, "off", "mid")
 LEAD_TIME = 300e-9
-HOLD = 200e-9
+HOLD = 300e-9
 RAMP = 40e-9
 READ = 20e-9
 MAXIMUM_STEP = 1e-9
@@ -35,6 +36,11 @@ MAXIMUM_STEP = 1e-9
 # model (degenerated DAC, tt, seed 13), so a train of breakpoints keeps the step short over the start.
 START = 20e-9
 START_STEP = 20e-12
+# the compiled device model has no voltage limiting; a shorter step is the known remedy for its NaN stops
+NAN_RETRY_STEPS = (MAXIMUM_STEP, 0.4 * MAXIMUM_STEP, 0.16 * MAXIMUM_STEP)
+NUMERICAL_STOP = re.compile(r"NaN|timestep too small", re.I)
+# a sample whose output loops settle slowly (a dn side near collapse under mismatch) gets longer holds
+HOLDS = (HOLD, 4 * HOLD)
 # a state whose current still moves by more than this between its last two reads has not settled
 DRIFT = 2e-3
 SETTLE_RAMP = 100e-9
@@ -51,7 +57,11 @@ def pin_levels(code, side):
 
 
 def states(codes, sides):
-    return [LEAD] + [(code, side, label) for code in codes for label in WINDOW for side in sides]
+    """The lead-in, then every code, vctrl and side; the side order turns round from one group to the next,
+    so that a code or vctrl change never meets a change of side."""
+    groups = [(code, label) for code in codes for label in WINDOW]
+    order = [list(sides), list(sides)[::-1]]
+    return [LEAD] + [(code, side, label) for index, (code, label) in enumerate(groups) for side in order[index % 2]]
 
 
 def circuit(corner, includes, mismatch, sources, supply=None):
@@ -96,11 +106,15 @@ def settled_nodes(corner, includes, window):
     return {node: value for node, value in voltages.items() if "#" not in node}
 
 
-def schedule(sequence):
+class Unsettled(BenchError):
+    pass
+
+
+def schedule(sequence, hold=HOLD):
     """Start and end time of every state."""
     times, start = [], 0.0
     for index, _ in enumerate(sequence):
-        end = start + (LEAD_TIME if index == 0 else HOLD)
+        end = start + (LEAD_TIME if index == 0 else hold)
         times.append((start, end))
         start = end
     return times
@@ -123,9 +137,9 @@ def start_train():
     return f"Vstart start_train 0 PWL({points})\n"
 
 
-def sweep_deck(corner, includes, seed, sequence, window, nodes):
+def sweep_deck(corner, includes, seed, sequence, window, nodes, maximum_step=MAXIMUM_STEP, hold=HOLD):
     """One transient a sample: every state of the sequence in turn, from the nominal settled nodes."""
-    times = schedule(sequence)
+    times = schedule(sequence, hold)
     levels = [pin_levels(code, side) for code, side, _ in sequence]
     sources = {name: stepped([level[name] * corner.vdd for level in levels], times) for name in levels[0]}
     sources |= {"en": f"{corner.vdd:g}", "tap0": "0", "tap1": "0",
@@ -136,15 +150,15 @@ def sweep_deck(corner, includes, seed, sequence, window, nodes):
         text = f"* dogpll cp_match sample with seed {seed}\n.option seed={seed}\n" + text
     initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(nodes.items()))
     recorded = ["i(vpump)", "i(viunit)", "v(xbias.vmid)"]
-    return text + initial + "\n" + ngspice.transient(0.1e-9, times[-1][1], "sweep.txt", recorded, MAXIMUM_STEP)
+    return text + initial + "\n" + ngspice.transient(0.1e-9, times[-1][1], "sweep.txt", recorded, maximum_step)
 
 
-def read_sweep(path, sequence, kr):
+def read_sweep(path, sequence, kr, hold=HOLD):
     """Per code and vctrl: up and dn currents, iunit, the unit vmid/Rp and the leakage, each read at the end of its state."""
     wave = waves.read_wrdata(path)
     time = wave["time"]
     read = {}
-    for key, (start, end) in list(zip(sequence, schedule(sequence)))[1:]:
+    for key, (start, end) in list(zip(sequence, schedule(sequence, hold)))[1:]:
         late = (time > end - READ) & (time <= end)
         early = (time > end - 2 * READ) & (time <= end - READ)
         if late.sum() < 3 or early.sum() < 3:
@@ -153,7 +167,7 @@ def read_sweep(path, sequence, kr):
                      (("pump", "i(vpump)"), ("iunit", "i(viunit)"), ("vmid", "v(xbias.vmid)"))}
         before = float(np.mean(wave["i(vpump)"][early]))
         if key[1] != "off" and abs(read[key]["pump"] - before) > DRIFT * abs(read[key]["pump"]):
-            raise BenchError(f"state {' '.join(map(str, key))} has not settled: "
+            raise Unsettled(f"state {' '.join(map(str, key))} has not settled: "
                              f"{before * 1e6:.4f} then {read[key]['pump'] * 1e6:.4f} uA")
     rows = []
     for code, label in dict.fromkeys((code, label) for code, _, label in sequence[1:]):
@@ -177,12 +191,29 @@ def summary(rows):
 
 
 def run_sample(corner, includes, seed, sequence, window, nodes):
+    """Run one sample and read it. A run that stops on a NaN of the device model is repeated at a shorter
+    step, and a sample with a state still settling at its end is repeated with longer holds."""
     name = "nominal" if seed is None else f"seed{seed}"
-    ngspice.run(sweep_deck(corner, includes, seed, sequence, window, nodes), corner.folder, name)
-    try:
-        return read_sweep(corner.folder / "sweep.txt", sequence, corner.kr)
-    except BenchError as failure:
-        raise BenchError(f"{name}: {failure}") from None
+    retries = 0
+    for hold in HOLDS:
+        for step in NAN_RETRY_STEPS:
+            try:
+                ngspice.run(sweep_deck(corner, includes, seed, sequence, window, nodes, step, hold), corner.folder, name)
+                break
+            except BenchError as failure:
+                log = corner.folder / f"{name}.log"
+                said = str(failure) + (log.read_text(errors="replace") if log.is_file() else "")
+                if not NUMERICAL_STOP.search(said) or step == NAN_RETRY_STEPS[-1]:
+                    raise
+                retries += 1
+        try:
+            return read_sweep(corner.folder / "sweep.txt", sequence, corner.kr, hold), retries
+        except Unsettled as failure:
+            if hold == HOLDS[-1]:
+                raise BenchError(f"{name}: {failure} with {hold * 1e9:.0f} ns holds") from None
+            retries += 1
+        except BenchError as failure:
+            raise BenchError(f"{name}: {failure}") from None
 
 
 def main():
@@ -193,7 +224,7 @@ def main():
     nodes = settled_nodes(corner, includes, window)
 
     # nominal: every code, and the leakage with both sides off
-    rows = run_sample(corner, includes, None, states(NOMINAL_CODES, SIDES), window, nodes)
+    rows, retries = run_sample(corner, includes, None, states(NOMINAL_CODES, SIDES), window, nodes)
     errors, mismatch, unit_errors = summary(rows)
     print(f"nominal_err_pct = {abs(match.spread(errors)[1]) * 100:.3f}")
     print(f"nominal_updn_pct = {abs(match.spread(mismatch)[1]) * 100:.3f}")
@@ -204,7 +235,9 @@ def main():
     # mismatch samples
     errors, mismatch, unit_errors = [], [], []
     for seed in SEEDS:
-        sample = summary(run_sample(corner, includes, seed, states(CODES, SIDES), window, nodes))
+        rows, more = run_sample(corner, includes, seed, states(CODES, SIDES), window, nodes)
+        retries += more
+        sample = summary(rows)
         for collected, values in zip((errors, mismatch, unit_errors), sample):
             collected.extend(values)
     for name, values in (("current", errors), ("updn", mismatch), ("iunit", unit_errors)):
@@ -212,6 +245,7 @@ def main():
         print(f"{name}_rms_pct = {rms * 100:.3f}")
         print(f"{name}_worst_pct = {worst * 100:.3f}")
     print(f"seeds = {len(SEEDS)}")
+    print(f"retries = {retries}")
 
 
 if __name__ == "__main__":
