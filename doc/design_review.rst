@@ -254,7 +254,6 @@ what covers each one now.
        schematics with one reason a gate.
      - costs margin
      - Oscillator notes corrected; ``div345.sch`` and ``tspc2.sch`` give a reason beside every device,
-       with their sorted netlists unchanged. ``pfd.sch`` still gives one reason a gate, and vmid's margin
-       at ss_hot is 0.042 mV.
-     - ``doc/notes/divider.md``, ``doc/notes/bias.md``; ``pfd_device_reasons`` and ``bias_vmid_margin``
-       in ``signoff/pending``.
+       with their sorted netlists unchanged. ``pfd.sch`` still gives one reason a gate. vmid's margin at
+       ss_hot is 0.042 mV, so every change to the string or buffer is rerun at all five corners.
+     - ``doc/notes/divider.md``, ``doc/notes/bias.md``; ``pfd_device_reasons`` in ``signoff/pending``.

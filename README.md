@@ -1,6 +1,6 @@
 # dogpll
 
-dogpll is a 3.0 to 5.0 GHz integer-N charge-pump PLL on ASAP7 low-threshold FinFETs at 0.7 V, the forwarded-clock source of a die-to-die link. It multiplies a 250 MHz reference by 12, 16 or 20. The loop filter voltage `vctrl` is the reference of a capacitor-less LDO whose rail `vreg` supplies a three-stage inverter ring, so the ring is tuned through its own supply and shielded from VDD. The regulator's error amplifier is self-biased: its tail current is a mirror of the pass device's current, so its pole follows the ring current from band to band, and a floor current from the bias cell lets it start. A 3-bit MOS-capacitor bank sets the band, and a 6-bit pump trim with a 2 uA unit holds the loop bandwidth. The bias cell precharges the filter to one of three taps (vlow, vmid, vhigh) through one class-AB buffer, so that calibration can measure the oscillator's gain.
+dogpll is a 3.0 to 5.0 GHz integer-N charge-pump PLL on ASAP7 low-threshold FinFETs at 0.7 V, the forwarded-clock source of a die-to-die link. It multiplies a 250 MHz reference by 12, 16 or 20. The loop filter voltage `vctrl` is the reference of a capacitor-less LDO whose rail `vreg` supplies a three-stage inverter ring, so the ring is tuned through its own supply and shielded from VDD. The regulator's error amplifier is self-biased: its tail current is a mirror of the pass device's current, so its pole follows the ring current from band to band, and a floor current from the bias cell lets it start. A 3-bit MOS-capacitor bank sets the band, and a 6-bit pump trim with a 2 uA unit holds the loop bandwidth. The unit current is the drop across the top of the bias cell's tap string forced across a resistor of R1's kind, so it equals vmid/(222.5 kohm x kr) and Icp x R1 follows vmid. The bias cell precharges the filter to one of three taps (vlow, vmid, vhigh) through one class-AB buffer, so that calibration can measure the oscillator's gain.
 
 ```
  ref ──► pfd ──up/upb/dn/dnb──► cp ──► vctrl ──┬──► ldo ──► vreg ──► ring ◄── bandcap (band2:0)
@@ -55,6 +55,7 @@ Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` dou
 | `spice/window.inc` | control window of vctrl, read by every bench |
 | `benches/blocks/` | block testbenches, plain ngspice decks run by `make block` at any corner |
 | `benches/lock`, `benches/vco`, `benches/rail` | command benches that signoff runs at every corner |
+| `benches/match`, `benches/charge` | pump current and up/dn balance over 16 mismatch seeds, and the charge a reference cycle against phase |
 | `dogbench/`, `pllmeas/` | bench plumbing and the measurement code, with tests in `tests/` |
 | `tools/wirecap.py` | adds the wire load to every local net of a netlist |
 | `doc/` | design review, design notes of each block, plots |

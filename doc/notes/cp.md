@@ -60,15 +60,15 @@ Figures are schematic, from `benches/blocks/cp_tb.sp` (cell with the degenerated
 
 | Corner | iunit (uA) | Icp at code 30 (uA) | Worst current error (%) | Mismatch (%) | Leakage (nA) | upb / dn (fF) | up / dnb (fF) | Idle supply (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.02 | 60.5 | +0.63 (code 1, up) | 0.28 | 0.48 | 4.75 / 4.77 | 4.82 / 4.81 | 119 |
-| ss_cold | 1.66 | 49.7 | -0.58 (code 63, dn) | 0.33 | 0.45 | 4.06 / 4.21 | 5.29 / 5.29 | 97 |
-| ss_hot | 1.68 | 50.9 | +2.69 (code 1, up) | 0.91 | -2.99 | 4.30 / 4.22 | 5.30 / 5.29 | 100 |
-| ff_cold | stopped on a NaN at 286 ns of the code 32 run (see the design failures) | | | | | | | |
-| ff_hot | 2.52 | 76.6 | +4.29 (code 1, up) | 1.41 | -5.08 | 5.74 / 5.57 | 4.34 / 4.34 | 152 |
+| tt | 2.00 | 59.9 | +0.86 (code 1, up) | 0.56 | 0.48 | 4.75 / 4.77 | 3.70 / 3.83 | 118 |
+| ss_cold | 1.65 | 49.4 | -0.58 (code 63, dn) | 0.50 | 0.45 | 4.07 / 4.21 | 3.16 / 3.21 | 98 |
+| ss_hot | 1.65 | 49.9 | +3.20 (code 1, up) | 1.37 | -2.99 | 4.30 / 4.22 | 3.17 / 3.46 | 99 |
+| ff_cold | 2.46 | 74.0 | +1.15 (code 1, up) | 0.99 | 0.49 | 5.47 / 5.61 | 4.51 / 4.50 | 149 |
+| ff_hot | 2.48 | 75.5 | +5.12 (code 1, up) | 2.14 | -5.08 | 5.74 / 5.57 | 4.44 / 4.77 | 151 |
 
-The limits are 5% current error and mismatch, 10 nA leakage and 6 fF a gate input. Leakage is the current at vctrl with both sides off, worst over codes and window, and it is negative where the pump sinks. The up / dnb column is from the 4.8 fF capacitor dummies. With the 80-fin MOS dummies cp_tb was rerun at ff_cold only, where it gives up 4.51, upb 5.47, dn 5.61 and dnb 4.50 fF, with 0.48 nA of leakage and the same currents. The dummies sit on the rails and touch no node of the current path, so the current and leakage figures of the other corners stand.
+These runs have the regulated bias cell, N20 at 2 fins and the 80-fin MOS dummies on up and dnb. The limits are 5% current error and mismatch, 10 nA leakage and 6 fF a gate input, so ff_hot misses at code 1 by 0.12 points (cp_tb reports the miss). Leakage is the current at vctrl with both sides off, worst over codes and window, and it is negative where the pump sinks.
 
-Worst error over the window by code, up / dn, in %:
+Worst error over the window by code, up / dn, in %, from the earlier runs with N20 at 1 fin and the capacitor dummies (ff_cold stopped on a NaN there):
 
 | Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -89,19 +89,21 @@ Not run yet: the charge at other codes, code 0, supply rejection and the whole l
 
 The plan's budget is 3.3% rms current error and 1.7% rms up/dn mismatch over 16 seeds, codes 8, 30 and 60 and vctrl at vc_lo, vc_mid and vc_hi, with the bias cell included. The cell misses it by a wide margin, even with the degenerated DAC. The output copies now set the spread.
 
-Figures from `cp_match` (schematic, `signoff sim signoff/dogpll.toml cp_match --corner ...`), with the bias cell as it is on this branch:
+Figures from `cp_match` (schematic, `signoff sim signoff/dogpll.toml cp_match --corner ...`), with the regulated bias cell, N20 at 2 fins and the MOS dummies. Retries count runs repeated at a shorter step after a NaN of the device model, or with longer holds.
 
-| Corner | Current error, rms / worst (%) | Up/dn mismatch, rms / worst (%) | iunit, rms (%) | Nominal error, worst (%) | Leakage (nA) |
-|---|---|---|---|---|---|
-| tt | 20.4 / 69.8 | 23.5 / 78.5 | 8.7 | 1.44 | 0.32 |
-| ss_cold | stopped on a NaN at 2.12 us of the nominal sweep | | | | |
-| ss_hot | 17.2 / -58.9 | 20.5 / 80.7 | 8.4 | 4.72 | 3.06 |
-| ff_cold | stopped on a NaN at 2.12 us of the nominal sweep | | | | |
-| ff_hot | 18.1 / 77.5 | 20.3 / 67.9 | 7.9 | 6.28 | 5.11 |
+| Corner | Current error, rms / worst (%) | Up/dn mismatch, rms / worst (%) | iunit, rms (%) | Nominal error, worst (%) | Leakage (nA) | Retries |
+|---|---|---|---|---|---|---|
+| tt | 18.8 / -74.5 | 28.1 / 135 | 0.54 | 0.65 | 0.42 | 2 |
+| ss_cold | 21.5 / -87.2 | 31.8 / 162 | 0.57 | 0.97 | 0.32 | 6 |
+| ss_hot | 16.6 / -63.1 | 25.6 / 110 | 0.85 | 3.12 | 3.20 | 1 |
+| ff_cold | 21.8 / -81.2 | 31.0 / 147 | 0.52 | 0.82 | 0.34 | 7 |
+| ff_hot | 16.8 / 54.3 | 23.9 / 102 | 1.14 | 5.40 | 5.23 | 0 |
 
-The nominal error is against code x vmid/Rp over codes 1 to 63, so it carries the bias cell's own +1.9% at the hot corners. At ff_hot it is code 1, where cp_tb gives +4.3% against the measured unit.
+With the earlier bias cell, whose copies spread iunit by about 8% rms, the same bench gave 20.4, 17.2 and 18.1% rms current error at tt, ss_hot and ff_hot. The bias cell's share is now about 1% rms, so the pump's output copies set almost all of the spread. The worst samples have one side nearly dead at vc_hi (an up/dn mismatch over 100%).
 
-The bias cell's unit alone spreads about 8% rms (iunit column). The pump alone, with an ideal iunit at vmid/(222.5 kohm x kr) of the corner, comes from development decks of operating points over the same seeds, codes and vctrl levels (up held on, then dn held on):
+The nominal error is against code x vmid/Rp over codes 1 to 63, so it carries the bias cell's own error, now +0.26% at ff_hot. At ff_hot it is code 1, where cp_tb gives +5.1% against the measured unit with N20 at 2 fins (+4.3% with 1 fin), so the row misses there.
+
+With the earlier bias cell the unit alone spread about 8% rms. The pump alone, with an ideal iunit at vmid/(222.5 kohm x kr) of the corner, comes from development decks of operating points over the same seeds, codes and vctrl levels (up held on, then dn held on):
 
 | Deck (tt, ideal iunit) | Current error, rms (%) | Up/dn mismatch, rms (%) |
 |---|---|---|
