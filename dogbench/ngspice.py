@@ -30,6 +30,12 @@ def transient(step, stop, record, vectors, maximum=None):
             f"wrdata {record} {' '.join(vectors)}\n{control_tail()}.endc\n.end\n")
 
 
+def raw_transient(stop, maximum, raw, step=0.1e-9):
+    """The .control block of a transient from preset nodes that writes every node to an ASCII raw file."""
+    return (".control\nset ngdebug\nset filetype=ascii\n"
+            f"tran {step:.3g} {stop:.3e} 0 {maximum:.3e} uic\nwrite {raw}\n{control_tail()}.endc\n.end\n")
+
+
 def run(deck, folder, name, minutes=20):
     """Write the deck, run it, and return the log. Any error or an unfinished run raises BenchError."""
     folder = Path(folder)

@@ -406,3 +406,9 @@ def test_plain_deck_runs_once(tmp_path, monkeypatch):
     monkeypatch.setattr(block.ngspice, "run", lambda text, where, name, minutes=20: calls.append(name) or "done\n")
     block.run("settle_tb", "tt", tmp_path / "netlists")
     assert calls == ["settle_tb"]
+
+
+def test_raw_transient_writes_every_node_and_marks_the_end():
+    text = ngspice.raw_transient(2e-6, 0.2e-9, "static.raw")
+    assert "set filetype=ascii\n" in text and "tran 1e-10 2.000e-06 0 2.000e-10 uic\n" in text
+    assert text.index("write static.raw") < text.index(ngspice.FINISHED) < text.index(".endc")

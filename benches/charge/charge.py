@@ -177,14 +177,7 @@ Vhold vctrl 0 {vctrl:.6f}
 def settle_deck(corner, includes, seed, vctrl, step=SETTLE_STEP, stop=SETTLE_STOP):
     title = f"{'nominal' if seed is None else f'seed {seed}'} settling from power-up, vctrl at {vctrl * 1e3:.1f} mV"
     return netlist(corner, includes, seed, vctrl, title, with_pfd=False) + f"""Vdd vdd 0 PWL(0 0 {SETTLE_RAMP:.3e} {corner.vdd:g})
-.control
-set ngdebug
-set filetype=ascii
-tran 0.1n {stop:.3e} 0 {step:.3e} uic
-write settle.raw
-{ngspice.control_tail()}.endc
-.end
-"""
+""" + ngspice.raw_transient(stop, step, "settle.raw")
 
 
 def shift_deck(corner, includes, seed, vctrl, settled, step, stop):
@@ -195,14 +188,7 @@ def shift_deck(corner, includes, seed, vctrl, settled, step, stop):
     cards = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(preset.items()))
     return netlist(corner, includes, seed, vctrl, title, with_pfd=False) + f"""Vdd vdd 0 {{vdd}}
 {cards}
-.control
-set ngdebug
-set filetype=ascii
-tran 0.1n {stop:.3e} 0 {step:.3e} uic
-write settle.raw
-{ngspice.control_tail()}.endc
-.end
-"""
+""" + ngspice.raw_transient(stop, step, "settle.raw")
 
 
 def charge_deck(corner, includes, seed, level, vctrl, settled, step, schedule):

@@ -94,14 +94,7 @@ Nfloor ifloor ifloor vss vss nmos_lvt l=20n nfin=2
 Vdd vdd 0 PWL(0 0 {STATIC_RAMP:.3e} {corner.vdd:g})
 {code_sources(corner, band, SELECT[RATIO])}
 Xpll {' '.join(outside)} vdd 0 static
-.control
-set ngdebug
-set filetype=ascii
-tran 0.1n {STATIC_STOP:.3e} 0 {STATIC_STEP:.3e} uic
-write static.raw
-{ngspice.control_tail()}.endc
-.end
-"""
+""" + ngspice.raw_transient(STATIC_STOP, STATIC_STEP, "static.raw")
 
 
 def static_state(corner, includes, band, vctrl):

@@ -88,14 +88,7 @@ def settle_deck(corner, includes, window):
     sources = {name: f"{level * corner.vdd:g}" for name, level in levels.items()}
     sources["vctrl"] = f"{window[WINDOW.index(label)]:.6f}"
     ramp = f"PWL(0 0 {SETTLE_RAMP:.3e} {corner.vdd:g})"
-    return circuit(corner, includes, False, sources, ramp) + f""".control
-set ngdebug
-set filetype=ascii
-tran 0.1n {SETTLE_STOP:.3e} 0 {SETTLE_STEP:.3e} uic
-write settle.raw
-{ngspice.control_tail()}.endc
-.end
-"""
+    return circuit(corner, includes, False, sources, ramp) + ngspice.raw_transient(SETTLE_STOP, SETTLE_STEP, "settle.raw")
 
 
 def settled_nodes(corner, includes, window):
