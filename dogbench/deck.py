@@ -100,3 +100,14 @@ def clock_driver(net, source, vdd):
             f"N{net}_n1 {net}_b {net}_drive 0 0 nmos_lvt l=20n nfin=4\n"
             f"N{net}_p2 {net} {net}_b {net}_supply {net}_supply pmos_lvt l=20n nfin=8\n"
             f"N{net}_n2 {net} {net}_b 0 0 nmos_lvt l=20n nfin=8")
+
+
+def start_train(length=20e-9, spacing=20e-12):
+    """A bench source with a corner every spacing over the start of a run, which ngspice takes as breakpoints.
+
+    A run that starts with uic from preset nodes leaves the device model's internal nodes at 0 V, and long
+    steps through the first nanoseconds stopped on NaNs of the device model.
+    """
+    count = round(length / spacing)
+    points = " ".join(f"{index * spacing:.4e} {index % 2}" for index in range(count + 1))
+    return f"Vstart start_train 0 PWL({points})\n"

@@ -15,8 +15,8 @@ def load_bench():
 
 
 def test_start_train_has_a_corner_every_twenty_picoseconds_for_twenty_nanoseconds():
-    bench = load_bench()
-    line = bench.start_train()
+    from dogbench import deck
+    line = deck.start_train()
     assert line.startswith("Vstart start_train 0 PWL(")
     values = [float(word) for word in re.search(r"PWL\((.*)\)", line).group(1).split()]
     times, levels = values[0::2], values[1::2]

@@ -186,9 +186,10 @@ def shift_deck(corner, includes, seed, vctrl, settled, step, stop):
     preset |= {"vdd": corner.vdd, "vctrl": vctrl}
     preset |= {node[len("xpll."):]: value for node, value in lock.filter_state(includes, vctrl).items()}
     cards = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(preset.items()))
+    # the move from the vc_mid state stopped on a NaN within the first nanosecond at ff_cold at every step
     return netlist(corner, includes, seed, vctrl, title, with_pfd=False) + f"""Vdd vdd 0 {{vdd}}
 {cards}
-""" + ngspice.raw_transient(stop, step, "settle.raw")
+{deck.start_train()}""" + ngspice.raw_transient(stop, step, "settle.raw")
 
 
 def charge_deck(corner, includes, seed, level, vctrl, settled, step, schedule):
@@ -212,6 +213,10 @@ wrdata charge.txt {' '.join(RECORDED)}
 {ngspice.control_tail()}.endc
 .end
 """
+
+
+class NoSteadyCharge(BenchError):
+    pass
 
 
 class Effort:
@@ -273,7 +278,7 @@ def measure(corner, includes, seed, level, vctrl, settled, effort):
         drift = charge.aligned_drift(phases, charges, leading - 1, len(schedule) - 1)
         if abs(drift) <= DRIFT:
             return charge.zero_crossing(phases[leading - 1:], charges[leading - 1:]), charges[-1], drift
-    raise BenchError(f"{name}: the aligned charge still moved by {drift * 1e15:+.3f} fC after {leading} leading "
+    raise NoSteadyCharge(f"{name}: the aligned charge still moved by {drift * 1e15:+.3f} fC after {leading} leading "
                      f"cycles (limit {DRIFT * 1e15:g} fC)")
 
 
@@ -327,13 +332,22 @@ def main():
     print(f"fit_residual_fc = {max(line.residual for line, _, _ in nominal.values()) * 1e15:.4f}")
 
     # mismatch seeds
+    # A sample whose pump never reaches a steady charge a cycle (a side near collapse at a window end) has
+    # no zero-charge phase. It is printed as a miss of its own and left out of the spread.
     spread = {level: [] for level in LEVELS}
+    unsteady = 0
     for seed in SEEDS:
         settled = settle(corner, includes, seed, window, effort)
         for level in LEVELS:
-            line, _, drift = measure(corner, includes, seed, level, window[level], settled[level], effort)
+            try:
+                line, _, drift = measure(corner, includes, seed, level, window[level], settled[level], effort)
+            except NoSteadyCharge as failure:
+                print(f"cp_charge: {failure}", file=sys.stderr)
+                unsteady += 1
+                continue
             spread[level].append(line.zero_phase)
             drifts.append(drift)
+    print(f"unsteady_cases = {unsteady}")
     for level in LEVELS:
         print(f"seed_zero_phase_rms_ps_{level} = {charge.rms(spread[level]) * 1e12:.3f}")
     every = [value for values in spread.values() for value in values]

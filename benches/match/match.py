@@ -31,11 +31,6 @@ HOLD = 300e-9
 RAMP = 40e-9
 READ = 20e-9
 MAXIMUM_STEP = 1e-9
-# A start with uic leaves the devices' internal nodes at 0 V, so the first point pulls the pump's nodes
-# down and it recovers over a few ns. Long steps through that recovery stopped on NaNs of the device
-# model (degenerated DAC, tt, seed 13), so a train of breakpoints keeps the step short over the start.
-START = 20e-9
-START_STEP = 20e-12
 # the compiled device model has no voltage limiting; a shorter step is the known remedy for its NaN stops
 NAN_RETRY_STEPS = (MAXIMUM_STEP, 0.4 * MAXIMUM_STEP, 0.16 * MAXIMUM_STEP)
 NUMERICAL_STOP = re.compile(r"NaN|timestep too small", re.I)
@@ -123,13 +118,6 @@ def stepped(values, times):
     return f"PWL({' '.join(points)})"
 
 
-def start_train():
-    """A source with a corner every START_STEP over the start, which ngspice takes as breakpoints."""
-    count = round(START / START_STEP)
-    points = " ".join(f"{index * START_STEP:.4e} {index % 2}" for index in range(count + 1))
-    return f"Vstart start_train 0 PWL({points})\n"
-
-
 def sweep_deck(corner, includes, seed, sequence, window, nodes, maximum_step=MAXIMUM_STEP, hold=HOLD):
     """One transient a sample: every state of the sequence in turn, from the nominal settled nodes."""
     times = schedule(sequence, hold)
@@ -137,7 +125,7 @@ def sweep_deck(corner, includes, seed, sequence, window, nodes, maximum_step=MAX
     sources = {name: stepped([level[name] * corner.vdd for level in levels], times) for name in levels[0]}
     sources |= {"en": f"{corner.vdd:g}", "tap0": "0", "tap1": "0",
                 "vctrl": stepped([window[WINDOW.index(label)] for _, _, label in sequence], times)}
-    text = circuit(corner, includes, seed is not None, sources) + start_train()
+    text = circuit(corner, includes, seed is not None, sources) + deck.start_train()
     if seed is not None:
         # the first .option seed of a deck wins over the header's, so the sample's own goes above it
         text = f"* dogpll cp_match sample with seed {seed}\n.option seed={seed}\n" + text

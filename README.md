@@ -20,11 +20,15 @@ This is a pre-layout design. Every figure below comes from the schematic netlist
 | Output range, highest (range_high) | at least 5.0 GHz | 7.81 GHz (worst, ss_hot) | all five | vco bench, schematic |
 | Band overlap (band_overlap) | at least 10 % | 76.7 % (worst, ss_hot) | all five | vco bench, schematic |
 | Divider at the rail (divider_at_rail, the project's own row) | 0 wrong periods | 0 | all five | rail bench, schematic |
-| Lock from a 0.1 Tref step (lock_typical) | settled within 1000 ns | 128 ns (static offset 1.5 ps) | tt | lock bench, schematic |
-| Lock from a 0.1 Tref step (lock_corners) | settled within 1000 ns | 144 ns (worst, ss_cold and ss_hot); 128 ns at tt, ff_cold and ff_hot | all five | lock bench, schematic |
+| Lock from a 0.1 Tref step (lock_typical) | settled within 1000 ns | 132 ns | tt | lock bench, schematic |
+| Lock from a 0.1 Tref step (lock_corners) | settled within 1000 ns | 152 ns (worst, ss_hot) | all five | lock bench, schematic |
+| Static phase offset (static_offset, the project's own row) | within 5 ps | -3.7 ps (worst, ss_cold) | all five | lock bench, schematic |
 | Power (power) | at most 13 mW | 3.91 mW | tt | lock bench, schematic |
+| Pump leakage (cp_leakage, the project's own row) | at most 10 nA | 5.2 nA (worst, ff_hot) | all five | cp_match bench, schematic |
 
-The figures come from `signoff run signoff/dogpll.toml` in a clean clone (the CI run), with every leaf as schematic transistors. The whole transistor loop settles from a 388 ps late feedback edge at every corner, with static offsets of 1.5 ps (tt), -1.0 ps (ss_cold), 8.2 ps (ss_hot), -0.7 ps (ff_cold) and 3.6 ps (ff_hot). The offset at ss_hot is over the plan's 5 ps budget and is listed in `signoff/pending`. The range is wide because each band tunes over a factor of two to four across the control window, so adjacent bands overlap by 77% or more at every corner.
+The range, overlap and rail figures come from `signoff run signoff/dogpll.toml` in a clean clone (the CI run of the previous round, whose oscillator, regulator and divider are unchanged). The lock, offset, power and leakage figures come from the lock and cp_match benches run outside signoff with `signoff sim` on this round's netlists, with every leaf as schematic transistors. The whole transistor loop settles from a 383 to 388 ps late feedback edge at every corner, with static offsets of -1.3 ps (tt), -3.7 ps (ss_cold), 3.3 ps (ss_hot), -3.0 ps (ff_cold) and 1.6 ps (ff_hot), and the oscillator preset lands within 0.31 mV of the settled vctrl. The range is wide because each band tunes over a factor of two to four across the control window, so adjacent bands overlap by 77% or more at every corner.
+
+The pump's matching budgets are not met. Over 16 mismatch seeds the pump current is 16.6 to 21.8% rms off code x vmid/Rp and its up/dn mismatch is 23.9 to 31.8% rms, against 3.3% and 1.7%. The bias cell now contributes 0.5 to 1.1% rms of that, and the weak-inversion output copies of the pump the rest (`doc/notes/cp.md`). The nominal current at code 1 is 5.4% high at ff_hot, against 5%. These rows stay in `signoff/pending`.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 

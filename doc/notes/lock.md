@@ -18,23 +18,19 @@ With `uic`, ngspice takes 0 V as the start of every capacitor whose node has no 
 
 ## Results
 
-These figures are schematic, from the lock bench run outside signoff on the final netlists with seven lock runs sharing the 8-core machine (`signoff sim signoff/dogpll.toml lock --corner C`).
+These figures are schematic, from the lock bench run outside signoff on the netlists with the regulated bias cell, the degenerated pump DAC, the MOS dummies and the PFD of the last round, with the five lock runs sharing the 8-core machine with other benches (`signoff sim signoff/dogpll.toml lock --corner C`). The settled vctrl and the frequency error are taken over the last 50 reference cycles.
 
-| Corner | Band | Preset (mV) | Settle (ns) | Offset (ps) | Power (mW) | Step (ps) | Points | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 461.9 | 128.02 | 1.47 | 3.914 | 2.5 | 169,886 | 777 |
-| ss_cold | 1 | 424.7 | 144.02 | -0.98 | 2.027 | 2.5 | 169,871 | 761 |
-| ss_hot | 2 | 445.7 | 144.02 | 8.25 | 2.837 | 2.5 | 169,870 | 768 |
-| ff_cold | 4 | 466.9 | 128.02 | -0.72 | 5.314 | 1.5 | 282,824 | 1214 |
-| ff_hot | 4 | 455.5 | 128.02 | 3.65 | 5.492 | 2.5 | 169,854 | 756 |
+| Corner | Band | Preset (mV) | Settled vctrl (mV) | Settle (ns) | Offset (ps) | Frequency error (ppm) | Power (mW) | Step (ps) | Points | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 461.86 | 462.17 | 132.02 | -1.31 | -17.1 | 3.909 | 2.5 | 169,865 | 1568 |
+| ss_cold | 1 | 424.11 | 424.28 | 84.02 | -3.73 | -17.7 | 2.024 | 2.5 | 169,875 | 1538 |
+| ss_hot | 2 | 445.76 | 445.99 | 152.02 | 3.30 | -27.4 | 2.834 | 2.5 | 169,866 | 1518 |
+| ff_cold | 4 | 466.01 | 466.16 | 116.02 | -3.03 | -6.0 | 5.308 | 1.5 | 282,826 | 2280 |
+| ff_hot | 4 | 455.55 | 455.86 | 132.02 | 1.60 | -3.7 | 5.485 | 2.5 | 169,856 | 1583 |
 
-The clean-clone CI run (`bash .ci/run`, eight benches sharing the machine) gave the same bands, presets, settling times, offsets, powers and point counts at every corner, at 739, 804, 734, 1389 and 722 CPU seconds in the order of the table.
+The preset lands within 0.31 mV of the settled vctrl at every corner, against the bench's 2 mV limit, so the late edge is a pure phase step. The initial error is 383 to 388 ps. The static offset is inside the 5 ps budget at every corner (the row `static_offset`), where the previous pump gave 8.25 ps at ss_hot. The PFD's switch timing is now within 2 ps there (pfd notes), and what is left is the pump's own switching charge (cp notes, `cp_charge`). The CPU times are higher than an idle core gives, because up to eleven runs shared the machine.
 
-The initial error is 386 to 388 ps at every corner. It falls to an undershoot of 30 to 60 ps within five reference cycles and then settles, with no frequency step, because the preset lands within 0.7 mV of where the loop settles (the oscillator notes).
-
-The ff_cold run, the costliest, was also run alone on the machine, so on an idle core. Its loop run took 1203 CPU seconds for the same 282,824 points, within the 25 CPU-minute budget, and the whole bench (the oscillator runs for the preset, the static and alignment runs and the loop run) took 26.9 minutes of wall time. At ff_cold a 1.75 ps step also ran through (242,356 points, 1044 s with seven runs sharing the machine) and a 2.0 ps step stopped in the alignment run, so the bench keeps 1.5 ps.
-
-The offset at ss_hot is over its 5 ps budget. It comes from the PFD's drivers against the pump's switches, whose opening there trails by 5.2 ps (pfd notes), and stays on the pending list.
+The runs before this round, with the capacitor dummies and the earlier bias cell and DAC, gave settling times of 128.02, 144.02, 144.02, 128.02 and 128.02 ns and offsets of 1.47, -0.98, 8.25, -0.72 and 3.65 ps at tt, ss_cold, ss_hot, ff_cold and ff_hot. On an idle core the ff_cold loop run took 1203 CPU seconds for 282,824 points, within the 25 CPU-minute budget, and the whole bench 26.9 minutes of wall time. At ff_cold a 1.75 ps step also ran through and a 2.0 ps step stopped in the alignment run, so the bench keeps 1.5 ps.
 
 ### The 150-cycle bench
 
@@ -58,4 +54,4 @@ The bench first ran 150 reference cycles. The slowest corner settled at 156 ns (
 
 **Dead pump after the start.** With the first lean pump the loop sank charge for the first five cycles although the reference led by 400 ps: the `uic` kick left the pump's summing node and its up replica near a dead state, from which they took 200 to 600 ns to recover. The cause was the start itself. The bench preset every node but vdd, so with `uic` ngspice started every capacitor returned to vdd as if vdd were 0 V, and the pump's 0.5 pF on gp threw gp to 1.13 V. The loop run now presets vdd and the code pins too, and the pump delivers its full charge from the first cycle.
 
-**A pump dummy that left the operating point singular.** MOS dummy gates on up and dnb, with drain, source and body on one rail, balanced the PFD's outputs well over the corners, but their internal drain nodes were thought to make the matrix singular at an operating point, so they became capacitors for a while. The capacitors did not follow the corners, and the dummies are MOS gates on the rails again (cp notes). The loop run starts with uic from preset nodes and needs no operating point. The lock results above were run with the capacitors.
+**A pump dummy that left the operating point singular.** MOS dummy gates on up and dnb, with drain, source and body on one rail, balanced the PFD's outputs well over the corners, but their internal drain nodes were thought to make the matrix singular at an operating point, so they became capacitors for a while. The capacitors did not follow the corners, and the dummies are MOS gates on the rails again (cp notes). The loop run starts with uic from preset nodes and needs no operating point. The lock results of the earlier round were run with the capacitors; those above have the MOS dummies.
