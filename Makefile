@@ -11,7 +11,7 @@ export SPICE_USERINIT_DIR := $(CURDIR)/build/spice
 
 LEAVES := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all setup netlists spiceinit test unit signoff lock block plots tuning-plot clean
+.PHONY: all setup netlists spiceinit test unit signoff lock block charge plots tuning-plot clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -65,6 +65,10 @@ BENCH ?= cp_tb
 CORNER ?= tt
 block: netlists
 	$(PYTHON) -m dogbench.block $(BENCH) --corner $(CORNER) --netlists $(NETDIR)
+
+# charge a reference cycle against phase, a sweep outside CI: make charge CORNER=ss_hot
+charge: netlists
+	$(PYTHON) -m dogbench.block benches/charge/charge.py --command --corner $(CORNER) --netlists $(NETDIR)
 
 # tuning curves and lock transient at the typical corner, drawn from the benches of the last signoff run
 RUN ?= build/signoff/dogpll

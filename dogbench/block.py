@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -102,13 +103,44 @@ def run(bench, corner, netlists=ROOT / "build/netlists", minutes=30):
     return ngspice.run(text, folder, bench, minutes=minutes)
 
 
+def sweep(command, corner, netlists=ROOT / "build/netlists"):
+    """Run a command bench outside signoff at one corner of the locked table, with the environment signoff gives it."""
+    table = corners()
+    if corner not in table:
+        raise BenchError(f"no corner {corner!r} in {LIMITS}")
+    entry = table[corner]
+    folder = ROOT / "build/sweeps" / corner / Path(command).parent.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(corner))
+    (folder / "cells.spice").write_text(cell_includes(netlists))
+    environment = dict(os.environ, SIGNOFF_CORNER=corner, SIGNOFF_PROCESS=entry["process"],
+                       SIGNOFF_VDD=f"{entry['vdd']:g}", SIGNOFF_TEMP=f"{entry['temp']:g}",
+                       SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                       SIGNOFF_DIR=str(folder))
+    environment |= {f"SIGNOFF_{key.upper()}": f"{entry['params'][key]:g}" for key in PARAMETERS}
+    init = ROOT / "build/spice"
+    if not (init / ".spiceinit").is_file():
+        raise BenchError(f"{init}/.spiceinit is missing; run make spiceinit")
+    environment["SPICE_USERINIT_DIR"] = str(init)
+    done = subprocess.run([sys.executable, str(ROOT / command)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    (folder / "bench.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"{command} at {corner} exited {done.returncode}: {(done.stderr or done.stdout).strip()[-400:]}")
+    return done.stdout
+
+
 def main():
     parser = argparse.ArgumentParser(description="run one block bench at one corner")
     parser.add_argument("bench", help="deck name under benches/blocks, without .sp")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--netlists", default=str(ROOT / "build/netlists"))
     parser.add_argument("--minutes", type=int, default=30)
+    parser.add_argument("--command", action="store_true", help="bench is a command bench script, run as signoff would")
     args = parser.parse_args()
+    if args.command:
+        print(sweep(args.bench, args.corner, args.netlists), end="")
+        return
     text = run(args.bench, args.corner, args.netlists, args.minutes)
     shown = [line for line in text.splitlines() if ngspice.PRINTED.match(line)]
     print("\n".join(shown))

@@ -412,3 +412,31 @@ def test_raw_transient_writes_every_node_and_marks_the_end():
     text = ngspice.raw_transient(2e-6, 0.2e-9, "static.raw")
     assert "set filetype=ascii\n" in text and "tran 1e-10 2.000e-06 0 2.000e-10 uic\n" in text
     assert text.index("write static.raw") < text.index(ngspice.FINISHED) < text.index(".endc")
+
+
+def test_sweep_runs_a_command_bench_with_the_corner_signoff_would_give(tmp_path, monkeypatch):
+    (tmp_path / "build/spice").mkdir(parents=True)
+    (tmp_path / "build/spice/.spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists/cp.spice").write_text(".subckt cp a b\n.ends\n")
+    (tmp_path / "benches/probe").mkdir(parents=True)
+    (tmp_path / "benches/probe/probe.py").write_text(
+        "import os\nprint('kr =', os.environ['SIGNOFF_KR'])\nprint('vdd =', os.environ['SIGNOFF_VDD'])\n"
+        "print('cells =', open(os.environ['SIGNOFF_NETLIST']).read().count('cp.spice'))\n")
+    monkeypatch.setattr(block, "ROOT", tmp_path)
+    text = block.sweep("benches/probe/probe.py", "ss_cold", tmp_path / "netlists")
+    assert ngspice.printed(text, ["kr", "vdd", "cells"]) == {"kr": 1.15, "vdd": 0.665, "cells": 1.0}
+
+
+def test_sweep_of_a_failing_bench_or_unknown_corner_fails(tmp_path, monkeypatch):
+    (tmp_path / "build/spice").mkdir(parents=True)
+    (tmp_path / "build/spice/.spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists/cp.spice").write_text(".subckt cp a b\n.ends\n")
+    (tmp_path / "benches/probe").mkdir(parents=True)
+    (tmp_path / "benches/probe/probe.py").write_text("import sys\nsys.exit('probe: no run')\n")
+    monkeypatch.setattr(block, "ROOT", tmp_path)
+    with pytest.raises(BenchError, match="no run"):
+        block.sweep("benches/probe/probe.py", "tt", tmp_path / "netlists")
+    with pytest.raises(BenchError):
+        block.sweep("benches/probe/probe.py", "nokit_corner", tmp_path / "netlists")

@@ -215,6 +215,10 @@ wrdata charge.txt {' '.join(RECORDED)}
 """
 
 
+# a stop on a NaN names it; a stop at the first point may end with 'timestep too small' and exit 1 alone
+NUMERICAL_STOP = re.compile(r"NaN|timestep too small", re.I)
+
+
 class NoSteadyCharge(BenchError):
     pass
 
@@ -244,7 +248,9 @@ def run(corner, make_deck, step, name, effort):
         try:
             text = ngspice.run(make_deck(step * NAN_RETRY_STEP ** attempt), corner.folder, name)
         except BenchError as failure:
-            if "NaN" not in str(failure) or attempt == NAN_RETRIES:
+            log = corner.folder / f"{name}.log"
+            said = str(failure) + (log.read_text(errors="replace") if log.is_file() else "")
+            if not NUMERICAL_STOP.search(said) or attempt == NAN_RETRIES:
                 raise
             effort.add_stopped(corner.folder / f"{name}.log")
             effort.retries += 1

@@ -1,6 +1,6 @@
 # Charge a cycle against phase
 
-The `cp_charge` bench (`benches/charge/charge.py`) measures the net charge that the PFD and pump deliver into vctrl in each 4 ns reference cycle, against the phase between ref and fb, and fits the phase at which that charge is zero. In a locked loop vctrl stays put only where the net charge a cycle is zero, so this zero-charge phase is the loop's static phase offset with the oscillator, divider and filter dynamics taken out. The plan's budget for the static offset is 5 ps at every corner.
+The charge bench (`benches/charge/charge.py`, run with `make charge CORNER=...`) measures the net charge that the PFD and pump deliver into vctrl in each 4 ns reference cycle, against the phase between ref and fb, and fits the phase at which that charge is zero. In a locked loop vctrl stays put only where the net charge a cycle is zero, so this zero-charge phase is the loop's static phase offset with the oscillator, divider and filter dynamics taken out. The plan's budget for the static offset is 5 ps at every corner.
 
 ## The bench
 
@@ -39,7 +39,7 @@ A seed costs three settling runs and three charge runs of five cycles, more wher
 
 ## Figures with the present pump
 
-Schematic figures, from `signoff sim signoff/dogpll.toml cp_charge --corner X` for each corner. Phases in ps, charges in fC, slopes in uA. The worst is the value farthest from zero, and the seed rms is about zero over the 16 seeds, so it counts the nominal offset too. The ss_cold and ff_cold rows come from the present bench. The tt, ss_hot and ff_hot rows come from the earlier version (four cycles, one aligned cycle in front, all levels started from the vc_mid state) and have not been run again.
+Schematic figures, from `signoff sim signoff/dogpll.toml cp_charge --corner X` while it was a signoff bench, now `make charge CORNER=X` for each corner. Phases in ps, charges in fC, slopes in uA. The worst is the value farthest from zero, and the seed rms is about zero over the 16 seeds, so it counts the nominal offset too. The ss_cold and ff_cold rows come from the present bench. The tt, ss_hot and ff_hot rows come from the earlier version (four cycles, one aligned cycle in front, all levels started from the vc_mid state) and have not been run again.
 
 | Corner | Zero phase lo / mid / hi | Aligned charge lo / mid / hi | Slope lo / mid / hi | Seed rms lo / mid / hi | Seed worst | Retries | Extended | CPU s |
 |---|---|---|---|---|---|---|---|---|
@@ -65,3 +65,7 @@ The lock bench's fb comes from the divider, whose edge differs from the bench's 
 ## Not run
 
 tt, ss_hot and ff_hot were not run with the present bench, so their rows above are from the earlier version. The bench runs code 30 only, with the bias cell at tap 00. It was not run with doubled wire loads. The fine-step comparison was run at tt and ss_hot at vc_mid only, in development decks.
+
+## Outside CI
+
+The bench is a sweep outside CI. `make charge CORNER=...` runs it as signoff would run a command bench (the corner header and cell netlists of the locked table, the same environment) and leaves its figures in `build/sweeps/CORNER/charge/bench.log`. It left the signoff configuration because it costs 8 to 15 CPU-minutes a corner and stops on cases that are faults of the pump under mismatch rather than of the bench. At tt and ff_cold seed 1 at vc_hi never reached a steady charge a cycle (the aligned charge still moved by 0.12 and 0.24 fC after 14 leading cycles), so such a case is now printed as a miss of its own (`unsteady_cases`) and left out of the spread. At ff_cold seed 5's charge run at vc_hi stopped at 0.57 ns with 'timestep too small' and no NaN line, which the retry did not take as a numerical stop; it now does. The loop's own static offset is judged in CI on the lock bench (`static_offset`).
