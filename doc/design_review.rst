@@ -221,8 +221,9 @@ what covers each one now.
      - blocks a row
      - MOS dummies copy the switch gates on up and dnb, and the PFD switch timing is within 2 ps at every
        corner. The two source nodes still stop for different reasons (``doc/notes/cp.md``), so C9 stays.
-     - ``cp_charge`` at every corner (zero-charge phase at three vctrl levels, nominal and 16 seeds);
-       ``pfd_cp_tb``; the row ``static_offset`` on the lock bench.
+     - The row ``static_offset`` on the lock bench at every corner; the charge bench (``make charge``,
+       zero-charge phase at three vctrl levels, nominal and 16 seeds) and ``pfd_cp_tb``;
+       ``cp_source_node_symmetry`` in ``signoff/pending``.
    * - L5
      - ``pfd_cp_tb`` measured a pump that had not settled (17 and 13 uA peaks at tt against 135 and 74 uA
        settled), so ``pfd_full_current`` and its charge figures misled.
