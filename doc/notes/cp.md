@@ -158,13 +158,13 @@ Either needs the switching charge, the start from preset nodes and the loop stab
 
 ## Switching charge and the zero-charge phase
 
-With ref and fb aligned, the PFD turns up and dn on together for its reset width, and the pump should deliver no net charge. The project bench `cp_charge` (`signoff sim signoff/dogpll.toml cp_charge --corner C`) drives the pfd cell into the pump with the bias cell and filter, code 30, and vctrl held at vc_lo, vc_mid and vc_hi. It starts from a settled state, steps fb against ref by 0 and ±10 ps, and fits the charge a reference cycle against the phase. The zero-charge phase is where that line crosses zero, and the aligned charge is the charge of the aligned cycle. A positive zero-phase means the loop settles with fb that much late. The slope equals Icp, so there is no dead zone. The bench repeats the three levels over 16 mismatch seeds.
+With ref and fb aligned, the PFD turns up and dn on together for its reset width, and the pump should deliver no net charge. The charge bench (`make charge CORNER=C`, run through `signoff sim ... cp_charge` while it was a signoff bench) drives the pfd cell into the pump with the bias cell and filter, code 30, and vctrl held at vc_lo, vc_mid and vc_hi. It starts from a settled state, steps fb against ref by 0 and ±10 ps, and fits the charge a reference cycle against the phase. The zero-charge phase is where that line crosses zero, and the aligned charge is the charge of the aligned cycle. A positive zero-phase means the loop settles with fb that much late. The slope equals Icp, so there is no dead zone. The bench repeats the three levels over 16 mismatch seeds.
 
 Two things set the zero-charge phase. One is the PFD's switch timing, which pfd_cp_tb now puts within 1.6 ps of on-time difference at every corner (pfd notes). The other is the pump's own switching charge on its source nodes. While a side is on, up_src sits near vdd and dn_src near vss. When the switches open, up_src empties into vctrl through NP18 and dn_src refills from vctrl through N29, each until its output device is off. In a development copy of the charge deck (tt, vc_mid, capacitor dummies) up_src fell from 0.687 V to 0.459 V over the cycle, only 14 mV above vctrl, and dn_src rose from 0.005 V to 0.234 V. Most of that charge moves in the first 50 ps, but the slow tail after the pulse was 0.22 fC on the up side and 0.55 fC on the dn side.
 
 The two nodes do not stop for the same reason. dn_src stops where N29 runs out of gate drive, whatever vctrl is, while up_src stops only because NP18 runs out of drain voltage near vctrl. So the up side gives less charge at vc_hi, and the dn tail grows more in the hot corners, where the subthreshold current is larger. C9 (2.6 fF on dn_src) still sets the balance at the centre of the corners.
 
-Nominal figures from `cp_charge` on the schematic (the nominal part of the bench, and development runs of the same code for the corners marked *):
+Nominal figures from the charge bench on the schematic (the nominal part of the bench, and development runs of the same code for the corners marked *):
 
 | Corner | Zero-charge phase vc_lo / vc_mid / vc_hi (ps) | Aligned charge vc_mid (fC) | Slope vc_mid (uA) |
 |---|---|---|---|

@@ -28,7 +28,7 @@ These figures are schematic, from the lock bench run outside signoff on the netl
 | ff_cold | 4 | 466.01 | 466.16 | 116.02 | -3.03 | -6.0 | 5.308 | 1.5 | 282,826 | 2280 |
 | ff_hot | 4 | 455.55 | 455.86 | 132.02 | 1.60 | -3.7 | 5.485 | 2.5 | 169,856 | 1583 |
 
-The preset lands within 0.31 mV of the settled vctrl at every corner, against the bench's 2 mV limit, so the late edge is a pure phase step. The initial error is 383 to 388 ps. The static offset is inside the 5 ps budget at every corner (the row `static_offset`), where the previous pump gave 8.25 ps at ss_hot. The PFD's switch timing is now within 2 ps there (pfd notes), and what is left is the pump's own switching charge (cp notes, `cp_charge`). The CPU times are higher than an idle core gives, because up to eleven runs shared the machine.
+The preset lands within 0.31 mV of the settled vctrl at every corner, against the bench's 2 mV limit, so the late edge is a pure phase step. The initial error is 383 to 388 ps. The static offset is inside the 5 ps budget at every corner (the row `static_offset`), where the previous pump gave 8.25 ps at ss_hot. The PFD's switch timing is now within 2 ps there (pfd notes), and what is left is the pump's own switching charge (cp notes, the charge bench). The CPU times are higher than an idle core gives, because up to eleven runs shared the machine.
 
 The runs before this round, with the capacitor dummies and the earlier bias cell and DAC, gave settling times of 128.02, 144.02, 144.02, 128.02 and 128.02 ns and offsets of 1.47, -0.98, 8.25, -0.72 and 3.65 ps at tt, ss_cold, ss_hot, ff_cold and ff_hot. On an idle core the ff_cold loop run took 1203 CPU seconds for 282,824 points, within the 25 CPU-minute budget, and the whole bench 26.9 minutes of wall time. At ff_cold a 1.75 ps step also ran through and a 2.0 ps step stopped in the alignment run, so the bench keeps 1.5 ps.
 
