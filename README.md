@@ -47,7 +47,7 @@ make test    # unit tests, then signoff run signoff/dogpll.toml at every corner
 
 The project needs `signoff`, the sign-off command installed on the machine. `make test` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN.
 
-Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` doubles the wire loads into `build/netlists_w2`), `make block BENCH=cp_tb CORNER=ss_hot` runs one block testbench of `benches/blocks` at one corner of the locked corner table, and `make plots` draws the tuning curves and the lock transient at tt in `doc/plots` from the bench records of the last `make test`.
+Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` doubles the wire loads into `build/netlists_w2`), `make block BENCH=cp_tb CORNER=ss_hot` runs one block testbench of `benches/blocks` at one corner of the locked corner table, `make charge CORNER=ss_hot` runs the charge bench (charge a reference cycle against phase, nominal and 16 seeds, 8 to 15 CPU-minutes) outside CI, `signoff run signoff/dogpll.toml -D netlists=build/netlists_w2` runs every bench on the doubled wire loads, and `make plots` draws the tuning curves and the lock transient at tt in `doc/plots` from the bench records of the last `make test`.
 
 ## Layout of the repository
 
@@ -57,7 +57,7 @@ Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` dou
 | `sym/` | nmos_lvt and pmos_lvt symbols that netlist as BSIM-CMG N devices with optional threshold mismatch |
 | `spice/pll.spice` | hand-written top level |
 | `spice/window.inc` | control window of vctrl, read by every bench |
-| `benches/blocks/` | block testbenches, plain ngspice decks run by `make block` at any corner |
+| `benches/blocks/` | block testbenches, plain ngspice decks run by `make block` at any corner; a deck that includes `settled.spice` first runs a settling pass and then starts from its last point |
 | `benches/lock`, `benches/vco`, `benches/rail` | command benches that signoff runs at every corner |
 | `benches/match`, `benches/charge` | pump current and up/dn balance over 16 mismatch seeds, and the charge a reference cycle against phase |
 | `dogbench/`, `pllmeas/` | bench plumbing and the measurement code, with tests in `tests/` |
