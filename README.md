@@ -26,9 +26,9 @@ This is a pre-layout design. Every figure below comes from the schematic netlist
 | Power (power) | at most 13 mW | 3.91 mW | tt | lock bench, schematic |
 | Pump leakage (cp_leakage, the project's own row) | at most 10 nA | 5.2 nA (worst, ff_hot) | all five | cp_match bench, schematic |
 
-The range, overlap and rail figures come from `signoff run signoff/dogpll.toml` in a clean clone (the CI run of the previous round, whose oscillator, regulator and divider are unchanged). The lock, offset, power and leakage figures come from the lock and cp_match benches run outside signoff with `signoff sim` on this round's netlists, with every leaf as schematic transistors. The whole transistor loop settles from a 383 to 388 ps late feedback edge at every corner, with static offsets of -1.3 ps (tt), -3.7 ps (ss_cold), 3.3 ps (ss_hot), -3.0 ps (ff_cold) and 1.6 ps (ff_hot), and the oscillator preset lands within 0.31 mV of the settled vctrl. The range is wide because each band tunes over a factor of two to four across the control window, so adjacent bands overlap by 77% or more at every corner.
+Every figure comes from `signoff run signoff/dogpll.toml` in a clean clone (the CI run of this round), with every leaf as schematic transistors. The whole transistor loop settles from a 383 to 388 ps late feedback edge at every corner, with static offsets of -1.3 ps (tt), -3.7 ps (ss_cold), 3.3 ps (ss_hot), -3.0 ps (ff_cold) and 1.6 ps (ff_hot), and the oscillator preset lands within 0.31 mV of the settled vctrl. The range is wide because each band tunes over a factor of two to four across the control window, so adjacent bands overlap by 77% or more at every corner.
 
-The pump's matching budgets are not met. Over 16 mismatch seeds the pump current is 16.6 to 21.8% rms off code x vmid/Rp and its up/dn mismatch is 23.9 to 31.8% rms, against 3.3% and 1.7%. The bias cell now contributes 0.5 to 1.1% rms of that, and the weak-inversion output copies of the pump the rest (`doc/notes/cp.md`). The nominal current at code 1 is 5.4% high at ff_hot, against 5%. These rows stay in `signoff/pending`.
+The pump's matching budgets are not met. Over 16 mismatch seeds the pump current is 16.6 to 21.8% rms off code x vmid/Rp and its up/dn mismatch is 23.9 to 31.8% rms, against 3.3% and 1.7% (cp_match, same run). The bias cell contributes 0.5 to 1.1% rms of that, and the weak-inversion output copies of the pump the rest (`doc/notes/cp.md`). The nominal current at code 1 is 5.4% high at ff_hot, against 5%. These rows stay in `signoff/pending`.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -66,4 +66,4 @@ Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` dou
 
 ## Run time
 
-The lock run is 100 reference cycles at a maximum step of 2.5 ps (100 steps an output cycle), and 1.5 ps at ff_cold, whose faster edges otherwise meet a NaN of the compiled device model (`doc/notes/lock.md`). The loop has 291 transistors. In the CI run, with eight benches sharing the machine, the 170,000-point loop runs at tt, ss_cold, ss_hot and ff_hot took 722 to 804 CPU seconds and the 283,000-point run at ff_cold 1389 s, all within the plan's budget of 25 CPU-minutes a corner. Alone on the machine the ff_cold loop run took 1203 s. The vco bench took 131 to 807 CPU seconds a corner (50 steps a cycle, never over 2.5 ps, and finer after a NaN stop), and the rail bench a few minutes. The whole CI run (`bash .ci/run` in a clean clone, 8 cores) took 1933 s of wall time.
+The lock run is 100 reference cycles at a maximum step of 2.5 ps (100 steps an output cycle), and 1.5 ps at ff_cold, whose faster edges otherwise meet a NaN of the compiled device model (`doc/notes/lock.md`). In this round's CI run, with eight benches sharing the machine, the 170,000-point loop runs at tt, ss_cold, ss_hot and ff_hot took 1195 to 1391 CPU seconds and the 283,000-point run at ff_cold 1911 s. The previous round timed the ff_cold loop run on an idle core at 1203 s, within the plan's budget of 25 CPU-minutes a corner; this round's cells were not timed on an idle core. The vco bench took 247 to 1154 CPU seconds a corner, and cp_match about 7 to 13 CPU-minutes. The whole CI run (`bash .ci/run` in a clean clone, 8 cores) took 2750 s of wall time, over the 30-minute aim; the ff_cold lock bench sets it.
