@@ -34,7 +34,7 @@ The pump's matching budgets are not met. Over 16 mismatch seeds the pump current
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The tuning curves are from the vco bench at tt and the lock transient from the lock bench at tt, both in the CI run (schematic, through the regulator, 10 fF on clk_out). The grey band is the 3.0 to 5.0 GHz output range. In the lock transient the feedback edge starts 388 ps late, the loop overshoots by about 40 ps and settles within 10 ps of its 1.5 ps static offset in 128 ns. The preset vctrl, found with the oscillator alone, lands within 0.7 mV of where the loop settles at every corner, so the step is a pure phase step. The rows of the specification that have no bench yet, the budgets not met and every part not built yet are listed in `signoff/pending`, which CI prints.
+The tuning curves are from the vco bench at tt and the lock transient from the lock bench at tt, both in the CI run (schematic, through the regulator, 10 fF on clk_out). The grey band is the 3.0 to 5.0 GHz output range. In the lock transient the feedback edge starts 387 ps late, the loop overshoots by about 40 ps and settles within 10 ps of its -1.3 ps static offset in 132 ns. The preset vctrl, found with the oscillator alone, lands within 0.31 mV of where the loop settles at every corner (the bench fails beyond 2 mV), so the step is a pure phase step. The rows of the specification that have no bench yet, the budgets not met and every part not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
