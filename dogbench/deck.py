@@ -35,6 +35,17 @@ def cell_includes(corner, behavioural=()):
     return "\n".join(kept)
 
 
+def cards(text):
+    """The lines of a netlist with continuation lines joined to their card, each stripped."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    return joined
+
+
 def top_netlist(corner):
     """The pll top level from the folder of the leaf netlists, so both carry the same wire loads."""
     folders = set()

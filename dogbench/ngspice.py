@@ -14,6 +14,7 @@ SECONDS = re.compile(r"^Transient analysis time\s*=\s*([0-9.eE+-]+)", re.M)
 NAN = re.compile(r"non-convergence, node (\S+) is nan", re.I)
 TOO_SMALL = re.compile(r"timestep too small; time = ([0-9.eE+-]+)", re.I)
 FINISHED = "dogbench: run finished"
+NUMERICAL = re.compile(r"NaN|timestep too small", re.I)
 
 
 def control_tail():
@@ -72,6 +73,16 @@ def nan_stop(text):
         return None
     return (f"stopped on a NaN from the device model at {float(stop[1]) * 1e9:.4f} ns "
             f"('timestep too small' after non-convergence to NaN, first named node {nodes[0]})")
+
+
+def numerical_stop(failure, folder, name):
+    """Whether a failed run stopped on the device model's NaN or a step underflow, which a shorter step can cure.
+
+    A stop at the first time point may exit 1 with 'timestep too small' and no NaN line, so the log is read too.
+    """
+    log = Path(folder) / f"{name}.log"
+    said = str(failure) + (log.read_text(errors="replace") if log.is_file() else "")
+    return bool(NUMERICAL.search(said))
 
 
 def printed(text, names):

@@ -440,3 +440,7 @@ def test_sweep_of_a_failing_bench_or_unknown_corner_fails(tmp_path, monkeypatch)
         block.sweep("benches/probe/probe.py", "tt", tmp_path / "netlists")
     with pytest.raises(BenchError):
         block.sweep("benches/probe/probe.py", "nokit_corner", tmp_path / "netlists")
+
+
+def test_cards_join_continuation_lines():
+    assert deck.cards("* top\n.subckt pll a b\n+ c d\nX1 a b cell\n") == ["* top", ".subckt pll a b c d", "X1 a b cell"]

@@ -2,7 +2,6 @@
 """Charge the PFD and pump deliver into a held vctrl each reference cycle, against the ref-to-fb phase."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -66,24 +65,8 @@ IDLE = {"ref_n": 1, "arm_up": 0, "set_up": 1, "clear_up": 0, "up_n": 1, "up_pre"
         "rst_n": 1, "rst_mid": 0, "rst_dly": 1}
 
 
-def top_level_netlist(corner):
-    """pll.spice from the folder of the cells this run was handed, so wire loads follow the cells."""
-    found = re.search(r'(?m)^\.include "?(\S*?)/pfd\.spice"?\s*$', corner.netlist.read_text())
-    if not found:
-        raise BenchError(f"{corner.netlist} does not include pfd.spice")
-    path = Path(found[1]) / "pll.spice"
-    if not path.is_file():
-        raise BenchError(f"no {path} beside the cells; run make netlists")
-    return path
-
-
 def pump_cards(corner):
-    cards = []
-    for line in top_level_netlist(corner).read_text().splitlines():
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:].strip()
-        else:
-            cards.append(line.strip())
+    cards = deck.cards(deck.top_netlist(corner).read_text())
     instances = [card for card in cards if card and card.split()[0].lower() in PUMP + ("xlpf",)]
     if len(instances) != len(PUMP) + 1:
         raise BenchError(f"the pll top lacks one of {', '.join(PUMP)}, xlpf")
@@ -215,10 +198,6 @@ wrdata charge.txt {' '.join(RECORDED)}
 """
 
 
-# a stop on a NaN names it; a stop at the first point may end with 'timestep too small' and exit 1 alone
-NUMERICAL_STOP = re.compile(r"NaN|timestep too small", re.I)
-
-
 class NoSteadyCharge(BenchError):
     pass
 
@@ -248,9 +227,7 @@ def run(corner, make_deck, step, name, effort):
         try:
             text = ngspice.run(make_deck(step * NAN_RETRY_STEP ** attempt), corner.folder, name)
         except BenchError as failure:
-            log = corner.folder / f"{name}.log"
-            said = str(failure) + (log.read_text(errors="replace") if log.is_file() else "")
-            if not NUMERICAL_STOP.search(said) or attempt == NAN_RETRIES:
+            if not ngspice.numerical_stop(failure, corner.folder, name) or attempt == NAN_RETRIES:
                 raise
             effort.add_stopped(corner.folder / f"{name}.log")
             effort.retries += 1

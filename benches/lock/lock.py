@@ -62,12 +62,7 @@ def preset(corner, includes):
 
 def top_cards():
     """Port list of the pll top and its cards, continuation lines joined."""
-    cards = []
-    for line in (ROOT / "spice/pll.spice").read_text().splitlines():
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:].strip()
-        else:
-            cards.append(line.strip())
+    cards = deck.cards((ROOT / "spice/pll.spice").read_text())
     header = [card for card in cards if card.lower().startswith(".subckt pll ")]
     if len(header) != 1:
         raise BenchError("spice/pll.spice has no single .subckt pll")

@@ -2,7 +2,6 @@
 """Pump current against code x vmid/Rp over mismatch seeds, with iunit from the bias cell."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -33,7 +32,6 @@ READ = 20e-9
 MAXIMUM_STEP = 1e-9
 # the compiled device model has no voltage limiting; a shorter step is the known remedy for its NaN stops
 NAN_RETRY_STEPS = (MAXIMUM_STEP, 0.4 * MAXIMUM_STEP, 0.16 * MAXIMUM_STEP)
-NUMERICAL_STOP = re.compile(r"NaN|timestep too small", re.I)
 # a sample whose output loops settle slowly (a dn side near collapse under mismatch) gets longer holds
 HOLDS = (HOLD, 4 * HOLD)
 # a state whose current still moves by more than this between its last two reads has not settled
@@ -182,9 +180,7 @@ def run_sample(corner, includes, seed, sequence, window, nodes):
                 ngspice.run(sweep_deck(corner, includes, seed, sequence, window, nodes, step, hold), corner.folder, name)
                 break
             except BenchError as failure:
-                log = corner.folder / f"{name}.log"
-                said = str(failure) + (log.read_text(errors="replace") if log.is_file() else "")
-                if not NUMERICAL_STOP.search(said) or step == NAN_RETRY_STEPS[-1]:
+                if not ngspice.numerical_stop(failure, corner.folder, name) or step == NAN_RETRY_STEPS[-1]:
                     raise
                 retries += 1
         try:
