@@ -198,6 +198,9 @@ Returning C2 to rep_src instead of vdd removes the pump's own part of the kick, 
 
 ## Design failures
 
+- The first cp_match bench took each state (code, side, vctrl) as its own operating point from the settled nodes. Some states did not converge and others went to NaN in the device model in the first Newton step (tt, several codes). A DC sweep that stepped the pins from state to state through B sources went to NaN at its first point too. The bench now holds each state for 300 ns in one transient and reads its last 20 ns, with 40 ns ramps between states.
+- A cp_match transient with 1 ns ramps stopped on a NaN at the first change of code and side. With 40 ns ramps it stopped where a code change, a vctrl change and a flip from dn to up fell together (code 1 at vc_hi to code 2 at vc_lo, ss_cold and ff_cold). The side order now turns round from group to group, so a code or vctrl change never meets a change of side, and a stop on a NaN or a 'timestep too small' is run again at 0.4 and 0.16 times the step.
+- Under mismatch some samples settle slowly (seed 9 at ss_hot, code 30, dn at vc_hi, a time constant of about 70 ns with the dn side at a third of its current), and the bench refused them as unsettled. Such a sample is now run again with 1.2 us holds, and still fails the bench if it has not settled then.
 - Plain source switching leaked 4 to 7 nA a fin at ff_hot, and passive PMOS mirrors lost 8 to 13% of the up current at vc_hi. Both still hold, which is why each side has two switches with a hold and why the replicas are held at vctrl.
 - The 48-transistor attempt moved the trim to the reference side but let its legs run at other drain voltages than their diode, so Icp at code 15 came out 7.7% high at tt and 20% high at ff_hot. Here the sum amplifier and N17 hold the legs at the diode voltage.
 - The figures in the items below come from development decks of the same netlist before it was drawn, not from cp_tb. A trim switch that is simply off leaked 4 nA a fin at ff_hot, 12% of code 1 over the 62 off fins. Two off switches in series only halved it. The lifts fixed it.
