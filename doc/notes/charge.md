@@ -69,3 +69,5 @@ tt, ss_hot and ff_hot were not run with the present bench, so their rows above a
 ## Outside CI
 
 The bench is a sweep outside CI. `make charge CORNER=...` runs it as signoff would run a command bench (the corner header and cell netlists of the locked table, the same environment) and leaves its figures in `build/sweeps/CORNER/charge/bench.log`. It left the signoff configuration because it costs 8 to 15 CPU-minutes a corner and stops on cases that are faults of the pump under mismatch rather than of the bench. At tt and ff_cold seed 1 at vc_hi never reached a steady charge a cycle (the aligned charge still moved by 0.12 and 0.24 fC after 14 leading cycles), so such a case is now printed as a miss of its own (`unsteady_cases`) and left out of the spread. At ff_cold seed 5's charge run at vc_hi stopped at 0.57 ns with 'timestep too small' and no NaN line, which the retry did not take as a numerical stop; it now does. The loop's own static offset is judged in CI on the lock bench (`static_offset`).
+
+With the final bench, `make charge CORNER=tt` gave zero-charge phases of -0.34, -0.07 and +1.45 ps at vc_lo, vc_mid and vc_hi, aligned charges of +0.042, +0.009 and -0.128 fC, and slopes of 86.7 to 87.6 uA, against 59.9 uA of pump current at code 30 (cp_tb). Two of the 48 seed cases had no steady charge a cycle, and the other 46 spread the zero-charge phase by 12.2 ps rms (worst -34.2 ps). It took 969 CPU seconds. The slope is about 45% above the pump current, where the earlier four-cycle schedule gave 60.1 uA, so the fit over the repeated aligned cycles is open (`cp_charge_slope` in `signoff/pending`). These are schematic figures.
