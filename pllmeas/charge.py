@@ -88,11 +88,12 @@ def zero_crossing(phases, charges):
     return Line(float(slope), float(intercept), float(-intercept / slope), residual)
 
 
-def aligned_drift(phases, charges, earlier, later):
+def drift(phases, charges, earlier, later):
     """Charge of the later cycle minus that of the earlier one, two cycles run at the same phase.
 
     A pump that is still settling shows up here long before it bends the line through the stepped
-    cycles, so a bench compares a thrown-away cycle with a measured one at the same phase.
+    cycles. Note that two aligned cycles only see the offset charge settle: a pump current that moves
+    on both sides together leaves them alone, so a bench also repeats a stepped phase.
     """
     phases = series("phases", phases)
     charges = series("charges", charges)

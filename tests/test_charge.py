@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from pllmeas import MeasurementError
-from pllmeas.charge import aligned_drift, charge_against_phase, cycle_charge, rms, worst, zero_crossing
+from pllmeas.charge import charge_against_phase, cycle_charge, drift, rms, worst, zero_crossing
 from pllmeas.phase import phase_error
 
 PS = 1e-12
@@ -14,13 +14,13 @@ ICP = 60 * UA
 PULSE = 80 * PS
 
 
-def record(phases, offset=0.0, tail=0.0, first=1.5 * NS, grid=0.5 * PS, seed=3):
+def record(phases, offset=0.0, tail=0.0, first=1.5 * NS, grid=0.5 * PS, seed=3, scale=1.0):
     """Pump current into the held node for fb edges at the given phases behind ref edges.
 
     Each cycle has an up pulse from the earlier edge to the reset and a dn pulse from the later edge
     to the reset, so the net charge is ICP x phase, plus a fixed offset charge spread over 200 ps
     after the edges (one for all cycles or one a cycle) and a tail of the given charge spread over the rest
-    of the cycle.
+    of the cycle. scale multiplies the pump current on both sides (one for all cycles or one a cycle).
     """
     ref = first + PERIOD * np.arange(len(phases))
     fb = ref + np.asarray(phases)
@@ -30,10 +30,11 @@ def record(phases, offset=0.0, tail=0.0, first=1.5 * NS, grid=0.5 * PS, seed=3):
     t = np.union1d(points, [0.0, end])
     current = np.zeros_like(t)
     offsets = np.broadcast_to(offset, len(ref))
-    for r, f, offset in zip(ref, fb, offsets):
+    scales = np.broadcast_to(scale, len(ref))
+    for r, f, offset, scale in zip(ref, fb, offsets, scales):
         reset = max(r, f) + PULSE
-        current += np.where((t >= r) & (t < reset), ICP, 0.0)
-        current -= np.where((t >= f) & (t < reset), ICP, 0.0)
+        current += np.where((t >= r) & (t < reset), scale * ICP, 0.0)
+        current -= np.where((t >= f) & (t < reset), scale * ICP, 0.0)
         current += np.where((t >= r) & (t < r + 200 * PS), offset / (200 * PS), 0.0)
         current += np.where((t >= r + 200 * PS) & (t < r + 2 * NS), tail / (1.8 * NS), 0.0)
     return t, current, ref, fb
@@ -152,14 +153,26 @@ def test_drift_of_a_settling_offset(start):
     phases = [0.0, -10 * PS, 0.0, 10 * PS]
     offsets = [-0.2 * FC + (start + 0.2 * FC) * 0.5 ** cycle for cycle in range(4)]
     _, measured, charges = charge_against_phase(*record(phases, offset=offsets))
-    assert aligned_drift(measured, charges, 0, 2) == pytest.approx(offsets[2] - offsets[0], abs=0.04 * FC)
-    assert np.sign(aligned_drift(measured, charges, 0, 2)) == -np.sign(start + 0.2 * FC)
+    assert drift(measured, charges, 0, 2) == pytest.approx(offsets[2] - offsets[0], abs=0.04 * FC)
+    assert np.sign(drift(measured, charges, 0, 2)) == -np.sign(start + 0.2 * FC)
+
+
+@pytest.mark.parametrize("excess", [0.8, -0.5])
+def test_stepped_pair_sees_a_settling_pump_current(excess):
+    # both sides carry (1 + excess x 0.7^cycle) x ICP: the aligned cycles cancel, the +10 ps cycles do not
+    phases = [0.0, 0.0, -10 * PS, 10 * PS, 0.0, 10 * PS]
+    scales = [1 + excess * 0.7 ** cycle for cycle in range(len(phases))]
+    _, measured, charges = charge_against_phase(*record(phases, grid=0.1 * PS, scale=scales))
+    assert drift(measured, charges, 1, 4) == pytest.approx(0.0, abs=0.002 * FC)
+    expected = ICP * 10 * PS * (scales[5] - scales[3])
+    assert drift(measured, charges, 3, 5) == pytest.approx(expected, abs=0.01 * FC)
+    assert abs(expected) > 0.05 * FC
 
 
 def test_drift_keeps_the_order_of_the_cycles():
     phases = [0.0, 5 * PS, 0.0]
-    assert aligned_drift(phases, [0.3 * FC, 0.0, 0.1 * FC], 0, 2) == pytest.approx(-0.2 * FC)
-    assert aligned_drift(phases, [0.1 * FC, 0.0, 0.3 * FC], 0, 2) == pytest.approx(0.2 * FC)
+    assert drift(phases, [0.3 * FC, 0.0, 0.1 * FC], 0, 2) == pytest.approx(-0.2 * FC)
+    assert drift(phases, [0.1 * FC, 0.0, 0.3 * FC], 0, 2) == pytest.approx(0.2 * FC)
 
 
 @pytest.mark.parametrize("phases, charges, earlier, later", [
@@ -173,7 +186,7 @@ def test_drift_keeps_the_order_of_the_cycles():
 ])
 def test_bad_drift_input_fails(phases, charges, earlier, later):
     with pytest.raises(MeasurementError):
-        aligned_drift(phases, charges, earlier, later)
+        drift(phases, charges, earlier, later)
 
 
 # worst and rms

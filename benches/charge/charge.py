@@ -17,20 +17,31 @@ from pllmeas import MeasurementError, charge, edges, phase, waves  # noqa: E402
 
 REFERENCE = 250e6
 EDGE = 25e-12
-FIRST_EDGE = 1.2e-9
+# The run starts with uic from the settled nodes, but the device model's internal nodes take no .ic, and
+# rep_a and rep_b drop by about 0.4 V at the first point. The replica loops then leave gp 26 mV low and
+# gn 25 mV high (tt), and for the next 80 ns both output sources carry about 45% more current. The first
+# edge waits until gp is back within 0.3 mV of its settled level (ss_cold is the slowest, 0.27 mV at
+# 300 ns).
+FIRST_EDGE = 300e-9
 # fb against ref in each cycle, after the leading aligned cycles. Only the last leading cycle is fitted:
 # the first pulses find the switch nodes of the pump at their idle levels, and the first cycle came out
 # 0.3 to 0.5 fC off the later ones at vc_hi (ss_cold, ff_cold). One cycle a phase is enough for the
 # fit, since a cycle's charge moved by less than 0.002 fC when the cycle before it had another phase
 # (tt), and the wide steps keep the slope clear of the loop step's numerical error (up to 0.06 fC a
 # cycle).
-STEPPED = [-10e-12, 10e-12, 0]
-# The last leading cycle and the last cycle both run aligned, and the last one is the aligned charge
-# reported. While the charge between them moves by more than DRIFT the run is repeated with more
-# leading cycles. In seed 2 at ss_cold, vc_hi, the aligned charge rose from +1.29 to +1.52 fC over the
-# first five cycles while dn_src and gn found their switching levels, and then held within 0.01 fC.
+STEPPED = [-10e-12, 10e-12, 0, 10e-12]
+# Two pairs of cycles run at the same phase, counted from the first stepped cycle: the last leading cycle
+# and the aligned stepped one, and the two +10 ps cycles. While the charge of either pair moves by more
+# than its limit the run is repeated with more leading cycles. The aligned pair sees the switching state
+# settle: in seed 2 at ss_cold, vc_hi, the aligned charge rose from +1.29 to +1.52 fC over the first five
+# cycles while dn_src and gn found their switching levels, and then held within 0.01 fC. The +10 ps pair
+# sees the pump current move, which the aligned pair cannot, since up and dn move together. A limit of
+# 0.02 fC is 3% of a 10 ps step at code 30 (tt).
+ALIGNED_PAIR = (-1, 2)
+STEPPED_PAIR = (1, 3)
 LEADING = (2, 6, 14)
 DRIFT = 0.05e-15
+STEPPED_DRIFT = 0.02e-15
 LEAD = 0.25
 # loop-step windows around every drive edge: before, after a rising edge, after a falling edge
 WINDOW_BEFORE = 20e-12
@@ -250,7 +261,7 @@ def settle(corner, includes, seed, window, effort):
 
 
 def measure(corner, includes, seed, level, vctrl, settled, effort):
-    """Line, aligned charge and drift at one vctrl level, with more leading cycles while the charge drifts."""
+    """Line, aligned charge and drift of both pairs at one vctrl level, with more leading cycles while either moves."""
     name = f"charge_{'nominal' if seed is None else f'seed{seed}'}_{level}"
     for leading in LEADING:
         if leading > LEADING[0]:
@@ -258,11 +269,14 @@ def measure(corner, includes, seed, level, vctrl, settled, effort):
         schedule = [0] * leading + STEPPED
         phases, charges = cycles(corner, name, lambda step: charge_deck(corner, includes, seed, level, vctrl, settled,
                                                                         step, schedule), effort, len(schedule))
-        drift = charge.aligned_drift(phases, charges, leading - 1, len(schedule) - 1)
-        if abs(drift) <= DRIFT:
-            return charge.zero_crossing(phases[leading - 1:], charges[leading - 1:]), charges[-1], drift
-    raise NoSteadyCharge(f"{name}: the aligned charge still moved by {drift * 1e15:+.3f} fC after {leading} leading "
-                     f"cycles (limit {DRIFT * 1e15:g} fC)")
+        aligned = charge.drift(phases, charges, *(leading + index for index in ALIGNED_PAIR))
+        stepped = charge.drift(phases, charges, *(leading + index for index in STEPPED_PAIR))
+        if abs(aligned) <= DRIFT and abs(stepped) <= STEPPED_DRIFT:
+            line = charge.zero_crossing(phases[leading - 1:], charges[leading - 1:])
+            return line, charges[leading + ALIGNED_PAIR[1]], aligned, stepped
+    raise NoSteadyCharge(f"{name}: the charge still moved by {aligned * 1e15:+.3f} fC aligned (limit "
+                         f"{DRIFT * 1e15:g} fC) and {stepped * 1e15:+.3f} fC at +10 ps (limit "
+                         f"{STEPPED_DRIFT * 1e15:g} fC) after {leading} leading cycles")
 
 
 def cycles(corner, name, make_deck, effort, count):
@@ -305,14 +319,15 @@ def main():
     settled = settle(corner, includes, None, window, effort)
     nominal = {level: measure(corner, includes, None, level, window[level], settled[level], effort)
                for level in LEVELS}
-    drifts = [drift for _, _, drift in nominal.values()]
-    for level, (line, aligned, _) in nominal.items():
+    drifts = [drift for _, _, drift, _ in nominal.values()]
+    stepped_drifts = [drift for _, _, _, drift in nominal.values()]
+    for level, (line, aligned, _, _) in nominal.items():
         print(f"zero_phase_ps_{level} = {line.zero_phase * 1e12:.3f}")
         print(f"aligned_charge_fc_{level} = {aligned * 1e15:.4f}")
         print(f"slope_ua_{level} = {line.slope * 1e6:.2f}")
-    print(f"zero_phase_ps = {charge.worst([line.zero_phase for line, _, _ in nominal.values()]) * 1e12:.3f}")
-    print(f"aligned_charge_fc = {charge.worst([aligned for _, aligned, _ in nominal.values()]) * 1e15:.4f}")
-    print(f"fit_residual_fc = {max(line.residual for line, _, _ in nominal.values()) * 1e15:.4f}")
+    print(f"zero_phase_ps = {charge.worst([line.zero_phase for line, *_ in nominal.values()]) * 1e12:.3f}")
+    print(f"aligned_charge_fc = {charge.worst([aligned for _, aligned, *_ in nominal.values()]) * 1e15:.4f}")
+    print(f"fit_residual_fc = {max(line.residual for line, *_ in nominal.values()) * 1e15:.4f}")
 
     # mismatch seeds
     # A sample whose pump never reaches a steady charge a cycle (a side near collapse at a window end) has
@@ -323,13 +338,14 @@ def main():
         settled = settle(corner, includes, seed, window, effort)
         for level in LEVELS:
             try:
-                line, _, drift = measure(corner, includes, seed, level, window[level], settled[level], effort)
+                line, _, drift, stepped = measure(corner, includes, seed, level, window[level], settled[level], effort)
             except NoSteadyCharge as failure:
                 print(f"cp_charge: {failure}", file=sys.stderr)
                 unsteady += 1
                 continue
             spread[level].append(line.zero_phase)
             drifts.append(drift)
+            stepped_drifts.append(stepped)
     print(f"unsteady_cases = {unsteady}")
     for level in LEVELS:
         print(f"seed_zero_phase_rms_ps_{level} = {charge.rms(spread[level]) * 1e12:.3f}")
@@ -337,6 +353,7 @@ def main():
     print(f"seed_zero_phase_rms_ps = {charge.rms(every) * 1e12:.3f}")
     print(f"seed_zero_phase_worst_ps = {charge.worst(every) * 1e12:.3f}")
     print(f"settling_drift_fc = {charge.worst(drifts) * 1e15:.4f}")
+    print(f"stepped_drift_fc = {charge.worst(stepped_drifts) * 1e15:.4f}")
     print(f"seeds = {len(SEEDS)}")
     print(f"retries = {effort.retries}")
     print(f"extended = {effort.extended}")
