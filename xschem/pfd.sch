@@ -14,11 +14,13 @@ C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=dnb}
 C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 -190 0 0 {name=p8 lab=vss}
 
-T {up flip-flop (ref rising edge)} -60 -180 0 0 0.25 0.25 {}
+T {up flip-flop (ref rising edge)} -60 -330 0 0 0.25 0.25 {}
 
-T {4/4 fins: light load on the ref driver} -60 -110 0 0 0.15 0.15 {}
+T {4/4 fins: light load on the ref driver} -60 -250 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 0 0 0 0 {name=NP1 model=pmos_lvt l=20n nfin=4}
+T {NP1 4 fins: from 2, for the up/dn skew under mismatch} -60 -110 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 0 100 0 0 {name=N1 model=nmos_lvt l=20n nfin=4}
+T {N1 4 fins: as NP1, still a light load on ref} -60 -97 0 0 0.12 0.12 {}
 N 20 30 20 50 {lab=ref_n}
 N 20 50 20 70 {lab=ref_n}
 N 20 50 140 50 {lab=ref_n}
@@ -33,11 +35,15 @@ C {devices/lab_pin.sym} 20 130 0 1 {name=l5 sig_type=std_logic lab=vss}
 
 T {arm: 6 fins, set by the up/dn skew under mismatch
 (pfd_mc_tb, tt, schematic). up_n at the bottom
-holds the stack node while ref stays high} 140 -130 0 0 0.15 0.15 {}
+holds the stack node while ref stays high} 140 -250 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 200 0 0 0 {name=NP2 model=pmos_lvt l=20n nfin=6}
+T {NP2 6 fins: from 2, for the up/dn skew under mismatch} 140 -110 0 0 0.12 0.12 {}
 C {pmos_lvt.sym} 340 0 0 0 {name=NP3 model=pmos_lvt l=20n nfin=6}
+T {NP3 6 fins: as NP2, up_n holds arm_up high in the pulse} 140 -97 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 200 100 0 0 {name=N2 model=nmos_lvt l=20n nfin=6}
+T {N2 6 fins: as NP2, ref_n on top} 140 -84 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 200 180 0 0 {name=N3 model=nmos_lvt l=20n nfin=6}
+T {N3 6 fins: as NP2, up_n at the bottom holds the stack node} 140 -71 0 0 0.12 0.12 {}
 N 220 30 220 50 {lab=arm_up}
 N 220 50 220 70 {lab=arm_up}
 N 220 50 360 50 {lab=arm_up}
@@ -62,11 +68,15 @@ C {devices/lab_pin.sym} 220 180 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 210 0 1 {name=l16 sig_type=std_logic lab=vss}
 
 T {set: 6 fins as arm, clear_up on top
-because it arrives last in reset} 440 -110 0 0 0.15 0.15 {}
+because it arrives last in reset} 440 -250 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 500 0 0 0 {name=NP4 model=pmos_lvt l=20n nfin=6}
+T {NP4 6 fins: set and clear give 0.7 ps rms of the skew spread} 440 -110 0 0 0.12 0.12 {}
 C {pmos_lvt.sym} 640 0 0 0 {name=NP5 model=pmos_lvt l=20n nfin=6}
+T {NP5 6 fins: as NP4, arm_up pull-up} 440 -97 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 500 100 0 0 {name=N4 model=nmos_lvt l=20n nfin=6}
+T {N4 6 fins: as NP4, clear_up on top as it arrives last} 440 -84 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 500 180 0 0 {name=N5 model=nmos_lvt l=20n nfin=6}
+T {N5 6 fins: as NP4, arm_up at the bottom} 440 -71 0 0 0.12 0.12 {}
 N 520 30 520 50 {lab=set_up}
 N 520 50 520 70 {lab=set_up}
 N 520 50 660 50 {lab=set_up}
@@ -90,11 +100,15 @@ C {devices/lab_pin.sym} 520 180 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 210 0 1 {name=l26 sig_type=std_logic lab=vss}
 
 T {clear: 6 fins as arm, rst_dly at the
-bottom holds the stack node while waiting} 740 -110 0 0 0.15 0.15 {}
+bottom holds the stack node while waiting} 740 -250 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 800 0 0 0 {name=NP6 model=pmos_lvt l=20n nfin=6}
+T {NP6 6 fins: as NP4, set_up pull-up} 740 -110 0 0 0.12 0.12 {}
 C {pmos_lvt.sym} 940 0 0 0 {name=NP7 model=pmos_lvt l=20n nfin=6}
+T {NP7 6 fins: as NP4, rst_dly pull-up that ends the pulse} 740 -97 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 800 100 0 0 {name=N6 model=nmos_lvt l=20n nfin=6}
+T {N6 6 fins: as NP4, set_up on top} 740 -84 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 800 180 0 0 {name=N7 model=nmos_lvt l=20n nfin=6}
+T {N7 6 fins: as NP4, rst_dly at the bottom ties the stack low} 740 -71 0 0 0.12 0.12 {}
 N 820 30 820 50 {lab=clear_up}
 N 820 50 820 70 {lab=clear_up}
 N 820 50 960 50 {lab=clear_up}
@@ -119,11 +133,15 @@ C {devices/lab_pin.sym} 820 180 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 210 0 1 {name=l37 sig_type=std_logic lab=vss}
 
 T {up_n: 6/9 fins, the falling edge
-starts the pulse and drives 14 fins} 1040 -110 0 0 0.15 0.15 {}
+starts the pulse and drives 14 fins} 1040 -250 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 1100 0 0 0 {name=NP8 model=pmos_lvt l=20n nfin=6}
+T {NP8 6 fins: up_n rise ends the pulse, as the other gates} 1040 -110 0 0 0.12 0.12 {}
 C {pmos_lvt.sym} 1240 0 0 0 {name=NP9 model=pmos_lvt l=20n nfin=6}
+T {NP9 6 fins: as NP8, set_up pull-up} 1040 -97 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 1100 100 0 0 {name=N8 model=nmos_lvt l=20n nfin=9}
+T {N8 9 fins: two in series pull the up_n fall into 14 fins} 1040 -84 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 1100 180 0 0 {name=N9 model=nmos_lvt l=20n nfin=9}
+T {N9 9 fins: as N8, the gate adds 0.3 ps rms of skew spread} 1040 -71 0 0 0.12 0.12 {}
 N 1120 30 1120 50 {lab=up_n}
 N 1120 50 1120 70 {lab=up_n}
 N 1120 50 1260 50 {lab=up_n}
@@ -147,12 +165,15 @@ C {devices/lab_pin.sym} 1120 100 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 180 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 210 0 1 {name=l48 sig_type=std_logic lab=vss}
 
-T {up drivers} 1360 -180 0 0 0.25 0.25 {}
+T {up drivers} 1360 -330 0 0 0.25 0.25 {}
 
 T {8/6 fins: drives 52 fins and,
-through the pass gate, the up line} 1340 -110 0 0 0.15 0.15 {}
+through the pass gate, the up line} 1340 -250 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 1400 0 0 0 {name=NP10 model=pmos_lvt l=20n nfin=8}
+T {NP10 8 fins: from 6 for the skew under
+mismatch, drives 52 fins and the pass gate} 1340 -110 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 1400 100 0 0 {name=N10 model=nmos_lvt l=20n nfin=6}
+T {N10 6 fins: from 4, as NP10} 1340 -84 0 0 0.12 0.12 {}
 N 1420 30 1420 50 {lab=up_pre}
 N 1420 50 1420 70 {lab=up_pre}
 N 1420 50 1500 50 {lab=up_pre}
@@ -169,9 +190,13 @@ C {devices/lab_pin.sym} 1420 130 0 1 {name=l53 sig_type=std_logic lab=vss}
 T {30/22 fins: P up from 28 so the up
 switches close with the dn switches,
 closing skew -0.5 ps at tt, -1.1 ps
-at ss_hot (pfd_cp_tb, schematic)} 1520 -130 0 0 0.15 0.15 {}
+at ss_hot (pfd_cp_tb, schematic)} 1520 -250 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 1560 0 0 0 {name=NP11 model=pmos_lvt l=20n nfin=30}
+T {NP11 30 fins: from 28, so the up switches
+close with the dn switches (pfd_cp_tb)} 1520 -110 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 1560 100 0 0 {name=N11 model=nmos_lvt l=20n nfin=22}
+T {N11 22 fins: sets the upb fall, 14 with a
+36-fin NP11 left ss_hot at -1.9 ps} 1520 -84 0 0 0.12 0.12 {}
 N 1580 30 1580 50 {lab=upb}
 N 1580 50 1580 70 {lab=upb}
 N 1580 50 1620 50 {lab=upb}
@@ -186,9 +211,12 @@ C {devices/lab_pin.sym} 1580 130 0 1 {name=l58 sig_type=std_logic lab=vss}
 
 T {pass gate N 7, P 8 fins: its delay
 stands in for the upb inverter
-(pfd_tb, all corners, schematic)} 1700 -130 0 0 0.15 0.15 {}
+(pfd_tb, all corners, schematic)} 1700 -250 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 1720 0 0 0 {name=NP12 model=pmos_lvt l=20n nfin=8}
+T {NP12 8 fins: from 6, its delay tracks
+the upb inverter} 1700 -110 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 1840 0 0 0 {name=N12 model=nmos_lvt l=20n nfin=7}
+T {N12 7 fins: from 5, as NP12} 1700 -84 0 0 0.12 0.12 {}
 N 1740 -30 1740 -50 {lab=up_pre}
 N 1740 -50 1860 -50 {lab=up_pre}
 N 1860 -50 1860 -30 {lab=up_pre}
@@ -207,9 +235,13 @@ T {reset gate and delay} 740 250 0 0 0.25 0.25 {}
 T {1/2 fins: reset is taken from the outputs,
 so it starts only once up and dn are both high} 740 300 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 800 400 0 0 {name=NP41 model=pmos_lvt l=20n nfin=1}
+T {NP41 1 fin: least load on up, its delay counts in the reset pulse} 1420 320 0 0 0.12 0.12 {}
 C {pmos_lvt.sym} 940 400 0 0 {name=NP42 model=pmos_lvt l=20n nfin=1}
+T {NP42 1 fin: as NP41, on dn} 1420 333 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 800 500 0 0 {name=N41 model=nmos_lvt l=20n nfin=2}
+T {N41 2 fins: two in series pull rst_n low, up on top} 1420 346 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 800 580 0 0 {name=N42 model=nmos_lvt l=20n nfin=2}
+T {N42 2 fins: as N41, dn at the bottom} 1420 359 0 0 0.12 0.12 {}
 N 820 430 820 450 {lab=rst_n}
 N 820 450 820 470 {lab=rst_n}
 N 820 450 960 450 {lab=rst_n}
@@ -233,10 +265,12 @@ C {devices/lab_pin.sym} 820 580 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 610 0 1 {name=l74 sig_type=std_logic lab=vss}
 
 T {two 1-fin inverters into the clear gates:
-reset pulse 56 ps at ff_cold against the
-50 ps floor (pfd_tb, schematic)} 1060 290 0 0 0.15 0.15 {}
+reset pulse 55.9 ps at ff_cold against the
+50 ps floor (pfd_cp_tb, schematic)} 1060 290 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 1100 400 0 0 {name=NP43 model=pmos_lvt l=20n nfin=1}
+T {NP43 1 fin: first delay stage, slow for the reset pulse} 1420 385 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 1100 500 0 0 {name=N43 model=nmos_lvt l=20n nfin=1}
+T {N43 1 fin: as NP43} 1420 398 0 0 0.12 0.12 {}
 N 1120 430 1120 450 {lab=rst_mid}
 N 1120 450 1120 470 {lab=rst_mid}
 N 1120 450 1200 450 {lab=rst_mid}
@@ -249,7 +283,10 @@ C {devices/lab_pin.sym} 1120 400 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 500 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 530 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {pmos_lvt.sym} 1260 400 0 0 {name=NP44 model=pmos_lvt l=20n nfin=1}
+T {NP44 1 fin: rst_dly into 24 fins of clear gates, a 4-fin
+driver cut the ff_cold reset pulse to 49 ps (trial netlist)} 1420 411 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 1260 500 0 0 {name=N44 model=nmos_lvt l=20n nfin=1}
+T {N44 1 fin: as NP44} 1420 437 0 0 0.12 0.12 {}
 N 1280 430 1280 450 {lab=rst_dly}
 N 1280 450 1280 470 {lab=rst_dly}
 N 1280 450 1320 450 {lab=rst_dly}
@@ -266,7 +303,9 @@ C {devices/lab_pin.sym} 1280 530 0 1 {name=l85 sig_type=std_logic lab=vss}
 T {dn flip-flop (fb rising edge), sized as the up side} -60 620 0 0 0.25 0.25 {}
 
 C {pmos_lvt.sym} 0 800 0 0 {name=NP21 model=pmos_lvt l=20n nfin=4}
+T {NP21 4 fins: as NP1, the skew under mismatch} -60 1040 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 0 900 0 0 {name=N21 model=nmos_lvt l=20n nfin=4}
+T {N21 4 fins: as NP21, still a light load on fb} -60 1053 0 0 0.12 0.12 {}
 N 20 830 20 850 {lab=fb_n}
 N 20 850 20 870 {lab=fb_n}
 N 20 850 140 850 {lab=fb_n}
@@ -280,9 +319,13 @@ C {devices/lab_pin.sym} 20 900 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l90 sig_type=std_logic lab=vss}
 
 C {pmos_lvt.sym} 200 800 0 0 {name=NP22 model=pmos_lvt l=20n nfin=6}
+T {NP22 6 fins: as NP2, the skew under mismatch} 140 1040 0 0 0.12 0.12 {}
 C {pmos_lvt.sym} 340 800 0 0 {name=NP23 model=pmos_lvt l=20n nfin=6}
+T {NP23 6 fins: as NP22, dn_n holds arm_dn high in the pulse} 140 1053 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 200 900 0 0 {name=N22 model=nmos_lvt l=20n nfin=6}
+T {N22 6 fins: as NP22, fb_n on top} 140 1066 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 200 980 0 0 {name=N23 model=nmos_lvt l=20n nfin=6}
+T {N23 6 fins: as NP22, dn_n at the bottom holds the stack node} 140 1079 0 0 0.12 0.12 {}
 N 220 830 220 850 {lab=arm_dn}
 N 220 850 220 870 {lab=arm_dn}
 N 220 850 360 850 {lab=arm_dn}
@@ -307,9 +350,13 @@ C {devices/lab_pin.sym} 220 980 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 1010 0 1 {name=l101 sig_type=std_logic lab=vss}
 
 C {pmos_lvt.sym} 500 800 0 0 {name=NP24 model=pmos_lvt l=20n nfin=6}
+T {NP24 6 fins: as NP4, the skew spread of set and clear} 440 1040 0 0 0.12 0.12 {}
 C {pmos_lvt.sym} 640 800 0 0 {name=NP25 model=pmos_lvt l=20n nfin=6}
+T {NP25 6 fins: as NP24, arm_dn pull-up} 440 1053 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 500 900 0 0 {name=N24 model=nmos_lvt l=20n nfin=6}
+T {N24 6 fins: as NP24, clear_dn on top as it arrives last} 440 1066 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 500 980 0 0 {name=N25 model=nmos_lvt l=20n nfin=6}
+T {N25 6 fins: as NP24, arm_dn at the bottom} 440 1079 0 0 0.12 0.12 {}
 N 520 830 520 850 {lab=set_dn}
 N 520 850 520 870 {lab=set_dn}
 N 520 850 660 850 {lab=set_dn}
@@ -333,9 +380,13 @@ C {devices/lab_pin.sym} 520 980 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 1010 0 1 {name=l111 sig_type=std_logic lab=vss}
 
 C {pmos_lvt.sym} 800 800 0 0 {name=NP26 model=pmos_lvt l=20n nfin=6}
+T {NP26 6 fins: as NP24, set_dn pull-up} 740 1040 0 0 0.12 0.12 {}
 C {pmos_lvt.sym} 940 800 0 0 {name=NP27 model=pmos_lvt l=20n nfin=6}
+T {NP27 6 fins: as NP24, rst_dly pull-up that ends the pulse} 740 1053 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 800 900 0 0 {name=N26 model=nmos_lvt l=20n nfin=6}
+T {N26 6 fins: as NP24, set_dn on top} 740 1066 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 800 980 0 0 {name=N27 model=nmos_lvt l=20n nfin=6}
+T {N27 6 fins: as NP24, rst_dly at the bottom ties the stack low} 740 1079 0 0 0.12 0.12 {}
 N 820 830 820 850 {lab=clear_dn}
 N 820 850 820 870 {lab=clear_dn}
 N 820 850 960 850 {lab=clear_dn}
@@ -360,9 +411,13 @@ C {devices/lab_pin.sym} 820 980 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 1010 0 1 {name=l122 sig_type=std_logic lab=vss}
 
 C {pmos_lvt.sym} 1100 800 0 0 {name=NP28 model=pmos_lvt l=20n nfin=6}
+T {NP28 6 fins: as NP8, dn_n rise ends the pulse} 1040 1040 0 0 0.12 0.12 {}
 C {pmos_lvt.sym} 1240 800 0 0 {name=NP29 model=pmos_lvt l=20n nfin=6}
+T {NP29 6 fins: as NP28, set_dn pull-up} 1040 1053 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 1100 900 0 0 {name=N28 model=nmos_lvt l=20n nfin=9}
+T {N28 9 fins: two in series pull the dn_n fall into 17 fins} 1040 1066 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 1100 980 0 0 {name=N29 model=nmos_lvt l=20n nfin=9}
+T {N29 9 fins: as N28} 1040 1079 0 0 0.12 0.12 {}
 N 1120 830 1120 850 {lab=dn_n}
 N 1120 850 1120 870 {lab=dn_n}
 N 1120 850 1260 850 {lab=dn_n}
@@ -393,7 +448,11 @@ dn switches through the pass gate and rose 3 ps
 after upb fell with 8 (pfd_cp_tb, tt, schematic)} 1340 670 0 0 0.15 0.15 {}
 
 C {pmos_lvt.sym} 1400 800 0 0 {name=NP30 model=pmos_lvt l=20n nfin=11}
+T {NP30 11 fins: from 8, so dn rises as upb
+falls (3 ps late with 8, pfd_cp_tb, tt)} 1340 1040 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 1400 900 0 0 {name=N30 model=nmos_lvt l=20n nfin=6}
+T {N30 6 fins: as N10, 4 fins moved
+the dn fall by 7 ps} 1340 1066 0 0 0.12 0.12 {}
 N 1420 830 1420 850 {lab=dn_pre}
 N 1420 850 1420 870 {lab=dn_pre}
 N 1420 850 1500 850 {lab=dn_pre}
@@ -410,7 +469,10 @@ C {devices/lab_pin.sym} 1420 930 0 1 {name=l138 sig_type=std_logic lab=vss}
 T {28/22 fins as before: dnb drives
 only the hold and the dummy gate} 1520 960 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 1560 800 0 0 {name=NP31 model=pmos_lvt l=20n nfin=28}
+T {NP31 28 fins: from 20 with the drivers,
+dnb drives only the hold and dummy gate} 1520 1040 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 1560 900 0 0 {name=N31 model=nmos_lvt l=20n nfin=22}
+T {N31 22 fins: as N11} 1520 1066 0 0 0.12 0.12 {}
 N 1580 830 1580 850 {lab=dnb}
 N 1580 850 1580 870 {lab=dnb}
 N 1580 850 1620 850 {lab=dnb}
@@ -424,7 +486,10 @@ C {devices/lab_pin.sym} 1580 900 0 1 {name=l142 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1580 930 0 1 {name=l143 sig_type=std_logic lab=vss}
 
 C {pmos_lvt.sym} 1720 800 0 0 {name=NP32 model=pmos_lvt l=20n nfin=8}
+T {NP32 8 fins: as NP12, its delay tracks
+the dnb inverter, dn drives the dn switches} 1700 1040 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 1840 800 0 0 {name=N32 model=nmos_lvt l=20n nfin=7}
+T {N32 7 fins: as N12} 1700 1066 0 0 0.12 0.12 {}
 N 1740 770 1740 750 {lab=dn_pre}
 N 1740 750 1860 750 {lab=dn_pre}
 N 1860 750 1860 770 {lab=dn_pre}
