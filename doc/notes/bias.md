@@ -27,7 +27,7 @@ The amplifier, per output:
 | Nua, Nub, Rmua, Rmub | 256 fins, 33 kohm x kr | mirror, about 2.5 nUt of degeneration, about 0.5 mV rms of offset |
 | Ncu | 12 fins | second stage, sized so that nu sits at mu's level at balance |
 | NPlu, Rlu | 8 fins, 22 kohm x kr | second-stage load of one core unit, degenerated as the tail |
-| Ccu, Rzu | 1 pF x kc, 40 kohm x kr | Miller compensation with its zero in the left half plane |
+| Ccu, Rzu | 1 pF x kc, 80 kohm x kr | Miller compensation with its zero in the left half plane |
 
 The ifloor devices carry the same names with f in place of u (NPfa, NPfb, NPft, Nfa, Nfb, Ncf, NPlf, Ccf, Rzf), and the pass device NPf has 32 fins. Nfoot is shared by the two second stages.
 
@@ -99,13 +99,15 @@ Every figure below is from the schematic netlist (xschem/bias.sch and xschem/lpf
 
 | Corner | vtap at 00 (V) | vmid error (mV) | vlow (V) | vhigh (V) | vhigh - vmid, vmid - vlow (mV) | Supply (uA) | Disabled (nA) | Start-up iunit, vtap (ns) | iunit glitch at a code change (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.44506 | +0.056 | 0.40507 | 0.48504 | 39.98, 39.99 | 81.4 | 305 | 65, 58 | 1.5 |
-| ss_cold | 0.42278 | -4.723 | 0.38479 | 0.46076 | 37.98, 37.99 | 52.5 | 80 | 81, 124 | 1.1 |
-| ss_hot | 0.42254 | -4.958 | 0.38456 | 0.46051 | 37.97, 37.99 | 90.2 | 2948 | 98, 92 | 1.4 |
-| ff_cold | 0.46736 | +4.858 | 0.42537 | 0.50935 | 41.99, 41.99 | 83.4 | 107 | 42, 60 | 1.6 |
-| ff_hot | 0.46742 | +4.919 | 0.42542 | 0.50941 | 41.99, 42.00 | 137.2 | 4418 | 64, 77 | 1.6 |
+| tt | 0.44506 | +0.056 | 0.40507 | 0.48504 | 39.98, 39.99 | 81.4 | 281 | 109, 62 | 2.1 |
+| ss_cold | 0.42278 | -4.723 | 0.38479 | 0.46076 | 37.98, 37.99 | 52.5 | 81 | 106, 124 | 1.9 |
+| ss_hot | 0.42254 | -4.957 | 0.38456 | 0.46051 | 37.97, 37.99 | 90.2 | 2720 | 183, 50 | 2.0 |
+| ff_cold | 0.46736 | +4.858 | 0.42537 | 0.50935 | 41.99, 41.99 | 83.4 | 109 | 41, 61 | 2.2 |
+| ff_hot | 0.46742 | +4.918 | 0.42542 | 0.50941 | 41.99, 42.00 | 137.2 | 4306 | 123, 33 | 2.2 |
 
 The vmid error is vtap at code 00 minus vc_mid, and the limit is 5 mV. Code 11 gives the same within 0.005 mV (worst +4.923 mV at ff_hot). The margin is about 0.04 mV at ss_hot and 0.08 mV at ff_hot, so any change to the buffer or the string must be checked at all five corners. iunit changes by under 0.002% between codes once settled. The glitch is read through a 0.5 ns low-pass (see the design failures). It is a spike of under 1 ns at the edge and a dip of about 0.5% some 6 ns later.
+
+These figures are with Rzu and Rzf at 80 kohm (see the design failures). Against the 40 kohm cell, every DC figure is the same within 0.001 mV or the last digit shown, while the iunit start-up after en went from 65, 81, 98, 42 and 64 ns to those in the table and the glitch from 1.1 to 1.6% to 1.9 to 2.2%.
 
 The disabled current in the table is not settled. With en low for 3 us, a development deck of the same loads read 115 nA at tt, 7 nA at ss_cold, 1.31 uA at ss_hot, 13 nA at ff_cold and 2.39 uA at ff_hot after 2.5 us, against 58 nA, 1.4 nA, 1.77 uA, 3.5 nA and 3.26 uA for the cell before this change in the same deck.
 
@@ -159,13 +161,13 @@ The resistance of the whole path from vctrl through the switch and the buffer to
 
 | Corner | iunit rms, worst (%) | ifloor rms, worst (%) | Step error, worst (mV) | (% of the step) | Buffer offset, worst (mV) |
 |---|---|---|---|---|---|
-| tt | 0.79, 1.89 | 0.94, 1.79 | 0.58 | 1.4 | 47 |
-| ss_cold | 0.69, 1.65 | 0.88, 1.89 | 10.7 | 28 | 47 |
-| ss_hot | 1.13, 2.43 | 1.28, 2.08 | 0.33 | 0.9 | 44 |
+| tt | 0.79, 1.89 | 0.94, 1.79 | 0.57 | 1.4 | 47 |
+| ss_cold | 0.69, 1.65 | 0.88, 1.89 | 11.0 | 29 | 47 |
+| ss_hot | 1.13, 2.43 | 1.28, 2.08 | 0.34 | 0.9 | 44 |
 | ff_cold | 0.70, 1.64 | 0.88, 1.83 | 1.61 | 3.8 | 48 |
 | ff_hot | 1.29, 3.33 | 1.39, 2.04 | 0.24 | 0.6 | 45 |
 
-The large step errors all come from cell 2, whose buffer offset is 45 to 48 mV. At ss_cold its vtap at code 01 lies 10.7 mV above the string's step (see the open items). The iunit and ifloor figures of that cell are within 2.1%.
+The large step errors all come from cell 2, whose buffer offset is 45 to 48 mV. At ss_cold its vtap at code 01 lies 11.0 mV above the string's step (see the open items). With Rzu and Rzf at 40 kohm the same run gave 10.7 mV there and 0.58 and 0.33 mV at tt and ss_hot, and every other figure of the table was the same. The iunit and ifloor figures of that cell are within 2.1%.
 
 The same loads were also run over sixteen fixed seeds, one development deck a seed (`.option seed=K` ahead of the corner header, K = 1 to 16, mmon=1 on the bias cell, en with the supply, read at 1.1 to 1.2 us):
 
@@ -179,13 +181,41 @@ The same loads were also run over sixteen fixed seeds, one development deck a se
 
 The hot corners are worst because the first stage's gain falls to about 10 there, and the second stage's current mismatch, divided by that gain, adds to the pair's offset.
 
+### Start-up after the supply ramp with mismatch (bias_start_mc_tb)
+
+`benches/blocks/bias_start_mc_tb.sp` powers up sixteen cells with mmon=1 the way the lock bench's settling run powers up the bias, pump and filter. They share one deck, so they are sixteen independent draws under the header's seed (`.option seed=1`), not a loop over seeds. Cell 2 appears to be the same draw as cell 2 of bias_mc_tb, since its buffer again sits about 47 mV above its string. Every cell has its own loads and sources, so no cell can help another start:
+
+| Item | In the deck |
+|---|---|
+| Supply | its own PWL source, 0 to VDD in 100 ns, as the lock bench's settling run |
+| en | a static driver at VDD behind 1 kohm with 2 fF, high before the supply rises, as the code drivers of that run |
+| tap0, tap1 | low through 1 kohm with 2 fF (code 00) |
+| iunit load | a copy of the pump's input: the 2-fin switch, the 128-fin diode over 60 kohm x kr, 0.5 pF x kc, and the gates of the six trim legs, the cascode amplifier's reference device and the two replica tails, each over its own source resistor with its drain at VDD |
+| ifloor load | the regulator's floor input: the 2-fin diode, the 30-fin tail gate and the 4-fin pull-down, off |
+| vtap load | the lpf cell with the precharge open and vctrl held at vc_mid |
+
+The deck runs 3 us at a 0.5 ns maximum step with the trapezoidal rule, and reads iunit through the same 0.5 ns low-pass as bias_tb. The final value is the mean over 2.8 to 3.0 us. The start-up time is the last upward crossing of 90% of that value, counted from the start of the supply ramp, because the lock bench's settling run lasts 2 us from there. The deck also gives the last time iunit is more than 1% from its final value. A cell whose final value is more than 10% from vmid/Rp of its own string, or moved by more than 0.1% from the 200 ns before, has not settled. It is counted at the run's length (3000 ns) and the deck fails, as it does when any cell crosses 90% after 2 us.
+
+Figures with Rzu and Rzf at 80 kohm (`make block BENCH=bias_start_mc_tb`, schematic):
+
+| Corner | 90% of iunit, worst (ns) | Worst cell | 90%, median (ns) | Within 1%, worst (ns) | Cells past the ramp's end |
+|---|---|---|---|---|---|
+| tt | 409 | 2 | 77 | 569 | 3 (209, 248, 409 ns) |
+| ss_cold | 648 | 2 | 83 | 882 | 1 |
+| ss_hot | 74 | 5 | 72 | 414 | 0 |
+| ff_cold | 442 | 2 | 81 | 586 | 2 (326, 442 ns) |
+| ff_hot | 73 | 5 | 71 | 299 | 0 |
+
+Most cells reach 90% while the supply is still rising, since iunit follows vmid and the core is up well before the ramp ends. In the waveforms of the 40 kohm cell at ss_cold, vnb and vpb of cells 1, 2 and 16 had reached their final values by 100 ns. The late cells are set by the iunit regulator settling from the ramp, not by the core. Every cell is within 1% of its final value by 882 ns, against the 2 us of the settling run.
+
 ## Open items
 
-- The buffer offset with mismatch reaches 47 mV in one of the sixteen cells of bias_mc_tb (cell 2 at every corner), almost all of it from the first stage's pair and mirror. At ss_cold that cell's vtap misses the vlow step by 10.7 mV (28%), and at ff_cold by 1.6 mV. The offset moves all three taps together in the other cells, so the gain measurement holds there, but the search point and the start of tracking move with it. A larger first stage would need NPo and the string to be retuned for the corner spread again.
+- The buffer offset with mismatch reaches 47 mV in one of the sixteen cells of bias_mc_tb (cell 2 at every corner), almost all of it from the first stage's pair and mirror. At ss_cold that cell's vtap misses the vlow step by 11.0 mV (29%), and at ff_cold by 1.6 mV. The offset moves all three taps together in the other cells, so the gain measurement holds there, but the search point and the start of tracking move with it. A larger first stage would need NPo and the string to be retuned for the corner spread again.
 - The disabled current read by bias_tb is not settled (see the results). Settled, it is higher than before at tt and the cold corners (115 nA at tt) and lower at the hot corners, where it is largest (2.39 uA at ff_hot).
 - The nominal vmid error has about 0.04 mV of margin at ss_hot and 0.08 mV at ff_hot.
 - The amplifier's offset is the whole iunit error. Its rms over sixteen cells is 1.13 to 1.29% at the hot corners in bias_mc_tb (0.85 to 1.14% over the sixteen seeds). That is within the bias share of the pump's 3.3% budget, but not far under 1%.
 - The cell has 49 transistors, five more than before.
+- The start-up of the iunit regulator depends on the supply ramp. Cell 2 of bias_start_mc_tb takes 648 ns at ss_cold with Rzu at 80 kohm, and its 40 kohm limit cycle appeared after a 100 ns ramp but not after a 20 ns one. Ramps other than 20 and 100 ns and other draws than these sixteen have not been run, so the margin to the settling run's 2 us rests on one slow cell.
 
 ## Design failures
 
@@ -194,6 +224,7 @@ The hot corners are worst because the first stage's gain falls to about 10 there
 - A single-stage amplifier driving the pass gate put iunit 5.2% high at ss_hot and 6.7% at ff_hot (development deck, no mismatch). Its gain was 15 to 30, and the pass gate sat up to 0.23 V above the mirror's diode at the hot corners. The second stage fixed it.
 - With the second stage's tail and load as plain mirrors of vpb (4 and 2 fins), their current mismatch moved nu by tens of millivolts, and over sixteen seeds at tt iunit came out 1.24% rms and ifloor 3.3% (part of it from the oscillation below). Degenerating both by ln 4, as N2 is, cuts their current spread from about 50% to about 10% rms.
 - With Ncu degenerated (33 kohm) its transconductance fell to about 1/45 kohm, the 20 to 30 kohm nulling resistor left the Miller zero in the right half plane, and the loop oscillated at about 6 MHz in several seeds. Ncu without degeneration, at 12 fins so that nu sits at mu's level, fixed it. With Rzu at 20 kohm, cell 2 of bias_mc_tb still fell into a 1.5 MHz limit cycle at ss_cold and ff_cold (iunit 23% and 50% off), most likely because its second stage ran at a low current in that draw and 1/gm of Ncu came near 20 kohm x kr. 40 kohm fixed it.
+- With Rzu and Rzf at 40 kohm, cell 2 of bias_start_mc_tb never settled at ss_cold or ff_cold. Its iunit regulator fell into a relaxation cycle of about 1.6 MHz, iunit swinging from 0.26 to 2.9 uA at ss_cold (0.68 to 4.0 uA at ff_cold in a two-cell copy of the deck), and it was still swinging at 6 us in a longer copy. The waveforms show the core settled by 100 ns and the cycle wholly in the regulator. nu slams between 18 and 248 mV, and at each snap the step of nu passes through Ccu onto gu, so NPu overshoots, su lands 50 to 90 mV on the far side of vref and the first stage saturates again. The same cell settled after a 20 ns ramp of supply and en (the bias_mc_tb power-up), so a stable operating point and the cycle coexist and the 100 ns ramp picks the cycle. en ramping with the supply did not change it, nor did bias_tb's lighter iunit load, nor Ccu and Ccf at 2 pF. Rzu and Rzf at 80 kohm cured it, and cell 2 started in 648 ns at ss_cold and 442 ns at ff_cold. With 40 kohm the other corners gave a worst of 481 ns at tt (cell 2), 72 ns at ss_hot and 69 ns at ff_hot, with medians of 192, 71 and 67 ns, and eleven cells at tt reached 90% only after the ramp, against three with 80 kohm, so those late crossings came from the regulator as well. These trial figures come from bias_start_mc_tb at every corner and from two-cell development copies of it at ss_cold and ff_cold (schematic).
 - In one mismatch sample a 1-fin NPcb moved vcas far enough to leave NPv in triode, and vr fell to 0.335 V. NPcb got 4 fins, which helped but did not cure it. (Earlier V-to-I.)
 - With Ncu's source on vss, the disabled current was 51 uA at ss_cold. nu floated high with the first stage off, so Ncu stayed on against NP4. Nfoot opens the second stages with en low.
 - With the pairs' gates straight on vhigh, the tap change kicked vhigh by 45 mV, which then recovered through 85 kohm and the gates' capacitance, and iunit dipped by 2% for about 50 ns. Rref isolates the gates. A 0.5 pF capacitor on vref as well cut the kick further but slowed start-up to 420 ns at tt, and was dropped.
@@ -207,7 +238,7 @@ The hot corners are worst because the first stage's gain falls to about 10 there
 
 ## Not run
 
-- bias_tb, bias_pin_tb, bias_drive_tb, bias_mc_tb and precharge_tb ran at all five corners on the schematic.
+- bias_tb, bias_mc_tb and bias_start_mc_tb ran at all five corners on the schematic with Rzu and Rzf at 80 kohm. bias_pin_tb, bias_drive_tb and precharge_tb ran at all five corners with 40 kohm and were not rerun. Their DC figures do not depend on the nulling resistors, but the iunit and ifloor deviations of precharge_tb may have moved, as the bias_tb glitch did.
 - The cell has not been run in the whole loop with the regulated sources, and the lock bench's preset of the bias nodes has not been rerun.
 - Noise of vtap and iunit was not simulated, and neither was the amplifiers' response to supply noise beyond a 10 mV step.
-- No phase margin of the two regulators was measured. A single voltage injection at the pair gate (development deck at tt, operating point from nodesets of a settled run) gave 56.6 dB of loop gain at DC and a crossing at 17 MHz with 135 degrees of phase left, but the pair's gate capacitance loads that injection near and above the crossing, so the figure is only a guide. The stability rests on 10 mV supply steps at every corner (development deck) and on the sixteen seeds and sixteen cells, none of which rang.
+- No phase margin of the two regulators was measured. A single voltage injection at the pair gate (development deck at tt with Rzu at 40 kohm, operating point from nodesets of a settled run) gave 56.6 dB of loop gain at DC and a crossing at 17 MHz with 135 degrees of phase left, but the pair's gate capacitance loads that injection near and above the crossing, so the figure is only a guide. The stability rests on 10 mV supply steps at every corner (development deck) and on the sixteen seeds and the sixteen cells of bias_mc_tb and bias_start_mc_tb. With 40 kohm one cell of bias_start_mc_tb fell into a limit cycle (see the design failures).
