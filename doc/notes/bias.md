@@ -241,4 +241,4 @@ Most cells reach 90% while the supply is still rising, since iunit follows vmid 
 - bias_tb, bias_mc_tb and bias_start_mc_tb ran at all five corners on the schematic with Rzu and Rzf at 80 kohm. bias_pin_tb, bias_drive_tb and precharge_tb ran at all five corners with 40 kohm and were not rerun. Their DC figures do not depend on the nulling resistors, but the iunit and ifloor deviations of precharge_tb may have moved, as the bias_tb glitch did.
 - The cell has not been run in the whole loop with the regulated sources, and the lock bench's preset of the bias nodes has not been rerun.
 - Noise of vtap and iunit was not simulated, and neither was the amplifiers' response to supply noise beyond a 10 mV step.
-- No phase margin of the two regulators was measured. A single voltage injection at the pair gate (development deck at tt with Rzu at 40 kohm, operating point from nodesets of a settled run) gave 56.6 dB of loop gain at DC and a crossing at 17 MHz with 135 degrees of phase left, but the pair's gate capacitance loads that injection near and above the crossing, so the figure is only a guide. The stability rests on 10 mV supply steps at every corner (development deck) and on the sixteen seeds and the sixteen cells of bias_mc_tb and bias_start_mc_tb. With 40 kohm one cell of bias_start_mc_tb fell into a limit cycle (see the design failures).
+- No phase margin of the two regulators was measured. A single voltage injection at the pair gate (development deck at tt with Rzu at 40 kohm, operating point from nodesets of a settled run) gave 56.6 dB of loop gain at DC and a crossing at 17 MHz with 135 degrees of phase left, but the pair's gate capacitance loads that injection near and above the crossing, so the figure is only a guide. The stability rests on 10 mV supply steps at every corner (development deck, 40 kohm, not rerun with 80 kohm) and on the sixteen seeds and the sixteen cells of bias_mc_tb and bias_start_mc_tb. With 40 kohm one cell of bias_start_mc_tb fell into a limit cycle (see the design failures).
