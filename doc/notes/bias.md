@@ -145,11 +145,11 @@ iunit does not move while the buffer is held at either end (under 0.001%).
 
 | Corner | vctrl residual (mV) | vz residual (mV) | iunit (%) | ifloor (%) |
 |---|---|---|---|---|
-| tt | 0.027 | 0.22 | 0.57 | 0.34 |
-| ss_cold | 0.21 | 1.31 | 0.82 | 0.53 |
-| ss_hot | 0.19 | 1.25 | 0.43 | 0.25 |
-| ff_cold | 0.002 | 0.022 | 0.57 | 0.36 |
-| ff_hot | 0.007 | 0.027 | 0.29 | 0.17 |
+| tt | 0.027 | 0.22 | 0.83 | 0.56 |
+| ss_cold | 0.21 | 1.31 | 1.42 | 0.86 |
+| ss_hot | 0.19 | 1.25 | 0.71 | 0.50 |
+| ff_cold | 0.002 | 0.022 | 0.84 | 0.52 |
+| ff_hot | 0.007 | 0.027 | 0.41 | 0.25 |
 
 The slowest case is the restart from 0.60 V down to vlow at ss_cold (the case line of the run names it). The buffer's sink current is the limit early in the slew, and the R1 C1 time constant of 84 ns at ss_cold sets the tail. vctrl itself is within 0.21 mV because the switch holds it on the tap while C1 catches up through R1.
 
@@ -238,7 +238,7 @@ Most cells reach 90% while the supply is still rising, since iunit follows vmid 
 
 ## Not run
 
-- bias_tb, bias_mc_tb and bias_start_mc_tb ran at all five corners on the schematic with Rzu and Rzf at 80 kohm. bias_pin_tb, bias_drive_tb and precharge_tb ran at all five corners with 40 kohm and were not rerun. Their DC figures do not depend on the nulling resistors, but the iunit and ifloor deviations of precharge_tb may have moved, as the bias_tb glitch did.
+- Every block deck of the cell (bias_tb, bias_mc_tb, bias_start_mc_tb, bias_pin_tb, bias_drive_tb and precharge_tb) ran at all five corners on the schematic with Rzu and Rzf at 80 kohm. The pin and drive figures came out as with 40 kohm, while the iunit and ifloor deviations of precharge_tb grew from 0.29 to 0.82% and 0.17 to 0.53% to the figures in the table above, all with no limit of their own.
 - The cell has not been run in the whole loop with the regulated sources, and the lock bench's preset of the bias nodes has not been rerun.
 - Noise of vtap and iunit was not simulated, and neither was the amplifiers' response to supply noise beyond a 10 mV step.
 - No phase margin of the two regulators was measured. A single voltage injection at the pair gate (development deck at tt with Rzu at 40 kohm, operating point from nodesets of a settled run) gave 56.6 dB of loop gain at DC and a crossing at 17 MHz with 135 degrees of phase left, but the pair's gate capacitance loads that injection near and above the crossing, so the figure is only a guide. The stability rests on 10 mV supply steps at every corner (development deck, 40 kohm, not rerun with 80 kohm) and on the sixteen seeds and the sixteen cells of bias_mc_tb and bias_start_mc_tb. With 40 kohm one cell of bias_start_mc_tb fell into a limit cycle (see the design failures).
