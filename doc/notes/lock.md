@@ -16,6 +16,8 @@ ngspice cannot find the loop's DC operating point. The ring and the PFD latches 
 
 With `uic`, ngspice takes 0 V as the start of every capacitor whose node has no preset, the supply included, so vdd and the code pins are preset as well. ngspice cannot preset the internal nodes of the compiled device model, and the dividers stay in reset for the first 20 ns while the cells settle from that.
 
+That settling is not finished when the phase step arrives. A development run of the bench's own deck at tt (40 cycles, with gp, gn, rep_a, rep_b and iunit recorded, schematic) showed the kick of the internal nodes at the first time point: rep_a fell from its preset 463 mV to 19 mV and came back within 2 ns, but the pump's gp was left 27 mV low and gn 19 mV high, and the iunit pin rose from 259 to 324 mV. gp and gn came back within 1 mV only after about 80 ns, while the reference's first edge is at 22 ns and the loop settles at about 130 ns. The charge bench, which starts the same way, read its pump about 45% strong for that time (charge notes), so the first cycles of the step response run with too much pump current and the settling time printed here is shorter than that of a settled pump. The static offset, the settled vctrl and the power come from the last 50 cycles and are not affected. An operating point with every outer node held by `.ic` (no `uic`) would start the internal nodes right, but it failed at tt with 'source stepping failed' and 'timestep too small' at the transient operating point. Holding the dividers in reset until the pump has recovered costs about 3 CPU seconds a nanosecond of loop time at tt, so it is left to the model comparison, which needs the first cycles right (`lock_start_pump_upset` in `signoff/pending`).
+
 ## Results
 
 These figures are schematic, from the lock bench run outside signoff on the netlists with the regulated bias cell, the degenerated pump DAC, the MOS dummies and the PFD of the last round, with the five lock runs sharing the 8-core machine with other benches (`signoff sim signoff/dogpll.toml lock --corner C`). The settled vctrl and the frequency error are taken over the last 50 reference cycles.
