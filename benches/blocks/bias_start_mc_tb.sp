@@ -99,8 +99,8 @@ X16 vdd16 sample
 set noaskquit
 tran 0.1n 3.0u 0 0.5n uic
 
-* start-up limit: the lock bench settles the bias cell for 2 us from the start of the ramp
-let limit = 2u
+* start-up limit: iunit within 1% by the end of the sequencer's BIAS state (256 reference cycles)
+let limit = 1.024u
 let times = vector(16) * 0
 let settles = vector(16) * 0
 let late = 0
@@ -144,7 +144,7 @@ foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
       let settles[k] = t1pct
     end
   end
-  if times[k] gt limit
+  if settles[k] gt limit
     let late = late + 1
   end
 end
@@ -161,7 +161,7 @@ echo "settle_1pct_worst_ns = $&settle_worst_ns"
 echo "late_cells = $&late"
 echo "failures = $&failures"
 if (late gt 0) | (failures gt 0)
-  echo "bias_start_mc_tb: $&late cells reached 90% of iunit after 2 us, $&failures did not settle"
+  echo "bias_start_mc_tb: $&late cells came within 1% of iunit after 1.024 us, $&failures did not settle"
   quit 1
 end
 echo dogbench: run finished

@@ -194,7 +194,7 @@ The hot corners are worst because the first stage's gain falls to about 10 there
 | ifloor load | the regulator's floor input: the 2-fin diode, the 30-fin tail gate and the 4-fin pull-down, off |
 | vtap load | the lpf cell with the precharge open and vctrl held at vc_mid |
 
-The deck runs 3 us at a 0.5 ns maximum step with the trapezoidal rule, and reads iunit through the same 0.5 ns low-pass as bias_tb. The final value is the mean over 2.8 to 3.0 us. The start-up time is the last upward crossing of 90% of that value, counted from the start of the supply ramp, because the lock bench's settling run lasts 2 us from there. The deck also gives the last time iunit is more than 1% from its final value. A cell whose final value is more than 10% from vmid/Rp of its own string, or moved by more than 0.1% from the 200 ns before, has not settled. It is counted at the run's length (3000 ns) and the deck fails, as it does when any cell crosses 90% after 2 us.
+The deck runs 3 us at a 0.5 ns maximum step with the trapezoidal rule, and reads iunit through the same 0.5 ns low-pass as bias_tb. The final value is the mean over 2.8 to 3.0 us. The start-up time is the last upward crossing of 90% of that value, counted from the start of the supply ramp, because the lock bench's settling run lasts 2 us from there. The deck also gives the last time iunit is more than 1% from its final value. A cell whose final value is more than 10% from vmid/Rp of its own string, or moved by more than 0.1% from the 200 ns before, has not settled. It is counted at the run's length (3000 ns) and the deck fails, as it does when any cell is still more than 1% off after 1.024 us, the length of the sequencer's BIAS state (256 reference cycles), after which the regulator is enabled on ifloor.
 
 Figures with Rzu and Rzf at 80 kohm (`make block BENCH=bias_start_mc_tb`, schematic):
 
@@ -206,7 +206,7 @@ Figures with Rzu and Rzf at 80 kohm (`make block BENCH=bias_start_mc_tb`, schema
 | ff_cold | 442 | 2 | 81 | 586 | 2 (326, 442 ns) |
 | ff_hot | 73 | 5 | 71 | 299 | 0 |
 
-Most cells reach 90% while the supply is still rising, since iunit follows vmid and the core is up well before the ramp ends. In the waveforms of the 40 kohm cell at ss_cold, vnb and vpb of cells 1, 2 and 16 had reached their final values by 100 ns. The late cells are set by the iunit regulator settling from the ramp, not by the core. Every cell is within 1% of its final value by 882 ns, against the 2 us of the settling run.
+Most cells reach 90% while the supply is still rising, since iunit follows vmid and the core is up well before the ramp ends. In the waveforms of the 40 kohm cell at ss_cold, vnb and vpb of cells 1, 2 and 16 had reached their final values by 100 ns. The late cells are set by the iunit regulator settling from the ramp, not by the core. Every cell is within 1% of its final value by 882 ns, against the 1.024 us of the BIAS state and the 2 us of the lock bench's settling run.
 
 ## Open items
 
@@ -215,7 +215,7 @@ Most cells reach 90% while the supply is still rising, since iunit follows vmid 
 - The nominal vmid error has about 0.04 mV of margin at ss_hot and 0.08 mV at ff_hot.
 - The amplifier's offset is the whole iunit error. Its rms over sixteen cells is 1.13 to 1.29% at the hot corners in bias_mc_tb (0.85 to 1.14% over the sixteen seeds). That is within the bias share of the pump's 3.3% budget, but not far under 1%.
 - The cell has 49 transistors, five more than before.
-- The start-up of the iunit regulator depends on the supply ramp. Cell 2 of bias_start_mc_tb takes 648 ns at ss_cold with Rzu at 80 kohm, and its 40 kohm limit cycle appeared after a 100 ns ramp but not after a 20 ns one. Ramps other than 20 and 100 ns and other draws than these sixteen have not been run, so the margin to the settling run's 2 us rests on one slow cell.
+- The start-up of the iunit regulator depends on the supply ramp. Cell 2 of bias_start_mc_tb takes 648 ns at ss_cold with Rzu at 80 kohm, and its 40 kohm limit cycle appeared after a 100 ns ramp but not after a 20 ns one. Ramps other than 20 and 100 ns and other draws than these sixteen have not been run, so the margin to the BIAS state's 1.024 us rests on one slow cell (142 ns at ss_cold).
 
 ## Design failures
 
