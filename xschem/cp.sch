@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} -80 -660 0 1 {name=l101 lab=vdd}
 N -80 -630 -80 -590 {lab=rep_b}
 C {devices/lab_pin.sym} -80 -630 0 1 {name=l102 lab=rep_b}
 T {192 fins each: twice NP18 at twice its current, so NP18's own threshold sets most of the up error} -300 -610 0 0 0.12 0.12 {}
-C {nmos_lvt.sym} -100 -560 0 0 {name=N18 model=nmos_lvt l=20n nfin=192}
+C {nmos_lvt.sym} -100 -560 0 0 {name=N18 model=nmos_lvt l=20n nfin=64}
 C {devices/lab_pin.sym} -120 -560 0 0 {name=l103 lab=gn}
 C {devices/lab_pin.sym} -80 -560 0 1 {name=l104 lab=vss}
 N -80 -530 -80 -490 {lab=rep_sink}
@@ -222,7 +222,7 @@ C {nmos_lvt.sym} -100 -460 0 0 {name=N19 model=nmos_lvt l=20n nfin=40}
 C {devices/lab_pin.sym} -120 -460 0 0 {name=l106 lab=vdd}
 C {devices/lab_pin.sym} -80 -430 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} -80 -460 0 1 {name=l108 lab=vss}
-T {192 fins: twice N29 at twice its current, so N29's own threshold sets most of the dn error} -40 -580 0 0 0.12 0.12 {}
+T {64 fins: twice N29 at twice its current, so N29's own threshold sets most of the dn error} -40 -580 0 0 0.12 0.12 {}
 T {40 fins, gate at vdd: on copy of the two 40-fin dn switches at twice their current} -40 -480 0 0 0.12 0.12 {}
 
 T {up replica amplifier} 260 -880 0 0 0.2 0.2 {}
@@ -254,31 +254,31 @@ C {nmos_lvt.sym} 300 -560 0 0 {name=N20 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 280 -560 0 0 {name=l123 lab=iunit}
 C {devices/lab_pin.sym} 320 -530 0 1 {name=l124 lab=vss}
 C {devices/lab_pin.sym} 320 -560 0 1 {name=l125 lab=vss}
-C {nmos_lvt.sym} 500 -560 0 0 {name=N21 model=nmos_lvt l=20n nfin=6}
+C {nmos_lvt.sym} 500 -560 0 0 {name=N21 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 480 -560 0 0 {name=l126 lab=gn}
 C {devices/lab_pin.sym} 520 -530 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 520 -560 0 1 {name=l128 lab=vss}
 T {N20, 2 fins on iunit: start-up floor, gp must come down before gn exists. 1 fin slewed gp so slowly at ff_cold that the recovery stopped on a NaN} 260 -500 0 0 0.12 0.12 {}
-T {N21, 6 fins on gn at the density of N29: the tail follows the DAC current at code x iunit/16} 260 -485 0 0 0.12 0.12 {}
+T {N21, 2 fins on gn: tail follows the DAC current at code x iunit/16} 260 -485 0 0 0.12 0.12 {}
 C {devices/capa.sym} 620 -760 0 0 {name=C2 value="\{0.5p*kc\}" m=1}
 C {devices/lab_pin.sym} 620 -790 0 0 {name=l129 lab=vdd}
 C {devices/lab_pin.sym} 620 -730 0 0 {name=l130 lab=gp}
 T {dominant pole of the up loop, holds gp against switch kicks} 560 -820 0 0 0.12 0.12 {}
 
 T {dn replica amplifier} 760 -880 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} 800 -760 0 0 {name=NP13 model=pmos_lvt l=20n nfin=16}
+C {pmos_lvt.sym} 800 -760 0 0 {name=NP13 model=pmos_lvt l=20n nfin=8}
 C {devices/lab_pin.sym} 820 -790 0 1 {name=l131 lab=vdd}
 C {devices/lab_pin.sym} 780 -760 0 0 {name=l132 lab=load_c}
 C {devices/lab_pin.sym} 820 -760 0 1 {name=l133 lab=vdd}
 N 820 -730 820 -690 {lab=load_c}
 C {devices/lab_pin.sym} 820 -730 0 1 {name=l134 lab=load_c}
-C {pmos_lvt.sym} 1000 -760 0 0 {name=NP14 model=pmos_lvt l=20n nfin=16}
+C {pmos_lvt.sym} 1000 -760 0 0 {name=NP14 model=pmos_lvt l=20n nfin=8}
 C {devices/lab_pin.sym} 1020 -790 0 1 {name=l135 lab=vdd}
 C {devices/lab_pin.sym} 980 -760 0 0 {name=l136 lab=load_c}
 C {devices/lab_pin.sym} 1020 -760 0 1 {name=l137 lab=vdd}
 N 1020 -730 1020 -690 {lab=out_c}
 C {devices/lab_pin.sym} 1020 -730 0 1 {name=l138 lab=out_c}
-T {16 fins: load_c at the density of NP15, and a quarter of the 1-fin offset} 860 -850 0 0 0.12 0.12 {}
+T {8 fins: load_c at the density of NP15, with a third of the 1-fin offset} 860 -850 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 800 -660 0 0 {name=N26 model=nmos_lvt l=20n nfin=16}
 C {devices/lab_pin.sym} 780 -660 0 0 {name=l139 lab=rep_a}
 C {devices/lab_pin.sym} 820 -660 0 1 {name=l140 lab=vss}
@@ -291,7 +291,8 @@ N 1020 -630 1020 -590 {lab=tail_c}
 C {devices/lab_pin.sym} 1020 -630 0 1 {name=l144 lab=tail_c}
 T {compares rep_b with rep_a, not vctrl: NP10 then copies NP9 exactly} 760 -620 0 0 0.12 0.12 {}
 T {and only this loop's own offset reaches the dn side} 760 -605 0 0 0.12 0.12 {}
-T {16-fin pair: with 1 fin its offset moved rep_b against rep_a and NP10 off NP9 by 10% and more (tt)} 760 -590 0 0 0.12 0.12 {}
+T {16-fin pair: with 1 fin its offset moved rep_b against rep_a and NP10 off NP9 by 10% and more (tt).} 760 -590 0 0 0.12 0.12 {}
+T {N25, 8 fins on gn: a tail of code x iunit/4, so the pair runs dense enough to keep tail_c low at vc_hi} 760 -575 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 800 -560 0 0 {name=N24 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 780 -560 0 0 {name=l145 lab=iunit}
 C {devices/lab_pin.sym} 820 -560 0 1 {name=l146 lab=vss}
@@ -301,7 +302,7 @@ C {devices/res.sym} 820 -470 0 0 {name=R1 value="\{100k*kr\}" m=1}
 C {devices/lab_pin.sym} 820 -440 0 1 {name=l148 lab=vss}
 T {R1 cuts the start-up floor to a few hundred nA, which would} 700 -420 0 0 0.12 0.12 {}
 T {otherwise set the offset at code 1, ff_hot} 700 -405 0 0 0.12 0.12 {}
-C {nmos_lvt.sym} 1000 -560 0 0 {name=N25 model=nmos_lvt l=20n nfin=6}
+C {nmos_lvt.sym} 1000 -560 0 0 {name=N25 model=nmos_lvt l=20n nfin=8}
 C {devices/lab_pin.sym} 980 -560 0 0 {name=l149 lab=gn}
 C {devices/lab_pin.sym} 1020 -530 0 1 {name=l150 lab=vss}
 C {devices/lab_pin.sym} 1020 -560 0 1 {name=l151 lab=vss}
@@ -309,18 +310,18 @@ C {devices/capa.sym} 1120 -600 0 0 {name=C3 value="\{0.3p*kc\}" m=1}
 C {devices/lab_pin.sym} 1120 -630 0 0 {name=l152 lab=out_c}
 C {devices/lab_pin.sym} 1120 -570 0 0 {name=l153 lab=vss}
 T {to vss: dominant pole of the dn loop, and NP15 starts on at power-up} 1060 -540 0 0 0.12 0.12 {}
-C {pmos_lvt.sym} 1250 -760 0 0 {name=NP15 model=pmos_lvt l=20n nfin=256}
+C {pmos_lvt.sym} 1250 -760 0 0 {name=NP15 model=pmos_lvt l=20n nfin=128}
 C {devices/lab_pin.sym} 1270 -790 0 1 {name=l154 lab=vdd}
 C {devices/lab_pin.sym} 1230 -760 0 0 {name=l155 lab=out_c}
 C {devices/lab_pin.sym} 1270 -760 0 1 {name=l156 lab=vdd}
 N 1270 -730 1270 -690 {lab=gn}
 C {devices/lab_pin.sym} 1270 -730 0 1 {name=l157 lab=gn}
-C {nmos_lvt.sym} 1250 -660 0 0 {name=N28 model=nmos_lvt l=20n nfin=48}
+C {nmos_lvt.sym} 1250 -660 0 0 {name=N28 model=nmos_lvt l=20n nfin=64}
 C {devices/lab_pin.sym} 1230 -660 0 0 {name=l158 lab=gn}
 C {devices/lab_pin.sym} 1270 -630 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 1270 -660 0 1 {name=l160 lab=vss}
-T {N28, 48 fins at the density of N29: gn is a diode node at code x iunit/2, because} 1200 -850 0 0 0.12 0.12 {}
-T {no NMOS-input amplifier reaches gn (0.1 V at ff_hot, code 1) at vc_hi. NP15, 256 fins at the density of the loads, keeps out_c above tail_c at vc_hi} 1200 -835 0 0 0.12 0.12 {}
+T {N28, 64 fins at the density of N29: gn is a diode node at 2 x code x iunit, because} 1200 -850 0 0 0.12 0.12 {}
+T {no NMOS-input amplifier reaches gn (0.1 V at ff_hot, code 1) at vc_hi. NP15, 128 fins at the density of the loads, keeps out_c above tail_c at vc_hi.} 1200 -835 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1370 -660 0 0 {name=C4 value="\{50f*kc\}" m=1}
 C {devices/lab_pin.sym} 1370 -690 0 0 {name=l161 lab=gn}
 C {devices/lab_pin.sym} 1370 -630 0 0 {name=l162 lab=vss}
@@ -352,16 +353,16 @@ C {devices/lab_pin.sym} 1720 -700 0 0 {name=l174 lab=up}
 C {devices/lab_pin.sym} 1760 -670 0 1 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 1760 -700 0 1 {name=l176 lab=vdd}
 T {hold: up_mid near vss while up is off, so NP17 blocks at vgs > 0} 1800 -700 0 0 0.12 0.12 {}
-C {nmos_lvt.sym} 1600 -400 0 0 {name=N29 model=nmos_lvt l=20n nfin=96}
+C {nmos_lvt.sym} 1600 -400 0 0 {name=N29 model=nmos_lvt l=20n nfin=32}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l177 lab=gn}
 C {devices/lab_pin.sym} 1620 -400 0 1 {name=l178 lab=vss}
 N 1620 -370 1620 -330 {lab=dn_src}
 C {devices/lab_pin.sym} 1620 -370 0 1 {name=l179 lab=dn_src}
-T {96 fins, as NP18: 32 fins alone spread the dn current by about 11% rms (weak inversion, tt). Code 1 at ff_hot puts gn near 50 mV} 1660 -420 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1500 -340 0 0 {name=C9 value="\{3.2f*kc\}" m=1}
+T {32 fins: code 63 at vc_lo with 0.3 V across it. 96 fins matched better but put code 1 at ff_hot 1 point higher} 1660 -420 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1500 -340 0 0 {name=C9 value="\{2.4f*kc\}" m=1}
 C {devices/lab_pin.sym} 1500 -370 0 0 {name=l198 lab=dn_src}
 C {devices/lab_pin.sym} 1500 -310 0 0 {name=l199 lab=vss}
-T {3.2 fF: dn_src refills from vctrl after every dn pulse, which balances the charge up_src} 1300 -290 0 0 0.12 0.12 {}
+T {2.4 fF: dn_src refills from vctrl after every dn pulse, which balances the charge up_src} 1300 -290 0 0 0.12 0.12 {}
 T {dumps into vctrl after every up pulse.} 1300 -275 0 0 0.12 0.12 {}
 C {nmos_lvt.sym} 1600 -300 0 0 {name=N30 model=nmos_lvt l=20n nfin=40}
 C {devices/lab_pin.sym} 1580 -300 0 0 {name=l180 lab=dn}
