@@ -141,13 +141,60 @@ A series stack of devices with one gate matches like the sum of its fins, becaus
 
 In the last trial the shares at codes 8 and 60 were 5.3% (up stacks), 2.5% (NP10), 3.9% (dn stacks), 1.9% and 1.3% (the two amplifiers) and 1.6% (DAC) rms current error. The stacks need more gate drive, so at vc_hi the up amplifier runs out of range unless the upper devices are wide, and wide upper devices leave the narrow first device to dominate the match. In transient the trial failed outright, which is why it was not kept (see the design failures).
 
+### Third attempt: replicas and amplifiers sized for matching (not drawn)
+
+Here we left NP18, N29 and the switches as drawn and resized the static devices of the two replica loops, so that each copy's error is set mostly by the switched device. The DAC legs, trim switches and lifts went to four times their fins with a quarter of the leg resistance, so every leg keeps its density and its 0.12 V drop and sum sinks 2 x code x iunit. N17, NP8, NP9, NP10, N18 and N19 went to four times their fins. NP9 and NP10 are then each twice NP18 at twice its current, and N18 is twice N29. The up amplifier pair N22/N23 went to 4 fins. The dn amplifier pair N26/N27 went to 16 fins with 8-fin loads, and to keep out_c above tail_c at vc_hi, NP15 went to 128 fins at the loads' density, N28 to 64 fins (2 x code x iunit at N29's density) and the dn tail N25 to 8 fins. The cell keeps its 53 transistors, and its idle supply at code 30 rises from 118 to 560 uA at tt (cp_tb, schematic of the trial).
+
+Development decks ran the cp_match code at tt over the 16 seeds, codes 8, 30 and 60 and the three vctrl levels, with the bias cell and its mismatch included:
+
+| Trial (tt) | Current error, rms / worst (%) | Up/dn mismatch, rms / worst (%) |
+|---|---|---|
+| drawn cell (cp_match) | 18.8 / -74.5 | 28.1 / 135 |
+| DAC and replicas at 4x, amplifiers as drawn | 15.7 / -79.2 | 25.4 / 144 |
+| the same with both amplifier pairs at 16 fins | nominal -4.4% (up) and -12.8% (dn) at code 63, vc_hi | |
+| DAC and replicas at 4x, up pair at 4 fins, dn pair and loads at 16 fins, NP15 at 256 fins | 11.9 / -31.8 | 17.0 / 45.8 |
+| final trial as above (cp_match, schematic of the trial) | 11.9 / -32.0 | 17.0 / 46.1 |
+
+Two larger steps were run on fewer seeds. With N29 at 96 fins (N18, N28 and the tails scaled with it) the first 10 seeds gave 8.9% and 11.9% rms against 10.6% and 16.0% for the same seeds at 32 fins. With the DAC and replicas at 16 times instead of 4 the first 4 seeds gave 9.5% and 16.5% against 11.7% and 18.3%, and 7.7% and 12.4% with N29 at 96 fins as well. At 16 times every sample stopped once on a NaN and ran at a shorter step, so a sample took three times as long.
+
+SHARES_TABLE
+
+The trial cell was run through the benches before it was drawn for good. cp_tb passed at four corners and stopped at power-up at ff_cold (see the design failures), so the lock bench was not run and the cell stays as it was.
+
+| Corner | cp_tb worst current error (%) | cp_tb mismatch (%) | cp_tb leakage (nA) | cp_tb upb / dn (fF) | Idle supply (uA) |
+|---|---|---|---|---|---|
+| tt | +0.80 (code 1, up) | 0.64 | 0.48 | 4.75 / 4.78 | 560 |
+| ss_cold | +0.42 (code 1, up) | 0.52 | 0.44 | 4.07 / 4.18 | 465 |
+| ss_hot | +3.16 (code 1, up) | 1.05 | -2.97 | 4.30 / 4.22 | 468 |
+| ff_cold | stopped at 102.5 ns in the code 8 run | | | | |
+| ff_hot | +4.99 (code 1, up) | 1.33 | -5.07 | 5.74 / 5.57 | 706 |
+
+cp_match on the trial cell (`signoff sim signoff/dogpll.toml cp_match --corner ...`, schematic of the trial) was run at three corners, against the drawn cell's figures in the table above:
+
+| Corner | Current error, rms / worst (%) | Up/dn mismatch, rms / worst (%) | Nominal error, worst (%) | Leakage (nA) | Retries |
+|---|---|---|---|---|---|
+| tt | 11.9 / -32.0 | 17.0 / 46.1 | 0.82 | 0.40 | 1 |
+| ss_hot | 9.7 / -24.4 | 13.7 / 37.0 | 3.08 | 2.82 | 3 |
+| ff_hot | 10.2 / 24.1 | 13.7 / 36.7 | 5.27 | 5.21 | 0 |
+
+The cold corners were not run with cp_match, since cp_tb had already stopped at ff_cold.
+
+The switching charge moved little. The charge bench's nominal part, run on the trial netlist as development runs (code 30, C9 at 2.6 fF), gave zero-charge phases at vc_lo / vc_mid / vc_hi of +0.39 / +0.82 / +1.65 ps at tt (-0.34 / -0.07 / +1.45 ps for the drawn cell in the same runs), -1.68 / -1.67 / -1.39 ps at ss_cold, +3.74 / +5.05 / +7.04 ps at ss_hot and -0.05 / -0.14 / +0.53 ps at ff_cold. With C9 at 2.4 fF, ss_hot came out +3.20 / +4.56 / +6.49 ps and ff_hot +2.40 / +3.77 / +5.17 ps. The fitted slope at tt rose from about 87 uA for the drawn cell to 112 uA. It follows the 4x replicas (113 uA with the amplifiers as drawn) and not the amplifiers (87 uA with the amplifiers changed alone), and we have not found why, so the loop gain near lock would need checking with such a cell.
+
+N29 at 96 fins was tried at tt for the charge as well. Without C9 the zero-charge phase was -4.12 / -3.75 / -3.48 ps, and with C9 at 2.3 fF it was -1.03 / -0.68 / +1.07 ps, so the larger N29 needs about the same C9. It was not kept because it raised code 1 at ff_hot (see the design failures).
+
 ### Floor
 
 In weak inversion a copy's error is the pair's threshold difference over n kT/q, about 40 mV in these decks (from the NP9 and NP18 share above). With 25 mV/sqrt(fins) a device, a copy at a ratio of 2 needs 25 mV x sqrt(3/N) = 0.4 mV for 1%, so N is about 12000 fins for the larger device. A plain device cannot get there, because at ff_hot a PMOS leaks about 3 nA a fin at zero gate drive and code 1 is only 2.5 uA. NP18 at 768 fins already sourced +110% at code 1. A stack avoids the leakage, but with its first device held at the drawn size it matches at best like about five times that device (N29 about 150 fins, NP18 about 450), which leaves several percent a copy.
 
+With the replicas large, as in the third attempt, only the switched device is left. NP18 at 96 fins spreads by 25 mV / sqrt(96) = 2.6 mV, about 6.4% of its current, and N29 at 32 fins by 4.4 mV, about 11%, so the up/dn mismatch cannot fall below about 13% rms with the drawn output devices, against the plan's 1.7%. A single device needs (25 mV / 0.4 mV)^2, about 3900 fins, for 1%. The bounds on the switched devices are these:
+
+- Leakage at code 1, ff_hot. At about 3 nA a fin (PMOS) and 4 to 7 nA a fin (NMOS) at zero gate drive, 3900 fins leak 12 to 27 uA against the 2.5 uA of code 1. Keeping the zero-drive current below a third of code 1 holds NP18 to about 270 fins and N29 to about 120 to 200 fins, which is still 3.8% and 4.5 to 5.8% a side. In the runs N29 at 96 fins already moved code 1 at ff_hot by 1.1 points (dn side, vc_hi).
+- Source-node charge. up_src and dn_src each dump or refill a charge that grows with the fins of their output device, and C9 balances the two sides at one corner only. The spread between corners is set by the dn tail's refill below threshold (-1.39 ps at ss_cold against +7.04 ps at ss_hot at vc_hi, third attempt), so a larger NP18 adds switching charge that no fixed capacitor follows over the corners. At tt, N29 at 96 fins with C9 at 2.3 fF left the zero-charge phase within about 1 ps of the 32-fin cell with 2.6 fF.
+
 The up side cannot be degenerated. Resistive degeneration helps only while its drop is a few n kT/q at the lowest budget code (code 8), so at code 63 the drop would be eight times that, more than the 0.15 V between vdd and vc_hi that the two switches and NP18 share.
 
-### Open: a third attempt
+### Open: other architectures
 
 The figures suggest that the pump current has to be made by devices that are not copied in weak inversion at all, which would be a new architecture and has not been tried. Two directions:
 
@@ -224,3 +271,7 @@ Returning C2 to rep_src instead of vdd removes the pump's own part of the kick, 
   - On the dn side only, cp_tb at ss_hot gave -2.86 nA of leakage (worst at vc_hi) and gate loads of 3.17 (up), 4.30 (upb), 4.23 (dn) and 3.54 fF (dnb). The slow part of the tail from vctrl fell to 0.10 / 0.22 / 0.30 fC at ss_hot. With 32 fins, a 4-fin switch and C9 kept, the zero-charge phase was -9.49 / -9.93 / -8.78 ps at tt and -9.78 / -8.80 / -6.87 ps at ss_hot. With 64 fins, a 1-fin switch and no C9 it was -15.50 / -16.86 / -16.41 ps at tt and -17.99 / -18.22 / -16.83 ps at ss_hot. That is flat within 1.5 ps over both corners and all three levels, but 17 ps off.
   - The offset comes from the next dn pulse. The copy keeps filling dn_src from rep_b, so the node rests higher (0.31 V at tt and 0.37 V at ss_hot, vc_mid, against 0.26 V and 0.31 V as drawn). The dn switches must pull it down before N29 conducts, and the dn side loses about 0.8 fC (tt) during the pulse. Charge added back on dn_src brings the corner spread back, because it follows N29's subthreshold current. With C9 at 12 fF (64 fins, 1-fin switch) the phase was -5.52 / -7.22 / -6.96 ps at tt and +2.51 / +0.86 / +0.05 ps at ss_hot. A 100 kohm resistor in series with the switch, meant to leave the fast refill to N29, moved tt only to -10.47 / -11.02 / -10.55 ps with C9 at 2.6 fF.
   - Nothing was drawn, and C9 stays. Balancing the two sides would need an element on the dn side whose charge follows the up tail in picoseconds of Icp over the corners. Neither a capacitor on dn_src nor a fixed charge does that.
+- In the third matching attempt both amplifier pairs at 16 fins lost 4.4% (up) and 12.8% (dn) at code 63, vc_hi (development deck, tt). The lower density raised tail_b and tail_c until N23 and N27 left saturation, and on the dn side out_c also sat low because NP15 ran far denser than the 16-fin loads. The up pair went to 4 fins, and the dn pair kept 16 fins with NP15 moved to the loads' density.
+- NP15 at 256 fins, with the gn diode at code x iunit/2, leaked about as much as code 1 needs in the hot corners, and cp_tb at ss_hot gave +127% dn at code 1 (schematic of the trial, N29 at 96 fins). The gn diode went to 2 x code x iunit (N28 at 64 fins with N29 at 32) and NP15 to 128 fins, and code 1 at ss_hot came back to +2.5% dn.
+- N29 at 96 fins raised the dn current at code 1, ff_hot, vc_hi from +5.1% to +6.3% against code x vmid/Rp (development deck, nominal). N29 stayed at 32 fins.
+- With the third attempt cp_tb stopped with 'timestep too small' (node en named) at power-up, at ss_cold in the code 16 run at 280 ns with N29 at 96 fins, and at ff_cold in the code 8 run at 102.5 ns with the final trial (schematic). While vdd ramps, C2 carries gp up with it faster than the up amplifier's tail can pull it down, the DAC comes up with iunit, rep_a and sum collapse to 0 V, and the run stops as they come back within a few ns. It is the start-up hazard met before with N20 at 1 fin. Development runs of cp_tb at ff_cold stopped the same way with only the DAC and replicas at 4x (code 2), with only the amplifier and gn changes (code 32), with the DAC and replicas at 2x (code 4), with N20 at 4 fins (code 4) and with C1 at 0.4 pF (code 16). Not fixed, so the attempt was not drawn. A fix would keep gp from following vdd during the ramp, or pull it down at a rate that does not depend on iunit.
