@@ -153,13 +153,25 @@ Development decks ran the cp_match code at tt over the 16 seeds, codes 8, 30 and
 | DAC and replicas at 4x, amplifiers as drawn | 15.7 / -79.2 | 25.4 / 144 |
 | the same with both amplifier pairs at 16 fins | nominal -4.4% (up) and -12.8% (dn) at code 63, vc_hi | |
 | DAC and replicas at 4x, up pair at 4 fins, dn pair and loads at 16 fins, NP15 at 256 fins | 11.9 / -31.8 | 17.0 / 45.8 |
-| final trial as above (cp_match, schematic of the trial) | 11.9 / -32.0 | 17.0 / 46.1 |
+| final trial: dn loads at 8 fins, NP15 at 128, N28 at 64 and N25 at 8 fins (cp_match, schematic of the trial) | 11.9 / -32.0 | 17.0 / 46.1 |
 
 Two larger steps were run on fewer seeds. With N29 at 96 fins (N18, N28 and the tails scaled with it) the first 10 seeds gave 8.9% and 11.9% rms against 10.6% and 16.0% for the same seeds at 32 fins. With the DAC and replicas at 16 times instead of 4 the first 4 seeds gave 9.5% and 16.5% against 11.7% and 18.3%, and 7.7% and 12.4% with N29 at 96 fins as well. At 16 times every sample stopped once on a NaN and ran at a shorter step, so a sample took three times as long.
 
-SHARES_TABLE
+Shares of the final trial's spread, from development decks at tt over the same 16 seeds with mismatch on one group at a time (and none in the bias cell). The draws of every device are those of the whole-cell runs.
 
-The trial cell was run through the benches before it was drawn for good. cp_tb passed at four corners and stopped at power-up at ff_cold (see the design failures), so the lock bench was not run and the cell stays as it was.
+| Mismatch on (tt, final trial) | Current error, rms (%) | Up/dn mismatch, rms (%) |
+|---|---|---|
+| NP18 only | 4.2 | 5.7 |
+| N29 only | 9.0 | 12.7 |
+| replicas NP9, NP10 and N18 | 6.5 | 7.1 |
+| up amplifier (N22, N23, NP11, NP12) | 2.4 | 3.9 |
+| dn amplifier (N26, N27, NP13, NP14) | 1.3 | 1.5 |
+| DAC, sum amplifier and N17 | 1.7 | 0.2 |
+| the rest (switches and their copies, gn diode, tails, floors, holds, dummies) | 0.3 | 0.4 |
+
+The amplifiers' shares fell from 2.9% and 7.0% (current) to 2.4% and 1.3%, and the dn amplifier's up/dn share from 10.1% to 1.5%. The switched devices now set most of the spread, but the replicas still add 6.5%, since NP10 against NP9 (192 fins each) and N18 (64 fins) are only four times the size of their output devices.
+
+The final trial was drawn in the schematic and run through the benches. cp_tb passed at four corners and stopped at power-up at ff_cold (see the design failures), so the lock bench was not run and the cell stays as it was.
 
 | Corner | cp_tb worst current error (%) | cp_tb mismatch (%) | cp_tb leakage (nA) | cp_tb upb / dn (fF) | Idle supply (uA) |
 |---|---|---|---|---|---|
@@ -181,7 +193,7 @@ The cold corners were not run with cp_match, since cp_tb had already stopped at 
 
 The switching charge moved little. The charge bench's nominal part, run on the trial netlist as development runs (code 30, C9 at 2.6 fF), gave zero-charge phases at vc_lo / vc_mid / vc_hi of +0.39 / +0.82 / +1.65 ps at tt (-0.34 / -0.07 / +1.45 ps for the drawn cell in the same runs), -1.68 / -1.67 / -1.39 ps at ss_cold, +3.74 / +5.05 / +7.04 ps at ss_hot and -0.05 / -0.14 / +0.53 ps at ff_cold. With C9 at 2.4 fF, ss_hot came out +3.20 / +4.56 / +6.49 ps and ff_hot +2.40 / +3.77 / +5.17 ps. The fitted slope at tt rose from about 87 uA for the drawn cell to 112 uA. It follows the 4x replicas (113 uA with the amplifiers as drawn) and not the amplifiers (87 uA with the amplifiers changed alone), and we have not found why, so the loop gain near lock would need checking with such a cell.
 
-N29 at 96 fins was tried at tt for the charge as well. Without C9 the zero-charge phase was -4.12 / -3.75 / -3.48 ps, and with C9 at 2.3 fF it was -1.03 / -0.68 / +1.07 ps, so the larger N29 needs about the same C9. It was not kept because it raised code 1 at ff_hot (see the design failures).
+N29 at 96 fins was tried at tt for the charge as well. Without C9 the zero-charge phase was -4.12 / -3.75 / -3.48 ps, and with C9 at 2.3 fF it was -1.03 / -0.68 / +1.07 ps, so the larger N29 still needs a C9 of about the drawn size. It was not kept because it raised code 1 at ff_hot (see the design failures).
 
 ### Floor
 
@@ -190,7 +202,7 @@ In weak inversion a copy's error is the pair's threshold difference over n kT/q,
 With the replicas large, as in the third attempt, only the switched device is left. NP18 at 96 fins spreads by 25 mV / sqrt(96) = 2.6 mV, about 6.4% of its current, and N29 at 32 fins by 4.4 mV, about 11%, so the up/dn mismatch cannot fall below about 13% rms with the drawn output devices, against the plan's 1.7%. A single device needs (25 mV / 0.4 mV)^2, about 3900 fins, for 1%. The bounds on the switched devices are these:
 
 - Leakage at code 1, ff_hot. At about 3 nA a fin (PMOS) and 4 to 7 nA a fin (NMOS) at zero gate drive, 3900 fins leak 12 to 27 uA against the 2.5 uA of code 1. Keeping the zero-drive current below a third of code 1 holds NP18 to about 270 fins and N29 to about 120 to 200 fins, which is still 3.8% and 4.5 to 5.8% a side. In the runs N29 at 96 fins already moved code 1 at ff_hot by 1.1 points (dn side, vc_hi).
-- Source-node charge. up_src and dn_src each dump or refill a charge that grows with the fins of their output device, and C9 balances the two sides at one corner only. The spread between corners is set by the dn tail's refill below threshold (-1.39 ps at ss_cold against +7.04 ps at ss_hot at vc_hi, third attempt), so a larger NP18 adds switching charge that no fixed capacitor follows over the corners. At tt, N29 at 96 fins with C9 at 2.3 fF left the zero-charge phase within about 1 ps of the 32-fin cell with 2.6 fF.
+- Source-node charge. up_src and dn_src each dump or refill a charge that grows with the fins of their output device, and C9 balances the two sides at one corner only. The spread between corners is set by the dn tail's refill below threshold (-1.39 ps at ss_cold against +7.04 ps at ss_hot at vc_hi, third attempt), so a larger NP18 adds switching charge that no fixed capacitor follows over the corners. At tt, N29 at 96 fins with C9 at 2.3 fF left the zero-charge phase within about 1 ps of the 4x trial with N29 at 32 fins and C9 at 2.6 fF.
 
 The up side cannot be degenerated. Resistive degeneration helps only while its drop is a few n kT/q at the lowest budget code (code 8), so at code 63 the drop would be eight times that, more than the 0.15 V between vdd and vc_hi that the two switches and NP18 share.
 
@@ -274,4 +286,4 @@ Returning C2 to rep_src instead of vdd removes the pump's own part of the kick, 
 - In the third matching attempt both amplifier pairs at 16 fins lost 4.4% (up) and 12.8% (dn) at code 63, vc_hi (development deck, tt). The lower density raised tail_b and tail_c until N23 and N27 left saturation, and on the dn side out_c also sat low because NP15 ran far denser than the 16-fin loads. The up pair went to 4 fins, and the dn pair kept 16 fins with NP15 moved to the loads' density.
 - NP15 at 256 fins, with the gn diode at code x iunit/2, leaked about as much as code 1 needs in the hot corners, and cp_tb at ss_hot gave +127% dn at code 1 (schematic of the trial, N29 at 96 fins). The gn diode went to 2 x code x iunit (N28 at 64 fins with N29 at 32) and NP15 to 128 fins, and code 1 at ss_hot came back to +2.5% dn.
 - N29 at 96 fins raised the dn current at code 1, ff_hot, vc_hi from +5.1% to +6.3% against code x vmid/Rp (development deck, nominal). N29 stayed at 32 fins.
-- With the third attempt cp_tb stopped with 'timestep too small' (node en named) at power-up, at ss_cold in the code 16 run at 280 ns with N29 at 96 fins, and at ff_cold in the code 8 run at 102.5 ns with the final trial (schematic). While vdd ramps, C2 carries gp up with it faster than the up amplifier's tail can pull it down, the DAC comes up with iunit, rep_a and sum collapse to 0 V, and the run stops as they come back within a few ns. It is the start-up hazard met before with N20 at 1 fin. Development runs of cp_tb at ff_cold stopped the same way with only the DAC and replicas at 4x (code 2), with only the amplifier and gn changes (code 32), with the DAC and replicas at 2x (code 4), with N20 at 4 fins (code 4) and with C1 at 0.4 pF (code 16). Not fixed, so the attempt was not drawn. A fix would keep gp from following vdd during the ramp, or pull it down at a rate that does not depend on iunit.
+- With the third attempt cp_tb stopped with 'timestep too small' (node en named) at power-up, at ss_cold in the code 16 run at 280 ns with N29 at 96 fins, and at ff_cold in the code 8 run at 102.5 ns with the final trial (schematic). While vdd ramps, C2 carries gp up with it faster than the up amplifier's tail can pull it down, the DAC comes up with iunit, rep_a and sum collapse to 0 V, and the run stops as they come back within a few ns. It is the start-up hazard met before with N20 at 1 fin. The drawn cell, run again with cp_tb at ff_cold in the same checkout, passed (1.15% worst error). Development runs of cp_tb at ff_cold stopped the same way with only the DAC and replicas at 4x (code 2), with only the amplifier and gn changes (code 32), with the DAC and replicas at 2x (code 4), with N20 at 4 fins (code 4), with C1 at 0.4 pF (code 16) and with C2 split into 0.25 pF to vdd and 0.25 pF to vss (code 63). Not fixed, so the attempt was not drawn. A fix would keep gp from following vdd during the ramp, or pull it down at a rate that does not depend on iunit.
