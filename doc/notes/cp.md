@@ -169,7 +169,7 @@ Shares of the final trial's spread, from development decks at tt over the same 1
 | DAC, sum amplifier and N17 | 1.7 | 0.2 |
 | the rest (switches and their copies, gn diode, tails, floors, holds, dummies) | 0.3 | 0.4 |
 
-The amplifiers' shares fell from 2.9% and 7.0% (current) to 2.4% and 1.3%, and the dn amplifier's up/dn share from 10.1% to 1.5%. The switched devices now set most of the spread, but the replicas still add 6.5%, since NP10 against NP9 (192 fins each) and N18 (64 fins) are only four times the size of their output devices.
+The amplifiers' shares fell from 2.9% and 7.0% (current) to 2.4% and 1.3%, and the dn amplifier's up/dn share from 10.1% to 1.5%. The switched devices now set most of the spread, but the replicas still add 6.5%, since NP9 and NP10 (192 fins each) and N18 (64 fins) are only twice the size of their output devices.
 
 The final trial was drawn in the schematic and run through the benches. cp_tb passed at four corners and stopped at power-up at ff_cold (see the design failures), so the lock bench was not run and the cell stays as it was.
 
