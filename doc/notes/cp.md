@@ -191,7 +191,7 @@ cp_match on the trial cell (`signoff sim signoff/dogpll.toml cp_match --corner .
 
 The cold corners were not run with cp_match, since cp_tb had already stopped at ff_cold.
 
-The switching charge moved little. The charge bench's nominal part, run on the trial netlist as development runs (code 30, C9 at 2.6 fF), gave zero-charge phases at vc_lo / vc_mid / vc_hi of +0.39 / +0.82 / +1.65 ps at tt (-0.34 / -0.07 / +1.45 ps for the drawn cell in the same runs), -1.68 / -1.67 / -1.39 ps at ss_cold, +3.74 / +5.05 / +7.04 ps at ss_hot and -0.05 / -0.14 / +0.53 ps at ff_cold. With C9 at 2.4 fF, ss_hot came out +3.20 / +4.56 / +6.49 ps and ff_hot +2.40 / +3.77 / +5.17 ps. The fitted slope at tt rose from about 87 uA for the drawn cell to 112 uA. It follows the 4x replicas (113 uA with the amplifiers as drawn) and not the amplifiers (87 uA with the amplifiers changed alone), and we have not found why, so the loop gain near lock would need checking with such a cell.
+The switching charge moved little. The charge bench's nominal part, run on the trial netlist as development runs (code 30, C9 at 2.6 fF), gave zero-charge phases at vc_lo / vc_mid / vc_hi of +0.39 / +0.82 / +1.65 ps at tt (-0.34 / -0.07 / +1.45 ps for the drawn cell in the same runs), -1.68 / -1.67 / -1.39 ps at ss_cold, +3.74 / +5.05 / +7.04 ps at ss_hot and -0.05 / -0.14 / +0.53 ps at ff_cold. With C9 at 2.4 fF, ss_hot came out +3.20 / +4.56 / +6.49 ps and ff_hot +2.40 / +3.77 / +5.17 ps. The fitted slope at tt rose from about 87 uA for the drawn cell to 112 uA, following the 4x replicas (113 uA with the amplifiers as drawn, 87 uA with the amplifiers changed alone). These runs used the charge bench before it waited out the start from preset nodes, and its slope was then high because the pump's replica loops were still recovering from the kick of the first time point (charge notes). Larger replicas take a larger kick, which fits the higher slope, but the trial was not run with the present bench, so its phases above carry the same start error.
 
 N29 at 96 fins was tried at tt for the charge as well. Without C9 the zero-charge phase was -4.12 / -3.75 / -3.48 ps, and with C9 at 2.3 fF it was -1.03 / -0.68 / +1.07 ps, so the larger N29 still needs a C9 of about the drawn size. It was not kept because it raised code 1 at ff_hot (see the design failures).
 
@@ -237,7 +237,7 @@ With the capacitor dummies the same bench gave +2.53, +2.87 and +5.31 ps at tt.
 
 Over the 16 mismatch seeds the zero-charge phase spreads by 14.4 ps rms at tt (worst -38.1 ps) 14.9 ps rms at ss_hot (worst +42.6 ps) and 12.4 ps rms at ff_hot (worst +32.8 ps), and by 110 ps rms at ss_cold (worst +311 ps). The spread comes from the pump's DC part, whose up/dn balance falls apart under mismatch, and not from the switching charge. At ff_cold the bench stopped on a NaN of the device model in the settling run of seed 2 (246.75 ns, node iunit), after its nominal part had run, so the ff_cold row above is from a development run of the same code. The aim is within about 3 ps at every corner and vctrl, so that the loop offset stays inside the plan's 5 ps. ss_hot misses at every level and ff_hot at vc_hi. Taken alone, the spread between the cold and hot corners (about 8 ps at vc_mid) cannot be removed by moving C9 or the PFD timing, since each shifts every corner by about the same amount. Each femtofarad on dn_src moves the aligned charge by about -0.18 fC (tt, development deck with the capacitor dummies).
 
-Most of that spread is the slow part of the dn tail. We split the aligned cycle of the charge bench's nominal runs by time (development decks running the bench's own code on the schematic netlist, code 30, vc_lo / vc_mid / vc_hi). From 200 ps after the reference edge to the end of the cycle the pump sinks 0.18 / 0.21 / 0.33 fC at tt and 0.33 / 0.46 / 0.53 fC at ss_hot. At the end of the cycle dn_src is still rising through N29 below threshold, at 0.26 V against gn at 0.32 V (tt) and at 0.31 V against 0.29 V (ss_hot), and vctrl still gives up 13 to 25 nA at tt and 24 to 38 nA at ss_hot. The up side stops where NP18 runs out of drain voltage at vc_mid and vc_hi, and it has almost no slow part. In the same decks the zero-charge phase came out -0.46 / -0.03 / +1.69 ps at tt and +3.39 / +5.42 / +8.10 ps at ss_hot. These decks use the present bench code, whose fitted slope is 76 to 88 uA at tt, so their phases are a little smaller than those in the table above.
+Most of that spread is the slow part of the dn tail. We split the aligned cycle of the charge bench's nominal runs by time (development decks running the bench's own code on the schematic netlist, code 30, vc_lo / vc_mid / vc_hi). From 200 ps after the reference edge to the end of the cycle the pump sinks 0.18 / 0.21 / 0.33 fC at tt and 0.33 / 0.46 / 0.53 fC at ss_hot. At the end of the cycle dn_src is still rising through N29 below threshold, at 0.26 V against gn at 0.32 V (tt) and at 0.31 V against 0.29 V (ss_hot), and vctrl still gives up 13 to 25 nA at tt and 24 to 38 nA at ss_hot. The up side stops where NP18 runs out of drain voltage at vc_mid and vc_hi, and it has almost no slow part. In the same decks the zero-charge phase came out -0.46 / -0.03 / +1.69 ps at tt and +3.39 / +5.42 / +8.10 ps at ss_hot. These decks used the bench code from before its start wait, whose fitted slope was 76 to 88 uA at tt against about 60 uA now (charge notes), so their phases are about 30% small.
 
 ## Start from preset nodes
 
