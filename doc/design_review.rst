@@ -193,8 +193,11 @@ what covers each one now.
      - The trim DAC is degenerated (every leg at 1/64 uA a fin over its own resistor), which takes the
        DAC's share from 53.6% to 1.5% rms. The output copies (NP9 to NP18, NP10, N18 to N29) stay in
        weak inversion, where a copy's error is dVt/(n kT/q), and the up side has only 0.15 V at vc_hi, so
-       it can't be degenerated. Two attempts are recorded in ``doc/notes/cp.md`` (larger and degenerated
-       output devices, stacked copies); the third needs a new output architecture.
+       it can't be degenerated. Three attempts are recorded in ``doc/notes/cp.md`` (larger and degenerated
+       output devices; stacked copies; replicas and amplifiers sized for matching, 11.9% and 17.0% rms at
+       tt but not drawn, since cp_tb stopped at power-up at ff_cold). With ideal replicas the switched
+       devices alone leave about 6% (NP18) and 11% (N29), and the code-1 leakage at ff_hot caps their size,
+       so the budget needs another architecture.
      - ``cp_match`` at every corner, rows ``cp_current_match``, ``cp_updn_match``, ``cp_nominal_current``
        and ``cp_leakage``; the first two are open in ``signoff/pending`` with their best figures.
    * - L2
@@ -205,7 +208,8 @@ what covers each one now.
      - No copies: iunit and ifloor are the drop across Rtop forced across their own resistors (Ru, Rf
        x kr) by a pass PMOS and a large-pair amplifier, so iunit = vmid/(222.5 kohm x kr) in form. The
        pass devices have 139 mV or more at ss_cold. The false pending row is gone.
-     - ``bias_tb``, ``bias_mc_tb``, ``bias_pin_tb`` at every corner (``doc/notes/bias.md``);
+     - ``bias_tb``, ``bias_mc_tb``, ``bias_pin_tb`` and ``bias_start_mc_tb`` (sixteen mismatch cells
+       within 1% by 882 ns against the 1.024 us BIAS state) at every corner (``doc/notes/bias.md``);
        ``cp_match`` prints ``iunit_rms_pct`` over 16 seeds at every corner.
    * - L3
      - The oscillator preset's agreement with the loop was claimed, not checked, so a phase step could
@@ -255,6 +259,7 @@ what covers each one now.
        schematics with one reason a gate.
      - costs margin
      - Oscillator notes corrected; ``div345.sch`` and ``tspc2.sch`` give a reason beside every device,
-       with their sorted netlists unchanged. ``pfd.sch`` still gives one reason a gate. vmid's margin at
-       ss_hot is 0.042 mV, so every change to the string or buffer is rerun at all five corners.
-     - ``doc/notes/divider.md``, ``doc/notes/bias.md``; ``pfd_device_reasons`` in ``signoff/pending``.
+       with their sorted netlists unchanged, and so does ``pfd.sch`` with its netlist byte-identical.
+       vmid's margin at ss_hot is 0.042 mV, so every change to the string or buffer is rerun at all five
+       corners.
+     - ``doc/notes/divider.md``, ``doc/notes/pfd.md``, ``doc/notes/bias.md``.
