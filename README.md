@@ -47,7 +47,7 @@ make test    # unit tests, then signoff run signoff/dogpll.toml at every corner
 
 The project needs `signoff`, the sign-off command installed on the machine. `make test` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN.
 
-Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` doubles the wire loads into `build/netlists_w2`), `make block BENCH=cp_tb CORNER=ss_hot` runs one block testbench of `benches/blocks` at one corner of the locked corner table, `make charge CORNER=ss_hot` runs the charge bench (charge a reference cycle against phase, nominal and 16 seeds, about 16 CPU-minutes at tt) outside CI, `signoff run signoff/dogpll.toml -D netlists=build/netlists_w2` runs every bench on the doubled wire loads, and `make plots` draws the tuning curves and the lock transient at tt in `doc/plots` from the bench records of the last `make test`.
+Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` doubles the wire loads into `build/netlists_w2`), `make block BENCH=cp_tb CORNER=ss_hot` runs one block testbench of `benches/blocks` at one corner of the locked corner table, `make charge CORNER=ss_hot` runs the charge bench (charge a reference cycle against phase, nominal and 16 seeds, about 17 CPU-minutes at tt) outside CI, `signoff run signoff/dogpll.toml -D netlists=build/netlists_w2` runs every bench on the doubled wire loads, and `make plots` draws the tuning curves and the lock transient at tt in `doc/plots` from the bench records of the last `make test`.
 
 ## Layout of the repository
 
