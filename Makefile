@@ -11,7 +11,7 @@ export SPICE_USERINIT_DIR := $(CURDIR)/build/spice
 
 LEAVES := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all setup netlists spiceinit test unit signoff lock block charge plots tuning-plot clean
+.PHONY: all setup netlists spiceinit test unit signoff lock block charge plots tuning-plot rtl clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -46,6 +46,19 @@ $(NETDIR)/pll.spice: spice/pll.spice tools/wirecap.py
 	$(PYTHON) tools/wirecap.py --scale $(WIRE_SCALE) $< $@
 
 netlists: setup spiceinit $(LEAVES) $(NETDIR)/pll.spice
+
+# logic: lint, then synthesis to a generic netlist
+RTL := $(wildcard rtl/*.sv)
+
+rtl: build/rtl/pll_ctrl_netlist.v
+
+build/rtl/lint.log: $(RTL)
+	mkdir -p $(@D)
+	verilator --lint-only -Wall --top-module pll_ctrl $(RTL) > $@ 2>&1 || { cat $@; exit 1; }
+
+build/rtl/pll_ctrl_netlist.v: build/rtl/lint.log $(RTL)
+	yosys -q -l build/rtl/synth.log -p 'read_slang $(RTL) --top pll_ctrl; synth -top pll_ctrl; tee -o build/rtl/synth_stat.txt stat; write_verilog -noattr $@'
+	grep -E '^ +[0-9]+ cells$$' build/rtl/synth_stat.txt
 
 # checks
 unit:

@@ -1,0 +1,28 @@
+// Two-flop synchroniser of the fb Gray count into the reference domain
+module gray_sync #(
+    parameter int WIDTH = 12
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic [WIDTH-1:0] gray_in,
+    output logic [WIDTH-1:0] gray_out
+);
+
+    // sync_q1 and sync_q2 are named in the timing constraints: the path into
+    // sync_q1 is false, and the skew across its bits must stay under one fb period.
+    logic [WIDTH-1:0] sync_q1;
+    logic [WIDTH-1:0] sync_q2;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sync_q1 <= '0;
+            sync_q2 <= '0;
+        end else begin
+            sync_q1 <= gray_in;
+            sync_q2 <= sync_q1;
+        end
+    end
+
+    assign gray_out = sync_q2;
+
+endmodule
