@@ -65,13 +65,8 @@ module trim_calc #(
     end
 
     // clamp
-    always_comb begin
-        if (quotient == '0)
-            trim = 6'd1;
-        else if (quotient > 8'd63)
-            trim = 6'd63;
-        else
-            trim = quotient[5:0];
-    end
+    assign trim = (quotient == '0)     ? 6'd1  :
+                  (quotient > 8'd63)   ? 6'd63 :
+                  quotient[5:0];
 
 endmodule

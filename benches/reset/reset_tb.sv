@@ -1,0 +1,116 @@
+// Reset test of pll_ctrl: every input unknown, then known, with rst_n low, then released
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+    localparam real PERIOD = 4.0;
+
+    logic       ref_clk;
+    logic       rst_n;
+    logic       fb;
+    logic [3:0] reg_addr;
+    logic [7:0] reg_wdata;
+    logic       reg_we;
+    logic [7:0] reg_rdata;
+    logic       bias_en;
+    logic       ldo_en;
+    logic       pre;
+    logic [1:0] tap;
+    logic [2:0] band;
+    logic [5:0] trim;
+    logic [1:0] sel;
+    logic       div_rst;
+    logic       lock;
+    logic       cal_fail;
+    logic       clock_on;
+    int         checks;
+
+    pll_ctrl dut (.*);
+
+    always begin
+        #(PERIOD / 2);
+        if (clock_on)
+            ref_clk = ~ref_clk;
+    end
+
+    // One line a check: phase, name, value and expected value, in binary so that x and z show.
+    task automatic check(input string phase, input string name, input logic [7:0] value,
+                         input logic [7:0] expected, input int width);
+        string value_text;
+        string expected_text;
+        value_text    = "";
+        expected_text = "";
+        for (int position = width - 1; position >= 0; position--) begin
+            value_text    = {value_text, value[position] === 1'bx ? "x" : value[position] === 1'bz ? "z" :
+                             value[position] ? "1" : "0"};
+            expected_text = {expected_text, expected[position] ? "1" : "0"};
+        end
+        $display("check %s %s %s %s", phase, name, value_text, expected_text);
+        checks++;
+    endtask
+
+    task automatic check_all(input string phase, input logic [2:0] state);
+        logic [7:0] expected [16];
+        logic       running;
+
+        running = (state != 3'd0);
+        check(phase, "bias_en",  {7'd0, bias_en},  {7'd0, running}, 1);
+        check(phase, "ldo_en",   {7'd0, ldo_en},   8'd0, 1);
+        check(phase, "pre",      {7'd0, pre},      8'd0, 1);
+        check(phase, "tap",      {6'd0, tap},      8'd0, 2);
+        check(phase, "band",     {5'd0, band},     8'd0, 3);
+        check(phase, "trim",     {2'd0, trim},     8'd0, 6);
+        check(phase, "sel",      {6'd0, sel},      8'd1, 2);
+        check(phase, "div_rst",  {7'd0, div_rst},  8'd1, 1);
+        check(phase, "lock",     {7'd0, lock},     8'd0, 1);
+        check(phase, "cal_fail", {7'd0, cal_fail}, 8'd0, 1);
+
+        for (int address = 0; address < 16; address++)
+            expected[address] = 8'h00;
+        expected[0] = 8'h03;
+        expected[1] = {state, 5'd0};
+        expected[4] = 8'h04;
+        expected[5] = 8'h1E;
+        expected[7] = 8'hD1;
+        for (int address = 0; address < 16; address++) begin
+            reg_addr = 4'(address);
+            #(PERIOD / 8);
+            check(phase, $sformatf("reg%0d", address), reg_rdata, expected[address], 8);
+        end
+        reg_addr = 4'd0;
+    endtask
+
+    initial begin
+        checks    = 0;
+        clock_on  = 1'b0;
+        rst_n     = 1'b0;
+        ref_clk   = 1'bx;
+        fb        = 1'bx;
+        reg_addr  = 'x;
+        reg_wdata = 'x;
+        reg_we    = 1'bx;
+        #(10 * PERIOD);
+
+        ref_clk   = 1'b0;
+        fb        = 1'b0;
+        reg_addr  = 4'd0;
+        reg_wdata = 8'd0;
+        reg_we    = 1'b0;
+        clock_on  = 1'b1;
+        repeat (10) @(posedge ref_clk);
+
+        // in reset, between clock edges
+        @(negedge ref_clk);
+        check_all("held", 3'd0);
+
+        // released: the synchroniser takes two edges, then IDLE goes to BIAS
+        @(negedge ref_clk);
+        rst_n = 1'b1;
+        repeat (8) @(negedge ref_clk);
+        check_all("released", 3'd1);
+
+        $display("done %0d", checks);
+        $finish;
+    end
+
+endmodule
