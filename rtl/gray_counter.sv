@@ -3,7 +3,7 @@ module gray_counter #(
     parameter int WIDTH = 12
 ) (
     input  logic             fb,
-    input  logic             rst_n,
+    input  logic             hold,
     output logic [WIDTH-1:0] gray
 );
 
@@ -12,10 +12,11 @@ module gray_counter #(
 
     assign count_next = count + 1'b1;
 
-    // The reset is released without a synchroniser because div_rst holds fb still
-    // from reset until SEARCH, so no fb edge can fall near the release.
-    always_ff @(posedge fb or negedge rst_n) begin
-        if (!rst_n) begin
+    // hold is div_rst, a ref_clk flop that also holds the dividers, so fb is still while
+    // it is released and the release needs no synchroniser. Taking it rather than rst_n
+    // also clears the counter when rst_n is low from time zero and fb never rises.
+    always_ff @(posedge fb or posedge hold) begin
+        if (hold) begin
             count <= '0;
             gray  <= '0;
         end else begin

@@ -66,7 +66,7 @@ module pll_ctrl #(
         .WIDTH(COUNT_WIDTH)
     ) u_gray_counter (
         .fb   (fb),
-        .rst_n(rst_n),
+        .hold (div_rst),
         .gray (fb_gray)
     );
 

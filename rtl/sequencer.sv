@@ -2,7 +2,8 @@
 // searches the band at vmid with 64-cycle fb counts, measures the oscillator gain with
 // 1024-cycle counts at the three taps, sets the pump trim from it and then closes the
 // loop. A failed check sets cal_fail and holds the state, with the loop open, until a
-// restart; with auto relock a loss of lock restarts calibration from SEARCH.
+// restart; with auto relock a loss of lock restarts calibration from SEARCH. Every
+// output comes from a flop loaded with the decode of the next state, so none glitches.
 module sequencer #(
     parameter int DC_NOMINAL  = 164,
     parameter int COUNT_WIDTH = 12
@@ -68,13 +69,20 @@ module sequencer #(
     localparam logic [COUNT_WIDTH-1:0] SEARCH_LOW    = COUNT_WIDTH'(48);
     localparam logic [COUNT_WIDTH-1:0] SEARCH_HIGH   = COUNT_WIDTH'(80);
 
+    logic [2:0]             state_next;
     logic [TIMER_WIDTH-1:0] timer;
+    logic [TIMER_WIDTH-1:0] timer_next;
     logic [1:0]             step;
+    logic [1:0]             step_next;
     logic [COUNT_WIDTH-1:0] mark;
     logic [COUNT_WIDTH-1:0] measured;
     logic                   count_start;
     logic                   count_end;
+    logic                   faster;
     logic [2:0]             search_band;
+    logic [2:0]             search_band_next;
+    logic [2:0]             search_second;
+    logic [2:0]             search_third;
     logic [COUNT_WIDTH-1:0] count_high;
     logic [COUNT_WIDTH-1:0] count_low;
     logic [COUNT_WIDTH-1:0] count_mid;
@@ -82,15 +90,21 @@ module sequencer #(
     logic [5:0]             trim_result;
     logic                   trim_bad;
     logic                   calibrating;
+    logic                   lost_next;
+    logic                   cal_done_next;
+    logic                   cal_fail_next;
+    logic                   search_end;
+    logic                   gain_end;
 
     assign measured    = fb_count - mark;
+    assign faster      = (measured > SEARCH_TARGET);
     assign calibrating = (state == SEARCH) || (state == GAIN) || (state == TRIM) ||
                          (state == TRACK) || (state == LOCKED);
 
     always_comb begin
         count_start = 1'b0;
         count_end   = 1'b0;
-        if (state == SEARCH) begin
+        if (state == SEARCH && !cal_fail) begin
             count_start = (timer == SEARCH_START);
             count_end   = (timer == SEARCH_END);
         end else if (state == GAIN) begin
@@ -98,6 +112,12 @@ module sequencer #(
             count_end   = (timer == GAIN_END);
         end
     end
+
+    assign search_second = {search_band[2], faster, 1'b1};
+    assign search_third  = {search_band[2:1], faster};
+
+    assign search_end = count_end && (state == SEARCH) && (step == 2'd3);
+    assign gain_end   = count_end && (state == GAIN);
 
     trim_calc #(
         .DC_NOMINAL (DC_NOMINAL),
@@ -111,137 +131,112 @@ module sequencer #(
         .bad       (trim_bad)
     );
 
-    assign track_start = enable && !restart && (state == TRIM) && !cal_fail && !trim_bad;
+    // next state
+    always_comb begin
+        state_next       = state;
+        timer_next       = timer;
+        step_next        = step;
+        search_band_next = search_band;
+        lost_next        = lost && !restart;
+        cal_done_next    = cal_done;
+        cal_fail_next    = cal_fail;
 
-    // state, timer and results
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state        <= IDLE;
-            timer        <= '0;
-            step         <= '0;
-            mark         <= '0;
-            search_band  <= '0;
-            count_high   <= '0;
-            count_low    <= '0;
-            count_mid    <= '0;
-            trim_found   <= '0;
-            lost         <= 1'b0;
-            cal_done     <= 1'b0;
-            cal_fail     <= 1'b0;
-            search_count <= '0;
-        end else if (!enable) begin
-            state    <= IDLE;
-            timer    <= '0;
-            step     <= '0;
-            cal_done <= 1'b0;
-            cal_fail <= 1'b0;
-            if (restart)
-                lost <= 1'b0;
+        if (!enable) begin
+            state_next    = IDLE;
+            timer_next    = '0;
+            step_next     = '0;
+            cal_done_next = 1'b0;
+            cal_fail_next = 1'b0;
         end else if (restart && calibrating) begin
-            state       <= SEARCH;
-            timer       <= '0;
-            step        <= '0;
-            search_band <= 3'b100;
-            lost        <= 1'b0;
-            cal_done    <= 1'b0;
-            cal_fail    <= 1'b0;
+            state_next       = SEARCH;
+            timer_next       = '0;
+            step_next        = '0;
+            search_band_next = 3'b100;
+            cal_done_next    = 1'b0;
+            cal_fail_next    = 1'b0;
         end else begin
-            if (restart)
-                lost <= 1'b0;
-
-            if (count_start)
-                mark <= fb_count;
-
             case (state)
                 IDLE: begin
-                    state <= BIAS;
-                    timer <= '0;
+                    state_next = BIAS;
+                    timer_next = '0;
                 end
 
                 BIAS: begin
-                    timer <= timer + 1'b1;
+                    timer_next = timer + 1'b1;
                     if (timer == POWER_END) begin
-                        state <= LDO;
-                        timer <= '0;
+                        state_next = LDO;
+                        timer_next = '0;
                     end
                 end
 
                 LDO: begin
-                    timer <= timer + 1'b1;
+                    timer_next = timer + 1'b1;
                     if (timer == POWER_END) begin
-                        state       <= SEARCH;
-                        timer       <= '0;
-                        step        <= '0;
-                        search_band <= 3'b100;
+                        state_next       = SEARCH;
+                        timer_next       = '0;
+                        step_next        = '0;
+                        search_band_next = 3'b100;
                     end
                 end
 
                 SEARCH: if (!cal_fail) begin
-                    timer <= timer + 1'b1;
+                    timer_next = timer + 1'b1;
                     if (count_end) begin
-                        timer <= '0;
-                        step  <= step + 1'b1;
+                        timer_next = '0;
+                        step_next  = step + 1'b1;
+                        // a count above the target means the band is too fast, so its bit stays set
                         case (step)
-                            // a count above the target means the band is too fast, so its bit stays set
-                            2'd0: search_band <= {measured > SEARCH_TARGET, 2'b10};
-                            2'd1: search_band <= {search_band[2], measured > SEARCH_TARGET, 1'b1};
-                            2'd2: search_band <= {search_band[2:1], measured > SEARCH_TARGET};
+                            2'd0: search_band_next = {faster, 2'b10};
+                            2'd1: search_band_next = search_second;
+                            2'd2: search_band_next = search_third;
                             default: begin
-                                search_count <= (measured > COUNT_WIDTH'(255)) ? 8'd255 : measured[7:0];
-                                if (measured < SEARCH_LOW || measured > SEARCH_HIGH) begin
-                                    cal_fail <= 1'b1;
-                                end else begin
-                                    state <= GAIN;
-                                    step  <= '0;
-                                end
+                                step_next = '0;
+                                if (measured < SEARCH_LOW || measured > SEARCH_HIGH)
+                                    cal_fail_next = 1'b1;
+                                else
+                                    state_next = GAIN;
                             end
                         endcase
                     end
                 end
 
                 GAIN: begin
-                    timer <= timer + 1'b1;
+                    timer_next = timer + 1'b1;
                     if (count_end) begin
-                        timer <= '0;
-                        step  <= step + 1'b1;
-                        case (step)
-                            2'd0: count_high <= measured;
-                            2'd1: count_low  <= measured;
-                            default: begin
-                                count_mid <= measured;
-                                state     <= TRIM;
-                                step      <= '0;
-                            end
-                        endcase
+                        timer_next = '0;
+                        step_next  = step + 1'b1;
+                        if (step == 2'd2) begin
+                            state_next = TRIM;
+                            step_next  = '0;
+                        end
                     end
                 end
 
                 TRIM: if (!cal_fail) begin
                     if (trim_bad) begin
-                        cal_fail <= 1'b1;
+                        cal_fail_next = 1'b1;
                     end else begin
-                        trim_found <= trim_result;
-                        cal_done   <= 1'b1;
-                        state      <= TRACK;
+                        cal_done_next = 1'b1;
+                        state_next    = TRACK;
                     end
                 end
 
                 TRACK: begin
                     if (lock_found)
-                        state <= LOCKED;
+                        state_next = LOCKED;
                 end
 
                 default: begin
                     if (lock_lost) begin
-                        lost <= 1'b1;
+                        lost_next = 1'b1;
                         if (auto_relock) begin
-                            state       <= SEARCH;
-                            timer       <= '0;
-                            step        <= '0;
-                            search_band <= 3'b100;
-                            cal_done    <= 1'b0;
+                            state_next       = SEARCH;
+                            timer_next       = '0;
+                            step_next        = '0;
+                            search_band_next = 3'b100;
+                            cal_done_next    = 1'b0;
                         end else begin
-                            state <= TRACK;
+                            state_next = TRACK;
                         end
                     end
                 end
@@ -249,28 +244,82 @@ module sequencer #(
         end
     end
 
-    // outputs of the state
-    always_comb begin
-        bias_en = (state != IDLE);
-        ldo_en  = (state != IDLE) && (state != BIAS);
-        div_rst = (state == IDLE) || (state == BIAS) || (state == LDO);
-        pre     = (state == LDO) || (state == SEARCH) || (state == GAIN) || (state == TRIM);
-        lock    = (state == LOCKED);
+    assign track_start = (state == TRIM) && (state_next == TRACK);
 
-        tap = TAP_MID;
-        if (state == GAIN) begin
-            case (step)
-                2'd0:    tap = TAP_HIGH;
-                2'd1:    tap = TAP_LOW;
-                default: tap = TAP_MID;
-            endcase
+    // state and results
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            timer        <= '0;
+            step         <= '0;
+            search_band  <= '0;
+            lost         <= 1'b0;
+            cal_done     <= 1'b0;
+            cal_fail     <= 1'b0;
+            mark         <= '0;
+            count_high   <= '0;
+            count_low    <= '0;
+            count_mid    <= '0;
+            trim_found   <= '0;
+            search_count <= '0;
+        end else begin
+            state       <= state_next;
+            timer       <= timer_next;
+            step        <= step_next;
+            search_band <= search_band_next;
+            lost        <= lost_next;
+            cal_done    <= cal_done_next;
+            cal_fail    <= cal_fail_next;
+
+            if (count_start)
+                mark <= fb_count;
+            if (search_end)
+                search_count <= (measured > COUNT_WIDTH'(255)) ? 8'd255 : measured[7:0];
+            if (gain_end && step == 2'd0)
+                count_high <= measured;
+            if (gain_end && step == 2'd1)
+                count_low <= measured;
+            if (gain_end && step == 2'd2)
+                count_mid <= measured;
+            if (track_start)
+                trim_found <= trim_result;
         end
+    end
 
-        band = manual_band ? band_value : search_band;
+    // outputs, decoded from the next state
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bias_en <= 1'b0;
+            ldo_en  <= 1'b0;
+            div_rst <= 1'b1;
+            pre     <= 1'b0;
+            lock    <= 1'b0;
+            tap     <= TAP_MID;
+            band    <= '0;
+            trim    <= '0;
+        end else begin
+            bias_en <= (state_next != IDLE);
+            ldo_en  <= (state_next != IDLE) && (state_next != BIAS);
+            div_rst <= (state_next == IDLE) || (state_next == BIAS) || (state_next == LDO);
+            pre     <= (state_next == LDO) || (state_next == SEARCH) || (state_next == GAIN) ||
+                       (state_next == TRIM);
+            lock    <= (state_next == LOCKED);
 
-        trim = '0;
-        if (state == TRACK || state == LOCKED)
-            trim = manual_trim ? trim_value : trim_found;
+            tap <= TAP_MID;
+            if (state_next == GAIN) begin
+                case (step_next)
+                    2'd0:    tap <= TAP_HIGH;
+                    2'd1:    tap <= TAP_LOW;
+                    default: tap <= TAP_MID;
+                endcase
+            end
+
+            band <= manual_band ? band_value : search_band_next;
+
+            trim <= '0;
+            if (state_next == TRACK || state_next == LOCKED)
+                trim <= manual_trim ? trim_value : (track_start ? trim_result : trim_found);
+        end
     end
 
 endmodule

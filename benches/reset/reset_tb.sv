@@ -1,4 +1,5 @@
 // Reset test of pll_ctrl: every input unknown, then known, with rst_n low, then released
+// and run through the band search
 `timescale 1ns / 1ps
 
 module reset_tb;
@@ -6,7 +7,9 @@ module reset_tb;
     localparam real PERIOD = 4.0;
 
     logic       ref_clk;
-    logic       rst_n;
+    // Low from time zero with no edge, as at power-up, so only flops whose clock or
+    // reset moves while it is low come out of reset.
+    logic       rst_n = 1'b0;
     logic       fb;
     logic [3:0] reg_addr;
     logic [7:0] reg_wdata;
@@ -33,6 +36,15 @@ module reset_tb;
             ref_clk = ~ref_clk;
     end
 
+    // fb at exactly the reference once the dividers run, 1 ns behind it, so every
+    // search count is 64 and the search ends on band 0
+    always @(posedge ref_clk) begin
+        if (rst_n && div_rst === 1'b0) begin
+            #(1.0) fb = 1'b1;
+            #(PERIOD / 2) fb = 1'b0;
+        end
+    end
+
     // One line a check: phase, name, value and expected value, in binary so that x and z show.
     task automatic check(input string phase, input string name, input logic [7:0] value,
                          input logic [7:0] expected, input int width);
@@ -49,19 +61,22 @@ module reset_tb;
         checks++;
     endtask
 
+    // Expected values follow the state: 0 in reset, 1 (BIAS) just after it, 4 (GAIN) after the search.
     task automatic check_all(input string phase, input logic [2:0] state);
         logic [7:0] expected [16];
         logic       running;
+        logic       searched;
 
-        running = (state != 3'd0);
+        running  = (state != 3'd0);
+        searched = (state == 3'd4);
         check(phase, "bias_en",  {7'd0, bias_en},  {7'd0, running}, 1);
-        check(phase, "ldo_en",   {7'd0, ldo_en},   8'd0, 1);
-        check(phase, "pre",      {7'd0, pre},      8'd0, 1);
-        check(phase, "tap",      {6'd0, tap},      8'd0, 2);
+        check(phase, "ldo_en",   {7'd0, ldo_en},   {7'd0, searched}, 1);
+        check(phase, "pre",      {7'd0, pre},      {7'd0, searched}, 1);
+        check(phase, "tap",      {6'd0, tap},      {6'd0, searched, 1'b0}, 2);
         check(phase, "band",     {5'd0, band},     8'd0, 3);
         check(phase, "trim",     {2'd0, trim},     8'd0, 6);
         check(phase, "sel",      {6'd0, sel},      8'd1, 2);
-        check(phase, "div_rst",  {7'd0, div_rst},  8'd1, 1);
+        check(phase, "div_rst",  {7'd0, div_rst},  {7'd0, !searched}, 1);
         check(phase, "lock",     {7'd0, lock},     8'd0, 1);
         check(phase, "cal_fail", {7'd0, cal_fail}, 8'd0, 1);
 
@@ -71,6 +86,7 @@ module reset_tb;
         expected[1] = {state, 5'd0};
         expected[4] = 8'h04;
         expected[5] = 8'h1E;
+        expected[6] = searched ? 8'd64 : 8'd0;
         expected[7] = 8'hD1;
         for (int address = 0; address < 16; address++) begin
             reg_addr = 4'(address);
@@ -83,7 +99,6 @@ module reset_tb;
     initial begin
         checks    = 0;
         clock_on  = 1'b0;
-        rst_n     = 1'b0;
         ref_clk   = 1'bx;
         fb        = 1'bx;
         reg_addr  = 'x;
@@ -108,6 +123,10 @@ module reset_tb;
         rst_n = 1'b1;
         repeat (8) @(negedge ref_clk);
         check_all("released", 3'd1);
+
+        // BIAS and LDO take 512 cycles and SEARCH 384, so GAIN has begun by cycle 920
+        repeat (910) @(negedge ref_clk);
+        check_all("searched", 3'd4);
 
         $display("done %0d", checks);
         $finish;
