@@ -1,9 +1,8 @@
 // Start-up and calibration sequencer of pll_ctrl. It powers the bias and regulator,
-// searches the band at vmid with 64-cycle fb counts, measures the oscillator gain with
-// 1024-cycle counts at the three taps, sets the pump trim from it and then closes the
-// loop. A failed check sets cal_fail and holds the state, with the loop open, until a
-// restart; with auto relock a loss of lock restarts calibration from SEARCH. Every
-// output comes from a flop loaded with the decode of the next state, so none glitches.
+// searches the band with 64-cycle fb counts, measures the oscillator gain with 1024-cycle
+// counts at three taps, sets the pump trim from it and closes the loop. A failed check
+// sets cal_fail and holds the state with the loop open until a restart. Every output is
+// a flop loaded with the decode of the next state, so none glitches.
 module sequencer #(
     parameter int DC_NOMINAL  = 164,
     parameter int COUNT_WIDTH = 12
