@@ -67,7 +67,7 @@ unit:
 signoff: netlists
 	signoff run signoff/dogpll.toml
 
-test: netlists unit signoff
+test: netlists rtl unit signoff
 
 # transistor lock at the typical corner, printing its figures
 lock: netlists
