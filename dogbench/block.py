@@ -90,8 +90,29 @@ def run(bench, corner, netlists=ROOT / "build/netlists", minutes=30):
     (folder / ".spiceinit").write_text(init.read_text())
     (folder / "corner.spice").write_text(header(corner))
     (folder / "cells.spice").write_text(cell_includes(netlists))
-    text = deck.read_text()
+    return run_text(deck.read_text(), folder, bench, minutes)
 
+
+def run_in_bench(bench, corner, minutes=30):
+    """A block deck run from inside a command bench, at the corner signoff hands over, in a folder of its own.
+
+    signoff's header has no loop_step, so it is added here, and the window include is made absolute
+    because a command bench can't count on the start-up file's sourcepath.
+    """
+    path = ROOT / "benches/blocks" / f"{bench}.sp"
+    if not path.is_file():
+        raise BenchError(f"no block bench {path}")
+    folder = corner.folder / bench
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(f".include {corner.header}\n.param loop_step={deck.loop_step(corner.name):.4g}\n")
+    (folder / "cells.spice").write_text(deck.cell_includes(corner) + "\n")
+    text, count = re.subn(r"(?im)^\.include\s+spice/window\.inc\s*$", f".include {ROOT}/spice/window.inc", path.read_text())
+    if count != 1:
+        raise BenchError(f"{path} does not include spice/window.inc once")
+    return run_text(text, folder, bench, minutes)
+
+
+def run_text(text, folder, bench, minutes=30):
     # A deck that includes settled.spice runs twice. The first run has settling=1 and writes its state
     # to settled.raw, and the second starts with uic from that state, because the bias cell and the
     # pump take microseconds to settle, far longer than a run at the deck's own step can afford.

@@ -33,7 +33,7 @@ class Point:
     seconds: float
 
 
-def oscillator_deck(corner, includes, band, vctrl, step, stop, from_rest=True):
+def oscillator_deck(corner, includes, band, vctrl, step, stop, from_rest=True, hints=None):
     bits = "\n".join(deck.driver(f"band{bit}", f"{((band >> bit) & 1) * corner.vdd:g}") for bit in range(3))
     title = f"oscillator, band {band}, vctrl {vctrl * 1e3:.1f} mV"
     # From rest there is no uic: the .ic values hold two ring nodes only while ngspice finds the operating
@@ -43,6 +43,7 @@ def oscillator_deck(corner, includes, band, vctrl, step, stop, from_rest=True):
     control = ngspice.transient(step, stop, "oscillator.txt", ["v(clk_out)", "v(vreg)", "i(vdd)"])
     if from_rest:
         control = control.replace(" uic\n", "\n")
+    nodeset = "".join(f".nodeset v({node})={value:g}\n" for node, value in (hints or {}).items())
     return deck.preamble(corner, includes, "oscillator", title) + f"""
 Vdd vdd 0 {{vdd}}
 Vctrl vctrl 0 {vctrl:.6f}
@@ -57,7 +58,7 @@ Xobuf n3 vreg clk_out clk_div vdd 0 obuf
 Xload clk_div half rst vdd 0 tspc2
 Vrst rst 0 0
 Cout clk_out 0 10f
-.ic v(n1)=0 v(n2)={vctrl:.6f}
+{nodeset}.ic v(n1)=0 v(n2)={vctrl:.6f}
 """ + control
 
 
@@ -101,8 +102,8 @@ def effort(text):
     return points, seconds
 
 
-def measure(corner, includes, band, vctrl, expected=GUESS, ceiling=CEILING):
-    """One settled point of a tuning curve.
+def measure(corner, includes, band, vctrl, expected=GUESS, ceiling=CEILING, hints=None):
+    """One settled point of a tuning curve; hints are .nodeset voltages for the operating point.
 
     A run is repeated, at most ATTEMPTS times in all, when the oscillator came out faster than its step
     allowed for, slower than its record can hold, still drifting, or when ngspice stopped on a NaN. The
@@ -117,7 +118,7 @@ def measure(corner, includes, band, vctrl, expected=GUESS, ceiling=CEILING):
         settle, stop = run_length(expected, settle_scale, from_rest)
         log = corner.folder / f"{name}.log"
         try:
-            text = ngspice.run(oscillator_deck(corner, includes, band, vctrl, step, stop, from_rest),
+            text = ngspice.run(oscillator_deck(corner, includes, band, vctrl, step, stop, from_rest, hints),
                                corner.folder, name)
         except BenchError:
             # The compiled BSIM-CMG has no voltage limiting and can return NaN on a wild Newton trial, from
