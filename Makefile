@@ -11,7 +11,7 @@ export SPICE_USERINIT_DIR := $(CURDIR)/build/spice
 
 LEAVES := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all setup netlists spiceinit test unit signoff lock block charge plots tuning-plot clean
+.PHONY: all setup netlists spiceinit test unit signoff lock block charge fit plots tuning-plot clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -69,6 +69,10 @@ block: netlists
 # charge a reference cycle against phase, a sweep outside CI: make charge CORNER=ss_hot
 charge: netlists
 	$(PYTHON) -m dogbench.block benches/charge/charge.py --command --corner $(CORNER) --netlists $(NETDIR)
+
+# model parameters fitted at one corner, run as signoff runs a command bench: make fit CORNER=ss_hot
+fit: netlists
+	$(PYTHON) -m dogbench.block model/fit.py --command --corner $(CORNER) --netlists $(NETDIR)
 
 # tuning curves and lock transient at the typical corner, drawn from the benches of the last signoff run
 RUN ?= build/signoff/dogpll

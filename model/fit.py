@@ -1,0 +1,331 @@
+#!/usr/bin/env python3
+"""Block measurements at one corner, fitted to the parameters of the real-number model."""
+
+import argparse
+import json
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches/match"))
+sys.path.insert(0, str(ROOT / "benches/charge"))
+
+import charge  # noqa: E402
+import match  # noqa: E402
+from dogbench import BenchError, block, corner as corners, deck, ngspice, oscillator  # noqa: E402
+from pllmeas import MeasurementError, edges, fit, waves  # noqa: E402
+
+REFERENCE = 250e6
+BANDS = range(8)
+POINTS = 5
+# Without a start value on the floor diode the operating point of the oscillator deck failed in gmin
+# stepping at most band 0 points (tt), and each failed point fell back to a 30 ns start from uic, four
+# times the cost. 0.3 V is about the diode's voltage, as in the ldo notes.
+HINTS = {"ifloor": 0.3}
+# taps as (tap0, tap1): 00 until the bias cell has started, then 01 (vlow) and 10 (vhigh)
+TAP_CODES = ((0, 0, "vmid"), (1, 0, "vlow"), (0, 1, "vhigh"))
+TAP_FIRST = 1.0e-6
+TAP_HOLD = 0.3e-6
+TAP_READ = 20e-9
+TAP_DRIFT = 0.1e-3
+TAP_RAMP = 20e-9
+TAP_STEP = 0.5e-9
+# regulator step at the mid band
+POLE_BAND = 3
+POLE_STEP = 5e-3
+POLE_EDGE = 5e-12
+POLE_AT = 5e-9
+POLE_AFTER = 3e-9
+POLE_FROM = oscillator.SETTLE_TIME
+# The table of every code is the per-bit sum, checked against codes measured directly. With every code
+# run (300 CPU seconds at tt) the sum was within 0.22% of the measured current.
+PUMP_BITS = (1, 2, 4, 8, 16, 32)
+PUMP_CHECKS = (30, 63)
+SUM_TOLERANCE = 0.02
+# PFD: aligned pairs from the settled pump, read on the last pair
+PFD_PAIRS = 3
+PFD_FIRST = 2e-9
+PFD_EDGE = 25e-12
+PFD_STEP = 1e-12
+PFD_SETTLED = ("iunit", "iunit_pump", "pump_out", "ifloor", "vtap", "en", "en_drive", "tap0", "tap0_drive",
+               "tap1", "tap1_drive")
+GENERATOR = "model/fit.py"
+
+
+def lpf_netlist(corner):
+    for line in deck.cell_includes(corner).splitlines():
+        words = line.split()
+        if len(words) == 2 and Path(words[1].strip('"')).name == "lpf.spice":
+            return Path(words[1].strip('"')).read_text()
+    raise BenchError("no lpf cell among the included netlists")
+
+
+def tuning(corner, includes, window):
+    """Every band at POINTS vctrl settings over the window; each band's points start the next band's guesses."""
+    settings = np.linspace(window[0], window[2], POINTS)
+    expected = [oscillator.GUESS] * POINTS
+    ceiling = oscillator.CEILING
+    curves, seconds = [], 0.0
+    for band in BANDS:
+        points = []
+        for vctrl, guess in zip(settings, expected):
+            point = oscillator.measure(corner, includes, band, float(vctrl), guess, ceiling, HINTS)
+            ceiling = point.ceiling
+            seconds += point.seconds
+            points.append(point)
+        expected = [point.frequency for point in points]
+        vctrl, frequency = fit.tuning_curve(band, [point.vctrl for point in points], expected)
+        curves.append({"vctrl": [round(float(value), 6) for value in vctrl], "freq_hz": [float(value) for value in frequency]})
+    return curves, seconds
+
+
+def tap_schedule():
+    times, start = [], 0.0
+    for index, _ in enumerate(TAP_CODES):
+        end = start + (TAP_FIRST if index == 0 else TAP_HOLD)
+        times.append((start, end))
+        start = end
+    return times
+
+
+def tap_source(corner, bit, times):
+    points = ["0 0"]
+    level = 0
+    for (start, _), code in zip(times, TAP_CODES):
+        if code[bit] != level:
+            points.append(f"{start:.6e} {level * corner.vdd:g} {start + 30e-12:.6e} {code[bit] * corner.vdd:g}")
+            level = code[bit]
+    return f"PWL({' '.join(points)})"
+
+
+def taps_deck(corner, includes, times):
+    ramp = f"PWL(0 0 {TAP_RAMP:.3e} {corner.vdd:g})"
+    return deck.preamble(corner, includes, "fit", "tap voltages") + f"""
+Vdd vdd 0 {ramp}
+{deck.driver("en", ramp)}
+{deck.driver("tap0", tap_source(corner, 0, times))}
+{deck.driver("tap1", tap_source(corner, 1, times))}
+{deck.driver("pre", "0")}
+Xbias en tap0 tap1 iunit ifloor vtap vdd 0 bias
+Npd1 iunit iunit pd1 0 nmos_lvt l=20n nfin=2
+Npd2 pd1 iunit pd2 0 nmos_lvt l=20n nfin=2
+Npd3 pd2 vdd pd3 0 nmos_lvt l=20n nfin=2
+Npd4 pd3 vdd 0 0 nmos_lvt l=20n nfin=2
+Cpd iunit 0 {{0.5p*kc}}
+Nfd ifloor ifloor 0 0 nmos_lvt l=20n nfin=2
+Xlpf vctrl pre vtap vdd 0 lpf
+""" + ngspice.transient(0.1e-9, times[-1][1], "taps.txt", ["v(vtap)"], TAP_STEP)
+
+
+def tap_voltages(corner, includes):
+    """vtap at codes 00, 01 and 10, each the mean of the last TAP_READ of its hold."""
+    times = tap_schedule()
+    text = ngspice.run(taps_deck(corner, includes, times), corner.folder, "taps")
+    wave = waves.read_wrdata(corner.folder / "taps.txt")
+    time, vtap = wave["time"], wave["v(vtap)"]
+    values = {}
+    for (_, end), (_, _, name) in zip(times, TAP_CODES):
+        late = (time > end - TAP_READ) & (time <= end)
+        early = (time > end - 3 * TAP_READ) & (time <= end - 2 * TAP_READ)
+        if late.sum() < 3 or early.sum() < 3:
+            raise BenchError(f"too few points at the end of the {name} hold")
+        values[name] = float(np.mean(vtap[late]))
+        if abs(values[name] - np.mean(vtap[early])) > TAP_DRIFT:
+            raise BenchError(f"vtap at {name} still moves: {np.mean(vtap[early]):.5f} then {values[name]:.5f} V")
+    return fit.taps(values["vlow"], values["vmid"], values["vhigh"]), ngspice.effort(text)[1]
+
+
+def pump_currents(corner, includes, window, nodes):
+    """Up and dn currents of the single-bit codes and the check codes at vc_mid, each held in turn in one
+    transient, and the table of every code as the per-bit sum."""
+    orders = (("up", "off", "dn"), ("dn", "off", "up"))
+    codes = PUMP_BITS + PUMP_CHECKS
+    sequence = [match.LEAD] + [(code, side, "mid") for index, code in enumerate(codes) for side in orders[index % 2]]
+    rows, retries = match.run_sample(corner, includes, None, sequence, window, nodes)
+    measured = {row["code"]: (row["up"], row["dn"]) for row in rows if row["vctrl"] == "mid"}
+    if set(measured) != set(codes):
+        raise BenchError(f"the pump run read codes {sorted(measured)}, expected {sorted(codes)}")
+    table = {side: fit.per_bit_table([measured[1 << bit][index] for bit in range(6)])
+             for index, side in enumerate(("up", "dn"))}
+    up, down = fit.pump_table(list(fit.CODES), table["up"], table["dn"])
+    errors = {code: [table[side][code - 1] / measured[code][index] - 1 for index, side in enumerate(("up", "dn"))]
+              for code in PUMP_CHECKS}
+    worst = max((abs(error), code) for code, pair in errors.items() for error in pair)
+    if worst[0] > SUM_TOLERANCE:
+        raise BenchError(f"the per-bit sum is {worst[0] * 100:.2f}% off the measured code {worst[1]}, "
+                         f"over {SUM_TOLERANCE * 100:.0f}%")
+    return up, down, errors, retries
+
+
+def pfd_deck(corner, includes, nodes):
+    """The PFD into the pump and bias cell at code 30, vctrl held at vc_mid, from the pump's settled state.
+
+    ref and fb rise together PFD_PAIRS times from 200 ohm drivers with 2 fF at the pins, as in pfd_cp_tb.
+    """
+    period = 1 / REFERENCE
+    corners_ = ["0 0"]
+    for pair in range(PFD_PAIRS):
+        rise = PFD_FIRST + pair * period
+        corners_.append(f"{rise:.6e} 0 {rise + PFD_EDGE:.6e} {corner.vdd:g} {rise + period / 2:.6e} {corner.vdd:g} "
+                        f"{rise + period / 2 + PFD_EDGE:.6e} 0")
+    clock = f"PWL({' '.join(corners_)})"
+    levels = match.pin_levels(match.LEAD[0], "off")
+    trims = "\n".join(deck.driver(f"trim{bit}", f"{levels[f'trim{bit}'] * corner.vdd:g}") for bit in range(6))
+    preset = {node: value for node, value in nodes.items() if node.startswith(("xcp.", "xbias.")) or node in PFD_SETTLED}
+    preset |= {f"xpfd.{node}": level * corner.vdd for node, level in charge.IDLE.items()}
+    preset |= {"vdd": corner.vdd, "ref": 0, "fb": 0, "ref_src": 0, "fb_src": 0,
+               "up": 0, "dn": 0, "upb": corner.vdd, "dnb": corner.vdd}
+    preset |= {f"trim{bit}": levels[f"trim{bit}"] * corner.vdd for bit in range(6)}
+    preset |= {f"trim{bit}_drive": levels[f"trim{bit}"] * corner.vdd for bit in range(6)}
+    initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(preset.items()))
+    stop = PFD_FIRST + PFD_PAIRS * period - period / 4
+    return deck.preamble(corner, includes, "fit", "PFD reset pulse into the pump") + f"""
+Vdd vdd 0 {corner.vdd:g}
+Vref ref_src 0 {clock}
+Vfb fb_src 0 {clock}
+Rref ref_src ref 200
+Rfb fb_src fb 200
+Cref ref 0 2f
+Cfb fb 0 2f
+Xpfd ref fb up upb dn dnb vdd 0 pfd
+{trims}
+{deck.driver("en", f"{corner.vdd:g}")}
+{deck.driver("tap0", "0")}
+{deck.driver("tap1", "0")}
+Xbias en tap0 tap1 iunit ifloor vtap vdd 0 bias
+Nfloor ifloor ifloor 0 0 nmos_lvt l=20n nfin=2
+Cvtap vtap 0 {{0.5p*kc}}
+Viunit iunit iunit_pump 0
+Xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 trim5 iunit_pump pump_out vdd 0 cp
+Vpump pump_out vctrl 0
+Vhold vctrl 0 {nodes["vctrl"]:.6f}
+{initial}
+""" + ngspice.transient(0.1e-12, stop, "pfd.txt", ["v(ref)", "v(upb)", "v(dn)"], PFD_STEP)
+
+
+def reset_pulse(corner, includes, nodes):
+    """Switch on-times of the last aligned pair: upb low for the up switches and dn high for the dn switches."""
+    text = ngspice.run(pfd_deck(corner, includes, nodes), corner.folder, "pfd")
+    wave = waves.read_wrdata(corner.folder / "pfd.txt")
+    time = wave["time"]
+    level = corner.vdd / 2
+    last = PFD_FIRST + (PFD_PAIRS - 1) / REFERENCE
+    found = {}
+    for name, vector, rising in (("up_on", "v(upb)", False), ("up_off", "v(upb)", True),
+                                 ("dn_on", "v(dn)", True), ("dn_off", "v(dn)", False)):
+        crossings = edges.crossings(time, wave[vector], level, rising)
+        crossings = crossings[crossings > last]
+        if len(crossings) == 0:
+            raise BenchError(f"no {name.replace('_', ' ')} edge after the last aligned pair")
+        found[name] = crossings[0]
+    if not (found["up_off"] > found["up_on"] and found["dn_off"] > found["dn_on"]):
+        raise BenchError("a switch turned off before it turned on in the last aligned pair")
+    up_on, down_on = found["up_off"] - found["up_on"], found["dn_off"] - found["dn_on"]
+    return fit.reset_pulse(up_on, down_on), up_on, down_on, ngspice.effort(text)[1]
+
+
+def precharge(corner):
+    text = block.run_in_bench("precharge_path_tb", corner)
+    values = ngspice.printed(text, ["path_r_max_ohm", "failures"])
+    if values["failures"] != 0:
+        raise BenchError(f"precharge_path_tb reported {values['failures']:.0f} failed points")
+    return values["path_r_max_ohm"]
+
+
+def pole_deck(corner, includes, vctrl, expected):
+    step = oscillator.maximum_step(expected)
+    stop = POLE_AT + POLE_AFTER
+    text = oscillator.oscillator_deck(corner, includes, POLE_BAND, vctrl - POLE_STEP / 2, step, stop, hints=HINTS)
+    held = f"Vctrl vctrl 0 {vctrl - POLE_STEP / 2:.6f}\n"
+    stepped = (f"Vctrl vctrl 0 PWL(0 {vctrl - POLE_STEP / 2:.6f} {POLE_AT:.6e} {vctrl - POLE_STEP / 2:.6f} "
+               f"{POLE_AT + POLE_EDGE:.6e} {vctrl + POLE_STEP / 2:.6f})\n")
+    if text.count(held) != 1:
+        raise BenchError("the oscillator deck has no single vctrl source to step")
+    return text.replace(held, stepped)
+
+
+def regulator_pole(corner, includes, vctrl, expected):
+    """Closed-loop pole of the regulator with the ring as its load, from a small step of vctrl."""
+    text = ngspice.run(pole_deck(corner, includes, vctrl, expected), corner.folder, "pole")
+    wave = waves.read_wrdata(corner.folder / "oscillator.txt")
+    time = wave["time"]
+    rising = edges.crossings(time, wave["v(clk_out)"], corner.vdd / 2)
+    rising = rising[rising >= POLE_FROM]
+    tau, _, change = fit.one_pole(time, wave["v(vreg)"], rising, POLE_AT + POLE_EDGE / 2, POLE_STEP)
+    return fit.pole_frequency(tau), change, ngspice.effort(text)[1]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", help="folder for model.json and model_params.svh (default: the run folder)")
+    args = parser.parse_args()
+    corner = corners.from_environment()
+    out = Path(args.out) if args.out else corner.folder
+    out.mkdir(parents=True, exist_ok=True)
+    includes = deck.cell_includes(corner)
+    window = deck.window(corner)
+
+    bands, tuning_seconds = tuning(corner, includes, window)
+    tap_values, _ = tap_voltages(corner, includes)
+    # the pump and the PFD start from the bias cell and pump settled at code 30, vc_mid
+    nodes = match.settled_nodes(corner, includes, window)
+    up, down, sum_errors, retries = pump_currents(corner, includes, window, nodes)
+    pulse, up_on, down_on, _ = reset_pulse(corner, includes, nodes)
+    filter_values = fit.filter_values(lpf_netlist(corner), corner.kr, corner.kc)
+    middle = int(np.argmin(np.abs(np.asarray(bands[POLE_BAND]["vctrl"]) - window[1])))
+    pole, change, _ = regulator_pole(corner, includes, window[1], bands[POLE_BAND]["freq_hz"][middle])
+    resistance = precharge(corner)
+
+    model = {
+        "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "kr": corner.kr, "kc": corner.kc,
+        "fref": REFERENCE,
+        "window": dict(zip(("vc_lo", "vc_mid", "vc_hi"), window)),
+        "taps": tap_values,
+        "bands": bands,
+        "pump": {"up_a": [float(value) for value in up], "dn_a": [float(value) for value in down]},
+        "pfd": {"reset_pulse_s": pulse},
+        "filter": filter_values,
+        "ldo": {"pole_hz": pole},
+        "precharge": {"r_ohm": resistance},
+    }
+    fit.check_model(model)
+    (out / "model.json").write_text(json.dumps(model, indent=1) + "\n")
+    (out / "model_params.svh").write_text(fit.svh(model, GENERATOR))
+
+
+    for band, curve in enumerate(bands):
+        print(f"band{band}_lo_ghz = {curve['freq_hz'][0] / 1e9:.4f}")
+        print(f"band{band}_mid_ghz = {curve['freq_hz'][POINTS // 2] / 1e9:.4f}")
+        print(f"band{band}_hi_ghz = {curve['freq_hz'][-1] / 1e9:.4f}")
+    for name, value in tap_values.items():
+        print(f"{name}_v = {value:.5f}")
+    for code in (1, 30, 63):
+        print(f"up_c{code}_ua = {up[code - 1] * 1e6:.4f}")
+        print(f"dn_c{code}_ua = {down[code - 1] * 1e6:.4f}")
+    for code, (up_error, down_error) in sum_errors.items():
+        print(f"up_sum_err_pct_c{code} = {up_error * 100:.3f}")
+        print(f"dn_sum_err_pct_c{code} = {down_error * 100:.3f}")
+    print(f"pump_retries = {retries}")
+    print(f"reset_pulse_ps = {pulse * 1e12:.2f}")
+    print(f"up_on_ps = {up_on * 1e12:.2f}")
+    print(f"dn_on_ps = {down_on * 1e12:.2f}")
+    print(f"r1_ohm = {filter_values['r1']:.2f}")
+    print(f"c1_pf = {filter_values['c1'] * 1e12:.4f}")
+    print(f"c2_pf = {filter_values['c2'] * 1e12:.4f}")
+    print(f"ldo_pole_mhz = {pole / 1e6:.1f}")
+    print(f"ldo_step_mv = {change * 1e3:.3f}")
+    print(f"precharge_r_ohm = {resistance:.1f}")
+    print(f"tuning_cpu_s = {tuning_seconds:.1f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasurementError) as failure:
+        sys.exit(f"fit: {failure}")
