@@ -22,9 +22,9 @@ from pllmeas import MeasurementError, edges, fit, waves  # noqa: E402
 REFERENCE = 250e6
 BANDS = range(8)
 POINTS = 5
-# Without a start value on the floor diode the operating point of the oscillator deck failed in gmin
-# stepping at most band 0 points (tt), and each failed point fell back to a 30 ns start from uic, four
-# times the cost. 0.3 V is about the diode's voltage, as in the ldo notes.
+# Start value of the floor diode for the oscillator's operating point, about the diode's voltage as in
+# the ldo notes. At tt it let some band 0 points start from rest that failed without it and stopped others,
+# and a point that fails falls back to a 30 ns start from uic at four times the cost.
 HINTS = {"ifloor": 0.3}
 # taps as (tap0, tap1): 00 until the bias cell has started, then 01 (vlow) and 10 (vhigh)
 TAP_CODES = ((0, 0, "vmid"), (1, 0, "vlow"), (0, 1, "vhigh"))
@@ -38,11 +38,10 @@ TAP_STEP = 0.5e-9
 POLE_BAND = 3
 POLE_STEP = 5e-3
 POLE_EDGE = 5e-12
-POLE_AT = 5e-9
+POLE_BEFORE = 2e-9
 POLE_AFTER = 3e-9
-POLE_FROM = oscillator.SETTLE_TIME
 # The table of every code is the per-bit sum, checked against codes measured directly. With every code
-# run (300 CPU seconds at tt) the sum was within 0.22% of the measured current.
+# run (290 CPU seconds at tt) the sum was within 0.22% of the measured current.
 PUMP_BITS = (1, 2, 4, 8, 16, 32)
 PUMP_CHECKS = (30, 63)
 SUM_TOLERANCE = 0.02
@@ -236,27 +235,45 @@ def precharge(corner):
     return values["path_r_max_ohm"]
 
 
-def pole_deck(corner, includes, vctrl, expected):
+def pole_deck(corner, includes, vctrl, expected, from_rest):
     step = oscillator.maximum_step(expected)
-    stop = POLE_AT + POLE_AFTER
-    text = oscillator.oscillator_deck(corner, includes, POLE_BAND, vctrl - POLE_STEP / 2, step, stop, hints=HINTS)
+    at = pole_start(from_rest)
+    stop = at + POLE_AFTER
+    text = oscillator.oscillator_deck(corner, includes, POLE_BAND, vctrl - POLE_STEP / 2, step, stop, from_rest)
     held = f"Vctrl vctrl 0 {vctrl - POLE_STEP / 2:.6f}\n"
-    stepped = (f"Vctrl vctrl 0 PWL(0 {vctrl - POLE_STEP / 2:.6f} {POLE_AT:.6e} {vctrl - POLE_STEP / 2:.6f} "
-               f"{POLE_AT + POLE_EDGE:.6e} {vctrl + POLE_STEP / 2:.6f})\n")
+    stepped = (f"Vctrl vctrl 0 PWL(0 {vctrl - POLE_STEP / 2:.6f} {at:.6e} {vctrl - POLE_STEP / 2:.6f} "
+               f"{at + POLE_EDGE:.6e} {vctrl + POLE_STEP / 2:.6f})\n")
     if text.count(held) != 1:
         raise BenchError("the oscillator deck has no single vctrl source to step")
     return text.replace(held, stepped)
 
 
+def pole_start(from_rest):
+    """Time of the step: after the oscillator bench's settling time from rest, or its longer one from uic."""
+    return POLE_BEFORE + (oscillator.SETTLE_TIME if from_rest else oscillator.START_UP_TIME)
+
+
 def regulator_pole(corner, includes, vctrl, expected):
-    """Closed-loop pole of the regulator with the ring as its load, from a small step of vctrl."""
-    text = ngspice.run(pole_deck(corner, includes, vctrl, expected), corner.folder, "pole")
+    """Closed-loop pole of the regulator with the ring as its load, from a small step of vctrl.
+
+    As in the oscillator bench, a run whose operating point fails is run again from uic with the longer
+    settling time.
+    """
+    from_rest = True
+    try:
+        text = ngspice.run(pole_deck(corner, includes, vctrl, expected, from_rest), corner.folder, "pole")
+    except BenchError:
+        if oscillator.failure(corner.folder / "pole.log") != "start":
+            raise
+        from_rest = False
+        text = ngspice.run(pole_deck(corner, includes, vctrl, expected, from_rest), corner.folder, "pole")
     wave = waves.read_wrdata(corner.folder / "oscillator.txt")
     time = wave["time"]
+    at = pole_start(from_rest)
     rising = edges.crossings(time, wave["v(clk_out)"], corner.vdd / 2)
-    rising = rising[rising >= POLE_FROM]
-    tau, _, change = fit.one_pole(time, wave["v(vreg)"], rising, POLE_AT + POLE_EDGE / 2, POLE_STEP)
-    return fit.pole_frequency(tau), change, ngspice.effort(text)[1]
+    rising = rising[rising >= at - POLE_BEFORE]
+    tau, _, change = fit.one_pole(time, wave["v(vreg)"], rising, at + POLE_EDGE / 2, POLE_STEP)
+    return fit.pole_frequency(tau), change, from_rest, ngspice.effort(text)[1]
 
 
 def main():
@@ -277,7 +294,7 @@ def main():
     pulse, up_on, down_on, _ = reset_pulse(corner, includes, nodes)
     filter_values = fit.filter_values(lpf_netlist(corner), corner.kr, corner.kc)
     middle = int(np.argmin(np.abs(np.asarray(bands[POLE_BAND]["vctrl"]) - window[1])))
-    pole, change, _ = regulator_pole(corner, includes, window[1], bands[POLE_BAND]["freq_hz"][middle])
+    pole, change, pole_from_rest, _ = regulator_pole(corner, includes, window[1], bands[POLE_BAND]["freq_hz"][middle])
     resistance = precharge(corner)
 
     model = {
@@ -318,6 +335,7 @@ def main():
     print(f"c2_pf = {filter_values['c2'] * 1e12:.4f}")
     print(f"ldo_pole_mhz = {pole / 1e6:.1f}")
     print(f"ldo_step_mv = {change * 1e3:.3f}")
+    print(f"ldo_from_rest = {int(pole_from_rest)}")
     print(f"precharge_r_ohm = {resistance:.1f}")
     print(f"tuning_cpu_s = {tuning_seconds:.1f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
