@@ -48,7 +48,9 @@ WINDOW_BEFORE = 20e-12
 WINDOW_RISING = 250e-12
 WINDOW_FALLING = 50e-12
 QUIET_STEP = 100e-12
-START_WINDOW = 300e-12
+# the kick of the model's internal nodes at the uic start took seed 9 at ff_cold, vc_hi to a NaN at 0.51 ns
+# with only 300 ps held to the loop step
+START_WINDOW = 5e-9
 SETTLE_RAMP = 100e-9
 SETTLE_STOP = 1.5e-6
 SETTLE_STEP = 0.5e-9

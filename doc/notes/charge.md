@@ -48,21 +48,21 @@ A seed costs three settling runs and three charge runs of six cycles after the 3
 
 ## Figures with the present pump
 
-Schematic figures, from `signoff sim signoff/dogpll.toml cp_charge --corner X` while it was a signoff bench, now `make charge CORNER=X` for each corner. Phases in ps, charges in fC, slopes in uA. The worst is the value farthest from zero, and the seed rms is about zero over the 16 seeds, so it counts the nominal offset too. Only the tt row comes from the present bench. The ss_cold and ff_cold rows come from the version before the 300 ns wait and the stepped pair, so their slopes and zero-charge phases may carry the start error described under bench failures, although their slopes lie within 5% of the pump current. The ss_hot and ff_hot rows come from the earlier version (four cycles, one aligned cycle in front, all levels started from the vc_mid state, an earlier pump). None of those four has been run again.
+Schematic figures, from `make charge CORNER=X` at each corner with the present bench (the 300 ns wait, the stepped pair and the 5 ns start window), the drawn pump and the bias cell with its 80 kohm nulling resistors. The five corners ran at the same time on one machine, so the CPU times are higher than an idle core gives. Phases in ps, charges in fC, slopes in uA. The worst is the value farthest from zero, and the seed rms is about zero over the 16 seeds, so it counts the nominal offset too.
 
-| Corner | Zero phase lo / mid / hi | Aligned charge lo / mid / hi | Slope lo / mid / hi | Seed rms lo / mid / hi | Seed worst | Retries | Extended | CPU s |
-|---|---|---|---|---|---|---|---|---|
-| tt | -0.39 / -0.07 / +2.25 | +0.026 / +0.008 / -0.133 | 60.4 / 60.5 / 60.8 | 13.2 / 13.4 / 56.2 | -215.5 | 0 | 0 | 1021 |
-| ss_hot (earlier) | 8.33 / 10.56 / 13.49 | -0.426 / -0.541 / -0.701 | 51.4 / 51.3 / 52.5 | 15.2 / 16.2 / 18.7 | +38.7 | 0 | | 319 |
-| ff_hot (earlier) | 3.38 / 4.83 / 8.05 | -0.251 / -0.358 / -0.601 | 74.0 / 74.1 / 74.6 | 11.8 / 12.2 / 15.1 | +30.1 | 0 | | 332 |
-| ss_cold | 2.22 / 2.30 / 3.96 | -0.099 / -0.103 / -0.183 | 47.8 / 47.8 / 47.3 | 19.9 / 118.5 / 117.3 | -467.1 | 0 | 4 | 511 |
-| ff_cold | 0.03 / 0.08 / 1.49 | +0.013 / +0.009 / -0.092 | 71.0 / 71.1 / 71.1 | 15.6 / 15.7 / 49.9 | -188.1 | 6 | 1 | 662 |
+| Corner | Zero phase lo / mid / hi | Aligned charge lo / mid / hi | Slope lo / mid / hi | Seed rms lo / mid / hi | Seed worst | Retries | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | -0.39 / -0.07 / +2.25 | +0.026 / +0.008 / -0.133 | 60.3 / 60.4 / 60.8 | 13.2 / 13.4 / 56.1 | -215.2 | 0 | 1496 |
+| ss_cold | -1.83 / -1.77 / -0.18 | +0.097 / +0.094 / +0.015 | 49.5 / 49.5 / 49.5 | 16.4 / 16.7 / 73.6 | -284.9 | 0 | 1525 |
+| ss_hot | +3.88 / +6.09 / +9.09 | -0.198 / -0.310 / -0.464 | 50.5 / 50.7 / 50.9 | 14.0 / 15.3 / 64.4 | -245.6 | 0 | 1506 |
+| ff_cold | -2.27 / -2.27 / -0.96 | +0.168 / +0.167 / +0.073 | 72.5 / 72.6 / 72.7 | 13.4 / 13.5 / 46.8 | -177.1 | 4 | 2317 |
+| ff_hot | +1.10 / +2.50 / +5.63 | -0.078 / -0.186 / -0.426 | 76.0 / 76.1 / 76.4 | 10.9 / 11.3 / 42.8 | -160.4 | 0 | 1478 |
 
-At tt the slope is 0.8 to 1.6% above the pump current at code 30 (59.9 uA in cp_tb), every seed case reached a steady charge, and the largest drifts were +0.005 fC (aligned) and +0.013 fC (stepped). The seed worst at tt is seed 8 at vc_hi, with an aligned charge of +4.31 fC and a slope of 20.4 uA (a development rerun of the bench's own measurement for that case), so one side of the pump is nearly dead there. That case alone lifts the vc_hi rms from 16 ps to 56 ps. In the version before the wait the largest aligned drift was +0.039 fC at ss_cold and +0.042 fC at ff_cold.
+Every seed case reached a steady charge a cycle, and no run had to be extended. The slopes lie within 1.5% of the pump current at code 30 in cp_tb (59.9, 49.4, 49.9, 74.0 and 75.5 uA), except ss_hot at +1.6 to +2.0% and ff_cold at -1.7 to -2.0%, and the fits are straight (residual 0.007 fC or less).
 
-At ss_cold the seeds spread far more than at the other corners. A development run of seeds 1 to 6 at vc_mid and vc_hi with the bench code of that row (not a signoff run) gave slopes from 17 uA (seed 1) to 160 uA (seed 2) against 47.8 uA nominal, with zero-charge phases from -64 to +18 ps. Every fit was straight (residual under 0.03 fC), so the spread is the pump's response under mismatch at that corner, not a reading error. The seed that gave -467 ps was not identified, since the bench prints no figure a seed. The pump's matching work on its own branch addresses this.
+The nominal zero-charge phase misses the aim of about 3 ps at every level at ss_hot and at vc_hi at ff_hot, and it grows from vc_lo to vc_hi at every corner, most at the hot ones. The loop itself settles with an offset of +3.30 ps at ss_hot (the lock bench at vc_mid), within the plan's 5 ps, because the loop's fb edge and its averaging differ from this bench's clock driver. The cold corners sit 1.8 to 2.3 ps negative at vc_lo and vc_mid. This spread between corners is the source-node asymmetry that the cp notes describe, and no fixed capacitor removes it.
 
-In the earlier rows the nominal zero-charge phase exceeds the 5 ps budget at vc_hi at ff_hot and at every level at ss_hot, and it grows from vc_lo to vc_hi. At ss_hot, vc_mid it is 10.6 ps, where the lock bench settles with an offset of 8.25 ps. At tt it stays within 2.3 ps. Over the seeds the zero-charge phase spreads 13 ps rms at tt at vc_lo and vc_mid, so mismatch, not the nominal switching charge, dominates the static offset. That agrees with the pump's up/dn mismatch under the same threshold spread (about 19% rms, which the pump's matching work addresses). No specification row reads these figures yet; rows come with the repaired pump.
+Over the seeds the zero-charge phase spreads 11 to 17 ps rms at vc_lo and vc_mid, so mismatch, not the nominal switching charge, dominates the static offset. At vc_hi the spread is 43 to 74 ps rms, carried by one or two seeds whose pump side is nearly dead there. At tt the worst is seed 8 at vc_hi, with an aligned charge of +4.31 fC and a slope of 20.4 uA (a development rerun of the bench's own measurement for that case), and it alone lifts the vc_hi rms from 16 to 56 ps. Both spreads come from the pump's up/dn mismatch under the specification's threshold spread (the cp_match bench, 24 to 32% rms), which three matching attempts have not brought to the plan's budget (cp notes).
 
 The lock bench's fb comes from the divider, whose edge differs from the bench's clock driver, and its offset is an average over a settled loop at one vctrl, so the two figures agree only to a few ps.
 
@@ -71,13 +71,12 @@ The lock bench's fb comes from the divider, whose edge differs from the bench's 
 - tt: the bench fitted slopes of 86.7 to 87.6 uA against 59.9 uA of pump current, so every zero-charge phase it printed was about 30% small. The bench's own deck at tt (nominal, vc_mid) gave 86.9 uA at the loop step and 86.4 uA with a 0.5 ps maximum step throughout, so the time step was not the cause. The charge integrated by hand from the same waveforms agreed with the bench, and the extra charge of the +10 ps cycle sat in the pulse (30 to 200 ps after the edge), not in the tail. Twelve cycles in a row at -10 ps fell from -0.86 to -0.62 fC, and twelve at +10 ps after four more aligned ones stayed at 0.60 to 0.61 fC, so the pump current was still settling from the start. The node voltages showed why. The preset start pulls gp 26 mV low and gn 25 mV high, and the replica loops take about 80 ns to recover, while the whole charge run used to be 20 ns. The aligned drift check did not see it, because the up and dn currents rose together. The fix is the 300 ns wait before the first edge and the stepped pair with its own limit. The same deck with the wait gave 49.5 uA at ss_cold, 50.8 uA at ss_hot, 72.6 uA at ff_cold and 76.1 uA at ff_hot (nominal, vc_mid, development runs of the bench's deck with a four-point fit), against 49.4, 49.9, 74.0 and 75.5 uA in cp_tb. With the wait, the two seed cases at tt that never reached a steady charge (seed 1 at vc_hi among them) settled as well.
 - ss_cold: seed 6 at vc_lo gave charges of +0.31, -0.17 and +0.18 fC at -10, 0 and +10 ps, so the fit's slope came out negative and the bench stopped. It was the first level of that seed. The waveforms showed that the bias cell of seed 6 started 1.1 us after the supply ramp (189 ns nominal in bias_tb), so at the end of the 1.5 us settling run the pump's dn replica loop was still slewing (rep_b at the rail, gn 36 mV low). The aligned charge fell from +1.0 to -0.12 fC over the first three cycles and then held. With 3 us of settling the same case moved by under 0.02 fC after its first cycle. The vctrl step from vc_mid was not the cause there, but it was in seed 2 at vc_hi: after the step the replica loops took about five cycles to settle, and the aligned charge rose from +1.29 to +1.52 fC even from a pump settled idle at vc_hi, because dn_src and gn find different levels once the pump switches. The fix is the drift check with more leading cycles, and the settling runs at each vctrl.
 - ff_cold: the settling run of seed 2 stopped on a NaN of the device model at 520.75 ns, at its 0.5 ns step. Settling runs now take the same retry at a shorter step as the charge runs. Seed 5 then stopped at 0.3 ns as well (at 170.65 ns) and ran at 0.18 ns, so a second retry was added.
+- ff_cold: seed 9's charge run at vc_hi stopped on a NaN of the device model 0.51 ns into the run at all three steps (1.5, 0.9 and 0.54 ps), where the step is held to the loop step for only the first 300 ps after the uic start. The kick of the model's internal nodes at the first time point was still settling there. The step is now held for the first 5 ns, and the corner ran through with four retries.
 
 ## Not run
 
-ss_cold, ss_hot, ff_cold and ff_hot were not run with the present bench, so their rows above are from earlier versions. The 300 ns wait was checked at those corners only for the nominal case at vc_mid, in development runs. The bench runs code 30 only, with the bias cell at tap 00. It was not run with doubled wire loads. The fine-step comparison was run at tt and ss_hot at vc_mid only, in development decks, and with the present bench's deck at tt, vc_mid only.
+The bench runs code 30 only, with the bias cell at tap 00. It was not run with doubled wire loads. The fine-step comparison was run at tt and ss_hot at vc_mid only, in development decks, and with the present bench's deck at tt, vc_mid only.
 
 ## Outside CI
 
-The bench is a sweep outside CI. `make charge CORNER=...` runs it as signoff would run a command bench (the corner header and cell netlists of the locked table, the same environment) and leaves its figures in `build/sweeps/CORNER/charge/bench.log`. It left the signoff configuration because it costs 8 to 17 CPU-minutes a corner and stops on cases that are faults of the pump under mismatch rather than of the bench. Before the 300 ns wait, seed 1 at vc_hi never reached a steady charge a cycle at tt and ff_cold (the aligned charge still moved by 0.12 and 0.24 fC after 14 leading cycles), so such a case is printed as a miss of its own (`unsteady_cases`) and left out of the spread. At ff_cold seed 5's charge run at vc_hi stopped at 0.57 ns with 'timestep too small' and no NaN line, which the retry did not take as a numerical stop; it now does. The loop's own static offset is judged in CI on the lock bench (`static_offset`).
-
-With the present bench, `make charge CORNER=tt` gave the tt row above. These are schematic figures.
+The bench is a sweep outside CI. `make charge CORNER=...` runs it as signoff would run a command bench (the corner header and cell netlists of the locked table, the same environment) and leaves its figures in `build/sweeps/CORNER/charge/bench.log`. It left the signoff configuration because it costs 25 to 39 CPU-minutes a corner with five corners sharing the machine and stops on cases that are faults of the pump under mismatch rather than of the bench. Before the 300 ns wait, seed 1 at vc_hi never reached a steady charge a cycle at tt and ff_cold (the aligned charge still moved by 0.12 and 0.24 fC after 14 leading cycles), so such a case is printed as a miss of its own (`unsteady_cases`) and left out of the spread. At ff_cold seed 5's charge run at vc_hi stopped at 0.57 ns with 'timestep too small' and no NaN line, which the retry did not take as a numerical stop; it now does. The loop's own static offset is judged in CI on the lock bench (`static_offset`).
