@@ -223,19 +223,19 @@ Two things set the zero-charge phase. One is the PFD's switch timing, which pfd_
 
 The two nodes do not stop for the same reason. dn_src stops where N29 runs out of gate drive, whatever vctrl is, while up_src stops only because NP18 runs out of drain voltage near vctrl. So the up side gives less charge at vc_hi, and the dn tail grows more in the hot corners, where the subthreshold current is larger. C9 (2.6 fF on dn_src) still sets the balance at the centre of the corners.
 
-Nominal figures from the charge bench on the schematic (the nominal part of the bench, and development runs of the same code for the corners marked *):
+Nominal figures from the charge bench (`make charge CORNER=X`, the present bench with its 300 ns wait, schematic):
 
 | Corner | Zero-charge phase vc_lo / vc_mid / vc_hi (ps) | Aligned charge vc_mid (fC) | Slope vc_mid (uA) |
 |---|---|---|---|
-| tt | -0.43 / -0.10 / +2.28 | +0.003 | 60.3 |
-| ss_cold | -1.79 / -1.71 / -0.07 | +0.095 | 49.4 |
-| ss_hot | +3.87 / +6.06 / +9.02 | -0.310 | 51.3 |
-| ff_cold * | -2.35 / -2.30 / -0.93 | +0.163 | 72.5 |
-| ff_hot | +1.12 / +2.54 / +5.71 | -0.189 | 75.9 |
+| tt | -0.39 / -0.07 / +2.25 | +0.008 | 60.4 |
+| ss_cold | -1.83 / -1.77 / -0.18 | +0.094 | 49.5 |
+| ss_hot | +3.88 / +6.09 / +9.09 | -0.310 | 50.7 |
+| ff_cold | -2.27 / -2.27 / -0.96 | +0.167 | 72.6 |
+| ff_hot | +1.10 / +2.50 / +5.63 | -0.186 | 76.1 |
 
-With the capacitor dummies the same bench gave +2.53, +2.87 and +5.31 ps at tt.
+With the capacitor dummies an earlier version of the bench gave +2.53, +2.87 and +5.31 ps at tt.
 
-Over the 16 mismatch seeds the zero-charge phase spreads by 14.4 ps rms at tt (worst -38.1 ps) 14.9 ps rms at ss_hot (worst +42.6 ps) and 12.4 ps rms at ff_hot (worst +32.8 ps), and by 110 ps rms at ss_cold (worst +311 ps). The spread comes from the pump's DC part, whose up/dn balance falls apart under mismatch, and not from the switching charge. At ff_cold the bench stopped on a NaN of the device model in the settling run of seed 2 (246.75 ns, node iunit), after its nominal part had run, so the ff_cold row above is from a development run of the same code. The aim is within about 3 ps at every corner and vctrl, so that the loop offset stays inside the plan's 5 ps. ss_hot misses at every level and ff_hot at vc_hi. Taken alone, the spread between the cold and hot corners (about 8 ps at vc_mid) cannot be removed by moving C9 or the PFD timing, since each shifts every corner by about the same amount. Each femtofarad on dn_src moves the aligned charge by about -0.18 fC (tt, development deck with the capacitor dummies).
+Over the 16 mismatch seeds the zero-charge phase spreads by 11 to 17 ps rms at vc_lo and vc_mid and by 43 to 74 ps rms at vc_hi, where one or two seeds have a nearly dead pump side (worst -285 ps at ss_cold). The spread comes from the pump's DC part, whose up/dn balance falls apart under mismatch, and not from the switching charge (charge notes). The aim is within about 3 ps at every corner and vctrl, so that the loop offset stays inside the plan's 5 ps. ss_hot misses at every level and ff_hot at vc_hi. Taken alone, the spread between the cold and hot corners (about 8 ps at vc_mid) cannot be removed by moving C9 or the PFD timing, since each shifts every corner by about the same amount. Each femtofarad on dn_src moves the aligned charge by about -0.18 fC (tt, development deck with the capacitor dummies).
 
 Most of that spread is the slow part of the dn tail. We split the aligned cycle of the charge bench's nominal runs by time (development decks running the bench's own code on the schematic netlist, code 30, vc_lo / vc_mid / vc_hi). From 200 ps after the reference edge to the end of the cycle the pump sinks 0.18 / 0.21 / 0.33 fC at tt and 0.33 / 0.46 / 0.53 fC at ss_hot. At the end of the cycle dn_src is still rising through N29 below threshold, at 0.26 V against gn at 0.32 V (tt) and at 0.31 V against 0.29 V (ss_hot), and vctrl still gives up 13 to 25 nA at tt and 24 to 38 nA at ss_hot. The up side stops where NP18 runs out of drain voltage at vc_mid and vc_hi, and it has almost no slow part. In the same decks the zero-charge phase came out -0.46 / -0.03 / +1.69 ps at tt and +3.39 / +5.42 / +8.10 ps at ss_hot. These decks used the bench code from before its start wait, whose fitted slope was 76 to 88 uA at tt against about 60 uA now (charge notes), so their phases are about 30% small.
 
