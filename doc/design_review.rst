@@ -47,7 +47,10 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
        reference on one side is missed.
      - blocks a row
      - A fourth count on the chosen band, with calibration failure judged on it on both sides.
-     - ``dogpll:spec:model_no_lock`` and ``logic`` (pending, logic not built).
+     - ``pll_ctrl`` makes a fourth 64-cycle count on the chosen band and sets cal_fail outside 48 to
+       80, checked by the directed Icarus test in ``tests/test_pll_ctrl.py``;
+       ``dogpll:spec:model_no_lock`` and ``dogpll:spec:logic_cal_fail`` stay pending until the model
+       and the logic bench run in CI.
    * - 6
      - AC and .noise with the ring at its DC point see 3 to 8 times less load current, so both band
        loads look alike and the noise reads 1.7 to 2.8 times high.
@@ -88,7 +91,9 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
      - blocks a row
      - The fb-minus-reference count must run across windows: lock only if it stays within 1 over all
        LOCKCFG windows, loss of lock when it moves by 2 or more from its value at lock.
-     - ``lock_detector_accumulates`` (pending, logic not built).
+     - ``pll_ctrl``'s lock detector (``rtl/lock_detect.sv``) with the directed Icarus test (lock held for
+       3000 cycles, loss at 1% off, relock); ``lock_detector_accumulates`` stays pending for the
+       10,000-cycle case around the model.
    * - 12
      - An overshoot of vctrl above vc_hi during acquisition can outrun the divider, so fb looks slow and
        the loop latches at the supply; TRACK has no timeout.

@@ -10,6 +10,8 @@ dogpll is a 3.0 to 5.0 GHz integer-N charge-pump PLL on ASAP7 low-threshold FinF
  bias (tap1:0) ──► iunit = vmid/Rp, ifloor, vtap
 ```
 
+The control logic `pll_ctrl` (synthesisable SystemVerilog in `rtl/`) runs the start-up sequence, the band search, the gain calibration that sets the trim, and lock detection, behind a small register block on the reference clock. It is built and reset-tested, and the model around it is still to come (`doc/notes/ctrl.md`).
+
 This is a pre-layout design. Every figure below comes from the schematic netlists (with an estimated 0.15 fF wire load on every local net) and names the run that made it. Nothing is extracted yet.
 
 ## Results
@@ -25,6 +27,7 @@ This is a pre-layout design. Every figure below comes from the schematic netlist
 | Static phase offset (static_offset, the project's own row) | within 5 ps | -3.7 ps (worst, ss_cold) | all five | lock bench, schematic |
 | Power (power) | at most 13 mW | 3.91 mW | tt | lock bench, schematic |
 | Pump leakage (cp_leakage, the project's own row) | at most 10 nA | 5.2 nA (worst, ff_hot) | all five | cp_match bench, schematic |
+| Logic outputs unknown after reset (logic_reset) | 0 bits | 0 | once | reset bench, Icarus on the RTL |
 
 Every figure comes from `signoff run signoff/dogpll.toml` in a clean clone (the CI run of this round), with every leaf as schematic transistors. The whole transistor loop settles from a 383 to 388 ps late feedback edge at every corner, with static offsets of -1.3 ps (tt), -3.7 ps (ss_cold), 3.3 ps (ss_hot), -3.0 ps (ff_cold) and 1.6 ps (ff_hot), and the oscillator preset lands within 0.31 mV of the settled vctrl. The range is wide because each band tunes over a factor of two to four across the control window, so adjacent bands overlap by 77% or more at every corner.
 
@@ -47,7 +50,7 @@ make test    # unit tests, then signoff run signoff/dogpll.toml at every corner
 
 The project needs `signoff`, the sign-off command installed on the machine. `make test` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN.
 
-Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` doubles the wire loads into `build/netlists_w2`), `make block BENCH=cp_tb CORNER=ss_hot` runs one block testbench of `benches/blocks` at one corner of the locked corner table, `make charge CORNER=ss_hot` runs the charge bench (charge a reference cycle against phase, nominal and 16 seeds, about 17 CPU-minutes at tt) outside CI, `signoff run signoff/dogpll.toml -D netlists=build/netlists_w2` runs every bench on the doubled wire loads, and `make plots` draws the tuning curves and the lock transient at tt in `doc/plots` from the bench records of the last `make test`.
+Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` doubles the wire loads into `build/netlists_w2`), `make block BENCH=cp_tb CORNER=ss_hot` runs one block testbench of `benches/blocks` at one corner of the locked corner table, `make rtl` lints and synthesises the logic into `build/rtl`, `make fit CORNER=tt` measures the model's parameters at one corner, `make charge CORNER=ss_hot` runs the charge bench (charge a reference cycle against phase, nominal and 16 seeds, about 17 CPU-minutes at tt) outside CI, `signoff run signoff/dogpll.toml -D netlists=build/netlists_w2` runs every bench on the doubled wire loads, and `make plots` draws the tuning curves and the lock transient at tt in `doc/plots` from the bench records of the last `make test`.
 
 ## Layout of the repository
 
@@ -59,6 +62,9 @@ Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` dou
 | `spice/window.inc` | control window of vctrl, read by every bench |
 | `benches/blocks/` | block testbenches, plain ngspice decks run by `make block` at any corner; a deck that includes `settled.spice` first runs a settling pass and then starts from its last point |
 | `benches/lock`, `benches/vco`, `benches/rail` | command benches that signoff runs at every corner |
+| `rtl/` | the control logic `pll_ctrl`, one module a file |
+| `benches/reset` | the Icarus reset test of the logic, a command bench |
+| `model/` | the fitting script of the model's parameters (`make fit`) |
 | `benches/match`, `benches/charge` | pump current and up/dn balance over 16 mismatch seeds, and the charge a reference cycle against phase |
 | `dogbench/`, `pllmeas/` | bench plumbing and the measurement code, with tests in `tests/` |
 | `tools/wirecap.py` | adds the wire load to every local net of a netlist |
