@@ -38,7 +38,7 @@ HOLDS = (HOLD, 4 * HOLD)
 DRIFT = 2e-3
 SETTLE_RAMP = 100e-9
 SETTLE_STOP = 1.5e-6
-SETTLE_STEP = 0.5e-9
+SETTLE_STEPS = (0.5e-9, 0.2e-9, 0.08e-9)
 # a bias cell at its zero-current state gives no usable unit
 UNIT_RANGE = (0.5, 1.5)
 
@@ -74,22 +74,31 @@ Vhold vctrl 0 {sources["vctrl"]}
 """)
 
 
-def settle_deck(corner, includes, window):
+def settle_deck(corner, includes, window, step):
     # the bias cell's operating point lands on the core's zero-current state, so a supply ramp finds the right one
     code, side, label = LEAD
     levels = pin_levels(code, side) | {"en": 1, "tap0": 0, "tap1": 0}
     sources = {name: f"{level * corner.vdd:g}" for name, level in levels.items()}
     sources["vctrl"] = f"{window[WINDOW.index(label)]:.6f}"
     ramp = f"PWL(0 0 {SETTLE_RAMP:.3e} {corner.vdd:g})"
-    return circuit(corner, includes, False, sources, ramp) + ngspice.raw_transient(SETTLE_STOP, SETTLE_STEP, "settle.raw")
+    return circuit(corner, includes, False, sources, ramp) + ngspice.raw_transient(SETTLE_STOP, step, "settle.raw")
 
 
 def settled_nodes(corner, includes, window):
-    ngspice.run(settle_deck(corner, includes, window), corner.folder, "settle")
+    # the settling run of ff_cold stopped on a NaN at 129.75 ns at its 0.5 ns step
+    retries = 0
+    for step in SETTLE_STEPS:
+        try:
+            ngspice.run(settle_deck(corner, includes, window, step), corner.folder, "settle")
+            break
+        except BenchError as failure:
+            if not ngspice.numerical_stop(failure, corner.folder, "settle") or step == SETTLE_STEPS[-1]:
+                raise
+            retries += 1
     voltages = waves.read_raw_last(corner.folder / "settle.raw")
     if not any(node.startswith("xcp.") for node in voltages) or "iunit" not in voltages:
         raise BenchError("the settling run recorded no pump or bias node")
-    return {node: value for node, value in voltages.items() if "#" not in node}
+    return {node: value for node, value in voltages.items() if "#" not in node}, retries
 
 
 class Unsettled(BenchError):
@@ -198,10 +207,11 @@ def main():
     corner = corners.from_environment()
     includes = deck.cell_includes(corner)
     window = deck.window(corner)
-    nodes = settled_nodes(corner, includes, window)
+    nodes, settle_retries = settled_nodes(corner, includes, window)
 
     # nominal: every code, and the leakage with both sides off
     rows, retries = run_sample(corner, includes, None, states(NOMINAL_CODES, SIDES), window, nodes)
+    retries += settle_retries
     errors, mismatch, unit_errors = summary(rows)
     print(f"nominal_err_pct = {abs(match.spread(errors)[1]) * 100:.3f}")
     print(f"nominal_updn_pct = {abs(match.spread(mismatch)[1]) * 100:.3f}")
