@@ -33,7 +33,8 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
      - blocks a row
      - A one-window LOCKCFG setting for the lock bench; the run ends at the later of settling plus 50
        cycles and lock plus 20.
-     - ``dogpll:spec:lock_detected`` (pending, logic not built).
+     - ``pll_ctrl`` has LOCKCFG (1 to 15 windows, 0 counts as one); ``dogpll:spec:lock_detected``
+       (pending, the logic is not co-simulated in the transistor run yet).
    * - 4
      - Static phase offset at ss_hot (up to 10.5 ps) inside a 10 ps settle band measured from zero, so a
        good loop may never read as settled.
@@ -48,9 +49,11 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
      - blocks a row
      - A fourth count on the chosen band, with calibration failure judged on it on both sides.
      - ``pll_ctrl`` makes a fourth 64-cycle count on the chosen band and sets cal_fail outside 48 to
-       80, checked by the directed Icarus test in ``tests/test_pll_ctrl.py``;
-       ``dogpll:spec:model_no_lock`` and ``dogpll:spec:logic_cal_fail`` stay pending until the model
-       and the logic bench run in CI.
+       80. The logic bench (``ctrl``, model fitted at tt) flags a reference above the fastest band and
+       one below the slowest, keeps the loop open 2000 cycles later, and calibrates ratios 12, 16 and 20
+       (``logic_cal_fail``, ``logic_ratios``); the directed Icarus test in ``tests/test_pll_ctrl.py``
+       checks the counts themselves. ``dogpll:spec:model_no_lock`` stays pending for the model bench at
+       every corner.
    * - 6
      - AC and .noise with the ring at its DC point see 3 to 8 times less load current, so both band
        loads look alike and the noise reads 1.7 to 2.8 times high.
@@ -84,16 +87,17 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
      - blocks a row
      - The model bench must run the real search of ``pll_ctrl`` for all three ratios with the fitted
        bands at every corner, and fail unless each ratio calibrates and locks inside the window.
-     - ``every_ratio_calibrates`` (pending, model and logic not built).
+     - The logic bench at tt calibrates and locks all three ratios inside the window;
+       ``every_ratio_calibrates`` stays pending for the model bench at every corner.
    * - 11
      - Lock stays asserted while the output is up to 1.5 % off frequency, because each 64-cycle window is
        judged alone and one count of error is allowed.
      - blocks a row
      - The fb-minus-reference count must run across windows: lock only if it stays within 1 over all
        LOCKCFG windows, loss of lock when it moves by 2 or more from its value at lock.
-     - ``pll_ctrl``'s lock detector (``rtl/lock_detect.sv``) with the directed Icarus test (lock held for
-       3000 cycles, loss at 1% off, relock); ``lock_detector_accumulates`` stays pending for the
-       10,000-cycle case around the model.
+     - ``pll_ctrl``'s lock detector (``rtl/lock_detect.sv``). The logic bench around the model at tt holds
+       lock for 10,000 cycles with every fb edge into the logic on a reference edge, loses it within 206
+       cycles with the loop open and the ring 1% fast or slow, and locks again (``logic_bench``).
    * - 12
      - An overshoot of vctrl above vc_hi during acquisition can outrun the divider, so fb looks slow and
        the loop latches at the supply; TRACK has no timeout.
@@ -268,3 +272,62 @@ what covers each one now.
        vmid's margin at ss_hot is 0.042 mV, so every change to the string or buffer is rerun at all five
        corners.
      - ``doc/notes/divider.md``, ``doc/notes/pfd.md``, ``doc/notes/bias.md``.
+
+Review of the calibration change
+--------------------------------
+
+Calibration was changed to measure the oscillator's gain (R4), and that change was reviewed with worked
+cases before the logic was written. These are its findings and what covers each one now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The gain measured between vmid and one upper tap misses the gain at the lock point, which the
+       search can leave up to 65 mV below vmid at the edge bands, so the bandwidth moves by 0.82 to 1.14
+       times.
+     - blocks a row
+     - Three taps (vlow, vmid, vhigh); the count difference comes from the pair that brackets the target
+       count.
+     - ``rtl/trim_calc.sv``; the logic bench at tt (ratio 16 locks on band 2 at 427 mV, below vmid, so
+       the vlow-vmid pair sets its trim of 22); ``dogpll:spec:bandwidth_low`` and ``bandwidth_high``
+       stay pending for the model bench.
+   * - C2
+     - With 256-cycle counts, truncation and a 5-bit code, quantisation alone moves the bandwidth to 7.9
+       or 14.2 MHz.
+     - blocks a row
+     - 1024-cycle counts, rounding to nearest, a 6-bit trim with a 2 uA unit, and a pump current within 5%
+       of code x iunit.
+     - ``pll_ctrl`` (GAIN state, ``trim_calc``), checked by the directed Icarus test (trim 29 from counts
+       1223, 886 and 1055); ``cp_match`` row ``cp_nominal_current`` (pending at ff_hot, 5.4%); the
+       bandwidth rows stay pending for the model bench.
+   * - C3
+     - Two buffers for two levels: 5 mV of offset difference per sigma is 12.5% of a 40 mV step and
+       gives a false cal_fail at 3 sigma.
+     - blocks a row
+     - One resistor string and one buffer whose input is switched between the taps.
+     - The bias cell; ``bias_mc_tb`` at every corner, with ``bias_buffer_offset_mismatch`` pending for the
+       one cell whose buffer offset moves the vlow step by 28%.
+   * - C4
+     - Precharge settling: 44 cycles before a count leave a 5% error, the switch has little drive at
+       ss_cold, and TRACK started from the upper tap is up to 51% fast.
+     - costs margin
+     - A switch and buffer of at most 500 ohm, 128 cycles of settling before each count, and the vmid
+       count last, so TRACK starts at vmid.
+     - ``precharge_path_tb`` (worst 315 ohm at ss_cold) and ``precharge_tb`` at every corner; the logic
+       bench's restart case at tt, which leaves vctrl at 0.60 V and calibrates again to the same band and
+       trim.
+   * - C5
+     - A running lock count built from per-window counts random-walks in lock and signals a false loss;
+       a relock wraps an 8-bit count.
+     - blocks a row
+     - A free-running Gray-coded fb counter sampled in the reference domain, a 10-bit signed difference
+       cleared on entering TRACK and recaptured at every lock.
+     - ``rtl/gray_counter.sv``, ``gray_sync.sv`` and ``lock_detect.sv``; the logic bench at tt (hold for
+       10,000 cycles, loss at 1% off either way, relock).

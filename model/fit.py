@@ -289,7 +289,7 @@ def main():
     bands, tuning_seconds = tuning(corner, includes, window)
     tap_values, _ = tap_voltages(corner, includes)
     # the pump and the PFD start from the bias cell and pump settled at code 30, vc_mid
-    nodes = match.settled_nodes(corner, includes, window)
+    nodes, settle_retries = match.settled_nodes(corner, includes, window)
     up, down, sum_errors, retries = pump_currents(corner, includes, window, nodes)
     pulse, up_on, down_on, _ = reset_pulse(corner, includes, nodes)
     filter_values = fit.filter_values(lpf_netlist(corner), corner.kr, corner.kc)
@@ -327,6 +327,7 @@ def main():
         print(f"up_sum_err_pct_c{code} = {up_error * 100:.3f}")
         print(f"dn_sum_err_pct_c{code} = {down_error * 100:.3f}")
     print(f"pump_retries = {retries}")
+    print(f"settle_retries = {settle_retries}")
     print(f"reset_pulse_ps = {pulse * 1e12:.2f}")
     print(f"up_on_ps = {up_on * 1e12:.2f}")
     print(f"dn_on_ps = {down_on * 1e12:.2f}")

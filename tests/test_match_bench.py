@@ -93,3 +93,43 @@ def test_an_unsettled_sample_is_repeated_with_longer_holds_and_then_fails(monkey
     monkeypatch.setattr(bench, "read_sweep", never)
     with pytest.raises(bench.BenchError, match="seed9"):
         bench.run_sample(corner, "", 9, [], (0.3, 0.4, 0.5), {})
+
+
+def settling(monkeypatch, tmp_path, failures):
+    """settled_nodes with ngspice replaced: the first len(failures) runs fail with those messages."""
+    bench = load_bench()
+    steps = []
+
+    def run(deck, folder, name, minutes=20):
+        steps.append(float(deck))
+        if len(steps) <= len(failures):
+            raise bench.BenchError(failures[len(steps) - 1])
+        return ""
+
+    monkeypatch.setattr(bench.ngspice, "run", run)
+    monkeypatch.setattr(bench, "settle_deck", lambda corner, includes, window, step: f"{step:.6e}")
+    monkeypatch.setattr(bench.waves, "read_raw_last", lambda path: {"iunit": 0.3, "xcp.gp": 0.4, "i(vdd)#branch": 1.0})
+    corner = type("Corner", (), {"folder": tmp_path, "kr": 1.0})()
+    return bench, steps, lambda: bench.settled_nodes(corner, "", (0.3, 0.4, 0.5))
+
+
+def test_a_nan_stop_of_the_settling_run_is_repeated_at_the_next_shorter_step(monkeypatch, tmp_path):
+    bench, steps, call = settling(monkeypatch, tmp_path, ["ngspice settle stopped on a NaN from the device model"])
+    nodes, retries = call()
+    assert retries == 1
+    assert steps == list(bench.SETTLE_STEPS[:2])
+    assert nodes == {"iunit": 0.3, "xcp.gp": 0.4}
+
+
+def test_the_settling_run_fails_after_a_nan_stop_at_its_last_step(monkeypatch, tmp_path):
+    bench, steps, call = settling(monkeypatch, tmp_path, ["ngspice settle stopped on a NaN"] * 3)
+    with pytest.raises(bench.BenchError):
+        call()
+    assert steps == list(bench.SETTLE_STEPS)
+
+
+def test_another_failure_of_the_settling_run_is_not_repeated(monkeypatch, tmp_path):
+    bench, steps, call = settling(monkeypatch, tmp_path, ["ngspice settle exited 1"])
+    with pytest.raises(bench.BenchError):
+        call()
+    assert steps == [bench.SETTLE_STEPS[0]]

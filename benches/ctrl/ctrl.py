@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+"""Logic bench: the blocks fitted at the corner (model/fit.py), then the self-checking Verilator bench
+of pll_ctrl inside the real-number model (ctrl_tb.sv)."""
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+FIT = ROOT / "model/fit.py"
+TESTBENCH = ROOT / "benches/ctrl/ctrl_tb.sv"
+# the model's blocks in the order Verilator needs them: the parameters' package first
+MODEL = [ROOT / "model" / f"{name}.sv" for name in ("model_params_pkg", "model_assert_pkg", "pfd", "cp", "lpf", "ldo", "ring", "divider",
+                                                      "pll_model")]
+RTL = ROOT / "rtl"
+BUILD_TIMEOUT = 900
+RUN_TIMEOUT = 1800
+
+# the cases the testbench runs; each must print at least one check
+CASES = ("ratio12", "ratio16", "ratio20", "cal_fail_above", "cal_fail_below", "hold", "loss", "invalid", "restart",
+         "manual", "assertions")
+RATIOS = ("ratio12", "ratio16", "ratio20")
+UNREACHABLE = ("cal_fail_above", "cal_fail_below")
+SUMMARY = ("checks", "failures", "ratios_locked", "cal_fail_flagged")
+
+CHECK = re.compile(r"^check ([a-z0-9_]+(?:\.[a-z0-9_]+)+) = (PASS|FAIL) : (.*)$")
+FIGURE = re.compile(r"^([a-z_]+) = (-?\d+)$")
+
+
+class CtrlError(Exception):
+    pass
+
+
+def parse(text):
+    """The figures of the testbench's output, recounted from its check lines.
+
+    Every line that starts with 'check' must parse, every case must have checks, and the testbench's own
+    summary must agree with the recount. A ratio locks when all its checks pass; an unreachable
+    reference is flagged when its flagged check passes.
+    """
+    checks = {}
+    summary = {}
+    for line in text.splitlines():
+        line = line.strip()
+        match = CHECK.match(line)
+        if match:
+            name = match.group(1)
+            if name in checks:
+                raise CtrlError(f"check {name} printed twice")
+            checks[name] = match.group(2) == "PASS"
+            continue
+        match = FIGURE.match(line)
+        if match and match.group(1) in SUMMARY:
+            if match.group(1) in summary:
+                raise CtrlError(f"{match.group(1)} printed twice")
+            summary[match.group(1)] = int(match.group(2))
+        elif line.startswith(("check ",) + SUMMARY):
+            raise CtrlError(f"unparsed line: {line!r}")
+    missing = [name for name in SUMMARY if name not in summary]
+    if missing:
+        raise CtrlError(f"the testbench did not print {', '.join(missing)}; it did not finish")
+    for case in CASES:
+        if not any(name.split(".")[0] == case for name in checks):
+            raise CtrlError(f"no check of case {case}")
+    unknown = sorted({name.split(".")[0] for name in checks} - set(CASES))
+    if unknown:
+        raise CtrlError(f"checks of unknown cases: {', '.join(unknown)}")
+    figures = {
+        "checks": len(checks),
+        "failures": sum(not good for good in checks.values()),
+        "ratios_locked": sum(all(good for name, good in checks.items() if name.split(".")[0] == case)
+                             for case in RATIOS),
+        "cal_fail_flagged": sum(checks.get(f"{case}.flagged", False) for case in UNREACHABLE),
+    }
+    for name in SUMMARY:
+        if figures[name] != summary[name]:
+            raise CtrlError(f"the testbench printed {name} = {summary[name]}, its check lines give {figures[name]}")
+    figures["failed"] = [name for name, good in checks.items() if not good]
+    return figures
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise CtrlError(f"{name} is not installed")
+    return path
+
+
+def step(command, folder, log, timeout, environment=None):
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout,
+                                env=environment)
+    except subprocess.TimeoutExpired:
+        raise CtrlError(f"{log} took over {timeout} s") from None
+    (folder / f"{log}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CtrlError(f"{log} exited with {result.returncode}: {(result.stderr or result.stdout).strip()[-600:]}")
+    return result.stdout
+
+
+def fit(folder):
+    """The model's parameters at the corner, written into folder by the fitting script."""
+    step([sys.executable, str(FIT), "--out", str(folder)], ROOT, "fit", RUN_TIMEOUT)
+    if not (folder / "model_params.svh").is_file():
+        raise CtrlError("the fit wrote no model_params.svh")
+
+
+def build(folder):
+    rtl = sorted(RTL.glob("*.sv"))
+    if not rtl:
+        raise CtrlError(f"no SystemVerilog in {RTL}")
+    for path in MODEL + [TESTBENCH]:
+        if not path.is_file():
+            raise CtrlError(f"{path} is missing")
+    # one make job; Verilator's default C++ flags, never -march=native
+    command = [tool("verilator"), "--binary", "--timing", "--assert", "-Wno-ZERODLY", "-j", "1", "--top-module", "ctrl_tb",
+               "-I" + str(folder), "--Mdir", str(folder / "obj"), "-o", "ctrl_sim"]
+    command += [str(path) for path in MODEL[:2] + rtl + MODEL[2:] + [TESTBENCH]]
+    step(command, folder, "verilator", BUILD_TIMEOUT)
+    return folder / "obj/ctrl_sim"
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise CtrlError(f"SIGNOFF_DIR is not a folder: {folder!r}")
+    folder = Path(folder)
+    fit(folder)
+    simulator = build(folder)
+    text = step([str(simulator)], folder, "ctrl_sim", RUN_TIMEOUT)
+    figures = parse(text)
+    # the check lines as 'case.what: PASS, what was seen', so that no word reads as a figure
+    for line in text.splitlines():
+        match = CHECK.match(line.strip())
+        if match:
+            print(f"{match.group(1)}: {match.group(2)}, {match.group(3)}")
+        elif line.startswith("model "):
+            print(line)
+    for name in SUMMARY:
+        print(f"{name} = {figures[name]}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except CtrlError as failure:
+        sys.exit(f"ctrl bench: {failure}")

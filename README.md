@@ -8,9 +8,12 @@ dogpll is a 3.0 to 5.0 GHz integer-N charge-pump PLL on ASAP7 low-threshold FinF
           │                     │ iunit                                               ▼
           └── fb ◄── div345 (sel1:0) ◄── tspc2 ◄── tspc2 ◄── clk_div ◄──────────── obuf ──► clk_out (10 fF)
  bias (tap1:0) ──► iunit = vmid/Rp, ifloor, vtap
+
+ pll_ctrl (on ref) ◄── fb, registers (addr3:0, wdata7:0, we)
+   └──► bias_en, ldo_en, pre, tap1:0, band2:0, trim5:0, sel1:0, div_rst, lock, cal_fail
 ```
 
-The control logic `pll_ctrl` (synthesisable SystemVerilog in `rtl/`) runs the start-up sequence, the band search, the gain calibration that sets the trim, and lock detection, behind a small register block on the reference clock. It is built and reset-tested, and the model around it is still to come (`doc/notes/ctrl.md`).
+The control logic `pll_ctrl` (synthesisable SystemVerilog in `rtl/`) runs the start-up sequence, the band search, the gain calibration that sets the trim, and lock detection, behind a small register block on the reference clock. It is reset-tested in Icarus and runs inside a real-number model whose blocks are fitted from the transistor cells at the corner (`model/`), where the logic bench calibrates and locks all three ratios at tt (`doc/notes/ctrl.md`, `doc/notes/model.md`). It is not co-simulated with the transistor loop yet.
 
 This is a pre-layout design. Every figure below comes from the schematic netlists (with an estimated 0.15 fF wire load on every local net) and names the run that made it. Nothing is extracted yet.
 
@@ -28,8 +31,11 @@ This is a pre-layout design. Every figure below comes from the schematic netlist
 | Power (power) | at most 13 mW | 3.91 mW | tt | lock bench, schematic |
 | Pump leakage (cp_leakage, the project's own row) | at most 10 nA | 5.2 nA (worst, ff_hot) | all five | cp_match bench, schematic |
 | Logic outputs unknown after reset (logic_reset) | 0 bits | 0 | once | reset bench, Icarus on the RTL |
+| Logic bench failed checks (logic_bench) | 0 | 0 of 41 | tt | ctrl bench, RTL in the model fitted at tt |
+| Ratios that calibrate and lock (logic_ratios) | at least 3 | 3 | tt | ctrl bench, RTL in the model fitted at tt |
+| Unreachable references flagged (logic_cal_fail) | at least 1 | 2 of 2 | tt | ctrl bench, RTL in the model fitted at tt |
 
-Every figure comes from `signoff run signoff/dogpll.toml` in a clean clone (the CI run of this round), with every leaf as schematic transistors. The whole transistor loop settles from a 383 to 388 ps late feedback edge at every corner, with static offsets of -1.3 ps (tt), -3.7 ps (ss_cold), 3.3 ps (ss_hot), -3.0 ps (ff_cold) and 1.6 ps (ff_hot), and the oscillator preset lands within 0.31 mV of the settled vctrl. The range is wide because each band tunes over a factor of two to four across the control window, so adjacent bands overlap by 77% or more at every corner.
+The transistor figures come from `signoff run signoff/dogpll.toml` in the clean-clone CI run of commit 31ccbf3, with every leaf as schematic transistors, and the ctrl bench's from `signoff sim signoff/dogpll.toml ctrl --corner tt` on this round's code (the fit measures the schematic cells, and the logic is the RTL). The whole transistor loop settles from a 383 to 388 ps late feedback edge at every corner, with static offsets of -1.3 ps (tt), -3.7 ps (ss_cold), 3.3 ps (ss_hot), -3.0 ps (ff_cold) and 1.6 ps (ff_hot), and the oscillator preset lands within 0.31 mV of the settled vctrl. The range is wide because each band tunes over a factor of two to four across the control window, so adjacent bands overlap by 77% or more at every corner.
 
 The pump's matching budgets are not met. Over 16 mismatch seeds the pump current is 16.6 to 21.8% rms off code x vmid/Rp and its up/dn mismatch is 23.9 to 31.8% rms, against 3.3% and 1.7% (cp_match, same run). The bias cell contributes 0.5 to 1.1% rms of that, and the weak-inversion output copies of the pump the rest (`doc/notes/cp.md`). The nominal current at code 1 is 5.4% high at ff_hot, against 5%. These rows stay in `signoff/pending`.
 
@@ -64,7 +70,8 @@ Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` dou
 | `benches/lock`, `benches/vco`, `benches/rail` | command benches that signoff runs at every corner |
 | `rtl/` | the control logic `pll_ctrl`, one module a file |
 | `benches/reset` | the Icarus reset test of the logic, a command bench |
-| `model/` | the fitting script of the model's parameters (`make fit`) |
+| `model/` | the real-number model around `pll_ctrl`, one block a file, and the fitting script of its parameters (`make fit`) |
+| `benches/ctrl` | the logic bench: the fit, then the self-checking Verilator testbench around the model |
 | `benches/match`, `benches/charge` | pump current and up/dn balance over 16 mismatch seeds, and the charge a reference cycle against phase |
 | `dogbench/`, `pllmeas/` | bench plumbing and the measurement code, with tests in `tests/` |
 | `tools/wirecap.py` | adds the wire load to every local net of a netlist |
@@ -72,4 +79,4 @@ Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` dou
 
 ## Run time
 
-The lock run is 100 reference cycles at a maximum step of 2.5 ps (100 steps an output cycle), and 1.5 ps at ff_cold, whose faster edges otherwise meet a NaN of the compiled device model (`doc/notes/lock.md`). In this round's CI run, with eight benches sharing the machine, the 170,000-point loop runs at tt, ss_cold, ss_hot and ff_hot took 1195 to 1391 CPU seconds and the 283,000-point run at ff_cold 1911 s. The previous round timed the ff_cold loop run on an idle core at 1203 s, within the plan's budget of 25 CPU-minutes a corner; this round's cells were not timed on an idle core. The vco bench took 247 to 1154 CPU seconds a corner, and cp_match about 7 to 13 CPU-minutes. The whole CI run (`bash .ci/run` in a clean clone, 8 cores) took 2750 s of wall time, over the 30-minute aim; the ff_cold lock bench sets it.
+The lock run is 100 reference cycles at a maximum step of 2.5 ps (100 steps an output cycle), and 1.5 ps at ff_cold, whose faster edges otherwise meet a NaN of the compiled device model (`doc/notes/lock.md`). In the CI run of 31ccbf3, with eight benches sharing the machine, the 170,000-point loop runs at tt, ss_cold, ss_hot and ff_hot took 1195 to 1391 CPU seconds and the 283,000-point run at ff_cold 1911 s. The previous round timed the ff_cold loop run on an idle core at 1203 s, within the plan's budget of 25 CPU-minutes a corner; the present cells were not timed on an idle core. The vco bench took 247 to 1154 CPU seconds a corner, and cp_match about 7 to 13 CPU-minutes. The ctrl bench runs at tt only, and its cost is the fit's (1192 CPU s alone on the machine with `make fit CORNER=tt`), since the model run takes about 43 s and its build about a minute. The whole CI run (`bash .ci/run` in a clean clone, 8 cores) took 2750 s of wall time, over the 30-minute aim; the ff_cold lock bench sets it.

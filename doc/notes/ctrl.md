@@ -112,12 +112,15 @@ A CTRL write with ratio 3 is refused as a whole (restart included) and sets STAT
 | Yosys 0.69 generic synthesis | 1595 cells, 228 of them flops; the one ABC warning ("network is combinational") is expected, since ABC maps the logic with the flops taken out |
 | reset bench (`signoff sim signoff/dogpll.toml reset`) | unknown_bits = 0, failures = 0 over 78 checks |
 | directed test | 46 checks, 0 failures |
+| logic bench `ctrl` around the model fitted at tt (`signoff sim signoff/dogpll.toml ctrl --corner tt`) | 41 checks, 0 failures, ratios_locked = 3, cal_fail_flagged = 2 |
 
 The reset bench holds rst_n low from time zero with every other input unknown for ten cycles. It then makes the inputs known and runs the clock, reads every output and all 16 addresses in reset, again eight cycles after release (BIAS), and again after the band search has run on an fb at exactly the reference (GAIN, COUNT = 64). It counts unknown bits and values that differ from the expected ones, and it stops with an error when a value is wrong, since no row reads those.
 
 The directed test drives fb from a behavioural oscillator with the band ratios of the example above. It checks the refused ratio, read-only writes, the read masks, the search result (band 3, COUNT 66) and the trim (29), lock with four windows, lock held for 3000 cycles, loss at 1% off and lock again, manual band and trim, restart, auto relock, cal_fail from a reference that every band counts too high (band 7 at 109) or too low (band 0 at 46), cal_fail from a gain step of 6%, and power-down. With the search step inverted (the planted fault of the logic bench) it fails on the band, the count and lock.
 
-The logic has not been run inside the model, co-simulated with the transistor loop, or taken through the flow.
+The logic bench runs `pll_ctrl` inside the real-number model (see the model notes for its cases). At tt ratio 12 locks on band 4 with trim 23, ratio 16 on band 2 with trim 22 and ratio 20 on band 1 with trim 22, each 4610 cycles after enable (256 cycles of TRACK, the four windows of LOCKCFG's default), because TRACK starts at vmid close to the lock point. With the loop open and the ring 1% off, lock was lost after 206 cycles (fast) and 106 cycles (slow), and the loop locked again 256 cycles after it was closed. With the band search's step inverted (the planted fault) 34 of the 41 checks fail.
+
+The logic has not been co-simulated with the transistor loop or taken through the flow, and the logic bench has run at tt only.
 
 ## Design failures
 

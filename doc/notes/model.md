@@ -1,10 +1,49 @@
-# Model parameters
+# Real-number model
+
+The model is SystemVerilog around the real `pll_ctrl`, one block a file in `model/`, built with Verilator (`--binary --timing`, the default C++ flags). Every figure in it is fitted from the transistor blocks at one corner (below), so a model run belongs to the corner of its fit. The analog state advances on a 10 ps tick, while the PFD's and the pump's switching is exact in time, so a reset pulse of 70 ps is never rounded to the tick.
+
+| Block | File | Equation |
+|---|---|---|
+| PFD | `pfd.sv` | ref sets up, fb sets dn, and both reset `PFD_RESET_PULSE_S` after the later of the two |
+| pump | `cp.sv` | i = up x I_up(code) - dn x I_dn(code), the currents measured for each code at vc_mid, code 0 off |
+| filter | `lpf.sv` | R1 in series with C1, in parallel with C2, solved exactly over each tick for the tick's charge; the precharge switch pulls vctrl to vtap through its measured resistance |
+| regulator | `ldo.sv` | the ring sees vctrl through one pole at `LDO_POLE_HZ` |
+| ring | `ring.sv` | f = F_band(veff) x (1 + offset), F_band the quadratic through the three fitted points nearest veff, straight beyond the end points; the output toggles every 1/(2f) |
+| divider | `divider.sv` | fb high for the first N/2 ring periods of every N, N = 12, 16, 20; div_rst holds it |
+| top | `pll_model.sv` | `pll_ctrl`, the blocks, the tap voltages and the assertions |
+
+The pump's charge is kept as a running total that advances at every switch event, and the filter takes the difference at each tick, so no charge is lost between the two. Near a rail the pump's output devices leave saturation: the up current falls linearly to zero over the last 100 mV below VDD and the dn current over the last 100 mV above ground. That shape is assumed, not fitted, and inside the control window the measured currents hold. The regulator's pole is the one measured at band 3 and vc_mid. The ring's own delay and the divider's clock-to-fb delay are left out, since the loop aligns fb at the PFD and a constant delay moves nothing that the logic sees.
+
+The assertions in `model_assert_pkg.sv` guard what must never happen: vctrl more than 50 mV outside the rails, a divider select of 3, a tap code of 3, and 4096 or more fb edges in 1024 reference cycles, which would wrap the logic's 12-bit count. A failure is printed and counted rather than stopping the run, and the logic bench counts it as a failed check.
+
+Beside the logic's own pins, `pll_model` has inputs for the testbench, all idle at zero: `hold` opens the loop (pump off), `offset` puts the ring off frequency, `coincide` moves every fb edge into the logic onto the next reference edge, and a rising `load` sets vctrl to `load_v`.
+
+## Logic bench
+
+`benches/ctrl/ctrl.py` runs the fit at the corner into its run folder, builds `ctrl_tb.sv` with the model, the logic and the fitted `model_params.svh`, and runs it. The rows are judged at tt. Every case starts from reset with vctrl at 0 V and waits by counts of reference cycles.
+
+| Case | What it checks |
+|---|---|
+| ratio12, ratio16, ratio20 | calibrates and locks within 12,000 cycles, STATUS reads cal_done, lock and LOCKED, and the ring is within 0.1% of N fref |
+| cal_fail_above, cal_fail_below | a reference at which band 0 gives fb/fref = 0.70, or band 7 gives 1.40, at vc_mid: cal_fail set, cal_done clear, no lock, and 2000 cycles later the trim still 0 and precharge still on |
+| hold | 10,000 cycles in lock with every fb edge into the logic moved onto a reference edge: lock never drops and the lost bit stays clear |
+| loss | the loop opened and the ring 1% fast, then 1% slow: lock lost within 1000 cycles with the lost bit set, then lock again within 6000 cycles once the loop is closed |
+| invalid | a CTRL write of ratio 3 in lock: refused bit set, ratio and sel unchanged, still locked 500 cycles later, and the bit cleared by the next valid write |
+| restart | vctrl set to 0.60 V and restart written in lock: calibration runs again and locks on the same band and a trim within 1 |
+| manual | BAND and TRIM written with manual band and trim and a restart: the band holds during SEARCH, and the loop locks on the written band and trim, which the registers read back |
+| assertions | no model assertion failed over the whole run |
+
+At tt (fit of `make fit CORNER=tt`, model run of this round) every check passed: 41 checks, ratios_locked = 3, cal_fail_flagged = 2. The unreachable references were 618.0 MHz (band 0 at vc_mid gives fb/fref 0.70 at ratio 16) and 100.2 MHz (band 7 gives 1.40). The model run takes about 43 CPU seconds for 302 us of simulated time, and the Verilator build about a minute, so the bench's cost is the fit's.
+
+`ctrl.py` recounts the figures from the check lines and fails when they disagree with the testbench's own summary, when a line that starts with `check` does not parse, when a case printed no check, or when the testbench did not finish. `failures` counts every failed check, `ratios_locked` the ratio cases whose checks all passed, and `cal_fail_flagged` the unreachable references that were flagged. The planted fault `tests/faults/band_search_step.patch` inverts the search step in a copy of `rtl/sequencer.sv`.
+
+## Fitted parameters
 
 The real-number model runs on parameters fitted from the transistor blocks at one corner. `model/fit.py` measures them through the corner header and cell netlists that signoff hands to a command bench, writes `model.json` and `model_params.svh` into the run folder (or the folder given with `--out`), and prints the main figures as `name = number`. `make fit CORNER=tt` runs it outside signoff with the same environment, in `build/sweeps/tt/model`. The fitting functions live in `pllmeas/fit.py`, with their tests in `tests/test_fit.py`. Neither output file is committed, since both are made again at every run.
 
 The script exits non-zero when a run fails, when a figure is missing or not a finite number, when a band's frequency does not rise with vctrl at every point, when the taps are out of order, when the pump table does not rise with the code, when the per-bit sum misses a directly measured code by more than 2%, and when a single pole does not follow the regulator's step.
 
-## Parameters
+### Parameters
 
 | Key | Unit | Contents |
 |---|---|---|
@@ -21,7 +60,7 @@ The script exits non-zero when a run fails, when a figure is missing or not a fi
 
 `model_params.svh` holds one `localparam` for each figure, named after its key with the section in front (`FILTER_R1`, `LDO_POLE_HZ`), the lists as unpacked arrays (`PUMP_UP_A [63]`, where index k is code k + 1, and `BAND_VCTRL` and `BAND_FREQ_HZ [8][5]`) and the corner as a string. Its first line says it is generated by `model/fit.py`.
 
-## How each figure is measured
+### How each figure is measured
 
 **Tuning curves.** Each band is run at five equally spaced vctrl settings from vc_lo to vc_hi with the oscillator bench (`dogbench/oscillator.py`, described in the oscillator notes), which gives the settled frequency of clk_out through the regulator with obuf and the divider load. Each band's frequencies are the guesses for the next band, as in the vco bench.
 
@@ -39,9 +78,7 @@ When the operating point fails, the run falls back to a start from uic, as the o
 
 **Precharge path.** `benches/blocks/precharge_path_tb.sp` runs as it stands (see the lpf notes) at the corner of the run, and r_ohm is the worst of its six points.
 
-## Results at tt
-
-All figures are from the schematic netlists (0.15 fF wire load on every local net), from `make fit CORNER=tt`.
+### Results at tt
 
 All figures are from the schematic netlists (0.15 fF wire load on every local net), from `make fit CORNER=tt`, which exited 0.
 
@@ -74,10 +111,16 @@ Tuning curves, clk_out in GHz through the regulator:
 
 The pump rows are the per-bit sums that `model.json` holds, and the sum errors give the directly measured codes (59.91 uA up at code 30, for example). The regulator pole is far above the 250 MHz the plan asks for, and lies between the 3.0 and 5.7 GHz crossovers that the ldo notes give at the least and greatest load (tt).
 
-## Cost
+### Cost
 
 The run at tt took 1191 CPU seconds (19.8 minutes, one core, nothing else of ours running beside it), over the aim of about 15. The tuning curves took 980 s of it. 13 of the 40 points found no operating point, mostly in band 0, and fell back to a 30 ns start from uic at about 50 s each against about 10 s from rest. The rest was the pump (about 35 s), the PFD (about 50 s), the precharge path (35 s), the regulator step (14 s), the taps (4 s) and the shared settling run of the pump (7 s). A start value of 0.3 V on ifloor is given to the oscillator's operating point, but at tt it cured about as many failures as it caused, and the regulator step (band 3 at vc_mid) failed with it and ran without it. The failing operating points are the open cost item: with all 40 from rest the run would take about 10 CPU-minutes.
 
+## Design failures
+
+**The fit stopped after the tuning curves.** The pump's shared settling run (`settled_nodes` of the cp_match bench) began to return its retry count beside the node voltages, and the fitting script still took the pair as the voltages, so the first fit of this round stopped with a Python error after 16 minutes of tuning. The script now takes both and prints `settle_retries`.
+
+**An assertion turned a logic failure into a crash.** The model's assertions first stopped the run with `$fatal`. With the band search's step inverted, the case below the slowest band put band 0 on a 100 MHz reference, fb ran at four times the reference, the 12-bit count overflowed and the run stopped there, and a fault that crashes its bench is no catch. The assertions now print and count, the run goes on, and the bench counts them as a failed check (`assertions.none`).
+
 ## Not run
 
-Only tt has been run, once, from the committed script. The other four corners have not been run. The script does not yet continue to the model or to the whole transistor deck. Mismatch is not part of the fit: the pump's mismatch spread is in the cp notes and is far larger than the nominal errors here.
+The fit has run at tt only, from the committed script; the other four corners have not been fitted this round. The model has run only inside the logic bench at tt. It has not been compared with the whole transistor deck. Mismatch is not part of the fit: the pump's mismatch spread is in the cp notes and is far larger than the nominal errors here.
