@@ -17,8 +17,6 @@ TESTBENCH = ROOT / "benches/ctrl/ctrl_tb.sv"
 MODEL = [ROOT / "model" / f"{name}.sv" for name in ("model_params_pkg", "model_assert_pkg", "pfd", "cp", "lpf", "ldo", "ring", "divider",
                                                       "pll_model")]
 RTL = ROOT / "rtl"
-BUILD_TIMEOUT = 900
-RUN_TIMEOUT = 1800
 
 # the cases the testbench runs; each must print at least one check
 CASES = ("ratio12", "ratio16", "ratio20", "cal_fail_above", "cal_fail_below", "hold", "loss", "invalid", "restart",
@@ -90,12 +88,9 @@ def tool(name):
     return path
 
 
-def step(command, folder, log, timeout, environment=None):
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout,
-                                env=environment)
-    except subprocess.TimeoutExpired:
-        raise CtrlError(f"{log} took over {timeout} s") from None
+def step(command, folder, log):
+    """Run one step with no time limit of its own: the bench's limit is signoff's."""
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / f"{log}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise CtrlError(f"{log} exited with {result.returncode}: {(result.stderr or result.stdout).strip()[-600:]}")
@@ -104,7 +99,7 @@ def step(command, folder, log, timeout, environment=None):
 
 def fit(folder):
     """The model's parameters at the corner, written into folder by the fitting script."""
-    step([sys.executable, str(FIT), "--out", str(folder)], ROOT, "fit", RUN_TIMEOUT)
+    step([sys.executable, str(FIT), "--out", str(folder)], ROOT, "fit")
     if not (folder / "model_params.svh").is_file():
         raise CtrlError("the fit wrote no model_params.svh")
 
@@ -120,7 +115,7 @@ def build(folder):
     command = [tool("verilator"), "--binary", "--timing", "--assert", "-Wno-ZERODLY", "-j", "1", "--top-module", "ctrl_tb",
                "-I" + str(folder), "--Mdir", str(folder / "obj"), "-o", "ctrl_sim"]
     command += [str(path) for path in MODEL[:2] + rtl + MODEL[2:] + [TESTBENCH]]
-    step(command, folder, "verilator", BUILD_TIMEOUT)
+    step(command, folder, "verilator")
     return folder / "obj/ctrl_sim"
 
 
@@ -131,7 +126,7 @@ def main():
     folder = Path(folder)
     fit(folder)
     simulator = build(folder)
-    text = step([str(simulator)], folder, "ctrl_sim", RUN_TIMEOUT)
+    text = step([str(simulator)], folder, "ctrl_sim")
     figures = parse(text)
     # the check lines as 'case.what: PASS, what was seen', so that no word reads as a figure
     for line in text.splitlines():

@@ -11,7 +11,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 TESTBENCH = ROOT / "benches/reset/reset_tb.sv"
 RTL = ROOT / "rtl"
-TIMEOUT = 120
 
 CHECK = re.compile(r"^check (\w+) (\w+) ([01xzXZ]+) ([01]+)$")
 DONE = re.compile(r"^done (\d+)$")
@@ -67,10 +66,7 @@ def run(folder):
         [tool("vvp"), "-n", str(image)],
     ]
     for step in steps:
-        try:
-            result = subprocess.run(step, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise ResetError(f"{Path(step[0]).name} took over {TIMEOUT} s")
+        result = subprocess.run(step, cwd=folder, capture_output=True, text=True)
         (folder / f"{Path(step[0]).name}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise ResetError(f"{Path(step[0]).name} exited with {result.returncode}: {result.stderr.strip()[-400:]}")
