@@ -18,6 +18,11 @@ FASTER = 1.05
 DRIFT = 1e-3
 LONGER_SETTLE = 4
 ATTEMPTS = 6
+# A run from rest has 10 Gohm from every node to ground (rshunt). Without it ngspice's gmin stepping
+# stalls before its last step, and no operating point is found at 8 of the 40 tuning points at tt and at
+# every point tried at ss_cold. The shunt stays in for the transient, where it moved the frequency by less
+# than 0.001%.
+SHUNT = 1e10
 
 
 @dataclasses.dataclass(frozen=True)
@@ -33,7 +38,7 @@ class Point:
     seconds: float
 
 
-def oscillator_deck(corner, includes, band, vctrl, step, stop, from_rest=True, hints=None):
+def oscillator_deck(corner, includes, band, vctrl, step, stop, from_rest=True):
     bits = "\n".join(deck.driver(f"band{bit}", f"{((band >> bit) & 1) * corner.vdd:g}") for bit in range(3))
     title = f"oscillator, band {band}, vctrl {vctrl * 1e3:.1f} mV"
     # From rest there is no uic: the .ic values hold two ring nodes only while ngspice finds the operating
@@ -41,9 +46,10 @@ def oscillator_deck(corner, includes, band, vctrl, step, stop, from_rest=True, h
     # 15 ns to settle, and until then ifloor is ten times its final value, vreg sits 8 mV high and the ring
     # runs 3.5% fast (ss_hot). Holding vreg as well stopped the first time point with a NaN at tt.
     control = ngspice.transient(step, stop, "oscillator.txt", ["v(clk_out)", "v(vreg)", "i(vdd)"])
+    shunt = ""
     if from_rest:
         control = control.replace(" uic\n", "\n")
-    nodeset = "".join(f".nodeset v({node})={value:g}\n" for node, value in (hints or {}).items())
+        shunt = f".options rshunt={SHUNT:g}\n"
     return deck.preamble(corner, includes, "oscillator", title) + f"""
 Vdd vdd 0 {{vdd}}
 Vctrl vctrl 0 {vctrl:.6f}
@@ -58,7 +64,7 @@ Xobuf n3 vreg clk_out clk_div vdd 0 obuf
 Xload clk_div half rst vdd 0 tspc2
 Vrst rst 0 0
 Cout clk_out 0 10f
-{nodeset}.ic v(n1)=0 v(n2)={vctrl:.6f}
+{shunt}.ic v(n1)=0 v(n2)={vctrl:.6f}
 """ + control
 
 
@@ -102,8 +108,8 @@ def effort(text):
     return points, seconds
 
 
-def measure(corner, includes, band, vctrl, expected=GUESS, ceiling=CEILING, hints=None):
-    """One settled point of a tuning curve; hints are .nodeset voltages for the operating point.
+def measure(corner, includes, band, vctrl, expected=GUESS, ceiling=CEILING):
+    """One settled point of a tuning curve.
 
     A run is repeated, at most ATTEMPTS times in all, when the oscillator came out faster than its step
     allowed for, slower than its record can hold, still drifting, or when ngspice stopped on a NaN. The
@@ -118,7 +124,7 @@ def measure(corner, includes, band, vctrl, expected=GUESS, ceiling=CEILING, hint
         settle, stop = run_length(expected, settle_scale, from_rest)
         log = corner.folder / f"{name}.log"
         try:
-            text = ngspice.run(oscillator_deck(corner, includes, band, vctrl, step, stop, from_rest, hints),
+            text = ngspice.run(oscillator_deck(corner, includes, band, vctrl, step, stop, from_rest),
                                corner.folder, name)
         except BenchError:
             # The compiled BSIM-CMG has no voltage limiting and can return NaN on a wild Newton trial, from

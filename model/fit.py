@@ -22,10 +22,6 @@ from pllmeas import MeasurementError, edges, fit, waves  # noqa: E402
 REFERENCE = 250e6
 BANDS = range(8)
 POINTS = 5
-# Start value of the floor diode for the oscillator's operating point, about the diode's voltage as in
-# the ldo notes. At tt it let some band 0 points start from rest that failed without it and stopped others,
-# and a point that fails falls back to a 30 ns start from uic at four times the cost.
-HINTS = {"ifloor": 0.3}
 # taps as (tap0, tap1): 00 until the bias cell has started, then 01 (vlow) and 10 (vhigh)
 TAP_CODES = ((0, 0, "vmid"), (1, 0, "vlow"), (0, 1, "vhigh"))
 TAP_FIRST = 1.0e-6
@@ -72,7 +68,7 @@ def tuning(corner, includes, window):
     for band in BANDS:
         points = []
         for vctrl, guess in zip(settings, expected):
-            point = oscillator.measure(corner, includes, band, float(vctrl), guess, ceiling, HINTS)
+            point = oscillator.measure(corner, includes, band, float(vctrl), guess, ceiling)
             ceiling = point.ceiling
             seconds += point.seconds
             points.append(point)

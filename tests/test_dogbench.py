@@ -265,6 +265,12 @@ def test_oscillator_deck_starts_from_the_operating_point(oscillator_corner):
     text = oscillator.oscillator_deck(oscillator_corner, "* cells", 2, 0.44, 2.5e-12, 7e-9)
     assert re.search(r"^tran 2\.500e-12 7\.000000e-09 0 2\.500e-12$", text, re.M)
     assert "uic" not in text and ".ic v(n1)=0 v(n2)=0.440000\n" in text
+    assert re.findall(r"^\.options rshunt=(\S+)$", text, re.M) == ["1e+10"]
+
+
+def test_oscillator_deck_from_uic_has_no_shunt(oscillator_corner):
+    text = oscillator.oscillator_deck(oscillator_corner, "* cells", 2, 0.44, 2.5e-12, 37e-9, from_rest=False)
+    assert re.search(r"^tran .* uic$", text, re.M) and "rshunt" not in text
 
 
 def test_measure_of_a_settled_oscillator(oscillator_corner, monkeypatch):

@@ -4,7 +4,7 @@ The oscillator bench (`dogbench/oscillator.py`) runs the regulated oscillator as
 
 ## How a point is run
 
-A run starts from the DC operating point. While ngspice finds it, n1 is held at 0 V and n2 at vctrl, and then both are released, so the ring starts at once while the bias cell and the regulator are already at rest. The frequency is taken from the rising edges of clk_out at VDD/2 after a short settling time, and the two halves of the record must agree before the point is accepted.
+A run starts from the DC operating point. While ngspice finds it, n1 is held at 0 V and n2 at vctrl, and then both are released, so the ring starts at once while the bias cell and the regulator are already at rest. Every node has 10 Gohm to ground in these runs (`.options rshunt`), without which ngspice often finds no operating point (see below). The frequency is taken from the rising edges of clk_out at VDD/2 after a short settling time, and the two halves of the record must agree before the point is accepted.
 
 | Rule | Value |
 |---|---|
@@ -112,6 +112,57 @@ fmax falls by 3% because band 0 at vc_hi was read inside the bias cell's start-u
 | ff_cold | 1.0148 | 13.1992 | 90.73 | 165,220 | 242 |
 | ff_hot | 1.6919 | 11.7639 | 80.40 | 72,494 | 123 |
 
+## Operating points that were not found
+
+The model fit lost 13 of its 40 tuning points at tt to the uic fallback, and each of them cost about five times a start from rest (model notes). We reproduced this with the operating point alone, in 50 ps transients of the same deck. 13 of 40 points failed with the fit's 0.3 V start value on ifloor (three each in bands 0, 2 and 5, two in band 4, one each in bands 1 and 7) and 8 failed without it.
+
+The log of every point, failed or not, shows the same start. The first Newton iteration ends with NaN at every node, so the operating point always comes from gmin stepping. Where it failed, gmin stepping got stuck between 9e-8 S and its last step to 1e-12 S. Source stepping then stalled at 41 to 45% of the supplies at tt (2% at ss_cold), and ngspice's transient operating point stopped on a NaN at its first step. The singular-matrix warnings on the way name the inner drain nodes of the MOS capacitors in bandcap and ring (for example `n.xbandcap.nc22#di`), whose only DC paths are leakage. Which points failed looked random. A 0 V meter in series with ifloor, a start value on one more node or another solver each moved the failures to other points without removing them. The Newton iteration only converged directly when every node was given its own final voltage, and a 1% error in all of them, or 5% in vreg alone, brought back the NaN.
+
+Each start was tried on the operating point alone, at all 40 points at tt unless noted.
+
+| Start | Points without an operating point |
+|---|---|
+| .ic on n1 and n2 (the bench as it was) | 8 |
+| the same with .nodeset v(ifloor)=0.3 (the fit's start value) | 13 |
+| .ic on n3 as well | 18 |
+| no .ic (a plain operating point) | 16 |
+| .nodeset v(vreg) at vctrl | 12 |
+| .option noopiter | 11 |
+| .option nodedamping=1 | 13 |
+| .options klu | 7 |
+| an op command before the transient | 18 |
+| gminsteps=100, or srcsteps=100 and itl6=100 (the 8 failing points) | 8 of 8 |
+| optran with a 1 ns supply ramp (the 8 failing points) | 8 of 8 |
+| the bias cell's 44 nodes set to their final values (.nodeset) | 14 |
+| .options rshunt=1e12 (ss_cold, 5 failing points) | 4 of 5 |
+| .options rshunt=1e10 | 0, and 0 of 40 at ss_cold and ff_hot |
+
+At ss_cold the bench's start, noopiter, klu, gmin=1e-13 and the ifloor start value failed at 8 of 9 points (bands 0, 1 and 7 at vc_lo, vc_mid and vc_hi), klu finding the ninth.
+
+The bench now puts 10 Gohm from every node to ground in a run from rest, and nothing else in the deck changes. We take it that the shunt gives the leakage-only nodes the DC path that gmin stepping needs at its end, but we have not traced which node it is, and 1 Tohm was not enough. The shunt draws under 0.1 nA from any node, and it stays in for the transient, where it does not move the frequency measurably. Against the bench as it was, at tt from rest on both sides:
+
+| Point | Before (GHz) | With the shunt (GHz) | Difference |
+|---|---|---|---|
+| band 0, 445.0 mV | 6.92143 | 6.92144 | +0.0001% |
+| band 1, 392.5 mV | 3.97772 | 3.97773 | +0.0002% |
+| band 3, 445.0 mV | 3.68809 | 3.68810 | +0.0002% |
+| band 5, 497.5 mV | 3.50620 | 3.50620 | +0.0001% |
+| band 7, 550.0 mV | 3.35547 | 3.35547 | +0.0001% |
+| ff_hot, band 1, 462.5 mV | 6.88406 | 6.88407 | +0.0001% |
+| ff_hot, band 7, 462.5 mV | 2.88734 | 2.88734 | +0.0001% |
+
+The first five are at tt. vreg agreed to 0.01 mV at all seven points. The uic fallback is kept, and a run from uic has no shunt.
+
+The tuning curves of the model fit were then run at tt with the fit's own loop (`tuning` in `model/fit.py`, eight bands from band 0, five points each, schematic netlists), on a machine shared with other simulations:
+
+| Corner | Points from uic, before | After | Tuning CPU, before | After |
+|---|---|---|---|---|
+| tt | 13 of 40 (fit run of the model notes) | 0 of 40 | 980 s | 464 s of ngspice transients, 536 s in all |
+
+Against the tt table of the model notes, the 27 points that were from rest there agree within its rounding (at most 0.023%), and the 13 that came from uic differ by at most 0.098% (band 5 at vc_lo). At ss_cold and ff_hot the operating point was found at all 40 points with the shunt, but the tuning curves were not run, so their cost and fallback count before the change are not known. The regulator step of the fit uses the same deck and now also gets the shunt.
+
 ## Not run
 
 The lock bench now runs through at every corner, ff_cold included (lock notes). It prints the preset but not the vctrl at which the loop settles, so the agreement between the two has been read at tt and ss_hot only, in the two loop runs above, and the other corners rest on the 80 ns oscillator runs. The old vco bench was timed at tt only.
+
+With the shunt, the vco and lock benches and the whole model fit have not been run again, and the tuning curves have been run at tt only. At ss_cold the frequency with the shunt has no from-rest figure to be compared with, because the bench as it was found no operating point at any of the nine points tried there.
