@@ -26,8 +26,8 @@ This is a pre-layout design. Every figure below comes from the schematic netlist
 | Band overlap (band_overlap) | at least 10 % | 76.7 % (worst, ss_hot) | all five | vco bench, schematic |
 | Divider at the rail (divider_at_rail, the project's own row) | 0 wrong periods | 0 | all five | rail bench, schematic |
 | Lock from a 0.1 Tref step (lock_typical) | settled within 1000 ns | 132 ns | tt | lock bench, schematic |
-| Lock from a 0.1 Tref step (lock_corners) | settled within 1000 ns | 152 ns (worst, ss_hot) | all five | lock bench, schematic |
-| Static phase offset (static_offset, the project's own row) | within 5 ps | -3.7 ps (worst, ss_cold) | all five | lock bench, schematic |
+| Lock from a 0.1 Tref step (lock_corners) | settled within 1000 ns | 148 ns (worst, ss_hot) | all five | lock bench, schematic |
+| Static phase offset (static_offset, the project's own row) | within 5 ps | -3.4 ps (worst, ss_cold) | all five | lock bench, schematic |
 | Power (power) | at most 13 mW | 3.91 mW | tt | lock bench, schematic |
 | Pump leakage (cp_leakage, the project's own row) | at most 10 nA | 5.2 nA (worst, ff_hot) | all five | cp_match bench, schematic |
 | Logic outputs unknown after reset (logic_reset) | 0 bits | 0 | once | reset bench, Icarus on the RTL |
@@ -35,7 +35,7 @@ This is a pre-layout design. Every figure below comes from the schematic netlist
 | Ratios that calibrate and lock (logic_ratios) | at least 3 | 3 | tt | ctrl bench, RTL in the model fitted at tt |
 | Unreachable references flagged (logic_cal_fail) | at least 1 | 2 of 2 | tt | ctrl bench, RTL in the model fitted at tt |
 
-The transistor figures come from `signoff run signoff/dogpll.toml` in the clean-clone CI run of commit 31ccbf3, with every leaf as schematic transistors, and the ctrl bench's from `signoff sim signoff/dogpll.toml ctrl --corner tt` on this round's code (the fit measures the schematic cells, and the logic is the RTL). The whole transistor loop settles from a 383 to 388 ps late feedback edge at every corner, with static offsets of -1.3 ps (tt), -3.7 ps (ss_cold), 3.3 ps (ss_hot), -3.0 ps (ff_cold) and 1.6 ps (ff_hot), and the oscillator preset lands within 0.31 mV of the settled vctrl. The range is wide because each band tunes over a factor of two to four across the control window, so adjacent bands overlap by 77% or more at every corner.
+Every figure comes from `signoff run signoff/dogpll.toml` in the clean-clone CI run of commit 0da7318, with every leaf as schematic transistors (the ctrl bench fits the model from those cells, and its logic is the RTL). The whole transistor loop settles from a 385 to 388 ps late feedback edge at every corner, with static offsets of -1.3 ps (tt), -3.4 ps (ss_cold), 3.4 ps (ss_hot), -3.0 ps (ff_cold) and 1.6 ps (ff_hot), and the oscillator preset lands within 0.31 mV of the settled vctrl. The range is wide because each band tunes over a factor of two to four across the control window, so adjacent bands overlap by 77% or more at every corner.
 
 The pump's matching budgets are not met. Over 16 mismatch seeds the pump current is 16.6 to 21.8% rms off code x vmid/Rp and its up/dn mismatch is 23.9 to 31.8% rms, against 3.3% and 1.7% (cp_match, same run). The bias cell contributes 0.5 to 1.1% rms of that, and the weak-inversion output copies of the pump the rest (`doc/notes/cp.md`). The nominal current at code 1 is 5.4% high at ff_hot, against 5%. These rows stay in `signoff/pending`.
 
@@ -79,4 +79,4 @@ Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` dou
 
 ## Run time
 
-The lock run is 100 reference cycles at a maximum step of 2.5 ps (100 steps an output cycle), and 1.5 ps at ff_cold, whose faster edges otherwise meet a NaN of the compiled device model (`doc/notes/lock.md`). In the CI run of 31ccbf3, with eight benches sharing the machine, the 170,000-point loop runs at tt, ss_cold, ss_hot and ff_hot took 1195 to 1391 CPU seconds and the 283,000-point run at ff_cold 1911 s. The previous round timed the ff_cold loop run on an idle core at 1203 s, within the plan's budget of 25 CPU-minutes a corner; the present cells were not timed on an idle core. The vco bench took 247 to 1154 CPU seconds a corner, and cp_match about 7 to 13 CPU-minutes. The ctrl bench runs at tt only, and its cost is the fit's (1192 CPU s alone on the machine with `make fit CORNER=tt`), since the model run takes about 43 s and its build about a minute. The whole CI run (`bash .ci/run` in a clean clone, 8 cores) took 2750 s of wall time, over the 30-minute aim; the ff_cold lock bench sets it.
+The lock run is 100 reference cycles at a maximum step of 2.5 ps (100 steps an output cycle), and 1.5 ps at ff_cold, whose faster edges otherwise meet a NaN of the compiled device model (`doc/notes/lock.md`). In the CI run of 0da7318, with up to eleven benches sharing the machine, the 170,000-point loop runs at tt, ss_cold, ss_hot and ff_hot took 1669 to 1862 CPU seconds and the 283,000-point run at ff_cold 2226 s. The previous round timed the ff_cold loop run on an idle core at 1203 s, within the plan's budget of 25 CPU-minutes a corner; the present cells were not timed on an idle core. The vco bench took 380 to 627 CPU seconds a corner, and cp_match about 7 to 13 CPU-minutes. The ctrl bench runs at tt only and took 584 CPU seconds, nearly all of it the fit, since the model run takes about 43 s and its build about a minute. The whole CI run (`bash .ci/run` in a clean clone, 8 cores) took 3636 s of wall time, over the 30-minute aim; the ff_cold lock bench and then the planted fault of the logic bench, which runs the fit again, set it.

@@ -113,7 +113,7 @@ The pump rows are the per-bit sums that `model.json` holds, and the sum errors g
 
 ### Cost
 
-The run at tt took 1191 CPU seconds (19.8 minutes, one core, nothing else of ours running beside it), over the aim of about 15. The tuning curves took 980 s of it. 13 of the 40 points found no operating point, mostly in band 0, and fell back to a 30 ns start from uic at about 50 s each against about 10 s from rest. The rest was the pump (about 35 s), the PFD (about 50 s), the precharge path (35 s), the regulator step (14 s), the taps (4 s) and the shared settling run of the pump (7 s). That run gave the oscillator's operating point a start value of 0.3 V on ifloor, which cured about as many failures as it caused. The oscillator bench now finds every operating point with a shunt of 10 Gohm on each node, and the start value is gone (oscillator notes). The tuning curves alone then took 464 s of ngspice transients (536 CPU seconds in all) at tt with all 40 points from rest, but the whole script has not been run again since.
+The run at tt took 1191 CPU seconds (19.8 minutes, one core, nothing else of ours running beside it), over the aim of about 15. The tuning curves took 980 s of it. 13 of the 40 points found no operating point, mostly in band 0, and fell back to a 30 ns start from uic at about 50 s each against about 10 s from rest. The rest was the pump (about 35 s), the PFD (about 50 s), the precharge path (35 s), the regulator step (14 s), the taps (4 s) and the shared settling run of the pump (7 s). That run gave the oscillator's operating point a start value of 0.3 V on ifloor, which cured about as many failures as it caused. The oscillator bench now finds every operating point with a shunt of 10 Gohm on each node, and the start value is gone (oscillator notes). The tuning curves alone then took 464 s of ngspice transients (536 CPU seconds in all) at tt with all 40 points from rest, and the whole ctrl bench, the fit nearly all of it, took 584 CPU seconds at tt in the CI run of 0da7318.
 
 ## Design failures
 
