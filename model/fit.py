@@ -30,12 +30,15 @@ TAP_READ = 20e-9
 TAP_DRIFT = 0.1e-3
 TAP_RAMP = 20e-9
 TAP_STEP = 0.5e-9
-# regulator step at the mid band
+# regulator step at the mid band, and at the least load (slowest band at vc_lo) for the loop's phase margin
 POLE_BAND = 3
+LEAST_BAND = 7
 POLE_STEP = 5e-3
 POLE_EDGE = 5e-12
 POLE_BEFORE = 2e-9
 POLE_AFTER = 3e-9
+POLE_CYCLES = 12
+POLE_CYCLES_BEFORE = 4
 # The table of every code is the per-bit sum, checked against codes measured directly. With every code
 # run (290 CPU seconds at tt) the sum was within 0.22% of the measured current.
 PUMP_BITS = (1, 2, 4, 8, 16, 32)
@@ -75,7 +78,7 @@ def tuning(corner, includes, window):
         expected = [point.frequency for point in points]
         vctrl, frequency = fit.tuning_curve(band, [point.vctrl for point in points], expected)
         curves.append({"vctrl": [round(float(value), 6) for value in vctrl], "freq_hz": [float(value) for value in frequency]})
-    return curves, seconds
+    return curves, seconds, ceiling
 
 
 def tap_schedule():
@@ -144,8 +147,9 @@ def pump_currents(corner, includes, window, nodes):
     measured = {row["code"]: (row["up"], row["dn"]) for row in rows if row["vctrl"] == "mid"}
     if set(measured) != set(codes):
         raise BenchError(f"the pump run read codes {sorted(measured)}, expected {sorted(codes)}")
-    table = {side: fit.per_bit_table([measured[1 << bit][index] for bit in range(6)])
-             for index, side in enumerate(("up", "dn"))}
+    bits = {side: [measured[1 << bit][index] for bit in range(6)] for index, side in enumerate(("up", "dn"))}
+    table = {side: fit.per_bit_table(values) for side, values in bits.items()}
+    dead = sorted({bit for values in bits.values() for bit in fit.dead_bits(values)})
     up, down = fit.pump_table(list(fit.CODES), table["up"], table["dn"])
     errors = {code: [table[side][code - 1] / measured[code][index] - 1 for index, side in enumerate(("up", "dn"))]
               for code in PUMP_CHECKS}
@@ -153,7 +157,7 @@ def pump_currents(corner, includes, window, nodes):
     if worst[0] > SUM_TOLERANCE:
         raise BenchError(f"the per-bit sum is {worst[0] * 100:.2f}% off the measured code {worst[1]}, "
                          f"over {SUM_TOLERANCE * 100:.0f}%")
-    return up, down, errors, retries
+    return up, down, errors, retries, dead
 
 
 def pfd_deck(corner, includes, nodes):
@@ -231,11 +235,11 @@ def precharge(corner):
     return values["path_r_max_ohm"]
 
 
-def pole_deck(corner, includes, vctrl, expected, from_rest):
-    step = oscillator.maximum_step(expected)
-    at = pole_start(from_rest)
-    stop = at + POLE_AFTER
-    text = oscillator.oscillator_deck(corner, includes, POLE_BAND, vctrl - POLE_STEP / 2, step, stop, from_rest)
+def pole_deck(corner, includes, band, vctrl, expected, from_rest, ceiling):
+    step = oscillator.maximum_step(expected, ceiling)
+    at = pole_start(from_rest, expected)
+    stop = at + max(POLE_AFTER, POLE_CYCLES / expected)
+    text = oscillator.oscillator_deck(corner, includes, band, vctrl - POLE_STEP / 2, step, stop, from_rest)
     held = f"Vctrl vctrl 0 {vctrl - POLE_STEP / 2:.6f}\n"
     stepped = (f"Vctrl vctrl 0 PWL(0 {vctrl - POLE_STEP / 2:.6f} {at:.6e} {vctrl - POLE_STEP / 2:.6f} "
                f"{at + POLE_EDGE:.6e} {vctrl + POLE_STEP / 2:.6f})\n")
@@ -244,30 +248,45 @@ def pole_deck(corner, includes, vctrl, expected, from_rest):
     return text.replace(held, stepped)
 
 
-def pole_start(from_rest):
+def pole_before(expected):
+    """The record before the step: 2 ns, or four cycles of a slow ring."""
+    return max(POLE_BEFORE, POLE_CYCLES_BEFORE / expected)
+
+
+def pole_start(from_rest, expected):
     """Time of the step: after the oscillator bench's settling time from rest, or its longer one from uic."""
-    return POLE_BEFORE + (oscillator.SETTLE_TIME if from_rest else oscillator.START_UP_TIME)
+    return pole_before(expected) + (oscillator.SETTLE_TIME if from_rest else oscillator.START_UP_TIME)
 
 
-def regulator_pole(corner, includes, vctrl, expected):
+def regulator_pole(corner, includes, band, vctrl, expected, ceiling):
     """Closed-loop pole of the regulator with the ring as its load, from a small step of vctrl.
 
     As in the oscillator bench, a run whose operating point fails is run again from uic with the longer
-    settling time.
+    settling time, and one that stops on a NaN of the device model again at a shorter step; the step starts
+    from the ceiling that the tuning curves ended with.
     """
     from_rest = True
-    try:
-        text = ngspice.run(pole_deck(corner, includes, vctrl, expected, from_rest), corner.folder, "pole")
-    except BenchError:
-        if oscillator.failure(corner.folder / "pole.log") != "start":
-            raise
-        from_rest = False
-        text = ngspice.run(pole_deck(corner, includes, vctrl, expected, from_rest), corner.folder, "pole")
+    name = f"pole_b{band}"
+    for _ in range(oscillator.ATTEMPTS):
+        try:
+            text = ngspice.run(pole_deck(corner, includes, band, vctrl, expected, from_rest, ceiling), corner.folder,
+                               name)
+            break
+        except BenchError:
+            kind = oscillator.failure(corner.folder / f"{name}.log")
+            if kind == "start" and from_rest:
+                from_rest = False
+            elif kind is not None:
+                ceiling *= oscillator.NAN_RETRY_STEP
+            else:
+                raise
+    else:
+        raise BenchError(f"the regulator step at band {band} stopped in {oscillator.ATTEMPTS} runs")
     wave = waves.read_wrdata(corner.folder / "oscillator.txt")
     time = wave["time"]
-    at = pole_start(from_rest)
+    at = pole_start(from_rest, expected)
     rising = edges.crossings(time, wave["v(clk_out)"], corner.vdd / 2)
-    rising = rising[rising >= at - POLE_BEFORE]
+    rising = rising[rising >= at - pole_before(expected)]
     tau, _, change = fit.one_pole(time, wave["v(vreg)"], rising, at + POLE_EDGE / 2, POLE_STEP)
     return fit.pole_frequency(tau), change, from_rest, ngspice.effort(text)[1]
 
@@ -282,15 +301,18 @@ def main():
     includes = deck.cell_includes(corner)
     window = deck.window(corner)
 
-    bands, tuning_seconds = tuning(corner, includes, window)
+    bands, tuning_seconds, ceiling = tuning(corner, includes, window)
     tap_values, _ = tap_voltages(corner, includes)
     # the pump and the PFD start from the bias cell and pump settled at code 30, vc_mid
     nodes, settle_retries = match.settled_nodes(corner, includes, window)
-    up, down, sum_errors, retries = pump_currents(corner, includes, window, nodes)
+    up, down, sum_errors, retries, dead = pump_currents(corner, includes, window, nodes)
     pulse, up_on, down_on, _ = reset_pulse(corner, includes, nodes)
     filter_values = fit.filter_values(lpf_netlist(corner), corner.kr, corner.kc)
     middle = int(np.argmin(np.abs(np.asarray(bands[POLE_BAND]["vctrl"]) - window[1])))
-    pole, change, pole_from_rest, _ = regulator_pole(corner, includes, window[1], bands[POLE_BAND]["freq_hz"][middle])
+    pole, change, pole_from_rest, _ = regulator_pole(corner, includes, POLE_BAND, window[1],
+                                                     bands[POLE_BAND]["freq_hz"][middle], ceiling)
+    least, least_change, least_from_rest, _ = regulator_pole(corner, includes, LEAST_BAND, window[0],
+                                                            bands[LEAST_BAND]["freq_hz"][0], ceiling)
     resistance = precharge(corner)
 
     model = {
@@ -302,7 +324,7 @@ def main():
         "pump": {"up_a": [float(value) for value in up], "dn_a": [float(value) for value in down]},
         "pfd": {"reset_pulse_s": pulse},
         "filter": filter_values,
-        "ldo": {"pole_hz": pole},
+        "ldo": {"pole_hz": pole, "pole_least_hz": least},
         "precharge": {"r_ohm": resistance},
     }
     fit.check_model(model)
@@ -323,6 +345,7 @@ def main():
         print(f"up_sum_err_pct_c{code} = {up_error * 100:.3f}")
         print(f"dn_sum_err_pct_c{code} = {down_error * 100:.3f}")
     print(f"pump_retries = {retries}")
+    print(f"pump_dead_bits = {len(dead)}")
     print(f"settle_retries = {settle_retries}")
     print(f"reset_pulse_ps = {pulse * 1e12:.2f}")
     print(f"up_on_ps = {up_on * 1e12:.2f}")
@@ -333,6 +356,9 @@ def main():
     print(f"ldo_pole_mhz = {pole / 1e6:.1f}")
     print(f"ldo_step_mv = {change * 1e3:.3f}")
     print(f"ldo_from_rest = {int(pole_from_rest)}")
+    print(f"ldo_pole_least_mhz = {least / 1e6:.1f}")
+    print(f"ldo_least_step_mv = {least_change * 1e3:.3f}")
+    print(f"ldo_least_from_rest = {int(least_from_rest)}")
     print(f"precharge_r_ohm = {resistance:.1f}")
     print(f"tuning_cpu_s = {tuning_seconds:.1f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)

@@ -5,7 +5,9 @@
 //
 // Bench inputs beside the logic's own pins, all idle at zero: hold opens the loop (pump off), offset is
 // a relative frequency error of the ring, coincide moves every fb edge into the logic onto the next
-// reference edge, and a rising load sets vctrl to load_v.
+// reference edge, and a rising load sets vctrl to load_v. ref_pfd is the PFD's reference, tied to ref_clk
+// except where a bench clocks the logic's register writes ahead of the reference, and bench_enables powers
+// the bias cell and regulator with precharge off whatever the logic drives, as the transistor lock bench does.
 `timescale 1ps / 1fs
 module pll_model
     import model_params_pkg::*;
@@ -14,6 +16,7 @@ module pll_model
     parameter int  DC_NOMINAL = 164
 ) (
     input  logic       ref_clk,
+    input  logic       ref_pfd,
     input  logic       rst_n,
     input  logic [3:0] reg_addr,
     input  logic [7:0] reg_wdata,
@@ -27,6 +30,7 @@ module pll_model
     input  logic       coincide,
     input  logic       load,
     input  real        load_v,
+    input  logic       bench_enables,
 
     output real        vctrl,
     output real        freq_hz,
@@ -36,7 +40,7 @@ module pll_model
     output logic       pre
 );
     logic       tick;
-    logic       bias_en, ldo_en, div_rst;
+    logic       bias_en, ldo_en, div_rst, powered, precharge;
     logic [1:0] tap, sel;
     logic       up, dn, ring_clk, fb_logic, fb_late;
     real        charge, veff, vtap;
@@ -65,7 +69,7 @@ module pll_model
     );
 
     pfd #(.RESET_PULSE_S(PFD_RESET_PULSE_S)) u_pfd (
-        .ref_clk(ref_clk),
+        .ref_clk(ref_pfd),
         .fb     (fb),
         .up     (up),
         .dn     (dn)
@@ -80,6 +84,9 @@ module pll_model
         .vctrl (vctrl),
         .charge(charge)
     );
+
+    assign powered   = bench_enables || (bias_en && ldo_en);
+    assign precharge = !bench_enables && pre && bias_en;
 
     // the bias cell's tap buffer: 00 vmid, 01 vlow, 10 vhigh
     always_comb begin
@@ -102,7 +109,7 @@ module pll_model
     ) u_lpf (
         .tick  (tick),
         .charge(charge),
-        .pre   (pre && bias_en),
+        .pre   (precharge),
         .vtap  (vtap),
         .load  (load),
         .load_v(load_v),
@@ -111,13 +118,13 @@ module pll_model
 
     ldo #(.POLE_HZ(LDO_POLE_HZ), .DT_S(DT_PS * 1e-12)) u_ldo (
         .tick (tick),
-        .en   (ldo_en && bias_en),
+        .en   (powered),
         .vctrl(vctrl),
         .veff (veff)
     );
 
     ring #(.POINTS(BAND_POINTS), .VCTRL(BAND_VCTRL), .FREQ_HZ(BAND_FREQ_HZ)) u_ring (
-        .en     (ldo_en && bias_en),
+        .en     (powered),
         .band   (band),
         .veff   (veff),
         .offset (offset),
@@ -149,7 +156,9 @@ module pll_model
     always @(negedge ref_clk) fb_late = 1'b0;
     assign fb_logic = coincide ? fb_late : fb;
 
-    // the logic's 1024-cycle counts of a 12-bit counter must never wrap: fewer than 4096 fb edges a window
+    // the logic's 1024-cycle gain counts of a 12-bit counter must never wrap: fewer than 4096 fb edges in any
+    // 1024 reference cycles of GAIN (the 64-cycle search counts can't come near it)
+    localparam logic [2:0] STATE_GAIN = 3'd4;
     int unsigned fb_edges, ref_edges;
     initial begin
         fb_edges  = 0;
@@ -158,9 +167,12 @@ module pll_model
     always @(posedge fb) fb_edges++;
     always @(posedge ref_clk) begin
         ref_edges++;
-        if (ref_edges == 1024) begin
+        if (u_ctrl.state != STATE_GAIN) begin
+            fb_edges  = 0;
+            ref_edges = 0;
+        end else if (ref_edges == 1024) begin
             if (fb_edges >= 4096)
-                model_assert_pkg::fail($sformatf("%0d fb edges in 1024 reference cycles overflow the 12-bit count", fb_edges));
+                model_assert_pkg::fail($sformatf("%0d fb edges in 1024 reference cycles of GAIN overflow the 12-bit count", fb_edges));
             fb_edges  = 0;
             ref_edges = 0;
         end

@@ -10,6 +10,9 @@ from pllmeas import MeasurementError, checks
 
 CODES = range(1, 64)
 FEWEST_POINTS = 5
+# a single trim bit this close to zero current, either side, is a bit that never turns on (the pump's
+# leakage budget)
+DEAD_BIT = 10e-9
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
 SCALED = re.compile(r"^\{\s*(\S+?)\s*\*\s*(kr|kc)\s*\}$", re.I)
@@ -93,7 +96,11 @@ def taps(vlow, vmid, vhigh):
 
 
 def pump_table(codes, up, down):
-    """Up and dn currents for every code 1 to 63, in code order; both must be positive and rise with the code."""
+    """Up and dn currents for every code 1 to 63, in code order.
+
+    A code may give no current (a trim bit that never turns on), so the table need not rise with the code, but no
+    current may be negative and the full code must give some.
+    """
     codes = [int(code) for code in checks.series("codes", codes)]
     up = checks.series("up", up)
     down = checks.series("dn", down)
@@ -103,21 +110,31 @@ def pump_table(codes, up, down):
     order = np.argsort(codes)
     up, down = up[order], down[order]
     for name, values in (("up", up), ("dn", down)):
-        if np.any(values <= 0):
-            raise MeasurementError(f"{name} current is not positive at code {int(np.argmax(values <= 0)) + 1}")
-        if np.any(np.diff(values) <= 0):
-            raise MeasurementError(f"{name} current does not rise from code {int(np.argmax(np.diff(values) <= 0)) + 1}")
+        if np.any(values < 0):
+            raise MeasurementError(f"{name} current is negative at code {int(np.argmax(values < 0)) + 1}")
+        if values[-1] <= 0:
+            raise MeasurementError(f"{name} current of code 63 is not positive")
     return up, down
 
 
 def per_bit_table(bits):
-    """Current of every code 1 to 63 as the sum of its single-bit codes, from the currents of codes 1, 2, 4 to 32."""
+    """Current of every code 1 to 63 as the sum of its single-bit codes, from the currents of codes 1, 2, 4 to 32.
+
+    A bit whose current is within the pump's leakage of zero, either side, is a bit that never turns on and counts
+    as zero; a more negative one is a wrong measurement.
+    """
     bits = checks.series("single-bit currents", bits)
     if len(bits) != 6:
         raise MeasurementError(f"{len(bits)} single-bit currents, need 6")
-    if np.any(bits <= 0):
-        raise MeasurementError(f"the current of code {1 << int(np.argmax(bits <= 0))} is not positive")
+    if np.any(bits < -DEAD_BIT):
+        raise MeasurementError(f"the current of code {1 << int(np.argmax(bits < -DEAD_BIT))} is negative")
+    bits = np.where(bits < DEAD_BIT, 0.0, bits)
     return np.array([sum(bits[bit] for bit in range(6) if code >> bit & 1) for code in CODES])
+
+
+def dead_bits(bits):
+    """The trim bits whose single-bit current is within the pump's leakage of zero."""
+    return [bit for bit, value in enumerate(checks.series("single-bit currents", bits)) if value < DEAD_BIT]
 
 
 def reset_pulse(up_on, down_on):
@@ -211,7 +228,7 @@ KEYS = {
     "pump": ("up_a", "dn_a"),
     "pfd": ("reset_pulse_s",),
     "filter": ("r1", "c1", "c2"),
-    "ldo": ("pole_hz",),
+    "ldo": ("pole_hz", "pole_least_hz"),
     "precharge": ("r_ohm",),
 }
 BAND_KEYS = ("vctrl", "freq_hz")
@@ -250,7 +267,7 @@ def check_model(model):
     pump_table(list(CODES), model["pump"]["up_a"], model["pump"]["dn_a"])
     taps(*(model["taps"][name] for name in KEYS["taps"]))
     for section, name in (("pfd", "reset_pulse_s"), ("filter", "r1"), ("filter", "c1"), ("filter", "c2"),
-                          ("ldo", "pole_hz"), ("precharge", "r_ohm")):
+                          ("ldo", "pole_hz"), ("ldo", "pole_least_hz"), ("precharge", "r_ohm")):
         checks.positive(f"{section}.{name}", model[section][name])
     return model
 

@@ -49,3 +49,40 @@ def settle(t, err, band, last):
         raise MeasurementError(
             f"settles at sample {k}, not before the last {last} samples begin at {len(err) - last}")
     return float(t[k]), offset
+
+
+def edge_lines(text):
+    """Reference and feedback edge times from 'edge ref|fb <ps>' lines of a model testbench, in seconds."""
+    found = {"ref": [], "fb": []}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "edge":
+            continue
+        if len(words) != 3 or words[1] not in found:
+            raise MeasurementError(f"unparsed edge line: {line.strip()!r}")
+        try:
+            found[words[1]].append(float(words[2]) * 1e-12)
+        except ValueError:
+            raise MeasurementError(f"unparsed edge line: {line.strip()!r}") from None
+    for name, times in found.items():
+        if not times:
+            raise MeasurementError(f"no {name} edges")
+    return np.array(found["ref"]), np.array(found["fb"])
+
+
+def response_difference(first, second, step):
+    """Largest per-cycle difference of two phase-error sequences from the same step, as a share of the step.
+
+    The sequences are compared cycle by cycle from their first samples, over the cycles both hold.
+    """
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    step = positive("step", step)
+    count = min(len(first), len(second))
+    if count < 2:
+        raise MeasurementError(f"{count} common cycles, need 2")
+    if not (np.all(np.isfinite(first[:count])) and np.all(np.isfinite(second[:count]))):
+        raise MeasurementError("a phase error is not finite")
+    difference = np.abs(first[:count] - second[:count])
+    worst = int(np.argmax(difference))
+    return float(difference[worst] / step), worst

@@ -1,17 +1,15 @@
 // Register block of pll_ctrl. Writes are taken on ref_clk when reg_we is high and
 // reads are combinational from reg_addr. A CTRL write with ratio 3 is refused as a
 // whole and flagged in STATUS[4] until the next accepted CTRL write. Writing 1 to
-// CTRL[6] gives a one-cycle restart pulse to the sequencer.
+// CTRL[6] gives a one-cycle restart pulse to the sequencer, and writing 1 to CTRL[7]
+// together with both manual bits a one-cycle pulse that closes the loop at once.
 module ctrl_regs (
     input  logic       clk,
     input  logic       rst_n,
 
     // bus
     input  logic [3:0] reg_addr,
-    // Bit 7 of the write data is reserved in every register.
-    /* verilator lint_off UNUSEDSIGNAL */
     input  logic [7:0] reg_wdata,
-    /* verilator lint_on UNUSEDSIGNAL */
     input  logic       reg_we,
     output logic [7:0] reg_rdata,
 
@@ -32,6 +30,7 @@ module ctrl_regs (
     output logic       manual_band,
     output logic       manual_trim,
     output logic       restart,
+    output logic       close,
     output logic [2:0] band_value,
     output logic [5:0] trim_value,
     output logic [3:0] lock_windows,
@@ -65,6 +64,7 @@ module ctrl_regs (
             manual_band   <= 1'b0;
             manual_trim   <= 1'b0;
             restart       <= 1'b0;
+            close         <= 1'b0;
             ratio_refused <= 1'b0;
             band_value    <= 3'd0;
             trim_value    <= 6'd0;
@@ -72,6 +72,7 @@ module ctrl_regs (
             cal_code      <= 6'd30;
         end else begin
             restart <= 1'b0;
+            close   <= 1'b0;
 
             if (ctrl_write) begin
                 if (ratio_bad) begin
@@ -83,6 +84,7 @@ module ctrl_regs (
                     manual_band   <= reg_wdata[4];
                     manual_trim   <= reg_wdata[5];
                     restart       <= reg_wdata[6];
+                    close         <= reg_wdata[7] && reg_wdata[5] && reg_wdata[4];
                     ratio_refused <= 1'b0;
                 end
             end

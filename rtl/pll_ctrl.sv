@@ -42,6 +42,7 @@ module pll_ctrl #(
     logic       manual_band;
     logic       manual_trim;
     logic       restart;
+    logic       close;
     logic [2:0] band_value;
     logic [5:0] trim_value;
     logic [3:0] lock_windows;
@@ -109,6 +110,7 @@ module pll_ctrl #(
         .manual_band (manual_band),
         .manual_trim (manual_trim),
         .restart     (restart),
+        .close       (close),
         .band_value  (band_value),
         .trim_value  (trim_value),
         .lock_windows(lock_windows),
@@ -123,6 +125,7 @@ module pll_ctrl #(
         .rst_n       (rst_sync_n),
         .enable      (enable),
         .restart     (restart),
+        .close       (close),
         .auto_relock (auto_relock),
         .manual_band (manual_band),
         .manual_trim (manual_trim),

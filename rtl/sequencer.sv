@@ -13,6 +13,7 @@ module sequencer #(
     // controls
     input  logic                   enable,
     input  logic                   restart,
+    input  logic                   close,
     input  logic                   auto_relock,
     input  logic                   manual_band,
     input  logic                   manual_trim,
@@ -64,7 +65,10 @@ module sequencer #(
     localparam logic [TIMER_WIDTH-1:0] GAIN_START    = TIMER_WIDTH'(128 - 1);
     localparam logic [TIMER_WIDTH-1:0] GAIN_END      = TIMER_WIDTH'(128 + 1024 - 1);
 
-    localparam logic [COUNT_WIDTH-1:0] SEARCH_TARGET = COUNT_WIDTH'(64);
+    // The search keeps the slowest band whose count is above SEARCH_SPLIT. A split at the target of 64
+    // kept a band up to one band step fast, and a step is 1.3 at ss_cold, past the 25% of cal_fail while
+    // the next band was 1% slow. 57 is 64 over the root of a 1.26 step, so the band kept is the nearer one.
+    localparam logic [COUNT_WIDTH-1:0] SEARCH_SPLIT  = COUNT_WIDTH'(57);
     localparam logic [COUNT_WIDTH-1:0] SEARCH_LOW    = COUNT_WIDTH'(48);
     localparam logic [COUNT_WIDTH-1:0] SEARCH_HIGH   = COUNT_WIDTH'(80);
 
@@ -96,7 +100,7 @@ module sequencer #(
     logic                   gain_end;
 
     assign measured    = fb_count - mark;
-    assign faster      = (measured > SEARCH_TARGET);
+    assign faster      = (measured > SEARCH_SPLIT);
     assign calibrating = (state == SEARCH) || (state == GAIN) || (state == TRIM) ||
                          (state == TRACK) || (state == LOCKED);
 
@@ -136,12 +140,19 @@ module sequencer #(
         timer_next       = timer;
         step_next        = step;
         search_band_next = search_band;
-        lost_next        = lost && !restart;
+        lost_next        = lost && !restart && !close;
         cal_done_next    = cal_done;
         cal_fail_next    = cal_fail;
 
         if (!enable) begin
             state_next    = IDLE;
+            timer_next    = '0;
+            step_next     = '0;
+            cal_done_next = 1'b0;
+            cal_fail_next = 1'b0;
+        end else if (close) begin
+            // bring-up: the loop closes at once on the registered band and trim, with no calibration
+            state_next    = TRACK;
             timer_next    = '0;
             step_next     = '0;
             cal_done_next = 1'b0;
@@ -243,7 +254,7 @@ module sequencer #(
         end
     end
 
-    assign track_start = (state == TRIM) && (state_next == TRACK);
+    assign track_start = (state_next == TRACK) && ((state == TRIM) || close);
 
     // state and results
     always_ff @(posedge clk or negedge rst_n) begin
@@ -315,9 +326,13 @@ module sequencer #(
 
             band <= manual_band ? band_value : search_band_next;
 
+            // In IDLE the pump has no bias, so a manual trim can sit on the pins there, and a close from
+            // IDLE then finds the DAC already at its code.
             trim <= '0;
             if (state_next == TRACK || state_next == LOCKED)
                 trim <= manual_trim ? trim_value : (track_start ? trim_result : trim_found);
+            else if (state_next == IDLE && manual_trim)
+                trim <= trim_value;
         end
     end
 

@@ -18,7 +18,7 @@ def replaced(old, new, text=CASE):
 
 def test_known_output():
     figures = ctrl.parse(CASE)
-    assert figures["checks"] == 41
+    assert figures["checks"] == 46
     assert figures["failures"] == 0
     assert figures["ratios_locked"] == 3
     assert figures["cal_fail_flagged"] == 2
@@ -55,7 +55,7 @@ def test_the_open_loop_check_does_not_count_as_flagged():
     ("failures = 0", "failures = 1"),              # summary against the check lines
     ("ratios_locked = 3", "ratios_locked = 2"),
     ("cal_fail_flagged = 2", "cal_fail_flagged = 1"),
-    ("checks = 41", "checks = 40"),
+    ("checks = 46", "checks = 45"),
 ])
 def test_summary_that_disagrees_fails(old, new):
     with pytest.raises(ctrl.CtrlError):

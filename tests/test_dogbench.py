@@ -450,3 +450,20 @@ def test_sweep_of_a_failing_bench_or_unknown_corner_fails(tmp_path, monkeypatch)
 
 def test_cards_join_continuation_lines():
     assert deck.cards("* top\n.subckt pll a b\n+ c d\nX1 a b cell\n") == ["* top", ".subckt pll a b c d", "X1 a b cell"]
+
+
+def test_logic_pins_start_at_the_logic_reset():
+    levels = lock_bench().logic_start((1, 0))
+    assert [levels[f"band{bit}"] for bit in range(3)] == [0, 0, 0]
+    assert [levels[f"trim{bit}"] for bit in range(6)] == [0] * 6
+    assert (levels["sel0"], levels["sel1"]) == (1, 0)
+    assert (levels["bias_en"], levels["ldo_en"], levels["pre"], levels["tap0"], levels["tap1"]) == (1, 1, 0, 0, 0)
+
+
+def test_reference_source_after_the_setup_clock():
+    bench = lock_bench()
+    supply = type("Corner", (), {"vdd": 0.7})()
+    assert bench.reference_source(supply, None) == "0"
+    assert bench.reference_source(supply, 21.645e-9) == "PULSE(0 0.7 2.164500e-08 2.500e-11 2.500e-11 1.975000e-09 4.000000e-09)"
+    with pytest.raises(BenchError):
+        bench.reference_source(supply, 20.5e-9)

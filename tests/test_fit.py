@@ -113,17 +113,39 @@ def test_per_bit_table_garbled(bits):
         fit.per_bit_table(bits)
 
 
+@pytest.mark.parametrize("leak", [3e-9, -3e-9])
+def test_a_bit_within_the_leakage_of_zero_is_dead_and_counts_as_zero(leak):
+    bits = [UNIT * (1 << bit) for bit in range(6)]
+    bits[4] = leak
+    table = fit.per_bit_table(bits)
+    assert fit.dead_bits(bits) == [4]
+    assert table[15 - 1] == pytest.approx(15 * UNIT) and table[16 - 1] == 0.0
+    assert table[31 - 1] == pytest.approx(15 * UNIT)
+    assert table[62] == pytest.approx(47 * UNIT)
+
+
 def test_pump_table_sorts_by_code():
     codes = list(range(63, 0, -1))
     up, down = fit.pump_table(codes, [code * UNIT for code in codes], [code * 1.01 * UNIT for code in codes])
     assert up[0] == pytest.approx(UNIT) and down[62] == pytest.approx(63 * 1.01 * UNIT)
 
 
-def test_pump_table_not_rising_or_incomplete():
+def test_pump_table_takes_a_dead_bit_as_measured():
+    bits = [UNIT * (1 << bit) for bit in range(6)]
+    bits[4] = 0.0
+    table = fit.per_bit_table(bits)
+    up, down = fit.pump_table(list(range(1, 64)), table, table)
+    assert up[16 - 1] == 0.0 and up[17 - 1] == pytest.approx(UNIT)
+
+
+def test_pump_table_negative_or_incomplete():
     currents = [code * UNIT for code in range(1, 64)]
-    currents[40] = currents[39]
-    with pytest.raises(MeasurementError, match="does not rise"):
-        fit.pump_table(list(range(1, 64)), currents, currents)
+    negative = list(currents)
+    negative[40] = -1e-9
+    with pytest.raises(MeasurementError, match="negative"):
+        fit.pump_table(list(range(1, 64)), negative, currents)
+    with pytest.raises(MeasurementError, match="negative"):
+        fit.pump_table(list(range(1, 64)), currents, negative)
     with pytest.raises(MeasurementError):
         fit.pump_table(list(range(1, 63)), currents[:62], currents[:62])
 
@@ -213,7 +235,7 @@ def model():
         "pump": {"up_a": [code * UNIT for code in range(1, 64)], "dn_a": [code * UNIT for code in range(1, 64)]},
         "pfd": {"reset_pulse_s": 69.5e-12},
         "filter": {"r1": 1250.0, "c1": 53e-12, "c2": 2.65e-12},
-        "ldo": {"pole_hz": 5e9},
+        "ldo": {"pole_hz": 5e9, "pole_least_hz": 2e9},
         "precharge": {"r_ohm": 221.0},
     }
 
@@ -224,6 +246,7 @@ def test_check_model_complete():
 
 @pytest.mark.parametrize("change", [
     lambda table: table["ldo"].pop("pole_hz"),
+    lambda table: table["ldo"].update(pole_least_hz=0.0),
     lambda table: table.pop("precharge"),
     lambda table: table["bands"].pop(),
     lambda table: table["bands"][4]["freq_hz"].reverse(),

@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from pllmeas import MeasurementError
+from pllmeas import MeasurementError, phase
 from pllmeas.bands import overlap_pct, supply_sensitivity
 from pllmeas.edges import counts_between, crossings, frequency
 from pllmeas.phase import phase_error, settle
@@ -312,3 +312,42 @@ def test_spread_bad_input_fails(values):
     with pytest.raises(MeasurementError):
         spread(values)
 
+
+
+# model edges and the comparison of two step responses
+def test_edge_lines_known():
+    text = "track_ps 20000.000\nedge ref 19666.938\nedge fb 20066.938\nedge ref 23666.938\nedge fb 24000.5\n"
+    ref, fb = phase.edge_lines(text)
+    assert ref == pytest.approx([19666.938e-12, 23666.938e-12])
+    assert fb == pytest.approx([20066.938e-12, 24000.5e-12])
+
+
+@pytest.mark.parametrize("text", [
+    "edge ref 1.0\nedge fb\n",                  # no time
+    "edge ref 1.0\nedge fbb 2.0\n",             # unknown edge
+    "edge ref 1.0\nedge fb 2.0x\n",             # garbled time
+    "edge ref 1.0\n",                           # no fb edge
+    "",                                          # nothing
+])
+def test_edge_lines_garbled_fail(text):
+    with pytest.raises(MeasurementError):
+        phase.edge_lines(text)
+
+
+def test_response_difference_is_the_worst_cycle_over_the_step():
+    transistor = np.array([400, 150, 60, 20, 0, -5]) * 1e-12
+    model = np.array([400, 137, 96, 57, 28, 10, -1]) * 1e-12
+    share, cycle = phase.response_difference(model, transistor, 400e-12)
+    assert share == pytest.approx(37 / 400) and cycle == 3
+    assert phase.response_difference(transistor, model, 400e-12) == (pytest.approx(37 / 400), 3)
+    # half the step doubles the share
+    assert phase.response_difference(model, transistor, 200e-12)[0] == pytest.approx(2 * 37 / 400)
+
+
+def test_response_difference_needs_cycles_and_a_step():
+    with pytest.raises(MeasurementError):
+        phase.response_difference([1e-12], [1e-12], 400e-12)
+    with pytest.raises(MeasurementError):
+        phase.response_difference([1e-12, 2e-12], [1e-12, float("nan")], 400e-12)
+    with pytest.raises(MeasurementError):
+        phase.response_difference([1e-12, 2e-12], [1e-12, 2e-12], 0.0)

@@ -5,22 +5,19 @@ of pll_ctrl inside the real-number model (ctrl_tb.sv)."""
 import os
 import re
 import resource
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-FIT = ROOT / "model/fit.py"
+sys.path.insert(0, str(ROOT))
+
+from dogbench import BenchError, modelrun  # noqa: E402
+
 TESTBENCH = ROOT / "benches/ctrl/ctrl_tb.sv"
-# the model's blocks in the order Verilator needs them: the parameters' package first
-MODEL = [ROOT / "model" / f"{name}.sv" for name in ("model_params_pkg", "model_assert_pkg", "pfd", "cp", "lpf", "ldo", "ring", "divider",
-                                                      "pll_model")]
-RTL = ROOT / "rtl"
 
 # the cases the testbench runs; each must print at least one check
 CASES = ("ratio12", "ratio16", "ratio20", "cal_fail_above", "cal_fail_below", "hold", "loss", "invalid", "restart",
-         "manual", "assertions")
+         "manual", "close", "assertions")
 RATIOS = ("ratio12", "ratio16", "ratio20")
 UNREACHABLE = ("cal_fail_above", "cal_fail_below")
 SUMMARY = ("checks", "failures", "ratios_locked", "cal_fail_flagged")
@@ -81,52 +78,14 @@ def parse(text):
     return figures
 
 
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise CtrlError(f"{name} is not installed")
-    return path
-
-
-def step(command, folder, log):
-    """Run one step with no time limit of its own: the bench's limit is signoff's."""
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (folder / f"{log}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CtrlError(f"{log} exited with {result.returncode}: {(result.stderr or result.stdout).strip()[-600:]}")
-    return result.stdout
-
-
-def fit(folder):
-    """The model's parameters at the corner, written into folder by the fitting script."""
-    step([sys.executable, str(FIT), "--out", str(folder)], ROOT, "fit")
-    if not (folder / "model_params.svh").is_file():
-        raise CtrlError("the fit wrote no model_params.svh")
-
-
-def build(folder):
-    rtl = sorted(RTL.glob("*.sv"))
-    if not rtl:
-        raise CtrlError(f"no SystemVerilog in {RTL}")
-    for path in MODEL + [TESTBENCH]:
-        if not path.is_file():
-            raise CtrlError(f"{path} is missing")
-    # one make job; Verilator's default C++ flags, never -march=native
-    command = [tool("verilator"), "--binary", "--timing", "--assert", "-Wno-ZERODLY", "-j", "1", "--top-module", "ctrl_tb",
-               "-I" + str(folder), "--Mdir", str(folder / "obj"), "-o", "ctrl_sim"]
-    command += [str(path) for path in MODEL[:2] + rtl + MODEL[2:] + [TESTBENCH]]
-    step(command, folder, "verilator")
-    return folder / "obj/ctrl_sim"
-
-
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder or not Path(folder).is_dir():
         raise CtrlError(f"SIGNOFF_DIR is not a folder: {folder!r}")
     folder = Path(folder)
-    fit(folder)
-    simulator = build(folder)
-    text = step([str(simulator)], folder, "ctrl_sim")
+    modelrun.fit(folder)
+    simulator = modelrun.build(folder, TESTBENCH, "ctrl_tb")
+    text = modelrun.run([simulator], folder, "ctrl_sim")
     figures = parse(text)
     # the check lines as 'case.what: PASS, what was seen', so that no word reads as a figure
     for line in text.splitlines():
@@ -144,5 +103,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except CtrlError as failure:
+    except (CtrlError, BenchError) as failure:
         sys.exit(f"ctrl bench: {failure}")

@@ -15,9 +15,10 @@ module ctrl_tb;
     localparam int  LOSS_TIMEOUT = 1000;        // a 1% error moves D by 2 in about 200 cycles
     localparam real FREQ_TOLERANCE = 1e-3;      // locked ring frequency against N fref
 
-    localparam logic [3:0] CTRL = 4'h0, STATUS = 4'h1, BAND = 4'h2, TRIM = 4'h3;
-    localparam logic [7:0] ENABLE = 8'h01, AUTO_RELOCK = 8'h08, MANUAL_BAND = 8'h10, MANUAL_TRIM = 8'h20,
-                           RESTART = 8'h40;
+    localparam logic [3:0] CTRL = 4'h0, STATUS = 4'h1, BAND = 4'h2, TRIM = 4'h3, LOCKCFG = 4'h4;
+    localparam logic [7:0] ENABLE = 8'h01, MANUAL_BAND = 8'h10, MANUAL_TRIM = 8'h20, RESTART = 8'h40,
+                           CLOSE = 8'h80;
+    localparam int  CLOSE_LOCK_LIMIT = 200;     // one window of 64 cycles, with the loop settled from vmid
 
     logic       ref_clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -37,9 +38,9 @@ module ctrl_tb;
     always #(half_ps) ref_clk = ~ref_clk;
 
     pll_model dut (
-        .ref_clk(ref_clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
+        .ref_clk(ref_clk), .ref_pfd(ref_clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
         .reg_rdata(reg_rdata), .lock(lock), .cal_fail(cal_fail), .hold(hold), .offset(offset),
-        .coincide(coincide), .load(load), .load_v(load_v), .vctrl(vctrl), .freq_hz(freq_hz), .fb(fb),
+        .coincide(coincide), .load(load), .load_v(load_v), .bench_enables(1'b0), .vctrl(vctrl), .freq_hz(freq_hz), .fb(fb),
         .band(band), .trim(trim), .pre(pre)
     );
 
@@ -283,6 +284,36 @@ module ctrl_tb;
                         taken, band, trim, band_auto, trim_manual, band_read[2:0], trim_read[5:0]));
     endtask
 
+    // bring-up: band and trim by register and the loop closed at once from vmid, with one lock window
+    task automatic close_loop;
+        bit locked;
+        int taken;
+        logic [2:0] band_auto;
+        logic [5:0] trim_auto;
+        logic [7:0] status;
+        lock_at("close.start", 2'd1, locked);
+        band_auto = band;
+        trim_auto = trim;
+        rst_n = 1'b0;
+        cycles(4);
+        set_vctrl(TAPS_VMID);
+        rst_n = 1'b1;
+        cycles(2);
+        write(BAND, {5'b0, band_auto});
+        write(TRIM, {2'b0, trim_auto});
+        write(LOCKCFG, 8'h01);
+        write(CTRL, ENABLE | 8'h02 | MANUAL_BAND | MANUAL_TRIM | CLOSE);
+        cycles(1);
+        read_reg(STATUS, status);
+        check("close.track", status[7:5] == 3'd6 && trim == trim_auto && band == band_auto && !dut.div_rst && !pre,
+              $sformatf("state %0d, band %0d, trim %0d, div_rst %0d, pre %0d after the close write", status[7:5],
+                        band, trim, dut.div_rst, pre));
+        wait_lock(CLOSE_LOCK_LIMIT, taken);
+        read_reg(STATUS, status);
+        check("close.locked", taken > 0 && !status[2],
+              $sformatf("lock after %0d cycles (limit %0d), cal_done %0d", taken, CLOSE_LOCK_LIMIT, status[2]));
+    endtask
+
     initial begin
         $display("model corner %s, fref %.1f MHz, DT %.1f ps", CORNER, FREF / 1e6, dut.DT_PS);
         ratios();
@@ -293,6 +324,7 @@ module ctrl_tb;
         invalid_ratio();
         restart_high();
         manual();
+        close_loop();
         check("assertions.none", model_assert_pkg::failures == 0,
               $sformatf("%0d failed model assertions over the run", model_assert_pkg::failures));
         $display("checks = %0d", checks);

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Whole transistor loop at one corner: preset codes and vctrl, a late feedback edge, settling."""
+"""Whole transistor loop at one corner with pll_ctrl co-simulated: preset vctrl, a late feedback edge,
+settling and lock."""
 
 import argparse
 import re
@@ -8,6 +9,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import cosim  # noqa: E402
 
 from dogbench import BenchError, corner as corners, deck, ngspice, oscillator  # noqa: E402
 from pllmeas import MeasurementError, edges, phase, power, waves  # noqa: E402
@@ -29,21 +33,29 @@ RESET_RELEASE = 20e-9
 POWER_UP = 0.5e-9
 LOOP_MINUTES = 110
 RECORDED = ["v(ref)", "v(fb)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.vreg)"]
+LOGIC_RECORD = "logic.vcd"
 EDGE = 25e-12
 STATIC = ("xbias", "xcp", "xlpf")
 STATIC_RAMP = 100e-9
 STATIC_STOP = 2e-6
 STATIC_STEP = 0.2e-9
+# pins the bench drives in the loop run; the logic drives the band, trim, sel and div_rst pins
+BENCH_LEVELS = {"tap0": 0, "tap1": 0, "bias_en": 1, "ldo_en": 1, "pre": 0}
 
 
-def code_levels(band, select):
+def code_levels(band, select, trim=TRIM):
     levels = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
-    levels |= {f"trim{bit}": (TRIM >> bit) & 1 for bit in range(6)}
-    return levels | {"sel0": select[0], "sel1": select[1], "tap0": 0, "tap1": 0, "bias_en": 1, "ldo_en": 1, "pre": 0}
+    levels |= {f"trim{bit}": (trim >> bit) & 1 for bit in range(6)}
+    return levels | {"sel0": select[0], "sel1": select[1]} | BENCH_LEVELS
 
 
-def code_sources(corner, band, select):
-    return "\n".join(deck.driver(name, f"{level * corner.vdd:g}") for name, level in code_levels(band, select).items())
+def code_sources(corner, levels):
+    return "\n".join(deck.driver(name, f"{level * corner.vdd:g}") for name, level in levels.items())
+
+
+def logic_start(select):
+    """The code pins as the logic holds them before the close: its reset band 0 and trim 0."""
+    return code_levels(0, select, trim=0)
 
 
 def preset(corner, includes):
@@ -87,16 +99,17 @@ Vhold vctrl vss {vctrl:.6f}
 Nfloor ifloor ifloor vss vss nmos_lvt l=20n nfin=2
 .ends
 Vdd vdd 0 PWL(0 0 {STATIC_RAMP:.3e} {corner.vdd:g})
-{code_sources(corner, band, SELECT[RATIO])}
+{code_sources(corner, logic_start(SELECT[RATIO]))}
 Xpll {' '.join(outside)} vdd 0 static
 """ + ngspice.raw_transient(STATIC_STOP, STATIC_STEP, "static.raw")
 
 
 def static_state(corner, includes, band, vctrl):
-    """Node voltages of the bias, pump and filter settled with the pump idle and vctrl held.
+    """Node voltages of the bias, pump and filter settled with the pump idle, its trim 0 and vctrl held.
 
     The pump's replica loops and the bias cell need hundreds of nanoseconds to start, which the
-    loop run can't afford at its step, so the loop starts from where they settle alone.
+    loop run can't afford at its step, so the loop starts from where they settle alone. The trim is 0,
+    as the logic holds it until the close.
     """
     ngspice.run(static_deck(corner, includes, band, vctrl), corner.folder, "static")
     voltages = waves.read_raw_last(corner.folder / "static.raw")
@@ -108,9 +121,9 @@ def initial_conditions(corner, includes, band, vctrl, static):
 
     With uic, ngspice starts every capacitor from the .ic voltages and takes 0 V for a node without one,
     the supply included. A capacitor returned to vdd would then throw its other node by VDD at the first
-    time point, so vdd and the code pins are preset as well.
+    time point, so vdd and the code pins are preset as well, the logic's pins at its reset values.
     """
-    preset = {"vdd": corner.vdd} | {pin: level * corner.vdd for pin, level in code_levels(band, SELECT[RATIO]).items()}
+    preset = {"vdd": corner.vdd} | {pin: level * corner.vdd for pin, level in logic_start(SELECT[RATIO]).items()}
     preset |= static
     preset |= {"xpll.vctrl": vctrl, "xpll.vreg": vctrl, "xpll.n1": 0, "xpll.n2": vctrl,
                "xpll.up": 0, "xpll.dn": 0, "xpll.upb": corner.vdd, "xpll.dnb": corner.vdd}
@@ -118,26 +131,42 @@ def initial_conditions(corner, includes, band, vctrl, static):
     return "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(preset.items()))
 
 
-def loop_deck(corner, includes, band, vctrl, static, reference_delay, stop, maximum_step):
+def reference_source(corner, delay):
+    """The reference's source: held low for the alignment run, else edges every period from delay on."""
+    if delay is None:
+        return "0"
     period = 1 / REFERENCE
-    if reference_delay is None:
-        reference = deck.clock_driver("ref", "0", corner.vdd)
-    else:
-        reference = deck.clock_driver("ref", f"PULSE(0 {corner.vdd:g} {reference_delay:.6e} {EDGE:.3e} {EDGE:.3e} "
-                                             f"{period / 2 - EDGE:.6e} {period:.6e})", corner.vdd)
-    release = f"PWL(0 {corner.vdd:g} {RESET_RELEASE:.4e} {corner.vdd:g} {RESET_RELEASE + 25e-12:.4e} 0)"
+    # the logic's clock is the setup clock in series with this source, so the two must not overlap
+    if delay < cosim.setup_end(RESET_RELEASE):
+        raise BenchError(f"the first reference edge at {delay * 1e9:.3f} ns comes before the logic's last setup "
+                         "clock pulse has ended")
+    return f"PULSE(0 {corner.vdd:g} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})"
+
+
+def loop_deck(corner, includes, band, vctrl, static, reference_delay, stop, maximum_step, library):
+    reference = reference_source(corner, reference_delay)
+    logic = cosim.cards(corner.vdd, RESET_RELEASE, band, TRIM, SELECT[RATIO], reference, library)
+    control = cosim.control(ngspice.transient(maximum_step, stop, "loop.txt", RECORDED), LOGIC_RECORD,
+                            ngspice.control_tail())
     # Gear: the trapezoidal rule stops with 'timestep too small' at the first PFD edges at the ff corners
     return deck.preamble(corner, includes, "lock", "closed loop").replace("method=trap", "method=gear") + f""".include {deck.top_netlist(corner)}
 Vdd vdd 0 {{vdd}}
-{reference}
-{code_sources(corner, band, SELECT[RATIO])}
-{deck.clock_driver("div_rst", release, corner.vdd)}
+{deck.clock_driver("ref", reference, corner.vdd)}
+{code_sources(corner, BENCH_LEVELS)}
+{logic}
 Xpll ref clk_out fb band0 band1 band2 trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 tap0 tap1 bias_en ldo_en pre div_rst
 + vdd 0 pll
 Cout clk_out 0 10f
 {initial_conditions(corner, includes, band, vctrl, static)}
 .save {' '.join(RECORDED)}
-""" + ngspice.transient(maximum_step, stop, "loop.txt", RECORDED)
+""" + control
+
+
+def run_loop(corner, name, text, minutes=20):
+    """One run of the loop deck, with d_cosim's own complaints counted as failures, and the logic's record."""
+    log = ngspice.run(text, corner.folder, name, minutes=minutes)
+    cosim.check_log(log)
+    return log, cosim.read_vcd(corner.folder / LOGIC_RECORD)
 
 
 def filter_state(includes, vctrl):
@@ -160,9 +189,18 @@ def filter_state(includes, vctrl):
     return {f"xpll.xlpf.{node}": vctrl for node in inner}
 
 
-def first_feedback_edge(corner, includes, band, vctrl, static, maximum_step):
+def first_feedback_edge(corner, includes, band, vctrl, static, maximum_step, library):
+    """The first feedback edge after the release, from a run with the reference held low.
+
+    The logic's setup writes and close run here exactly as in the loop run, so its outputs are
+    checked already, before the long run.
+    """
     stop = RESET_RELEASE + 3.1 / REFERENCE
-    ngspice.run(loop_deck(corner, includes, band, vctrl, static, None, stop, maximum_step), corner.folder, "align")
+    _, record = run_loop(corner, "align", loop_deck(corner, includes, band, vctrl, static, None, stop, maximum_step,
+                                                    library))
+    _, failures = cosim.judge(record, RESET_RELEASE, stop, band, TRIM, SELECT[RATIO])
+    if failures:
+        raise BenchError("the logic in the alignment run: " + "; ".join(failures))
     wave = waves.read_wrdata(corner.folder / "loop.txt")
     rising = edges.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2)
     held = rising[(rising > POWER_UP) & (rising <= RESET_RELEASE)]
@@ -178,12 +216,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", default="", help="cells replaced by bench-side stand-ins while designing")
     parser.add_argument("--steps", type=int, help="maximum time step as steps an output cycle")
+    parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after the step, while designing")
     args = parser.parse_args()
     behavioural = args.behavioural.split()
     corner = corners.from_environment()
     includes = deck.cell_includes(corner, behavioural)
     # the step table is shared with the block benches that repeat an edge at the loop's step
     maximum_step = deck.loop_step(corner.name, args.steps)
+    library = cosim.build(corner.folder)
 
     band, vctrl, slope, at_middle = preset(corner, includes)
     for code, frequency in sorted(at_middle.items()):
@@ -193,12 +233,12 @@ def main():
     print(f"kvco_ghz_per_v = {slope / 1e9:.3f}")
 
     static = static_state(corner, includes, band, vctrl)
-    aligned = first_feedback_edge(corner, includes, band, vctrl, static, maximum_step)
+    aligned = first_feedback_edge(corner, includes, band, vctrl, static, maximum_step, library)
     period = 1 / REFERENCE
     delay = aligned - STEP_ERROR * period - EDGE / 2
-    stop = delay + CYCLES * period
-    text = ngspice.run(loop_deck(corner, includes, band, vctrl, static, delay, stop, maximum_step), corner.folder, "loop",
-                       minutes=LOOP_MINUTES)
+    stop = delay + args.cycles * period
+    text, record = run_loop(corner, "loop", loop_deck(corner, includes, band, vctrl, static, delay, stop, maximum_step,
+                                                      library), minutes=LOOP_MINUTES)
     points, seconds = ngspice.effort(text)
 
     wave = waves.read_wrdata(corner.folder / "loop.txt")
@@ -216,9 +256,9 @@ def main():
     print(f"points = {points}")
     print(f"cpu_s = {seconds:.1f}")
     print(f"behavioural_cells = {len(behavioural)}")
-    settled, offset = phase.settle(sampled, error, SETTLE_BAND, AVERAGED)
-    print(f"offset_ps = {offset * 1e12:.3f}")
-    print(f"settle_ns = {(settled - delay) * 1e9:.2f}")
+    figures, failures = cosim.judge(record, RESET_RELEASE, end, band, TRIM, SELECT[RATIO])
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}" if name == "lock_ns" else f"{name} = {value}")
 
     # preset against the settled loop
     window = (end - AVERAGED * period, end)
@@ -226,6 +266,13 @@ def main():
     ratio = edges.frequency(time, wave["v(fb)"], corner.vdd / 2, *window) * RATIO / TARGET
     print(f"vctrl_settled_mv = {vctrl_settled * 1e3:.2f}")
     print(f"freq_error_ppm = {(ratio - 1) * 1e6:.1f}")
+
+    settled, offset = phase.settle(sampled, error, SETTLE_BAND, AVERAGED)
+    print(f"offset_ps = {offset * 1e12:.3f}")
+    print(f"settle_ns = {(settled - delay) * 1e9:.2f}")
+
+    if failures:
+        raise BenchError("the logic after the close: " + "; ".join(failures))
     check_preset(vctrl, vctrl_settled)
 
 

@@ -37,7 +37,7 @@ module reset_tb;
     end
 
     // fb at exactly the reference once the dividers run, 1 ns behind it, so every
-    // search count is 64 and the search ends on band 0
+    // search count is 64 and the search ends on band 7
     always @(posedge ref_clk) begin
         if (rst_n && div_rst === 1'b0) begin
             #(1.0) fb = 1'b1;
@@ -73,7 +73,7 @@ module reset_tb;
         check(phase, "ldo_en",   {7'd0, ldo_en},   {7'd0, searched}, 1);
         check(phase, "pre",      {7'd0, pre},      {7'd0, searched}, 1);
         check(phase, "tap",      {6'd0, tap},      {6'd0, searched, 1'b0}, 2);
-        check(phase, "band",     {5'd0, band},     8'd0, 3);
+        check(phase, "band",     {5'd0, band},     searched ? 8'd7 : 8'd0, 3);
         check(phase, "trim",     {2'd0, trim},     8'd0, 6);
         check(phase, "sel",      {6'd0, sel},      8'd1, 2);
         check(phase, "div_rst",  {7'd0, div_rst},  {7'd0, !searched}, 1);
@@ -84,6 +84,7 @@ module reset_tb;
             expected[address] = 8'h00;
         expected[0] = 8'h03;
         expected[1] = {state, 5'd0};
+        expected[2] = searched ? 8'd7 : 8'd0;
         expected[4] = 8'h04;
         expected[5] = 8'h1E;
         expected[6] = searched ? 8'd64 : 8'd0;

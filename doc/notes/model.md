@@ -14,7 +14,7 @@ The model is SystemVerilog around the real `pll_ctrl`, one block a file in `mode
 
 The pump's charge is kept as a running total that advances at every switch event, and the filter takes the difference at each tick, so no charge is lost between the two. Near a rail the pump's output devices leave saturation: the up current falls linearly to zero over the last 100 mV below VDD and the dn current over the last 100 mV above ground. That shape is assumed, not fitted, and inside the control window the measured currents hold. The regulator's pole is the one measured at band 3 and vc_mid. The ring's own delay and the divider's clock-to-fb delay are left out, since the loop aligns fb at the PFD and a constant delay moves nothing that the logic sees.
 
-The assertions in `model_assert_pkg.sv` guard what must never happen: vctrl more than 50 mV outside the rails, a divider select of 3, a tap code of 3, and 4096 or more fb edges in 1024 reference cycles, which would wrap the logic's 12-bit count. A failure is printed and counted rather than stopping the run, and the logic bench counts it as a failed check.
+The assertions in `model_assert_pkg.sv` guard what must never happen: vctrl more than 50 mV outside the rails, a divider select of 3, a tap code of 3, and 4096 or more fb edges in 1024 reference cycles of GAIN, which would wrap the logic's 12-bit gain count (the 64-cycle search counts stay far below it, even on a reference four times too slow for band 0). A failure is printed and counted rather than stopping the run, and the logic bench counts it as a failed check.
 
 Beside the logic's own pins, `pll_model` has inputs for the testbench, all idle at zero: `hold` opens the loop (pump off), `offset` puts the ring off frequency, `coincide` moves every fb edge into the logic onto the next reference edge, and a rising `load` sets vctrl to `load_v`.
 
@@ -37,6 +37,24 @@ At tt (fit of `make fit CORNER=tt`, model run of this round) every check passed:
 
 `ctrl.py` recounts the figures from the check lines and fails when they disagree with the testbench's own summary, when a line that starts with `check` does not parse, when a case printed no check, or when the testbench did not finish. `failures` counts every failed check, `ratios_locked` the ratio cases whose checks all passed, and `cal_fail_flagged` the unreachable references that were flagged. The planted fault `tests/faults/band_search_step.patch` inverts the search step in a copy of `rtl/sequencer.sv`.
 
+## Model bench
+
+`benches/model/model.py` runs at every corner. It fits the blocks at the corner, builds `model_tb.sv` once, and runs one calibration a case, each from reset with vctrl at 0 V: the logic's own choice for ratios 12, 16 and 20, then every band of every ratio with the band written by register (calibration still searches, measures the gain on that band and sets the trim). A band counts as accepted when calibration does not flag it, and as locked when the loop then locks with vctrl inside the control window. `ratios_locked` counts the ratios whose own choice locks inside the window (the project's row `every_ratio_calibrates`).
+
+For every accepted band that locks, the loop gain after trim is taken from the fitted blocks at the locked vctrl:
+
+L(s) = Icp/(2 pi) x Z(s) x 1/(1 + s/wp) x 2 pi Kvco/s x 1/N
+
+with Icp the mean of the up and dn currents of the trim code, Z the filter, wp the lower of the two fitted regulator poles (band 3 at vc_mid, and the least load, band 7 at vc_lo), and Kvco the slope of the band's fitted curve at the locked vctrl, taken from the same three-point quadratic as the ring model. The pump delivers one charge impulse a reference cycle, so the loop sees L summed over the reference's aliases, L(jw) + sum over k of L(j(w + k wref)), 200 aliases a side. `bw_min_mhz`, `bw_max_mhz` and `pm_min_deg` are the crossover and phase margin of that sum, worst over the cases. The pump's mismatch budget (3.3% rms) is printed beside them as the crossovers with the pump current 9.9% low and high (`bw_min_pump_3sigma_mhz`, `bw_max_pump_3sigma_mhz`). `pllmeas/loop.py` holds the loop gain, with tests against the closed forms of the alias sums.
+
+Two references that no band can reach close the bench: 10% above what band 0 gives at vc_hi at ratio 20, and 10% below what band 7 gives at vc_lo at ratio 12. `nolock_flagged` counts those that calibration flags with the loop left open.
+
+The planted fault `tests/faults/pump_trim_bit.patch` ties the gate of trim bit 4's switch to vss in a copy of the built pump netlist. The fit then measures a bit with no current, which it takes as it is (a single bit within 10 nA of zero is a bit that never turns on), and every trim with bit 4 set loses 16 units, which calibration cannot see because it measures the oscillator's gain.
+
+## Step response against the transistors
+
+The lock bench runs the same model from the lock bench's own preset: `benches/lock/step_tb.sv` powers the bias cell and regulator from the start with vctrl preset, gives the logic its reset and register writes on setup edges while the dividers are held, and closes the loop with the CTRL close bit at 20 ns, as the transistor run does. An alignment run finds the first feedback edge after the release, and the reference then leads it by 0.1 Tref. `pllmeas.phase.response_difference` gives the largest per-cycle difference of the two phase-error sequences as a share of the step.
+
 ## Fitted parameters
 
 The real-number model runs on parameters fitted from the transistor blocks at one corner. `model/fit.py` measures them through the corner header and cell netlists that signoff hands to a command bench, writes `model.json` and `model_params.svh` into the run folder (or the folder given with `--out`), and prints the main figures as `name = number`. `make fit CORNER=tt` runs it outside signoff with the same environment, in `build/sweeps/tt/model`. The fitting functions live in `pllmeas/fit.py`, with their tests in `tests/test_fit.py`. Neither output file is committed, since both are made again at every run.
@@ -56,6 +74,7 @@ The script exits non-zero when a run fails, when a figure is missing or not a fi
 | pfd: reset_pulse_s | s | on-time of the pump switches with aligned edges |
 | filter: r1, c1, c2 | ohm, F | the lpf cell's values at the corner |
 | ldo: pole_hz | Hz | closed-loop pole of the regulator at band 3, vc_mid |
+| ldo: pole_least_hz | Hz | the same at the least load, band 7 at vc_lo |
 | precharge: r_ohm | ohm | switch and buffer, the worst over the taps and the window |
 
 `model_params.svh` holds one `localparam` for each figure, named after its key with the section in front (`FILTER_R1`, `LDO_POLE_HZ`), the lists as unpacked arrays (`PUMP_UP_A [63]`, where index k is code k + 1, and `BAND_VCTRL` and `BAND_FREQ_HZ [8][5]`) and the corner as a string. Its first line says it is generated by `model/fit.py`.
@@ -72,7 +91,7 @@ The script exits non-zero when a run fails, when a figure is missing or not a fi
 
 **Filter.** R1, C1 and C2 are read from the lpf netlist and scaled by kr and kc: R1 is the resistor on vctrl, C1 the capacitor from its far end to vss and C2 the capacitor from vctrl to vss. Wire loads are left out.
 
-**Regulator pole.** The oscillator deck at band 3 is run from rest with vctrl stepped by 5 mV in 5 ps about vc_mid, 5 ns after the start (2 ns after the oscillator bench's settling time), and for 3 ns after the step. vreg carries about 45 mV peak to peak of ripple at the ring's own cycle (tt), so it is averaged over each cycle of clk_out from 3 ns on. A one-pole step response, averaged over the same cycles, is fitted to these means by least squares, with its time constant searched and its level and step solved exactly. The fit fails when the response moves against the step or when its residual exceeds 5% of the step. At tt the residual was 3 uV rms, while time constants a third or twice the fitted one left 30 to 40 times that.
+**Regulator pole.** The oscillator deck at band 3 is run from rest with vctrl stepped by 5 mV in 5 ps about vc_mid, 5 ns after the start (2 ns after the oscillator bench's settling time), and for 3 ns or 12 cycles after the step, whichever is longer. The same step is run at the least load (band 7 at vc_lo), which the loop's phase margin takes. vreg carries about 45 mV peak to peak of ripple at the ring's own cycle (tt), so it is averaged over each cycle of clk_out from 3 ns on. A one-pole step response, averaged over the same cycles, is fitted to these means by least squares, with its time constant searched and its level and step solved exactly. The fit fails when the response moves against the step or when its residual exceeds 5% of the step. At tt the residual was 3 uV rms, while time constants a third or twice the fitted one left 30 to 40 times that.
 
 When the operating point fails, the run falls back to a start from uic, as the oscillator bench does, and the step comes 2 ns after its 30 ns settling time. That start is not equivalent. The same deck forced to start from uic gave 5.47 GHz at tt against 5.09 GHz from rest, so the script prints `ldo_from_rest` and the fallback should be read as about 7% high.
 
