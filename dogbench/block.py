@@ -76,7 +76,7 @@ def settled_cards(raw):
     return ".param settling=0\n" + "".join(f".ic v({node})={value:.6f}\n" for node, value in sorted(nodes.items()))
 
 
-def run(bench, corner, netlists=ROOT / "build/netlists", minutes=30):
+def run(bench, corner, netlists=ROOT / "build/netlists"):
     deck = ROOT / "benches/blocks" / f"{bench}.sp"
     if not deck.is_file():
         raise BenchError(f"no block bench {deck}")
@@ -90,10 +90,10 @@ def run(bench, corner, netlists=ROOT / "build/netlists", minutes=30):
     (folder / ".spiceinit").write_text(init.read_text())
     (folder / "corner.spice").write_text(header(corner))
     (folder / "cells.spice").write_text(cell_includes(netlists))
-    return run_text(deck.read_text(), folder, bench, minutes)
+    return run_text(deck.read_text(), folder, bench)
 
 
-def run_in_bench(bench, corner, minutes=30):
+def run_in_bench(bench, corner):
     """A block deck run from inside a command bench, at the corner signoff hands over, in a folder of its own.
 
     signoff's header has no loop_step, so it is added here, and the window include is made absolute
@@ -109,19 +109,19 @@ def run_in_bench(bench, corner, minutes=30):
     text, count = re.subn(r"(?im)^\.include\s+spice/window\.inc\s*$", f".include {ROOT}/spice/window.inc", path.read_text())
     if count != 1:
         raise BenchError(f"{path} does not include spice/window.inc once")
-    return run_text(text, folder, bench, minutes)
+    return run_text(text, folder, bench)
 
 
-def run_text(text, folder, bench, minutes=30):
+def run_text(text, folder, bench):
     # A deck that includes settled.spice runs twice. The first run has settling=1 and writes its state
     # to settled.raw, and the second starts with uic from that state, because the bias cell and the
     # pump take microseconds to settle, far longer than a run at the deck's own step can afford.
     if SETTLED_INCLUDE.search(text):
         (folder / SETTLED_RAW).unlink(missing_ok=True)
         (folder / SETTLED).write_text(".param settling=1\n")
-        ngspice.run(text, folder, f"{bench}_settling", minutes=minutes)
+        ngspice.run(text, folder, f"{bench}_settling")
         (folder / SETTLED).write_text(settled_cards(folder / SETTLED_RAW))
-    return ngspice.run(text, folder, bench, minutes=minutes)
+    return ngspice.run(text, folder, bench)
 
 
 def sweep(command, corner, netlists=ROOT / "build/netlists"):
@@ -156,13 +156,12 @@ def main():
     parser.add_argument("bench", help="deck name under benches/blocks, without .sp")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--netlists", default=str(ROOT / "build/netlists"))
-    parser.add_argument("--minutes", type=int, default=30)
     parser.add_argument("--command", action="store_true", help="bench is a command bench script, run as signoff would")
     args = parser.parse_args()
     if args.command:
         print(sweep(args.bench, args.corner, args.netlists), end="")
         return
-    text = run(args.bench, args.corner, args.netlists, args.minutes)
+    text = run(args.bench, args.corner, args.netlists)
     shown = [line for line in text.splitlines() if ngspice.PRINTED.match(line)]
     print("\n".join(shown))
 

@@ -37,17 +37,17 @@ def raw_transient(stop, maximum, raw, step=0.1e-9):
             f"tran {step:.3g} {stop:.3e} 0 {maximum:.3e} uic\nwrite {raw}\n{control_tail()}.endc\n.end\n")
 
 
-def run(deck, folder, name, minutes=20):
-    """Write the deck, run it, and return the log. Any error or an unfinished run raises BenchError."""
+def run(deck, folder, name):
+    """Write the deck, run it, and return the log. Any error or an unfinished run raises BenchError.
+
+    There is no time limit here: a run is bounded by its stop time and step, and the bench by signoff's minutes.
+    """
     folder = Path(folder)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice {name} ran over {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
     text = done.stdout + done.stderr
     log.write_text(text)
     if nan := nan_stop(text):

@@ -197,7 +197,7 @@ class FakeNgspice:
         self.outcomes = list(outcomes)
         self.runs = []
 
-    def __call__(self, text, folder, name, minutes=20):
+    def __call__(self, text, folder, name):
         found = re.search(r"^tran (\S+) (\S+) 0 (\S+)( uic)?$", text, re.M)
         step, stop = float(found[3]), float(found[2])
         self.runs.append((step, stop, bool(found[4])))
@@ -384,7 +384,7 @@ def test_settling_deck_runs_twice_from_its_own_state(tmp_path, monkeypatch):
     folder = block_folder(tmp_path, monkeypatch, "* deck\n.include settled.spice\n.end\n")
     calls = []
 
-    def fake_run(text, where, name, minutes=20):
+    def fake_run(text, where, name):
         calls.append((name, (Path(where) / "settled.spice").read_text()))
         if len(calls) == 1:
             (Path(where) / "settled.raw").write_text((CASES / "raw_two_points.ascii").read_text())

@@ -41,7 +41,7 @@ def test_a_nan_stop_is_repeated_at_a_shorter_step(monkeypatch, tmp_path):
     bench = load_bench()
     steps = []
 
-    def run(deck, folder, name, minutes=20):
+    def run(deck, folder, name):
         steps.append(float(re.search(r"^tran \S+ \S+ 0 (\S+)", deck, re.M).group(1)))
         if len(steps) == 1:
             raise bench.BenchError("ngspice nominal stopped on a NaN from the device model at 2.1 ns")
@@ -59,7 +59,7 @@ def test_other_failures_are_not_repeated(monkeypatch, tmp_path):
     bench = load_bench()
     calls = []
 
-    def run(deck, folder, name, minutes=20):
+    def run(deck, folder, name):
         calls.append(name)
         raise bench.BenchError("ngspice seed3 exited 1")
 
@@ -100,7 +100,7 @@ def settling(monkeypatch, tmp_path, failures):
     bench = load_bench()
     steps = []
 
-    def run(deck, folder, name, minutes=20):
+    def run(deck, folder, name):
         steps.append(float(deck))
         if len(steps) <= len(failures):
             raise bench.BenchError(failures[len(steps) - 1])

@@ -12,7 +12,6 @@ ROOT = HERE.parents[1]
 WRAPPER = HERE / "ctrl_cosim.v"
 RTL = ROOT / "rtl"
 LIBRARY = WRAPPER.stem
-BUILD_MINUTES = 10
 
 # the wrapper's vectors, MSB first, which is also the order of a d_cosim node list
 INPUTS = ("ref_clk", "rst_n", "fb", "reg_we") + tuple(f"reg_addr{bit}" for bit in reversed(range(4))) \
@@ -70,11 +69,7 @@ def build(folder):
     # the logic at once: Verilator starts every variable at 0, so that 0 is otherwise no edge.
     command = ["ngspice", "-b", "vlnggen", "--", "-j", "1", "--x-initial-edge", "--top-module", LIBRARY,
                str(WRAPPER)] + [str(path) for path in sources]
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=BUILD_MINUTES * 60,
-                              stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"the logic's library took over {BUILD_MINUTES} minutes to build") from None
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     text = done.stdout + done.stderr
     (folder / "logic_build.log").write_text(text)
     if done.returncode != 0 or not library.is_file() or re.search(r"^%Error", text, re.M):

@@ -31,7 +31,6 @@ AVERAGED = 50
 SETTLE_BAND = 10e-12
 RESET_RELEASE = 20e-9
 POWER_UP = 0.5e-9
-LOOP_MINUTES = 110
 RECORDED = ["v(ref)", "v(fb)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.vreg)"]
 LOGIC_RECORD = "logic.vcd"
 EDGE = 25e-12
@@ -162,9 +161,9 @@ Cout clk_out 0 10f
 """ + control
 
 
-def run_loop(corner, name, text, minutes=20):
+def run_loop(corner, name, text):
     """One run of the loop deck, with d_cosim's own complaints counted as failures, and the logic's record."""
-    log = ngspice.run(text, corner.folder, name, minutes=minutes)
+    log = ngspice.run(text, corner.folder, name)
     cosim.check_log(log)
     return log, cosim.read_vcd(corner.folder / LOGIC_RECORD)
 
@@ -238,7 +237,7 @@ def main():
     delay = aligned - STEP_ERROR * period - EDGE / 2
     stop = delay + args.cycles * period
     text, record = run_loop(corner, "loop", loop_deck(corner, includes, band, vctrl, static, delay, stop, maximum_step,
-                                                      library), minutes=LOOP_MINUTES)
+                                                      library))
     points, seconds = ngspice.effort(text)
 
     wave = waves.read_wrdata(corner.folder / "loop.txt")
