@@ -3,7 +3,7 @@
 import numpy as np
 
 from pllmeas import MeasurementError
-from pllmeas.checks import number, waveform
+from pllmeas.checks import increasing, number, waveform
 
 
 def crossings(t, v, level, rising=True):
@@ -38,13 +38,9 @@ def frequency(t, v, level, start=None, stop=None, min_cycles=3):
 
 def counts_between(clock_edges, marker_edges):
     """Clock edges inside each interval between consecutive marker edges (start inclusive)."""
-    clock_edges = np.asarray(clock_edges, dtype=float)
-    marker_edges = np.asarray(marker_edges, dtype=float)
-    if clock_edges.ndim != 1 or marker_edges.ndim != 1:
-        raise MeasurementError("edges must be one-dimensional")
+    clock_edges = increasing("clock edges", clock_edges)
+    marker_edges = increasing("marker edges", marker_edges)
     if len(marker_edges) < 2:
         raise MeasurementError(f"{len(marker_edges)} marker edges, need 2 for one interval")
-    if np.any(np.diff(clock_edges) <= 0) or np.any(np.diff(marker_edges) <= 0):
-        raise MeasurementError("edge times must increase")
     positions = np.searchsorted(clock_edges, marker_edges, side="left")
     return np.diff(positions)

@@ -3,7 +3,6 @@ import pytest
 
 from pllmeas import MeasurementError
 from pllmeas.charge import charge_against_phase, cycle_charge, drift, rms, worst, zero_crossing
-from pllmeas.phase import phase_error
 
 PS = 1e-12
 NS = 1e-9
@@ -88,12 +87,12 @@ def test_garbled_charge_input_fails(change):
 # phase and sign
 
 def test_phase_sign_matches_the_lock_offset():
-    # fb late by 4 ps gives +4 ps, as phase_error and the lock bench's offset_ps read it, and more up charge
+    # fb late by 4 ps gives +4 ps, as the lock bench's offset_ps reads fb minus ref, and more up charge
     phases = [-8 * PS, -4 * PS, 0.0, 4 * PS, 8 * PS]
     t, current, ref, fb = record(phases)
     cycles, measured, charges = charge_against_phase(t, current, ref, fb)
-    _, lock_reading = phase_error(ref, fb)
-    assert np.allclose(measured, lock_reading, rtol=0, atol=1e-18)
+    assert np.array_equal(cycles, ref)
+    assert np.allclose(measured, fb - ref, rtol=0, atol=1e-18)
     assert np.allclose(measured, phases, rtol=0, atol=1e-18)
     assert charges[-1] > charges[0]
 

@@ -2,6 +2,7 @@ import copy
 import json
 import math
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -45,6 +46,25 @@ def test_filter_values_garbled_or_incomplete(case):
         fit.filter_values((CASES / case).read_text(), kr=1, kc=1)
 
 
+def test_filter_values_with_the_resistor_written_the_other_way():
+    text = (CASES / "lpf_cell.spice").read_text().replace("R1 vctrl vz", "R1 vz vctrl")
+    values = fit.filter_values(text, kr=1.2, kc=0.8)
+    assert values == pytest.approx({"r1": 1.5e3, "c1": 42.4e-12, "c2": 2.12e-12})
+
+
+@pytest.mark.parametrize("old, new", [
+    ("R1 vctrl vz", "R1 vctrl vss"),
+    ("R1 vctrl vz", "R1 vz vss"),
+    ("Rft fres vss", "Rft vctrl vss"),
+])
+def test_filter_values_with_the_resistor_misplaced(old, new):
+    # the series resistor to ground, missing from vctrl, or a second resistor on vctrl
+    text = (CASES / "lpf_cell.spice").read_text()
+    assert old in text
+    with pytest.raises(MeasurementError):
+        fit.filter_values(text.replace(old, new), kr=1, kc=1)
+
+
 def test_filter_values_without_the_cell():
     with pytest.raises(MeasurementError):
         fit.filter_values((CASES / "lpf_cell.spice").read_text().replace("lpf", "lpx"), kr=1, kc=1)
@@ -67,6 +87,15 @@ def test_tuning_curve_known():
 ])
 def test_tuning_curve_not_rising(frequency):
     with pytest.raises(MeasurementError, match="does not rise"):
+        fit.tuning_curve(0, VCTRL, frequency)
+
+
+@pytest.mark.parametrize("frequency, between", [
+    ([1e9, 0.9e9, 3e9, 2.5e9, 4e9], "0.3400 and 0.3925"),
+    ([1e9, 2e9, 3e9, 2.5e9, 2.4e9], "0.4450 and 0.4975"),
+])
+def test_tuning_curve_names_the_first_fall(frequency, between):
+    with pytest.raises(MeasurementError, match=f"between {between} V"):
         fit.tuning_curve(0, VCTRL, frequency)
 
 
@@ -150,6 +179,33 @@ def test_pump_table_negative_or_incomplete():
         fit.pump_table(list(range(1, 63)), currents[:62], currents[:62])
 
 
+@pytest.mark.parametrize("side", ["up", "dn"])
+def test_pump_table_without_current_at_the_full_code(side):
+    currents = [code * UNIT for code in range(1, 64)]
+    dead = currents[:62] + [0.0]
+    tables = {"up": (dead, currents), "dn": (currents, dead)}[side]
+    with pytest.raises(MeasurementError, match=f"{side} current of code 63"):
+        fit.pump_table(list(range(1, 64)), *tables)
+
+
+@pytest.mark.parametrize("first, second", [(10, 41), (41, 10)])
+def test_pump_table_names_the_lowest_negative_code(first, second):
+    # codes given in falling order, so the name must come from the sorted table
+    codes = list(range(63, 0, -1))
+    up = [code * UNIT for code in codes]
+    up[codes.index(first)] = -1e-9
+    up[codes.index(second)] = -5e-9
+    with pytest.raises(MeasurementError, match="up current is negative at code 10$"):
+        fit.pump_table(codes, up, [code * UNIT for code in codes])
+
+
+def test_per_bit_table_names_the_negative_bit():
+    bits = [UNIT * (1 << bit) for bit in range(6)]
+    bits[3] = -1e-6
+    with pytest.raises(MeasurementError, match="code 8 is negative"):
+        fit.per_bit_table(bits)
+
+
 # PFD
 def test_reset_pulse_is_the_mean_on_time():
     assert fit.reset_pulse(70 * PS, 68 * PS) == pytest.approx(69 * PS)
@@ -181,9 +237,20 @@ def test_one_pole_known(tau):
 
 
 def test_one_pole_tells_a_factor_of_two():
-    time, values, edges = rail(30 * PS)
-    fitted, _, _ = fit.one_pole(time, values, edges, 5 * NS, 5e-3)
-    assert not 50 * PS < fitted < 70 * PS
+    fitted = {}
+    for tau in (30 * PS, 60 * PS):
+        time, values, edges = rail(tau)
+        fitted[tau], _, _ = fit.one_pole(time, values, edges, 5 * NS, 5e-3)
+        assert 0.8 * tau < fitted[tau] < 1.25 * tau
+    assert fitted[60 * PS] / fitted[30 * PS] == pytest.approx(2, rel=0.05)
+
+
+@pytest.mark.parametrize("tau, change", [(1e-15, 5e-3), (5e-6, 0.5)])
+def test_one_pole_at_the_end_of_its_search_range(tau, change):
+    # a plain step is fitted by the fastest pole, a plain ramp by the slowest
+    time, values, edges = rail(tau, change=change)
+    with pytest.raises(MeasurementError, match="end of the search range"):
+        fit.one_pole(time, values, edges, 5 * NS, 5e-3)
 
 
 def test_one_pole_falling_step():
@@ -222,6 +289,21 @@ def test_cycle_averages_remove_the_ripple():
     time = np.linspace(0, 10 * NS, 10001)
     values = 0.4 + 0.05 * np.sin(2 * math.pi * time / NS)
     assert fit.cycle_averages(time, values, np.arange(0, 11) * NS) == pytest.approx([0.4] * 10, abs=1e-6)
+
+
+def test_cycle_averages_of_a_ramp_in_both_orders():
+    # the mean of a line over a cycle is its value at the middle of the cycle
+    time = np.linspace(0, 4 * NS, 4001)
+    for slope in (0.1 / NS, -0.1 / NS):
+        averages = fit.cycle_averages(time, 0.4 + slope * time, [0.0, 1 * NS, 3 * NS, 4 * NS])
+        assert averages == pytest.approx(0.4 + slope * np.array([0.5, 2.0, 3.5]) * NS, abs=1e-9)
+
+
+@pytest.mark.parametrize("edges", [[-0.5 * NS, 1 * NS, 2 * NS], [1 * NS, 2 * NS, 10.5 * NS]])
+def test_cycle_averages_with_an_edge_outside_the_record(edges):
+    time = np.linspace(0, 10 * NS, 1001)
+    with pytest.raises(MeasurementError, match="outside"):
+        fit.cycle_averages(time, np.full(len(time), 0.4), edges)
 
 
 # model parameters and the header
@@ -275,6 +357,18 @@ def test_read_model_round_trip(tmp_path):
     assert fit.read_model(path)["pump"]["up_a"][29] == pytest.approx(30 * UNIT)
 
 
+def localparams(text):
+    """Name and value of every real or int localparam of a header, lists as nested lists."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith(("localparam real", "localparam int")):
+            continue
+        match = re.match(r"localparam (?:real|int) (\w+)(?:\s*\[\d+\])* = (.*);$", line)
+        assert match, line
+        found[match[1]] = json.loads(match[2].replace("'{", "[").replace("}", "]"))
+    return found
+
+
 def test_svh_header():
     text = fit.svh(model(), "model/fit.py")
     lines = text.splitlines()
@@ -285,3 +379,29 @@ def test_svh_header():
     assert any(line.startswith("localparam real PUMP_UP_A [63] = '{2e-06, 4e-06,") for line in lines)
     assert any(line.startswith("localparam real BAND_FREQ_HZ [8][5] = '{'{") for line in lines)
     assert "localparam int BAND_POINTS = 5;" in lines
+
+
+def test_svh_tables_keep_their_order():
+    # every band has its own vctrl points, and dn differs from up, so a reversed or swapped table shows
+    table = model()
+    for band, curve in enumerate(table["bands"]):
+        curve["vctrl"] = [0.30 + 0.05 * point + 0.001 * band for point in range(5)]
+        curve["freq_hz"] = [1e9 * (8 - band) + 1e8 * point for point in range(5)]
+    table["pump"]["dn_a"] = [code * 1.01 * UNIT for code in range(1, 64)]
+    values = localparams(fit.svh(table, "model/fit.py"))
+    assert values["BAND_POINTS"] == 5
+    assert np.shape(values["BAND_VCTRL"]) == (8, 5) and np.shape(values["BAND_FREQ_HZ"]) == (8, 5)
+    assert values["BAND_VCTRL"][0] == pytest.approx([0.30, 0.35, 0.40, 0.45, 0.50])
+    assert values["BAND_VCTRL"][7] == pytest.approx([0.307, 0.357, 0.407, 0.457, 0.507])
+    assert values["BAND_FREQ_HZ"][0] == pytest.approx([8.0e9, 8.1e9, 8.2e9, 8.3e9, 8.4e9])
+    assert values["BAND_FREQ_HZ"][7] == pytest.approx([1.0e9, 1.1e9, 1.2e9, 1.3e9, 1.4e9])
+    assert values["BAND_FREQ_HZ"][3][2] == pytest.approx(5.2e9)
+    assert values["PUMP_UP_A"][0] == pytest.approx(2e-6) and values["PUMP_UP_A"][62] == pytest.approx(126e-6)
+    assert values["PUMP_DN_A"][0] == pytest.approx(2.02e-6) and values["PUMP_DN_A"][62] == pytest.approx(127.26e-6)
+    assert values["PUMP_DN_A"][29] == pytest.approx(60.6e-6)
+    assert values["WINDOW_VC_LO"] == 0.34 and values["WINDOW_VC_HI"] == 0.55
+    assert values["TAPS_VLOW"] == 0.405 and values["TAPS_VHIGH"] == 0.485
+    assert values["FILTER_R1"] == 1250.0 and values["FILTER_C1"] == 53e-12 and values["FILTER_C2"] == 2.65e-12
+    assert values["LDO_POLE_HZ"] == 5e9 and values["LDO_POLE_LEAST_HZ"] == 2e9
+    assert values["PFD_RESET_PULSE_S"] == 69.5e-12 and values["PRECHARGE_R_OHM"] == 221.0
+    assert values["VDD"] == 0.7 and values["FREF"] == 250e6

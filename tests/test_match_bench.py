@@ -4,7 +4,11 @@ from pathlib import Path
 
 import pytest
 
+from pllmeas import MeasurementError
+
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+UA = 1e-6
 
 
 def load_bench():
@@ -133,3 +137,92 @@ def test_another_failure_of_the_settling_run_is_not_repeated(monkeypatch, tmp_pa
     with pytest.raises(bench.BenchError):
         call()
     assert steps == [bench.SETTLE_STEPS[0]]
+
+
+# reading a sweep record
+def read_case(name="match_sweep.txt", folder=CASES, kr=1.25):
+    bench = load_bench()
+    return bench.read_sweep(folder / name, bench.states((8,), bench.SIDES), kr)
+
+
+def edited_case(tmp_path, change):
+    """The sweep record with change applied to its rows of fields, written to tmp_path."""
+    rows = [line.split() for line in (CASES / "match_sweep.txt").read_text().splitlines()]
+    change(rows)
+    (tmp_path / "sweep.txt").write_text("\n".join(" ".join(row) for row in rows) + "\n")
+    return tmp_path
+
+
+def test_read_sweep_known_answer():
+    # the unit is vmid / (222.5 kohm x 1.25), read in the up state: 0.4171875 V gives 1.5 uA
+    rows = read_case()
+    expected = [
+        {"code": 8, "vctrl": "lo", "up": 12.3 * UA, "dn": 11.64 * UA, "leak": -2.5e-9, "iunit": 1.53 * UA, "unit": 1.5 * UA},
+        {"code": 8, "vctrl": "mid", "up": 13.12 * UA, "dn": 12.544 * UA, "leak": 1.5e-9, "iunit": 1.56 * UA,
+         "unit": 1.6 * UA},
+        {"code": 8, "vctrl": "hi", "up": 14.28 * UA, "dn": 13.328 * UA, "leak": 4.0e-9, "iunit": 1.734 * UA,
+         "unit": 1.7 * UA},
+    ]
+    assert [(row["code"], row["vctrl"]) for row in rows] == [(row["code"], row["vctrl"]) for row in expected]
+    for row, answer in zip(rows, expected):
+        for name in ("up", "dn", "leak", "iunit", "unit"):
+            assert row[name] == pytest.approx(answer[name], rel=1e-6), (row["vctrl"], name)
+
+
+def test_summary_of_the_sweep_record():
+    bench = load_bench()
+    errors, mismatch, unit_errors = bench.summary(read_case())
+    assert errors == pytest.approx([0.025, 0.025, 0.05, -0.03, -0.02, -0.02], abs=1e-6)
+    assert mismatch == pytest.approx([0.66 / 11.97, 0.576 / 12.832, 0.952 / 13.804], rel=1e-5)
+    assert unit_errors == pytest.approx([0.02, -0.025, 0.02], abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["match_sweep_garbled.txt", "wrdata_empty.txt", "no_such_sweep.txt"])
+def test_a_garbled_sweep_record_fails(name):
+    with pytest.raises(MeasurementError):
+        read_case(name)
+
+
+def test_a_sweep_record_without_vmid_fails(tmp_path):
+    folder = edited_case(tmp_path, lambda rows: [row.pop() for row in rows])
+    with pytest.raises(load_bench().BenchError, match="xbias.vmid"):
+        read_case("sweep.txt", folder)
+
+
+def test_a_sweep_record_cut_short_fails(tmp_path):
+    folder = edited_case(tmp_path, lambda rows: rows.__delitem__(slice(-3, None)))
+    with pytest.raises(load_bench().BenchError, match="too few points"):
+        read_case("sweep.txt", folder)
+
+
+def test_a_state_still_moving_is_unsettled(tmp_path):
+    # the early reads of the last state (8 dn hi) taken 1% above the late ones
+    bench = load_bench()
+    sequence = bench.states((8,), bench.SIDES)
+    end = bench.schedule(sequence)[-1][1]
+
+    def change(rows):
+        for row in rows[1:]:
+            if end - 2 * bench.READ < float(row[0]) <= end - bench.READ:
+                row[1] = f"{float(row[1]) * 1.01:.8e}"
+
+    folder = edited_case(tmp_path, change)
+    with pytest.raises(bench.Unsettled, match="8 dn hi"):
+        bench.read_sweep(folder / "sweep.txt", sequence, 1.25)
+
+
+def test_a_bias_cell_that_did_not_start_fails(tmp_path):
+    # iunit taken to 1 nA over the end of 8 up mid, the sixth state after the lead-in
+    bench = load_bench()
+    sequence = bench.states((8,), bench.SIDES)
+    assert sequence[6] == (8, "up", "mid")
+    end = bench.schedule(sequence)[6][1]
+
+    def change(rows):
+        for row in rows[1:]:
+            if end - bench.READ < float(row[0]) <= end:
+                row[2] = "1.0e-9"
+
+    folder = edited_case(tmp_path, change)
+    with pytest.raises(bench.BenchError, match="did not start"):
+        bench.read_sweep(folder / "sweep.txt", sequence, 1.25)

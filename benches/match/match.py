@@ -41,6 +41,7 @@ SETTLE_STOP = 1.5e-6
 SETTLE_STEPS = (0.5e-9, 0.2e-9, 0.08e-9)
 # a bias cell at its zero-current state gives no usable unit
 UNIT_RANGE = (0.5, 1.5)
+RECORDED = ("i(vpump)", "i(viunit)", "v(xbias.vmid)")
 
 
 def pin_levels(code, side):
@@ -137,13 +138,15 @@ def sweep_deck(corner, includes, seed, sequence, window, nodes, maximum_step=MAX
         # the first .option seed of a deck wins over the header's, so the sample's own goes above it
         text = f"* dogpll cp_match sample with seed {seed}\n.option seed={seed}\n" + text
     initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(nodes.items()))
-    recorded = ["i(vpump)", "i(viunit)", "v(xbias.vmid)"]
-    return text + initial + "\n" + ngspice.transient(0.1e-9, times[-1][1], "sweep.txt", recorded, maximum_step)
+    return text + initial + "\n" + ngspice.transient(0.1e-9, times[-1][1], "sweep.txt", list(RECORDED), maximum_step)
 
 
 def read_sweep(path, sequence, kr, hold=HOLD):
     """Per code and vctrl: up and dn currents, iunit, the unit vmid/Rp and the leakage, each read at the end of its state."""
     wave = waves.read_wrdata(path)
+    missing = [name for name in RECORDED if name not in wave]
+    if missing:
+        raise BenchError(f"{path}: no {', '.join(missing)} in the record")
     time = wave["time"]
     read = {}
     for key, (start, end) in list(zip(sequence, schedule(sequence, hold)))[1:]:
@@ -159,6 +162,8 @@ def read_sweep(path, sequence, kr, hold=HOLD):
                              f"{before * 1e6:.4f} then {read[key]['pump'] * 1e6:.4f} uA")
     rows = []
     for code, label in dict.fromkeys((code, label) for code, _, label in sequence[1:]):
+        if (code, "up", label) not in read or (code, "dn", label) not in read:
+            raise BenchError(f"code {code} at vctrl {label} lacks its up or dn state")
         up, down = read[code, "up", label], read[code, "dn", label]
         unit = up["vmid"] / (UNIT_OHMS * kr)
         if not UNIT_RANGE[0] < up["iunit"] / unit < UNIT_RANGE[1]:
