@@ -5,9 +5,12 @@
 //
 // Bench inputs beside the logic's own pins, all idle at zero: hold opens the loop (pump off), offset is
 // a relative frequency error of the ring, coincide moves every fb edge into the logic onto the next
-// reference edge, and a rising load sets vctrl to load_v. ref_pfd is the PFD's reference, tied to ref_clk
-// except where a bench clocks the logic's register writes ahead of the reference, and bench_enables powers
-// the bias cell and regulator with precharge off whatever the logic drives, as the transistor lock bench does.
+// reference edge, fb_delay delays fb into the logic by that many ps, a rising fb_extra adds one fb edge
+// into the logic and a rising fb_drop takes one away, and a rising load sets vctrl to load_v. ref_pfd is
+// the PFD's reference, tied to ref_clk except where a bench clocks the logic's register writes ahead of the
+// reference, and bench_enables powers the bias cell and regulator with precharge off whatever the logic
+// drives, as the transistor lock bench does. The PFD always sees the divider's own fb, and the pump carries
+// no current while the bias cell is off, whatever its code.
 `timescale 1ps / 1fs
 module pll_model
     import model_params_pkg::*;
@@ -28,6 +31,9 @@ module pll_model
     input  logic       hold,
     input  real        offset,
     input  logic       coincide,
+    input  real        fb_delay,
+    input  logic       fb_extra,
+    input  logic       fb_drop,
     input  logic       load,
     input  real        load_v,
     input  logic       bench_enables,
@@ -40,7 +46,7 @@ module pll_model
     output logic       pre
 );
     logic       tick;
-    logic       bias_en, ldo_en, div_rst, powered, precharge;
+    logic       bias_en, ldo_en, div_rst, biased, powered, precharge;
     logic [1:0] tap, sel;
     logic       up, dn, ring_clk, fb_logic, fb_late;
     real        charge, veff, vtap;
@@ -80,11 +86,12 @@ module pll_model
         .up    (up),
         .dn    (dn),
         .code  (trim),
-        .hold  (hold),
+        .hold  (hold || !biased),
         .vctrl (vctrl),
         .charge(charge)
     );
 
+    assign biased    = bench_enables || bias_en;
     assign powered   = bench_enables || (bias_en && ldo_en);
     assign precharge = !bench_enables && pre && bias_en;
 
@@ -139,22 +146,56 @@ module pll_model
         .fb     (fb)
     );
 
-    // fb into the logic: the divider's output, or with coincide each fb edge moved onto the next
-    // reference edge, so the Gray counter steps in the same instant as the synchroniser samples it
-    // (fb_late rises on the reference edge after an fb edge and falls on the next falling reference edge;
-    // only fb edges after coincide is set are moved, so switching it on counts no edge twice)
-    logic pending;
+    // fb into the logic: the divider's output with the bench's slips, delayed by fb_delay (a transport delay,
+    // so every edge keeps its place), or with coincide each fb edge moved onto the next rising reference
+    // edge. fb_late rises on the reference edge after an fb edge and falls on the next falling reference
+    // edge, and only fb edges after coincide is set are moved, so switching it on counts no edge twice.
+    localparam real EXTRA_PS = 0.125e12 / FREF;
+    logic pending, fb_added, fb_dropping, fb_slipped, fb_delayed;
     initial begin
-        pending = 1'b0;
-        fb_late = 1'b0;
+        pending     = 1'b0;
+        fb_late     = 1'b0;
+        fb_added    = 1'b0;
+        fb_dropping = 1'b0;
+        fb_delayed  = 1'b0;
     end
+
+    // slips: an extra pulse of Tref / 8 starting Tref / 8 into the next low phase, or the next high phase removed
+    always @(posedge fb_extra) begin
+        @(negedge fb);
+        #(EXTRA_PS);
+        fb_added = 1'b1;
+        #(EXTRA_PS);
+        fb_added = 1'b0;
+    end
+    always @(posedge fb_drop) begin
+        @(negedge fb);
+        fb_dropping = 1'b1;
+        @(negedge fb);
+        fb_dropping = 1'b0;
+    end
+    assign fb_slipped = (fb && !fb_dropping) || fb_added;
+
+    // Each edge gets its own delayed process. Verilator's intra-assignment delay (<= #d) loses edges once
+    // two are in flight, which a delay longer than half an fb period needs.
+    always @(fb_slipped) begin
+        automatic logic value = fb_slipped;
+        automatic real delay = fb_delay;
+        fork
+            begin
+                #(delay);
+                fb_delayed = value;
+            end
+        join_none
+    end
+
     always @(posedge fb) pending = coincide;
     always @(posedge ref_clk) begin
         if (pending) fb_late = 1'b1;
         pending = 1'b0;
     end
     always @(negedge ref_clk) fb_late = 1'b0;
-    assign fb_logic = coincide ? fb_late : fb;
+    assign fb_logic = coincide ? fb_late : fb_delayed;
 
     // the logic's 1024-cycle gain counts of a 12-bit counter must never wrap: fewer than 4096 fb edges in any
     // 1024 reference cycles of GAIN (the 64-cycle search counts can't come near it)

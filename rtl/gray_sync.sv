@@ -1,4 +1,4 @@
-// Two-flop synchroniser of the fb Gray count into the reference domain
+// Two-flop synchroniser of the fb Gray count, clocked on the falling edge of ref_clk
 module gray_sync #(
     parameter int WIDTH = 12
 ) (
@@ -8,12 +8,13 @@ module gray_sync #(
     output logic [WIDTH-1:0] gray_out
 );
 
-    // sync_q1 and sync_q2 are named in the timing constraints: the path into
-    // sync_q1 is false, and the skew across its bits must stay under one fb period.
+    // Both flops take the falling edge so that the sample sits half a reference period from the fb edges,
+    // which the loop aligns with the rising edge. sync_q1 and sync_q2 are named in the timing constraints:
+    // the path into sync_q1 is false, and the skew across its bits must stay under one fb period.
     logic [WIDTH-1:0] sync_q1;
     logic [WIDTH-1:0] sync_q2;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sync_q1 <= '0;
             sync_q2 <= '0;

@@ -1,8 +1,7 @@
-// Lock detector on the fb-minus-reference count D, a 10-bit signed modular number
-// that gains each fb edge and loses each reference cycle, cleared on entering TRACK.
-// In TRACK, lock is declared once D has stayed within 1 of its value at the start of
-// LOCKCFG windows of 64 cycles, and that value is captured again at lock. In LOCKED,
-// a move of 2 or more from it is a loss of lock.
+// Lock detector on D, the fb count minus the reference count, taken from samples on the falling edge of
+// ref_clk. In lock every fb edge sits near a rising edge, so every sample interval holds exactly one fb
+// edge and D holds still. Lock is declared once D has not moved for LOCKCFG windows of 64 cycles, and in
+// LOCKED any move of D, of either sign, is a loss of lock.
 module lock_detect (
     input  logic       clk,
     input  logic       rst_n,
@@ -15,63 +14,38 @@ module lock_detect (
     output logic       lock_lost
 );
 
-    localparam int D_WIDTH = 10;
+    logic [9:0] fb_last;
+    logic [9:0] fb_step;
+    logic       moved;
+    logic [5:0] cycle;
+    logic [3:0] windows;
+    logic [3:0] windows_needed;
+    logic       window_end;
 
-    logic [D_WIDTH-1:0] fb_last;
-    logic [D_WIDTH-1:0] fb_step;
-    logic [D_WIDTH-1:0] difference;
-    logic [D_WIDTH-1:0] anchor;
-    logic [D_WIDTH-1:0] drift;
-    logic               near;
-    logic [5:0]         cycle;
-    logic [3:0]         windows;
-    logic [3:0]         windows_needed;
-    logic               window_end;
-
-    // running difference D
+    // D gains the fb step and loses one every cycle, so it moves exactly when the step is not one and
+    // the detector needs the step alone.
     assign fb_step = fb_count - fb_last;
+    assign moved   = (fb_step != 10'd1);
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            fb_last    <= '0;
-            difference <= '0;
-        end else begin
+        if (!rst_n)
+            fb_last <= '0;
+        else
             fb_last <= fb_count;
-            if (clear)
-                difference <= '0;
-            else
-                difference <= difference + fb_step - 1'b1;
-        end
     end
-
-    // distance from the anchor, modulo 1024
-    assign drift = difference - anchor;
-    assign near  = (drift == '0) || (drift == 10'd1) || (drift == '1);
 
     assign windows_needed = (lock_windows == 4'd0) ? 4'd1 : lock_windows;
     assign window_end     = (cycle == 6'd63);
 
-    assign lock_found = tracking && !locked && near && window_end && (windows + 1'b1 == windows_needed);
-    assign lock_lost  = locked && !near;
+    assign lock_found = tracking && !locked && !moved && window_end && (windows + 1'b1 == windows_needed);
+    assign lock_lost  = locked && moved;
 
-    // window count and anchor
+    // windows since D last moved
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            anchor  <= '0;
             cycle   <= '0;
             windows <= '0;
-        end else if (clear) begin
-            anchor  <= '0;
-            cycle   <= '0;
-            windows <= '0;
-        end else if (locked) begin
-            if (lock_lost) begin
-                anchor  <= difference;
-                cycle   <= '0;
-                windows <= '0;
-            end
-        end else if (!tracking || !near || lock_found) begin
-            anchor  <= difference;
+        end else if (clear || !tracking || locked || moved || lock_found) begin
             cycle   <= '0;
             windows <= '0;
         end else begin

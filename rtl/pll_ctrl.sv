@@ -1,6 +1,6 @@
 // Control logic of dogpll. It runs on ref_clk and counts fb in its own domain with a
-// Gray-coded counter that is sampled every reference cycle, so every fb count of the
-// calibration and the lock detector is a difference of two samples. The sequencer
+// Gray-coded counter that is sampled on every falling reference edge, so every fb count of
+// the calibration and the lock detector is a difference of two samples. The sequencer
 // powers up the bias and regulator, calibrates band and pump trim, and closes the loop.
 module pll_ctrl #(
     parameter int DC_NOMINAL = 164
@@ -80,6 +80,7 @@ module pll_ctrl #(
         .gray_out(fb_gray_sampled)
     );
 
+    // Gray to binary. sync_q2 changes on the falling edge, so this path has half a reference period (2 ns).
     always_ff @(posedge ref_clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             fb_count <= '0;

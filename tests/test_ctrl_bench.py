@@ -18,7 +18,7 @@ def replaced(old, new, text=CASE):
 
 def test_known_output():
     figures = ctrl.parse(CASE)
-    assert figures["checks"] == 46
+    assert figures["checks"] == 93
     assert figures["failures"] == 0
     assert figures["ratios_locked"] == 3
     assert figures["cal_fail_flagged"] == 2
@@ -44,6 +44,25 @@ def test_one_unflagged_reference_in_either_order(case, flagged):
     assert figures["failed"] == [f"{case}.flagged"]
 
 
+@pytest.mark.parametrize("check", ["ratio12.band", "ratio20.trim"])
+def test_a_wrong_band_or_trim_unlocks_that_ratio(check):
+    text = replaced(f"check {check} = PASS", f"check {check} = FAIL")
+    text = replaced("failures = 0", "failures = 1", text)
+    text = replaced("ratios_locked = 3", "ratios_locked = 2", text)
+    figures = ctrl.parse(text)
+    assert (figures["failures"], figures["ratios_locked"]) == (1, 2)
+    assert figures["failed"] == [check]
+
+
+def test_a_failed_split_or_hold_check_leaves_the_ratios_locked():
+    text = replaced("check split.locked = PASS", "check split.locked = FAIL")
+    text = replaced("check hold.minus45 = PASS", "check hold.minus45 = FAIL", text)
+    text = replaced("failures = 0", "failures = 2", text)
+    figures = ctrl.parse(text)
+    assert (figures["failures"], figures["ratios_locked"]) == (2, 3)
+    assert figures["failed"] == ["split.locked", "hold.minus45"]
+
+
 def test_the_open_loop_check_does_not_count_as_flagged():
     text = replaced("check cal_fail_above.open = PASS", "check cal_fail_above.open = FAIL")
     text = replaced("failures = 0", "failures = 1", text)
@@ -55,7 +74,7 @@ def test_the_open_loop_check_does_not_count_as_flagged():
     ("failures = 0", "failures = 1"),              # summary against the check lines
     ("ratios_locked = 3", "ratios_locked = 2"),
     ("cal_fail_flagged = 2", "cal_fail_flagged = 1"),
-    ("checks = 46", "checks = 45"),
+    ("checks = 93", "checks = 92"),
 ])
 def test_summary_that_disagrees_fails(old, new):
     with pytest.raises(ctrl.CtrlError):
@@ -74,8 +93,9 @@ def test_garbled_output_fails(old, new):
         ctrl.parse(replaced(old, new))
 
 
-def test_missing_case_fails():
-    text = "\n".join(line for line in CASE.splitlines() if not line.startswith("check loss."))
+@pytest.mark.parametrize("case", ["loss", "split", "curve", "hold"])
+def test_missing_case_fails(case):
+    text = "\n".join(line for line in CASE.splitlines() if not line.startswith(f"check {case}."))
     with pytest.raises(ctrl.CtrlError):
         ctrl.parse(text)
 

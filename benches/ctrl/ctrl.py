@@ -16,8 +16,8 @@ from dogbench import BenchError, modelrun  # noqa: E402
 TESTBENCH = ROOT / "benches/ctrl/ctrl_tb.sv"
 
 # the cases the testbench runs; each must print at least one check
-CASES = ("ratio12", "ratio16", "ratio20", "cal_fail_above", "cal_fail_below", "hold", "loss", "invalid", "restart",
-         "manual", "close", "assertions")
+CASES = ("ratio12", "ratio16", "ratio20", "split", "curve", "cal_fail_above", "cal_fail_below", "hold", "loss",
+         "invalid", "restart", "manual", "close", "assertions")
 RATIOS = ("ratio12", "ratio16", "ratio20")
 UNREACHABLE = ("cal_fail_above", "cal_fail_below")
 SUMMARY = ("checks", "failures", "ratios_locked", "cal_fail_flagged")

@@ -5,6 +5,8 @@
 module reset_tb;
 
     localparam real PERIOD = 4.0;
+    localparam logic [7:0] TRIM_VALUE = 8'd42;
+    localparam logic [7:0] CTRL_IDLE = 8'h22;     // ratio 16 and manual trim, enable low
 
     logic       ref_clk;
     // Low from time zero with no edge, as at power-up, so only flops whose clock or
@@ -61,20 +63,23 @@ module reset_tb;
         checks++;
     endtask
 
-    // Expected values follow the state: 0 in reset, 1 (BIAS) just after it, 4 (GAIN) after the search.
-    task automatic check_all(input string phase, input logic [2:0] state);
+    // Expected values follow the state: 0 in reset, 1 (BIAS) just after it, 4 (GAIN) after the search, and
+    // 0 again once enable is cleared with manual trim, which leaves the search's band and count in place.
+    task automatic check_all(input string phase, input logic [2:0] state, input bit manual_idle);
         logic [7:0] expected [16];
         logic       running;
         logic       searched;
+        logic       band_found;
 
-        running  = (state != 3'd0);
-        searched = (state == 3'd4);
+        running    = (state != 3'd0);
+        searched   = (state == 3'd4);
+        band_found = searched || manual_idle;
         check(phase, "bias_en",  {7'd0, bias_en},  {7'd0, running}, 1);
         check(phase, "ldo_en",   {7'd0, ldo_en},   {7'd0, searched}, 1);
         check(phase, "pre",      {7'd0, pre},      {7'd0, searched}, 1);
         check(phase, "tap",      {6'd0, tap},      {6'd0, searched, 1'b0}, 2);
-        check(phase, "band",     {5'd0, band},     searched ? 8'd7 : 8'd0, 3);
-        check(phase, "trim",     {2'd0, trim},     8'd0, 6);
+        check(phase, "band",     {5'd0, band},     band_found ? 8'd7 : 8'd0, 3);
+        check(phase, "trim",     {2'd0, trim},     manual_idle ? TRIM_VALUE : 8'd0, 6);
         check(phase, "sel",      {6'd0, sel},      8'd1, 2);
         check(phase, "div_rst",  {7'd0, div_rst},  {7'd0, !searched}, 1);
         check(phase, "lock",     {7'd0, lock},     8'd0, 1);
@@ -82,12 +87,13 @@ module reset_tb;
 
         for (int address = 0; address < 16; address++)
             expected[address] = 8'h00;
-        expected[0] = 8'h03;
+        expected[0] = manual_idle ? CTRL_IDLE : 8'h03;
         expected[1] = {state, 5'd0};
-        expected[2] = searched ? 8'd7 : 8'd0;
+        expected[2] = band_found ? 8'd7 : 8'd0;
+        expected[3] = manual_idle ? TRIM_VALUE : 8'd0;
         expected[4] = 8'h04;
         expected[5] = 8'h1E;
-        expected[6] = searched ? 8'd64 : 8'd0;
+        expected[6] = band_found ? 8'd64 : 8'd0;
         expected[7] = 8'hD1;
         for (int address = 0; address < 16; address++) begin
             reg_addr = 4'(address);
@@ -117,17 +123,31 @@ module reset_tb;
 
         // in reset, between clock edges
         @(negedge ref_clk);
-        check_all("held", 3'd0);
+        check_all("held", 3'd0, 1'b0);
 
         // released: the synchroniser takes two edges, then IDLE goes to BIAS
         @(negedge ref_clk);
         rst_n = 1'b1;
         repeat (8) @(negedge ref_clk);
-        check_all("released", 3'd1);
+        check_all("released", 3'd1, 1'b0);
 
         // BIAS and LDO take 512 cycles and SEARCH 384, so GAIN has begun by cycle 920
         repeat (910) @(negedge ref_clk);
-        check_all("searched", 3'd4);
+        check_all("searched", 3'd4, 1'b0);
+
+        // enable low with manual trim: IDLE, with TRIM on the trim pins
+        @(negedge ref_clk);
+        reg_addr  = 4'd3;
+        reg_wdata = TRIM_VALUE;
+        reg_we    = 1'b1;
+        @(negedge ref_clk);
+        reg_addr  = 4'd0;
+        reg_wdata = CTRL_IDLE;
+        @(negedge ref_clk);
+        reg_we    = 1'b0;
+        reg_wdata = 8'd0;
+        repeat (4) @(negedge ref_clk);
+        check_all("idle", 3'd0, 1'b1);
 
         $display("done %0d", checks);
         $finish;

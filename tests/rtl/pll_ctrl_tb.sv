@@ -20,7 +20,7 @@ module pll_ctrl_tb;
 
     logic       ref_clk = 1'b0;
     logic       rst_n   = 1'b0;
-    logic       fb      = 1'b0;
+    logic       fb;
     logic [3:0] reg_addr  = 4'd0;
     logic [7:0] reg_wdata = 8'd0;
     logic       reg_we    = 1'b0;
@@ -46,6 +46,17 @@ module pll_ctrl_tb;
     real tap_step   = 0.16;
     real track_ratio = 1.0;
 
+    // With aligned set, fb follows the reference instead: each edge skew after its reference edge, moved
+    // by PERIOD / 20 either way on alternate cycles with dither, and one edge added or removed on request.
+    logic fb_free    = 1'b0;
+    logic fb_aligned = 1'b0;
+    logic aligned    = 1'b0;
+    logic dither     = 1'b0;
+    logic odd        = 1'b0;
+    logic extra      = 1'b0;
+    logic dropping   = 1'b0;
+    real  skew       = 0.0;
+
     pll_ctrl dut (.*);
 
     always #(PERIOD / 2) ref_clk = ~ref_clk;
@@ -66,14 +77,41 @@ module pll_ctrl_tb;
     always begin
         #(0.1);
         if (div_rst !== 1'b0) begin
-            fb = 1'b0;
+            fb_free = 1'b0;
             wait (div_rst === 1'b0);
             #(0.2);
         end else begin
             #(PERIOD / (2.0 * fb_ratio()) - 0.1);
-            fb = ~fb;
+            fb_free = ~fb_free;
         end
     end
+
+    // each reference edge schedules the fb edge of the next cycle, so skew can be negative
+    always @(posedge ref_clk) begin
+        real delay;
+        odd   = !odd;
+        delay = PERIOD + skew + (dither ? (odd ? PERIOD / 20 : -PERIOD / 20) : 0.0);
+        fb_aligned <= #(delay) 1'b1;
+        fb_aligned <= #(delay + PERIOD / 2) 1'b0;
+    end
+
+    assign fb = aligned ? ((fb_aligned && !dropping) || extra) : fb_free;
+
+    // one extra fb pulse in the middle of a low phase, or one rising edge taken away
+    task automatic add_edge();
+        @(negedge fb_aligned);
+        #(PERIOD / 8);
+        extra = 1'b1;
+        #(PERIOD / 8);
+        extra = 1'b0;
+    endtask
+
+    task automatic drop_edge();
+        @(negedge fb_aligned);
+        dropping = 1'b1;
+        @(negedge fb_aligned);
+        dropping = 1'b0;
+    endtask
 
     // bus
     task automatic write_reg(input logic [3:0] address, input logic [7:0] data);
@@ -100,6 +138,14 @@ module pll_ctrl_tb;
         end
     endtask
 
+    task automatic expect_between(input string name, input int value, input int low, input int high);
+        checks++;
+        if (value < low || value > high) begin
+            failures++;
+            $display("fail %s: %0d, expected %0d to %0d", name, value, low, high);
+        end
+    endtask
+
     task automatic expect_reg(input string name, input logic [3:0] address, input logic [7:0] expected);
         logic [7:0] value;
         read_reg(address, value);
@@ -119,6 +165,17 @@ module pll_ctrl_tb;
     endtask
 
     logic [7:0] value;
+    int         taken;
+
+    // rising edges from now until the lock pin is low after one, or limit + 1 when it stays high
+    task automatic cycles_to_loss(input int limit, output int cycles);
+        for (cycles = 1; cycles <= limit; cycles++) begin
+            @(posedge ref_clk);
+            #(PERIOD / 8);
+            if (!lock)
+                return;
+        end
+    endtask
 
     initial begin
         repeat (4) @(negedge ref_clk);
@@ -212,7 +269,7 @@ module pll_ctrl_tb;
         wait_state(LOCKED, 5000);
         expect_value("relocked trim", trim, 29);
 
-        // a reference that no band reaches: every count too high, band 7 counts 109
+        // a reference that no band reaches: every count too high, band 7 counts 64 x 1.71 = 109.4
         speed = 3.0;
         write_reg(CTRL, 8'h43);
         repeat (400) @(negedge ref_clk);
@@ -220,7 +277,8 @@ module pll_ctrl_tb;
         expect_value("cal_fail too fast", value, {SEARCH, 5'b01000});
         expect_value("cal_fail pin", cal_fail, 1);
         expect_value("band 7 chosen", band, 7);
-        expect_reg("fourth count", COUNT, 8'd109);
+        read_reg(COUNT, value);
+        expect_between("fourth count", value, 109, 110);
         repeat (2000) @(negedge ref_clk);
         read_reg(STATUS, value);
         expect_value("cal_fail holds", value, {SEARCH, 5'b01000});
@@ -247,6 +305,76 @@ module pll_ctrl_tb;
         write_reg(CTRL, 8'h02);
         repeat (2) @(negedge ref_clk);
         expect_value("off", {bias_en, ldo_en, div_rst, cal_fail}, 4'b0010);
+
+        // manual trim in IDLE: the pump code is on the pins with everything else off
+        write_reg(BAND, 8'h03);
+        write_reg(TRIM, 8'h1D);
+        write_reg(CTRL, 8'h22);
+        repeat (2) @(negedge ref_clk);
+        read_reg(STATUS, value);
+        expect_value("IDLE with manual trim", value[7:5], 0);
+        expect_value("trim in IDLE", trim, 29);
+        expect_value("off with manual trim", {bias_en, ldo_en, pre, div_rst, lock}, 5'b00010);
+        write_reg(CTRL, 8'h02);
+        repeat (2) @(negedge ref_clk);
+        expect_value("trim 0 in IDLE without manual trim", trim, 0);
+
+        // close from IDLE on the registered band and trim, locked to fb at the reference
+        write_reg(CTRL, 8'h32);
+        write_reg(LOCKCFG, 8'h01);
+        aligned = 1'b1;
+        skew = 0.0;
+        write_reg(CTRL, 8'hB3);
+        read_reg(STATUS, value);
+        expect_value("close from IDLE", value, {TRACK, 5'd0});
+        expect_value("closed outputs", {bias_en, ldo_en, pre, div_rst, band, trim}, {4'b1100, 3'd3, 6'd29});
+        wait_state(LOCKED, 200);
+        read_reg(STATUS, value);
+        expect_value("locked without calibration", value, {LOCKED, 5'b00001});
+
+        // fb at fixed offsets from the reference keeps lock, and the close write starts each one afresh
+        for (int point = -9; point <= 9; point += 3) begin
+            skew = PERIOD * point / 20.0;
+            repeat (4) @(negedge ref_clk);
+            write_reg(CTRL, 8'hB3);
+            wait_state(LOCKED, 200);
+            repeat (1000) @(negedge ref_clk);
+            read_reg(STATUS, value);
+            expect_value($sformatf("lock held at %0.2f Tref", point / 20.0), value[1:0], 2'b01);
+        end
+
+        // edges dithering by 0.1 Tref across the reference edge, where the fb edges of a loop in lock sit
+        skew = 0.0;
+        dither = 1'b1;
+        repeat (4) @(negedge ref_clk);
+        write_reg(CTRL, 8'hB3);
+        wait_state(LOCKED, 200);
+        repeat (1000) @(negedge ref_clk);
+        read_reg(STATUS, value);
+        expect_value("lock held with dither", value[1:0], 2'b01);
+        dither = 1'b0;
+
+        // One fb edge added and one taken away. The next falling-edge sample sees it within a cycle, and the
+        // synchroniser, the conversion and the lock flop add 2.5, so lock must be low by the fourth rising edge.
+        skew = 0.0;
+        repeat (4) @(negedge ref_clk);
+        write_reg(CTRL, 8'hB3);
+        wait_state(LOCKED, 200);
+        add_edge();
+        cycles_to_loss(8, taken);
+        expect_between("cycles to loss on an extra edge", taken, 1, 4);
+        read_reg(STATUS, value);
+        expect_value("lost on an extra edge", value[1:0], 2'b10);
+        wait_state(LOCKED, 200);
+        write_reg(CTRL, 8'hB3);
+        wait_state(LOCKED, 200);
+        read_reg(STATUS, value);
+        expect_value("lost cleared by close", value[1:0], 2'b01);
+        drop_edge();
+        cycles_to_loss(8, taken);
+        expect_between("cycles to loss on a missing edge", taken, 1, 4);
+        read_reg(STATUS, value);
+        expect_value("lost on a missing edge", value[1:0], 2'b10);
 
         $display("done %0d checks, %0d failures", checks, failures);
         $finish;
