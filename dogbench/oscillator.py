@@ -72,10 +72,11 @@ def maximum_step(expected, ceiling=CEILING):
     return min(1 / (STEPS * expected), ceiling)
 
 
-def run_length(expected, settle_scale=1, from_rest=True):
+def run_length(expected, settle_scale=1, from_rest=True, settle_time=SETTLE_TIME, settle_cycles=SETTLE_CYCLES,
+               record_cycles=RECORD_CYCLES):
     """Settling time and stop time of a run for the expected frequency."""
-    settle = max(SETTLE_TIME if from_rest else START_UP_TIME, SETTLE_CYCLES / expected) * settle_scale
-    return settle, settle + RECORD_CYCLES / expected
+    settle = max(settle_time if from_rest else START_UP_TIME, settle_cycles / expected) * settle_scale
+    return settle, settle + record_cycles / expected
 
 
 def settled_frequency(time, clock, level, settle):
@@ -108,12 +109,13 @@ def effort(text):
     return points, seconds
 
 
-def measure(corner, includes, band, vctrl, expected=GUESS, ceiling=CEILING):
+def measure(corner, includes, band, vctrl, expected=GUESS, ceiling=CEILING, **lengths):
     """One settled point of a tuning curve.
 
     A run is repeated, at most ATTEMPTS times in all, when the oscillator came out faster than its step
     allowed for, slower than its record can hold, still drifting, or when ngspice stopped on a NaN. The
-    point returns the ceiling it ended with, so the next point can start there.
+    point returns the ceiling it ended with, so the next point can start there. lengths can shorten the
+    settling and the record (the keywords of run_length); the defaults are the vco bench's.
     """
     name = f"oscillator_b{band}_{round(vctrl * 1e4)}"
     settle_scale, from_rest = 1, True
@@ -121,7 +123,7 @@ def measure(corner, includes, band, vctrl, expected=GUESS, ceiling=CEILING):
     reasons = []
     for _ in range(ATTEMPTS):
         step = maximum_step(expected, ceiling)
-        settle, stop = run_length(expected, settle_scale, from_rest)
+        settle, stop = run_length(expected, settle_scale, from_rest, **lengths)
         log = corner.folder / f"{name}.log"
         try:
             text = ngspice.run(oscillator_deck(corner, includes, band, vctrl, step, stop, from_rest),

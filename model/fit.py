@@ -22,6 +22,22 @@ from pllmeas import MeasurementError, edges, fit, waves  # noqa: E402
 REFERENCE = 250e6
 BANDS = range(8)
 POINTS = 5
+# Shorter runs than the vco bench's. From the operating point, 10 cycles after 1.5 ns read within 0.07% of
+# the frequency after 20 ns (bands 0, 3 and 7 at tt, bands 0 and 5 at ss_cold).
+TUNING_LENGTHS = dict(settle_time=1.5e-9, settle_cycles=2, record_cycles=10)
+# Guesses size each run. Band 0 starts low and follows its own points, band 1 is band 0 scaled by less than
+# a band step, and later bands take the last band step, which shrinks from band to band. We keep guesses
+# low because a guess above the frequency cuts the record short and costs a second run.
+FIRST_GUESS = 2e9
+FIRST_RISE = 1.4
+FIRST_STEP = 0.78
+EXTRAPOLATION = 0.9
+# Bands after the first run in one transient each, vctrl stepped from point to point, which saves an
+# operating point (1.6 CPU seconds at ss_cold) and most of the settling at every point. With 1 ns after
+# each 52 mV step the bands came within 0.07% of the point-by-point runs (tt and ss_cold). A band whose
+# run fails a check is run again point by point.
+STEP_EDGE = 20e-12
+STEP_SETTLE = 1e-9
 # taps as (tap0, tap1): 00 until the bias cell has started, then 01 (vlow) and 10 (vhigh)
 TAP_CODES = ((0, 0, "vmid"), (1, 0, "vlow"), (0, 1, "vhigh"))
 TAP_FIRST = 1.0e-6
@@ -35,18 +51,22 @@ POLE_BAND = 3
 LEAST_BAND = 7
 POLE_STEP = 5e-3
 POLE_EDGE = 5e-12
+# The fitted pole moves by up to 8% with the phase of the ring's cycle at which the step falls (ss_cold), so
+# the step keeps its time. 8 cycles after it gave the poles of 12 within 0.7% (tt and ss_cold).
 POLE_BEFORE = 2e-9
-POLE_AFTER = 3e-9
-POLE_CYCLES = 12
+POLE_AFTER = 1.5e-9
+POLE_CYCLES = 8
 POLE_CYCLES_BEFORE = 4
 # The table of every code is the per-bit sum, checked against codes measured directly. With every code
 # run (290 CPU seconds at tt) the sum was within 0.22% of the measured current.
 PUMP_BITS = (1, 2, 4, 8, 16, 32)
 PUMP_CHECKS = (30, 63)
 SUM_TOLERANCE = 0.02
-# PFD: aligned pairs from the settled pump, read on the last pair
-PFD_PAIRS = 3
+# PFD: aligned pairs from the settled pump, read on the last pair (the second pair's on-times were within
+# 0.001 ps of the third's at tt and ss_cold)
+PFD_PAIRS = 2
 PFD_FIRST = 2e-9
+PFD_TAIL = 1e-9
 PFD_EDGE = 25e-12
 PFD_STEP = 1e-12
 PFD_SETTLED = ("iunit", "iunit_pump", "pump_out", "ifloor", "vtap", "en", "en_drive", "tap0", "tap0_drive",
@@ -62,23 +82,111 @@ def lpf_netlist(corner):
     raise BenchError("no lpf cell among the included netlists")
 
 
+def band_guess(found, index):
+    """Expected frequency of point index of the next band, from the bands found so far."""
+    if len(found) > 1:
+        return found[-1][index] ** 2 / found[-2][index]
+    return found[0][index] * FIRST_STEP
+
+
+def first_band_guess(points):
+    """Expected frequency of the next point of band 0, from its points so far."""
+    if not points:
+        return FIRST_GUESS
+    if len(points) == 1:
+        return points[0] * FIRST_RISE
+    return points[-1] + EXTRAPOLATION * (points[-1] - points[-2])
+
+
+def band_schedule(expected, from_rest):
+    """Start, read and end time of every point of a stepped run."""
+    rows, start = [], 0.0
+    for index, frequency in enumerate(expected):
+        first = TUNING_LENGTHS["settle_time"] if from_rest else oscillator.START_UP_TIME
+        settle = max(first if index == 0 else STEP_SETTLE, TUNING_LENGTHS["settle_cycles"] / frequency)
+        end = start + settle + TUNING_LENGTHS["record_cycles"] / frequency
+        rows.append((start, start + settle, end))
+        start = end
+    return rows
+
+
+def band_deck(corner, includes, band, settings, expected, step, from_rest):
+    rows = band_schedule(expected, from_rest)
+    text = oscillator.oscillator_deck(corner, includes, band, settings[0], step, rows[-1][2], from_rest)
+    held = f"Vctrl vctrl 0 {settings[0]:.6f}\n"
+    corners_ = [f"0 {settings[0]:.6f}"]
+    for index in range(1, len(rows)):
+        start = rows[index][0]
+        corners_.append(f"{start:.6e} {settings[index - 1]:.6f} {start + STEP_EDGE:.6e} {settings[index]:.6f}")
+    if text.count(held) != 1:
+        raise BenchError("the oscillator deck has no single vctrl source to step")
+    return text.replace(held, f"Vctrl vctrl 0 PWL({' '.join(corners_)})\n"), rows
+
+
+def stepped_band(corner, includes, band, settings, expected, ceiling):
+    """The band's frequencies from one run with vctrl stepped through the settings, or None where a point
+    came out too fast for the step, too slow for its record or still drifting. A NaN stop of the device
+    model is run again at a shorter step, as the oscillator bench does."""
+    from_rest, seconds = True, 0.0
+    name = f"oscillator_b{band}_stepped"
+    for _ in range(oscillator.ATTEMPTS):
+        step = oscillator.maximum_step(max(expected), ceiling)
+        text, rows = band_deck(corner, includes, band, settings, expected, step, from_rest)
+        try:
+            log = ngspice.run(text, corner.folder, name)
+        except BenchError:
+            kind = oscillator.failure(corner.folder / f"{name}.log")
+            if kind is None:
+                raise
+            seconds += oscillator.effort((corner.folder / f"{name}.log").read_text())[1]
+            if kind == "start" and from_rest:
+                from_rest = False
+            else:
+                ceiling = step * oscillator.NAN_RETRY_STEP
+            continue
+        seconds += oscillator.effort(log)[1]
+        wave = waves.read_wrdata(corner.folder / "oscillator.txt")
+        time, clock = wave["time"], wave["v(clk_out)"]
+        frequencies = []
+        for (start, read, end), frequency in zip(rows, expected):
+            inside = (time >= start) & (time <= end)
+            rising = edges.crossings(time[inside], clock[inside], corner.vdd / 2)
+            if np.sum(rising >= read) <= oscillator.FEWEST_CYCLES:
+                return None, ceiling, seconds
+            measured, drift = oscillator.settled_frequency(time[inside], clock[inside], corner.vdd / 2, read)
+            if abs(drift) > oscillator.DRIFT or (measured > oscillator.FASTER * frequency
+                                                 and step > oscillator.maximum_step(measured, ceiling)):
+                return None, ceiling, seconds
+            frequencies.append(measured)
+        return frequencies, ceiling, seconds
+    return None, ceiling, seconds
+
+
 def tuning(corner, includes, window):
-    """Every band at POINTS vctrl settings over the window; each band's points start the next band's guesses."""
+    """Every band at POINTS vctrl settings over the window, each run sized by a guess of the frequencies.
+    Band 0 runs point by point, and so does any band whose stepped run failed a check."""
     settings = np.linspace(window[0], window[2], POINTS)
-    expected = [oscillator.GUESS] * POINTS
     ceiling = oscillator.CEILING
-    curves, seconds = [], 0.0
+    curves, found, seconds, fallbacks = [], [], 0.0, 0
     for band in BANDS:
-        points = []
-        for vctrl, guess in zip(settings, expected):
-            point = oscillator.measure(corner, includes, band, float(vctrl), guess, ceiling)
-            ceiling = point.ceiling
-            seconds += point.seconds
-            points.append(point)
-        expected = [point.frequency for point in points]
-        vctrl, frequency = fit.tuning_curve(band, [point.vctrl for point in points], expected)
+        frequencies = None
+        if found:
+            expected = [band_guess(found, index) for index in range(POINTS)]
+            frequencies, ceiling, spent = stepped_band(corner, includes, band, settings, expected, ceiling)
+            seconds += spent
+            fallbacks += frequencies is None
+        if frequencies is None:
+            frequencies = []
+            for vctrl in settings:
+                expected = band_guess(found, len(frequencies)) if found else first_band_guess(frequencies)
+                point = oscillator.measure(corner, includes, band, float(vctrl), expected, ceiling, **TUNING_LENGTHS)
+                ceiling = point.ceiling
+                seconds += point.seconds
+                frequencies.append(point.frequency)
+        found.append(frequencies)
+        vctrl, frequency = fit.tuning_curve(band, settings, found[-1])
         curves.append({"vctrl": [round(float(value), 6) for value in vctrl], "freq_hz": [float(value) for value in frequency]})
-    return curves, seconds, ceiling
+    return curves, seconds, ceiling, fallbacks
 
 
 def tap_schedule():
@@ -181,7 +289,7 @@ def pfd_deck(corner, includes, nodes):
     preset |= {f"trim{bit}": levels[f"trim{bit}"] * corner.vdd for bit in range(6)}
     preset |= {f"trim{bit}_drive": levels[f"trim{bit}"] * corner.vdd for bit in range(6)}
     initial = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(preset.items()))
-    stop = PFD_FIRST + PFD_PAIRS * period - period / 4
+    stop = PFD_FIRST + (PFD_PAIRS - 1) * period + PFD_TAIL
     return deck.preamble(corner, includes, "fit", "PFD reset pulse into the pump") + f"""
 Vdd vdd 0 {corner.vdd:g}
 Vref ref_src 0 {clock}
@@ -291,6 +399,11 @@ def regulator_pole(corner, includes, band, vctrl, expected, ceiling):
     return fit.pole_frequency(tau), change, from_rest, ngspice.effort(text)[1]
 
 
+def simulator_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", help="folder for model.json and model_params.svh (default: the run folder)")
@@ -301,19 +414,28 @@ def main():
     includes = deck.cell_includes(corner)
     window = deck.window(corner)
 
-    bands, tuning_seconds, ceiling = tuning(corner, includes, window)
+    marks = [("start", simulator_seconds())]
+    bands, tuning_seconds, ceiling, fallbacks = tuning(corner, includes, window)
+    marks.append(("tuning", simulator_seconds()))
     tap_values, _ = tap_voltages(corner, includes)
+    marks.append(("taps", simulator_seconds()))
+
     # the pump and the PFD start from the bias cell and pump settled at code 30, vc_mid
     nodes, settle_retries = match.settled_nodes(corner, includes, window)
     up, down, sum_errors, retries, dead = pump_currents(corner, includes, window, nodes)
+    marks.append(("pump", simulator_seconds()))
     pulse, up_on, down_on, _ = reset_pulse(corner, includes, nodes)
+    marks.append(("pfd", simulator_seconds()))
+
     filter_values = fit.filter_values(lpf_netlist(corner), corner.kr, corner.kc)
     middle = int(np.argmin(np.abs(np.asarray(bands[POLE_BAND]["vctrl"]) - window[1])))
     pole, change, pole_from_rest, _ = regulator_pole(corner, includes, POLE_BAND, window[1],
                                                      bands[POLE_BAND]["freq_hz"][middle], ceiling)
     least, least_change, least_from_rest, _ = regulator_pole(corner, includes, LEAST_BAND, window[0],
                                                             bands[LEAST_BAND]["freq_hz"][0], ceiling)
+    marks.append(("pole", simulator_seconds()))
     resistance = precharge(corner)
+    marks.append(("precharge", simulator_seconds()))
 
     model = {
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "kr": corner.kr, "kc": corner.kc,
@@ -360,7 +482,10 @@ def main():
     print(f"ldo_least_step_mv = {least_change * 1e3:.3f}")
     print(f"ldo_least_from_rest = {int(least_from_rest)}")
     print(f"precharge_r_ohm = {resistance:.1f}")
+    print(f"tuning_fallbacks = {fallbacks}")
     print(f"tuning_cpu_s = {tuning_seconds:.1f}")
+    for (_, before), (part, after) in zip(marks, marks[1:]):
+        print(f"{part}_sim_cpu_s = {after - before:.1f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
 

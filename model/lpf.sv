@@ -24,8 +24,6 @@ module lpf #(
 );
     localparam real CT  = C1 + C2;
     localparam real TAU = R1 * C1 * C2 / CT;
-    // the pump cannot take vctrl past a rail; a margin of 50 mV leaves room for the precharge path
-    localparam real RAIL_MARGIN = 0.05;
 
     real vm, u, taken;
 
@@ -36,7 +34,12 @@ module lpf #(
         vctrl = 0.0;
     end
 
+    // The pump's current falls to zero at either rail and the precharge pulls toward a tap, so the ticks
+    // never take vctrl more than a tick's charge (under 1 mV) past a rail. Only a bench's load can, so we
+    // check the load.
     always @(posedge load) begin
+        if (load_v < 0.0 || load_v > VDD)
+            model_assert_pkg::fail($sformatf("vctrl loaded to %.4f V, outside the rails", load_v));
         vm    = load_v;
         u     = 0.0;
         vctrl = load_v;
@@ -53,7 +56,5 @@ module lpf #(
         vm      = vm + current * DT_S / CT;
         u       = current * TAU / C2 + (u - current * TAU / C2) * decay;
         vctrl   = vm + u * C1 / CT;
-        if (vctrl < -RAIL_MARGIN || vctrl > VDD + RAIL_MARGIN)
-            model_assert_pkg::fail($sformatf("vctrl %.4f V outside the rails", vctrl));
     end
 endmodule

@@ -1,9 +1,10 @@
 // Ring oscillator with its band capacitors: the frequency of the selected band follows its tuning curve,
 // measured at the corner through the regulator at BAND_POINTS vctrl settings,
 //   f = F_band(veff) * (1 + offset)
-// with F_band the quadratic through the three measured points nearest veff, and the straight line of
-// the two end points beyond them. The output toggles every half period 1 / (2 f), f taken at the toggle.
-// offset is a relative frequency error that a bench adds (zero in normal use).
+// Inside a segment F_band blends the quadratics through the segment and either neighbour, weighted by the
+// distance from each end, so the curve and its slope are continuous from the first point to the last.
+// Beyond the end points it is the straight line of the last two. The output toggles every half period
+// 1 / (2 f), f taken at the toggle, and offset is a relative frequency error that a bench adds.
 `timescale 1ps / 1fs
 module ring #(
     parameter int  BANDS  = 8,
@@ -20,25 +21,36 @@ module ring #(
     output logic       clk,
     output real        freq_hz
 );
+    // Lagrange quadratic through points first, first + 1 and first + 2
+    function automatic real quadratic(int b, int first, real v);
+        real x0, x1, x2;
+        x0 = VCTRL[b][first];
+        x1 = VCTRL[b][first+1];
+        x2 = VCTRL[b][first+2];
+        return FREQ_HZ[b][first]   * (v - x1) * (v - x2) / ((x0 - x1) * (x0 - x2))
+             + FREQ_HZ[b][first+1] * (v - x0) * (v - x2) / ((x1 - x0) * (x1 - x2))
+             + FREQ_HZ[b][first+2] * (v - x0) * (v - x1) / ((x2 - x0) * (x2 - x1));
+    endfunction
+
     function automatic real curve(int b, real v);
-        int  first;
-        real x0, x1, x2, y0, y1, y2;
+        int  segment;
+        real weight;
         if (v <= VCTRL[b][0])
             return FREQ_HZ[b][0] + (v - VCTRL[b][0]) * (FREQ_HZ[b][1] - FREQ_HZ[b][0]) / (VCTRL[b][1] - VCTRL[b][0]);
         if (v >= VCTRL[b][POINTS-1])
             return FREQ_HZ[b][POINTS-1] + (v - VCTRL[b][POINTS-1]) * (FREQ_HZ[b][POINTS-1] - FREQ_HZ[b][POINTS-2])
                    / (VCTRL[b][POINTS-1] - VCTRL[b][POINTS-2]);
-        // the three points nearest v: the segment that holds v and its nearer neighbour
-        first = 0;
+        segment = 0;
         for (int k = 0; k < POINTS - 1; k++)
-            if (v >= VCTRL[b][k]) first = k;
-        if (first > 0 && (first == POINTS - 2 || v - VCTRL[b][first] < VCTRL[b][first+1] - v)) first = first - 1;
-        x0 = VCTRL[b][first];   y0 = FREQ_HZ[b][first];
-        x1 = VCTRL[b][first+1]; y1 = FREQ_HZ[b][first+1];
-        x2 = VCTRL[b][first+2]; y2 = FREQ_HZ[b][first+2];
-        return y0 * (v - x1) * (v - x2) / ((x0 - x1) * (x0 - x2))
-             + y1 * (v - x0) * (v - x2) / ((x1 - x0) * (x1 - x2))
-             + y2 * (v - x0) * (v - x1) / ((x2 - x0) * (x2 - x1));
+            if (v >= VCTRL[b][k]) segment = k;
+
+        // the end segments have one neighbour only
+        if (segment == 0)
+            return quadratic(b, 0, v);
+        if (segment == POINTS - 2)
+            return quadratic(b, POINTS - 3, v);
+        weight = (v - VCTRL[b][segment]) / (VCTRL[b][segment+1] - VCTRL[b][segment]);
+        return (1.0 - weight) * quadratic(b, segment - 1, v) + weight * quadratic(b, segment, v);
     endfunction
 
     initial begin

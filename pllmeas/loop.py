@@ -12,26 +12,50 @@ ALIASES = 200
 GRID = 300
 
 
-def tuning_slope(vctrl, frequency, at):
-    """dF/dvctrl of a band at vctrl = at, from the quadratic through the three fitted points nearest it, as the
-    ring model interpolates; beyond the end points the straight line of the last two."""
+def _quadratic(x, y, at):
+    """Value and slope at `at` of the quadratic through three points."""
+    x0, x1, x2 = x
+    y0, y1, y2 = y
+    value = (y0 * (at - x1) * (at - x2) / ((x0 - x1) * (x0 - x2))
+             + y1 * (at - x0) * (at - x2) / ((x1 - x0) * (x1 - x2))
+             + y2 * (at - x0) * (at - x1) / ((x2 - x0) * (x2 - x1)))
+    slope = (y0 * (2 * at - x1 - x2) / ((x0 - x1) * (x0 - x2))
+             + y1 * (2 * at - x0 - x2) / ((x1 - x0) * (x1 - x2))
+             + y2 * (2 * at - x0 - x1) / ((x2 - x0) * (x2 - x1)))
+    return value, slope
+
+
+def tuning_curve(vctrl, frequency, at):
+    """Frequency and dF/dvctrl of a band at vctrl = at, as the ring model interpolates its fitted points.
+
+    Inside a segment the quadratics through the segment and either neighbour are blended, weighted by the
+    distance from each end, so value and slope are continuous; the end segments have one neighbour only, and
+    beyond the end points the curve is the straight line of the last two.
+    """
     vctrl = checks.increasing("vctrl", vctrl)
     frequency = checks.series("frequency", frequency)
     if len(vctrl) != len(frequency) or len(vctrl) < 3:
         raise MeasurementError(f"need three or more points of equal length, got {len(vctrl)} and {len(frequency)}")
     at = checks.number("vctrl", at)
-    if at <= vctrl[0]:
-        return float((frequency[1] - frequency[0]) / (vctrl[1] - vctrl[0]))
-    if at >= vctrl[-1]:
-        return float((frequency[-1] - frequency[-2]) / (vctrl[-1] - vctrl[-2]))
-    first = int(np.searchsorted(vctrl, at, side="right")) - 1
-    if first > 0 and (first == len(vctrl) - 2 or at - vctrl[first] < vctrl[first + 1] - at):
-        first -= 1
-    x0, x1, x2 = vctrl[first:first + 3]
-    y0, y1, y2 = frequency[first:first + 3]
-    return float(y0 * (2 * at - x1 - x2) / ((x0 - x1) * (x0 - x2))
-                 + y1 * (2 * at - x0 - x2) / ((x1 - x0) * (x1 - x2))
-                 + y2 * (2 * at - x0 - x1) / ((x2 - x0) * (x2 - x1)))
+    if at <= vctrl[0] or at >= vctrl[-1]:
+        end = slice(0, 2) if at <= vctrl[0] else slice(-2, None)
+        (x0, x1), (y0, y1) = vctrl[end], frequency[end]
+        slope = (y1 - y0) / (x1 - x0)
+        return float(y0 + slope * (at - x0)), float(slope)
+    segment = int(np.searchsorted(vctrl, at, side="right")) - 1
+    firsts = [first for first in (segment - 1, segment) if 0 <= first <= len(vctrl) - 3]
+    (left, left_slope), (right, right_slope) = [_quadratic(vctrl[first:first + 3], frequency[first:first + 3], at)
+                                                for first in (firsts[0], firsts[-1])]
+    width = vctrl[segment + 1] - vctrl[segment]
+    weight = (at - vctrl[segment]) / width
+    value = (1 - weight) * left + weight * right
+    slope = (1 - weight) * left_slope + weight * right_slope + (right - left) / width
+    return float(value), float(slope)
+
+
+def tuning_slope(vctrl, frequency, at):
+    """dF/dvctrl of a band at vctrl = at, from the same curve as the ring model."""
+    return tuning_curve(vctrl, frequency, at)[1]
 
 
 def open_loop(s, pump, kvco, ratio, r1, c1, c2, pole):

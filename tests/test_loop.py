@@ -80,6 +80,40 @@ def test_tuning_slope_beyond_the_ends_is_the_end_segment():
     assert loop.tuning_slope(VCTRL, frequency, 0.60) == pytest.approx(2.5e9 / 0.0525)
 
 
+def test_tuning_curve_of_a_cubic_known_at_a_quarter_segment():
+    # quadratics through x = 0, 1, 2 and 1, 2, 3 of y = x^3 are 3x^2 - 2x and 6x^2 - 11x + 6, blended 3:1 at 1.25
+    points, cubic = np.array([0.0, 1.0, 2.0, 3.0]), np.array([0.0, 1.0, 8.0, 27.0])
+    value, slope = loop.tuning_curve(points, cubic, 1.25)
+    assert value == pytest.approx(0.75 * 2.1875 + 0.25 * 1.625, rel=1e-12)
+    assert slope == pytest.approx(0.75 * 5.5 + 0.25 * 4.0 + (1.625 - 2.1875), rel=1e-12)
+    assert loop.tuning_curve(points, cubic, 0.5)[0] == pytest.approx(3 * 0.25 - 2 * 0.5, rel=1e-12)
+    assert loop.tuning_curve(points, cubic, 2.5)[0] == pytest.approx(6 * 6.25 - 27.5 + 6, rel=1e-12)
+
+
+# band 0 of the tt fit, curved enough that the nearest three points gave a step of about 0.1% at segment middles
+BAND0 = np.array([3.3621, 5.1358, 6.9214, 8.6300, 10.2411]) * 1e9
+
+
+@pytest.mark.parametrize("at", list(VCTRL[1:-1]) + list((VCTRL[1:] + VCTRL[:-1]) / 2))
+def test_tuning_curve_and_slope_are_continuous_at_points_and_middles(at):
+    below, above = [loop.tuning_curve(VCTRL, BAND0, at + side * 1e-9) for side in (-1, 1)]
+    assert above[0] == pytest.approx(below[0], rel=1e-6)
+    assert above[1] == pytest.approx(below[1], rel=1e-4)
+
+
+@pytest.mark.parametrize("at", [0.30, 0.35, 0.37, 0.41, 0.445, 0.46, 0.52, 0.549, 0.60])
+def test_tuning_slope_is_the_derivative_of_the_curve(at):
+    step = 1e-7
+    above, below = (loop.tuning_curve(VCTRL, BAND0, at + side * step)[0] for side in (1, -1))
+    numeric = (above - below) / (2 * step)
+    assert loop.tuning_slope(VCTRL, BAND0, at) == pytest.approx(numeric, rel=1e-5)
+
+
+def test_tuning_curve_passes_through_the_points():
+    for vctrl, frequency in zip(VCTRL, BAND0):
+        assert loop.tuning_curve(VCTRL, BAND0, vctrl)[0] == pytest.approx(frequency, rel=1e-12)
+
+
 @pytest.mark.parametrize("vctrl, frequency", [
     (VCTRL[::-1], np.linspace(1e9, 5e9, 5)),                 # points in the wrong order
     (VCTRL[:2], np.array([1e9, 2e9])),                        # too few

@@ -82,12 +82,18 @@ def unreachable(model):
     return {"above": (2, fastest / 20 * BEYOND), "below": (0, slowest / 12 / BEYOND)}
 
 
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder or not Path(folder).is_dir():
         raise BenchError(f"SIGNOFF_DIR is not a folder: {folder!r}")
     folder = Path(folder)
     modelrun.fit(folder)
+    print(f"fit_cpu_s = {children_seconds():.1f}")
     model = fit.read_model(folder / "model.json")
     simulator = modelrun.build(folder, TESTBENCH, "model_tb")
     window = model["window"]

@@ -18,6 +18,10 @@ module model_tb;
     logic       lock, cal_fail, fb, pre;
     logic       load = 1'b0;
     real        vctrl, freq_hz;
+    // The slip inputs are idle but go through variables, because with constants on them Verilator 5.046
+    // stops at time 0 (active region did not converge).
+    real        fb_delay = 0.0;
+    logic       fb_extra = 1'b0, fb_drop = 1'b0;
     logic [2:0] band;
     logic [5:0] trim;
 
@@ -32,6 +36,7 @@ module model_tb;
     pll_model dut (
         .ref_clk(ref_clk), .ref_pfd(ref_clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
         .reg_rdata(reg_rdata), .lock(lock), .cal_fail(cal_fail), .hold(1'b0), .offset(0.0), .coincide(1'b0),
+        .fb_delay(fb_delay), .fb_extra(fb_extra), .fb_drop(fb_drop),
         .load(load), .load_v(0.0), .bench_enables(1'b0), .vctrl(vctrl), .freq_hz(freq_hz), .fb(fb), .band(band), .trim(trim), .pre(pre)
     );
 

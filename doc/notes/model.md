@@ -8,15 +8,17 @@ The model is SystemVerilog around the real `pll_ctrl`, one block a file in `mode
 | pump | `cp.sv` | i = up x I_up(code) - dn x I_dn(code), the currents measured for each code at vc_mid, code 0 off |
 | filter | `lpf.sv` | R1 in series with C1, in parallel with C2, solved exactly over each tick for the tick's charge; the precharge switch pulls vctrl to vtap through its measured resistance |
 | regulator | `ldo.sv` | the ring sees vctrl through one pole at `LDO_POLE_HZ` |
-| ring | `ring.sv` | f = F_band(veff) x (1 + offset), F_band the quadratic through the three fitted points nearest veff, straight beyond the end points; the output toggles every 1/(2f) |
+| ring | `ring.sv` | f = F_band(veff) x (1 + offset), F_band the blend of two quadratics through the fitted points (below), straight beyond the end points; the output toggles every 1/(2f) |
 | divider | `divider.sv` | fb high for the first N/2 ring periods of every N, N = 12, 16, 20; div_rst holds it |
 | top | `pll_model.sv` | `pll_ctrl`, the blocks, the tap voltages and the assertions |
 
-The pump's charge is kept as a running total that advances at every switch event, and the filter takes the difference at each tick, so no charge is lost between the two. Near a rail the pump's output devices leave saturation: the up current falls linearly to zero over the last 100 mV below VDD and the dn current over the last 100 mV above ground. That shape is assumed, not fitted, and inside the control window the measured currents hold. The regulator's pole is the one measured at band 3 and vc_mid. The ring's own delay and the divider's clock-to-fb delay are left out, since the loop aligns fb at the PFD and a constant delay moves nothing that the logic sees.
+The pump's charge is kept as a running total that advances at every switch event, and the filter takes the difference at each tick, so no charge is lost between the two. Near a rail the pump's output devices leave saturation: the up current falls linearly to zero over the last 100 mV below VDD and the dn current over the last 100 mV above ground. That shape is assumed, not fitted, and inside the control window the measured currents hold. The regulator's pole is the one measured at band 3 and vc_mid. The model bench's loop gain takes the lower pole at the least load, and the two differ by a factor of about 2 at several GHz, which moves nothing in an 11 MHz loop. The ring's own delay and the divider's clock-to-fb delay are left out, since the loop aligns fb at the PFD and a constant delay moves nothing that the logic sees.
 
-The assertions in `model_assert_pkg.sv` guard what must never happen: vctrl more than 50 mV outside the rails, a divider select of 3, a tap code of 3, and 4096 or more fb edges in 1024 reference cycles of GAIN, which would wrap the logic's 12-bit gain count (the 64-cycle search counts stay far below it, even on a reference four times too slow for band 0). A failure is printed and counted rather than stopping the run, and the logic bench counts it as a failed check.
+The assertions in `model_assert_pkg.sv` guard what must never happen: vctrl loaded outside the rails, a divider select of 3, a tap code of 3, and 4096 or more fb edges in 1024 reference cycles of GAIN, which would wrap the logic's 12-bit gain count (the 64-cycle search counts stay far below it, even on a reference four times too slow for band 0). A failure is printed and counted rather than stopping the run, and the logic bench counts it as a failed check. The rail check sits on the load, because the pump's current falls to zero at either rail and the precharge pulls toward a tap, so a tick can take vctrl past a rail by its own charge only (under 1 mV). A check on every tick, as first written, could never fire. A testbench that loads 0.75 V or -0.01 V gets one failure for each, and 0 V or 0.5 V none.
 
-Beside the logic's own pins, `pll_model` has inputs for the testbench, all idle at zero: `hold` opens the loop (pump off), `offset` puts the ring off frequency, `coincide` moves every fb edge into the logic onto the next reference edge, and a rising `load` sets vctrl to `load_v`.
+Inside a segment of a tuning curve, F_band is the quadratic through the segment and its left neighbour, blended linearly into the quadratic through the segment and its right neighbour, with the weight going from 0 at the segment's lower point to 1 at its upper one. The end segments have one neighbour and use their one quadratic. The curve then passes through every fitted point, and both the curve and its slope are continuous. The nearest three points used before jumped by about 0.1% at the middle of each segment of band 0, where the choice of neighbour changed. `pllmeas/loop.py` computes the same curve for the bench's Kvco. A unit test builds `ring.sv` and `lpf.sv` with Verilator and checks the ring against that curve to 1e-8 at 12 points of tt's band 0, inside, at and beyond the end points, and the rail check on four loads.
+
+Beside the logic's own pins, `pll_model` has inputs for the testbench, all idle at zero: `hold` opens the loop (pump off), `offset` puts the ring off frequency, `coincide` moves every fb edge into the logic onto the next reference edge, `fb_delay`, `fb_extra` and `fb_drop` delay, add or remove fb edges into the logic (the PFD keeps the divider's own fb), and a rising `load` sets vctrl to `load_v`.
 
 ## Logic bench
 
@@ -45,11 +47,35 @@ For every accepted band that locks, the loop gain after trim is taken from the f
 
 L(s) = Icp/(2 pi) x Z(s) x 1/(1 + s/wp) x 2 pi Kvco/s x 1/N
 
-with Icp the mean of the up and dn currents of the trim code, Z the filter, wp the lower of the two fitted regulator poles (band 3 at vc_mid, and the least load, band 7 at vc_lo), and Kvco the slope of the band's fitted curve at the locked vctrl, taken from the same three-point quadratic as the ring model. The pump delivers one charge impulse a reference cycle, so the loop sees L summed over the reference's aliases, L(jw) + sum over k of L(j(w + k wref)), 200 aliases a side. `bw_min_mhz`, `bw_max_mhz` and `pm_min_deg` are the crossover and phase margin of that sum, worst over the cases. The pump's mismatch budget (3.3% rms) is printed beside them as the crossovers with the pump current 9.9% low and high (`bw_min_pump_3sigma_mhz`, `bw_max_pump_3sigma_mhz`). `pllmeas/loop.py` holds the loop gain, with tests against the closed forms of the alias sums.
+with Icp the mean of the up and dn currents of the trim code, Z the filter, wp the lower of the two fitted regulator poles (band 3 at vc_mid, and the least load, band 7 at vc_lo), and Kvco the slope of the band's fitted curve at the locked vctrl, taken from the same blended curve as the ring model. The pump delivers one charge impulse a reference cycle, so the loop sees L summed over the reference's aliases, L(jw) + sum over k of L(j(w + k wref)), 200 aliases a side. `bw_min_mhz`, `bw_max_mhz` and `pm_min_deg` are the crossover and phase margin of that sum, worst over the cases. The pump's mismatch budget (3.3% rms) is printed beside them as the crossovers with the pump current 9.9% low and high (`bw_min_pump_3sigma_mhz`, `bw_max_pump_3sigma_mhz`). `pllmeas/loop.py` holds the loop gain, with tests against the closed forms of the alias sums.
 
-Two references that no band can reach close the bench: 10% above what band 0 gives at vc_hi at ratio 20, and 10% below what band 7 gives at vc_lo at ratio 12. `nolock_flagged` counts those that calibration flags with the loop left open.
+Two references that no band can reach close the bench: 10% above what band 0 gives at vc_hi at ratio 20, and 10% below what band 7 gives at vc_lo at ratio 12. `nolock_flagged` counts those that calibration flags with the loop left open. The bench also prints the fit's CPU seconds (`fit_cpu_s`) and its own in all (`cpu_s`).
 
-The planted fault `tests/faults/pump_trim_bit.patch` ties the gate of trim bit 4's switch to vss in a copy of the built pump netlist. The fit then measures a bit with no current, which it takes as it is (a single bit within 10 nA of zero is a bit that never turns on), and every trim with bit 4 set loses 16 units, which calibration cannot see because it measures the oscillator's gain.
+### Figures at every corner
+
+These are development runs of `signoff sim signoff/dogpll.toml model --corner C` in this round, on the schematic netlists, with the model fitted at each corner and the logic of the checkout at the time. Each run had one other simulation of ours beside it and a machine load of 3.5 to 6 from other work, so the CPU seconds are high by perhaps 10 to 30%.
+
+| Corner | bw_min_mhz | bw_max_mhz | pm_min_deg | ratios_locked | nolock_flagged | bands accepted | fit CPU s | bench CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10.963 | 11.626 | 63.64 | 3 | 2 | 10 | 226 | 336 |
+| ss_cold | 10.986 | 11.421 | 63.16 | 3 | 2 | 7 | 304 | 410 |
+| ss_hot | 11.106 | 11.371 | 63.15 | 3 | 2 | 9 | 211 | 309 |
+| ff_cold | 11.155 | 11.920 | 62.70 | 3 | 2 | 10 | 387 | 484 |
+| ff_hot | 11.444 | 12.269 | 62.79 | 3 | 2 | 10 | 209 | 313 |
+
+Every accepted band locked inside the control window, so `bands_accepted_unlocked` was 0 at every corner, and every row of the bench was met (8 to 14 MHz, 55 degrees, 3 ratios, 1 flagged reference). With the pump 9.9% off either way the crossovers spread to 9.95 to 13.39 MHz over the corners. The logic's own choices were these (band and trim):
+
+| Corner | ratio 12 | ratio 16 | ratio 20 |
+|---|---|---|---|
+| tt | 5, 26 | 3, 26 | 1, 22 |
+| ss_cold | 2, 16 | 1, 18 | 0, 17 |
+| ss_hot | 3, 28 | 2, 32 | 0, 26 |
+| ff_cold | 7, 26 | 4, 23 | 3, 25 |
+| ff_hot | 7, 37 | 5, 39 | 3, 36 |
+
+ff_cold costs the most because its oscillator runs stop on NaNs of the device model at the 2.5 ps step and then run at 1.5 ps, and its pump sweep is run again at shorter steps, as in the vco and cp_match benches. The bench's own model runs and the Verilator build add about 100 CPU seconds to the fit at every corner.
+
+The planted fault `tests/faults/pump_trim_bit.patch` ties the gate of trim bit 4's switch to vss in a copy of the built pump netlist. The fit then measures a bit with no current, which it takes as it is (a single bit within 10 nA of zero is a bit that never turns on), and every trim with bit 4 set loses 16 units, which calibration cannot see because it measures the oscillator's gain. In a development run of the model bench at tt on a patched copy of the project, the fit found one dead bit and 28.03 uA up at code 30, calibration chose the same trims as without the fault, and the bench gave bw_min_mhz = 2.460 (trim 19 on band 3 at ratio 12), so `bandwidth_low` failed as the fault entry expects. pm_min_deg fell to 42.67 and `phase_margin` failed too, while trim 33 on band 7, which lacks bit 4, kept its 10.963 MHz.
 
 ## Step response against the transistors
 
@@ -81,17 +107,21 @@ The script exits non-zero when a run fails, when a figure is missing or not a fi
 
 ### How each figure is measured
 
-**Tuning curves.** Each band is run at five equally spaced vctrl settings from vc_lo to vc_hi with the oscillator bench (`dogbench/oscillator.py`, described in the oscillator notes), which gives the settled frequency of clk_out through the regulator with obuf and the divider load. Each band's frequencies are the guesses for the next band, as in the vco bench.
+**Tuning curves.** Each band is read at five equally spaced vctrl settings from vc_lo to vc_hi with the oscillator deck of the vco bench (`dogbench/oscillator.py`, described in the oscillator notes), which gives the settled frequency of clk_out through the regulator with obuf and the divider load. Band 0 runs point by point, through the oscillator bench's own checks and retries. Every later band runs in one transient from the operating point at vc_lo, with vctrl stepped to the next setting in 20 ps once each point has been read, so the operating point (about 1.6 CPU seconds at ss_cold) is found once a band. The first point settles for 1.5 ns and every later one for 1 ns, each at least two cycles, and each is read over the next 10 cycles of its expected frequency. Every point must pass the oscillator bench's checks (at least 8 periods read, the two halves within 0.1%, and the frequency no more than 5% above the guess where the step would then be too coarse). A band that fails one is run again point by point, and `tuning_fallbacks` counts those bands.
+
+The expected frequencies size each run and its step. Band 0 starts from 2 GHz and extrapolates from its own points. Band 1 is band 0 times 0.78, and every later band takes the ratio of the last two bands at the same vctrl. That ratio grows from band to band, so the guesses tend to run a little low, which costs a slightly longer record, while a guess above the frequency would cut the record short and cost a second run. From the operating point, the frequency read after 1.5 ns over 10 cycles was within 0.07% of the frequency read after 20 ns (bands 0, 3 and 7 at tt, bands 0 and 5 at ss_cold), and the curves moved by at most 0.07% from those of the vco bench's longer runs (Cost, below).
 
 **Taps.** A short deck has the bias cell with iunit into a copy of the pump's input stack, ifloor into a 2-fin diode and vtap into the lpf cell with precharge open. The supply and en ramp in 20 ns. The tap code is 00 for 1 us (start-up included), then 01 and 10 for 0.3 us each. Each tap is the mean vtap over the last 20 ns of its hold and must have moved by less than 0.1 mV since 40 ns before.
 
 **Pump by code.** The pump is run with the cp_match bench's deck (bias cell into the pump, vctrl held at vc_mid behind a meter). After a settling run at code 30 with both sides off, one transient holds each code up, off and dn for 300 ns and reads the current over the last 20 ns of each state. Codes 1, 2, 4, 8, 16 and 32 give the table of every code as the per-bit sum, and codes 30 and 63 are measured directly to check it. We first ran every code directly (290 CPU seconds at tt). The per-bit sum was then within 0.22% (up) and 0.08% (dn) of every measured code, so the sum is used, at about a tenth of the cost.
 
-**PFD reset pulse.** The PFD drives the pump and bias cell at code 30 with vctrl held at vc_mid, starting from the pump's settled state with the PFD's latches preset idle. ref and fb rise together three times, with 25 ps edges from 200 ohm and 2 fF at each pin as in pfd_cp_tb, at a 1 ps maximum step. On the third pair the up switches are on while upb is below VDD/2 and the dn switches while dn is above it, and reset_pulse_s is the mean of the two on-times. At tt this gave 69.77 ps (up) and 69.28 ps (dn), against 69.8 and 69.2 ps from pfd_cp_tb at a fifth of its cost (46 against 214 CPU seconds).
+**PFD reset pulse.** The PFD drives the pump and bias cell at code 30 with vctrl held at vc_mid, starting from the pump's settled state with the PFD's latches preset idle. ref and fb rise together twice, 4 ns apart, with 25 ps edges from 200 ohm and 2 fF at each pin as in pfd_cp_tb, at a 1 ps maximum step, and the run stops 1 ns after the second pair. On the second pair the up switches are on while upb is below VDD/2 and the dn switches while dn is above it, and reset_pulse_s is the mean of the two on-times. At tt this gave 69.77 ps (up) and 69.28 ps (dn), against 69.8 and 69.2 ps from pfd_cp_tb. A third pair, run before, gave on-times within 0.001 ps of the second at tt and ss_cold, while the first pair differs by up to 0.06 ps.
 
 **Filter.** R1, C1 and C2 are read from the lpf netlist and scaled by kr and kc: R1 is the resistor on vctrl, C1 the capacitor from its far end to vss and C2 the capacitor from vctrl to vss. Wire loads are left out.
 
-**Regulator pole.** The oscillator deck at band 3 is run from rest with vctrl stepped by 5 mV in 5 ps about vc_mid, 5 ns after the start (2 ns after the oscillator bench's settling time), and for 3 ns or 12 cycles after the step, whichever is longer. The same step is run at the least load (band 7 at vc_lo), which the loop's phase margin takes. vreg carries about 45 mV peak to peak of ripple at the ring's own cycle (tt), so it is averaged over each cycle of clk_out from 3 ns on. A one-pole step response, averaged over the same cycles, is fitted to these means by least squares, with its time constant searched and its level and step solved exactly. The fit fails when the response moves against the step or when its residual exceeds 5% of the step. At tt the residual was 3 uV rms, while time constants a third or twice the fitted one left 30 to 40 times that.
+**Regulator pole.** The oscillator deck at band 3 is run from rest with vctrl stepped by 5 mV in 5 ps about vc_mid, 5 ns after the start (2 ns after the oscillator bench's settling time), and for 1.5 ns or 8 cycles after the step, whichever is longer. The same step is run at the least load (band 7 at vc_lo), which the loop's phase margin takes. vreg carries about 45 mV peak to peak of ripple at the ring's own cycle (tt), so it is averaged over each cycle of clk_out from 3 ns on. A one-pole step response, averaged over the same cycles, is fitted to these means by least squares, with its time constant searched and its level and step solved exactly. The fit fails when the response moves against the step or when its residual exceeds 5% of the step. At tt the residual was 3 uV rms, while time constants a third or twice the fitted one left 30 to 40 times that. With 8 cycles after the step in place of 12, the same waveforms gave poles within 0.7% (tt and ss_cold).
+
+Note that the fitted pole depends on where in the ring's cycle the step falls, because the time constant (30 to 80 ps) is shorter than a cycle and the response is read as cycle means. At ss_cold, eight runs with the step moved by an eighth of a cycle each gave 4112 to 4780 MHz at band 3 and 1931 to 2281 MHz at the least load. A step 1 to 1.6 ns earlier moved the two poles by +10% and -14% at ss_cold for that reason, so the step keeps its time and the figures stay comparable from round to round. The spread matters little to the loop, since a pole at 2 GHz costs 0.4 degrees at 14 MHz.
 
 When the operating point fails, the run falls back to a start from uic, as the oscillator bench does, and the step comes 2 ns after its 30 ns settling time. That start is not equivalent. The same deck forced to start from uic gave 5.47 GHz at tt against 5.09 GHz from rest, so the script prints `ldo_from_rest` and the fallback should be read as about 7% high.
 
@@ -99,20 +129,20 @@ When the operating point fails, the run falls back to a start from uic, as the o
 
 ### Results at tt
 
-All figures are from the schematic netlists (0.15 fF wire load on every local net), from `make fit CORNER=tt`, which exited 0.
+All figures are from the schematic netlists (0.15 fF wire load on every local net), from the fit inside the development run of `signoff sim signoff/dogpll.toml model --corner tt` of this round, which exited 0.
 
 Tuning curves, clk_out in GHz through the regulator:
 
 | Band | 340.0 mV | 392.5 mV | 445.0 mV | 497.5 mV | 550.0 mV |
 |---|---|---|---|---|---|
-| 0 | 3.363 | 5.136 | 6.922 | 8.630 | 10.241 |
-| 1 | 2.596 | 3.978 | 5.400 | 6.801 | 8.164 |
-| 2 | 2.110 | 3.232 | 4.390 | 5.537 | 6.664 |
-| 3 | 1.777 | 2.718 | 3.688 | 4.649 | 5.590 |
-| 4 | 1.537 | 2.345 | 3.177 | 3.998 | 4.799 |
-| 5 | 1.354 | 2.063 | 2.791 | 3.506 | 4.201 |
+| 0 | 3.363 | 5.138 | 6.924 | 8.633 | 10.244 |
+| 1 | 2.597 | 3.977 | 5.399 | 6.798 | 8.158 |
+| 2 | 2.110 | 3.230 | 4.389 | 5.536 | 6.662 |
+| 3 | 1.778 | 2.717 | 3.688 | 4.648 | 5.590 |
+| 4 | 1.536 | 2.344 | 3.177 | 3.998 | 4.799 |
+| 5 | 1.353 | 2.062 | 2.791 | 3.506 | 4.200 |
 | 6 | 1.209 | 1.841 | 2.488 | 3.121 | 3.731 |
-| 7 | 1.094 | 1.663 | 2.245 | 2.812 | 3.356 |
+| 7 | 1.093 | 1.663 | 2.245 | 2.812 | 3.355 |
 
 | Figure | Value |
 |---|---|
@@ -125,21 +155,51 @@ Tuning curves, clk_out in GHz through the regulator:
 | switch on-time up / dn | 69.77 / 69.28 ps |
 | reset_pulse_s | 69.53 ps |
 | R1, C1, C2 | 1250 ohm, 53.0 pF, 2.65 pF |
-| regulator pole (band 3, vc_mid, from rest) | 5.09 GHz, step 4.994 mV |
+| regulator pole (band 3, vc_mid, from rest) | 5.09 GHz, step 4.99 mV |
+| regulator pole at the least load (band 7, vc_lo) | 2.66 GHz, step 4.97 mV |
 | precharge path, worst | 221.0 ohm (at vhigh) |
 
 The pump rows are the per-bit sums that `model.json` holds, and the sum errors give the directly measured codes (59.91 uA up at code 30, for example). The regulator pole is far above the 250 MHz the plan asks for, and lies between the 3.0 and 5.7 GHz crossovers that the ldo notes give at the least and greatest load (tt).
 
 ### Cost
 
-The run at tt took 1191 CPU seconds (19.8 minutes, one core, nothing else of ours running beside it), over the aim of about 15. The tuning curves took 980 s of it. 13 of the 40 points found no operating point, mostly in band 0, and fell back to a 30 ns start from uic at about 50 s each against about 10 s from rest. The rest was the pump (about 35 s), the PFD (about 50 s), the precharge path (35 s), the regulator step (14 s), the taps (4 s) and the shared settling run of the pump (7 s). That run gave the oscillator's operating point a start value of 0.3 V on ifloor, which cured about as many failures as it caused. The oscillator bench now finds every operating point with a shunt of 10 Gohm on each node, and the start value is gone (oscillator notes). The tuning curves alone then took 464 s of ngspice transients (536 CPU seconds in all) at tt with all 40 points from rest, and the whole ctrl bench, the fit nearly all of it, took 584 CPU seconds at tt in the CI run of 0da7318.
+The fit runs inside the model, lock and logic benches and again in their faults, about 17 times in one CI run, so its cost counts. We profiled it at tt and ss_cold and cut it in four places:
+
+- Tuning points settle for 1.5 ns and are read over 10 cycles, where the vco bench takes 3 ns and 16 cycles.
+- Bands 1 to 7 run as one stepped transient a band, so 12 runs replace 40 and 28 operating points are saved.
+- The PFD run has two aligned pairs in place of three and stops 1 ns after the second.
+- The regulator steps are read for 8 cycles after the step in place of 12.
+
+The pump, taps and precharge path run as before. The table gives both versions of the fit, each run alone with one other fit beside it (development runs of `model/fit.py` with signoff's environment, schematic netlists). The CPU seconds include ngspice and Python. Time points are the transient points of the last run of every deck and do not depend on the machine's load.
+
+| Part | tt before | tt after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| tuning curves, CPU s (runs) | 276 (42) | 171 (12) | 338 (41) | 217 (12) |
+| pump, settling run and sweep, CPU s | 16 | 21 | 32 | 36 |
+| PFD, CPU s | 20 | 14 | 18 | 11 |
+| regulator poles, CPU s | 19 | 18 | 24 | 21 |
+| precharge path and taps, CPU s | 19 | 20 | 17 | 19 |
+| whole fit, CPU s | 354 | 247 | 434 | 308 |
+| time points, all decks | 169,431 | 110,441 | 214,759 | 148,432 |
+
+The runs before had an idle machine beside them (load about 2), and the runs after a load of about 4.5 from other work. The decks that did not change (pump, precharge path, taps) took 10 to 30% more CPU in the later runs, so the whole fit on an idle machine should be about 220 s at tt and 280 s at ss_cold. The fits inside the model bench runs below took 226 s (tt) and 304 s (ss_cold) under a similar load. The pump at ss_cold costs twice its tt figure because its first sweep stops on a NaN at the 1 ns step and is run again at 0.4 ns.
+
+The fitted figures moved very little. Band frequencies moved by at most 0.066% at tt (band 1 at vc_hi) and 0.058% at ss_cold (band 0 at vc_mid). Band 0 reads 0.02 to 0.06% higher than before, which is its shorter settling. The pump table, the taps and the precharge resistance are unchanged, since their runs are. The reset pulse moved by less than 0.001 ps. The regulator poles moved by -0.07% and 0.00% at tt, and -0.17% and -0.71% at ss_cold (band 3 and least load).
+
+A first cut also shortened the wait before the regulator step. It moved the ss_cold poles by +9.7% and -14.1%, and a run with the step moved through the ring's cycle showed why (Regulator pole, above), so the step time was restored.
 
 ## Design failures
 
 **The fit stopped after the tuning curves.** The pump's shared settling run (`settled_nodes` of the cp_match bench) began to return its retry count beside the node voltages, and the fitting script still took the pair as the voltages, so the first fit of this round stopped with a Python error after 16 minutes of tuning. The script now takes both and prints `settle_retries`.
 
+**The model bench stopped at time 0.** Once `pll_model` gained the slip inputs (`fb_delay`, `fb_extra`, `fb_drop`), `model_tb` tied them to constants, and every Verilator run stopped at once with 'Active region did not converge'. The same testbench with the three inputs driven from idle variables runs normally, so `model_tb` now does that. The logic bench already drives them from variables.
+
+**The bench looked for the fit's log in the wrong folder.** The first version of `fit_cpu_s` read `fit.log` from the bench's run folder, but `dogbench/modelrun.py` writes that log into the project's root, so the first tt run failed after its fit. The bench now takes the fit's CPU from its own child processes.
+
+**A shorter wait moved the regulator poles.** Cutting the 3 ns wait before the regulator step to 2 ns moved the fitted poles at ss_cold by +9.7% and -14.1%, with the tuning curves unchanged. The pole depends on where the step falls in the ring's cycle, so the wait was restored and only the record after the step was shortened.
+
 **An assertion turned a logic failure into a crash.** The model's assertions first stopped the run with `$fatal`. With the band search's step inverted, the case below the slowest band put band 0 on a 100 MHz reference, fb ran at four times the reference, the 12-bit count overflowed and the run stopped there, and a fault that crashes its bench is no catch. The assertions now print and count, the run goes on, and the bench counts them as a failed check (`assertions.none`).
 
 ## Not run
 
-The fit has run at tt only, from the committed script; the other four corners have not been fitted this round. The model has run only inside the logic bench at tt. It has not been compared with the whole transistor deck. Mismatch is not part of the fit: the pump's mismatch spread is in the cp notes and is far larger than the nominal errors here.
+The fit and the model bench have run at all five corners this round, but the fit's cost before and after was compared at tt and ss_cold only, and no fit has been timed on an idle machine with the final script. The pump fault has run at tt only, while signoff runs it at every corner. The ring model's blended curve was checked against `pllmeas/loop.py` at 12 points of one band, apart from the loop runs of the bench. The model has not been compared with the whole transistor deck here (the lock bench does that). Mismatch is not part of the fit. The pump's mismatch spread is in the cp notes and is far larger than the nominal errors here.
