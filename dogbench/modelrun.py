@@ -22,10 +22,10 @@ def tool(name):
     return path
 
 
-def run(command, folder, log):
-    """Run a command in folder, keep its output in log.log, and fail on a non-zero exit. There is no time limit
-    here: the testbenches stop by counts of cycles, and the bench's limit is signoff's."""
-    result = subprocess.run([str(word) for word in command], cwd=folder, capture_output=True, text=True)
+def run(command, folder, log, cwd=None):
+    """Run a command (in folder, or in cwd where given), keep its output in folder/log.log, and fail on a non-zero
+    exit. There is no time limit here: the testbenches stop by counts of cycles, and the bench's limit is signoff's."""
+    result = subprocess.run([str(word) for word in command], cwd=cwd or folder, capture_output=True, text=True)
     (Path(folder) / f"{log}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{log} exited with {result.returncode}: {(result.stderr or result.stdout).strip()[-600:]}")
@@ -34,7 +34,7 @@ def run(command, folder, log):
 
 def fit(folder):
     """The model's parameters at the corner of the environment, written into folder by the fitting script."""
-    run([sys.executable, FIT, "--out", folder], ROOT, "fit")
+    run([sys.executable, FIT, "--out", folder], folder, "fit", cwd=ROOT)
     for name in ("model.json", "model_params.svh"):
         if not (Path(folder) / name).is_file():
             raise BenchError(f"the fit wrote no {name}")
