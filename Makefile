@@ -71,6 +71,7 @@ test: netlists rtl unit signoff
 
 # transistor lock at the typical corner, printing its figures
 lock: netlists
+	@echo "lock bench at tt: model fit and calibration, then the transistor loop with the logic (about 30 minutes, one core)"
 	signoff sim signoff/dogpll.toml lock --corner tt
 
 # one block bench at one corner: make block BENCH=cp_tb CORNER=ss_hot
@@ -87,10 +88,11 @@ charge: netlists
 fit: netlists
 	$(PYTHON) -m dogbench.block model/fit.py --command --corner $(CORNER) --netlists $(NETDIR)
 
-# tuning curves and lock transient at the typical corner, drawn from the benches of the last signoff run
+# tuning curves, lock transient and phase-step response at tt, drawn from the benches of the last signoff run
 RUN ?= build/signoff/dogpll
 plots:
-	$(PYTHON) tools/plots.py --corner tt --vdd 0.7 --tuning $(RUN)/spec/vco/tt/tuning.csv --lock $(RUN)/spec/lock/tt/loop.txt
+	$(PYTHON) tools/plots.py --corner tt --vdd 0.7 --tuning $(RUN)/spec/vco/tt/tuning.csv --lock $(RUN)/spec/lock/tt/loop.txt \
+		--step $(RUN)/spec/lock/tt/step_response.csv
 
 tuning-plot:
 	$(PYTHON) tools/plots.py --corner tt --vdd 0.7 --tuning $(RUN)/spec/vco/tt/tuning.csv

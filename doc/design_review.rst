@@ -27,14 +27,15 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
      - Loop phase margin at ss with fc at 14 MHz and a 150 MHz regulator: 54.4 degrees with sampling.
      - blocks a row
      - C1/C2 = 20 and a regulator closed-loop bandwidth of at least 250 MHz at the least load.
-     - ``dogpll:spec:phase_margin`` (pending, model not built).
+     - The model bench at every corner (``phase_margin``): the sampled loop gain after trim over every
+       ratio and accepted band, with the regulator pole at the least load, PM_FIGURES.
    * - 3
      - Lock detection needs 1.03 to 1.3 us with the default four windows, longer than the transistor run.
      - blocks a row
      - A one-window LOCKCFG setting for the lock bench; the run ends at the later of settling plus 50
        cycles and lock plus 20.
-     - ``pll_ctrl`` has LOCKCFG (1 to 15 windows, 0 counts as one); ``dogpll:spec:lock_detected``
-       (pending, the logic is not co-simulated in the transistor run yet).
+     - ``pll_ctrl`` has LOCKCFG (1 to 15 windows, 0 counts as one); the lock bench writes one window and
+       prints ``detected`` at every corner (``lock_detected``).
    * - 4
      - Static phase offset at ss_hot (up to 10.5 ps) inside a 10 ps settle band measured from zero, so a
        good loop may never read as settled.
@@ -52,8 +53,8 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
        80. The logic bench (``ctrl``, model fitted at tt) flags a reference above the fastest band and
        one below the slowest, keeps the loop open 2000 cycles later, and calibrates ratios 12, 16 and 20
        (``logic_cal_fail``, ``logic_ratios``); the directed Icarus test in ``tests/test_pll_ctrl.py``
-       checks the counts themselves. ``dogpll:spec:model_no_lock`` stays pending for the model bench at
-       every corner.
+       checks the counts themselves. The model bench flags a reference 10% beyond each end of the
+       fitted bands at every corner (``model_no_lock``).
    * - 6
      - AC and .noise with the ring at its DC point see 3 to 8 times less load current, so both band
        loads look alike and the noise reads 1.7 to 2.8 times high.
@@ -67,8 +68,8 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
        ratio can't remove.
      - blocks a row
      - The pump unit current is vmid/Rp with Rp of R1's kind, so Icp x R1 follows vmid.
-     - bias cell (iunit = vmid/Rp); ``dogpll:spec:bandwidth_low`` and ``bandwidth_high`` (pending,
-       model not built).
+     - bias cell (iunit = vmid/Rp); the model bench at every corner (``bandwidth_low``,
+       ``bandwidth_high``), BW_FIGURES.
    * - 8
      - Loop filter R1 of 2.5 kohm costs 1.9 ps at ss_hot, leaving 0.5 ps under the stretch target.
      - costs margin
@@ -87,17 +88,17 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
      - blocks a row
      - The model bench must run the real search of ``pll_ctrl`` for all three ratios with the fitted
        bands at every corner, and fail unless each ratio calibrates and locks inside the window.
-     - The logic bench at tt calibrates and locks all three ratios inside the window;
-       ``every_ratio_calibrates`` stays pending for the model bench at every corner.
+     - The model bench runs the real search and calibration for ratios 12, 16 and 20 with the bands
+       fitted at every corner, and the project row ``every_ratio_calibrates`` needs all three.
    * - 11
      - Lock stays asserted while the output is up to 1.5 % off frequency, because each 64-cycle window is
        judged alone and one count of error is allowed.
      - blocks a row
      - The fb-minus-reference count must run across windows: lock only if it stays within 1 over all
        LOCKCFG windows, loss of lock when it moves by 2 or more from its value at lock.
-     - ``pll_ctrl``'s lock detector (``rtl/lock_detect.sv``). The logic bench around the model at tt holds
-       lock for 10,000 cycles with every fb edge into the logic on a reference edge, loses it within 206
-       cycles with the loop open and the ring 1% fast or slow, and locks again (``logic_bench``).
+     - ``pll_ctrl``'s lock detector (``rtl/lock_detect.sv``), changed again by K5 below: lock only while D
+       stays unchanged, loss on any change. The logic bench at tt bounds the loss at 1% and 0.3% off
+       (``logic_bench``).
    * - 12
      - An overshoot of vctrl above vc_hi during acquisition can outrun the divider, so fb looks slow and
        the loop latches at the supply; TRACK has no timeout.
@@ -144,8 +145,8 @@ its findings and what covers each one now.
      - A trim set by band and ratio alone cannot hold the bandwidth over temperature.
      - blocks a row
      - Calibration measures the oscillator's gain at three precharge taps (the plan's GAIN state).
-     - ``dogpll:spec:bandwidth_low``, ``bandwidth_high`` and ``every_ratio_calibrates`` (pending, logic and
-       model not built).
+     - The model bench at every corner (``bandwidth_low``, ``bandwidth_high``,
+       ``every_ratio_calibrates``); the calibration itself is to change again (K1 below).
    * - R5
      - The regulator's phase margin at the least load was read above the ring's own frequency.
      - blocks a row
@@ -295,9 +296,9 @@ cases before the logic was written. These are its findings and what covers each 
      - blocks a row
      - Three taps (vlow, vmid, vhigh); the count difference comes from the pair that brackets the target
        count.
-     - ``rtl/trim_calc.sv``; the logic bench at tt (ratio 16 locks on band 2 at 427 mV, below vmid, so
-       the vlow-vmid pair sets its trim of 22); ``dogpll:spec:bandwidth_low`` and ``bandwidth_high``
-       stay pending for the model bench.
+     - ``rtl/trim_calc.sv``; the logic bench at tt checks each ratio's trim against the bracketing pair
+       computed from the fitted curve (K4); the model bench at every corner (``bandwidth_low``,
+       ``bandwidth_high``).
    * - C2
      - With 256-cycle counts, truncation and a 5-bit code, quantisation alone moves the bandwidth to 7.9
        or 14.2 MHz.
@@ -306,7 +307,7 @@ cases before the logic was written. These are its findings and what covers each 
        of code x iunit.
      - ``pll_ctrl`` (GAIN state, ``trim_calc``), checked by the directed Icarus test (trim 29 from counts
        1223, 886 and 1055); ``cp_match`` row ``cp_nominal_current`` (pending at ff_hot, 5.4%); the
-       bandwidth rows stay pending for the model bench.
+       model bench's bandwidth rows at every corner.
    * - C3
      - Two buffers for two levels: 5 mV of offset difference per sigma is 12.5% of a 40 mV step and
        gives a false cal_fail at 3 sigma.
@@ -329,5 +330,5 @@ cases before the logic was written. These are its findings and what covers each 
      - blocks a row
      - A free-running Gray-coded fb counter sampled in the reference domain, a 10-bit signed difference
        cleared on entering TRACK and recaptured at every lock.
-     - ``rtl/gray_counter.sv``, ``gray_sync.sv`` and ``lock_detect.sv``; the logic bench at tt (hold for
-       10,000 cycles, loss at 1% off either way, relock).
+     - ``rtl/gray_counter.sv``, ``gray_sync.sv`` and ``lock_detect.sv``; the logic bench at tt (hold at
+       fixed offsets, loss at 1% and 0.3% off either way, slips, relock).

@@ -460,10 +460,3 @@ def test_logic_pins_start_at_the_logic_reset():
     assert (levels["bias_en"], levels["ldo_en"], levels["pre"], levels["tap0"], levels["tap1"]) == (1, 1, 0, 0, 0)
 
 
-def test_reference_source_after_the_setup_clock():
-    bench = lock_bench()
-    supply = type("Corner", (), {"vdd": 0.7})()
-    assert bench.reference_source(supply, None) == "0"
-    assert bench.reference_source(supply, 21.645e-9) == "PULSE(0 0.7 2.164500e-08 2.500e-11 2.500e-11 1.975000e-09 4.000000e-09)"
-    with pytest.raises(BenchError):
-        bench.reference_source(supply, 20.5e-9)

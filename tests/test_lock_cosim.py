@@ -3,9 +3,11 @@ import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from dogbench import BenchError, ngspice
+from pllmeas import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -133,45 +135,80 @@ def test_record_without_a_node_fails():
         cosim.judge(record, 20e-9, 430e-9, BAND, TRIM, SELECT)
 
 
+def lead_in_record(changes=None):
+    """The pins as the logic drives them over a 150 ns lead-in: trim at 2.51 ns, band at 3.01 ns."""
+    record = {"d_div_rst": [(0.0, 1)], "d_sel0": [(0.0, 1)], "d_sel1": [(0.0, 0)]}
+    for bit in range(3):
+        record[f"d_band{bit}"] = [(0.0, 0)] + ([(3.01e-9, 1)] if BAND >> bit & 1 else [])
+    for bit in range(6):
+        record[f"d_trim{bit}"] = [(0.0, 0)] + ([(2.51e-9, 1)] if TRIM >> bit & 1 else [])
+    for name, change in (changes or {}).items():
+        record[f"d_{name}"] = sorted(record[f"d_{name}"] + [change])
+    return record
+
+
+def test_lead_in_of_a_known_record():
+    assert cosim.judge_lead_in(lead_in_record(), 3.1e-9, 150e-9, BAND, TRIM, SELECT) == []
+
+
+@pytest.mark.parametrize("name, change", [("trim1", (100e-9, 0)), ("div_rst", (120e-9, 0)), ("band0", (149e-9, 0)),
+                                          ("sel1", (5e-9, None))])
+def test_wrong_pin_in_the_lead_in_fails(name, change):
+    failures = cosim.judge_lead_in(lead_in_record({name: change}), 3.1e-9, 150e-9, BAND, TRIM, SELECT)
+    assert len(failures) == 1 and failures[0].startswith(name)
+
+
+def test_late_writes_fail_the_lead_in():
+    failures = cosim.judge_lead_in(lead_in_record(), 3.0e-9, 150e-9, BAND, TRIM, SELECT)
+    assert sorted(failure.split()[0] for failure in failures) == ["band0", "band2"]
+
+
 # setup writes and sources
 
 def test_schedule_of_the_bench():
-    edges, timed = cosim.schedule(20e-9, 3, 30, (1, 0))
-    assert edges == pytest.approx([2e-9 * index for index in range(1, 11)])
+    edges, timed = cosim.schedule(150e-9, 3, 26, (1, 0))
+    assert edges == pytest.approx([0.5e-9 * index for index in range(1, 7)] + [149.5e-9, 150e-9])
     assert [(round(time * 1e9, 6), name, value) for time, name, value in timed] == [
-        (6, "BAND", 3), (8, "CTRL", 0x33), (10, "TRIM", 30), (12, "LOCKCFG", 1), (18, "CTRL", 0xB3)]
+        (1.5, "TRIM", 26), (2, "CTRL", 0x32), (2.5, "BAND", 3), (3, "LOCKCFG", 1), (149.5, "CTRL", 0xB3)]
+    assert cosim.written(150e-9, 3, 26, (1, 0)) == pytest.approx(3.1e-9)
 
 
 def test_ratio_goes_into_both_ctrl_writes():
-    assert [value for name, value in cosim.writes(0, 1, (0, 1)) if name == "CTRL"] == [0x35, 0xB5]
-    assert [value for name, value in cosim.writes(0, 1, (0, 0)) if name == "CTRL"] == [0x31, 0xB1]
+    early, close = cosim.writes(0, 1, (0, 1))
+    assert [value for name, value in early if name == "CTRL"] == [0x34] and close == ("CTRL", 0xB5)
+    early, close = cosim.writes(0, 1, (0, 0))
+    assert [value for name, value in early if name == "CTRL"] == [0x30] and close == ("CTRL", 0xB1)
     with pytest.raises(BenchError):
         cosim.writes(0, 1, (1, 1))
 
 
-@pytest.mark.parametrize("release", [21e-9, 12e-9, 0.0])
-def test_release_without_room_or_off_the_setup_clock_fails(release):
+def test_shortest_lead_in():
+    assert cosim.schedule(4e-9, 3, 26, (1, 0))[0][-2:] == pytest.approx([3.5e-9, 4e-9])
+
+
+@pytest.mark.parametrize("release", [3.9e-9, 2e-9, 0.0])
+def test_release_without_room_for_the_writes_fails(release):
     with pytest.raises(BenchError):
-        cosim.schedule(release, 3, 30, (1, 0))
+        cosim.schedule(release, 3, 26, (1, 0))
 
 
 def test_bus_levels_of_the_writes():
-    _, timed = cosim.schedule(20e-9, 3, 30, (1, 0))
+    _, timed = cosim.schedule(150e-9, 3, 26, (1, 0))
     steps = {name: [(round(time * 1e9, 6), level) for time, level in changes]
              for name, changes in cosim.bus_changes(timed).items()}
-    assert steps["rst_n"] == [(0, 0), (1, 1)]
-    assert steps["reg_we"] == [(0, 0), (5, 1), (13, 0), (17, 1), (19, 0)]
-    # BAND (0x2) from 5 to 7 ns, TRIM (0x3) from 9 to 11 ns
-    assert steps["reg_addr1"] == [(0, 0), (5, 1), (7, 0), (9, 1), (11, 0)]
-    assert steps["reg_addr0"] == [(0, 0), (9, 1), (11, 0)]
-    # bit 1 is set in 3, 0x33 and 30 but not in 1, and bit 7 only in the close
-    assert steps["reg_wdata1"] == [(0, 0), (5, 1), (11, 0), (17, 1), (19, 0)]
-    assert steps["reg_wdata7"] == [(0, 0), (17, 1), (19, 0)]
+    assert steps["rst_n"] == [(0, 0), (0.25, 1)]
+    assert steps["reg_we"] == [(0, 0), (1.25, 1), (3.25, 0), (149.25, 1), (149.75, 0)]
+    # TRIM (0x3) from 1.25 to 1.75 ns, BAND (0x2) from 2.25 to 2.75 ns
+    assert steps["reg_addr1"] == [(0, 0), (1.25, 1), (1.75, 0), (2.25, 1), (2.75, 0)]
+    assert steps["reg_addr0"] == [(0, 0), (1.25, 1), (1.75, 0)]
+    # enable is set in BAND 3, LOCKCFG 1 and the close, never in the first CTRL write
+    assert steps["reg_wdata0"] == [(0, 0), (2.25, 1), (3.25, 0), (149.25, 1), (149.75, 0)]
+    assert steps["reg_wdata7"] == [(0, 0), (149.25, 1), (149.75, 0)]
 
 
 def test_pwl_of_known_steps():
     assert cosim.pwl([(0.0, 0), (1e-9, 1), (3e-9, 0)], 0.7, edge=25e-12) == (
-        "PWL(0.000000e+00 0 1.000000e-09 0 1.025000e-09 0.7 3.000000e-09 0.7 3.025000e-09 0)")
+        "PWL(0.000000000e+00 0 1.000000000e-09 0 1.025000000e-09 0.7 3.000000000e-09 0.7 3.025000000e-09 0)")
 
 
 @pytest.mark.parametrize("changes", [[], [(1e-9, 1)], [(0.0, 0), (1e-9, 1), (1.01e-9, 0)]])
@@ -241,7 +278,7 @@ def test_logic_closes_and_locks_through_d_cosim(tmp_path):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
     library = cosim.build(tmp_path)
-    vdd, release, band, trim, select = 0.7, 20e-9, 3, 30, (1, 0)
+    vdd, release, band, trim, select = 0.7, 20e-9, 3, 26, (1, 0)
     delay = 22e-9
     stop = delay + 90 * PERIOD
     edge = f"2.5e-11 2.5e-11 {PERIOD / 2 - 25e-12:.6e} {PERIOD:.6e}"
@@ -255,14 +292,112 @@ def test_logic_closes_and_locks_through_d_cosim(tmp_path):
             f"{ngspice.control_tail()}.endc\n.end\n")
     cosim.check_log(ngspice.run(deck, tmp_path, "digital"))
     record = cosim.read_vcd(tmp_path / "logic.vcd")
+    assert cosim.judge_lead_in(record, cosim.written(release, band, trim, select), release, band, trim, select) == []
     figures, failures = cosim.judge(record, release, stop, band, trim, select)
     assert failures == []
-    # reset at time zero, band from the write at 6 ns and the BAND-then-CTRL order, TRACK on the release edge
+    # reset at time zero, trim on the fifth setup edge, band on the sixth, TRACK on the release edge
     near = {"abs": 5e-12}
     assert record["d_div_rst"][:3] == [(0.0, 0), (pytest.approx(cosim.LOGIC_DELAY, **near), 1),
                                        (pytest.approx(20.0235e-9, **near), 0)]
-    assert record["d_band1"][1] == (pytest.approx(10.0235e-9, **near), 1)
-    assert record["d_trim1"][1] == (pytest.approx(20.0235e-9, **near), 1)
+    assert record["d_trim1"][1] == (pytest.approx(2.5235e-9, **near), 1)
+    assert record["d_band1"][1] == (pytest.approx(3.0235e-9, **near), 1)
     # one window of 64 cycles after the count pipeline has filled
     assert figures["detected"] == 1 and figures["lock_drops"] == 0
     assert 64 <= figures["lock_cycles"] <= 72
+
+
+# lock bench figures
+
+def load_bench(name, path):
+    spec = importlib.util.spec_from_file_location(name, ROOT / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench("lock_bench", "benches/lock/lock.py")
+step = load_bench("lock_model_step", "benches/lock/model_step.py")
+
+
+def pump_wave(gp_slope, gn_slope):
+    time = np.linspace(0, 150e-9, 15001)
+    return time, {"v(xpll.xcp.gp)": 0.43 + gp_slope * time, "v(xpll.xcp.gn)": 0.25 + gn_slope * time}
+
+
+@pytest.mark.parametrize("gp_slope, gn_slope", [(2e4, -5e3), (-5e3, 2e4), (-2e4, 0.0)])
+def test_pump_drift_is_the_larger_change_of_either_node(gp_slope, gn_slope):
+    # 20 mV/us over the 10 ns between the two 1 ns averages is 0.2 mV
+    time, wave = pump_wave(gp_slope, gn_slope)
+    assert bench.pump_drift(time, wave, 150e-9) == pytest.approx(0.2e-3, rel=1e-3)
+
+
+def test_pump_drift_outside_the_record_fails():
+    time, wave = pump_wave(1.0, 1.0)
+    with pytest.raises(MeasurementError):
+        bench.pump_drift(time, wave, 160e-9)
+    del wave["v(xpll.xcp.gn)"]
+    with pytest.raises(KeyError):
+        bench.pump_drift(time, wave, 150e-9)
+
+
+@pytest.mark.parametrize("error, fails", [(400e-12, False), (161e-12, False), (639e-12, False), (159e-12, True),
+                                          (641e-12, True), (-400e-12, True), (float("nan"), True)])
+def test_step_range(error, fails):
+    if fails:
+        with pytest.raises(BenchError):
+            bench.check_step(error, 4e-9)
+    else:
+        bench.check_step(error, 4e-9)
+
+
+def test_response_table(tmp_path):
+    bench.write_response(tmp_path / "step.csv", np.array([400e-12, 380e-12, 350e-12]), np.array([398e-12, 370e-12]))
+    assert (tmp_path / "step.csv").read_text().splitlines() == [
+        "cycle,transistor_ps,model_ps", "0,400.000,398.000", "1,380.000,370.000"]
+
+
+def test_model_arguments():
+    assert step.arguments(16, 3, 26, 0.462, 92, 150e-9) == [
+        "+ratio=1", "+band=3", "+trim=26", "+vctrl=0.462000", "+cycles=92", "+release_ps=150000.000"]
+    assert step.arguments(20, 3, 26, 0.462, 92, 150e-9, 149.6e-9)[-1] == "+ref_delay_ps=149600.000"
+    with pytest.raises(BenchError):
+        step.arguments(15, 3, 26, 0.462, 92, 150e-9)
+
+
+def test_model_first_feedback_edge():
+    text = "edge fb 150120.094\ntrack_ps 150250.000\nedge fb 154409.682\n"
+    assert step.first_feedback(text) == pytest.approx(150.120094e-9)
+    for garbled in ("track_ps 150250.000\n", "edge fb 15x120\n", "edge fb\n"):
+        with pytest.raises(MeasurementError):
+            step.first_feedback(garbled)
+
+
+def test_model_response_needs_the_fit(tmp_path):
+    with pytest.raises(BenchError):
+        step.response(tmp_path, 16, 3, 26, 0.462, 150e-9, 400e-12, 92)
+
+
+def test_reference_source_after_the_setup_clock():
+    supply = type("Corner", (), {"vdd": 0.7})()
+    text = bench.reference_source(supply, 151.645e-9, 150e-9, 160e-9)
+    assert text.startswith("PWL(0.000000000e+00 0 1.000000000e-10 0 1.250000000e-10 0.7 1.750000000e-10 0.7 "
+                           "2.000000000e-10 0 1.516450000e-07 0 1.516700000e-07 0.7 1.536450000e-07 0.7 ")
+    # edges at 151.645, 155.645 and 159.645 ns, each high for half a period
+    assert text.endswith("1.596450000e-07 0 1.596700000e-07 0.7 1.616450000e-07 0.7 1.616700000e-07 0)")
+    # the release pulse ends 0.275 ns after the release edge
+    with pytest.raises(BenchError):
+        bench.reference_source(supply, 150.27e-9, 150e-9, 160e-9)
+
+
+# step-response table for the plot
+
+def test_plot_reads_the_response_table(tmp_path):
+    plots = load_bench("plots", "tools/plots.py")
+    bench.write_response(tmp_path / "step.csv", np.array([400e-12, 380e-12]), np.array([398e-12, 90e-12]))
+    assert plots.read_response(tmp_path / "step.csv") == [(0, 400.0, 398.0), (1, 380.0, 90.0)]
+    for garbled in ("cycle,transistor_ps,model_ps\n0,400.0,398.0\n",
+                    "cycle,transistor_ps,model_ps\n0,400.0,398.0\n1,38x,90.0\n",
+                    "cycle,transistor_ps\n0,400.0\n1,380.0\n"):
+        (tmp_path / "garbled.csv").write_text(garbled)
+        with pytest.raises(MeasurementError):
+            plots.read_response(tmp_path / "garbled.csv")

@@ -40,14 +40,14 @@ def tuning(table, corner, output):
     figure.savefig(output)
 
 
-def lock(record, corner, vdd, output, release=20e-9):
+def lock(record, corner, vdd, output, start_up=1e-9):
     wave = waves.read_wrdata(record)
     time = wave["time"]
 
-    # edges of the start-up glitch, before the divider release, are not the loop's
+    # edges of the start-up glitch are not the loop's; the dividers are held and ref is low from then to the step
     reference = edges.crossings(time, wave["v(ref)"], vdd / 2)
     feedback = edges.crossings(time, wave["v(fb)"], vdd / 2)
-    sampled, error = phase.phase_error(reference[reference > release], feedback[feedback > release])
+    sampled, error = phase.phase_error(reference[reference > start_up], feedback[feedback > start_up])
     start = sampled[0]
     shown = time >= start - 2e-9
     time = time[shown]
@@ -67,12 +67,42 @@ def lock(record, corner, vdd, output, release=20e-9):
     figure.savefig(output)
 
 
+def read_response(table):
+    """Cycle, transistor and model phase error (ps) from the lock bench's step_response.csv."""
+    with open(table) as stream:
+        rows = list(csv.DictReader(stream))
+    if len(rows) < 2:
+        raise MeasurementError(f"{table} holds {len(rows)} cycles, need 2")
+    try:
+        return [(int(row["cycle"]), float(row["transistor_ps"]), float(row["model_ps"])) for row in rows]
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"{table}: garbled row ({error})") from None
+
+
+def step_response(table, corner, output):
+    rows = read_response(table)
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axis.plot([row[0] for row in rows], [row[1] for row in rows], marker=".", markersize=3, linewidth=0.8,
+              label="transistors, logic co-simulated")
+    axis.plot([row[0] for row in rows], [row[2] for row in rows], linewidth=0.8, label="model, same fit")
+    axis.axhline(0, color="0.6", linewidth=0.6)
+    axis.set_xlabel("reference cycle after the step")
+    axis.set_ylabel("fb - ref (ps)")
+    axis.set_title(f"Phase-step response, {corner}, schematic against model (lock bench)", fontsize=8)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.text(0.01, 0.01, STAMP, fontsize=5, color="0.5")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--tuning", type=Path, required=True, help="tuning.csv of the vco bench")
     parser.add_argument("--lock", type=Path, help="loop.txt of the lock bench")
+    parser.add_argument("--step", type=Path, help="step_response.csv of the lock bench")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/plots")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
@@ -80,6 +110,8 @@ def main():
         tuning(args.tuning, args.corner, args.out / f"tuning_{args.corner}.png")
         if args.lock:
             lock(args.lock, args.corner, args.vdd, args.out / f"lock_{args.corner}.png")
+        if args.step:
+            step_response(args.step, args.corner, args.out / f"step_{args.corner}.png")
     except (OSError, KeyError, ValueError, MeasurementError) as failure:
         sys.exit(f"plots: {failure}")
 

@@ -35,14 +35,16 @@ OUTPUT_SETTLE = 0.1e-9
 TRTOL = 7
 
 # register writes
-SETUP_PERIOD = 2e-9
-# short setup pulses leave room before the reference's first edge, which follows the release by 1.5 to 2 ns
-SETUP_HIGH = 0.5e-9
-RESET_LOW = 1e-9
+SETUP_PERIOD = 0.5e-9
+SETUP_HIGH = 0.25e-9
+RESET_LOW = 0.25e-9
 ADDRESS = {"CTRL": 0x0, "BAND": 0x2, "TRIM": 0x3, "LOCKCFG": 0x4}
-CTRL_MANUAL = 0x33
+CTRL_MANUAL = 0x30
+CTRL_ENABLE = 0x01
 CTRL_CLOSE = 0x80
 LOCK_WINDOWS = 1
+# two edges for the reset synchroniser, then one for each write
+SYNC_EDGES = 2
 
 COMPLAINTS = re.compile(r"d_cosim failed|cannot open shared library|no entry function"
                         r"|mismatched XSPICE/co-simulator|impossible delay|event is in the past|output in the past"
@@ -78,34 +80,42 @@ def build(folder):
 
 
 def writes(band, trim, select):
-    """The register writes in order: manual band first, so the band is right long before the close."""
+    """The register writes ahead of the lead-in, and the close.
+
+    CTRL comes second with enable 0, so the sequencer, which leaves reset enabled, is back in IDLE on the
+    next edge with the dividers held and the manual trim already on the pins. The band follows one edge later.
+    """
     ratio = select[0] | select[1] << 1
     if ratio == 3:
         raise BenchError("select 1, 1 is no ratio")
-    manual = (CTRL_MANUAL & ~0x06) | (ratio << 1)
-    return [("BAND", band), ("CTRL", manual), ("TRIM", trim), ("LOCKCFG", LOCK_WINDOWS), ("CTRL", manual | CTRL_CLOSE)]
+    manual = CTRL_MANUAL | ratio << 1
+    early = [("TRIM", trim), ("CTRL", manual), ("BAND", band), ("LOCKCFG", LOCK_WINDOWS)]
+    return early, ("CTRL", manual | CTRL_ENABLE | CTRL_CLOSE)
 
 
 def schedule(release, band, trim, select):
-    """Setup clock edges, the rst_n release and the edge of every write, as (time, register, value).
+    """Setup clock edges and the edge of every write, as (time, register, value).
 
-    The setup clock has an edge every SETUP_PERIOD up to the divider release. rst_n rises before
-    the first edge, the two-flop synchroniser takes the first two edges, and the first writes follow
-    at once. The close write goes on the edge before the release, because close is a registered
-    pulse: the sequencer enters TRACK, with div_rst low and the trim applied, on the release edge.
+    A burst of edges right after rst_n rises takes the synchroniser and the early writes. The clock then
+    stops for the lead-in and gives two more edges: the close write and, one period later, the release,
+    on which the sequencer enters TRACK with div_rst low, because close is a registered pulse.
     """
-    count = round(release / SETUP_PERIOD)
-    if count < 1 or abs(count * SETUP_PERIOD - release) > 1e-15:
-        raise BenchError(f"the divider release {release * 1e9:g} ns is not a whole number of setup periods")
-    edges = [SETUP_PERIOD * index for index in range(1, count + 1)]
-    if not RESET_LOW < edges[0]:
+    early, close = writes(band, trim, select)
+    burst = [SETUP_PERIOD * index for index in range(1, SYNC_EDGES + len(early) + 1)]
+    if not RESET_LOW + SOURCE_EDGE < burst[0]:
         raise BenchError("rst_n must rise before the first setup edge")
-    planned = writes(band, trim, select)
-    if len(edges) < 2 + len(planned) + 1:
-        raise BenchError(f"{len(edges)} setup edges leave no room for the reset and {len(planned)} writes")
-    timed = [(edges[2 + index], name, value) for index, (name, value) in enumerate(planned[:-1])]
-    timed.append((edges[-2], *planned[-1]))
-    return edges, timed
+    closing = release - SETUP_PERIOD
+    if not closing >= burst[-1] + SETUP_PERIOD:
+        raise BenchError(f"a release at {release * 1e9:g} ns leaves no room for the early writes and the close")
+    timed = [(burst[SYNC_EDGES + index], name, value) for index, (name, value) in enumerate(early)]
+    timed.append((closing, *close))
+    return burst + [closing, release], timed
+
+
+def written(release, band, trim, select):
+    """When the early writes are on the logic's outputs: one output delay after the last early write's edge."""
+    _, timed = schedule(release, band, trim, select)
+    return timed[-2][0] + OUTPUT_SETTLE
 
 
 def pwl(changes, vdd, edge=SOURCE_EDGE):
@@ -120,7 +130,7 @@ def pwl(changes, vdd, edge=SOURCE_EDGE):
         if level != points[-1][1]:
             points += [(time, points[-1][1]), (time + edge, level)]
         last = time
-    return "PWL(" + " ".join(f"{time:.6e} {level * vdd:g}" for time, level in points) + ")"
+    return "PWL(" + " ".join(f"{time:.9e} {level * vdd:g}" for time, level in points) + ")"
 
 
 def bus_changes(timed):
@@ -292,6 +302,23 @@ def close_edge(record, release):
     return rising[0]
 
 
+def code_values(band, trim, select):
+    values = {f"band{bit}": band >> bit & 1 for bit in range(3)}
+    values |= {f"trim{bit}": trim >> bit & 1 for bit in range(6)}
+    return values | {"sel0": select[0], "sel1": select[1]}
+
+
+def judge_lead_in(record, start, release, band, trim, select):
+    """Failures of the logic's pins over the lead-in: the dividers held, band, trim and sel as written."""
+    expected = code_values(band, trim, select) | {"div_rst": 1}
+    failures = []
+    for name, value in expected.items():
+        seen = held_from(record, f"d_{name}", start, release)
+        if seen != {value}:
+            failures.append(f"{name} took {sorted(seen, key=str)} in the lead-in, expected {value}")
+    return failures
+
+
 def judge(record, release, end, band, trim, select):
     """Lock time and the outputs of the logic after the close, against what the writes asked for.
 
@@ -299,10 +326,7 @@ def judge(record, release, end, band, trim, select):
     and lock_cycles counts the logic's clock edges up to and including the one that raised it.
     """
     close = close_edge(record, release)
-    expected = dict(TRACK_VALUES) | {"div_rst": 0, "cal_fail": 0}
-    expected |= {f"band{bit}": band >> bit & 1 for bit in range(3)}
-    expected |= {f"trim{bit}": trim >> bit & 1 for bit in range(6)}
-    expected |= {"sel0": select[0], "sel1": select[1]}
+    expected = dict(TRACK_VALUES) | {"div_rst": 0, "cal_fail": 0} | code_values(band, trim, select)
     failures = []
     for name, value in expected.items():
         seen = held_from(record, f"d_{name}", close + OUTPUT_SETTLE, end)

@@ -1,38 +1,67 @@
 #!/usr/bin/env python3
-"""Whole transistor loop at one corner with pll_ctrl co-simulated: preset vctrl, a late feedback edge,
-settling and lock."""
+"""Whole transistor loop at one corner with pll_ctrl co-simulated, on the band and trim of the model's own
+calibration: preset vctrl, a lead-in with the pump at its code, a late reference edge, settling, lock and the
+model's response to the same step."""
 
 import argparse
+import csv
 import re
+import resource
+import shutil
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(ROOT / "benches/model"))
 
 import cosim  # noqa: E402
+import model as model_bench  # noqa: E402
+import model_step  # noqa: E402
 
-from dogbench import BenchError, corner as corners, deck, ngspice, oscillator  # noqa: E402
+from dogbench import BenchError, corner as corners, deck, modelrun, ngspice, oscillator  # noqa: E402
 from pllmeas import MeasurementError, edges, phase, power, waves  # noqa: E402
 
 REFERENCE = 250e6
 RATIO = 16
 SELECT = {12: (0, 0), 16: (1, 0), 20: (0, 1)}
-TRIM = 30
 TARGET = REFERENCE * RATIO
-STEP_ERROR = 0.1
+# vctrl for the target from two oscillator runs this far either side of the model's locked vctrl
+PRESET_SPAN = 10e-3
 # the preset must land this close to where the loop settles, or the phase step is also a frequency step
 PRESET_TOLERANCE = 2e-3
-# 100 reference cycles: the slowest corner settled at 156 ns (39 cycles), ahead of the 50 averaged
-# cycles at the end; 150 cycles cost 39 CPU-minutes at ff_cold in CI
-CYCLES = 100
+
+# Writes on a burst of setup edges, then the lead-in with the dividers held and the pump at its code. After
+# the uic start gp and gn moved less than PUMP_DRIFT in 10 ns from 90 ns on at tt and 100 ns at ss_hot.
+RELEASE = 150e-9
+# A drift of 0.3 mV in 10 ns leaves gp and gn about 0.9 mV from their final values (time constant about
+# 25 ns), which is under 2% of pump current.
+PUMP_WINDOW = 10e-9
+PUMP_AVERAGE = 1e-9
+PUMP_DRIFT = 0.3e-3
+PUMP_NODES = ("v(xpll.xcp.gp)", "v(xpll.xcp.gn)")
+
+# The reference's first edge is placed on the first fb edge expected after the release, less the step. The
+# divider starts on the first ring edge after div_rst falls, so that edge comes 1.87 to 2.12 ns after the
+# release at tt, depending on the ring's phase, which no run knows before it has simulated the lead-in, and
+# the divider's own delay moves it by corner (1.85 ns in one run at ff_cold). The step is therefore measured,
+# and it must fall within STEP_RANGE, which holds both spreads.
+FEEDBACK_LATENCY = 1.95e-9
+STEP_ERROR = 0.1
+STEP_RANGE = (0.04, 0.16)
+
+CLEAR_START = 0.1e-9
+CLEAR_HIGH = 0.075e-9
+
+CYCLES = 92
 AVERAGED = 50
+AFTER_LOCK = 20
 SETTLE_BAND = 10e-12
-RESET_RELEASE = 20e-9
 POWER_UP = 0.5e-9
-RECORDED = ["v(ref)", "v(fb)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.vreg)"]
+RECORDED = ["v(ref)", "v(fb)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.vreg)", *PUMP_NODES]
 LOGIC_RECORD = "logic.vcd"
+RESPONSE = "step_response.csv"
 EDGE = 25e-12
 STATIC = ("xbias", "xcp", "xlpf")
 STATIC_RAMP = 100e-9
@@ -42,7 +71,7 @@ STATIC_STEP = 0.2e-9
 BENCH_LEVELS = {"tap0": 0, "tap1": 0, "bias_en": 1, "ldo_en": 1, "pre": 0}
 
 
-def code_levels(band, select, trim=TRIM):
+def code_levels(band, select, trim):
     levels = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
     levels |= {f"trim{bit}": (trim >> bit) & 1 for bit in range(6)}
     return levels | {"sel0": select[0], "sel1": select[1]} | BENCH_LEVELS
@@ -54,21 +83,41 @@ def code_sources(corner, levels):
 
 def logic_start(select):
     """The code pins as the logic holds them before the close: its reset band 0 and trim 0."""
-    return code_levels(0, select, trim=0)
+    return code_levels(0, select, 0)
 
 
-def preset(corner, includes):
-    """Band nearest the target at the window centre, then vctrl for the target on that band."""
-    low, middle, high = deck.window(corner)
-    at_middle = {band: oscillator.measure(corner, includes, band, middle).frequency for band in range(8)}
-    band = min(at_middle, key=lambda code: abs(at_middle[code] - TARGET))
-    below = oscillator.measure(corner, includes, band, middle - 0.02).frequency
-    above = oscillator.measure(corner, includes, band, middle + 0.02).frequency
-    slope = (above - below) / 0.04
+def calibration(folder, fitted=None):
+    """Band, trim and locked vctrl of the model's own calibration at ratio 16, after the fit at the corner.
+
+    fitted, while designing only, is a folder of an earlier fit at the same corner, copied in place of fitting.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    if fitted is None:
+        modelrun.fit(folder)
+    else:
+        for name in ("model.json", "model_params.svh"):
+            shutil.copy(Path(fitted) / name, folder / name)
+    simulator = modelrun.build(folder, model_bench.TESTBENCH, "model_tb")
+    select = {ratio: code for code, ratio in model_bench.RATIOS.items()}[RATIO]
+    result = model_bench.calibrate(simulator, folder, select)
+    if result["cal_fail"] or not result["locked"]:
+        raise BenchError(f"the model's calibration at ratio {RATIO} did not lock (cal_fail {int(result['cal_fail'])})")
+    return result
+
+
+def preset(corner, includes, band, guess):
+    """vctrl for the target on the band, between two oscillator runs either side of the model's vctrl."""
+    low, _, high = deck.window(corner)
+    guess = min(max(guess, low + PRESET_SPAN), high - PRESET_SPAN)
+    below = oscillator.measure(corner, includes, band, guess - PRESET_SPAN).frequency
+    above = oscillator.measure(corner, includes, band, guess + PRESET_SPAN).frequency
+    slope = (above - below) / (2 * PRESET_SPAN)
     if slope <= 0:
         raise BenchError(f"band {band} does not speed up with vctrl ({below / 1e9:.3f} to {above / 1e9:.3f} GHz)")
-    vctrl = min(max(middle + (TARGET - at_middle[band]) / slope, low), high)
-    return band, vctrl, slope, at_middle
+    vctrl = guess - PRESET_SPAN + (TARGET - below) / slope
+    if not low <= vctrl <= high:
+        raise BenchError(f"vctrl for {TARGET / 1e9:g} GHz on band {band} is {vctrl * 1e3:.1f} mV, outside the window")
+    return vctrl, slope
 
 
 def top_cards():
@@ -80,7 +129,7 @@ def top_cards():
     return header[0].split()[2:], cards
 
 
-def static_deck(corner, includes, band, vctrl):
+def static_deck(corner, includes, band, trim, vctrl):
     ports, cards = top_cards()
     instances = [card for card in cards if card and card.split()[0].lower() in STATIC]
     if len(instances) != len(STATIC):
@@ -98,19 +147,18 @@ Vhold vctrl vss {vctrl:.6f}
 Nfloor ifloor ifloor vss vss nmos_lvt l=20n nfin=2
 .ends
 Vdd vdd 0 PWL(0 0 {STATIC_RAMP:.3e} {corner.vdd:g})
-{code_sources(corner, logic_start(SELECT[RATIO]))}
+{code_sources(corner, code_levels(band, SELECT[RATIO], trim))}
 Xpll {' '.join(outside)} vdd 0 static
 """ + ngspice.raw_transient(STATIC_STOP, STATIC_STEP, "static.raw")
 
 
-def static_state(corner, includes, band, vctrl):
-    """Node voltages of the bias, pump and filter settled with the pump idle, its trim 0 and vctrl held.
+def static_state(corner, includes, band, trim, vctrl):
+    """Node voltages of the bias, pump and filter settled with the pump idle at its code and vctrl held.
 
     The pump's replica loops and the bias cell need hundreds of nanoseconds to start, which the
-    loop run can't afford at its step, so the loop starts from where they settle alone. The trim is 0,
-    as the logic holds it until the close.
+    loop run can't afford at its step, so the loop starts from where they settle alone.
     """
-    ngspice.run(static_deck(corner, includes, band, vctrl), corner.folder, "static")
+    ngspice.run(static_deck(corner, includes, band, trim, vctrl), corner.folder, "static")
     voltages = waves.read_raw_last(corner.folder / "static.raw")
     return {node: value for node, value in voltages.items() if node.startswith("xpll.") and "#" not in node}
 
@@ -130,21 +178,29 @@ def initial_conditions(corner, includes, band, vctrl, static):
     return "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(preset.items()))
 
 
-def reference_source(corner, delay):
-    """The reference's source: held low for the alignment run, else edges every period from delay on."""
-    if delay is None:
-        return "0"
+def reference_source(corner, delay, release, stop):
+    """The reference's source: one clearing pulse at the start, then edges every period from delay to stop.
+
+    At the uic start the reset divider drives fb high for a moment, and the PFD latches dn. With no
+    reference edge until the step, the pump would sink its full current through the whole lead-in, so
+    a reference pulse while the logic is still in reset clears the PFD.
+    """
     period = 1 / REFERENCE
     # the logic's clock is the setup clock in series with this source, so the two must not overlap
-    if delay < cosim.setup_end(RESET_RELEASE):
+    if delay < cosim.setup_end(release):
         raise BenchError(f"the first reference edge at {delay * 1e9:.3f} ns comes before the logic's last setup "
                          "clock pulse has ended")
-    return f"PULSE(0 {corner.vdd:g} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})"
+    changes = [(0.0, 0), (CLEAR_START, 1), (CLEAR_START + CLEAR_HIGH, 0)]
+    edge = delay
+    while edge < stop:
+        changes += [(edge, 1), (edge + period / 2, 0)]
+        edge += period
+    return cosim.pwl(changes, corner.vdd, EDGE)
 
 
-def loop_deck(corner, includes, band, vctrl, static, reference_delay, stop, maximum_step, library):
-    reference = reference_source(corner, reference_delay)
-    logic = cosim.cards(corner.vdd, RESET_RELEASE, band, TRIM, SELECT[RATIO], reference, library)
+def loop_deck(corner, includes, band, trim, vctrl, static, release, reference_delay, stop, maximum_step, library):
+    reference = reference_source(corner, reference_delay, release, stop)
+    logic = cosim.cards(corner.vdd, release, band, trim, SELECT[RATIO], reference, library)
     control = cosim.control(ngspice.transient(maximum_step, stop, "loop.txt", RECORDED), LOGIC_RECORD,
                             ngspice.control_tail())
     # Gear: the trapezoidal rule stops with 'timestep too small' at the first PFD edges at the ff corners
@@ -188,27 +244,28 @@ def filter_state(includes, vctrl):
     return {f"xpll.xlpf.{node}": vctrl for node in inner}
 
 
-def first_feedback_edge(corner, includes, band, vctrl, static, maximum_step, library):
-    """The first feedback edge after the release, from a run with the reference held low.
+def pump_drift(time, wave, close):
+    """Largest change of gp or gn over the PUMP_WINDOW before the close, each end averaged over PUMP_AVERAGE."""
+    changes = []
+    for node in PUMP_NODES:
+        early = power.time_average(time, wave[node], close - PUMP_WINDOW - PUMP_AVERAGE, close - PUMP_WINDOW)
+        late = power.time_average(time, wave[node], close - PUMP_AVERAGE, close)
+        changes.append(abs(late - early))
+    return max(changes)
 
-    The logic's setup writes and close run here exactly as in the loop run, so its outputs are
-    checked already, before the long run.
-    """
-    stop = RESET_RELEASE + 3.1 / REFERENCE
-    _, record = run_loop(corner, "align", loop_deck(corner, includes, band, vctrl, static, None, stop, maximum_step,
-                                                    library))
-    _, failures = cosim.judge(record, RESET_RELEASE, stop, band, TRIM, SELECT[RATIO])
-    if failures:
-        raise BenchError("the logic in the alignment run: " + "; ".join(failures))
-    wave = waves.read_wrdata(corner.folder / "loop.txt")
-    rising = edges.crossings(wave["time"], wave["v(fb)"], corner.vdd / 2)
-    held = rising[(rising > POWER_UP) & (rising <= RESET_RELEASE)]
-    if len(held):
-        raise BenchError(f"fb rose at {held[0] * 1e9:.3f} ns, while the dividers were held in reset")
-    rising = rising[rising > RESET_RELEASE]
-    if len(rising) == 0:
-        raise BenchError("no feedback edge after the divider reset; the oscillator or divider did not start")
-    return rising[0]
+
+def check_step(error, period, accepted=STEP_RANGE):
+    if not accepted[0] * period <= error <= accepted[1] * period:
+        raise BenchError(f"the initial error {error * 1e12:.1f} ps is outside {accepted[0]:g} to {accepted[1]:g} Tref")
+
+
+def write_response(path, transistor, model):
+    count = min(len(transistor), len(model))
+    with open(path, "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["cycle", "transistor_ps", "model_ps"])
+        for cycle in range(count):
+            table.writerow([cycle, f"{transistor[cycle] * 1e12:.3f}", f"{model[cycle] * 1e12:.3f}"])
 
 
 def main():
@@ -216,51 +273,74 @@ def main():
     parser.add_argument("--behavioural", default="", help="cells replaced by bench-side stand-ins while designing")
     parser.add_argument("--steps", type=int, help="maximum time step as steps an output cycle")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after the step, while designing")
+    parser.add_argument("--lead-in", type=float, help="release time in ns, while designing")
+    parser.add_argument("--fit", type=Path, help="folder of an earlier fit at the same corner, used in place of "
+                        "fitting; a shortcut while designing, which signoff never takes")
     args = parser.parse_args()
     behavioural = args.behavioural.split()
     corner = corners.from_environment()
     includes = deck.cell_includes(corner, behavioural)
     # the step table is shared with the block benches that repeat an edge at the loop's step
     maximum_step = deck.loop_step(corner.name, args.steps)
-    library = cosim.build(corner.folder)
+    release = args.lead_in * 1e-9 if args.lead_in else RELEASE
+    period = 1 / REFERENCE
+    select = SELECT[RATIO]
 
-    band, vctrl, slope, at_middle = preset(corner, includes)
-    for code, frequency in sorted(at_middle.items()):
-        print(f"band{code}_mid_ghz = {frequency / 1e9:.4f}")
+    # band and trim of the model's calibration, then vctrl for the target on that band
+    chosen = calibration(corner.folder / "model", args.fit)
+    band, trim = chosen["band"], chosen["trim"]
     print(f"band = {band}")
+    print(f"trim = {trim}")
+    print(f"vctrl_model_mv = {chosen['vctrl'] * 1e3:.2f}")
+    vctrl, slope = preset(corner, includes, band, chosen["vctrl"])
     print(f"vctrl_preset_mv = {vctrl * 1e3:.2f}")
     print(f"kvco_ghz_per_v = {slope / 1e9:.3f}")
 
-    static = static_state(corner, includes, band, vctrl)
-    aligned = first_feedback_edge(corner, includes, band, vctrl, static, maximum_step, library)
-    period = 1 / REFERENCE
-    delay = aligned - STEP_ERROR * period - EDGE / 2
+    # loop run, from the pump settled at its code
+    library = cosim.build(corner.folder)
+    static = static_state(corner, includes, band, trim, vctrl)
+    delay = release + FEEDBACK_LATENCY - STEP_ERROR * period - EDGE / 2
     stop = delay + args.cycles * period
-    text, record = run_loop(corner, "loop", loop_deck(corner, includes, band, vctrl, static, delay, stop, maximum_step,
-                                                      library))
+    text, record = run_loop(corner, "loop", loop_deck(corner, includes, band, trim, vctrl, static, release, delay, stop,
+                                                      maximum_step, library))
     points, seconds = ngspice.effort(text)
+    failures = cosim.judge_lead_in(record, cosim.written(release, band, trim, select), release, band, trim, select)
 
     wave = waves.read_wrdata(corner.folder / "loop.txt")
     time = wave["time"]
+    drift = pump_drift(time, wave, release)
+    print(f"pump_drift_mv = {drift * 1e3:.3f}")
+    vctrl_close = power.time_average(time, wave["v(xpll.vctrl)"], release - PUMP_AVERAGE, release)
+    print(f"vctrl_close_mv = {vctrl_close * 1e3:.2f}")
+
     # the drivers and the reset divider glitch at the uic start, so edges before the release are dropped
     reference_edges = edges.crossings(time, wave["v(ref)"], corner.vdd / 2)
     feedback_edges = edges.crossings(time, wave["v(fb)"], corner.vdd / 2)
-    reference_edges = reference_edges[reference_edges > RESET_RELEASE]
-    feedback_edges = feedback_edges[feedback_edges > RESET_RELEASE]
+    held = feedback_edges[(feedback_edges > POWER_UP) & (feedback_edges <= release)]
+    if len(held):
+        failures.append(f"fb rose at {held[0] * 1e9:.3f} ns, while the dividers were held in reset")
+    reference_edges = reference_edges[reference_edges > release]
+    feedback_edges = feedback_edges[feedback_edges > release]
+    if len(feedback_edges) == 0:
+        raise BenchError("no feedback edge after the divider release; the oscillator or divider did not start")
+    print(f"fb_latency_ps = {(feedback_edges[0] - release) * 1e12:.1f}")
     sampled, error = phase.phase_error(reference_edges, feedback_edges)
+    if sampled[0] != reference_edges[0]:
+        raise BenchError("the first reference edge has no feedback edge within half a period")
     print(f"initial_error_ps = {error[0] * 1e12:.2f}")
     end = time[-1]
-    average = power.average_power(time, wave["i(vdd)"], corner.vdd, end - AVERAGED * period, end)
+    window = (end - AVERAGED * period, end)
+    average = power.average_power(time, wave["i(vdd)"], corner.vdd, *window)
     print(f"power_mw = {average * 1e3:.4f}")
     print(f"points = {points}")
     print(f"cpu_s = {seconds:.1f}")
     print(f"behavioural_cells = {len(behavioural)}")
-    figures, failures = cosim.judge(record, RESET_RELEASE, end, band, TRIM, SELECT[RATIO])
+    figures, after = cosim.judge(record, release, end, band, trim, select)
+    failures += after
     for name, value in figures.items():
         print(f"{name} = {value:.2f}" if name == "lock_ns" else f"{name} = {value}")
 
     # preset against the settled loop
-    window = (end - AVERAGED * period, end)
     vctrl_settled = power.time_average(time, wave["v(xpll.vctrl)"], *window)
     ratio = edges.frequency(time, wave["v(fb)"], corner.vdd / 2, *window) * RATIO / TARGET
     print(f"vctrl_settled_mv = {vctrl_settled * 1e3:.2f}")
@@ -270,9 +350,28 @@ def main():
     print(f"offset_ps = {offset * 1e12:.3f}")
     print(f"settle_ns = {(settled - delay) * 1e9:.2f}")
 
+    # the model from the same start and the same measured step
+    model_sampled, model_error = model_step.response(corner.folder / "model", RATIO, band, trim, vctrl, release,
+                                                     error[0], args.cycles)
+    share, worst = phase.response_difference(error, model_error, error[0])
+    print(f"model_err_pct = {share * 100:.2f}")
+    print(f"model_err_cycle = {worst}")
+    write_response(corner.folder / RESPONSE, error, model_error)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    print(f"bench_cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
+
     if failures:
-        raise BenchError("the logic after the close: " + "; ".join(failures))
+        raise BenchError("the logic: " + "; ".join(failures))
     check_preset(vctrl, vctrl_settled)
+    if not abs(vctrl_close - vctrl) <= PRESET_TOLERANCE:
+        raise BenchError(f"vctrl moved from its preset {vctrl * 1e3:.2f} mV to {vctrl_close * 1e3:.2f} mV over the "
+                         "lead-in: the PFD was not idle")
+    check_step(error[0], period)
+    if not drift <= PUMP_DRIFT:
+        raise BenchError(f"gp or gn moved {drift * 1e3:.3f} mV over the last {PUMP_WINDOW * 1e9:g} ns before the "
+                         f"close, over {PUMP_DRIFT * 1e3:g} mV: the pump had not settled")
+    if figures["detected"] and figures["lock_cycles"] + AFTER_LOCK > args.cycles:
+        raise BenchError(f"lock on cycle {figures['lock_cycles']} leaves fewer than {AFTER_LOCK} cycles in the run")
 
 
 def check_preset(preset, settled, tolerance=PRESET_TOLERANCE):

@@ -1,39 +1,51 @@
-"""The model's response to the lock bench's phase step, with the blocks fitted at the same corner."""
+"""The model's response to the lock bench's phase step, built against the fit the bench made at its corner."""
 
 from pathlib import Path
 
 from dogbench import BenchError, modelrun
-from pllmeas import phase
+from pllmeas import MeasurementError, phase
 
 ROOT = Path(__file__).resolve().parents[2]
 TESTBENCH = ROOT / "benches/lock/step_tb.sv"
 SELECT = {12: 0, 16: 1, 20: 2}
 
 
-def run(simulator, folder, name, ratio, band, trim, vctrl, cycles, delay=None):
-    arguments = [simulator, f"+ratio={SELECT[ratio]}", f"+band={band}", f"+trim={trim}", f"+vctrl={vctrl:.6f}",
-                 f"+cycles={cycles}"]
+def arguments(ratio, band, trim, vctrl, cycles, release, delay=None):
+    """Plusargs of one step_tb run; times in seconds."""
+    if ratio not in SELECT:
+        raise BenchError(f"no ratio {ratio}")
+    words = [f"+ratio={SELECT[ratio]}", f"+band={band}", f"+trim={trim}", f"+vctrl={vctrl:.6f}", f"+cycles={cycles}",
+             f"+release_ps={release * 1e12:.3f}"]
     if delay is not None:
-        arguments.append(f"+ref_delay_ps={delay * 1e12:.3f}")
-    return modelrun.run(arguments, folder, name)
+        words.append(f"+ref_delay_ps={delay * 1e12:.3f}")
+    return words
 
 
-def response(folder, ratio, band, trim, vctrl, step_error, reference, cycles):
-    """Phase error of every reference cycle of the model after a step of step_error reference periods.
+def first_feedback(text):
+    """The first feedback edge of an alignment run, in seconds."""
+    found = [line.split() for line in text.splitlines() if line.startswith("edge fb")]
+    if not found:
+        raise MeasurementError("the model's alignment run gave no feedback edge after the release")
+    try:
+        return float(found[0][2]) * 1e-12
+    except (IndexError, ValueError):
+        raise MeasurementError(f"unparsed edge line: {' '.join(found[0])!r}") from None
 
-    The blocks are fitted at the corner of the environment; as in the transistor bench, an alignment run finds
-    the first feedback edge after the dividers are released, and the reference then leads it by the step.
+
+def response(folder, ratio, band, trim, vctrl, release, step, cycles):
+    """Phase error of every reference cycle of the model after a step of step seconds.
+
+    folder must hold the fitted model_params.svh. An alignment run finds the model's own first feedback
+    edge after the release, and the step run places the first reference edge step ahead of it.
     """
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    modelrun.fit(folder)
+    if not (folder / "model_params.svh").is_file():
+        raise BenchError(f"no fitted model_params.svh in {folder}")
     simulator = modelrun.build(folder, TESTBENCH, "step_tb")
-    text = run(simulator, folder, "model_align", ratio, band, trim, vctrl, cycles)
-    first = [float(line.split()[2]) * 1e-12 for line in text.splitlines() if line.startswith("edge fb ")]
-    if not first:
-        raise BenchError("the model's alignment run gave no feedback edge after the release")
-    delay = first[0] - step_error / reference
-    text = run(simulator, folder, "model_step", ratio, band, trim, vctrl, cycles, delay)
+    text = modelrun.run([simulator] + arguments(ratio, band, trim, vctrl, cycles, release), folder, "model_align")
+    delay = first_feedback(text) - step
+    text = modelrun.run([simulator] + arguments(ratio, band, trim, vctrl, cycles, release, delay), folder,
+                        "model_step")
     if "assertions 0" not in text.splitlines():
         raise BenchError("a model assertion failed in the step run (see model_step.log)")
     return phase.phase_error(*phase.edge_lines(text))

@@ -1,16 +1,13 @@
-// The model's response to the lock bench's phase step. As in the transistor run, the bias cell and regulator
-// are on from the start with vctrl preset, the logic takes its reset and register writes on setup edges while
-// the dividers are held, and the close write releases them at RELEASE_PS. The PFD's reference starts at
-// +ref_delay_ps; without it the run stops after the first fb edge (the alignment run). Plusargs: +ratio=0|1|2,
-// +band=B, +trim=T, +vctrl=V, +ref_delay_ps=D, +cycles=C. Every rising edge is printed as
-//   edge ref|fb <time in ps>
+// The model's response to the lock bench's phase step, with the same start as the transistor run: vctrl
+// preset, the register writes on a burst of setup edges while the dividers are held, and the close write
+// one setup period before the release at +release_ps. Without +ref_delay_ps the run stops after the first
+// fb edge (the alignment run). Every rising edge after the release is printed as 'edge ref|fb <ps>'.
 `timescale 1ps / 1fs
 module step_tb;
     import model_params_pkg::*;
 
-    localparam real RELEASE_PS = 20000.0;
-    localparam real SETUP_PS = 2000.0;          // setup edges every 2 ns up to the release
-    localparam int  SETUP_EDGES = 8;
+    localparam real SETUP_PS = 500.0;
+    localparam real RESET_PS = 250.0;
     localparam logic [3:0] CTRL = 4'h0, BAND = 4'h2, TRIM = 4'h3, LOCKCFG = 4'h4;
 
     logic       logic_clk = 1'b0;
@@ -28,21 +25,26 @@ module step_tb;
 
     int  ratio_sel = 1, band_code = -1, trim_code = -1, cycles = 100;
     real ref_delay = -1.0;
+    real release_ps = -1.0;
     real period;
+    // With the slip inputs tied to constants, Verilator 5.046 never leaves time 0, so they are idle variables
+    real        fb_delay = 0.0;
+    logic       fb_extra = 1'b0, fb_drop = 1'b0;
 
     pll_model dut (
         .ref_clk(logic_clk), .ref_pfd(ref_pfd), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_we(reg_we), .reg_rdata(reg_rdata), .lock(lock), .cal_fail(cal_fail), .hold(1'b0), .offset(0.0),
-        .coincide(1'b0), .load(load), .load_v(preset), .bench_enables(1'b1), .vctrl(vctrl), .freq_hz(freq_hz),
+        .coincide(1'b0), .fb_delay(fb_delay), .fb_extra(fb_extra), .fb_drop(fb_drop), .load(load), .load_v(preset),
+        .bench_enables(1'b1), .vctrl(vctrl), .freq_hz(freq_hz),
         .fb(fb), .band(band), .trim(trim), .pre(pre)
     );
 
-    always @(posedge fb) if ($realtime > RELEASE_PS) $display("edge fb %.3f", $realtime);
+    always @(posedge fb) if (release_ps > 0.0 && $realtime > release_ps) $display("edge fb %.3f", $realtime);
     always @(posedge ref_pfd) $display("edge ref %.3f", $realtime);
 
-    // one setup edge of the logic's clock; the write data is set up on the falling half before it
-    task automatic setup_edge(int index, logic we, logic [3:0] addr, logic [7:0] data);
-        #(RELEASE_PS - (SETUP_EDGES - index) * SETUP_PS - $realtime - SETUP_PS / 2);
+    // one setup edge at edge_ps, with the bus held from half a period before it to half a period after
+    task automatic setup_edge(real edge_ps, logic we, logic [3:0] addr, logic [7:0] data);
+        #(edge_ps - SETUP_PS / 2 - $realtime);
         reg_we = we;
         reg_addr = addr;
         reg_wdata = data;
@@ -58,37 +60,43 @@ module step_tb;
         void'($value$plusargs("trim=%d", trim_code));
         void'($value$plusargs("cycles=%d", cycles));
         void'($value$plusargs("ref_delay_ps=%f", ref_delay));
+        void'($value$plusargs("release_ps=%f", release_ps));
         preset = -1.0;
         void'($value$plusargs("vctrl=%f", preset));
         if (ratio_sel < 0 || ratio_sel > 2 || band_code < 0 || band_code > 7 || trim_code < 1 || trim_code > 63 ||
-            preset <= 0.0 || preset >= VDD || cycles < 1)
-            $fatal(1, "step_tb: bad plusargs ratio=%0d band=%0d trim=%0d vctrl=%f cycles=%0d", ratio_sel, band_code,
-                   trim_code, preset, cycles);
+            preset <= 0.0 || preset >= VDD || cycles < 1 || release_ps < 9.0 * SETUP_PS)
+            $fatal(1, "step_tb: bad plusargs ratio=%0d band=%0d trim=%0d vctrl=%f cycles=%0d release_ps=%f",
+                   ratio_sel, band_code, trim_code, preset, cycles, release_ps);
         period = 1e12 / FREF;
 
-        // reset at once, so the dividers are held from the start; preset vctrl; then the reset release and the
-        // writes on setup edges, the last of which enters TRACK at RELEASE_PS
+        // reset at once and preset vctrl
         rst_n = 1'b0;
         #1;
         load = 1'b1;
         #1;
         load = 1'b0;
-        // one edge in reset before the ring starts: the flops behind the reset synchroniser see its output
-        // low only at a clock edge, and div_rst must hold the dividers from then on
+
+        // One edge in reset: the flops behind the reset synchroniser see its output low only at a clock
+        // edge, and div_rst must hold the dividers from then on.
         #(SETUP_PS / 4 - 2.0);
         logic_clk = 1'b1;
         #(SETUP_PS / 4);
         logic_clk = 1'b0;
-        #(RELEASE_PS - SETUP_EDGES * SETUP_PS - 1000.0 - $realtime);
+        #(RESET_PS - $realtime);
         rst_n = 1'b1;
-        setup_edge(1, 1'b0, CTRL, 8'h00);
-        setup_edge(2, 1'b0, CTRL, 8'h00);
-        setup_edge(3, 1'b1, BAND, 8'(band_code));
-        setup_edge(4, 1'b1, CTRL, 8'h31 | 8'(ratio_sel << 1));
-        setup_edge(5, 1'b1, TRIM, 8'(trim_code));
-        setup_edge(6, 1'b1, LOCKCFG, 8'h01);
-        setup_edge(7, 1'b1, CTRL, 8'hB1 | 8'(ratio_sel << 1));
-        setup_edge(8, 1'b0, CTRL, 8'h00);
+
+        // synchroniser, early writes, lead-in, close write and the release
+        setup_edge(1 * SETUP_PS, 1'b0, CTRL, 8'h00);
+        setup_edge(2 * SETUP_PS, 1'b0, CTRL, 8'h00);
+        setup_edge(3 * SETUP_PS, 1'b1, TRIM, 8'(trim_code));
+        setup_edge(4 * SETUP_PS, 1'b1, CTRL, 8'h30 | 8'(ratio_sel << 1));
+        setup_edge(5 * SETUP_PS, 1'b1, BAND, 8'(band_code));
+        setup_edge(6 * SETUP_PS, 1'b1, LOCKCFG, 8'h01);
+        setup_edge(7 * SETUP_PS, 1'b0, CTRL, 8'h00);
+        if (dut.u_ctrl.state != 3'd0 || trim != 6'(trim_code) || band != 3'(band_code))
+            $fatal(1, "step_tb: the early writes left state %0d, trim %0d, band %0d", dut.u_ctrl.state, trim, band);
+        setup_edge(release_ps - SETUP_PS, 1'b1, CTRL, 8'hB1 | 8'(ratio_sel << 1));
+        setup_edge(release_ps, 1'b0, CTRL, 8'h00);
         if (dut.u_ctrl.state != 3'd6)
             $fatal(1, "step_tb: the close write did not enter TRACK (state %0d)", dut.u_ctrl.state);
         $display("track_ps %.3f", $realtime);
@@ -108,7 +116,7 @@ module step_tb;
             #(ref_delay);
             repeat (cycles) begin
                 ref_pfd = 1'b1;
-                if ($realtime > RELEASE_PS) logic_clk = 1'b1;
+                if ($realtime > release_ps) logic_clk = 1'b1;
                 #(period / 2);
                 ref_pfd = 1'b0;
                 logic_clk = 1'b0;

@@ -1,8 +1,29 @@
 # Closed-loop lock bench
 
-The lock bench (`benches/lock/lock.py`) runs the whole loop on transistors at one corner, at ratio 16, with the control logic pll_ctrl co-simulated in the same ngspice run. The bench plays the part of calibration first. The oscillator bench gives the band nearest 4.0 GHz at vc_mid and the vctrl for 4.0 GHz on that band, from two more points 20 mV either side. The logic is then set up through its registers to close the loop on that band with pump trim 30 (60 uA at the 2 uA unit), and it drives the band, trim, sel and div_rst pins for the whole run. A short run with the reference held low finds the first feedback edge after the dividers leave reset, and the closed-loop run places the first reference edge 0.1 Tref (400 ps) ahead of it. The loop then runs 100 reference cycles.
+The lock bench (`benches/lock/lock.py`) runs the whole loop on transistors at one corner, at ratio 16, with the control logic pll_ctrl co-simulated in the same ngspice run, and compares its response to a phase step with the real-number model's. The band and trim are the ones the model's own calibration chose at the corner. The bench fits the model into its own folder (`model/`, the same `model/fit.py` the model bench runs), builds `benches/model/model_tb.sv` and runs one calibration at ratio 16, as the model bench does. Two oscillator runs 10 mV either side of the model's locked vctrl on that band then give the vctrl for 4.0 GHz, which is the preset of the filter.
 
-Settling is judged on the reference-to-feedback edge error of every cycle. The offset is the mean of the last 50 cycles, and the settling time is when the error last enters a 10 ps band around that offset. Power is the VDD supply's average over the last 50 cycles, with the bench's clock and code drivers and the logic's bridges on their own sources. The bench also prints the preset, the number of time points and the CPU seconds of the loop run, and from the logic whether lock was detected and when.
+The loop run starts from preset node voltages with `uic`, the bias cell, pump and filter taken from a 2 us run of those three cells alone with the pump idle at its trim code and vctrl held at the preset (`static.sp`). The logic takes its writes in the first 3 ns, keeps the dividers in reset through a lead-in while the pump recovers from the start, and closes the loop on a setup edge chosen by the bench. The reference's first edge comes about 0.1 Tref (400 ps) ahead of the first feedback edge, and the loop then runs 92 reference cycles.
+
+## The start
+
+| Time | Event |
+|---|---|
+| 0 | uic start; rst_n low, logic in reset (band 0, trim 0, div_rst high, sel for ratio 16) |
+| 0.1 ns | one reference pulse of 75 ps clears the PFD (see design failures) |
+| 0.25 ns | rst_n rises |
+| 0.5, 1.0 ns | reset synchroniser |
+| 1.5 ns | TRIM = the model's trim (the sequencer leaves reset enabled and moves to BIAS) |
+| 2.0 ns | CTRL = 0x32 (ratio 16, manual band, manual trim, enable 0) |
+| 2.5 ns | back in IDLE, trim on the pins; BAND = the model's band |
+| 3.0 ns | band on the pins; LOCKCFG = 1 (one window of 64 cycles) |
+| 3 to 149.5 ns | lead-in: IDLE, div_rst high, pump idle at its code |
+| 149.5 ns | CTRL = 0xB3 (enable, both manual bits, close) |
+| 150 ns | the release: TRACK, div_rst low, lock detector cleared |
+| 151.54 ns | the reference's source starts its first edge, then one every 4 ns |
+
+The trim pins therefore carry 0 for only 2.5 ns after the start. The setup clock has a 0.25 ns pulse every 0.5 ns, and the bus holds each write from 0.25 ns before its edge to 0.25 ns after. The logic's clock is the setup clock in series with a copy of the reference's source, so after the release it sees exactly the reference's edges, and the bench checks that the first reference edge comes after the last setup pulse. close is a registered pulse, so the close write goes one setup period before the release and the sequencer enters TRACK on the release edge itself.
+
+The first feedback edge comes 1.87 to 2.12 ns after the release at tt, depending on where the ring is in its cycle when div_rst falls (four short development runs with the release moved by 40 to 80 ps). The divider's own delay moves it by corner as well, and one development run at ff_cold gave 1.85 ns. No run can know the ring's phase before it has simulated the lead-in, and an alignment run would pay for the lead-in twice. The reference's first edge is therefore placed 1.95 ns after the release, less 0.1 Tref, and the bench measures the initial error it gets. It must lie between 0.04 and 0.16 Tref (160 to 640 ps), or the bench fails. The model's comparison takes that measured error as its step. The five runs below gave 385 to 494 ps.
 
 ## The logic in the run
 
@@ -15,22 +36,7 @@ The bench compiles the logic at every run into its own run folder with ngspice's
 
 reg_rdata is left out, because the bench reads everything it needs from the outputs.
 
-The logic cannot run on the reference before the step, because the dividers are held until 20 ns and the logic needs a reset and five writes first. Its clock is therefore a setup clock with a 0.5 ns pulse every 2 ns up to 20 ns, in series with a copy of the reference's own source, so after the release it sees exactly the reference's edges. The bench checks that the reference's first edge comes after the last setup pulse. rst_n is low from time zero and the bus holds each write from 1 ns before its edge to 1 ns after.
-
-| Edge (ns) | What the logic does |
-|---|---|
-| 0 | reset, from rst_n low (div_rst high, band 0, trim 0, sel for ratio 16) |
-| 2, 4 | reset synchroniser, rst_n having risen at 1 ns |
-| 6 | BAND = the preset band |
-| 8 | CTRL = 0x33 (enable, ratio 16, manual band, manual trim) |
-| 10 | band output takes BAND; TRIM = 30 |
-| 12 | LOCKCFG = 1 (one window of 64 cycles) |
-| 18 | CTRL = 0xB3, the close |
-| 20 | TRACK: div_rst low, trim 30, lock detector cleared (the close edge) |
-
-close is a registered pulse, so the close write goes on the edge before the release, and the sequencer enters TRACK on the release edge itself. div_rst then falls about 35 ps later than the bench's own release source did, and the alignment run, which uses the same deck with the logic, keeps the step at 0.1 Tref.
-
-Verilator is two-state and starts every variable at 0, so an input that is low from time zero gives no falling edge, and the asynchronous reset would wait for the first clock edge with every output at 0 (div_rst low, the dividers running) until then. The library is built with `--x-initial-edge`, which makes the initial 0 on rst_n an edge, so the logic resets at time zero as the chip does.
+Verilator is two-state and starts every variable at 0, so an input that is low from time zero gives no falling edge. The library is built with `--x-initial-edge`, which makes the initial 0 on rst_n an edge, so the logic resets at time zero as the chip does.
 
 Every bridge delay is set, since XSPICE's default is 1 ns.
 
@@ -40,79 +46,99 @@ Every bridge delay is set, since XSPICE's default is 1 ns.
 | d_cosim | output delay 10 ps |
 | dac_bridge (band, trim, sel, div_rst) | 0 to VDD, rise and fall 25 ps |
 
-Each dac_bridge takes the place of the bench's source in that pin's present driver: 1 kohm and 2 fF for the code pins and the pair of inverters for div_rst. bias_en, ldo_en, tap and pre stay on the bench's own sources, which hold their TRACK values (1, 1, 00, 0) for the whole run.
+Each dac_bridge takes the place of the bench's source in that pin's driver: 1 kohm and 2 fF for the code pins and the pair of inverters for div_rst. bias_en, ldo_en, tap and pre stay on the bench's own sources, which hold their TRACK values (1, 1, 00, 0) for the whole run. The run sets `xtrtol=7`, because any event-driven instance otherwise makes ngspice use xtrtol (1) in place of trtol and take seven short steps at every ring edge.
 
-ngspice writes every logic node to `logic.vcd` (eprvcd). From 0.1 ns after the close edge to the end of the run the bench requires bias_en 1, ldo_en 1, pre 0, tap 00, div_rst 0, cal_fail 0, band equal to the preset band, trim 30 and sel for ratio 16, and stops with a failure otherwise. The alignment run makes the same check before the long run starts. A complaint of d_cosim in the log (a library that did not load, mismatched port counts, an output in the past) also fails the run, because ngspice itself carries on.
+ngspice writes every logic node to `logic.vcd` (eprvcd). From the band write to the release the bench requires div_rst 1 and band, trim and sel as written. From 0.1 ns after the close edge to the end it requires bias_en 1, ldo_en 1, pre 0, tap 00, div_rst 0, cal_fail 0, and band, trim and sel unchanged. A complaint of d_cosim in the log (a library that did not load, mismatched port counts, an output in the past) also fails the run, because ngspice itself carries on.
+
+## Figures and checks
+
+Settling is judged on the reference-to-feedback edge error of every cycle. The offset is the mean of the last 50 cycles, and the settling time runs from the reference's first edge to where the error last enters a 10 ps band around that offset. It must come before the last 50 cycles, and lock must come at least 20 cycles before the end, or the run was too short for its figures and the bench fails. Power is the VDD supply's average over the last 50 cycles, with the bench's clock and code drivers and the logic's bridges on their own sources.
 
 | Figure | Meaning |
 |---|---|
-| detected | 1 if lock rises after the close edge and before the end of the run, else 0 (row `lock_detected`) |
-| lock_ns | close edge to the rise of lock, printed only when detected |
-| lock_cycles | logic clock edges from the close edge up to the one that raised lock |
-| lock_drops | falls of lock after it rose |
+| band, trim | the model's calibration at ratio 16 |
+| vctrl_model_mv, vctrl_preset_mv | the model's locked vctrl, and the preset from the oscillator runs |
+| vctrl_close_mv | vctrl over the last 1 ns before the release, within 2 mV of the preset or the bench fails |
+| vctrl_settled_mv | vctrl over the last 50 cycles, within 2 mV of the preset or the bench fails |
+| pump_drift_mv | the larger change of the pump's gp and gn over the 10 ns before the release (1 ns averages at each end), at most 0.3 mV or the bench fails |
+| fb_latency_ps | release to the first feedback edge |
+| initial_error_ps | fb minus ref at the first reference edge, 200 to 600 ps or the bench fails |
+| settle_ns, offset_ps, power_mw, freq_error_ppm | as above |
+| detected | 1 if lock rises after the close edge and before the end of the run |
+| lock_ns, lock_cycles, lock_drops | close edge to the rise of lock, logic clock edges up to the one that raised it, falls of lock after it rose |
+| model_err_pct, model_err_cycle | largest per-cycle difference of the two phase-error sequences, as a share of the initial error, and the cycle where it falls |
+| points, cpu_s | time points and CPU seconds of the loop run |
+| bench_cpu_s | CPU seconds of the whole bench, fit included |
 
-With one window, lock needs 64 cycles of D within 1 of its anchor, after the three-flop count pipeline has filled. The digital test (`tests/test_lock_cosim.py`, the same cards with ideal sources and an fb 400 ps behind the reference) locks on cycle 69, which the 100-cycle run covers.
+The two phase-error sequences go to `step_response.csv` in the run folder (cycle, transistor_ps, model_ps), and `make plots` draws them at tt.
 
-## Time step and NaN stops
+The model's step response comes from `benches/lock/step_tb.sv`, built against the bench's own fit. It makes the same writes on the same setup edges, presets vctrl, and closes at the same time. A first run without a reference finds the model's own first feedback edge after the release, and the step run places the reference the measured initial error ahead of it.
 
-The compiled BSIM-CMG has no voltage limiting. A wild Newton trial at a fast edge can overflow an exponential inside it, and ngspice then retries from the NaN values until the step underflows and the run stops with 'timestep too small'. No step size recovers from that, so the step has to be small enough that the wild trial never happens. The loop run takes a maximum step of 2.5 ps (100 steps an output cycle) at every corner except ff_cold, which has the fastest edges (clk_out falls in 4.7 ps from 80 to 20%, against 5.7 to 8.9 ps at the other corners) and runs at 1.5 ps. At ff_cold the 2.5 ps run stopped on a NaN at 85.6 ns, and a 2.0 ps run stopped at the end of its alignment run.
+### Pump drift limit
 
-Whether a run meets the NaN depends on its step history, not only on the step, so every change of a netlist or of the bench must be rerun at all five corners. The runner sets `ngdebug`, which makes ngspice name the node that went NaN, and `dogbench.ngspice` reports such a stop as a NaN of the device model with its time. A failed lock run therefore says in the CI log whether it met the simulator's limit or a circuit fault.
+After the uic start the pump's gp and gn are thrown by several millivolts and recover with a time constant of about 25 ns. We judge the pump settled when neither has moved more than 0.3 mV over the last 10 ns before the release. By then both are within about 0.9 mV of their final values, which is under 2% of pump current against the charge bench's reading of about 45% for the 27 mV and 19 mV of the first time point. In the development runs of `lock.py --lead-in 200` (schematic, with the logic, fit of the same day) the drift fell below 0.3 mV at 90 ns at tt and 100 ns at ss_hot, and to 0.011 mV and 0.05 mV at 150 ns. The lead-in is 150 ns, which leaves a factor of about six at those corners and room for the corners that were not measured this way.
 
-## Starting state
-
-ngspice cannot find the loop's DC operating point. The ring and the PFD latches are bistable, the TSPC dynamic nodes float, and Newton's method meets the same NaN from a cold start. The loop run therefore starts with `uic` from preset node voltages: vctrl, both filter capacitors, vreg, one ring node low and the next high, the PFD outputs reset, and every node of the bias cell, the pump and the filter. Those last come from a 2 us run of the three cells alone with the pump idle, its trim at 0 as the logic holds it before the close, and vctrl held at the preset, which the bench makes first (`static.sp`). The pump's replica loops and the bias cell need hundreds of nanoseconds to start, far more than the loop run can afford at its step.
-
-With `uic`, ngspice takes 0 V as the start of every capacitor whose node has no preset, the supply included, so vdd and the code pins are preset as well, the logic's pins at the values it holds after its reset (band 0, trim 0, sel for ratio 16). ngspice cannot preset the internal nodes of the compiled device model, and the dividers stay in reset for the first 20 ns while the cells settle from that.
-
-That settling is not finished when the phase step arrives. A development run of the bench's own deck before the logic joined it, at tt (40 cycles, with gp, gn, rep_a, rep_b and iunit recorded, schematic) showed the kick of the internal nodes at the first time point: rep_a fell from its preset 463 mV to 19 mV and came back within 2 ns, but the pump's gp was left 27 mV low and gn 19 mV high, and the iunit pin rose from 259 to 324 mV. gp and gn came back within 1 mV only after about 80 ns, while the reference's first edge is at 22 ns and the loop settles at about 130 ns. The charge bench, which starts the same way, read its pump about 45% strong for that time (charge notes), so the first cycles of the step response run with too much pump current and the settling time printed here is shorter than that of a settled pump. The static offset, the settled vctrl and the power come from the last 50 cycles and are not affected. An operating point with every outer node held by `.ic` (no `uic`) would start the internal nodes right, but it failed at tt with 'source stepping failed' and 'timestep too small' at the transient operating point. Holding the dividers in reset until the pump has recovered costs about 3 CPU seconds a nanosecond of loop time at tt, so it is left to the model comparison, which needs the first cycles right (`lock_start_pump_upset` in `signoff/pending`).
+| Lead-in end (ns) | 40 | 60 | 80 | 100 | 120 | 150 |
+|---|---|---|---|---|---|---|
+| tt, larger drift of gp and gn (mV) | 2.90 | 0.87 | 0.39 | 0.19 | 0.09 | 0.011 |
+| ss_hot (mV) | 2.45 | 0.89 | 0.46 | 0.26 | 0.15 | 0.05 |
 
 ## Results
 
-These figures are schematic. The runs with the logic are `signoff sim signoff/dogpll.toml lock --corner C` on the development code of this round, up to three at a time with other jobs on the 8-core machine. The runs without the logic are the CI run of main (04f4dfd) on the same machine and netlists the same day. Only tt ran through; at the other four corners the loop had not settled after 100 cycles, so the bench stopped before printing offset and settling.
+These figures are schematic, with the logic co-simulated, and model_err_pct comes from the model. The runs of the bench as it now stands are development runs of `signoff sim signoff/dogpll.toml lock --corner C` at every corner (fit included), on the code of this round, three to five at a time on the shared machine. The model's step run stopped in the model at tt and ss_cold (see the model comparison), so for those corners the bench stopped before model_err_pct, and every row of the run was reported as not measured. The first model_err_pct of each row is the model as it was then (at tt and ss_cold, the same transistor record against the model of commit 99ebacf). The second is the same transistor record against the model as it now stands, with the divider's reset corrected, built against the run's own fit by the bench's own `model_step.response` after the runs.
 
-| Corner | Band | Settle (ns) without / with | Offset (ps) without / with | Power (mW) without / with | Settled vctrl (mV) without / with | Frequency error (ppm) with | Points without / with | CPU (s) without / with | lock_ns | Lock cycle |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 132.02 / 192.02 | -1.308 / -2.223 | 3.909 / 3.909 | 462.17 / 462.17 | -36.5 | 169,875 / 170,095 | 2677 / 1371 | 273.69 | 69 |
-| ss_cold | 1 | 96.02 / not settled | -3.443 / none | 2.025 / 1.992 | 424.28 / 422.63 | -12163 | 169,799 / 169,990 | 2593 / 1076 | 273.48 | 69 |
-| ss_hot | 2 | 148.02 / not settled | 3.394 / none | 2.834 / 2.841 | 446.00 / 446.27 | 1090 | 169,878 / 170,084 | 2623 / 1258 | 273.71 | 69 |
-| ff_cold | 4 | 116.02 / not settled | -3.024 / none | 5.308 / 5.311 | 466.16 / 466.24 | 398 | 282,858 / 282,999 | 3071 / 2133 | 273.55 | 69 |
-| ff_hot | 4 | 132.02 / not settled | 1.572 / none | 5.485 / 5.490 | 455.86 / 456.01 | 537 | 169,858 / 169,991 | 2599 / 1179 | 273.48 | 69 |
+| Corner | Band | Trim | Preset vctrl (mV) | vctrl at close (mV) | Settled vctrl (mV) | pump_drift_mv | Initial error (ps) | Settle (ns) | Offset (ps) | Power (mW) | Frequency error (ppm) | Lock cycle | model_err_pct, then / now | Points | Loop CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 26 | 461.95 | 461.83 | 462.17 | 0.011 | 385.3 | 136.02 | -2.141 | 3.904 | -29.7 | 67 | 65.90 / 4.85 | 209,084 | 1213 |
+| ss_cold | 1 | 18 | 424.08 | 424.02 | 424.28 | 0.119 | 470.9 | 144.02 | -4.919 | 2.014 | -45.1 | 67 | 53.87 / 3.88 | 209,082 | 1261 |
+| ff_cold | 4 | 23 | 466.12 | 465.98 | 466.16 | 0.002 | 493.6 | 136.02 | -4.299 | 5.298 | -16.0 | 67 | 51.28 / 2.68 | 348,311 | 1976 |
+| ss_hot | 2 | 32 | 445.72 | 445.61 | 446.00 | 0.053 | 334.2 | 116.02 | 3.175 | 2.836 | -24.7 | 67 | 76.20 / 7.04 | 209,082 | 1126 |
+| ff_hot | 5 | 39 | 496.91 | 496.67 | 497.21 | 0.060 | 436.3 | 128.02 | 2.277 | 6.989 | -12.5 | 67 | 58.85 / 5.39 | 209,089 | 1148 |
 
-The logic costs 0.1% more time points at every corner (220 at tt), with xtrtol set as above. The CPU times depend on the load of the machine and are not comparable between the two days' runs. The logic locked on cycle 69 at every corner and never dropped lock.
+At ff_cold, ss_hot and ff_hot the bench ran to its end with the model as it was then. Row model_agreement was missed there (51.28, 76.20 and 58.85%) and the other rows of the bench were met. With the model as it now stands the same records give 2.68 to 7.04%. Lock rose 265.55 ns after the close edge (cycle 67) at every corner and never dropped. The pump drift at the close was largest at ss_cold (0.119 mV), which is the corner to watch if the lead-in is ever shortened. The ff_cold loop run took 1976 CPU seconds and its whole bench 2452 s on the shared machine, over the plan's 25 CPU-minute budget for the loop run, which is set for an idle core. At tt the fit took 240 s, the two oscillator runs 12 s, the static run 12 s and the loop run 1213 s.
 
-The longer settling comes from the pump's wake-up at the close (design failures below). At tt the phase error rose from 392 to 427 ps over the first 9 cycles, undershot to -241 ps at cycle 36 and settled at cycle 48. At ss_hot the error grew for 40 cycles and the loop slipped a cycle at cycle 41, and at ff_cold it slipped near cycle 21; at the end of the run the error was still 36 ps at ss_hot, 13 ps at ss_cold and within the band but not averaged out at ff_cold and ff_hot (last 50 cycles' mean 12 and 17 ps). The lock detector's band of 1 count does not see a single-cycle slip, so at ss_hot lock rose on cycle 69 with the phase error still about 190 ps.
+### Model comparison
 
-The runs before this round, with the capacitor dummies and the earlier bias cell and DAC, gave settling times of 128.02, 144.02, 144.02, 128.02 and 128.02 ns and offsets of 1.47, -0.98, 8.25, -0.72 and 3.65 ps at tt, ss_cold, ss_hot, ff_cold and ff_hot. On an idle core the ff_cold loop run took 1203 CPU seconds for 282,824 points, within the 25 CPU-minute budget, and the whole bench 26.9 minutes of wall time. At ff_cold a 1.75 ps step also ran through and a 2.0 ps step stopped in the alignment run, so the bench keeps 1.5 ps.
+The model first missed the first cycle after the release. Its divider (`model/divider.sv`) cleared its count to 0 in reset and set fb while the count after an edge was below N/2, so fb rose on the first ring edge after div_rst fell and again on the N-th, and the first feedback period was N − 1 ring periods. The transistor divider gives a full N. In the tt run the first feedback period was 3919 ps on transistors against 3669 ps in the model, so the model's error fell from 420 to 89 ps in one cycle while the transistors' fell from 424 to 343 ps, and that one cycle set model_err_pct (cycle 1 at every corner). Reset now holds the model's count at N/2, so its first fb edge comes N/2 ring edges after the release and every period is N. Against the five records above the model then stays within 2.68 to 7.04% of the step, worst at cycles 3 to 6, where the transistor loop's first correction is a few percent larger than the model's.
 
-### The 150-cycle bench
+The model's per-edge delay of fb into the logic (`always @(fb_slipped)` with `fork ... join_none`, for the logic bench's offset cases) stopped the step testbench at time zero with Verilator's 'Active region did not converge' at tt and ss_cold while its slip inputs were tied to constants. step_tb now feeds them from idle variables, as the model bench's testbench does, and the step runs of all five corners above ran to their end.
 
-The bench first ran 150 reference cycles. The slowest corner settled at 156 ns (39 cycles), well ahead of the 50 cycles averaged at the end, so 100 cycles still average a settled loop. The powers above are those of the 150-cycle run, and the settling times and offsets differ from it by up to 12 ns and 1.8 ps, because the mean they are judged against is taken over other cycles. In the clean-clone CI run of that bench the runs took 1408 to 1462 CPU seconds at a 2.5 ps step and 2353 s at ff_cold, over the budget there.
+## Time step and NaN stops
+
+The compiled BSIM-CMG has no voltage limiting. A wild Newton trial at a fast edge can overflow an exponential inside it, and ngspice then retries from the NaN values until the step underflows and the run stops with 'timestep too small'. No step size recovers from that, so the step has to be small enough that the wild trial never happens. The loop run takes a maximum step of 2.5 ps (100 steps an output cycle) at every corner except ff_cold, which has the fastest edges (clk_out falls in 4.7 ps from 80 to 20%) and runs at 1.5 ps.
+
+Whether a run meets the NaN depends on its step history, not only on the step, so every change of a netlist or of the bench must be rerun at all five corners. The runner sets `ngdebug`, which makes ngspice name the node that went NaN, and `dogbench.ngspice` reports such a stop as a NaN of the device model with its time.
+
+## Starting state
+
+ngspice cannot find the loop's DC operating point. The ring and the PFD latches are bistable, the TSPC dynamic nodes float, and Newton's method meets the same NaN from a cold start. The loop run therefore starts with `uic` from preset node voltages: vctrl, both filter capacitors, vreg, one ring node low and the next high, the PFD outputs reset, and every node of the bias cell, the pump and the filter from the static run. With `uic`, ngspice takes 0 V as the start of every capacitor whose node has no preset, the supply included, so vdd and the code pins are preset as well, the logic's pins at the values it holds after its reset. ngspice cannot preset the internal nodes of the compiled device model, and that kicks the pump at the first time point, which the lead-in is there to let settle.
 
 ## Design failures
 
-**Operating point of the whole loop.** ngspice could not find the DC point of the loop (gmin and source stepping fail, then NaN), so the run starts from preset voltages with `uic`, as above.
+**Operating point of the whole loop.** ngspice could not find the DC point of the loop (gmin and source stepping fail, then NaN), so the run starts from preset voltages with `uic`.
 
 **The first feedback edge at power-up.** With `uic`, fb starts at 0 V and the reset divider drives it high for a moment. The check that the dividers stay quiet in reset ignores the first 0.5 ns.
 
-**Stiff bench drivers.** A code pin driven through 1 kohm with only gate capacitance made ngspice stop with 'timestep too small'. Every static code driver has 2 fF at the pin, and the reference and the divider reset are driven by a bench-side pair of inverters on their own supply. The first reference edge therefore reaches the PFD two inverter delays after the source's own edge, and the bench prints the initial error it measures.
+**The PFD latched dn at the start.** That short fb pulse sets the PFD's dn, and with no reference edge until the step the pump sank its full current for the whole lead-in. In the first development run with the pump at its code (tt, 150 ns lead-in) vctrl fell from 462 to 260 mV before the release, and the loop never met the reference. The earlier bench had the same latch for its first 22 ns, but the logic held trim 0 until the close, so the pump had no current to sink. A reference pulse at 0.1 ns, while the logic is still in reset, now clears the PFD, and vctrl stays within 0.2 mV of the preset through the lead-in at tt and ss_hot. The bench fails when vctrl has moved more than 2 mV by the release.
+
+**Stiff bench drivers.** A code pin driven through 1 kohm with only gate capacitance made ngspice stop with 'timestep too small'. Every static code driver has 2 fF at the pin, and the reference and the divider reset are driven by a bench-side pair of inverters on their own supply. The first reference edge therefore reaches the PFD two inverter delays after the source's own edge, and the bench uses the initial error it measures.
 
 **Trapezoidal rule in the loop run.** The loop run uses Gear integration, because the trapezoidal rule stopped at the first PFD edges at tt and ss_cold.
 
 **Unstarted filter capacitor.** With only vctrl preset, C1 started at 0 V and pulled vctrl down through R1. Every node of the filter is now preset.
 
-**Printed time resolution.** `wrdata` prints nine digits by default, and two time points 0.5 fs apart at 500 ns printed as the same time. The decks set `numdgt=15`.
+**Printed time resolution.** `wrdata` prints nine digits by default, and two time points 0.5 fs apart at 500 ns printed as the same time. The decks set `numdgt=15`, and the bench's PWL sources print ten digits.
 
 **NaN at the divider release.** At a 5 ps step the first loop stopped within half a nanosecond of the divider release at tt, ss_cold, ff_cold and ff_hot. At 2.5 ps it ran through at four corners, and ff_cold needs 1.5 ps.
 
-**Dead pump after the start.** With the first lean pump the loop sank charge for the first five cycles although the reference led by 400 ps: the `uic` kick left the pump's summing node and its up replica near a dead state, from which they took 200 to 600 ns to recover. The cause was the start itself. The bench preset every node but vdd, so with `uic` ngspice started every capacitor returned to vdd as if vdd were 0 V, and the pump's 0.5 pF on gp threw gp to 1.13 V. The loop run now presets vdd and the code pins too, and the pump delivers its full charge from the first cycle.
+**Dead pump after the start.** The bench once preset every node but vdd, so with `uic` ngspice started every capacitor returned to vdd as if vdd were 0 V, and the pump's 0.5 pF on gp threw gp to 1.13 V. The loop run presets vdd and the code pins too.
 
-**A pump dummy that left the operating point singular.** MOS dummy gates on up and dnb, with drain, source and body on one rail, balanced the PFD's outputs well over the corners, but their internal drain nodes were thought to make the matrix singular at an operating point, so they became capacitors for a while. The capacitors did not follow the corners, and the dummies are MOS gates on the rails again (cp notes). The loop run starts with uic from preset nodes and needs no operating point. The lock results of the earlier round were run with the capacitors; those above have the MOS dummies.
+**Logic outputs at 0 until the first clock edge.** Verilator starts every variable at 0, so rst_n low from time zero gave no reset event, and d_cosim's outputs stayed at 0 (div_rst low with the dividers free) until the first setup edge. The library is built with `--x-initial-edge`.
 
-**Logic outputs at 0 until the first clock edge.** Verilator is two-state and starts every variable at 0, so rst_n low from time zero gave no reset event, and d_cosim's outputs stayed at 0 (div_rst low with the dividers free, sel for ratio 12) until the first setup edge at 2 ns reset the logic. The library is now built with `--x-initial-edge`, and the logic resets at time zero, with its outputs 10 ps later (the d_cosim delay).
+**A library that did not load.** With a relative library path d_cosim failed to load the simulation binary, and ngspice ran on with every logic output at 0 and exit status 0. The bench passes an absolute path and fails a run whose log holds any complaint of d_cosim.
 
-**A library that did not load.** The first digital deck named the library by a relative path. d_cosim printed that it had failed to load the simulation binary, and ngspice ran on to the end with every logic output at 0 and exit status 0. The bench now passes an absolute path and fails a run whose log holds any complaint of d_cosim.
+**Short steps at every ring edge.** With the logic in the deck, ngspice dropped the truncation tolerance to xtrtol and took 25% more time points. The loop run sets `xtrtol=7`.
 
-**Short steps at every ring edge.** With the logic in the deck, a 60-cycle development run at tt took 507 time points a nanosecond against 403 for the same deck without it, with seven steps of 1.5 to 2 ps at every ring edge. Any event-driven instance does this: one d_pulldown with no connection to the loop raised the first 8 ns of the alignment deck from 3219 to 3964 points. ngspice then uses the variable xtrtol (1 by default) in place of trtol (7). The loop run sets `xtrtol=7`, so its analog steps are those of the loop without the logic, and the same 8 ns take 3272 points with the logic.
+**Pump wake-up at the close.** The logic used to hold trim 0 until TRACK, and the pump's replica loops, which take their tails from gn, needed 100 to 200 ns to wake at the close, so the loop slipped a cycle at ss_hot and ff_cold. With the manual trim on the pins in IDLE, the bench writes the trim 2.5 ns after the start and the pump runs at its code through the lead-in. The static run is made at the same code.
 
-**Pump wake-up at the close.** The logic holds trim at 0 until TRACK, and the pump's replica loops take their tails from gn, which a zero DAC current leaves at 44 mV. A 2.5 us run of bias, pump and filter at tt, settled at trim 0 and then stepped to trim 30 with the pump idle, showed gp still 228 mV above its settled 431 mV after 20 ns and within 10 mV only after about 100 ns, and gn at 54 mV after 100 ns and settled after about 200 ns. In a 60-cycle development run of the loop at tt (xtrtol 1, static run at trim 0), the phase error grew from 392 to 417 ps over the first 8 cycles, the loop then overshot to -280 ps at cycle 36, and the error came within 10 ps of its final -2 ps only at cycle 47, against a settling of 132 ns (33 cycles) and an undershoot of -46 ps from the pump preset at trim 30 without the logic. A static run at trim 30 with the logic's trim at 0 for the first 20 ns is no way round it: that run lost 220 ps a cycle for 8 cycles and slipped a cycle. The wake-up is a property of the design, so the bench keeps it. Shortening it needs a change in the pump's start-up or in when the logic applies the trim, and neither is made here.
+**The alignment run.** The bench used to find the first feedback edge in a separate run with the reference held low, which repeated the whole start. With a lead-in of 150 ns that would cost the lead-in twice, so the step is placed from the expected latency and measured instead.

@@ -79,7 +79,7 @@ The planted fault `tests/faults/pump_trim_bit.patch` ties the gate of trim bit 4
 
 ## Step response against the transistors
 
-The lock bench runs the same model from the lock bench's own preset: `benches/lock/step_tb.sv` powers the bias cell and regulator from the start with vctrl preset, gives the logic its reset and register writes on setup edges while the dividers are held, and closes the loop with the CTRL close bit at 20 ns, as the transistor run does. An alignment run finds the first feedback edge after the release, and the reference then leads it by 0.1 Tref. `pllmeas.phase.response_difference` gives the largest per-cycle difference of the two phase-error sequences as a share of the step.
+The lock bench runs the same model from its own start: `benches/lock/step_tb.sv` powers the bias cell and regulator from the start with vctrl preset, gives the logic its reset and register writes on fast setup edges while the dividers are held, and closes the loop with the CTRL close bit at the end of the same 150 ns lead-in as the transistor run. An alignment run of the model finds its first feedback edge after the release, and the reference then leads it by the initial error that the transistor run measured. `pllmeas.phase.response_difference` gives the largest per-cycle difference of the two phase-error sequences as a share of that error (row `model_agreement`). The lock notes give the figures.
 
 ## Fitted parameters
 
@@ -194,12 +194,14 @@ A first cut also shortened the wait before the regulator step. It moved the ss_c
 
 **The model bench stopped at time 0.** Once `pll_model` gained the slip inputs (`fb_delay`, `fb_extra`, `fb_drop`), `model_tb` tied them to constants, and every Verilator run stopped at once with 'Active region did not converge'. The same testbench with the three inputs driven from idle variables runs normally, so `model_tb` now does that. The logic bench already drives them from variables.
 
-**The bench looked for the fit's log in the wrong folder.** The first version of `fit_cpu_s` read `fit.log` from the bench's run folder, but `dogbench/modelrun.py` writes that log into the project's root, so the first tt run failed after its fit. The bench now takes the fit's CPU from its own child processes.
+**The bench looked for the fit's log in the wrong folder.** The first version of `fit_cpu_s` read `fit.log` from the bench's run folder, but `dogbench/modelrun.py` then wrote that log into the project's root, so the first tt run failed after its fit. The bench now takes the fit's CPU from its own child processes, and the log now goes into the bench's folder.
 
 **A shorter wait moved the regulator poles.** Cutting the 3 ns wait before the regulator step to 2 ns moved the fitted poles at ss_cold by +9.7% and -14.1%, with the tuning curves unchanged. The pole depends on where the step falls in the ring's cycle, so the wait was restored and only the record after the step was shortened.
+
+**The divider's first period was one ring period short.** The model's divider cleared its count to 0 in reset, so fb rose on the first ring edge after the release and the first feedback period was N − 1 ring periods, against a full N on transistors. In the lock bench's comparison this one cycle alone put the model 51 to 76% of the step away from the transistors at every corner. Reset now holds the count at N/2, so the first fb edge comes N/2 ring edges after the release and every period is N, and the same five transistor records then agree within 2.68 to 7.04%.
 
 **An assertion turned a logic failure into a crash.** The model's assertions first stopped the run with `$fatal`. With the band search's step inverted, the case below the slowest band put band 0 on a 100 MHz reference, fb ran at four times the reference, the 12-bit count overflowed and the run stopped there, and a fault that crashes its bench is no catch. The assertions now print and count, the run goes on, and the bench counts them as a failed check (`assertions.none`).
 
 ## Not run
 
-The fit and the model bench have run at all five corners this round, but the fit's cost before and after was compared at tt and ss_cold only, and no fit has been timed on an idle machine with the final script. The pump fault has run at tt only, while signoff runs it at every corner. The ring model's blended curve was checked against `pllmeas/loop.py` at 12 points of one band, apart from the loop runs of the bench. The model has not been compared with the whole transistor deck here (the lock bench does that). Mismatch is not part of the fit. The pump's mismatch spread is in the cp notes and is far larger than the nominal errors here.
+The fit and the model bench have run at all five corners this round, but the fit's cost before and after was compared at tt and ss_cold only, and no fit has been timed on an idle machine with the final script. The pump fault has run at tt only, while signoff runs it at every corner. The ring model's blended curve was checked against `pllmeas/loop.py` at 12 points of one band, apart from the loop runs of the bench. The model is compared with the whole transistor deck in the lock bench (lock notes). Mismatch is not part of the fit. The pump's mismatch spread is in the cp notes and is far larger than the nominal errors here.
