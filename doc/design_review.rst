@@ -28,7 +28,7 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
      - blocks a row
      - C1/C2 = 20 and a regulator closed-loop bandwidth of at least 250 MHz at the least load.
      - The model bench at every corner (``phase_margin``): the sampled loop gain after trim over every
-       ratio and accepted band, with the regulator pole at the least load, PM_FIGURES.
+       ratio and accepted band, with the regulator pole at the least load, at least 62.70 degrees over the five corners in the development runs of the model notes.
    * - 3
      - Lock detection needs 1.03 to 1.3 us with the default four windows, longer than the transistor run.
      - blocks a row
@@ -69,7 +69,7 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
      - blocks a row
      - The pump unit current is vmid/Rp with Rp of R1's kind, so Icp x R1 follows vmid.
      - bias cell (iunit = vmid/Rp); the model bench at every corner (``bandwidth_low``,
-       ``bandwidth_high``), BW_FIGURES.
+       ``bandwidth_high``), 10.96 to 12.27 MHz over the five corners in the development runs of the model notes.
    * - 8
      - Loop filter R1 of 2.5 kohm costs 1.9 ps at ss_hot, leaving 0.5 ps under the stretch target.
      - costs margin
@@ -332,3 +332,184 @@ cases before the logic was written. These are its findings and what covers each 
        cleared on entering TRACK and recaptured at every lock.
      - ``rtl/gray_counter.sv``, ``gray_sync.sv`` and ``lock_detect.sv``; the logic bench at tt (hold at
        fixed offsets, loss at 1% and 0.3% off either way, slips, relock).
+
+Review of the calibrated loop
+-----------------------------
+
+The loop with its logic, model and calibration was reviewed once the logic bench met its rows at tt. The
+review ran CI in a clean clone, a black-box Icarus bench of its own around ``pll_ctrl`` and mutants of the
+measurement code. These are its findings and what covers each one now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Calibration trusts the pump current and the tap steps. Under mismatch the pump current spreads 16.6
+       to 21.8% rms over 16 seeds and the tap buffer puts the vlow step 28% off in one of 16 cells, and
+       both pass one for one into the bandwidth (about 19% rms).
+     - blocks a row
+     - Calibration is to measure Kvco x Icp x R1 through the pump with C1's node held (the plan's GAIN
+       state, reviewed as P1 to P5 below).
+     - Not built yet: ``cal`` in ``signoff/pending`` (the cal bench, 16 seeds at every corner). The
+       model bench's ``bw_min_pump_3sigma_mhz`` and ``bw_max_pump_3sigma_mhz`` show the trimmed
+       bandwidth with the plan's 3.3% budget, not with the measured spread.
+   * - K2
+     - Near vc_hi one side of the pump carries about a fifth of the other under mismatch (worst up/dn
+       102 to 162%).
+     - blocks a row
+     - Each side at least half its nominal current over the range where the loop can settle, as a row
+       of the cal bench.
+     - Not built yet: ``cal`` in ``signoff/pending``.
+   * - K3
+     - The logic bench's unreachable references (618 and 100.2 MHz at ratio 16) can both lock at tt.
+     - blocks a row
+     - References 10% beyond the fitted band ends at the corner, computed from the fitted curves.
+     - The logic bench at tt flags 704.25 and 61.49 MHz at ratio 16 (``logic_cal_fail``); the model
+       bench flags a reference beyond each end at every corner (``model_no_lock``).
+   * - K4
+     - No check compares the trim with an expected value, so a trim_calc that inverts the ratio or swaps
+       the tap pair passes every check.
+     - blocks a row
+     - The logic bench computes the expected band and trim from the fitted curve and taps, apart from the
+       RTL, and checks each ratio's band and its trim within one code.
+     - The logic bench at tt: ratios 12, 16 and 20 on bands 5, 3 and 1 with trims 26, 26 and 22
+       against 26.36, 26.22 and 22.11 expected, and a curve case with the ring at 0.70 of its speed.
+       A trim_calc with the ratio inverted fails 11 checks, and one with the tap pair swapped fails the
+       curve case (scratch copies).
+   * - K5
+     - The lock detector's one-count tolerance was used up by the edge dither, so a single slip was flagged
+       in only 5 of 8 cases, and the logic bench could not show it.
+     - blocks a row
+     - The fb count is sampled on ref's falling edge, half a period from where fb edges sit in lock. Lock
+       is declared when D is unchanged for LOCKCFG windows, and any change is a loss of lock.
+     - ``rtl/gray_sync.sv`` and ``rtl/lock_detect.sv``. The logic bench at tt holds lock for 2000
+       cycles at nine fixed offsets from -0.45 to +0.45 Tref and under dither, flags one added and one
+       removed fb edge within 5 cycles, and loses lock after 54 and 53 cycles at 1% and 170 at 0.3%
+       against windows computed from the error; the earlier detector fails 6 of these checks and
+       rising-edge sampling 36 (scratch copies). The lock bench's ``detected`` on transistors.
+   * - K6
+     - Bring-up needs TRACK on registered codes in a few cycles, and a search split at 64 refuses a
+       lockable band when a band step exceeds 28%.
+     - blocks a row
+     - CTRL[7] with both manual bits closes the loop at once; the search keeps the slowest band whose
+       count is above 57.
+     - The logic bench at tt: ``close.track`` and ``close.locked``, and a ratio-20 case with the
+       ring at 0.92 of its speed that locks on band 1. With the split at 64 that case and the bands of
+       ratios 12 and 16 fail 13 checks (scratch copy).
+   * - K7
+     - The calibration's count bounds (82 to 328) sit a few percent from real parts (up to about 315 at
+       ss_cold).
+     - costs margin
+     - Bounds from the corners' spread with a stated margin on both sides, for the counts of the
+       calibration through the pump.
+     - Not built yet: ``cal`` in ``signoff/pending``.
+   * - K8
+     - The pump wakes slowly when the loop closes: the logic held trim 0 until TRACK, and the loop slipped
+       a cycle at ss_hot and ff_cold. The lock bench's own uic start left the pump 27 mV off for 80 ns.
+     - blocks a row
+     - The logic puts a manual trim on the pins in IDLE. The lock bench writes it in the first 3 ns,
+       starts from a static run at the trim code and holds the dividers for a 150 ns lead-in, and closes
+       the loop only then.
+     - The lock bench prints ``pump_drift_mv`` (gp and gn over the last 10 ns before the close) and fails
+       above 0.3 mV; 0.002 to 0.119 mV at the five corners in development runs (lock notes).
+   * - K9
+     - Every ngspice run had a wall-clock time-out of its own, which a loaded machine meets first.
+     - blocks CI
+     - No ngspice run or library build has a time limit of its own; counts of points and retries bound
+       the benches and signoff's minutes bound each bench.
+     - ``dogbench/ngspice.py``; the CI run in the README.
+   * - K10
+     - The lock bench ran every corner at trim 30, so ss_cold ran near 20 MHz of bandwidth.
+     - costs margin
+     - The lock bench fits the model at the corner and takes the band and trim that the model's
+       calibration with the real logic chose.
+     - The lock bench at every corner prints the model's band and trim (3/26, 1/18, 2/32, 4/23 and 5/39 at
+       tt, ss_cold, ss_hot, ff_cold and ff_hot in development runs) and compares the model's step
+       response with the transistors' (``model_agreement``).
+   * - K11
+     - Measurement code let a NaN, a text value, a swapped side or a misplaced unit through, and two test
+       assertions could not fail.
+     - costs margin
+     - ``counts_between`` and ``read_sweep`` refuse garbled records. Known-answer tests cover the sweep
+       (kr of 1.25, unequal up and dn), the fit's parameter file (every band in order), the fit's four
+       input checks and the one-pole fit at half and twice the time constant.
+     - ``tests/test_edges.py``, ``tests/test_match_bench.py``, ``tests/test_fit.py``,
+       ``tests/test_charge.py``. Each named mutant, applied to a scratch copy, fails at least one test.
+   * - K12
+     - Open items quoted figures of earlier runs or parts not built.
+     - costs margin
+     - Every reason in ``signoff/pending`` quotes the run it names, and rows with nothing failing under
+       them are gone.
+     - ``signoff/pending``, printed by CI.
+   * - K13
+     - Lesser points: the regulator pole fitted at band 3 only; an assertion on vctrl beyond the rails
+       that could not fire; ``loss.slow.lost`` reading the bit that ``loss.fast`` set;
+       ``manual.band_in_search`` unable to fail on an odd band; a 0.1% step of the ring model at segment
+       midpoints; the detector's frequency resolution.
+     - costs margin
+     - The fit measures the regulator pole at the least load too, and the loop figures take the
+       lower pole; the rail check moved onto the bench's load, where it can fire; the two bench cases
+       read their own bits; the ring curve blends two quadratics, so its value and slope are continuous;
+       the detector's resolution is written in the ctrl notes.
+     - The model bench at every corner; ``tests/test_loop.py`` and ``tests/test_model_bench.py``
+       (the old ring and filter models each fail them); the logic bench at tt; ``doc/notes/ctrl.md``.
+       The time-domain model still uses the band-3 pole.
+
+Review of calibration through the pump
+--------------------------------------
+
+The change of calibration that K1 asks for was reviewed on the plan, by arithmetic on the block notes'
+figures, before any of it was built. P3 is built and covered; the rest belongs to the calibration through
+the pump, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The pump's mismatch depends on its code (29.7% rms at code 8, 14.3% at code 60, tt), so a gain
+       measured at code 16 misses at the trim code.
+     - blocks a row
+     - After the first trim the side that sets the gain is measured again at the computed code and the
+       trim corrected once.
+     - Not built yet: ``cal`` in ``signoff/pending``.
+   * - P2
+     - The tristate PFD clears a latched side only when the other fires, so after a forced count the idle
+       count is another forced count.
+     - blocks a row
+     - With both holds on, the PFD's reset is forced and both sides rest off; the holds change on ref's
+       falling edge.
+     - Not built yet: ``cal`` in ``signoff/pending`` (the PFD has no hold inputs yet).
+   * - P3
+     - A lock rule that holds its anchor on a dither works only where fb's counter update happens to fall
+       on the sample.
+     - blocks a row
+     - As K5.
+     - ``rtl/gray_sync.sv`` and ``rtl/lock_detect.sv``. The logic bench at tt holds lock for 2000
+       cycles at nine fixed offsets from -0.45 to +0.45 Tref and under dither, flags one added and one
+       removed fb edge within 5 cycles, and loses lock after 54 and 53 cycles at 1% and 170 at 0.3%
+       against windows computed from the error; the earlier detector fails 6 of these checks and
+       rising-edge sampling 36 (scratch copies). The lock bench's ``detected`` on transistors.
+   * - P4
+     - A cal bench that forms the gain from the forced states alone reproduces the calibration's own
+       assumptions.
+     - blocks a row
+     - The cal bench also measures the slope of charge against phase at the applied trim per seed.
+     - Not built yet: ``cal`` in ``signoff/pending``.
+   * - P5
+     - The side that stretches in lock is the one with less net charge per cycle, switching charge
+       included, so a rule on current alone is 5% off for about one seed in ten.
+     - costs margin
+     - Where the two sides' counts are within about 10% of each other the trim takes their mean.
+     - Not built yet: ``cal`` in ``signoff/pending``.
