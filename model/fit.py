@@ -263,9 +263,27 @@ def pump_currents(corner, includes, window, nodes):
               for code in PUMP_CHECKS}
     worst = max((abs(error), code) for code, pair in errors.items() for error in pair)
     if worst[0] > SUM_TOLERANCE:
-        raise BenchError(f"the per-bit sum is {worst[0] * 100:.2f}% off the measured code {worst[1]}, "
-                         f"over {SUM_TOLERANCE * 100:.0f}%")
+        # bits that do not add up (a dead or weak bit) leave the sum wrong, so every code is measured instead
+        print(f"pump_sum_miss_pct = {worst[0] * 100:.2f}")
+        up, down, more = pump_codes(corner, includes, window, nodes)
+        retries += more
     return up, down, errors, retries, dead
+
+
+def pump_codes(corner, includes, window, nodes):
+    """Up and dn currents of every code 1 to 63 at vc_mid, measured directly; a current within the pump's
+    leakage of zero counts as zero, as a dead bit does in the per-bit sum."""
+    orders = (("up", "off", "dn"), ("dn", "off", "up"))
+    sequence = [match.LEAD] + [(code, side, "mid") for index, code in enumerate(fit.CODES) for side in orders[index % 2]]
+    rows, retries = match.run_sample(corner, includes, None, sequence, window, nodes)
+    measured = {row["code"]: (row["up"], row["dn"]) for row in rows if row["vctrl"] == "mid"}
+    if set(measured) != set(fit.CODES):
+        raise BenchError(f"the direct pump run read {len(measured)} codes, expected 63")
+    sides = [np.array([measured[code][index] for code in fit.CODES]) for index in range(2)]
+    sides = [np.where(np.abs(values) < fit.DEAD_BIT, 0.0, values) for values in sides]
+    up, down = fit.pump_table(list(fit.CODES), *sides)
+    print("pump_direct = 1")
+    return up, down, retries
 
 
 def pfd_deck(corner, includes, nodes):

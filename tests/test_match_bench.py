@@ -211,6 +211,36 @@ def test_a_state_still_moving_is_unsettled(tmp_path):
         bench.read_sweep(folder / "sweep.txt", sequence, 1.25)
 
 
+def dead_last_state(tmp_path, early, late):
+    """The record with the last state (8 dn hi) carrying early then late amperes, as a dead trim bit's side does."""
+    bench = load_bench()
+    sequence = bench.states((8,), bench.SIDES)
+    end = bench.schedule(sequence)[-1][1]
+
+    def change(rows):
+        for row in rows[1:]:
+            if end - 2 * bench.READ < float(row[0]) <= end - bench.READ:
+                row[1] = f"{early:.8e}"
+            elif end - bench.READ < float(row[0]) <= end:
+                row[1] = f"{late:.8e}"
+
+    return bench, sequence, edited_case(tmp_path, change)
+
+
+def test_a_dead_side_that_moves_less_than_the_floor_is_settled(tmp_path):
+    # 0.1 nA then 0.4 nA is a drift of 300% but only 0.3 nA
+    bench, sequence, folder = dead_last_state(tmp_path, 1e-10, 4e-10)
+    rows = bench.read_sweep(folder / "sweep.txt", sequence, 1.25)
+    assert abs(rows[-1]["dn"]) == pytest.approx(4e-10, rel=1e-6)
+
+
+@pytest.mark.parametrize("early, late", [(1e-10, 2.5e-9), (2.5e-9, 1e-10)])
+def test_a_dead_side_that_moves_more_than_the_floor_is_unsettled(tmp_path, early, late):
+    bench, sequence, folder = dead_last_state(tmp_path, early, late)
+    with pytest.raises(bench.Unsettled, match="8 dn hi"):
+        bench.read_sweep(folder / "sweep.txt", sequence, 1.25)
+
+
 def test_a_bias_cell_that_did_not_start_fails(tmp_path):
     # iunit taken to 1 nA over the end of 8 up mid, the sixth state after the lead-in
     bench = load_bench()

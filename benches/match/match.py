@@ -34,8 +34,11 @@ MAXIMUM_STEP = 1e-9
 NAN_RETRY_STEPS = (MAXIMUM_STEP, 0.4 * MAXIMUM_STEP, 0.16 * MAXIMUM_STEP)
 # a sample whose output loops settle slowly (a dn side near collapse under mismatch) gets longer holds
 HOLDS = (HOLD, 4 * HOLD)
-# a state whose current still moves by more than this between its last two reads has not settled
+# a state whose current still moves by more than this between its last two reads has not settled; a side
+# that carries no more than leakage (a dead trim bit) is judged by DRIFT_FLOOR instead, a tenth of the
+# leakage budget, since its relative drift is noise
 DRIFT = 2e-3
+DRIFT_FLOOR = 1e-9
 SETTLE_RAMP = 100e-9
 SETTLE_STOP = 1.5e-6
 SETTLE_STEPS = (0.5e-9, 0.2e-9, 0.08e-9)
@@ -157,7 +160,7 @@ def read_sweep(path, sequence, kr, hold=HOLD):
         read[key] = {name: float(np.mean(wave[vector][late])) for name, vector in
                      (("pump", "i(vpump)"), ("iunit", "i(viunit)"), ("vmid", "v(xbias.vmid)"))}
         before = float(np.mean(wave["i(vpump)"][early]))
-        if key[1] != "off" and abs(read[key]["pump"] - before) > DRIFT * abs(read[key]["pump"]):
+        if key[1] != "off" and abs(read[key]["pump"] - before) > max(DRIFT * abs(read[key]["pump"]), DRIFT_FLOOR):
             raise Unsettled(f"state {' '.join(map(str, key))} has not settled: "
                              f"{before * 1e6:.4f} then {read[key]['pump'] * 1e6:.4f} uA")
     rows = []
