@@ -13,7 +13,9 @@ dogpll is a 3.0 to 5.0 GHz integer-N charge-pump PLL on ASAP7 low-threshold FinF
    └──► bias_en, ldo_en, pre, tap1:0, band2:0, trim5:0, sel1:0, div_rst, lock, cal_fail
 ```
 
-The control logic `pll_ctrl` (synthesisable SystemVerilog in `rtl/`) runs the start-up sequence, the band search, the gain calibration that sets the trim, and lock detection, behind a small register block on the reference clock. It is reset-tested in Icarus and runs inside a real-number model whose blocks are fitted from the transistor cells at the corner (`model/`), where the logic bench calibrates and locks all three ratios at tt (`doc/notes/ctrl.md`, `doc/notes/model.md`). It is not co-simulated with the transistor loop yet.
+The control logic `pll_ctrl` (synthesisable SystemVerilog in `rtl/`) runs the start-up sequence, the band search, the gain calibration that sets the trim, and lock detection, behind a small register block on the reference clock. It is reset-tested in Icarus, runs inside a real-number model whose blocks are fitted from the transistor cells at the corner (`model/`), and is co-simulated through d_cosim inside the transistor lock run. The lock detector samples the fb count on the falling edge of the reference, half a period from where fb edges sit in lock, declares lock when the fb-minus-reference count D has not moved for LOCKCFG windows of 64 cycles, and flags loss of lock on any move (`doc/notes/ctrl.md`).
+
+Calibration today measures the oscillator's gain between two precharge taps and trusts the pump current, which mismatch moves by about 19% rms. Calibration through the pump (the loop gain measured with C1's node held) is not built yet, and `signoff/pending` lists it as `cal`.
 
 This is a pre-layout design. Every figure below comes from the schematic netlists (with an estimated 0.15 fF wire load on every local net) and names the run that made it. Nothing is extracted yet.
 
@@ -25,38 +27,47 @@ This is a pre-layout design. Every figure below comes from the schematic netlist
 | Output range, highest (range_high) | at least 5.0 GHz | 7.81 GHz (worst, ss_hot) | all five | vco bench, schematic |
 | Band overlap (band_overlap) | at least 10 % | 76.7 % (worst, ss_hot) | all five | vco bench, schematic |
 | Divider at the rail (divider_at_rail, the project's own row) | 0 wrong periods | 0 | all five | rail bench, schematic |
-| Lock from a 0.1 Tref step (lock_typical) | settled within 1000 ns | 132 ns | tt | lock bench, schematic |
-| Lock from a 0.1 Tref step (lock_corners) | settled within 1000 ns | 148 ns (worst, ss_hot) | all five | lock bench, schematic |
-| Static phase offset (static_offset, the project's own row) | within 5 ps | -3.4 ps (worst, ss_cold) | all five | lock bench, schematic |
-| Power (power) | at most 13 mW | 3.91 mW | tt | lock bench, schematic |
+| Loop bandwidth after trim, least (bandwidth_low) | at least 8 MHz | 10.96 MHz (worst, tt) | all five | model bench, model fitted from the schematic at each corner |
+| Loop bandwidth after trim, greatest (bandwidth_high) | at most 14 MHz | 12.27 MHz (worst, ff_hot) | all five | model bench, as above |
+| Phase margin after trim (phase_margin) | at least 55 deg | 62.70 deg (worst, ff_cold) | all five | model bench, as above |
+| Calibration failure flagged where no band can lock (model_no_lock) | at least 1 | 2 of 2 | all five | model bench, as above |
+| Ratios that calibrate and lock (every_ratio_calibrates, the project's own row) | 3 | 3 | all five | model bench, as above |
+| Lock from a preset phase error (lock_typical) | settled within 1000 ns | 136 ns | tt | lock bench, schematic with the logic co-simulated |
+| Lock from a preset phase error (lock_corners) | settled within 1000 ns | 144 ns (worst, ss_cold) | all five | lock bench, as above |
+| Lock detected on transistors (lock_detected) | at least 1 | 1 | all five | lock bench, as above |
+| Model against transistors on the phase step (model_agreement) | at most 20 % | 6.93 % (worst, ss_hot) | all five | lock bench, model against schematic |
+| Static phase offset (static_offset, the project's own row) | within 5 ps | -4.92 ps (worst, ss_cold) | all five | lock bench, schematic |
+| Power (power) | at most 13 mW | 3.90 mW | tt | lock bench, schematic |
 | Pump leakage (cp_leakage, the project's own row) | at most 10 nA | 5.2 nA (worst, ff_hot) | all five | cp_match bench, schematic |
-| Logic outputs unknown after reset (logic_reset) | 0 bits | 0 | once | reset bench, Icarus on the RTL |
-| Logic bench failed checks (logic_bench) | 0 | 0 of 41 | tt | ctrl bench, RTL in the model fitted at tt |
-| Ratios that calibrate and lock (logic_ratios) | at least 3 | 3 | tt | ctrl bench, RTL in the model fitted at tt |
-| Unreachable references flagged (logic_cal_fail) | at least 1 | 2 of 2 | tt | ctrl bench, RTL in the model fitted at tt |
+| Logic outputs unknown after reset (logic_reset) | 0 bits | 0 of 104 checks failed | once | reset bench, Icarus on the RTL |
+| Logic bench failed checks (logic_bench) | 0 | 0 of 93 | tt | ctrl bench, RTL in the model fitted at tt |
+| Ratios that calibrate and lock (logic_ratios) | at least 3 | 3 | tt | ctrl bench, as above |
+| Unreachable references flagged (logic_cal_fail) | at least 1 | 2 of 2 | tt | ctrl bench, as above |
 
-Every figure comes from `signoff run signoff/dogpll.toml` in the clean-clone CI run of commit 0da7318, with every leaf as schematic transistors (the ctrl bench fits the model from those cells, and its logic is the RTL). The whole transistor loop settles from a 385 to 388 ps late feedback edge at every corner, with static offsets of -1.3 ps (tt), -3.4 ps (ss_cold), 3.4 ps (ss_hot), -3.0 ps (ff_cold) and 1.6 ps (ff_hot), and the oscillator preset lands within 0.31 mV of the settled vctrl. The range is wide because each band tunes over a factor of two to four across the control window, so adjacent bands overlap by 77% or more at every corner.
+Every figure comes from `signoff run signoff/dogpll.toml` in the clean-clone CI run of commit 0798726, with every leaf as schematic transistors. The model bench and the lock bench fit the model from those cells at their corner, and the logic in both is the RTL. At every corner the lock bench takes the band and trim that the model's calibration of ratio 16 chose (band 3 and trim 26 at tt, 1 and 18 at ss_cold, 2 and 32 at ss_hot, 4 and 23 at ff_cold, 5 and 39 at ff_hot), holds the dividers for a 150 ns lead-in while the pump settles at its code (gp and gn within 0.12 mV over the last 10 ns), and steps the reference 334 to 494 ps ahead of the first feedback edge. The loop settles in 116 to 144 ns with static offsets of -2.14, -4.92, 3.18, -4.30 and 2.28 ps (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the logic declares lock 67 cycles after the close at every corner and never drops it. The model follows the transistors' phase-step response within 2.75 to 6.93% of the step. The offset at ss_cold (-4.92 ps) is close to the 5 ps budget. The range is wide because each band tunes over a factor of two to four across the control window, so adjacent bands overlap by 77% or more at every corner.
 
-The pump's matching budgets are not met. Over 16 mismatch seeds the pump current is 16.6 to 21.8% rms off code x vmid/Rp and its up/dn mismatch is 23.9 to 31.8% rms, against 3.3% and 1.7% (cp_match, same run). The bias cell contributes 0.5 to 1.1% rms of that, and the weak-inversion output copies of the pump the rest (`doc/notes/cp.md`). The nominal current at code 1 is 5.4% high at ff_hot, against 5%. These rows stay in `signoff/pending`.
+The model's bandwidth figures are for the nominal pump. The pump's matching budgets are not met. Over 16 mismatch seeds the pump current is 16.6 to 21.8% rms off code x vmid/Rp and its up/dn mismatch is 23.9 to 31.8% rms, against 3.3% and 1.7% (cp_match, same run). The bias cell contributes 0.5 to 1.1% rms of that, and the weak-inversion output copies of the pump the rest (`doc/notes/cp.md`). The nominal current at code 1 is 5.4% high at ff_hot, against 5%. These rows stay in `signoff/pending`, and the calibration through the pump that is to absorb the spread is not built yet.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The tuning curves are from the vco bench at tt and the lock transient from the lock bench at tt, both in the CI run (schematic, through the regulator, 10 fF on clk_out). The grey band is the 3.0 to 5.0 GHz output range. In the lock transient the feedback edge starts 387 ps late, the loop overshoots by about 40 ps and settles within 10 ps of its -1.3 ps static offset in 132 ns. The preset vctrl, found with the oscillator alone, lands within 0.31 mV of where the loop settles at every corner (the bench fails beyond 2 mV), so the step is a pure phase step. The rows of the specification that have no bench yet, the budgets not met and every part not built yet are listed in `signoff/pending`, which CI prints.
+![Phase-step response at tt, model and transistors](doc/plots/step_tt.png)
+
+The tuning curves are from the vco bench at tt, and the lock transient and the phase-step response from the lock bench at tt, all in the same CI run (schematic, through the regulator, 10 fF on clk_out, the logic co-simulated; the model curve is the real-number model fitted in the same bench). The grey band is the 3.0 to 5.0 GHz output range. In the lock transient the feedback edge starts 385 ps late and the loop settles within 10 ps of its -2.1 ps static offset in 136 ns. The preset vctrl lands within 0.4 mV of where the loop settles at every corner (the bench fails beyond 2 mV), so the step is a pure phase step. The rows of the specification that have no bench yet, the budgets not met and every part not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
 Two commands do all the set-up on a fresh machine (Python packages from `requirements.txt`, the schematic netlists and the ngspice start-up file):
 
 ```
-make lock    # the whole transistor loop at the typical corner, printing its figures
+make lock    # the whole transistor loop at tt with the logic, and the model's step response (about 30 CPU-minutes)
 make test    # unit tests, then signoff run signoff/dogpll.toml at every corner
 ```
 
 The project needs `signoff`, the sign-off command installed on the machine. `make test` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN.
 
-Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` doubles the wire loads into `build/netlists_w2`), `make block BENCH=cp_tb CORNER=ss_hot` runs one block testbench of `benches/blocks` at one corner of the locked corner table, `make rtl` lints and synthesises the logic into `build/rtl`, `make fit CORNER=tt` measures the model's parameters at one corner, `make charge CORNER=ss_hot` runs the charge bench (charge a reference cycle against phase, nominal and 16 seeds, about 17 CPU-minutes at tt) outside CI, `signoff run signoff/dogpll.toml -D netlists=build/netlists_w2` runs every bench on the doubled wire loads, and `make plots` draws the tuning curves and the lock transient at tt in `doc/plots` from the bench records of the last `make test`.
+Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` doubles the wire loads into `build/netlists_w2`), `make block BENCH=cp_tb CORNER=ss_hot` runs one block testbench of `benches/blocks` at one corner of the locked corner table, `make rtl` lints and synthesises the logic into `build/rtl`, `make fit CORNER=tt` measures the model's parameters at one corner, `make charge CORNER=ss_hot` runs the charge bench (charge a reference cycle against phase, nominal and 16 seeds, about 17 CPU-minutes at tt) outside CI, `signoff run signoff/dogpll.toml -D netlists=build/netlists_w2` runs every bench on the doubled wire loads, and `make plots` draws the tuning curves, the lock transient and the phase-step response of the model and the transistors at tt in `doc/plots` from the bench records of the last `make test`. Faults are planted by patches in `tests/faults/`, each a deliberate test bug that signoff applies to a copy: an inverted band-search step (must fail the logic bench) and a pump trim bit that never turns on (must move the model's bandwidth out of its window).
 
 ## Layout of the repository
 
@@ -67,16 +78,18 @@ Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` dou
 | `spice/pll.spice` | hand-written top level |
 | `spice/window.inc` | control window of vctrl, read by every bench |
 | `benches/blocks/` | block testbenches, plain ngspice decks run by `make block` at any corner; a deck that includes `settled.spice` first runs a settling pass and then starts from its last point |
-| `benches/lock`, `benches/vco`, `benches/rail` | command benches that signoff runs at every corner |
+| `benches/lock` | the whole transistor loop with `pll_ctrl` co-simulated through d_cosim (`ctrl_cosim.v`, `cosim.py`), and the model's step response from the same start (`step_tb.sv`) |
+| `benches/vco`, `benches/rail` | tuning of every band, and the divider chain at the rail, command benches at every corner |
 | `rtl/` | the control logic `pll_ctrl`, one module a file |
 | `benches/reset` | the Icarus reset test of the logic, a command bench |
 | `model/` | the real-number model around `pll_ctrl`, one block a file, and the fitting script of its parameters (`make fit`) |
 | `benches/ctrl` | the logic bench: the fit, then the self-checking Verilator testbench around the model |
+| `benches/model` | the model bench: the fit, then calibration and the sampled loop gain for every ratio and accepted band at the corner |
 | `benches/match`, `benches/charge` | pump current and up/dn balance over 16 mismatch seeds, and the charge a reference cycle against phase |
 | `dogbench/`, `pllmeas/` | bench plumbing and the measurement code, with tests in `tests/` |
-| `tools/wirecap.py` | adds the wire load to every local net of a netlist |
+| `tools/wirecap.py`, `tools/plots.py` | add the wire load to every local net of a netlist; draw the plots of `doc/plots` from a signoff run's records |
 | `doc/` | design review, design notes of each block, plots |
 
 ## Run time
 
-The lock run is 100 reference cycles at a maximum step of 2.5 ps (100 steps an output cycle), and 1.5 ps at ff_cold, whose faster edges otherwise meet a NaN of the compiled device model (`doc/notes/lock.md`). In the CI run of 0da7318, with up to eleven benches sharing the machine, the 170,000-point loop runs at tt, ss_cold, ss_hot and ff_hot took 1669 to 1862 CPU seconds and the 283,000-point run at ff_cold 2226 s. The previous round timed the ff_cold loop run on an idle core at 1203 s, within the plan's budget of 25 CPU-minutes a corner; the present cells were not timed on an idle core. The vco bench took 380 to 627 CPU seconds a corner, and cp_match about 7 to 13 CPU-minutes. The ctrl bench runs at tt only and took 584 CPU seconds, nearly all of it the fit, since the model run takes about 43 s and its build about a minute. The whole CI run (`bash .ci/run` in a clean clone, 8 cores) took 3636 s of wall time, over the 30-minute aim; the ff_cold lock bench and then the planted fault of the logic bench, which runs the fit again, set it.
+The lock run is a 150 ns lead-in and 92 reference cycles at a maximum step of 2.5 ps (100 steps an output cycle), and 1.5 ps at ff_cold, whose faster edges otherwise meet a NaN of the compiled device model (`doc/notes/lock.md`). In the clean-clone CI run of 0798726 (`bash .ci/run`, 8 cores, nothing else running) the 209,000-point loop runs at tt, ss_cold, ss_hot and ff_hot took 1217 to 1269 CPU seconds and the 348,000-point run at ff_cold 1839 s, over the plan's budget of 25 CPU-minutes a corner, which is set for an idle core (`lock_cpu_ff_cold` in `signoff/pending`). With its fit, the model's calibration, the oscillator preset, the static run and the model's step response, the lock bench took 1558 to 1688 CPU s a corner and 2395 s at ff_cold. The model bench took 326 to 563 CPU s a corner (its fit 212 to 440 s), the vco bench 176 to 285 s, the ctrl bench 380 s, and cp_match about 7 to 13 CPU-minutes a corner. The CPU figures that the benches print themselves (all but cp_match, rail and reset) add up to 12,246 CPU s. signoff's spec check took 2766 s of wall time, set by the ff_cold lock bench, and the two planted faults ran after it, the pump fault rerunning the model bench at every corner. The whole CI run was still in its faults when this was written, 52 minutes after it started; its wall time is in the closing record of this round.
