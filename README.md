@@ -92,4 +92,4 @@ Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` dou
 
 ## Run time
 
-The lock run is a 150 ns lead-in and 92 reference cycles at a maximum step of 2.5 ps (100 steps an output cycle), and 1.5 ps at ff_cold, whose faster edges otherwise meet a NaN of the compiled device model (`doc/notes/lock.md`). In the clean-clone CI run of 0798726 (`bash .ci/run`, 8 cores, nothing else running) the 209,000-point loop runs at tt, ss_cold, ss_hot and ff_hot took 1217 to 1269 CPU seconds and the 348,000-point run at ff_cold 1839 s, over the plan's budget of 25 CPU-minutes a corner, which is set for an idle core (`lock_cpu_ff_cold` in `signoff/pending`). With its fit, the model's calibration, the oscillator preset, the static run and the model's step response, the lock bench took 1558 to 1688 CPU s a corner and 2395 s at ff_cold. The model bench took 326 to 563 CPU s a corner (its fit 212 to 440 s), the vco bench 176 to 285 s, the ctrl bench 380 s, and cp_match about 7 to 13 CPU-minutes a corner. The CPU figures that the benches print themselves (all but cp_match, rail and reset) add up to 12,246 CPU s. signoff's spec check took 2766 s of wall time, set by the ff_cold lock bench, and the two planted faults ran after it, the pump fault rerunning the model bench at every corner. The whole CI run was still in its faults when this was written, 52 minutes after it started; its wall time is in the closing record of this round.
+The lock run is a 150 ns lead-in and 92 reference cycles at a maximum step of 2.5 ps (100 steps an output cycle), and 1.5 ps at ff_cold, whose faster edges otherwise meet a NaN of the compiled device model (`doc/notes/lock.md`). In the clean-clone CI run of 0798726 (`bash .ci/run`, 8 cores, nothing else running) the 209,000-point loop runs at tt, ss_cold, ss_hot and ff_hot took 1217 to 1269 CPU seconds and the 348,000-point run at ff_cold 1839 s, over the plan's budget of 25 CPU-minutes a corner, which is set for an idle core (`lock_cpu_ff_cold` in `signoff/pending`). With its fit, the model's calibration, the oscillator preset, the static run and the model's step response, the lock bench took 1558 to 1688 CPU s a corner and 2395 s at ff_cold. The model bench took 326 to 563 CPU s a corner (its fit 212 to 440 s), the vco bench 176 to 285 s, the ctrl bench 380 s, and cp_match about 7 to 13 CPU-minutes a corner. The CPU figures that the benches print themselves (all but cp_match, rail and reset) add up to 12,246 CPU s. signoff's spec check took 2766 s of wall time, set by the ff_cold lock bench, and the two planted faults ran after it in 688 s, both caught (the pump fault reran the model bench at every corner, where bw_min_mhz fell to 1.23 to 5.73 MHz). The whole CI run took 3489 s of wall time, within the 60-minute limit and over the 30-minute aim.
