@@ -10,10 +10,10 @@ LEAVES = ("pfd", "cp", "lpf", "ldo", "ring", "bandcap", "obuf", "tspc2", "div345
 BLOCK = re.compile(r"(?ms)^\.subckt (\w+) .*?^\.ends\s*$")
 # Maximum step of a transistor loop run, as steps an output cycle at 4 GHz. ff_cold has the fastest
 # edges (clk_out falls in 4.7 ps, 80 to 20%). Its loop run stopped on a NaN of the device model at
-# 2.5 ps, and at 2.0 ps at the end of the alignment run, so it takes a 1.5 ps step.
+# 2.5 ps, so it takes 2.0 ps, which ran through the loop run as it now stands.
 LOOP_FREQUENCY = 4e9
 LOOP_STEPS = 100
-LOOP_CORNER_STEPS = {"ff_cold": 167}
+LOOP_CORNER_STEPS = {"ff_cold": 125}
 
 
 def loop_step(corner_name, steps=None):

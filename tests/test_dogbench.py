@@ -136,10 +136,10 @@ def test_block_header_cold_and_fast():
 
 def test_loop_step_by_corner():
     assert deck.loop_step("tt") == pytest.approx(2.5e-12)
-    assert deck.loop_step("ff_cold") == pytest.approx(1.497e-12, rel=1e-3)
+    assert deck.loop_step("ff_cold") == pytest.approx(2.0e-12, rel=1e-3)
     assert deck.loop_step("ff_cold", steps=50) == pytest.approx(5e-12)
     assert ".param loop_step=2.5e-12\n" in block.header("ss_hot", pdk_root="/kit")
-    assert ".param loop_step=1.497e-12\n" in block.header("ff_cold", pdk_root="/kit")
+    assert ".param loop_step=2e-12\n" in block.header("ff_cold", pdk_root="/kit")
 
 
 @pytest.mark.parametrize("name, path", [("nocorner", block.LIMITS), ("ss_hot", CASES / "corners_missing_param.toml"),

@@ -38,7 +38,7 @@ An operating point with `.nodeset` from the settled state would be cheaper, but 
 
 ### Time step
 
-Around every drive edge (20 ps before to 250 ps after a rising edge, 50 ps after a falling edge) the step is held to the lock run's maximum step (`dogbench.deck.loop_step`, 2.5 ps and 1.5 ps at ff_cold) with gear integration. A dummy source puts a breakpoint every 2.5 steps there. ngspice cuts the step to a tenth of the gap after a breakpoint and at most doubles it afterwards, so no step inside a window exceeds the loop step. Elsewhere the step may grow to 100 ps, which moved a cycle's charge by 0.003 fC against a 25 ps limit. A run that stops on a NaN of the device model, settling runs included, is repeated at 0.6 times the step, and once more at 0.36 times, and the bench prints the count as `retries`.
+Around every drive edge (20 ps before to 250 ps after a rising edge, 50 ps after a falling edge) the step is held to the lock run's maximum step (`dogbench.deck.loop_step`, 2.5 ps, and 2.0 ps at ff_cold since the lock bench's change; the figures below were run at 1.5 ps there) with gear integration. A dummy source puts a breakpoint every 2.5 steps there. ngspice cuts the step to a tenth of the gap after a breakpoint and at most doubles it afterwards, so no step inside a window exceeds the loop step. Elsewhere the step may grow to 100 ps, which moved a cycle's charge by 0.003 fC against a 25 ps limit. A run that stops on a NaN of the device model, settling runs included, is repeated at 0.6 times the step, and once more at 0.36 times, and the bench prints the count as `retries`.
 
 Note that the loop step itself carries a numerical error. In development decks of the same circuit at tt (nominal, vc_mid), single cycles at the loop step differed from a run at a 0.5 ps maximum step by up to 0.06 fC, about 1 ps of pump current, depending on where the time points fell on the edges. The lock run has the same error. At the fine step the charge is a straight line in phase (slope 59.8 uA at tt from -6 to +12 ps and 50.3 uA at ss_hot from -4 to +4 ps, every point within 0.005 fC of the line). The steps of ±10 ps keep the error's effect on the slope small. With the present bench's own deck at tt (nominal, vc_mid), a run with a 0.5 ps step inside the edge windows gave a slope of 59.8 uA and a zero-charge phase of +0.23 ps, against 60.5 uA and -0.07 ps at the loop step. The aligned charges were -0.016 and +0.008 fC.
 

@@ -97,6 +97,8 @@ These figures are schematic, with the logic co-simulated, and model_err_pct come
 
 At ff_cold, ss_hot and ff_hot the bench ran to its end with the model as it was then. Row model_agreement was missed there (51.28, 76.20 and 58.85%) and the other rows of the bench were met. With the model as it now stands the same records give 2.68 to 7.04%. Lock rose 265.55 ns after the close edge (cycle 67) at every corner and never dropped. The pump drift at the close was largest at ss_cold (0.119 mV), which is the corner to watch if the lead-in is ever shortened. The ff_cold loop run took 1976 CPU seconds and its whole bench 2452 s on the shared machine, over the plan's 25 CPU-minute budget for the loop run, which is set for an idle core. At tt the fit took 240 s, the two oscillator runs 12 s, the static run 12 s and the loop run 1213 s.
 
+The ff_cold row above ran at a 1.5 ps step. The loop run now takes 2.0 ps at ff_cold (see Time step and NaN stops). A development run of the same command at ff_cold at 2.0 ps, with five to seven other simulations on the machine, gave band 4 and trim 23 as before, an initial error of 311.1 ps (the first feedback edge came 1867.9 ps after the release, against 2050.5 ps at 1.5 ps, because the ring's phase at the release follows the step history), settling in 120.02 ns, an offset of -4.180 ps, lock at cycle 67 with no drop, 5.301 mW and model_err_pct 4.82. Its loop run took 261,520 points and 1307 CPU s, and the whole bench 1758 s.
+
 ### Model comparison
 
 The model first missed the first cycle after the release. Its divider (`model/divider.sv`) cleared its count to 0 in reset and set fb while the count after an edge was below N/2, so fb rose on the first ring edge after div_rst fell and again on the N-th, and the first feedback period was N − 1 ring periods. The transistor divider gives a full N. In the tt run the first feedback period was 3919 ps on transistors against 3669 ps in the model, so the model's error fell from 420 to 89 ps in one cycle while the transistors' fell from 424 to 343 ps, and that one cycle set model_err_pct (cycle 1 at every corner). Reset now holds the model's count at N/2, so its first fb edge comes N/2 ring edges after the release and every period is N. Against the five records above the model then stays within 2.68 to 7.04% of the step, worst at cycles 3 to 6, where the transistor loop's first correction is a few percent larger than the model's.
@@ -105,7 +107,7 @@ The model's per-edge delay of fb into the logic (`always @(fb_slipped)` with `fo
 
 ## Time step and NaN stops
 
-The compiled BSIM-CMG has no voltage limiting. A wild Newton trial at a fast edge can overflow an exponential inside it, and ngspice then retries from the NaN values until the step underflows and the run stops with 'timestep too small'. No step size recovers from that, so the step has to be small enough that the wild trial never happens. The loop run takes a maximum step of 2.5 ps (100 steps an output cycle) at every corner except ff_cold, which has the fastest edges (clk_out falls in 4.7 ps from 80 to 20%) and runs at 1.5 ps.
+The compiled BSIM-CMG has no voltage limiting. A wild Newton trial at a fast edge can overflow an exponential inside it, and ngspice then retries from the NaN values until the step underflows and the run stops with 'timestep too small'. No step size recovers from that, so the step has to be small enough that the wild trial never happens. The loop run takes a maximum step of 2.5 ps (100 steps an output cycle) at every corner except ff_cold, which has the fastest edges (clk_out falls in 4.7 ps from 80 to 20%) and runs at 2.0 ps.
 
 Whether a run meets the NaN depends on its step history, not only on the step, so every change of a netlist or of the bench must be rerun at all five corners. The runner sets `ngdebug`, which makes ngspice name the node that went NaN, and `dogbench.ngspice` reports such a stop as a NaN of the device model with its time.
 
@@ -129,7 +131,7 @@ ngspice cannot find the loop's DC operating point. The ring and the PFD latches 
 
 **Printed time resolution.** `wrdata` prints nine digits by default, and two time points 0.5 fs apart at 500 ns printed as the same time. The decks set `numdgt=15`, and the bench's PWL sources print ten digits.
 
-**NaN at the divider release.** At a 5 ps step the first loop stopped within half a nanosecond of the divider release at tt, ss_cold, ff_cold and ff_hot. At 2.5 ps it ran through at four corners, and ff_cold needs 1.5 ps.
+**NaN at the divider release.** At a 5 ps step the first loop stopped within half a nanosecond of the divider release at tt, ss_cold, ff_cold and ff_hot. At 2.5 ps it ran through at four corners. ff_cold stopped at 2.5 ps, and at 2.0 ps at the end of the alignment run the bench had then, so it ran at 1.5 ps for a while. Without the alignment run, and with the pump at its code through the lead-in, ff_cold runs through at 2.0 ps, which cut its loop run from 348,311 to 261,520 points.
 
 **Dead pump after the start.** The bench once preset every node but vdd, so with `uic` ngspice started every capacitor returned to vdd as if vdd were 0 V, and the pump's 0.5 pF on gp threw gp to 1.13 V. The loop run presets vdd and the code pins too.
 
