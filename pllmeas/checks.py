@@ -5,9 +5,9 @@ import numpy as np
 from pllmeas import MeasurementError
 
 
-def series(name, values):
+def series(name, values, dtype=float):
     try:
-        array = np.asarray(values, dtype=float)
+        array = np.asarray(values, dtype=dtype)
     except (TypeError, ValueError) as error:
         raise MeasurementError(f"{name}: not numeric ({error})") from None
     if array.ndim != 1:

@@ -28,8 +28,9 @@ def tone(t, values, frequency, start=None, stop=None, ramp=True):
     if periods < SHORTEST:
         raise MeasurementError(f"window holds {periods:.3f} periods, fewer than {SHORTEST}")
 
+    # cell midpoints, so a whole number of periods weights every phase alike
     count = max(int(np.ceil(periods * GRID)), 4 * GRID)
-    grid = np.linspace(start, stop, count)
+    grid = start + (np.arange(count) + 0.5) * (stop - start) / count
     sampled = np.interp(grid, t, values)
     phase = 2 * np.pi * frequency * grid
     columns = [np.cos(phase), np.sin(phase), np.ones_like(grid)]
