@@ -21,8 +21,12 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
      - blocks a row
      - The regulator must reach a PSRR of -36 dB at 10 MHz; the push bench runs each band at vmid and
        one band step either side.
-     - ``dogpll:spec:supply_pushing`` (pending, push bench not built); S is printed by the vco bench
-       per band.
+     - The push bench at every corner (``supply_pushing``): every band at vmid and one band step
+       either side, in one rippled run that visits each point five times, worst 0.0173 to 0.0497 %/%
+       (ff_hot) in its development runs (``doc/notes/push.md``). The pushing comes mostly from VDD on the
+       band switches' gates (0.025 of 0.030 at tt), not through the regulator, whose rejection at those
+       points is -43.8 to -62.4 dB. The plan's -36 dB budget at vc_hi in band 0 is missed at ff_hot
+       (-32.76 dB with the bias cell's floor, ``ldo_psrr_budget`` in ``signoff/pending``).
    * - 2
      - Loop phase margin at ss with fc at 14 MHz and a 150 MHz regulator: 54.4 degrees with sampling.
      - blocks a row
@@ -61,8 +65,10 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
      - blocks three rows
      - Loop gain by a small sine in series with the EA feedback input with the ring oscillating;
        .noise with the ring replaced by its measured average current and dI/dvreg.
-     - ``dogpll:spec:regulator_pm_low``, ``regulator_pm_high``, ``regulator_noise`` (pending, ldo
-       bench not built).
+     - The ldo command bench at every corner (``regulator_noise``, ``regulator_pm_low``,
+       ``regulator_pm_high``): the ring's mean current and dI/dvreg are measured with it oscillating at
+       band 7, vc_lo and band 0, vc_hi, and .noise (no KLU) and the AC loop gain run with that stand-in,
+       labelled so in the deck. The spur bench loads the regulator with the same stand-in.
    * - 7
      - A constant-gm pump current makes Icp x R1 follow kT/q or 1/(mu kr), which the trim by band and
        ratio can't remove.
@@ -150,8 +156,15 @@ its findings and what covers each one now.
    * - R5
      - The regulator's phase margin at the least load was read above the ring's own frequency.
      - blocks a row
-     - The ldo command bench reads the loop gain only where it is valid and adds large-signal cases.
-     - ``dogpll:spec:regulator_pm_low`` and ``regulator_pm_high`` (pending, ldo command bench not built).
+     - The ldo command bench reads the loop gain by tones at 1/8, 2/8 and 3/8 of the ring frequency only,
+       takes the margin from an AC loop gain on the averaged load, and fails when the two disagree by
+       more than 2 dB or 10 degrees. A band switch at vc_lo in band 7 (7 to 6 and back), an enable step
+       and a start-up with vctrl held at 0.60 V are run at every corner.
+     - ``regulator_pm_low`` and ``regulator_pm_high`` at every corner: 58.84 to 61.66 and 75.32 to
+       82.65 degrees in the development runs of ``doc/notes/ldo.md``. The crossover at the least load
+       (2.1 to 3.3 GHz) stays 4 to 7 times above half the ring frequency, so that margin is the averaged
+       load's, and with the ring's fitted capacitance doubled it falls to 46 to 49 degrees. The
+       large-signal cases settle within about a ring cycle (band switch) and 2.5 to 3.5 ns (enable).
    * - R6
      - The loop settled 10 mV above the oscillator bench's preset at ss_hot.
      - costs margin

@@ -16,6 +16,8 @@ from dogbench import BenchError, corner as corners, deck, ngspice  # noqa: E402
 from pllmeas import MeasurementError, charge, edges, phase, waves  # noqa: E402
 
 REFERENCE = 250e6
+# the pump code of every charge run
+CODE = 30
 EDGE = 25e-12
 # The run starts with uic from the settled nodes, but the device model's internal nodes take no .ic, and
 # rep_a and rep_b drop by about 0.4 V at the first point. The replica loops then leave gp 26 mV low and
@@ -147,7 +149,7 @@ def netlist(corner, includes, seed, vctrl, title, with_pfd):
         inputs = cards["xpfd"]
     else:
         inputs = "Vup up vss 0\nVupb upb vss {vdd}\nVdn dn vss 0\nVdnb dnb vss {vdd}"
-    levels = lock.code_levels(0, lock.SELECT[lock.RATIO])
+    levels = lock.code_levels(0, lock.SELECT[lock.RATIO], CODE)
     codes = "\n".join(deck.driver(name, f"{levels[name] * corner.vdd:g}")
                       for name in (*(f"trim{bit}" for bit in range(6)), "bias_en", "tap0", "tap1", "pre"))
     text = deck.preamble(corner, includes, "cp_charge", title).replace("method=trap", "method=gear")
