@@ -2,6 +2,7 @@
 """Block measurements at one corner, fitted to the parameters of the real-number model."""
 
 import argparse
+import concurrent.futures
 import json
 import resource
 import sys
@@ -417,9 +418,16 @@ def regulator_pole(corner, includes, band, vctrl, expected, ceiling):
     return fit.pole_frequency(tau), change, from_rest, ngspice.effort(text)[1]
 
 
-def simulator_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def fixed_blocks(corner, includes, window):
+    """The tap voltages, the pump table, the PFD's reset pulse and the precharge path, none of which depends
+    on the tuning curves."""
+    tap_values, _ = tap_voltages(corner, includes)
+    # the pump and the PFD start from the bias cell and pump settled at code 30, vc_mid
+    nodes, settle_retries = match.settled_nodes(corner, includes, window)
+    pump = pump_currents(corner, includes, window, nodes)
+    pulse, up_on, down_on, _ = reset_pulse(corner, includes, nodes)
+    return {"taps": tap_values, "settle_retries": settle_retries, "pump": pump, "pfd": (pulse, up_on, down_on),
+            "precharge": precharge(corner)}
 
 
 def main():
@@ -432,18 +440,15 @@ def main():
     includes = deck.cell_includes(corner)
     window = deck.window(corner)
 
-    marks = [("start", simulator_seconds())]
-    bands, tuning_seconds, ceiling, fallbacks = tuning(corner, includes, window)
-    marks.append(("tuning", simulator_seconds()))
-    tap_values, _ = tap_voltages(corner, includes)
-    marks.append(("taps", simulator_seconds()))
-
-    # the pump and the PFD start from the bias cell and pump settled at code 30, vc_mid
-    nodes, settle_retries = match.settled_nodes(corner, includes, window)
-    up, down, sum_errors, retries, dead = pump_currents(corner, includes, window, nodes)
-    marks.append(("pump", simulator_seconds()))
-    pulse, up_on, down_on, _ = reset_pulse(corner, includes, nodes)
-    marks.append(("pfd", simulator_seconds()))
+    # The taps, the pump, the PFD and the precharge path share no record with the tuning runs, so they run
+    # beside them, one process each side.
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        beside = pool.submit(fixed_blocks, corner, includes, window)
+        bands, tuning_seconds, ceiling, fallbacks = tuning(corner, includes, window)
+        blocks = beside.result()
+    tap_values, settle_retries, resistance = blocks["taps"], blocks["settle_retries"], blocks["precharge"]
+    up, down, sum_errors, retries, dead = blocks["pump"]
+    pulse, up_on, down_on = blocks["pfd"]
 
     filter_values = fit.filter_values(lpf_netlist(corner), corner.kr, corner.kc)
     middle = int(np.argmin(np.abs(np.asarray(bands[POLE_BAND]["vctrl"]) - window[1])))
@@ -451,9 +456,6 @@ def main():
                                                      bands[POLE_BAND]["freq_hz"][middle], ceiling)
     least, least_change, least_from_rest, _ = regulator_pole(corner, includes, LEAST_BAND, window[0],
                                                             bands[LEAST_BAND]["freq_hz"][0], ceiling)
-    marks.append(("pole", simulator_seconds()))
-    resistance = precharge(corner)
-    marks.append(("precharge", simulator_seconds()))
 
     model = {
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "kr": corner.kr, "kc": corner.kc,
@@ -502,8 +504,6 @@ def main():
     print(f"precharge_r_ohm = {resistance:.1f}")
     print(f"tuning_fallbacks = {fallbacks}")
     print(f"tuning_cpu_s = {tuning_seconds:.1f}")
-    for (_, before), (part, after) in zip(marks, marks[1:]):
-        print(f"{part}_sim_cpu_s = {after - before:.1f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
 

@@ -2,6 +2,7 @@
 """Model bench: the blocks fitted at the corner, calibration by the real logic in the model for every ratio and
 every band that calibration accepts, the sampled loop gain after trim, and references that no band can reach."""
 
+import concurrent.futures
 import json
 import os
 import re
@@ -25,6 +26,8 @@ UNREACHABLE_CYCLES = 6000
 BEYOND = 1.10
 # the pump's mismatch budget (rms), printed beside the trimmed bandwidths as a 3 sigma spread
 PUMP_BUDGET = 0.033
+# model runs at a time; each is one single-threaded process with its own log
+MODEL_JOBS = 4
 
 RESULT = re.compile(r"^result ratio=(\d+) band=(\d) trim=(\d+) locked=([01]) cal_fail=([01]) lock_cycles=(-?\d+) "
                     r"vctrl=(\S+) freq_hz=(\S+) assertions=(\d+)$")
@@ -98,10 +101,18 @@ def main():
     simulator = modelrun.build(folder, TESTBENCH, "model_tb")
     window = model["window"]
 
+    # every run is independent, so they go together and are read in order
+    jobs = {(select, None, None): (select,) for select in RATIOS}
+    jobs |= {(select, band, None): (select, band) for select in RATIOS for band in BANDS}
+    jobs |= {(select, None, reference): (select, None, reference) for select, reference in unreachable(model).values()}
+    with concurrent.futures.ThreadPoolExecutor(MODEL_JOBS) as pool:
+        pending = {key: pool.submit(calibrate, simulator, folder, *arguments) for key, arguments in jobs.items()}
+        results = {key: future.result() for key, future in pending.items()}
+
     # the logic's own choice for every ratio
     locked = 0
     for select, ratio in RATIOS.items():
-        result = calibrate(simulator, folder, select)
+        result = results[(select, None, None)]
         good = inside(result, window)
         locked += good
         print(f"r{ratio}_band = {result['band']}")
@@ -114,7 +125,7 @@ def main():
     cases = []
     for select, ratio in RATIOS.items():
         for band in BANDS:
-            result = calibrate(simulator, folder, select, band)
+            result = results[(select, band, None)]
             if result["cal_fail"]:
                 continue
             if not inside(result, window):
@@ -142,7 +153,7 @@ def main():
     # references that no band can reach
     flagged = 0
     for side, (select, reference) in unreachable(model).items():
-        result = calibrate(simulator, folder, select, reference=reference)
+        result = results[(select, None, reference)]
         print(f"nolock_{side}_fref_mhz = {reference / 1e6:.2f}")
         print(f"nolock_{side}_flagged = {int(result['cal_fail'] and not result['locked'])}")
         flagged += result["cal_fail"] and not result["locked"]

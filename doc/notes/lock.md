@@ -131,7 +131,7 @@ ngspice cannot find the loop's DC operating point. The ring and the PFD latches 
 
 **Printed time resolution.** `wrdata` prints nine digits by default, and two time points 0.5 fs apart at 500 ns printed as the same time. The decks set `numdgt=15`, and the bench's PWL sources print ten digits.
 
-**NaN at the divider release.** At a 5 ps step the first loop stopped within half a nanosecond of the divider release at tt, ss_cold, ff_cold and ff_hot. At 2.5 ps it ran through at four corners. ff_cold stopped at 2.5 ps, and at 2.0 ps at the end of the alignment run the bench had then, so it ran at 1.5 ps for a while. Without the alignment run, and with the pump at its code through the lead-in, ff_cold runs through at 2.0 ps, which cut its loop run from 348,311 to 261,520 points.
+**NaN at the divider release.** At a 5 ps step the first loop stopped within half a nanosecond of the divider release at tt, ss_cold, ff_cold and ff_hot. At 2.5 ps it ran through at four corners. ff_cold stopped at 2.5 ps, and at 2.0 ps at the end of the alignment run the bench had then, so it ran at 1.5 ps for a while. Without the alignment run, and with the pump at its code through the lead-in, ff_cold runs through at 2.0 ps, which cut its loop run from 348,311 to 261,520 points. A development run of the present bench at ff_cold at 2.5 ps stopped with 'timestep too small' 0.14 ns into the loop run, so ff_cold stays at 2.0 ps.
 
 **Dead pump after the start.** The bench once preset every node but vdd, so with `uic` ngspice started every capacitor returned to vdd as if vdd were 0 V, and the pump's 0.5 pF on gp threw gp to 1.13 V. The loop run presets vdd and the code pins too.
 
