@@ -38,13 +38,20 @@ This is a pre-layout design. Every figure below comes from the schematic netlist
 | Model against transistors on the phase step (model_agreement) | at most 20 % | 6.93 % (worst, ss_hot) | all five | lock bench, model against schematic |
 | Static phase offset (static_offset, the project's own row) | within 5 ps | -4.92 ps (worst, ss_cold) | all five | lock bench, schematic |
 | Power (power) | at most 13 mW | 3.90 mW | tt | lock bench, schematic |
+| Reference spur (reference_spur) | at most -35 dBc | -54.91 dBc (worst, ss_hot, ratio 20) | all five | spur bench, schematic pfd, cp, lpf and ldo over 8 mismatch seeds, through the measured Kvco |
+| Supply pushing (supply_pushing) | at most 0.1 %/% | 0.0497 %/% (worst, ff_hot, band 2) | all five | push bench, schematic |
+| Regulator noise at 1 MHz (regulator_noise) | at most 10 nV/rtHz | 5.81 nV/rtHz (worst, ss_hot) | all five | ldo bench, schematic, the ring as its measured load |
+| Regulator margin, least load (regulator_pm_low) | at least 45 deg | 58.77 deg (worst, ss_cold) | all five | ldo bench, schematic, AC on the ring's averaged load |
+| Regulator margin, greatest load (regulator_pm_high) | at least 45 deg | 75.37 deg (worst, ss_cold) | all five | ldo bench, as above |
 | Pump leakage (cp_leakage, the project's own row) | at most 10 nA | 5.2 nA (worst, ff_hot) | all five | cp_match bench, schematic |
 | Logic outputs unknown after reset (logic_reset) | 0 bits | 0 of 104 checks failed | once | reset bench, Icarus on the RTL |
 | Logic bench failed checks (logic_bench) | 0 | 0 of 93 | tt | ctrl bench, RTL in the model fitted at tt |
 | Ratios that calibrate and lock (logic_ratios) | at least 3 | 3 | tt | ctrl bench, as above |
 | Unreachable references flagged (logic_cal_fail) | at least 1 | 2 of 2 | tt | ctrl bench, as above |
 
-Every figure comes from `signoff run signoff/dogpll.toml` in the clean-clone CI run of commit 0798726, with every leaf as schematic transistors. The model bench and the lock bench fit the model from those cells at their corner, and the logic in both is the RTL. At every corner the lock bench takes the band and trim that the model's calibration of ratio 16 chose (band 3 and trim 26 at tt, 1 and 18 at ss_cold, 2 and 32 at ss_hot, 4 and 23 at ff_cold, 5 and 39 at ff_hot), holds the dividers for a 150 ns lead-in while the pump settles at its code (gp and gn within 0.12 mV over the last 10 ns), and steps the reference 334 to 494 ps ahead of the first feedback edge. The loop settles in 116 to 144 ns with static offsets of -2.14, -4.92, 3.18, -4.30 and 2.28 ps (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the logic declares lock 67 cycles after the close at every corner and never drops it. The model follows the transistors' phase-step response within 2.75 to 6.93% of the step. The offset at ss_cold (-4.92 ps) is close to the 5 ps budget. The range is wide because each band tunes over a factor of two to four across the control window, so adjacent bands overlap by 77% or more at every corner.
+Every figure comes from `signoff run signoff/dogpll.toml` in the clean-clone CI run of commit 8f9bc21, with every leaf as schematic transistors. The model bench and the lock bench fit the model from those cells at their corner, and the logic in both is the RTL. At every corner the lock bench takes the band and trim that the model's calibration of ratio 16 chose (band 3 and trim 26 at tt, 1 and 18 at ss_cold, 2 and 32 at ss_hot, 4 and 23 at ff_cold, 5 and 39 at ff_hot), holds the dividers for a 150 ns lead-in while the pump settles at its code (gp and gn within 0.12 mV over the last 10 ns), and steps the reference 311 to 471 ps ahead of the first feedback edge. The loop settles in 116 to 144 ns with static offsets of -2.14, -4.92, 3.18, -4.18 and 2.28 ps (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the logic declares lock 67 cycles after the close at every corner and never drops it. The model follows the transistors' phase-step response within 4.07 to 6.93% of the step. The offset at ss_cold (-4.92 ps) is close to the 5 ps budget. The range is wide because each band tunes over a factor of two to four across the control window, so adjacent bands overlap by 77% or more at every corner.
+
+The regulator, pushing and spur rows come from command benches at every corner in the same run. The ldo bench measures the ring's mean current and its slope against vreg with the ring oscillating at the least load (band 7 at vc_lo, 0.78 to 2.56 mA) and the greatest (band 0 at vc_hi, 5.63 to 13.8 mA), and runs .noise and the AC loop gain with the ring replaced by that stand-in. The loop gain read by tones in the transient, below half the ring frequency only, agrees with the AC one within 2 dB and 10 degrees or the bench fails. At the least load the crossover (2.1 to 3.3 GHz) lies 4 to 7 times above half the ring frequency, where the ring is no linear load, so that margin is the averaged load's, and it falls to 46.1 to 49.1 degrees if the ring's fitted capacitance is doubled (`ldo_margin_averaged_load` in `signoff/pending`). A band switch at vc_lo between bands 7 and 6 settles within 0.28 to 1.03 ns and an enable step within 2.5 to 3.5 ns, with at most 0.71 mV of overshoot. The push bench ripples VDD by 1% at 10 MHz with every band at vmid and one band step either side (0.0173 to 0.0497 %/%, worst at ff_hot), and most of the pushing reaches the ring through the gates of the band switches rather than through the regulator, whose rejection at those points is -43.8 to -62.4 dB (`doc/notes/push.md`). At vc_hi in band 0 the rejection with the bias cell's floor is -32.8 dB at ff_hot, against the plan's -36 dB budget (`ldo_psrr_budget`). The spur bench finds for each ratio and each of 8 mismatch seeds the fb offset at which the pump leaves no net charge (up to -64 ps), and reads vctrl's ripple at 250 MHz there (9 to 49 uV), which gives -54.91 dBc at worst (ss_hot). Its trim comes from the plan's bandwidth equation, not from the logic's calibration, and the ring on vreg is a resistive stand-in (`doc/notes/spur.md`).
 
 The model's bandwidth figures are for the nominal pump. The pump's matching budgets are not met. Over 16 mismatch seeds the pump current is 16.6 to 21.8% rms off code x vmid/Rp and its up/dn mismatch is 23.9 to 31.8% rms, against 3.3% and 1.7% (cp_match, same run). The bias cell contributes 0.5 to 1.1% rms of that, and the weak-inversion output copies of the pump the rest (`doc/notes/cp.md`). The nominal current at code 1 is 5.4% high at ff_hot, against 5%. These rows stay in `signoff/pending`, and the calibration through the pump that is to absorb the spread is not built yet.
 
@@ -67,7 +74,7 @@ make test    # unit tests, then signoff run signoff/dogpll.toml at every corner
 
 The project needs `signoff`, the sign-off command installed on the machine. `make test` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN.
 
-Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` doubles the wire loads into `build/netlists_w2`), `make block BENCH=cp_tb CORNER=ss_hot` runs one block testbench of `benches/blocks` at one corner of the locked corner table, `make rtl` lints and synthesises the logic into `build/rtl`, `make fit CORNER=tt` measures the model's parameters at one corner, `make charge CORNER=ss_hot` runs the charge bench (charge a reference cycle against phase, nominal and 16 seeds, about 17 CPU-minutes at tt) outside CI, `signoff run signoff/dogpll.toml -D netlists=build/netlists_w2` runs every bench on the doubled wire loads, and `make plots` draws the tuning curves, the lock transient and the phase-step response of the model and the transistors at tt in `doc/plots` from the bench records of the last `make test`. Faults are planted by patches in `tests/faults/`, each a deliberate test bug that signoff applies to a copy: an inverted band-search step (must fail the logic bench) and a pump trim bit that never turns on (must move the model's bandwidth out of its window).
+Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` doubles the wire loads into `build/netlists_w2`), `make block BENCH=cp_tb CORNER=ss_hot` runs one block testbench of `benches/blocks` at one corner of the locked corner table, `make rtl` lints and synthesises the logic into `build/rtl`, `make fit CORNER=tt` measures the model's parameters at one corner, `make charge CORNER=ss_hot` runs the charge bench (charge a reference cycle against phase, nominal and 16 seeds, about 17 CPU-minutes at tt) outside CI, `signoff run signoff/dogpll.toml -D netlists=build/netlists_w2` runs every bench on the doubled wire loads, and `make plots` draws the tuning curves, the lock transient and the phase-step response of the model and the transistors at tt in `doc/plots` from the bench records of the last `make test`. Faults are planted by patches in `tests/faults/`, each a deliberate test bug that signoff applies to a copy: an inverted band-search step (must fail the logic bench), a pump trim bit that never turns on (must move the model's bandwidth out of its window), and the regulator's floor mirror at 500 fins in place of 30 (must fail the regulator's noise row).
 
 ## Layout of the repository
 
@@ -85,6 +92,7 @@ Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` dou
 | `model/` | the real-number model around `pll_ctrl`, one block a file, and the fitting script of its parameters (`make fit`) |
 | `benches/ctrl` | the logic bench: the fit, then the self-checking Verilator testbench around the model |
 | `benches/model` | the model bench: the fit, then calibration and the sampled loop gain for every ratio and accepted band at the corner |
+| `benches/ldo`, `benches/push`, `benches/spur` | the regulator's noise, margins and large-signal cases, supply pushing at 10 MHz, and the reference spur over mismatch seeds, command benches at every corner |
 | `benches/match`, `benches/charge` | pump current and up/dn balance over 16 mismatch seeds, and the charge a reference cycle against phase |
 | `dogbench/`, `pllmeas/` | bench plumbing and the measurement code, with tests in `tests/` |
 | `tools/wirecap.py`, `tools/plots.py` | add the wire load to every local net of a netlist; draw the plots of `doc/plots` from a signoff run's records |
@@ -92,4 +100,4 @@ Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` dou
 
 ## Run time
 
-The lock run is a 150 ns lead-in and 92 reference cycles at a maximum step of 2.5 ps (100 steps an output cycle), and 1.5 ps at ff_cold, whose faster edges otherwise meet a NaN of the compiled device model (`doc/notes/lock.md`). In the clean-clone CI run of 0798726 (`bash .ci/run`, 8 cores, nothing else running) the 209,000-point loop runs at tt, ss_cold, ss_hot and ff_hot took 1217 to 1269 CPU seconds and the 348,000-point run at ff_cold 1839 s, over the plan's budget of 25 CPU-minutes a corner, which is set for an idle core (`lock_cpu_ff_cold` in `signoff/pending`). With its fit, the model's calibration, the oscillator preset, the static run and the model's step response, the lock bench took 1558 to 1688 CPU s a corner and 2395 s at ff_cold. The model bench took 326 to 563 CPU s a corner (its fit 212 to 440 s), the vco bench 176 to 285 s, the ctrl bench 380 s, and cp_match about 7 to 13 CPU-minutes a corner. The CPU figures that the benches print themselves (all but cp_match, rail and reset) add up to 12,246 CPU s. signoff's spec check took 2766 s of wall time, set by the ff_cold lock bench, and the two planted faults ran after it in 688 s, both caught (the pump fault reran the model bench at every corner, where bw_min_mhz fell to 1.23 to 5.73 MHz). The whole CI run took 3489 s of wall time, within the 60-minute limit and over the 30-minute aim.
+The lock run is a 150 ns lead-in and 92 reference cycles at a maximum step of 2.5 ps (100 steps an output cycle), and 2.0 ps at ff_cold, whose faster edges stop on a NaN of the compiled device model at 2.5 ps (`doc/notes/lock.md`). In the clean-clone CI run of 8f9bc21 (`bash .ci/run`, 8 cores, nothing else running) the 209,000-point loop runs at tt, ss_cold, ss_hot and ff_hot took 1188 to 1219 CPU seconds and the 262,000-point run at ff_cold 1443 s, within the plan's budget of 25 CPU-minutes a corner even with other benches sharing the machine. With its fit, the model's calibration, the oscillator preset, the static run and the model's step response, the lock bench took 1458 to 1597 CPU s a corner and 1929 s at ff_cold. The model bench took 307 to 509 CPU s a corner (its fit 204 to 405 s, with the taps, pump, PFD and precharge path beside the tuning runs, and the calibrations four at a time), the spur bench 251 to 553 s, the push bench 208 to 304 s, the vco bench 173 to 317 s, the ctrl bench 306 s, the ldo bench 68 to 101 s, and cp_match 303 to 519 s of wall time a corner (it prints no CPU figure). The CPU figures that the benches print themselves (all but cp_match, rail and reset) add up to 14,733 CPU s. signoff's spec check took 2639 s of wall time, set by the ff_cold lock bench, which starts about 790 s in, behind the vco, model, spur, push and ldo benches. The three planted faults ran after it in 668 s, all caught: the band-search fault failed 83 checks of the logic bench, the pump fault reran the model bench at every corner, where bw_min_mhz fell to 1.23 to 5.73 MHz, and the regulator fault raised noise_nv to 14.05 to 38.52 nV/rtHz. signoff shares the machine equally between the faults, two runs each, so the pump fault's five model benches set that time. The whole CI run took 3340 s of wall time, within the 60-minute limit and over the 30-minute aim. The first clean-clone CI run of this round (ed763cf, before the fit and the model bench ran their parts side by side) took 3809 s, with the faults at 1220 s.
