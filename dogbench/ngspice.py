@@ -99,10 +99,15 @@ def printed(text, names):
     return values
 
 
+def spent(text):
+    """Time points and CPU seconds of every transient in the log, summed, zero for a run that stopped before
+    its first point."""
+    return sum(int(value) for value in POINTS.findall(text)), sum(float(value) for value in SECONDS.findall(text))
+
+
 def effort(text):
     """Time points and CPU seconds of every transient in the log, summed."""
-    points = sum(int(value) for value in POINTS.findall(text))
-    seconds = sum(float(value) for value in SECONDS.findall(text))
+    points, seconds = spent(text)
     if points == 0:
         raise BenchError("the log holds no transient time point count")
     return points, seconds

@@ -104,9 +104,7 @@ def failure(log):
 
 def effort(text):
     """Time points and CPU seconds in a log, zero for a run that stopped before its first point."""
-    points = sum(int(value) for value in ngspice.POINTS.findall(text))
-    seconds = sum(float(value) for value in ngspice.SECONDS.findall(text))
-    return points, seconds
+    return ngspice.spent(text)
 
 
 def measure(corner, includes, band, vctrl, expected=GUESS, ceiling=CEILING, **lengths):

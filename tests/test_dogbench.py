@@ -47,6 +47,12 @@ def test_effort_adds_runs():
     assert ngspice.effort(text) == (150, 2.0)
 
 
+def test_spent_counts_a_stopped_run_as_zero():
+    assert ngspice.spent("Transient timepoints = 40\nTransient analysis time = 0.5\n"
+                         "Transient timepoints = 60\nTransient analysis time = 1.25\n") == (100, 1.75)
+    assert ngspice.spent("doAnalyses: TRAN:  Timestep too small\n") == (0, 0.0)
+
+
 def test_effort_without_transient_fails():
     with pytest.raises(BenchError):
         ngspice.effort("No. of Data Rows : 1\n")

@@ -228,9 +228,9 @@ class Effort:
 
     def add_stopped(self, log):
         """The points and time a run spent before it stopped count too."""
-        text = log.read_text() if log.is_file() else ""
-        self.points += sum(int(value) for value in ngspice.POINTS.findall(text))
-        self.seconds += sum(float(value) for value in ngspice.SECONDS.findall(text))
+        points, seconds = ngspice.spent(log.read_text() if log.is_file() else "")
+        self.points += points
+        self.seconds += seconds
 
 
 def run(corner, make_deck, step, name, effort):

@@ -78,7 +78,7 @@ class Effort:
     runs: int = 0
 
     def add(self, text):
-        self.points += sum(int(value) for value in ngspice.POINTS.findall(text))
+        self.points += ngspice.spent(text)[0]
         self.runs += 1
 
 

@@ -142,8 +142,9 @@ class Effort:
         self.points, self.seconds, self.runs, self.retries = 0, 0.0, 0, 0
 
     def add(self, text):
-        self.points += sum(int(value) for value in ngspice.POINTS.findall(text))
-        self.seconds += sum(float(value) for value in ngspice.SECONDS.findall(text))
+        points, seconds = ngspice.spent(text)
+        self.points += points
+        self.seconds += seconds
 
 
 # Oscillator

@@ -186,7 +186,7 @@ The runs before had an idle machine beside them (load about 2), and the runs aft
 
 The fitted figures moved very little. Band frequencies moved by at most 0.066% at tt (band 1 at vc_hi) and 0.058% at ss_cold (band 0 at vc_mid). Band 0 reads 0.02 to 0.06% higher than before, which is its shorter settling. The pump table, the taps and the precharge resistance are unchanged, since their runs are. The reset pulse moved by less than 0.001 ps. The regulator poles moved by -0.07% and 0.00% at tt, and -0.17% and -0.71% at ss_cold (band 3 and least load).
 
-The taps, the pump, the PFD and the precharge path do not depend on the tuning curves and write no record that the tuning runs read, so they now run in a second process beside the tuning runs, and the regulator steps follow both. The model bench also runs its 29 calibrations four at a time. Neither change alters a deck. A development run of the model bench at ss_cold (`signoff sim signoff/dogpll.toml model --corner ss_cold`, one other simulation beside it) printed every figure of the CI run of ed763cf to the last digit, in 281 s of wall time and 412 CPU s (fit 315 CPU s), against 442 s of wall time in that CI run. The fit no longer prints the CPU of each part, since the parts overlap.
+The taps, the pump, the PFD and the precharge path do not depend on the tuning curves and write no record that the tuning runs read, so they now run in a second process beside the tuning runs, and the regulator steps follow both. The model bench also runs its 29 calibrations four at a time. Neither change alters a deck. A development run of the model bench at ss_cold (`signoff sim signoff/dogpll.toml model --corner ss_cold`, one other simulation beside it) printed every figure of the CI run of ed763cf to the last digit, in 281 s of wall time and 412 CPU s (fit 315 CPU s), against 442 s of wall time in that CI run. The fit no longer prints the CPU of each part, since the parts overlap. The change was made because the first clean-clone CI run with a third planted fault took 3809 s: signoff gives each fault an equal share of the machine, two runs at a time, so the pump fault's five model benches ran in three waves (1220 s). With both changes the next clean-clone CI run (8f9bc21) took 3340 s, its faults 668 s.
 
 A first cut also shortened the wait before the regulator step. It moved the ss_cold poles by +9.7% and -14.1%, and a run with the step moved through the ring's cycle showed why (Regulator pole, above), so the step time was restored.
 

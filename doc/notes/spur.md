@@ -44,7 +44,7 @@ The plan allows about 250 CPU s a corner. tt, ss_hot and ff_hot come close to it
 
 ## Figures
 
-Schematic figures from development runs of the whole bench at each corner, in this round. `signoff sim signoff/dogpll.toml spur --corner C` stops at once because the configuration lacks tspc2 (see Design failures), so each corner ran `python3 benches/spur/spur.py` with the environment that signoff gives the bench (the corner's header, its `SIGNOFF_*` values and the spice start-up folder) and the bench's cell netlist with `tspc2.spice` added. Two corners ran at a time, beside other simulations on the machine, so the CPU times are higher than an idle core gives. Spurs in dBc, balance offsets in ps (fb late is positive), ripple in uV peak, Kvco in GHz/V and the rail load in mA, each for ratios 12 / 16 / 20. The per-ratio figures are those of the ratio's worst seed, and the worst offset is the largest balance offset of any case.
+Schematic figures from development runs of the whole bench at each corner, in this round. The configuration lacked tspc2 then (see Design failures), so each corner ran `python3 benches/spur/spur.py` with the environment that signoff gives the bench (the corner's header, its `SIGNOFF_*` values and the spice start-up folder) and the bench's cell netlist with `tspc2.spice` added. Two corners ran at a time, beside other simulations on the machine, so the CPU times are higher than an idle core gives. Spurs in dBc, balance offsets in ps (fb late is positive), ripple in uV peak, Kvco in GHz/V and the rail load in mA, each for ratios 12 / 16 / 20. The per-ratio figures are those of the ratio's worst seed, and the worst offset is the largest balance offset of any case.
 
 | Corner | Band | Trim | Kvco | Rail load | Spur | Balance | Ripple | ref_dbc | Worst offset | Runs | Retries | Points | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ Every failure below is of the bench, met while building it, and none changed a c
 - Edges at the wrong time. The PWL sources wrote their times with seven significant digits, which is 1 ps at 1.2 us, so fb's offsets and the breakpoints were rounded to whole picoseconds. A test of the breakpoint spacing caught it, and the times are now written with thirteen digits. A repeated time point at 0 in the breakpoint source (ngspice warned of a non-increasing PWL) is gone as well.
 - A narrow pair. With pairs 4 ps wide the secant at tt missed the next run's balance by 1.8 ps, because a cycle's charge carries up to 0.06 fC of numerical error at the loop step, and with -2 and +2 ps astride the slope change at zero the first estimate was 4.6 ps off. Pairs are now 12 ps wide.
 - A least-squares line over one period took part of the fundamental with it (15% high on a trapezoid pulse train), so the drift is now taken from the ends of the period.
-- The configuration lists the bench's cells without tspc2, which the oscillator runs need as the load on clk_div. `signoff sim signoff/dogpll.toml spur --corner tt` stops at once on the bench's own check. The configuration needs "tspc2" in the spur bench's cell list.
+- The configuration lists the bench's cells without tspc2, which the oscillator runs need as the load on clk_div. `signoff sim signoff/dogpll.toml spur --corner tt` stops at once on the bench's own check. tspc2 is now in the spur bench's cell list, and the clean-clone CI run of 8f9bc21 (`signoff run` at every corner) printed -58.21, -56.87, -54.91, -61.50 and -56.58 dBc at tt, ss_cold, ss_hot, ff_cold and ff_hot, the figures of the development runs within 0.05 dB, in 251 to 553 CPU s.
 
 ## Not run
 
