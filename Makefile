@@ -11,7 +11,7 @@ export SPICE_USERINIT_DIR := $(CURDIR)/build/spice
 
 LEAVES := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all setup netlists spiceinit test unit signoff lock block charge fit plots tuning-plot rtl clean
+.PHONY: all setup netlists spiceinit test unit signoff lock block charge fit jitter plots tuning-plot rtl wire-loads clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -88,6 +88,10 @@ charge: netlists
 fit: netlists
 	$(PYTHON) -m dogbench.block model/fit.py --command --corner $(CORNER) --netlists $(NETDIR)
 
+# jitter budget from the files the model bench wrote at one corner: make jitter CORNER=ss_hot RUN=build/signoff/dogpll
+jitter:
+	$(PYTHON) pllmeas/jitter.py $(RUN)/spec/model/$(CORNER)
+
 # tuning curves, lock transient and phase-step response at tt, drawn from the benches of the last signoff run
 RUN ?= build/signoff/dogpll
 plots:
@@ -96,6 +100,21 @@ plots:
 
 tuning-plot:
 	$(PYTHON) tools/plots.py --corner tt --vdd 0.7 --tuning $(RUN)/spec/vco/tt/tuning.csv
+
+# every bench at every corner with the wire loads doubled (run dogpll-w2), tabled beside a normal run:
+# make wire-loads WIRE_NORMAL=build/signoff/dogpll WIRE_NORMAL_NAME="..." WIRE_DOUBLED_NAME="..."
+# A row that misses with the doubled loads is recorded in the table, so signoff's verdict does not stop the target;
+# the table fails when the run left no figures.
+WIRE_NORMAL ?= build/signoff/dogpll
+WIRE_NORMAL_NAME ?= the signoff run in $(WIRE_NORMAL)
+WIRE_DOUBLED_NAME ?= the signoff run of make wire-loads
+WIRE_TABLE ?= doc/wire_loads_doubled.md
+wire-loads: netlists rtl
+	$(MAKE) netlists WIRE_SCALE=2
+	-signoff run signoff/dogpll.toml --only spec -D netlists=build/netlists_w2 -D wires=-w2
+	$(PYTHON) tools/wiretable.py --normal $(WIRE_NORMAL) --doubled build/signoff/dogpll-w2 \
+		--normal-name "$(WIRE_NORMAL_NAME)" --doubled-name "$(WIRE_DOUBLED_NAME)" --command "make wire-loads" \
+		--out $(WIRE_TABLE) signoff/dogpll.toml signoff/dogpll.limits.toml
 
 clean:
 	rm -rf build

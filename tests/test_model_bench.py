@@ -1,3 +1,5 @@
+import concurrent.futures
+import json
 import shutil
 import subprocess
 import sys
@@ -136,3 +138,32 @@ def test_tuning_guesses_follow_the_points_before_them():
     assert script.band_guess([[3e9, 5e9]], 1) == pytest.approx(0.78 * 5e9)
     assert script.band_guess([[4e9, 8e9], [3e9, 6.4e9]], 0) == pytest.approx(2.25e9)
     assert script.band_guess([[4e9, 8e9], [3e9, 6.4e9]], 1) == pytest.approx(5.12e9)
+
+
+def test_lock_point_runs_take_the_ratio_16_band_code_and_vctrl(tmp_path, monkeypatch):
+    calls = {}
+    monkeypatch.setattr(bench.corners, "from_environment", lambda: "corner")
+    monkeypatch.setattr(bench.deck, "cell_includes", lambda corner: f"cells of {corner}")
+    monkeypatch.setattr(bench.isf, "ring_noise", lambda *arguments, **named: calls.setdefault("isf", (arguments, named)))
+    monkeypatch.setattr(bench.noise, "lock_noise", lambda *arguments: calls.setdefault("noise", arguments))
+    result = bench.parse_result(LINE.replace("band=2", "band=3").replace("trim=22", "trim=26"))
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        futures = bench.lock_point_runs(pool, tmp_path, {"fref": 250e6}, result)
+        [future.result() for future in futures]
+    assert calls["isf"] == (("corner", "cells of corner", tmp_path, 3, pytest.approx(0.427277)), {"name": "isf"})
+    assert calls["noise"] == ("corner", 3, pytest.approx(0.427277), 26, pytest.approx(4e9))
+    assert json.loads((tmp_path / "lock_r16.json").read_text()) == json.loads(json.dumps(result))
+
+
+def test_a_failed_lock_point_run_fails_its_future(tmp_path, monkeypatch):
+    def failing(*arguments, **named):
+        raise bench.BenchError("ngspice noise_vreg_b3 failed")
+
+    monkeypatch.setattr(bench.corners, "from_environment", lambda: "corner")
+    monkeypatch.setattr(bench.deck, "cell_includes", lambda corner: "cells")
+    monkeypatch.setattr(bench.isf, "ring_noise", lambda *arguments, **named: {})
+    monkeypatch.setattr(bench.noise, "lock_noise", failing)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        ring, runs = bench.lock_point_runs(pool, tmp_path, {"fref": 250e6}, bench.parse_result(LINE))
+        with pytest.raises(bench.BenchError):
+            runs.result()

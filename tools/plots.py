@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the vco and lock bench runs at one corner."""
+"""Datasheet plots from the vco, lock and model bench runs at one corner."""
 
 import argparse
 import csv
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -96,22 +97,80 @@ def step_response(table, corner, output):
     figure.savefig(output)
 
 
+def read_phase_noise(table):
+    """Header figures and columns of the jitter budget's phase_noise.csv."""
+    try:
+        lines = Path(table).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{table}: cannot read ({error})") from None
+    comments = [line[2:] for line in lines if line.startswith("# ")]
+    figures = dict(line.split(" = ", 1) for line in comments if " = " in line)
+    body = [line for line in lines if line.strip() and not line.startswith("#")]
+    if len(body) < 3:
+        raise MeasurementError(f"{table}: {len(body)} lines of table, need a header and two rows")
+    names = body[0].split(",")
+    if names[0] != "offset_hz" or names[-1] != "total_dbc" or len(names) < 3:
+        raise MeasurementError(f"{table}: columns {body[0]!r} are not offset_hz, sources and total_dbc")
+    try:
+        rows = [[float(value) for value in line.split(",")] for line in body[1:]]
+        bandwidth = float(figures["loop_bandwidth_hz"])
+        total = float(figures["jitter_1_to_125mhz_ps"])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"{table}: garbled figure or row ({error})") from None
+    if any(len(row) != len(names) for row in rows):
+        raise MeasurementError(f"{table}: a row without {len(names)} values")
+    columns = {name: [row[index] for row in rows] for index, name in enumerate(names)}
+    return columns, bandwidth, total
+
+
+def phase_noise(table, corner, run, output):
+    columns, bandwidth, total = read_phase_noise(table)
+    offset = [value / 1e6 for value in columns.pop("offset_hz")]
+    summed = columns.pop("total_dbc")
+    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for name, values in columns.items():
+        axis.semilogx(offset, values, linewidth=0.9, label=name.removesuffix("_dbc"))
+    axis.semilogx(offset, summed, color="black", linewidth=1.6, label=f"total, {total:.2f} ps rms")
+    axis.axvline(bandwidth / 1e6, color="0.5", linestyle="--", linewidth=0.8)
+    axis.text(bandwidth / 1e6, max(summed), f" loop bandwidth {bandwidth / 1e6:.1f} MHz", fontsize=6, va="top")
+    axis.axvspan(1, 125, color="0.93", zorder=0)
+    axis.set_xlabel("offset from 4 GHz (MHz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"Phase noise by source, {corner}, estimate from simulated sensitivities", fontsize=8)
+    axis.legend(fontsize=6)
+    axis.grid(alpha=0.3)
+    caption = textwrap.fill(f"{STAMP} from {run}. Jitter is integrated over the shaded 1 to 125 MHz.", 150)
+    figure.text(0.01, 0.01, caption, fontsize=5, color="0.5")
+    figure.tight_layout(rect=(0, 0.02 + 0.025 * caption.count("\n"), 1, 1))
+    figure.savefig(output)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=0.7)
-    parser.add_argument("--tuning", type=Path, required=True, help="tuning.csv of the vco bench")
+    parser.add_argument("--tuning", type=Path, help="tuning.csv of the vco bench")
     parser.add_argument("--lock", type=Path, help="loop.txt of the lock bench")
     parser.add_argument("--step", type=Path, help="step_response.csv of the lock bench")
-    parser.add_argument("--out", type=Path, default=ROOT / "doc/plots")
+    parser.add_argument("--phase-noise", type=Path, help="phase_noise.csv of the model bench's jitter budget")
+    parser.add_argument("--run", default="the model bench", help="the run that made the phase-noise table")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc/plots", help="a folder, or the PNG of the phase noise")
     args = parser.parse_args()
-    args.out.mkdir(parents=True, exist_ok=True)
+    if not (args.tuning or args.phase_noise):
+        parser.error("give --tuning, --phase-noise or both")
+    folder = args.out.parent if args.out.suffix == ".png" else args.out
+    folder.mkdir(parents=True, exist_ok=True)
     try:
-        tuning(args.tuning, args.corner, args.out / f"tuning_{args.corner}.png")
+        if args.phase_noise:
+            target = args.out if args.out.suffix == ".png" else folder / f"phase_noise_{args.corner}.png"
+            phase_noise(args.phase_noise, args.corner, args.run, target)
+        if not args.tuning:
+            return
+        tuning(args.tuning, args.corner, folder / f"tuning_{args.corner}.png")
         if args.lock:
-            lock(args.lock, args.corner, args.vdd, args.out / f"lock_{args.corner}.png")
+            lock(args.lock, args.corner, args.vdd, folder / f"lock_{args.corner}.png")
         if args.step:
-            step_response(args.step, args.corner, args.out / f"step_{args.corner}.png")
+            step_response(args.step, args.corner, folder / f"step_{args.corner}.png")
     except (OSError, KeyError, ValueError, MeasurementError) as failure:
         sys.exit(f"plots: {failure}")
 

@@ -13,8 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from dogbench import BenchError, modelrun  # noqa: E402
-from pllmeas import MeasurementError, fit, loop  # noqa: E402
+from dogbench import BenchError, corner as corners, deck, isf, modelrun, noise  # noqa: E402
+from pllmeas import MeasurementError, fit, jitter, loop  # noqa: E402
 
 TESTBENCH = ROOT / "benches/model/model_tb.sv"
 RATIOS = {0: 12, 1: 16, 2: 20}
@@ -28,6 +28,10 @@ BEYOND = 1.10
 PUMP_BUDGET = 0.033
 # model runs at a time; each is one single-threaded process with its own log
 MODEL_JOBS = 4
+# the jitter budget's lock point is the logic's own choice at ratio 16; its ISF and noise runs go beside the
+# calibrations, one process each
+JITTER_SELECT = 1
+NOISE_JOBS = 2
 
 RESULT = re.compile(r"^result ratio=(\d+) band=(\d) trim=(\d+) locked=([01]) cal_fail=([01]) lock_cycles=(-?\d+) "
                     r"vctrl=(\S+) freq_hz=(\S+) assertions=(\d+)$")
@@ -85,6 +89,18 @@ def unreachable(model):
     return {"above": (2, fastest / 20 * BEYOND), "below": (0, slowest / 12 / BEYOND)}
 
 
+def lock_point_runs(pool, folder, model, result):
+    """The ring's ISF and the regulator and pump noise at the lock point, started in pool."""
+    corner = corners.from_environment()
+    (folder / jitter.FILES["lock"]).write_text(json.dumps(result, indent=1) + "\n")
+    frequency = result["ratio"] * model["fref"]
+    # the regulator runs at unity gain, so the ring's rail is taken at the locked vctrl
+    ring = pool.submit(isf.ring_noise, corner, deck.cell_includes(corner), folder, result["band"], result["vctrl"],
+                       name="isf")
+    runs = pool.submit(noise.lock_noise, corner, result["band"], result["vctrl"], result["trim"], frequency)
+    return ring, runs
+
+
 def children_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -105,8 +121,11 @@ def main():
     jobs = {(select, None, None): (select,) for select in RATIOS}
     jobs |= {(select, band, None): (select, band) for select in RATIOS for band in BANDS}
     jobs |= {(select, None, reference): (select, None, reference) for select, reference in unreachable(model).values()}
-    with concurrent.futures.ThreadPoolExecutor(MODEL_JOBS) as pool:
+    with (concurrent.futures.ThreadPoolExecutor(MODEL_JOBS) as pool,
+          concurrent.futures.ThreadPoolExecutor(NOISE_JOBS) as side):
         pending = {key: pool.submit(calibrate, simulator, folder, *arguments) for key, arguments in jobs.items()}
+        point = pending[(JITTER_SELECT, None, None)].result()
+        side_runs = lock_point_runs(side, folder, model, point) if inside(point, window) else None
         results = {key: future.result() for key, future in pending.items()}
 
     # the logic's own choice for every ratio
@@ -161,6 +180,19 @@ def main():
 
     (folder / "loop.json").write_text(json.dumps([{"ratio": ratio, "band": band, "figures": figures}
                                                    for ratio, band, figures in cases], indent=1) + "\n")
+
+    # jitter budget at ratio 16's lock point (estimate from simulated sensitivities and device noise)
+    # read only now, so that a failed ISF or noise run leaves the figures above printed and still fails the bench
+    if side_runs is None:
+        raise BenchError(f"ratio {RATIOS[JITTER_SELECT]} did not lock inside the window, so the jitter budget has "
+                         "no lock point")
+    ring, runs = (future.result() for future in side_runs)
+    for name, value in jitter.run(folder):
+        print(f"{name} = {value}")
+    print(f"isf_cpu_s = {ring['cpu_s']:.1f}")
+    print(f"noise_points = {runs['points']}")
+    print(f"noise_cpu_s = {runs['cpu_s']:.1f}")
+
     used = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
 

@@ -77,6 +77,10 @@ ff_cold costs the most because its oscillator runs stop on NaNs of the device mo
 
 The planted fault `tests/faults/pump_trim_bit.patch` ties the gate of trim bit 4's switch to vss in a copy of the built pump netlist. The fit then measures a bit with no current, which it takes as it is (a single bit within 10 nA of zero is a bit that never turns on), and every trim with bit 4 set loses 16 units, which calibration cannot see because it measures the oscillator's gain. In a development run of the model bench at tt on a patched copy of the project, the fit found one dead bit and 28.03 uA up at code 30, calibration chose the same trims as without the fault, and the bench gave bw_min_mhz = 2.460 (trim 19 on band 3 at ratio 12), so `bandwidth_low` failed as the fault entry expects. pm_min_deg fell to 42.67 and `phase_margin` failed too, while trim 33 on band 7, which lacks bit 4, kept its 10.963 MHz.
 
+### Jitter budget
+
+Once ratio 16's own calibration returns, the bench starts two more runs beside the remaining calibrations, one ngspice process each: the ring's ISF at that band with its rail at the locked vctrl, and the regulator and pump noise at the lock point. It then runs `pllmeas/jitter.py` on its folder, prints `jitter_ps` and the figures by source, and writes `lock_r16.json` and `phase_noise.csv` beside `loop.json`. A failed ISF or noise run fails the bench, and so does a ratio-16 run that does not lock inside the window. The other figures and files are unchanged. The ISF run adds 83 to 123 CPU seconds, and on a shared machine the bench ended 63 to 108 s after its last calibration. `doc/notes/jitter.md` has the method and the figures.
+
 ## Step response against the transistors
 
 The lock bench runs the same model from its own start: `benches/lock/step_tb.sv` powers the bias cell and regulator from the start with vctrl preset, gives the logic its reset and register writes on fast setup edges while the dividers are held, and closes the loop with the CTRL close bit at the end of the same 150 ns lead-in as the transistor run. An alignment run of the model finds its first feedback edge after the release, and the reference then leads it by the initial error that the transistor run measured. `pllmeas.phase.response_difference` gives the largest per-cycle difference of the two phase-error sequences as a share of that error (row `model_agreement`). The lock notes give the figures.
