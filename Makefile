@@ -92,11 +92,13 @@ fit: netlists
 jitter:
 	$(PYTHON) pllmeas/jitter.py $(RUN)/spec/model/$(CORNER)
 
-# tuning curves, lock transient and phase-step response at tt, drawn from the benches of the last signoff run
+# tuning curves, lock transient, phase-step response and phase noise by source at tt, drawn from the benches of
+# the last signoff run; PLOT_RUN names that run on the phase-noise plot
 RUN ?= build/signoff/dogpll
+PLOT_RUN ?= the signoff run in $(RUN)
 plots:
 	$(PYTHON) tools/plots.py --corner tt --vdd 0.7 --tuning $(RUN)/spec/vco/tt/tuning.csv --lock $(RUN)/spec/lock/tt/loop.txt \
-		--step $(RUN)/spec/lock/tt/step_response.csv
+		--step $(RUN)/spec/lock/tt/step_response.csv --phase-noise $(RUN)/spec/model/tt/phase_noise.csv --run "$(PLOT_RUN)"
 
 tuning-plot:
 	$(PYTHON) tools/plots.py --corner tt --vdd 0.7 --tuning $(RUN)/spec/vco/tt/tuning.csv

@@ -1,8 +1,11 @@
 """The ring alone on a bench rail: its ISF to node charge and to the rail, and its own phase noise."""
 
+import concurrent.futures
 import json
 import math
 import re
+import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +23,8 @@ SHUNT = 1e10
 SETTLE_CYCLES = 12
 FREQUENCY_CYCLES = 24
 NUDGE = 2.5e-3
+# independent ngspice runs go two at a time
+PARALLEL = 2
 
 # kicks: one run with node kicks then rail kicks, and its twin with the same corners at zero height
 NODE_KICKS = 30
@@ -52,6 +57,8 @@ NOISE_STOP = 1e9
 NODES = ("n1", "n2", "n3")
 SUSPECT = 30
 NOISE_NUDGE = 2e-3
+# largest share of the devices' flicker that lands on a node other than the one each device drives most
+CROSS_SHARE = 0.01
 
 
 def maximum_step(frequency):
@@ -92,11 +99,16 @@ def transient_deck(corner, includes, bench, title, band, rail, rail_source, step
 class Effort:
     def __init__(self):
         self.points, self.seconds = 0, 0.0
+        self.lock = threading.Lock()
 
     def add(self, text):
         points, seconds = ngspice.spent(text)
-        self.points += points
-        self.seconds += seconds
+        self.count(points, seconds)
+
+    def count(self, points, seconds):
+        with self.lock:
+            self.points += points
+            self.seconds += seconds
 
 
 def run(folder, name, make_deck, step, effort):
@@ -192,25 +204,34 @@ def kick_runs(corner, includes, folder, band, rail, frequency, charge, effort, n
     starts = kick_schedule(frequency, SETTLE_CYCLES / frequency)
     stop = starts[-1] + KICK_CYCLES / frequency
     vectors = ["v(n1)", "v(n2)", "v(n3)", "i(vrail)"]
+
+    def one(label, kicked, step):
+        supply, node = kick_sources(starts, rail, charge, kicked)
+        title = f"{label} run, band {band}, rail {rail * 1e3:.2f} mV"
+
+        def make(used):
+            return transient_deck(corner, includes, "isf", title, band, rail, supply, used, stop,
+                                  f"{name}_{label}.txt", vectors, node + "\n")
+
+        used = run(folder, f"{name}_{label}", make, step, effort)
+        if used != step:
+            raise BenchError(f"{name}_{label} needed a {used * 1e12:.3f} ps step")
+        return waves.read_wrdata(Path(folder) / f"{name}_{label}.txt")
+
     step = maximum_step(frequency)
     reasons = []
     for _ in range(ATTEMPTS):
-        results = {}
-        try:
-            for label, kicked in (("reference", False), ("kicked", True)):
-                supply, node = kick_sources(starts, rail, charge, kicked)
-                title = f"{label} run, band {band}, rail {rail * 1e3:.2f} mV"
-
-                def make(used, supply=supply, node=node, label=label, title=title):
-                    return transient_deck(corner, includes, "isf", title, band, rail, supply, used, stop,
-                                          f"{name}_{label}.txt", vectors, node + "\n")
-
-                used = run(folder, f"{name}_{label}", make, step, effort)
-                if used != step:
-                    raise BenchError(f"{name}_{label} needed a {used * 1e12:.3f} ps step")
-                results[label] = waves.read_wrdata(Path(folder) / f"{name}_{label}.txt")
-        except BenchError as failure:
-            reasons.append(str(failure))
+        with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+            futures = {label: pool.submit(one, label, kicked, step)
+                       for label, kicked in (("reference", False), ("kicked", True))}
+        results, failures = {}, []
+        for label, future in futures.items():
+            try:
+                results[label] = future.result()
+            except BenchError as failure:
+                failures.append(str(failure))
+        if failures:
+            reasons.append("; ".join(failures))
             step *= NAN_RETRY_STEP
             continue
         return starts, results["reference"], results["kicked"], step
@@ -222,15 +243,18 @@ def noise_deck(corner, includes, band, rail, levels, name):
 
     .noise reads voltages, so each holding source's current is turned into one by a 1 ohm CCVS. KLU
     breaks .noise, so the deck asks for the sparse solver. Each noise command leaves a spectrum plot and a
-    total plot, so the spectra are the odd plots.
+    total plot, so the spectra are the odd plots. pts_per_summary 1 adds every device's share at every
+    frequency to the spectrum plot, which is written whole as an ASCII raw file.
     """
     holds = "\n".join(f"Vhold_{node} {node} 0 DC {level:.6f}\nHsense_{node} sense_{node} 0 Vhold_{node} 1"
                       for node, level in zip(NODES, levels))
     lines = []
     for index, node in enumerate(NODES):
-        lines.append(f"noise v(sense_{node}) Vrail dec 1 {NOISE_START:g} {NOISE_STOP:g}")
+        lines.append(f"noise v(sense_{node}) Vrail dec 1 {NOISE_START:g} {NOISE_STOP:g} 1")
         lines.append(f"wrdata {name}_{node}.txt noise{2 * index + 1}.onoise_spectrum")
+        lines.append(f"setplot noise{2 * index + 1}\nwrite {name}_{node}.raw")
     control = (f"\n.options sparse rshunt={SHUNT:g}\n.control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
+               "set filetype=ascii\n"
                + "\n".join(lines) + "\nrusage time\n" + ngspice.control_tail() + ".endc\n.end\n")
     held = " ".join(f"{level:.4f}" for level in levels)
     title = f"node noise, band {band}, rail {rail * 1e3:.2f} mV, nodes at {held}"
@@ -260,20 +284,27 @@ CPU = re.compile(r"^Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.M)
 
 
 def point_noise(corner, includes, folder, band, rail, levels, effort, name):
+    """White and flicker levels of the three nodes at one bias point, and each device's flicker on each node."""
     text = ngspice.run(noise_deck(corner, includes, band, rail, levels, name), folder, name)
     found = CPU.findall(text)
     if not found:
         raise BenchError(f"{name}: the log holds no analysis time")
-    effort.seconds += sum(float(value) for value in found)
-    split = []
-    for node in NODES:
+    effort.count(0, sum(float(value) for value in found))
+    split, devices = [], {}
+    for index, node in enumerate(NODES):
         frequency, density = read_spectrum(Path(folder) / f"{name}_{node}.txt")
         split.append(sensitivity.split_noise(frequency, density ** 2))
-    return [item[0] for item in split], [item[1] for item in split]
+        frequency, total, shares = sensitivity.read_device_noise(Path(folder) / f"{name}_{node}.raw")
+        if index and set(shares) != set(devices):
+            raise MeasurementError(f"{name}: {node} has other devices than {NODES[0]}")
+        for device, (_, flicker) in shares.items():
+            devices.setdefault(device, [0.0] * len(NODES))[index] = sensitivity.flicker_level(frequency, flicker)
+    return [item[0] for item in split], [item[1] for item in split], devices
 
 
 def node_noise(corner, includes, folder, band, rail, voltages, effort, name):
-    """White (A^2/Hz) and flicker (A^2) levels of every node at every bias point, shaped (nodes, points).
+    """White (A^2/Hz) and flicker (A^2) levels of every node at every bias point, shaped (nodes, points), and
+    every device's flicker on every node, a dict of the same shapes.
 
     The device model's noise goes wild at some exact bias points with a node held a few mV off ground: at
     tt, n2 held at 6.232 mV gave a flat 3 kA/rtHz, and 2 mV further up it gave 39 pA/rtHz like its
@@ -282,19 +313,40 @@ def node_noise(corner, includes, folder, band, rail, voltages, effort, name):
     """
     white = np.zeros((len(NODES), len(voltages)))
     flicker = np.zeros_like(white)
-    for point, levels in enumerate(voltages):
-        white[:, point], flicker[:, point] = point_noise(corner, includes, folder, band, rail, levels, effort,
-                                                         f"{name}_noise_p{point:02d}")
+    devices = {}
+
+    def keep(point, found):
+        white[:, point], flicker[:, point], shares = found
+        if point and set(shares) != set(devices):
+            raise MeasurementError(f"bias point {point} has other devices than bias point 0")
+        for device, levels in shares.items():
+            devices.setdefault(device, np.zeros_like(white))[:, point] = levels
+
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+        futures = [pool.submit(point_noise, corner, includes, folder, band, rail, levels, effort,
+                               f"{name}_noise_p{point:02d}") for point, levels in enumerate(voltages)]
+    for point, future in enumerate(futures):
+        keep(point, future.result())
     for point in range(len(voltages)):
         if not np.any(white[:, point] > SUSPECT * np.median(white, axis=1)):
             continue
         levels = voltages[point] + np.sign(rail / 2 - voltages[point]) * NOISE_NUDGE
-        white[:, point], flicker[:, point] = point_noise(corner, includes, folder, band, rail, levels, effort,
-                                                         f"{name}_noise_p{point:02d}_again")
+        keep(point, point_noise(corner, includes, folder, band, rail, levels, effort,
+                                f"{name}_noise_p{point:02d}_again"))
         if np.any(white[:, point] > SUSPECT * np.median(white, axis=1)):
             raise MeasurementError(f"node noise at bias point {point} stands over {SUSPECT} times the median "
                                    "twice: " + ", ".join(f"{value:.3g}" for value in white[:, point]) + " A^2/Hz")
-    return white, flicker
+    return white, flicker, devices
+
+
+def cross_share(devices):
+    """Share of the devices' flicker on nodes other than the one each device drives most."""
+    if not devices:
+        raise MeasurementError("no device flicker")
+    by_node = np.array([np.sum(levels, axis=1) for levels in devices.values()])
+    if not np.sum(by_node) > 0:
+        raise MeasurementError("the devices hold no flicker")
+    return float((np.sum(by_node) - np.sum(np.max(by_node, axis=1))) / np.sum(by_node))
 
 
 def delays(wave, level, period, start):
@@ -336,9 +388,11 @@ def ring_noise(corner, includes, folder, band, rail, name="isf"):
     folder = Path(folder)
     effort = Effort()
 
-    # static tuning gain and the ring's charge a cycle
-    low, low_current = free_run(corner, includes, folder, band, rail - NUDGE, GUESS, effort, f"{name}_low")
-    high, high_current = free_run(corner, includes, folder, band, rail + NUDGE, low, effort, f"{name}_high")
+    # static tuning gain and the ring's charge a cycle, both runs from the same guess so that they share a step
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+        runs = [pool.submit(free_run, corner, includes, folder, band, rail + side * NUDGE, GUESS, effort,
+                            f"{name}_{label}") for side, label in ((-1, "low"), (1, "high"))]
+    (low, low_current), (high, high_current) = (future.result() for future in runs)
     static_gain = (high - low) / (2 * NUDGE)
     guess = (low + high) / 2
     # q_max: the charge every ring node takes from the rail in a cycle, C times the swing for a CMOS ring
@@ -383,7 +437,7 @@ def ring_noise(corner, includes, folder, band, rail, name="isf"):
 
     rail_gain = sensitivity.cycle_mean(rail_phases, gamma_v) / (2 * math.pi)
     print(f"isf: rail gain from the ISF {rail_gain / 1e9:.4f} GHz/V, from runs at {(rail - NUDGE) * 1e3:.2f} and "
-          f"{(rail + NUDGE) * 1e3:.2f} mV {static_gain / 1e9:.4f} GHz/V")
+          f"{(rail + NUDGE) * 1e3:.2f} mV {static_gain / 1e9:.4f} GHz/V", file=sys.stderr)
     if not abs(rail_gain / static_gain - 1) <= RAIL_AGREEMENT:
         raise MeasurementError(f"the rail ISF gives {rail_gain / 1e9:.4f} GHz/V, the free runs "
                                f"{static_gain / 1e9:.4f} GHz/V, over {RAIL_AGREEMENT * 100:.0f}% apart")
@@ -391,12 +445,21 @@ def ring_noise(corner, includes, folder, band, rail, name="isf"):
     # own noise: each node's ISF is n1's moved by the node's delay
     shares = delays(reference, level, period, settle / 2)
     bias, voltages = bias_points(reference, level, settle / 2)
-    white, flicker = node_noise(corner, includes, folder, band, rail, voltages, effort, name)
+    white, flicker, devices = node_noise(corner, includes, folder, band, rail, voltages, effort, name)
     gamma = np.array([sensitivity.interpolate(node_phases, gamma_q, bias - share) for share in shares])
-    thermal, upconverted = sensitivity.own_phase_noise(gamma, white, flicker)
+    thermal, shared = sensitivity.own_phase_noise(gamma, white, flicker)
     if not thermal > 0:
         raise MeasurementError("the node noise gives no white phase noise")
-    corner_frequency = upconverted / thermal
+
+    # Every device's flicker on every node is a source of its own. A device feeding two held nodes is
+    # taken as two sources, which is sound only while its flicker on its lesser nodes stays small.
+    contributions = {device: sensitivity.flicker_phase_noise(gamma, levels) for device, levels in devices.items()}
+    upconverted = sum(contributions.values())
+    if not np.sum(flicker) > 0:
+        raise MeasurementError("the node noise holds no flicker")
+    cross = cross_share(devices)
+    if not cross <= CROSS_SHARE:
+        raise MeasurementError(f"{cross * 100:.2f}% of the devices' flicker lands on nodes they do not drive most")
 
     harmonics = sensitivity.fourier(rail_phases, gamma_v, 8)
     result = {
@@ -434,10 +497,18 @@ def ring_noise(corner, includes, folder, band, rail, name="isf"):
             "voltages": voltages.tolist(),
             "white_a2_per_hz": white.tolist(),
             "flicker_a2": flicker.tolist(),
+            "device_flicker_a2": {device: levels.tolist() for device, levels in sorted(devices.items())
+                                  if np.any(levels > 0)},
+            "device_flicker_sum_ratio": float(sum(np.sum(levels) for levels in devices.values()) / np.sum(flicker)),
+            "cross_share": cross,
         },
         "thermal_a": thermal,
         "flicker_b": upconverted,
-        "flicker_corner_hz": corner_frequency,
+        "flicker_corner_hz": upconverted / thermal,
+        "flicker_b_shared": shared,
+        "flicker_corner_hz_shared": shared / thermal,
+        "flicker_b_by_device": {device: value for device, value in sorted(contributions.items(),
+                                                                          key=lambda item: -item[1]) if value > 0},
         "points": effort.points,
         "cpu_s": effort.seconds,
     }

@@ -1,5 +1,7 @@
 """Impulse sensitivity of a ring oscillator, and phase noise predicted from it or read from edge times."""
 
+from pathlib import Path
+
 import numpy as np
 
 from pllmeas import MeasurementError
@@ -13,6 +15,8 @@ from pllmeas.checks import increasing, number, positive, series
 FEWEST_SAMPLES = 8
 # fewest cycles in a periodogram segment
 FEWEST_CYCLES = 64
+# largest share by which the devices' noise powers may miss a .noise output's
+DEVICE_SUM = 0.01
 
 
 def edge_shifts(reference, kicked, period):
@@ -246,5 +250,116 @@ def own_phase_noise(gamma, white, flicker):
     if np.any(white < 0) or np.any(flicker < 0):
         raise MeasurementError("a negative noise density")
     thermal = np.sum(np.mean(gamma ** 2 * white, axis=1)) / (8 * np.pi ** 2)
-    upconverted = np.sum(np.mean(gamma * np.sqrt(flicker), axis=1) ** 2) / (8 * np.pi ** 2)
-    return float(thermal), float(upconverted)
+    return float(thermal), flicker_phase_noise(gamma, flicker)
+
+
+def flicker_phase_noise(gamma, flicker):
+    """flicker_b of L = b / f^3 from independent flicker sources along the cycle.
+
+    gamma and flicker are (sources, bias points) arrays at even phases of one cycle: the Gamma_q (rad/C) of
+    the node a source drives and the source's B (A^2). A source is one slow noise whose amplitude follows
+    its bias, so its effective ISF is Gamma_q sqrt(B) and it adds the square of that ISF's cycle mean.
+    """
+    gamma, flicker = (np.atleast_2d(np.asarray(item, dtype=float)) for item in (gamma, flicker))
+    if gamma.shape != flicker.shape or gamma.ndim != 2 or gamma.shape[1] < FEWEST_SAMPLES:
+        raise MeasurementError(f"ISF {gamma.shape} and flicker {flicker.shape} must match, with at least "
+                               f"{FEWEST_SAMPLES} bias points")
+    if not (np.all(np.isfinite(gamma)) and np.all(np.isfinite(flicker))):
+        raise MeasurementError("a NaN or infinite value in the ISF or the flicker levels")
+    if np.any(flicker < 0):
+        raise MeasurementError("a negative flicker level")
+    return float(np.sum(np.mean(gamma * np.sqrt(flicker), axis=1) ** 2) / (8 * np.pi ** 2))
+
+
+def read_device_noise(path):
+    """Output density and every device's share of it from an ASCII raw file of one .noise spectrum plot.
+
+    The plot must come from a .noise with pts_per_summary, which adds onoise_DEVICE and onoise_DEVICE_1overf
+    for every device. Returns the frequencies, onoise_spectrum and a dict of device to (total, flicker),
+    all in V/rtHz. The devices' powers must add up to the output's within DEVICE_SUM, which catches a
+    record cut short or densities written squared.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot read ({error})") from None
+
+    # header
+    header = {}
+    for start, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    else:
+        raise MeasurementError(f"{path}: no Variables section (not an ASCII raw file?)")
+    if header.get("Flags") != "real":
+        raise MeasurementError(f"{path}: flags {header.get('Flags')!r}, expected real")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasurementError(f"{path}: no usable variable or point count") from None
+    if count < 2 or points < 2:
+        raise MeasurementError(f"{path}: {count} variables and {points} points")
+    variables = [line.split() for line in lines[start + 1:start + 1 + count]]
+    if len(variables) != count or any(len(fields) < 3 or fields[0] != str(index)
+                                      for index, fields in enumerate(variables)):
+        raise MeasurementError(f"{path}: garbled variable list")
+    names = [fields[1] for fields in variables]
+    if names[0] != "frequency":
+        raise MeasurementError(f"{path}: first variable is {names[0]!r}, expected frequency")
+    if start + 1 + count >= len(lines) or lines[start + 1 + count] != "Values:":
+        raise MeasurementError(f"{path}: no Values section after the variables")
+
+    # values: each point is its index, then one value a line
+    fields = " ".join(lines[start + 2 + count:]).split()
+    if len(fields) != points * (count + 1):
+        raise MeasurementError(f"{path}: {len(fields)} values, expected {points * (count + 1)}")
+    try:
+        table = np.array(fields, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise MeasurementError(f"{path}: non-numeric value") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise MeasurementError(f"{path}: points out of order")
+    table = table[:, 1:]
+    if not np.all(np.isfinite(table)) or np.any(table[:, 1:] < 0):
+        raise MeasurementError(f"{path}: a NaN, infinite or negative value")
+    frequency = increasing(f"{path}: frequencies", table[:, 0])
+    if frequency[0] <= 0:
+        raise MeasurementError(f"{path}: frequencies must be positive")
+
+    # devices, by their flicker entries; other noise names may repeat, these two must not
+    columns = {}
+    for index, name in enumerate(names):
+        columns.setdefault(name, []).append(index)
+
+    def only(name):
+        found = columns.get(name, [])
+        if len(found) != 1:
+            raise MeasurementError(f"{path}: {len(found)} columns named {name}")
+        return table[:, found[0]]
+
+    total = only("onoise_spectrum")
+    if np.any(total <= 0):
+        raise MeasurementError(f"{path}: onoise_spectrum is not positive")
+    devices = {}
+    for name in columns:
+        if name.startswith("onoise_") and name.endswith("_1overf") and not name.startswith("onoise_total_"):
+            device = name[len("onoise_"):-len("_1overf")]
+            devices[device] = (only(f"onoise_{device}"), only(name))
+    if not devices:
+        raise MeasurementError(f"{path}: no device noise (was pts_per_summary given?)")
+    power = sum(own ** 2 for own, _ in devices.values())
+    worst = float(np.max(np.abs(power / total ** 2 - 1)))
+    if worst > DEVICE_SUM:
+        raise MeasurementError(f"{path}: the devices' noise powers miss the output's by {worst * 100:.2f}%")
+    return frequency, total, devices
+
+
+def flicker_level(frequency, density):
+    """B (A^2) of a flicker density (A/rtHz), S = B / f read at the lowest frequency of the record."""
+    frequency = increasing("flicker frequencies", frequency)
+    density = series("flicker density", density)
+    if len(frequency) != len(density) or frequency[0] <= 0 or np.any(density < 0):
+        raise MeasurementError("flicker frequencies and densities must pair up, be positive and not negative")
+    return float(frequency[0] * density[0] ** 2)

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -6,6 +8,7 @@ from pllmeas import isf
 
 F0 = 4e9
 T0 = 1 / F0
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def random_walk(step_rms, cycles, seed):
@@ -289,3 +292,65 @@ def test_split_noise_separates_white_and_flicker():
         isf.split_noise(frequency, np.zeros(6))
     with pytest.raises(MeasurementError):
         isf.split_noise(frequency[::-1], np.ones(6))
+
+
+# flicker from independent devices
+
+def halves():
+    phases = np.arange(16) / 16
+    return phases < 0.5, np.where(phases < 0.5, 1e13, -1e13)
+
+
+def test_one_shared_source_cancels_and_two_independent_ones_do_not():
+    early, gamma = halves()
+    shared = isf.flicker_phase_noise(gamma, np.full(16, 1e-16))
+    assert shared == pytest.approx(0.0, abs=1e-30)
+    # the PMOS carries the first half, the NMOS the second
+    apart = isf.flicker_phase_noise(np.vstack([gamma, gamma]), np.vstack([np.where(early, 1e-16, 0.0),
+                                                                         np.where(early, 0.0, 1e-16)]))
+    assert apart == pytest.approx(2 * (0.5e13 * 1e-8) ** 2 / (8 * np.pi ** 2))
+
+
+def test_flicker_of_independent_sources_reads_back_a_known_level():
+    gamma = np.full((1, 16), 2e13)
+    assert isf.flicker_phase_noise(gamma, np.full((1, 16), 3e-16)) == pytest.approx(4e26 * 3e-16 / (8 * np.pi ** 2))
+    # twice the flicker power is twice the phase noise, twice the ISF four times
+    assert isf.flicker_phase_noise(gamma, np.full((1, 16), 6e-16)) == pytest.approx(8e26 * 3e-16 / (8 * np.pi ** 2))
+    assert isf.flicker_phase_noise(2 * gamma, np.full((1, 16), 3e-16)) == pytest.approx(16e26 * 3e-16 / (8 * np.pi ** 2))
+
+
+def test_independent_flicker_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        isf.flicker_phase_noise(np.ones((2, 16)), np.ones((2, 15)))
+    with pytest.raises(MeasurementError):
+        isf.flicker_phase_noise(np.ones((2, 16)), -np.ones((2, 16)))
+    with pytest.raises(MeasurementError):
+        isf.flicker_phase_noise(np.ones((2, 16)), np.full((2, 16), np.nan))
+    with pytest.raises(MeasurementError):
+        isf.flicker_phase_noise(np.ones((2, 4)), np.ones((2, 4)))
+
+
+def test_device_noise_is_read_per_device():
+    frequency, total, devices = isf.read_device_noise(CASES / "isf_devices.txt")
+    assert frequency.tolist() == [1e4, 1e5, 1e6]
+    assert sorted(devices) == ["n.xring.nn1a", "n.xring.np1a"]
+    pmos, nmos = devices["n.xring.np1a"][1], devices["n.xring.nn1a"][1]
+    assert isf.flicker_level(frequency, pmos) == pytest.approx(1e-16, rel=1e-12)
+    assert isf.flicker_level(frequency, nmos) == pytest.approx(4e-18, rel=1e-12)
+    assert total[0] ** 2 == pytest.approx(1e-20 + 4e-22 + 4e-22 + 9e-22, rel=1e-12)
+
+
+@pytest.mark.parametrize("case", ["isf_devices_cut.txt", "isf_devices_garbled.txt", "isf_devices_squared.txt",
+                                  "isf_devices_complex.txt", "isf_devices_none.txt", "isf_devices_missing.txt"])
+def test_bad_device_noise_fails(case):
+    with pytest.raises(MeasurementError):
+        isf.read_device_noise(CASES / case)
+
+
+def test_flicker_level_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        isf.flicker_level([1e5, 1e4], [1e-10, 1e-10])
+    with pytest.raises(MeasurementError):
+        isf.flicker_level([1e4, 1e5], [1e-10])
+    with pytest.raises(MeasurementError):
+        isf.flicker_level([1e4, 1e5], [-1e-10, 1e-10])

@@ -95,6 +95,11 @@ def test_noise_deck_holds_the_nodes_and_reads_every_spectrum(tmp_path):
     assert "alter" not in text
     records = re.findall(r"(?m)^wrdata (\S+) noise(\d+)\.onoise_spectrum$", text)
     assert records == [("isf_noise_p04_n1.txt", "1"), ("isf_noise_p04_n2.txt", "3"), ("isf_noise_p04_n3.txt", "5")]
+    # every device's share, from the spectrum plot of each node
+    assert re.findall(r"(?m)^noise v\(sense_(n\d)\) Vrail dec 1 10000 1e\+09 1$", text) == ["n1", "n2", "n3"]
+    assert re.findall(r"(?m)^setplot noise(\d+)\nwrite (\S+)$", text) == [
+        ("1", "isf_noise_p04_n1.raw"), ("3", "isf_noise_p04_n2.raw"), ("5", "isf_noise_p04_n3.raw")]
+    assert re.search(r"(?m)^set filetype=ascii$", text)
 
 
 def fake_point_noise(bad, always=False):
@@ -104,7 +109,8 @@ def fake_point_noise(bad, always=False):
         calls.append((name, list(levels)))
         index = int(name.split("_p")[1][:2])
         wild = index == bad and (always or not name.endswith("again"))
-        return [1e-21 * (1 + index / 16), 3e-13 if wild else 1.2e-21, 1e-21], [1e-16, 2e-16, 3e-16]
+        devices = {"pmos": [1e-16 * (index < 8), 0.0, 0.0], "nmos": [1e-16 * (index >= 8), 0.0, 0.0]}
+        return [1e-21 * (1 + index / 16), 3e-13 if wild else 1.2e-21, 1e-21], [1e-16, 2e-16, 3e-16], devices
 
     return point, calls
 
@@ -113,10 +119,60 @@ def test_a_wild_noise_point_is_run_again_nearer_mid_rail(monkeypatch):
     point, calls = fake_point_noise(6)
     monkeypatch.setattr(ring, "point_noise", point)
     voltages = np.tile([0.44, 0.006, 0.31], (16, 1))
-    white, _ = ring.node_noise(None, None, None, 3, 0.46, voltages, ring.Effort(), "isf")
+    white, flicker, devices = ring.node_noise(None, None, None, 3, 0.46, voltages, ring.Effort(), "isf")
     assert len(calls) == 17 and calls[-1][0] == "isf_noise_p06_again"
     assert calls[-1][1] == pytest.approx([0.438, 0.008, 0.308])
     assert white[1, 6] == pytest.approx(1.2e-21)
+    assert white[0].tolist() == pytest.approx([1e-21 * (1 + index / 16) for index in range(16)])
+    assert flicker[2].tolist() == [3e-16] * 16
+    assert devices["pmos"][0].tolist() == [1e-16] * 8 + [0.0] * 8
+    assert devices["nmos"][0].tolist() == [0.0] * 8 + [1e-16] * 8
+    assert not np.any(devices["pmos"][1:])
+
+
+def test_a_point_with_other_devices_fails(monkeypatch):
+    def point(corner, includes, folder, band, rail, levels, effort, name):
+        devices = {"pmos": [1e-16, 0.0, 0.0]}
+        if name.endswith("p05"):
+            devices["extra"] = [1e-16, 0.0, 0.0]
+        return [1e-21] * 3, [1e-16] * 3, devices
+
+    monkeypatch.setattr(ring, "point_noise", point)
+    with pytest.raises(MeasurementError):
+        ring.node_noise(None, None, None, 3, 0.46, np.tile([0.44, 0.006, 0.31], (16, 1)), ring.Effort(), "isf")
+
+
+def test_cross_share_counts_flicker_off_each_device_s_own_node():
+    own = np.zeros((3, 16))
+    own[1] = 1e-16
+    assert ring.cross_share({"pmos": own, "nmos": 2 * own}) == 0.0
+    spread = own.copy()
+    spread[2] = 0.5e-16
+    # a third of the spread device's flicker is off its node, a quarter of all flicker with the other device
+    assert ring.cross_share({"spread": spread}) == pytest.approx(1 / 3)
+    assert ring.cross_share({"spread": spread, "own": own * 0.5}) == pytest.approx(0.25)
+    with pytest.raises(MeasurementError):
+        ring.cross_share({})
+    with pytest.raises(MeasurementError):
+        ring.cross_share({"pmos": np.zeros((3, 16))})
+
+
+def test_a_numerical_stop_repeats_both_kick_runs_at_a_shorter_step(monkeypatch):
+    calls = []
+
+    def run(folder, name, make, step, effort):
+        calls.append((name, step))
+        if name.endswith("kicked") and len(calls) <= 2:
+            raise BenchError(f"ngspice {name} stopped on a NaN")
+        return step
+
+    monkeypatch.setattr(ring, "run", run)
+    monkeypatch.setattr(ring.waves, "read_wrdata", lambda path: {"path": str(path)})
+    _, reference, kicked, step = ring.kick_runs(None, None, "folder", 3, 0.46, 4e9, 4e-15, ring.Effort(), "isf")
+    assert step == pytest.approx(ring.maximum_step(4e9) * ring.NAN_RETRY_STEP)
+    assert sorted(calls) == sorted([("isf_reference", ring.maximum_step(4e9)), ("isf_kicked", ring.maximum_step(4e9)),
+                                    ("isf_reference", step), ("isf_kicked", step)])
+    assert reference["path"].endswith("isf_reference.txt") and kicked["path"].endswith("isf_kicked.txt")
 
 
 def test_a_noise_point_wild_twice_fails(monkeypatch):

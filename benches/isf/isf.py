@@ -225,6 +225,8 @@ def main():
         "thermal_a": f"{result['thermal_a']:.5g}",
         "flicker_b": f"{result['flicker_b']:.5g}",
         "flicker_corner_hz": f"{result['flicker_corner_hz']:.5g}",
+        "flicker_b_shared": f"{result['flicker_b_shared']:.5g}",
+        "flicker_corner_hz_shared": f"{result['flicker_corner_hz_shared']:.5g}",
         "own_1mhz_dbc": f"{10 * math.log10(own):.2f}",
         "track_db": f"{worst(gaps):.2f}",
         "track_nominal_db": f"{worst(nominal_gaps):.2f}",
