@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import json
+import re
 import resource
 import sys
 from pathlib import Path
@@ -72,6 +73,12 @@ PFD_EDGE = 25e-12
 PFD_STEP = 1e-12
 PFD_SETTLED = ("iunit", "iunit_pump", "pump_out", "ifloor", "vtap", "en", "en_drive", "tap0", "tap0_drive",
                "tap1", "tap1_drive")
+# A precharge path run that stops on a NaN of the device model or a step underflow is repeated with
+# breakpoints through the supply ramp, first 0.1 ns and then 25 ps apart. With every wire load doubled,
+# ff_cold's vc_mid case stopped 6.9 ns into the deck's 20 ns ramp at its 1 ns step.
+PRECHARGE_RAMP_END = 30e-9
+PRECHARGE_SPACINGS = (0.1e-9, 25e-12)
+PRECHARGE_BENCH = "precharge_path_tb"
 GENERATOR = "model/fit.py"
 
 
@@ -354,12 +361,46 @@ def reset_pulse(corner, includes, nodes):
     return fit.reset_pulse(up_on, down_on), up_on, down_on, ngspice.effort(text)[1]
 
 
+def ramp_breakpoints(text, spacing):
+    """The deck with a dummy PWL whose corners lie the given spacing apart through the supply ramp."""
+    times = np.arange(1, round(PRECHARGE_RAMP_END / spacing) + 1) * spacing
+    cards = ["0 0"] + [f"{time:.6e} {index % 2}" for index, time in enumerate(times, 1)]
+    lines = [" ".join(cards[index:index + 8]) for index in range(0, len(cards), 8)]
+    source = "Vrampbreak rampbreak 0 PWL(" + "\n+ ".join(lines) + ")\nRrampbreak rampbreak 0 1k\n"
+    found, count = re.subn(r"(?im)^\.control\s*$", lambda match: source + match[0], text, count=1)
+    if count != 1:
+        raise BenchError(f"the {PRECHARGE_BENCH} deck has no .control block")
+    return found
+
+
 def precharge(corner):
-    text = block.run_in_bench("precharge_path_tb", corner)
+    """Worst resistance of the precharge path, and the runs repeated after a numerical stop."""
+    folder = corner.folder / PRECHARGE_BENCH
+    retries = 0
+    try:
+        text = block.run_in_bench(PRECHARGE_BENCH, corner)
+    except BenchError as failure:
+        if not ngspice.numerical_stop(failure, folder, PRECHARGE_BENCH):
+            raise
+        original = (folder / f"{PRECHARGE_BENCH}.sp").read_text()
+        text = None
+        for spacing in PRECHARGE_SPACINGS:
+            retries += 1
+            print(f"{PRECHARGE_BENCH}: {failure}; again with breakpoints {spacing * 1e12:g} ps apart through the ramp",
+                  file=sys.stderr)
+            try:
+                text = block.run_text(ramp_breakpoints(original, spacing), folder, PRECHARGE_BENCH)
+                break
+            except BenchError as again:
+                if not ngspice.numerical_stop(again, folder, PRECHARGE_BENCH):
+                    raise
+                failure = again
+        if text is None:
+            raise BenchError(f"{PRECHARGE_BENCH} stopped in all of {len(PRECHARGE_SPACINGS) + 1} runs: {failure}")
     values = ngspice.printed(text, ["path_r_max_ohm", "failures"])
     if values["failures"] != 0:
-        raise BenchError(f"precharge_path_tb reported {values['failures']:.0f} failed points")
-    return values["path_r_max_ohm"]
+        raise BenchError(f"{PRECHARGE_BENCH} reported {values['failures']:.0f} failed points")
+    return values["path_r_max_ohm"], retries
 
 
 def pole_deck(corner, includes, band, vctrl, expected, from_rest, ceiling):
@@ -446,7 +487,8 @@ def main():
         beside = pool.submit(fixed_blocks, corner, includes, window)
         bands, tuning_seconds, ceiling, fallbacks = tuning(corner, includes, window)
         blocks = beside.result()
-    tap_values, settle_retries, resistance = blocks["taps"], blocks["settle_retries"], blocks["precharge"]
+    tap_values, settle_retries = blocks["taps"], blocks["settle_retries"]
+    resistance, precharge_retries = blocks["precharge"]
     up, down, sum_errors, retries, dead = blocks["pump"]
     pulse, up_on, down_on = blocks["pfd"]
 
@@ -502,6 +544,7 @@ def main():
     print(f"ldo_least_step_mv = {least_change * 1e3:.3f}")
     print(f"ldo_least_from_rest = {int(least_from_rest)}")
     print(f"precharge_r_ohm = {resistance:.1f}")
+    print(f"precharge_retries = {precharge_retries}")
     print(f"tuning_fallbacks = {fallbacks}")
     print(f"tuning_cpu_s = {tuning_seconds:.1f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)

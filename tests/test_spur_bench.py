@@ -341,7 +341,7 @@ def fake_runs(tmp_path, stops):
 def test_a_nan_before_the_release_slows_the_ramp_and_a_later_one_the_step(tmp_path, monkeypatch):
     run, calls = fake_runs(tmp_path, [87e-9, 1.5e-6, None])
     monkeypatch.setattr(bench.ngspice, "run", run)
-    monkeypatch.setattr(bench, "spur_deck", lambda corner, includes, seed, locks, phases, step, ramp, spacing:
+    monkeypatch.setattr(bench, "spur_deck", lambda corner, includes, seed, locks, phases, step, ramp, spacing, after:
                         f"Vdd vdd 0 PWL(0 0 {ramp:.3e} 0.7)\ntran {step:.3e} 1e-6 0 {step * 400:.3e} uic\n")
     monkeypatch.setattr(bench, "read_phases", lambda path, phases: "read")
     effort = bench.Effort()
@@ -356,7 +356,7 @@ def test_a_nan_before_the_release_slows_the_ramp_and_a_later_one_the_step(tmp_pa
 def test_nan_stops_beyond_the_retries_fail(tmp_path, monkeypatch):
     run, calls = fake_runs(tmp_path, [1.5e-6] * (bench.NAN_RETRIES + 1))
     monkeypatch.setattr(bench.ngspice, "run", run)
-    monkeypatch.setattr(bench, "spur_deck", lambda corner, includes, seed, locks, phases, step, ramp, spacing:
+    monkeypatch.setattr(bench, "spur_deck", lambda corner, includes, seed, locks, phases, step, ramp, spacing, after:
                         f"Vdd vdd 0 PWL(0 0 {ramp:.3e} 0.7)\ntran {step:.3e} 1e-6 0 {step * 400:.3e} uic\n")
     with pytest.raises(BenchError):
         bench.run_seed(Folder(tmp_path), "", 5, LOCKS, [(-6 * PS, 6 * PS)] * 3, 66e-9, bench.Effort())
@@ -366,10 +366,10 @@ def test_nan_stops_beyond_the_retries_fail(tmp_path, monkeypatch):
 def test_the_next_run_of_a_seed_starts_with_the_remedy_that_worked(tmp_path, monkeypatch):
     run, calls = fake_runs(tmp_path, [87e-9, None, None])
     monkeypatch.setattr(bench.ngspice, "run", run)
-    monkeypatch.setattr(bench, "spur_deck", lambda corner, includes, seed, locks, phases, step, ramp, spacing:
+    monkeypatch.setattr(bench, "spur_deck", lambda corner, includes, seed, locks, phases, step, ramp, spacing, after:
                         f"Vdd vdd 0 PWL(0 0 {ramp:.3e} 0.7)\ntran {step:.3e} 1e-6 0 {step * 400:.3e} uic\n")
     monkeypatch.setattr(bench, "read_phases", lambda path, phases: "read")
-    remedy = {"ramps": list(bench.RAMPS), "attempt": 0}
+    remedy = {"ramps": list(bench.RAMPS), "attempt": 0, "after": bench.WINDOW_AFTER}
     for _ in range(2):
         bench.run_seed(Folder(tmp_path), "", 5, LOCKS, [(-6 * PS, 6 * PS)] * 3, 66e-9, bench.Effort(), remedy)
     assert [ramp for ramp, _ in calls] == [bench.RAMPS[0][0], bench.RAMPS[1][0], bench.RAMPS[1][0]]
@@ -380,7 +380,7 @@ def test_stops_in_the_ramp_walk_through_the_ramps_before_any_shorter_step(tmp_pa
     monkeypatch.setattr(bench.ngspice, "run", run)
     decks = []
 
-    def fake_deck(corner, includes, seed, locks, phases, step, ramp, spacing):
+    def fake_deck(corner, includes, seed, locks, phases, step, ramp, spacing, after):
         decks.append((ramp, spacing))
         return f"Vdd vdd 0 PWL(0 0 {ramp:.3e} 0.7)\ntran {step:.3e} 1e-6 0 {step * 400:.3e} uic\n"
     monkeypatch.setattr(bench, "spur_deck", fake_deck)
@@ -388,3 +388,110 @@ def test_stops_in_the_ramp_walk_through_the_ramps_before_any_shorter_step(tmp_pa
     bench.run_seed(Folder(tmp_path), "", 5, LOCKS, [(-6 * PS, 6 * PS)] * 3, 66e-9, bench.Effort())
     assert decks == list(bench.RAMPS)
     assert len({maximum for _, maximum in calls}) == 1
+
+
+def window_deck(corner, includes, seed, locks, phases, step, ramp, spacing, after):
+    return (f"Vdd vdd 0 PWL(0 0 {ramp:.3e} 0.7)\n* windows {after:.3e}\n"
+            f"tran {step:.3e} 1e-6 0 {step * 400:.3e} uic\n")
+
+
+def windows_of(decks):
+    return [float(text.split("* windows ")[1].split()[0]) for text in decks]
+
+
+def recording_run(run):
+    decks = []
+
+    def recorded(text, folder, name):
+        decks.append(text)
+        return run(text, folder, name)
+    return recorded, decks
+
+
+def test_a_stop_just_past_a_rising_window_is_one_past_it_and_nothing_else_is():
+    found = phases()
+    ramp = bench.RAMPS[0][0]
+    clear = ramp + bench.CLEAR_AFTER
+    # 20 ps past the clearing pulse's window, as ss_cold seed 1 stopped with every wire load doubled
+    assert bench.past_window(clear + bench.WINDOW_AFTER + 20 * PS, found, ramp, bench.WINDOW_AFTER)
+    assert not bench.past_window(clear + bench.WINDOW_AFTER - 20 * PS, found, ramp, bench.WINDOW_AFTER)
+    assert not bench.past_window(clear + bench.WINDOW_AFTER + bench.WINDOW_TAIL + 20 * PS, found, ramp,
+                                 bench.WINDOW_AFTER)
+    # a window of a late fb reaches past its offset: ratio 20's pair is +120 and +124 ps
+    last = found[2].references[3]
+    assert not bench.past_window(last + bench.WINDOW_AFTER + 100 * PS, found, ramp, bench.WINDOW_AFTER)
+    assert bench.past_window(last + bench.WINDOW_AFTER + 144 * PS, found, ramp, bench.WINDOW_AFTER)
+    # the same stop lies inside a wide window, and stops in the ramp are never past one
+    assert not bench.past_window(clear + bench.WINDOW_AFTER + 20 * PS, found, ramp, bench.WIDE_WINDOW_AFTER)
+    assert not any(bench.past_window(stop, found, ramp, bench.WINDOW_AFTER) for stop in (64.31e-9, 179.45e-9))
+
+
+def test_the_stops_of_the_normal_runs_are_not_past_a_window():
+    # ff_cold seeds 4 and 5 of the clean-clone CI run stopped at 1956.19 and 1308.03 ns with the 500 ns ramp,
+    # lock points 479.84, 466.04 and 481.06 mV and R1 C1 = 50.68 ns; they must keep their step retries
+    locks = [bench.Lock(ratio, 0, vctrl, 1e10, 23, 5e-3, 30e-3, vctrl)
+             for ratio, vctrl in ((12, 0.47984), (16, 0.46604), (20, 0.48106))]
+    found = bench.schedule(locks, [(-6 * PS, 6 * PS)] * 3, 50.68125e-9, 500e-9 + bench.POWER_UP[0])
+    for stop in (1956.19e-9, 1308.03e-9):
+        assert not bench.past_window(stop, found, 500e-9, bench.WINDOW_AFTER)
+
+
+def test_wide_windows_hold_the_step_longer_after_every_rising_edge():
+    found = phases()
+    step = 2.5 * PS
+    for after, held in ((bench.WINDOW_AFTER, False), (bench.WIDE_WINDOW_AFTER, True)):
+        card = bench.breakpoints(found, step, *bench.RAMPS[0], after)
+        words = card.replace("\n+", " ").split("PWL(")[1].split(")")[0].split()
+        marks = np.array([float(word) for word in words[0::2]])
+        for phase in found:
+            for reference, offset in zip(phase.references, phase.offsets):
+                first = min(reference, reference + offset)
+                nearby = marks[(marks > first + abs(offset) + 200 * PS) & (marks < first + abs(offset) + 380 * PS)]
+                assert (len(nearby) >= 2 and np.max(np.diff(nearby)) <= bench.BREAK_SPACING * step * 1.001) == held
+    assert bench.breakpoints(found, step, *bench.RAMPS[0]) == bench.breakpoints(found, step, *bench.RAMPS[0],
+                                                                                bench.WINDOW_AFTER)
+
+
+def test_a_stop_past_a_window_widens_the_windows_and_keeps_ramp_and_step(tmp_path, monkeypatch):
+    clear = bench.RAMPS[0][0] + bench.CLEAR_AFTER
+    run, calls = fake_runs(tmp_path, [clear + bench.WINDOW_AFTER + 20 * PS, None])
+    recorded, decks = recording_run(run)
+    monkeypatch.setattr(bench.ngspice, "run", recorded)
+    monkeypatch.setattr(bench, "spur_deck", window_deck)
+    monkeypatch.setattr(bench, "read_phases", lambda path, phases: "read")
+    effort = bench.Effort()
+    remedy = {"ramps": list(bench.RAMPS), "attempt": 0, "after": bench.WINDOW_AFTER}
+    bench.run_seed(Folder(tmp_path), "", 1, LOCKS, [(-6 * PS, 6 * PS)] * 3, 66e-9, effort, remedy)
+    assert windows_of(decks) == [bench.WINDOW_AFTER, bench.WIDE_WINDOW_AFTER]
+    assert [ramp for ramp, _ in calls] == [bench.RAMPS[0][0]] * 2
+    assert calls[1][1] == pytest.approx(calls[0][1])
+    assert effort.retries == 1 and effort.runs == 1 and remedy["after"] == bench.WIDE_WINDOW_AFTER
+
+
+def test_stops_past_the_wide_windows_go_on_to_the_step_and_then_fail(tmp_path, monkeypatch):
+    # 64 ps past the window of a reference edge after the release, as ss_hot seed 6 stopped
+    release = bench.RAMPS[0][0] + bench.POWER_UP[0]
+    stop = release + 3 / FREF + bench.WINDOW_AFTER + 64 * PS
+    run, calls = fake_runs(tmp_path, [stop] * (bench.NAN_RETRIES + 2))
+    recorded, decks = recording_run(run)
+    monkeypatch.setattr(bench.ngspice, "run", recorded)
+    monkeypatch.setattr(bench, "spur_deck", window_deck)
+    with pytest.raises(BenchError):
+        bench.run_seed(Folder(tmp_path), "", 6, LOCKS, [(-6 * PS, 6 * PS)] * 3, 66e-9, bench.Effort())
+    assert windows_of(decks) == [bench.WINDOW_AFTER] + [bench.WIDE_WINDOW_AFTER] * (bench.NAN_RETRIES + 1)
+    steps = [maximum for _, maximum in calls]
+    assert steps[1] == pytest.approx(steps[0]) and steps[2] == pytest.approx(steps[1] * bench.NAN_RETRY_STEP)
+
+
+def test_a_failure_that_is_not_a_numerical_stop_is_not_repeated(tmp_path, monkeypatch):
+    calls = []
+
+    def run(text, folder, name):
+        calls.append(text)
+        (tmp_path / f"{name}.log").write_text("Error: unable to open cells.spice\n")
+        raise BenchError(f"ngspice {name} exited 1")
+    monkeypatch.setattr(bench.ngspice, "run", run)
+    monkeypatch.setattr(bench, "spur_deck", window_deck)
+    with pytest.raises(BenchError, match="exited 1"):
+        bench.run_seed(Folder(tmp_path), "", 1, LOCKS, [(-6 * PS, 6 * PS)] * 3, 66e-9, bench.Effort())
+    assert len(calls) == 1

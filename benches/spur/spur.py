@@ -106,6 +106,12 @@ HOLD_STEP = 1e-9
 RAMP_SETTLE = 50e-9
 NAN_RETRY_STEP = 0.6
 NAN_RETRIES = 2
+# A stop just past the end of a rising window, where the step grows from the loop step, is repeated with
+# every rising window WIDE_WINDOW_AFTER long, before any other remedy. With every wire load doubled,
+# ss_cold seed 1 stopped 20 ps past the window of the clearing pulse and of the first release through
+# every ramp and step, and ss_hot seed 6 20 to 64 ps past a reference edge's window.
+WIDE_WINDOW_AFTER = 400e-12
+WINDOW_TAIL = 250e-12
 
 RECORDED = ["v(vctrl)", "i(vfilter)", "v(vreg)", *lock.PUMP_NODES]
 CORE = ("xpfd", "xcp", "xlpf", "xbias", "xldo")
@@ -300,18 +306,32 @@ def trim_sources(phases, vdd):
     return sources
 
 
-def breakpoints(phases, step, ramp, spacing):
+def rising_windows(phases, ramp, after=WINDOW_AFTER):
+    """Time and length of every window held to the loop step after a rising edge, switch or code change."""
+    windows = [(ramp + CLEAR_AFTER, after)]
+    for phase in phases:
+        windows += [(phase.release - OPEN_LEAD, after), (phase.end, after + 2 * EDGE)]
+        for reference, offset in zip(phase.references, phase.offsets):
+            windows.append((min(reference, reference + offset), after + abs(offset)))
+    return windows
+
+
+def past_window(stop, phases, ramp, after):
+    """Whether a stop lies within WINDOW_TAIL after the end of a rising window."""
+    return any(time + length < stop <= time + length + WINDOW_TAIL
+               for time, length in rising_windows(phases, ramp, after))
+
+
+def breakpoints(phases, step, ramp, spacing, after=WINDOW_AFTER):
     """A dummy PWL whose corners hold the step to the loop step around every clock edge, switch and code change,
     with corners the given spacing apart through the supply ramp."""
-    clear = ramp + CLEAR_AFTER
-    windows = [(clear, WINDOW_AFTER), (clear + PERIOD / 2, WINDOW_FALLING)]
+    windows = rising_windows(phases, ramp, after) + [(ramp + CLEAR_AFTER + PERIOD / 2, WINDOW_FALLING)]
     marks = [np.arange(0, ramp + RAMP_SETTLE, spacing)]
     for phase in phases:
         marks.append(np.arange(phase.release - PERIOD * LEAD, phase.end, QUIET_SPACING))
-        windows += [(phase.release - OPEN_LEAD, WINDOW_AFTER), (phase.end, WINDOW_AFTER + 2 * EDGE)]
         for reference, offset in zip(phase.references, phase.offsets):
             first = min(reference, reference + offset)
-            windows += [(first, WINDOW_AFTER + abs(offset)), (first + PERIOD / 2, WINDOW_FALLING + abs(offset))]
+            windows.append((first + PERIOD / 2, WINDOW_FALLING + abs(offset)))
     marks += [np.arange(time - WINDOW_BEFORE, time + after, BREAK_SPACING * step) for time, after in windows]
     times = np.unique(np.round(np.concatenate(marks), 15))
     times = times[times > 0]
@@ -336,7 +356,7 @@ def core_cards(corner):
     return [instances[name] for name in CORE], inner, outer
 
 
-def spur_deck(corner, includes, seed, locks, phases, step, ramp, spacing):
+def spur_deck(corner, includes, seed, locks, phases, step, ramp, spacing, after=WINDOW_AFTER):
     instances, inner, outer = core_cards(corner)
     clear = ramp + CLEAR_AFTER
     references = [clear] + [time for phase in phases for time in phase.references]
@@ -374,7 +394,7 @@ Shold vctrl hold switch 0 holdswitch
 Vgring gring 0 {conductance}
 Vxring xring 0 {knee}
 Bring vreg 0 I = v(gring) * (v(vreg) - v(xring))
-{breakpoints(phases, step, ramp, spacing)}
+{breakpoints(phases, step, ramp, spacing, after)}
 .save {' '.join(RECORDED)}
 """ + ngspice.transient(step, stop, "spur.txt", RECORDED, HOLD_STEP * step / deck.loop_step(corner.name))
 
@@ -446,22 +466,23 @@ def read_phases(path, phases):
 
 
 def run_seed(corner, includes, seed, locks, offsets, constant, effort, remedy=None):
-    """One run of a seed over the given ratios, repeated on a NaN of the device model (with a slower ramp
-    when it stopped before the first release, at a shorter step otherwise) and with the longer power-up
-    when the pump still drifts at a release. remedy holds the ramps left and the step retries taken, so
-    the seed's next run starts where this one ended."""
+    """One run of a seed over the given ratios, repeated on a NaN of the device model (with wider rising
+    windows when it stopped just past one, with a slower ramp when it stopped before the first release, at
+    a shorter step otherwise) and with the longer power-up when the pump still drifts at a release. remedy
+    holds the window, the ramps left and the step retries taken, so the seed's next run starts where this
+    one ended."""
     name = f"spur_seed{seed}"
     log = corner.folder / f"{name}.log"
-    remedy = {"ramps": list(RAMPS), "attempt": 0} if remedy is None else remedy
+    remedy = {"ramps": list(RAMPS), "attempt": 0, "after": WINDOW_AFTER} if remedy is None else remedy
     for power_up in POWER_UP:
         while True:
-            ramps, attempt = remedy["ramps"], remedy["attempt"]
+            ramps, attempt, after = remedy["ramps"], remedy["attempt"], remedy["after"]
             ramp, spacing = ramps[0]
             phases = schedule(locks, offsets, constant, ramp + power_up)
             step = deck.loop_step(corner.name) * NAN_RETRY_STEP ** attempt
             try:
-                text = ngspice.run(spur_deck(corner, includes, seed, locks, phases, step, ramp, spacing), corner.folder,
-                                   name)
+                text = ngspice.run(spur_deck(corner, includes, seed, locks, phases, step, ramp, spacing, after),
+                                   corner.folder, name)
             except BenchError as failure:
                 said = log.read_text() if log.is_file() else ""
                 effort.add(said)
@@ -469,8 +490,11 @@ def run_seed(corner, includes, seed, locks, offsets, constant, effort, remedy=No
                     raise
                 stopped = ngspice.TOO_SMALL.search(said)
                 print(f"seed {seed}: stopped at {float(stopped[1]) * 1e9 if stopped else float('nan'):.2f} ns with a "
-                      f"{ramp * 1e9:g} ns ramp ({spacing * 1e9:g} ns breakpoints) and step retry {attempt}", file=sys.stderr)
-                if stopped and float(stopped[1]) < phases[0].release and len(ramps) > 1:
+                      f"{ramp * 1e9:g} ns ramp ({spacing * 1e9:g} ns breakpoints), {after * 1e12:g} ps windows and step "
+                      f"retry {attempt}", file=sys.stderr)
+                if stopped and after < WIDE_WINDOW_AFTER and past_window(float(stopped[1]), phases, ramp, after):
+                    remedy["after"] = WIDE_WINDOW_AFTER
+                elif stopped and float(stopped[1]) < phases[0].release and len(ramps) > 1:
                     ramps.pop(0)
                 elif attempt < NAN_RETRIES:
                     remedy["attempt"] += 1
@@ -492,7 +516,7 @@ def run_seed(corner, includes, seed, locks, offsets, constant, effort, remedy=No
 def seed_cases(corner, includes, seed, locks, constant, effort, figures):
     """Balance offset and ripple of every ratio for one seed."""
     pending = {chosen.ratio: FIRST_PAIR for chosen in locks}
-    remedy = {"ramps": list(RAMPS), "attempt": 0}
+    remedy = {"ramps": list(RAMPS), "attempt": 0, "after": WINDOW_AFTER}
     results = {}
     for _ in range(RUNS):
         if not pending:
@@ -514,8 +538,8 @@ def seed_cases(corner, includes, seed, locks, constant, effort, figures):
                 results[phase.ratio] = (offset, amplitude)
                 del pending[phase.ratio]
     ramp, spacing = remedy["ramps"][0]
-    print(f"seed {seed}: ramp {ramp * 1e9:g} ns ({spacing * 1e9:g} ns breakpoints), step retries {remedy['attempt']}",
-          file=sys.stderr)
+    print(f"seed {seed}: ramp {ramp * 1e9:g} ns ({spacing * 1e9:g} ns breakpoints), {remedy['after'] * 1e12:g} ps "
+          f"windows, step retries {remedy['attempt']}", file=sys.stderr)
     if pending:
         raise BenchError(f"seed {seed}: no balance within {REACH * 1e12:g} ps of a measured pair in {RUNS} runs "
                          f"for ratio {', '.join(map(str, pending))}")

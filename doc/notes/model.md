@@ -208,6 +208,8 @@ A first cut also shortened the wait before the regulator step. It moved the ss_c
 
 **An assertion turned a logic failure into a crash.** The model's assertions first stopped the run with `$fatal`. With the band search's step inverted, the case below the slowest band put band 0 on a 100 MHz reference, fb ran at four times the reference, the 12-bit count overflowed and the run stopped there, and a fault that crashes its bench is no catch. The assertions now print and count, the run goes on, and the bench counts them as a failed check (`assertions.none`).
 
+**The precharge path stopped with doubled wire loads.** With every wire load doubled (`make wire-loads`), the fit at ff_cold stopped in `precharge_path_tb`, whose vc_mid case ran into 'timestep too small' 6.9 ns into the deck's 20 ns supply ramp at its 1 ns step, and so the model and lock benches stopped at ff_cold. The same deck with breakpoints 0.1 ns apart through the first 30 ns ran all six cases, and the cases that had finished before gave the same resistances to every printed digit. The fit now repeats a precharge run that stops on a NaN or a step underflow with those breakpoints, and once more with breakpoints 25 ps apart, and fails after that. Any other failure is not repeated, and `precharge_retries` gives the count. A development run of `signoff sim signoff/dogpll.toml model --corner ff_cold -D netlists=build/netlists_w2` on the schematic netlists with doubled loads, with the bench's jitter part, took one retry and gave 149.6 ohm, bw_min_mhz 11.154, bw_max_mhz 11.917, pm_min_deg 62.70 and jitter_ps 1.401, against 11.155, 11.920 and 62.70 in the clean-clone CI run of 8f9bc21 on normal loads. The same bench on normal loads at ff_cold took no retry, and its fit printed the figures of that CI run and wrote the same `model.json`, byte for byte.
+
 ## Not run
 
 The fit and the model bench have run at all five corners this round, but the fit's cost before and after was compared at tt and ss_cold only, and no fit has been timed on an idle machine with the final script. The pump fault has run at tt only, while signoff runs it at every corner. The ring model's blended curve was checked against `pllmeas/loop.py` at 12 points of one band, apart from the loop runs of the bench. The model is compared with the whole transistor deck in the lock bench (lock notes). Mismatch is not part of the fit. The pump's mismatch spread is in the cp notes and is far larger than the nominal errors here.

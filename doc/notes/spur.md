@@ -36,7 +36,7 @@ vctrl's fundamental is read over one reference period of each measured cycle, fr
 
 ## Time step and cost
 
-From 20 ps before to 150 ps after each pair of rising edges (and 40 ps after each falling edge) the step is held to the loop step (`dogbench.deck.loop_step`) by breakpoints 2.5 steps apart, as in the charge bench. Between edges breakpoints every 400 ps keep the step below about 160 ps, and while the pump idles the step may grow to 1 ns, with breakpoints every 1.25 ns through the supply ramp. A run that stops on a NaN of the device model before its first release is repeated with a 500 ns ramp, and then with breakpoints 0.5 and 0.2 ns apart through it. One that stops later is repeated at 0.6 times every step, and once more at 0.36 times. A seed keeps the ramp and step that its last run needed, so its later runs do not fail the same way again. A seed whose pump still drifts at a release is run again with 2.3 us of power-up. Every one of these limits was found by a NaN stop when it was left out or made coarser (see Design failures).
+From 20 ps before to 150 ps after each pair of rising edges (and 40 ps after each falling edge) the step is held to the loop step (`dogbench.deck.loop_step`) by breakpoints 2.5 steps apart, as in the charge bench. Between edges breakpoints every 400 ps keep the step below about 160 ps, and while the pump idles the step may grow to 1 ns, with breakpoints every 1.25 ns through the supply ramp. A run that stops on a NaN of the device model within 250 ps after the end of a rising window is first repeated with every rising window 400 ps long. Any other stop before its first release is repeated with a 500 ns ramp, and then with breakpoints 0.5 and 0.2 ns apart through it. One that stops later is repeated at 0.6 times every step, and once more at 0.36 times. A seed keeps the windows, ramp and step that its last run needed, so its later runs do not fail the same way again. A seed whose pump still drifts at a release is run again with 2.3 us of power-up. Every one of these limits was found by a NaN stop when it was left out or made coarser (see Design failures).
 
 A cycle costs about 360 time points at the 2.5 ps loop step, the power-up about 2,000 and each move between ratios about 400, so a run with three ratios takes about 7,000 points. At tt a seed took 1.75 runs on average, and the twelve oscillator runs took another 22,000 points. The bench prints its runs, retries, time points, ngspice's own transient time (`transient_s`) and its CPU time with ngspice's included (`cpu_s`).
 
@@ -65,6 +65,7 @@ The ripple hardly follows the balance offset. At tt seeds 2 and 3 balance within
 Every failure below is of the bench, met while building it, and none changed a cell.
 
 - NaN stops of the device model. tt stopped at the clearing pulse's falling edge (152 ns) while the step could grow to 2 ns in the idle pump, and at ref's first falling edge once the clocks ran with only the 400 ps breakpoints there. ss_cold stopped 35 ns into the supply ramp with steps of up to 5 ns, at 259 ns (gp falling as the replica loops settled) with steps of up to 2 ns, and at 1008 ns, just after a rising edge, with 120 ps rising windows. ff_cold stopped 30 ns into a 100 ns ramp with breakpoints 1.25 ns apart and 0.3 ns after a constant-current load was brought in at 300 ns, when vreg had to fall from near VDD. The fixes are the falling windows, 150 ps rising windows, the 1 ns idle step, the 200 ns ramp, and the rail stand-in as a conductance whose knee ramps with the supply. Half the seeds at ss_cold and ff_cold then stopped 64 to 87 ns into the 200 ns ramp (seed 5 at ss_cold at every step down to 0.36 times), and a 500 ns ramp carried them through, except ss_cold seed 8, which stopped 456 ns into it at the full and at 0.6 times the step. At first every retry also shortened the step of the whole run, so that seed's runs took three times the points. A stop before the first release now walks through slower ramps and denser breakpoints in the ramp alone.
+- Stops just past a rising window with doubled wire loads. In the runs of `make wire-loads` (every wire load doubled), ss_cold seed 1 stopped 0.17 ns after the clearing pulse (250.17 and 550.17 ns) and after the first release (1300.17 ns) through every ramp and both shorter steps, and ss_hot seed 6 stopped at 1943.33 and 1012.22 ns, 20 and 64 ps past the window of a reference edge. Each stop came just where the breakpoints end and the step grows again, so neither a shorter step in the window nor a slower ramp could move it. A stop within 250 ps after the end of a rising window now repeats the run with every rising window 400 ps long, before the other remedies, and the seed keeps the wider windows. Development runs of `signoff sim signoff/dogpll.toml spur --corner C -D netlists=build/netlists_w2` on the schematic netlists with doubled loads then gave -54.69 dBc at ss_cold (18 retries, 267,203 points, 741 CPU s) and -53.85 dBc at ss_hot (1 retry, 105,980 points, 258 CPU s), against -56.87 and -54.91 dBc on normal loads. At ss_cold seven of the eight seeds stopped past a window at least once. No stop of the normal runs in the clean-clone CI run of 8f9bc21 lies past a window, so the normal runs take the remedies they took before.
 - Edges at the wrong time. The PWL sources wrote their times with seven significant digits, which is 1 ps at 1.2 us, so fb's offsets and the breakpoints were rounded to whole picoseconds. A test of the breakpoint spacing caught it, and the times are now written with thirteen digits. A repeated time point at 0 in the breakpoint source (ngspice warned of a non-increasing PWL) is gone as well.
 - A narrow pair. With pairs 4 ps wide the secant at tt missed the next run's balance by 1.8 ps, because a cycle's charge carries up to 0.06 fC of numerical error at the loop step, and with -2 and +2 ps astride the slope change at zero the first estimate was 4.6 ps off. Pairs are now 12 ps wide.
 - A least-squares line over one period took part of the fundamental with it (15% high on a trapezoid pulse train), so the drift is now taken from the ends of the period.
@@ -72,8 +73,7 @@ Every failure below is of the bench, met while building it, and none changed a c
 
 ## Not run
 
-- The bench has not run under `signoff sim` to its end, for the reason above.
 - The trim is the nominal one of the bandwidth equation for every seed, not the logic's calibration, and the spur was not checked at other codes.
 - The ring is a static stand-in, so the ripple the ring itself puts on vreg (25 to 50 mV at its own frequency, ldo notes) and what the regulator passes back to vctrl from it are not in these figures, nor is any interaction between the loop's own jitter and the ripple.
-- No run with doubled wire loads, and no comparison against a closed transistor loop (the lock bench runs the loop at ratio 16 without mismatch).
+- With doubled wire loads the present bench ran at ss_cold and ss_hot only (see Design failures). tt, ff_cold and ff_hot ran in the same `make wire-loads` run before the change and gave -57.30, -60.36 and -56.08 dBc, and none of their stops lies past a window, so the present bench would take the same runs there. There is no comparison against a closed transistor loop (the lock bench runs the loop at ratio 16 without mismatch).
 - The step was checked against a finer one only for the charge and ripple at fixed offsets at tt (150 ps against 300 ps windows: within 0.007 fC and 0.5 uV).
