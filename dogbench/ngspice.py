@@ -14,7 +14,7 @@ SECONDS = re.compile(r"^Transient analysis time\s*=\s*([0-9.eE+-]+)", re.M)
 NAN = re.compile(r"non-convergence, node (\S+) is nan", re.I)
 TOO_SMALL = re.compile(r"timestep too small; time = ([0-9.eE+-]+)", re.I)
 FINISHED = "dogbench: run finished"
-NUMERICAL = re.compile(r"NaN|timestep too small", re.I)
+NUMERICAL = re.compile(r"\bnan\b|timestep too small", re.I)
 
 
 def control_tail():

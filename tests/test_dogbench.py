@@ -175,6 +175,14 @@ def test_plain_step_failure_is_not_a_nan():
     assert ngspice.nan_stop(nan_only) is None
 
 
+def test_numerical_stop_reads_nan_as_a_word(tmp_path):
+    (tmp_path / "run.log").write_text("Warning: non-convergence, node xnand1.mid is nan\n")
+    assert ngspice.numerical_stop("ngspice run exited 1", tmp_path, "run")
+    (tmp_path / "run.log").write_text("Error: unknown subckt xnand1, 20 nanoseconds\n")
+    assert not ngspice.numerical_stop("ngspice run exited 1", tmp_path, "run")
+    assert ngspice.numerical_stop("Timestep too small; time = 1e-9", tmp_path, "other")
+
+
 def test_nan_stop_fails_the_run(tmp_path, monkeypatch):
     text = (CASES / "ngspice_nan_stop.txt").read_text()
     monkeypatch.setattr(ngspice.subprocess, "run",
