@@ -380,8 +380,8 @@ def test_model_response_needs_the_fit(tmp_path):
 def test_reference_source_after_the_setup_clock():
     supply = type("Corner", (), {"vdd": 0.7})()
     text = bench.reference_source(supply, 151.645e-9, 150e-9, 160e-9)
-    assert text.startswith("PWL(0.000000000e+00 0 1.000000000e-10 0 1.250000000e-10 0.7 1.750000000e-10 0.7 "
-                           "2.000000000e-10 0 1.516450000e-07 0 1.516700000e-07 0.7 1.536450000e-07 0.7 ")
+    # low from the start: the PFD starts reset, and an early edge would latch up
+    assert text.startswith("PWL(0.000000000e+00 0 1.516450000e-07 0 1.516700000e-07 0.7 1.536450000e-07 0.7 ")
     # edges at 151.645, 155.645 and 159.645 ns, each high for half a period
     assert text.endswith("1.596450000e-07 0 1.596700000e-07 0.7 1.616450000e-07 0.7 1.616700000e-07 0)")
     # the release pulse ends 0.275 ns after the release edge

@@ -51,8 +51,25 @@ FEEDBACK_LATENCY = 1.95e-9
 STEP_ERROR = 0.1
 STEP_RANGE = (0.04, 0.16)
 
-CLEAR_START = 0.1e-9
-CLEAR_HIGH = 0.075e-9
+# The PFD and the dividers start from their reset state, taken from a short run of those cells alone. Every
+# divider stage gets clock pulses of its own with div_rst high, then ref and fb rise together, which clears
+# the PFD from any state it started in.
+RESET_CELLS = ("xpfd", "xhalf1", "xhalf2", "xdiv")
+DIVIDERS = ("xhalf1", "xhalf2", "xdiv")
+# a divider output renamed in that run, so the next stage's clock can come from a source
+OWN = "_own"
+RESET_CLOCKS = 4
+RESET_CLEAR = 3e-9
+RESET_HIGH = 1e-9
+RESET_STOP = 6e-9
+# At the loop's 2.0 ps step the ff_cold run stopped with 'timestep too small' at its very stop time (6, 6.05,
+# 6.1 and 7 ns all did), and at 1 ps it ran through.
+RESET_STEP = 1e-12
+# the PFD outputs, fb and the halves' outputs at the end of that run, as shares of VDD
+RESET_LEVELS = {"xpll.up": 0, "xpll.upb": 1, "xpll.dn": 0, "xpll.dnb": 1, "fb": 0, "xpll.div2": 1, "xpll.div4": 1}
+RESET_MARGIN = 0.05
+# bench drivers of the loop run and their levels at the start: ref low, div_rst high as the logic's reset holds it
+DRIVER_START = {"ref": 0, "div_rst": 1}
 
 CYCLES = 92
 AVERAGED = 50
@@ -163,34 +180,112 @@ def static_state(corner, includes, band, trim, vctrl):
     return {node: value for node, value in voltages.items() if node.startswith("xpll.") and "#" not in node}
 
 
-def initial_conditions(corner, includes, band, vctrl, static):
+def reset_deck(corner, includes, select):
+    _, cards = top_cards()
+    instances = [card.split() for card in cards if card and card.split()[0].lower() in RESET_CELLS]
+    if len(instances) != len(RESET_CELLS):
+        raise BenchError(f"spice/pll.spice lacks one of {', '.join(RESET_CELLS)}")
+
+    # the PFD's fb pin goes to a source of its own, so ref and fb can rise together
+    pfd = next(words for words in instances if words[0].lower() == "xpfd")
+    if pfd[1:-1].count("fb") != 1:
+        raise BenchError("the PFD in spice/pll.spice has no single fb pin")
+    pfd[pfd.index("fb")] = "fb_clear"
+
+    # A half in reset holds its output high, so the stage after it gets no edge in reset and keeps
+    # whatever state the start left. Each stage's clock comes from a source here, which gives every
+    # stage clean edges; the first pin of every divider is its clock.
+    dividers = [words for words in instances if words[0].lower() in DIVIDERS]
+    clocks = [words[1] for words in dividers]
+    for words in dividers:
+        words[2:-1] = [f"{word}{OWN}" if word in clocks else word for word in words[2:-1]]
+
+    clock = [(0.0, 0)]
+    for index in range(RESET_CLOCKS):
+        start = (index + 1) * cosim.SETUP_PERIOD
+        clock += [(start, 1), (start + cosim.SETUP_HIGH, 0)]
+    if not clock[-1][0] + cosim.SETUP_PERIOD <= RESET_CLEAR:
+        raise BenchError("the reset run's clock pulses run into its clearing pulse")
+    # the ring's clock ends low, and the later stages' clocks end high, as the halves hold them in reset
+    sources = {net: clock if net == clocks[0] else clock[:-1] for net in clocks}
+    clear = cosim.pwl([(0.0, 0), (RESET_CLEAR, 1), (RESET_CLEAR + RESET_HIGH, 0)], corner.vdd, EDGE)
+    pins = {"div_rst": 1, "sel0": select[0], "sel1": select[1]}
+    return deck.preamble(corner, includes, "lock", "PFD and divider reset state") + f"""
+.subckt reset ref fb_clear {' '.join(clocks)} {' '.join(pins)} vdd vss
+{chr(10).join(' '.join(words) for words in instances)}
+.ends
+Vdd vdd 0 {{vdd}}
+{chr(10).join(f"V{pin} {pin} 0 {level * corner.vdd:g}" for pin, level in pins.items())}
+{chr(10).join(f"Vclock_{net} {net} 0 {cosim.pwl(changes, corner.vdd, EDGE)}" for net, changes in sources.items())}
+Vref ref 0 {clear}
+Vfb fb_clear 0 {clear}
+Xpll ref fb_clear {' '.join(clocks)} {' '.join(pins)} vdd 0 reset
+{chr(10).join(f".ic v({node})={level * corner.vdd:g}" for node, level in ({"vdd": 1} | pins).items())}
+""" + ngspice.raw_transient(RESET_STOP, RESET_STEP, "reset.raw")
+
+
+def reset_state(corner, includes, select):
+    """Node voltages of the PFD and the dividers in reset, from a run of those cells alone.
+
+    With uic the PFD starts wherever its nodes throw it, and the divider's output stage, which starts at
+    0 V, drives fb high for a moment. The loop run starts from these voltages instead.
+    """
+    ngspice.run(reset_deck(corner, includes, select), corner.folder, "reset")
+    return reset_levels(waves.read_raw_last(corner.folder / "reset.raw"), corner.vdd)
+
+
+def reset_levels(voltages, vdd):
+    """Inner node voltages of the reset run under their loop names; the PFD outputs and fb must be reset."""
+    state = {node: value for node, value in voltages.items() if node.startswith("xpll.") and "#" not in node}
+    if "xpll.fb" in state:
+        state["fb"] = state.pop("xpll.fb")
+    for node in [node for node in state if node.endswith(OWN)]:
+        state[node.removesuffix(OWN)] = state.pop(node)
+    wrong = [f"{node} {state[node] * 1e3:.0f} mV" if node in state else f"no {node}"
+             for node, level in RESET_LEVELS.items()
+             if not abs(state.get(node, float("nan")) - level * vdd) <= RESET_MARGIN * vdd]
+    if wrong:
+        raise BenchError("the PFD and the dividers did not end their reset run in reset: " + ", ".join(wrong))
+    return state
+
+
+def driver_start(vdd):
+    """The nodes of the bench's clock drivers at their start levels, supply included."""
+    levels = {}
+    for net, level in DRIVER_START.items():
+        levels |= {f"{net}_drive": level, f"{net}_b": 1 - level, net: level, f"{net}_supply": 1}
+    return {node: level * vdd for node, level in levels.items()}
+
+
+def initial_conditions(corner, includes, band, vctrl, static, reset):
     """Every preset node voltage of the loop, as .ic cards.
 
     With uic, ngspice starts every capacitor from the .ic voltages and takes 0 V for a node without one,
     the supply included. A capacitor returned to vdd would then throw its other node by VDD at the first
     time point, so vdd and the code pins are preset as well, the logic's pins at its reset values.
     """
+    if not any(node.startswith("xpll.xpfd.") for node in reset) or "fb" not in reset:
+        raise BenchError("the reset state holds no PFD node or no fb")
     preset = {"vdd": corner.vdd} | {pin: level * corner.vdd for pin, level in logic_start(SELECT[RATIO]).items()}
     preset |= static
-    preset |= {"xpll.vctrl": vctrl, "xpll.vreg": vctrl, "xpll.n1": 0, "xpll.n2": vctrl,
-               "xpll.up": 0, "xpll.dn": 0, "xpll.upb": corner.vdd, "xpll.dnb": corner.vdd}
+    preset |= {"xpll.vctrl": vctrl, "xpll.vreg": vctrl, "xpll.n1": 0, "xpll.n2": vctrl}
+    preset |= reset | driver_start(corner.vdd)
     preset |= filter_state(includes, vctrl)
     return "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(preset.items()))
 
 
 def reference_source(corner, delay, release, stop):
-    """The reference's source: one clearing pulse at the start, then edges every period from delay to stop.
+    """The reference's source: low from the start, then edges every period from delay to stop.
 
-    At the uic start the reset divider drives fb high for a moment, and the PFD latches dn. With no
-    reference edge until the step, the pump would sink its full current through the whole lead-in, so
-    a reference pulse while the logic is still in reset clears the PFD.
+    The PFD starts reset and fb stays low through the lead-in, so any reference edge before the step
+    would latch up and the pump would source its full current until the release.
     """
     period = 1 / REFERENCE
     # the logic's clock is the setup clock in series with this source, so the two must not overlap
     if delay < cosim.setup_end(release):
         raise BenchError(f"the first reference edge at {delay * 1e9:.3f} ns comes before the logic's last setup "
                          "clock pulse has ended")
-    changes = [(0.0, 0), (CLEAR_START, 1), (CLEAR_START + CLEAR_HIGH, 0)]
+    changes = [(0.0, 0)]
     edge = delay
     while edge < stop:
         changes += [(edge, 1), (edge + period / 2, 0)]
@@ -198,7 +293,8 @@ def reference_source(corner, delay, release, stop):
     return cosim.pwl(changes, corner.vdd, EDGE)
 
 
-def loop_deck(corner, includes, band, trim, vctrl, static, release, reference_delay, stop, maximum_step, library):
+def loop_deck(corner, includes, band, trim, vctrl, static, reset, release, reference_delay, stop, maximum_step,
+              library):
     reference = reference_source(corner, reference_delay, release, stop)
     logic = cosim.cards(corner.vdd, release, band, trim, SELECT[RATIO], reference, library)
     control = cosim.control(ngspice.transient(maximum_step, stop, "loop.txt", RECORDED), LOGIC_RECORD,
@@ -212,7 +308,7 @@ Vdd vdd 0 {{vdd}}
 Xpll ref clk_out fb band0 band1 band2 trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 tap0 tap1 bias_en ldo_en pre div_rst
 + vdd 0 pll
 Cout clk_out 0 10f
-{initial_conditions(corner, includes, band, vctrl, static)}
+{initial_conditions(corner, includes, band, vctrl, static, reset)}
 .save {' '.join(RECORDED)}
 """ + control
 
@@ -299,10 +395,11 @@ def main():
     # loop run, from the pump settled at its code
     library = cosim.build(corner.folder)
     static = static_state(corner, includes, band, trim, vctrl)
+    reset = reset_state(corner, includes, select)
     delay = release + FEEDBACK_LATENCY - STEP_ERROR * period - EDGE / 2
     stop = delay + args.cycles * period
-    text, record = run_loop(corner, "loop", loop_deck(corner, includes, band, trim, vctrl, static, release, delay, stop,
-                                                      maximum_step, library))
+    text, record = run_loop(corner, "loop", loop_deck(corner, includes, band, trim, vctrl, static, reset, release, delay,
+                                                      stop, maximum_step, library))
     points, seconds = ngspice.effort(text)
     failures = cosim.judge_lead_in(record, cosim.written(release, band, trim, select), release, band, trim, select)
 
@@ -313,7 +410,12 @@ def main():
     vctrl_close = power.time_average(time, wave["v(xpll.vctrl)"], release - PUMP_AVERAGE, release)
     print(f"vctrl_close_mv = {vctrl_close * 1e3:.2f}")
 
-    # the drivers and the reset divider glitch at the uic start, so edges before the release are dropped
+    # A step from a lead-in that went wrong means nothing, and its measurement can stop on an error of its
+    # own first, so the lead-in is judged before anything after the release.
+    check_lead_in(vctrl, vctrl_close, drift)
+
+    # ngspice's first time point throws ref and fb by a few hundred millivolts, because the device model's
+    # inner nodes start at 0 V, so reference edges before the release are dropped
     reference_edges = edges.crossings(time, wave["v(ref)"], corner.vdd / 2)
     feedback_edges = edges.crossings(time, wave["v(fb)"], corner.vdd / 2)
     held = feedback_edges[(feedback_edges > POWER_UP) & (feedback_edges <= release)]
@@ -363,15 +465,18 @@ def main():
     if failures:
         raise BenchError("the logic: " + "; ".join(failures))
     check_preset(vctrl, vctrl_settled)
-    if not abs(vctrl_close - vctrl) <= PRESET_TOLERANCE:
-        raise BenchError(f"vctrl moved from its preset {vctrl * 1e3:.2f} mV to {vctrl_close * 1e3:.2f} mV over the "
-                         "lead-in: the PFD was not idle")
     check_step(error[0], period)
+    if figures["detected"] and figures["lock_cycles"] + AFTER_LOCK > args.cycles:
+        raise BenchError(f"lock on cycle {figures['lock_cycles']} leaves fewer than {AFTER_LOCK} cycles in the run")
+
+
+def check_lead_in(preset, close, drift):
+    if not abs(close - preset) <= PRESET_TOLERANCE:
+        raise BenchError(f"vctrl moved from its preset {preset * 1e3:.2f} mV to {close * 1e3:.2f} mV over the "
+                         "lead-in: the PFD was not idle")
     if not drift <= PUMP_DRIFT:
         raise BenchError(f"gp or gn moved {drift * 1e3:.3f} mV over the last {PUMP_WINDOW * 1e9:g} ns before the "
                          f"close, over {PUMP_DRIFT * 1e3:g} mV: the pump had not settled")
-    if figures["detected"] and figures["lock_cycles"] + AFTER_LOCK > args.cycles:
-        raise BenchError(f"lock on cycle {figures['lock_cycles']} leaves fewer than {AFTER_LOCK} cycles in the run")
 
 
 def check_preset(preset, settled, tolerance=PRESET_TOLERANCE):

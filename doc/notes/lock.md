@@ -8,8 +8,7 @@ The loop run starts from preset node voltages with `uic`, the bias cell, pump an
 
 | Time | Event |
 |---|---|
-| 0 | uic start; rst_n low, logic in reset (band 0, trim 0, div_rst high, sel for ratio 16) |
-| 0.1 ns | one reference pulse of 75 ps clears the PFD (see design failures) |
+| 0 | uic start, PFD and dividers preset to their reset state; rst_n low, logic in reset (band 0, trim 0, div_rst high, sel for ratio 16) |
 | 0.25 ns | rst_n rises |
 | 0.5, 1.0 ns | reset synchroniser |
 | 1.5 ns | TRIM = the model's trim (the sequencer leaves reset enabled and moves to BIAS) |
@@ -113,15 +112,42 @@ Whether a run meets the NaN depends on its step history, not only on the step, s
 
 ## Starting state
 
-ngspice cannot find the loop's DC operating point. The ring and the PFD latches are bistable, the TSPC dynamic nodes float, and Newton's method meets the same NaN from a cold start. The loop run therefore starts with `uic` from preset node voltages: vctrl, both filter capacitors, vreg, one ring node low and the next high, the PFD outputs reset, and every node of the bias cell, the pump and the filter from the static run. With `uic`, ngspice takes 0 V as the start of every capacitor whose node has no preset, the supply included, so vdd and the code pins are preset as well, the logic's pins at the values it holds after its reset. ngspice cannot preset the internal nodes of the compiled device model, and that kicks the pump at the first time point, which the lead-in is there to let settle.
+ngspice cannot find the loop's DC operating point. The ring and the PFD latches are bistable, the TSPC dynamic nodes float, and Newton's method meets the same NaN from a cold start. The loop run therefore starts with `uic` from preset node voltages: vctrl, both filter capacitors, vreg, one ring node low and the next high, every node of the bias cell, the pump and the filter from the static run, and every node of the PFD and the three divider stages from the reset run.
+
+The reset run (`reset.sp`, 6 ns at a 1 ps maximum step) holds the PFD and the dividers alone with div_rst high. Each divider stage gets four clock pulses from its own source, because a half in reset holds its output high and the stage after it would otherwise see no edge and keep whatever state the start gave it. The PFD's fb pin goes to a source of its own, and ref and fb then rise together for 1 ns. Both sides set, the reset clears them, and the PFD is idle once both fall, whatever state it started in. The bench fails if up, dn or fb ends more than 5% of VDD from 0, or upb, dnb, div2 or div4 more than 5% from VDD. The bench's two clock drivers (ref low, div_rst high) are preset as well, supplies included, and the reference has no edge before the step. With `uic`, ngspice takes 0 V as the start of every capacitor whose node has no preset, the supply included, so vdd and the code pins are preset as well, the logic's pins at the values it holds after its reset. ngspice cannot preset the internal nodes of the compiled device model, and that kicks the pump at the first time point, which the lead-in is there to let settle.
 
 ## Design failures
 
 **Operating point of the whole loop.** ngspice could not find the DC point of the loop (gmin and source stepping fail, then NaN), so the run starts from preset voltages with `uic`.
 
-**The first feedback edge at power-up.** With `uic`, fb starts at 0 V and the reset divider drives it high for a moment. The check that the dividers stay quiet in reset ignores the first 0.5 ns.
+**The first feedback edge at power-up.** With `uic`, fb starts at 0 V and the reset divider drives it high for a moment. The check that the dividers stay quiet in reset ignores the first 0.5 ns. The divider now starts preset, but ngspice's first time point still throws fb to about 0.4 V and ref to about 0.3 V, because the device model's inner nodes start at 0 V.
 
-**The PFD latched dn at the start.** That short fb pulse sets the PFD's dn, and with no reference edge until the step the pump sank its full current for the whole lead-in. In the first development run with the pump at its code (tt, 150 ns lead-in) vctrl fell from 462 to 260 mV before the release, and the loop never met the reference. The earlier bench had the same latch for its first 22 ns, but the logic held trim 0 until the close, so the pump had no current to sink. A reference pulse at 0.1 ns, while the logic is still in reset, now clears the PFD, and vctrl stays within 0.2 mV of the preset through the lead-in at tt and ss_hot. The bench fails when vctrl has moved more than 2 mV by the release.
+**The PFD latched dn at the start.** That short fb pulse sets the PFD's dn, and with no reference edge until the step the pump sank its full current for the whole lead-in. In the first development run with the pump at its code (tt, 150 ns lead-in) vctrl fell from 462 to 260 mV before the release, and the loop never met the reference. The earlier bench had the same latch for its first 22 ns, but the logic held trim 0 until the close, so the pump had no current to sink. A reference pulse at 0.1 ns, while the logic was still in reset, then cleared the PFD, and vctrl stayed within 0.2 mV of the preset through the lead-in at tt and ss_hot. The bench fails when vctrl has moved more than 2 mV by the release.
+
+**The clearing pulse latched up with doubled wire loads.** With every wire load doubled (`make wire-loads`, netlists from `tools/wirecap.py --scale 2`), the start-up fb pulse no longer set dn at tt, ss_cold, ss_hot and ff_hot, so the clearing pulse itself set up, and nothing cleared it until the release. At tt vctrl rose from 462 to 658 mV over the lead-in, with about 74 uA into the filter, and the loop never settled. Short runs of the failed tt loop deck cut to 15 ns showed it. On the normal netlist, fb rose from 16 to 44 ps, dn rose at 44 ps and the pulse cleared both at 214 ps. On the doubled netlist, dn peaked at 0.27 V, up rose at 149 ps and stayed high, and vctrl reached 555 mV by 15 ns. The fix takes the start-up glitch out of the bench. The PFD and the dividers start from the reset run (see Starting state), the clock drivers of ref and div_rst are preset, and the clearing pulse is gone.
+
+The fixed start was checked in development runs of this round (schematic, logic co-simulated). At tt the whole bench ran on each netlist (`signoff sim signoff/dogpll.toml lock --corner tt`, the doubled one from a clone built with `make netlists WIRE_SCALE=2` and run with `-D netlists=build/netlists_w2`). At the other corners the loop deck as the bench now writes it ran to 3 ns past the release, with the band, trim and preset of the earlier lock run at that corner. At ff_cold the doubled netlist took those of the normal one, because its earlier run had stopped in the fit. No run had a ref or fb edge before the release, and up and dn stayed under 0.25 V. The tt runs and the lead-in runs at ss_cold, ss_hot and ff_hot took the reset run at the loop's own step, before it moved to 1 ps. The reset run alone at 1 ps then gave the reset levels at all five corners on both netlists.
+
+| Corner | Netlist | vctrl at release minus preset (mV) | pump_drift_mv | First fb edge after release (ps) |
+|---|---|---|---|---|
+| tt | normal | -0.02 | 0.011 | 2069.5 |
+| tt | doubled | -0.02 | 0.011 | 1855.9 |
+| ss_cold | normal | -0.009 | 0.119 | 1937.3 |
+| ss_cold | doubled | -0.009 | 0.119 | 1976.2 |
+| ss_hot | normal | -0.017 | 0.053 | 2047.0 |
+| ss_hot | doubled | -0.017 | 0.051 | 2091.5 |
+| ff_hot | normal | -0.018 | 0.060 | 1841.3 |
+| ff_hot | doubled | -0.018 | 0.060 | 1868.2 |
+| ff_cold | normal | -0.004 | 0.002 | 1949.7 |
+| ff_cold | doubled | -0.004 | 0.002 | 2016.2 |
+
+Both whole runs at tt met every row. On the normal netlist they gave an initial error of 511.4 ps, settling in 152.02 ns, an offset of -2.833 ps, 3.9042 mW and model_err_pct 2.92. On the doubled netlist they gave 297.8 ps, 124.02 ns, -1.858 ps, 3.9102 mW and 4.81. Lock came at cycle 67 with no drop in both.
+
+The bench's own vctrl check saw none of this. It came last, after the step measurement, whose settling fit stopped first with 'last sample is outside 1e-11 of the offset'. The lead-in checks (vctrl within 2 mV, pump drift) now come right after the lead-in figures are printed, before anything after the release is measured.
+
+**A divider stage left out of reset.** The first reset run clocked only the first half. In reset a half holds its output high, so the second half saw no edge. On the doubled netlist at tt and ss_cold it kept div4 low, and q1 and q3 of div345 floated near half the supply. At ss_cold the first feedback edge then came 476 ps after the release instead of about 1.95 ns, which would have put the reference's first edge after it. Every stage now gets clock pulses of its own in the reset run, and div2 and div4 must end high. Short runs of the loop deck with the release at 15 ns then gave a first feedback edge 1.89 to 1.95 ns after the release at tt on both netlists and at ss_cold on the doubled one.
+
+**The reset run at the loop's step.** At ff_cold the reset run at the loop's 2.0 ps step stopped with 'timestep too small' at exactly its stop time, with stops of 6, 6.05, 6.1 and 7 ns alike, and with Gear as well as the trapezoidal rule. At 1 ps it ran through, so the reset run takes 1 ps at every corner.
 
 **Stiff bench drivers.** A code pin driven through 1 kohm with only gate capacitance made ngspice stop with 'timestep too small'. Every static code driver has 2 fF at the pin, and the reference and the divider reset are driven by a bench-side pair of inverters on their own supply. The first reference edge therefore reaches the PFD two inverter delays after the source's own edge, and the bench uses the initial error it measures.
 
