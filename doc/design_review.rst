@@ -80,7 +80,9 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
      - Loop filter R1 of 2.5 kohm costs 1.9 ps at ss_hot, leaving 0.5 ps under the stretch target.
      - costs margin
      - R1 = 1.25 kohm, C1 = 53 pF, C2 = 2.65 pF, pump step 4 uA.
-     - lpf cell; ``dogpll:spec:jitter`` (pending, model and jitter budget not built).
+     - lpf cell; the model bench's jitter budget at every corner (``jitter``, ``jitter_stretch``) prints
+       R1's share beside the other sources: 0.82 to 1.79 ps in its development runs, over the 1.4 ps share
+       at ss_cold only (``r1_jitter_share`` in ``signoff/pending``), with totals of 1.13 to 2.45 ps.
    * - 9
      - A lock run at 200 steps a cycle over 1.3 us is about 1 M time points, over 20 minutes a corner.
      - blocks CI
@@ -526,3 +528,85 @@ the pump, which is not built yet.
      - costs margin
      - Where the two sides' counts are within about 10% of each other the trim takes their mean.
      - Not built yet: ``cal`` in ``signoff/pending``.
+
+Jitter budget and doubled wire loads
+------------------------------------
+
+The jitter budget and the rerun of every bench with the wire loads doubled raised these points. The
+figures are from development runs named in ``doc/notes/isf.md``, ``doc/notes/jitter.md`` and
+``doc/wire_loads_doubled.md``; the README gives the clean-clone CI run's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - The rail is the ring's most sensitive input: its tuning gain through vreg is 11.7 to 29.3 GHz/V
+       at the lock points, so the plan's 6 nV/rtHz on vreg would be worth -82 dBc/Hz at 1 MHz open loop at
+       tt, 15 dB above the ring's own noise there (-97.5 dBc/Hz). A budget that took the regulator's share from the loop's
+       Kvco, or from the node ISF alone, would not show it.
+     - costs margin
+     - The rail's own ISF from rail kicks, whose cycle mean must match the static tuning gain of two free
+       runs within 5% (0.5% at tt), and the regulator's .noise at the lock point on the ring's averaged
+       load, through the ISF supply-to-phase-noise relation and the loop's high-pass; the regulator is
+       also budgeted by its FoM_N.
+     - The isf bench at tt (``jitter_method``): white rail noise at three seeded levels tracks the
+       prediction within 0.36 dB. The model bench at every corner prints ``jitter_regulator_ps``
+       (0.67 to 1.53 ps against the plan's 2.0 ps share) and FoM_N 153.8 to 158.2 dB against 144.8 to
+       155.3 dB needed for that share.
+   * - J2
+     - The ring's flicker corner read 0.09 to 3.8 kHz with each node's devices taken as one source that
+       follows the bias. The node ISF changes sign between the rising and falling transitions, where the
+       PMOS and the NMOS carry the current, so a shared source cancels (the ISF's mean is 0.035 of its
+       rms at tt) while two independent devices do not.
+     - costs margin
+     - Each device's flicker from ngspice's per-device noise contributions is its own source, with its
+       strength following its bias along the cycle; the shared-source figure is printed beside it.
+     - ``ring_noise`` at every corner inside the model bench and in the isf bench: the flicker corner is
+       67 to 98 kHz, two decades below the loop bandwidth of about 11 MHz, so the loop removes the ring's
+       flicker; the PMOS carry 33 to 52% of it.
+   * - J3
+     - R1 costs 1.79 ps at ss_cold against its 1.4 ps share, because ss_cold locks ratio 16 on band 1
+       (Kvco 28.8 GHz/V), and at a held crossover R1's share grows with Kvco.
+     - costs margin
+     - None yet: the total (2.45 ps) meets both jitter rows. A smaller R1 with C1 and the pump's unit
+       current scaled to keep the zero and the crossover would lower it.
+     - ``r1_jitter_share`` in ``signoff/pending``.
+   * - J4
+     - The PFD's and the reference and feedback buffers' edge noise is not in the budget.
+     - costs margin
+     - A .noise at the switching point of each gate on those paths.
+     - Not built yet: ``pfd_noise`` in ``signoff/pending``.
+   * - W1
+     - With every wire load doubled, the fit's precharge-path run stopped at ff_cold and the spur bench
+       at ss_cold and ss_hot on NaNs of the device model; the spur stops fell 15 to 64 ps after the end
+       of a rising-edge breakpoint window, where the step grows again.
+     - blocks a row
+     - Count-limited retries that act only after a numerical stop: breakpoints through the precharge
+       run's supply ramp, and wider rising-edge windows in the spur bench. Normal runs are unchanged to
+       the last printed digit.
+     - ``tests/test_fit_script.py`` and ``tests/test_spur_bench.py``; the doubled-load reruns in
+       ``doc/wire_loads_doubled.md``.
+   * - W2
+     - With every wire load doubled, the lock bench's start failed at every corner: the start-up fb
+       glitch no longer latched the PFD's dn, so the 75 ps reference pulse meant to clear it latched up,
+       and the pump drove vctrl from 462 to 658 mV through the lead-in at tt. The bench's own 2 mV check
+       sat after the step measurement, so the run failed later, on the settling fit.
+     - blocks a row
+     - The PFD and the dividers start from a short reset run of those cells alone, each divider stage
+       clocked on its own and ref and fb raised together, and the bench fails unless the PFD outputs and
+       fb end in reset; the lead-in checks run before anything after the release is measured.
+     - ``tests/test_lock_start.py``; the lock bench at every corner (``lock_corners``), and with the wire
+       loads doubled in ``doc/wire_loads_doubled.md``.
+   * - W3
+     - A half of tspc2 resets only on a clock edge, and in reset the first half holds div2 high, so the
+       second half and div345 keep their power-up state and the first feedback period after div_rst
+       falls is not set by the cells.
+     - costs margin
+     - None in the cells yet; the lock bench forces the reset state in its reset run.
+     - ``divider_reset_state`` in ``signoff/pending``.

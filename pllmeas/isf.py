@@ -1,10 +1,8 @@
 """Impulse sensitivity of a ring oscillator, and phase noise predicted from it or read from edge times."""
 
-from pathlib import Path
-
 import numpy as np
 
-from pllmeas import MeasurementError
+from pllmeas import MeasurementError, waves
 from pllmeas.checks import increasing, number, positive, series
 
 # A phase step advances the waveform, so an edge that comes dt early is a step of +2 pi f0 dt. An ISF is
@@ -279,49 +277,12 @@ def read_device_noise(path):
     all in V/rtHz. The devices' powers must add up to the output's within DEVICE_SUM, which catches a
     record cut short or densities written squared.
     """
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot read ({error})") from None
-
-    # header
-    header = {}
-    for start, line in enumerate(lines):
-        if line.startswith("Variables:"):
-            break
-        key, _, value = line.partition(":")
-        header[key.strip()] = value.strip()
-    else:
-        raise MeasurementError(f"{path}: no Variables section (not an ASCII raw file?)")
+    header, variables, table = waves.read_raw(path, fewest_points=2)
     if header.get("Flags") != "real":
         raise MeasurementError(f"{path}: flags {header.get('Flags')!r}, expected real")
-    try:
-        count, points = int(header["No. Variables"]), int(header["No. Points"])
-    except (KeyError, ValueError):
-        raise MeasurementError(f"{path}: no usable variable or point count") from None
-    if count < 2 or points < 2:
-        raise MeasurementError(f"{path}: {count} variables and {points} points")
-    variables = [line.split() for line in lines[start + 1:start + 1 + count]]
-    if len(variables) != count or any(len(fields) < 3 or fields[0] != str(index)
-                                      for index, fields in enumerate(variables)):
-        raise MeasurementError(f"{path}: garbled variable list")
-    names = [fields[1] for fields in variables]
+    names = [name for name, _ in variables]
     if names[0] != "frequency":
         raise MeasurementError(f"{path}: first variable is {names[0]!r}, expected frequency")
-    if start + 1 + count >= len(lines) or lines[start + 1 + count] != "Values:":
-        raise MeasurementError(f"{path}: no Values section after the variables")
-
-    # values: each point is its index, then one value a line
-    fields = " ".join(lines[start + 2 + count:]).split()
-    if len(fields) != points * (count + 1):
-        raise MeasurementError(f"{path}: {len(fields)} values, expected {points * (count + 1)}")
-    try:
-        table = np.array(fields, dtype=float).reshape(points, count + 1)
-    except ValueError:
-        raise MeasurementError(f"{path}: non-numeric value") from None
-    if not np.array_equal(table[:, 0], np.arange(points)):
-        raise MeasurementError(f"{path}: points out of order")
-    table = table[:, 1:]
     if not np.all(np.isfinite(table)) or np.any(table[:, 1:] < 0):
         raise MeasurementError(f"{path}: a NaN, infinite or negative value")
     frequency = increasing(f"{path}: frequencies", table[:, 0])

@@ -50,8 +50,8 @@ def read_wrdata(path):
     return {name: table[:, column].copy() for column, name in enumerate(names)}
 
 
-def read_raw_last(path):
-    """Node voltages at the last point of an ASCII raw file, keyed by node name."""
+def read_raw(path, fewest_points=1):
+    """Header, variables and values of an ASCII raw file: (header dict, [(name, kind)], array of points x variables)."""
     try:
         lines = open(path).read().splitlines()
     except (OSError, UnicodeDecodeError) as error:
@@ -69,7 +69,7 @@ def read_raw_last(path):
         count, points = int(header["No. Variables"]), int(header["No. Points"])
     except (KeyError, ValueError):
         raise MeasurementError(f"{path}: no usable variable or point count") from None
-    if count < 2 or points < 1:
+    if count < 2 or points < fewest_points:
         raise MeasurementError(f"{path}: {count} variables and {points} points")
 
     names = [line.split() for line in lines[number + 1:number + 1 + count]]
@@ -80,21 +80,27 @@ def read_raw_last(path):
     except ValueError:
         raise MeasurementError(f"{path}: no Values section") from None
 
-    # the last point: its index, then one value a line
+    # each point is its index, then one value a line
     fields = " ".join(lines[values + 1:]).split()
     if len(fields) != points * (count + 1):
         raise MeasurementError(f"{path}: {len(fields)} fields, expected {points * (count + 1)}")
-    last = fields[-(count + 1):]
-    if last[0] != str(points - 1):
-        raise MeasurementError(f"{path}: last point is numbered {last[0]}, expected {points - 1}")
     try:
-        numbers = [float(field) for field in last[1:]]
+        table = np.array(fields, dtype=float).reshape(points, count + 1)
     except ValueError:
-        raise MeasurementError(f"{path}: non-numeric value at the last point") from None
+        raise MeasurementError(f"{path}: non-numeric value") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise MeasurementError(f"{path}: points out of order")
+    return header, [(fields[1], fields[2]) for fields in names], table[:, 1:]
+
+
+def read_raw_last(path):
+    """Node voltages at the last point of an ASCII raw file, keyed by node name."""
+    _, names, table = read_raw(path)
+    numbers = table[-1]
     if not all(np.isfinite(numbers)):
         raise MeasurementError(f"{path}: NaN or infinite value at the last point")
     voltages = {}
-    for (_, name, kind, *_), value in zip(names, numbers):
+    for (name, kind), value in zip(names, numbers):
         if kind == "voltage":
-            voltages[name[2:-1] if name.startswith("v(") and name.endswith(")") else name] = value
+            voltages[name[2:-1] if name.startswith("v(") and name.endswith(")") else name] = float(value)
     return voltages

@@ -74,7 +74,7 @@ make test    # unit tests, then signoff run signoff/dogpll.toml at every corner
 
 The project needs `signoff`, the sign-off command installed on the machine. `make test` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. While rows stay in `signoff/pending` the verdict is SIGNOFF OPEN.
 
-Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` doubles the wire loads into `build/netlists_w2`), `make block BENCH=cp_tb CORNER=ss_hot` runs one block testbench of `benches/blocks` at one corner of the locked corner table, `make rtl` lints and synthesises the logic into `build/rtl`, `make fit CORNER=tt` measures the model's parameters at one corner, `make charge CORNER=ss_hot` runs the charge bench (charge a reference cycle against phase, nominal and 16 seeds, about 17 CPU-minutes at tt) outside CI, `signoff run signoff/dogpll.toml -D netlists=build/netlists_w2` runs every bench on the doubled wire loads, and `make plots` draws the tuning curves, the lock transient and the phase-step response of the model and the transistors at tt in `doc/plots` from the bench records of the last `make test`. Faults are planted by patches in `tests/faults/`, each a deliberate test bug that signoff applies to a copy: an inverted band-search step (must fail the logic bench), a pump trim bit that never turns on (must move the model's bandwidth out of its window), and the regulator's floor mirror at 500 fins in place of 30 (must fail the regulator's noise row).
+Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` doubles the wire loads into `build/netlists_w2`), `make block BENCH=cp_tb CORNER=ss_hot` runs one block testbench of `benches/blocks` at one corner of the locked corner table, `make rtl` lints and synthesises the logic into `build/rtl`, `make fit CORNER=tt` measures the model's parameters at one corner, `make charge CORNER=ss_hot` runs the charge bench (charge a reference cycle against phase, nominal and 16 seeds, about 17 CPU-minutes at tt) outside CI, `make jitter CORNER=tt` prints the jitter budget by source from the files that the model bench of the last `make test` wrote at that corner, `make wire-loads` runs every bench at every corner on the doubled wire loads (signoff's run `dogpll-w2`) and writes its table beside a normal run into `doc/wire_loads_doubled.md`, and `make plots` draws the tuning curves, the lock transient, the phase-step response of the model and the transistors, and the phase noise by source at tt in `doc/plots` from the bench records of the last `make test`. Faults are planted by patches in `tests/faults/`, each a deliberate test bug that signoff applies to a copy: an inverted band-search step (must fail the logic bench), a pump trim bit that never turns on (must move the model's bandwidth out of its window), and the regulator's floor mirror at 500 fins in place of 30 (must fail the regulator's noise row).
 
 ## Layout of the repository
 
@@ -91,11 +91,12 @@ Other targets: `make netlists` netlists every leaf schematic (`WIRE_SCALE=2` dou
 | `benches/reset` | the Icarus reset test of the logic, a command bench |
 | `model/` | the real-number model around `pll_ctrl`, one block a file, and the fitting script of its parameters (`make fit`) |
 | `benches/ctrl` | the logic bench: the fit, then the self-checking Verilator testbench around the model |
-| `benches/model` | the model bench: the fit, then calibration and the sampled loop gain for every ratio and accepted band at the corner |
+| `benches/model` | the model bench: the fit, then calibration and the sampled loop gain for every ratio and accepted band at the corner, and the jitter budget at ratio 16's lock point |
+| `benches/isf` | the ring alone at 4 GHz: its ISF and rail ISF from kicks, and white rail noise at three seeded levels against the prediction |
 | `benches/ldo`, `benches/push`, `benches/spur` | the regulator's noise, margins and large-signal cases, supply pushing at 10 MHz, and the reference spur over mismatch seeds, command benches at every corner |
 | `benches/match`, `benches/charge` | pump current and up/dn balance over 16 mismatch seeds, and the charge a reference cycle against phase |
 | `dogbench/`, `pllmeas/` | bench plumbing and the measurement code, with tests in `tests/` |
-| `tools/wirecap.py`, `tools/plots.py` | add the wire load to every local net of a netlist; draw the plots of `doc/plots` from a signoff run's records |
+| `tools/wirecap.py`, `tools/plots.py`, `tools/wiretable.py` | add the wire load to every local net of a netlist; draw the plots of `doc/plots` from a signoff run's records; table every row's figure with the wire loads doubled beside a normal run's |
 | `doc/` | design review, design notes of each block, plots |
 
 ## Run time
