@@ -116,7 +116,7 @@ wire-loads: netlists rtl
 	-signoff run signoff/dogpll.toml --only spec -D netlists=build/netlists_w2 -D wires=-w2
 	$(PYTHON) tools/wiretable.py --normal $(WIRE_NORMAL) --doubled build/signoff/dogpll-w2 \
 		--normal-name "$(WIRE_NORMAL_NAME)" --doubled-name "$(WIRE_DOUBLED_NAME)" --command "make wire-loads" \
-		--out $(WIRE_TABLE) signoff/dogpll.toml signoff/dogpll.limits.toml
+		--pending signoff/pending --out $(WIRE_TABLE) signoff/dogpll.toml signoff/dogpll.limits.toml
 
 clean:
 	rm -rf build

@@ -15,6 +15,7 @@ def make(tmp_path, normal=CASES / "wiretable_normal", doubled=CASES / "wiretable
     out = tmp_path / "table.md"
     wiretable.main(["--normal", str(normal), "--doubled", str(doubled), "--normal-name", "run A",
                     "--doubled-name", "run B", "--command", "make wire-loads", "--out", str(out),
+                    "--pending", str(CASES / "wiretable_pending"),
                     str(CASES / "wiretable_rows.toml")])
     return out.read_text()
 
@@ -38,8 +39,11 @@ def test_worst_corner_and_margin(tmp_path):
 
 
 def test_a_missing_figure_names_its_reason(tmp_path):
-    state = summary(make(tmp_path))["jitter"][7]
-    assert state.startswith("no figure: 1 of 1 runs gave no value") and "(pending)" in state
+    rows = summary(make(tmp_path))
+    state = rows["jitter"][7]
+    assert state.startswith("no figure: 1 of 1 runs gave no value") and state.endswith("(pending)")
+    # pending comes from the pending file, not from the run's report
+    assert rows["noise"][7] == "missed" and rows["margin"][7] == "met"
     assert "at tt / the model bench" in state
 
 
@@ -85,12 +89,15 @@ def test_a_rerun_replaces_its_rows_at_its_corner(tmp_path):
     out = tmp_path / "table.md"
     arguments = ["--normal", str(CASES / "wiretable_normal"), "--doubled", str(CASES / "wiretable_doubled"),
                  "--normal-name", "run A", "--doubled-name", "run B", "--command", "make wire-loads", "--out",
-                 str(out), str(CASES / "wiretable_rows.toml")]
+                 str(out), "--pending", str(CASES / "wiretable_pending"), str(CASES / "wiretable_rows.toml")]
     wiretable.main(arguments + ["--rerun", f"ss_hot={CASES / 'wiretable_rerun'}"])
     rows = summary(out.read_text())
     assert rows["noise"][5] == "9 (ss_hot)" and rows["noise"][7] == "met"
     assert rows["margin"][5] == "46 (tt)"
     assert "at ss_hot in" in rows["jitter"][7] and rows["jitter"][7].endswith("not measured (pending)")
+    # a row judged at tt alone keeps its tt figure, whatever the rerun printed at another corner
+    assert rows["power"][5] == "4 (tt)" and rows["power"][7] == "met"
+    assert "| power | ss_hot |" not in out.read_text()
     with pytest.raises(SystemExit, match="another corner"):
         wiretable.main(arguments + ["--rerun", f"tt={CASES / 'wiretable_rerun'}"])
     with pytest.raises(SystemExit, match="CORNER=FOLDER"):

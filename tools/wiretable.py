@@ -25,7 +25,7 @@ def read_rows(paths):
         for row in data.get("spec", []):
             if "name" not in row or "figure" not in row or ("min" not in row and "max" not in row):
                 raise TableError(f"{path}: a [[spec]] row without name, figure or limit: {row}")
-            rows[row["name"]] = {key: row.get(key) for key in ("figure", "min", "max", "unit", "about", "stretch")}
+            rows[row["name"]] = {key: row.get(key) for key in ("figure", "min", "max", "unit", "about", "stretch", "corners")}
     if not rows:
         raise TableError("no [[spec]] rows in " + ", ".join(str(path) for path in paths))
     return rows
@@ -63,7 +63,17 @@ def read_notes(folder):
         items = report["checks"]["spec"]["items"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise TableError(f"{path}: no spec items ({error})") from None
-    return {item["name"]: (item.get("text", ""), "pending" in item) for item in items if item.get("status") != "pass"}
+    return {item["name"]: item.get("text", "") for item in items if item.get("status") != "pass"}
+
+
+def read_pending(path):
+    """Rows that signoff/pending holds open, from its NAME:spec:ROW keys."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"{path}: {error}") from None
+    keys = [line.split()[0] for line in lines if line.strip() and not line.startswith("#")]
+    return {key.split(":")[2] for key in keys if key.count(":") == 2 and key.split(":")[1] == "spec"}
 
 
 def read_rerun(rows, corner, folder, doubled, notes):
@@ -86,12 +96,13 @@ def read_rerun(rows, corner, folder, doubled, notes):
     if any(where != corner for _, where in values):
         raise TableError(f"{folder}: figures of another corner than {corner}")
     for name, status in covered.items():
+        if rows[name]["corners"] and corner not in rows[name]["corners"]:
+            continue
         doubled.pop((name, corner), None)
         if (name, corner) in values:
             doubled[(name, corner)] = values[(name, corner)]
         else:
-            text, pending = notes.get(name, ("", False))
-            notes[name] = (f"{text}; at {corner} in {folder}: {status}".strip("; "), pending)
+            notes[name] = f"{notes.get(name, '')}; at {corner} in {folder}: {status}".strip("; ")
     return sorted(covered)
 
 
@@ -127,7 +138,7 @@ def worst(row, values, name):
     return least[1], least[2]
 
 
-def table(rows, normal, doubled, notes, command, normal_name, doubled_name):
+def table(rows, normal, doubled, notes, pending, command, normal_name, doubled_name):
     lines = [
         "# Every row with the wire loads doubled",
         "",
@@ -146,12 +157,11 @@ def table(rows, normal, doubled, notes, command, normal_name, doubled_name):
     for name, row in rows.items():
         base = worst(row, normal, name)
         twice = worst(row, doubled, name)
-        text, pending = notes.get(name, ("the run printed no value and gave no reason", False))
         if twice is None:
-            state = "no figure: " + text.replace("|", "/")
+            state = "no figure: " + notes.get(name, "the run printed no value and gave no reason").replace("|", "/")
         else:
             state = "met" if margin(row, twice[1]) >= 0 else "missed"
-        if pending:
+        if name in pending:
             state += " (pending)"
         cells = [name, limit_text(row), row["unit"] or ""]
         for found in (base, twice):
@@ -181,6 +191,7 @@ def main(arguments=None):
     parser.add_argument("--command", required=True, help="the command that made the doubled run")
     parser.add_argument("--rerun", action="append", default=[], metavar="CORNER=FOLDER",
                         help="a later run of one bench at one corner on the doubled loads, replacing its rows there")
+    parser.add_argument("--pending", required=True, help="signoff/pending, whose NAME:spec:ROW keys mark open rows")
     parser.add_argument("--out", required=True)
     parser.add_argument("configs", nargs="+", help="the configuration and its limits file")
     options = parser.parse_args(arguments)
@@ -192,8 +203,8 @@ def main(arguments=None):
             if not corner or not folder:
                 raise TableError(f"--rerun takes CORNER=FOLDER, got {rerun!r}")
             read_rerun(rows, corner, folder, doubled, notes)
-        text = table(rows, read_values(options.normal), doubled, notes, options.command, options.normal_name,
-                     options.doubled_name)
+        text = table(rows, read_values(options.normal), doubled, notes, read_pending(options.pending), options.command,
+                     options.normal_name, options.doubled_name)
     except TableError as error:
         sys.exit(f"wiretable: {error}")
     Path(options.out).write_text(text)

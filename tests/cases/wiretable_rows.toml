@@ -24,3 +24,11 @@ figure = "model.jitter_ps"
 max = 5
 unit = "ps rms"
 about = "integrated jitter"
+
+[[spec]]
+name = "power"
+figure = "lock.power_mw"
+max = 13
+unit = "mW"
+about = "supply power"
+corners = ["tt"]
