@@ -63,27 +63,27 @@ Every figure is a model estimate from simulated sensitivities and device noise, 
 
 ## Figures
 
-Development runs of `signoff sim signoff/dogpll.toml model --corner C --out DIR` on 2026-12-24, schematic netlists, model fitted at each corner, one run at a time on a machine shared with other signoff runs (load 1 to 7). Jitter is in ps rms, phase noise in dBc/Hz.
+From the model bench in the clean-clone CI run of fb813e3 (`bash .ci/run`, every corner, schematic netlists, model fitted at each corner). Every figure is a model estimate from simulated sensitivities and device noise. Jitter is in ps rms, phase noise in dBc/Hz.
 
 | Corner | band, code | jitter_ps | regulator | R1 | ring | pump | pn at 1 MHz | pn at 10 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3, 26 | 1.639 | 0.969 | 1.223 | 0.303 | 0.399 | -110.28 | -104.05 |
-| ss_hot | 2, 32 | 1.888 | 1.227 | 1.305 | 0.385 | 0.454 | -107.97 | -102.92 |
-| ss_cold | 1, 18 | 2.450 | 1.525 | 1.788 | 0.413 | 0.555 | -105.72 | -100.61 |
-| ff_cold | 4, 23 | 1.399 | 0.782 | 1.077 | 0.247 | 0.354 | -113.05 | -105.30 |
-| ff_hot | 5, 39 | 1.128 | 0.665 | 0.821 | 0.258 | 0.299 | -114.88 | -107.23 |
+| tt | 3, 26 | 1.640 | 0.969 | 1.223 | 0.305 | 0.399 | -110.27 | -104.05 |
+| ss_cold | 1, 18 | 2.450 | 1.525 | 1.788 | 0.415 | 0.555 | -105.71 | -100.61 |
+| ss_hot | 2, 32 | 1.888 | 1.227 | 1.305 | 0.387 | 0.454 | -107.96 | -102.92 |
+| ff_cold | 4, 23 | 1.395 | 0.774 | 1.077 | 0.250 | 0.354 | -113.06 | -105.32 |
+| ff_hot | 5, 39 | 1.127 | 0.664 | 0.821 | 0.258 | 0.299 | -114.87 | -107.23 |
 
 | Corner | N_OUT at 1 MHz (nV/rtHz) | I_Q (uA) | FoM_N (dB) | needed (dB) | K_rail (GHz/V) | Kvco (GHz/V) | ring flicker corner (kHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 3.52 | 375 | 156.20 | 149.90 | 18.47 | 18.35 | 0.87 |
-| ss_hot | 4.95 | 290 | 153.80 | 149.55 | 16.26 | 16.10 | 0.43 |
-| ss_cold | 3.47 | 206 | 157.63 | 155.28 | 29.31 | 28.77 | 0.08 |
-| ff_cold | 2.62 | 484 | 158.20 | 150.04 | 20.31 | 19.72 | 1.13 |
-| ff_hot | 3.81 | 650 | 154.32 | 144.76 | 11.73 | 11.60 | 3.92 |
+| tt | 3.52 | 375 | 156.20 | 149.90 | 18.47 | 18.35 | 90.9 |
+| ss_cold | 3.47 | 206 | 157.63 | 155.28 | 29.29 | 28.77 | 76.2 |
+| ss_hot | 4.95 | 290 | 153.80 | 149.55 | 16.26 | 16.10 | 68.0 |
+| ff_cold | 2.62 | 484 | 158.20 | 149.96 | 20.11 | 19.72 | 98.1 |
+| ff_hot | 3.81 | 650 | 154.32 | 144.74 | 11.70 | 11.60 | 67.5 |
 
-The worst corner is ss_cold, at 2.45 ps against the row's 5 ps and the stretch row's 4 ps. Against the budget in the plan, the regulator stays inside its 2.0 ps share at every corner run (1.53 ps at most, with 2.6 to 4.95 nV/rtHz against the 6 nV/rtHz assumed). R1 is the largest source at every corner and exceeds its 1.4 ps share at ss_cold (1.79 ps). There the lock band is band 1, whose Kvco of 28.8 GHz/V is 1.6 times tt's, and R1 is 15% higher with kr, while 4kT is 22% lower at -40 C. The trim holds the crossover at 11.4 MHz by lowering the pump current, and at a held crossover R1's share grows with Kvco. The ring stays below 0.42 ps of its 1.0 ps and the pump below 0.56 ps of the 0.8 ps that it shares with the PFD. The RSS of 2.45 ps at ss_cold is under the budget's 2.8 ps even though R1 overruns its share. The ring's flicker corner reads 0.08 to 3.9 kHz, far below the loop's 11.4 MHz, so the loop removes its flicker noise.
+The worst corner is ss_cold, at 2.45 ps against the row's 5 ps and the stretch row's 4 ps. Against the budget in the plan, the regulator stays inside its 2.0 ps share at every corner (1.53 ps at most, with 2.6 to 4.95 nV/rtHz against the 6 nV/rtHz assumed). R1 is the largest source at every corner and exceeds its 1.4 ps share at ss_cold (1.79 ps, `r1_jitter_share` in `signoff/pending`). There the lock band is band 1, whose Kvco of 28.8 GHz/V is 1.6 times tt's, and R1 is 15% higher with kr, while 4kT is 22% lower at -40 C. The trim holds the crossover near 11.4 MHz by lowering the pump current, and at a held crossover R1's share grows with Kvco. The ring stays below 0.42 ps of its 1.0 ps and the pump below 0.56 ps of the 0.8 ps that it shares with the PFD. The RSS of 2.45 ps at ss_cold is under the budget's 2.8 ps even though R1 overruns its share. The ring's flicker corner, with each device's flicker as its own source (`doc/notes/isf.md`), is 67 to 98 kHz, two decades below the loop bandwidth, so the loop removes the ring's flicker noise.
 
-Beside the new figures, every figure the bench printed and its `model.json` and `loop.json` were identical to those of the last clean-clone CI run at all five corners. The ISF run is the long pole. It takes 83 to 123 CPU seconds and starts when ratio 16's calibration returns, about 35 to 40 s before the last calibration ends, while the lock-point noise runs take 18 to 35 CPU seconds and end well before the calibrations. On the shared machine (load 5 to 7) the bench ended 63 to 89 s after its last calibration at tt (three runs), 63 to 108 s at the other corners, and took 259 to 353 s of wall time at tt against 272 s in the CI run. The bench was not timed on an idle machine. There the ISF run's own CPU time, less the calibrations it overlaps, puts the added wall time at about 50 to 60 s at tt.
+The ISF run took 123 to 221 CPU seconds and the lock-point noise runs about 47 s at tt in that run, on a machine loaded by the other benches. In the development runs, every other figure that the bench printed, and its `model.json` and `loop.json`, were identical to those of the earlier clean-clone CI run of 8f9bc21 at all five corners; on a shared machine the bench ended 63 to 108 s after its last calibration. The totals above differ from those development runs by at most 0.004 ps, because the ring's flicker is now taken device by device and the ISF run's free runs now share one step, which moved K_rail by up to 1% at ff_cold.
 
 ## Design notes
 
