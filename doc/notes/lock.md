@@ -98,6 +98,18 @@ At ff_cold, ss_hot and ff_hot the bench ran to its end with the model as it was 
 
 The ff_cold row above ran at a 1.5 ps step. The loop run now takes 2.0 ps at ff_cold (see Time step and NaN stops). A development run of the same command at ff_cold at 2.0 ps, with five to seven other simulations on the machine, gave band 4 and trim 23 as before, an initial error of 311.1 ps (the first feedback edge came 1867.9 ps after the release, against 2050.5 ps at 1.5 ps, because the ring's phase at the release follows the step history), settling in 120.02 ns, an offset of -4.180 ps, lock at cycle 67 with no drop, 5.301 mW and model_err_pct 4.82. Its loop run took 261,520 points and 1307 CPU s, and the whole bench 1758 s.
 
+With the start from the reset run of the PFD and the dividers (see Starting state), the clean-clone CI run of fb813e3 gave these figures, schematic, every corner:
+
+| Corner | Band | Trim | Initial error (ps) | Settle (ns) | Offset (ps) | Power (mW) | model_err_pct | Points | Loop CPU (s) | Bench CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 26 | 511.36 | 152.02 | -2.833 | 3.904 | 2.92 | 209,075 | 1104 | 1437 |
+| ss_cold | 1 | 18 | 376.77 | 132.02 | -4.294 | 2.014 | 3.88 | 209,070 | 1133 | 1562 |
+| ss_hot | 2 | 32 | 484.28 | 148.02 | 1.789 | 2.836 | 3.97 | 209,070 | 1103 | 1434 |
+| ff_cold | 4 | 23 | 395.02 | 128.02 | -4.288 | 5.301 | 2.44 | 261,497 | 1309 | 1845 |
+| ff_hot | 5 | 39 | 281.97 | 112.02 | 2.414 | 6.989 | 5.07 | 209,078 | 1098 | 1406 |
+
+Lock rose at cycle 67 with no drop at every corner. The offsets moved by up to 0.63 ps against the runs above, with the initial error, which follows the ring's phase at the release.
+
 ### Model comparison
 
 The model first missed the first cycle after the release. Its divider (`model/divider.sv`) cleared its count to 0 in reset and set fb while the count after an edge was below N/2, so fb rose on the first ring edge after div_rst fell and again on the N-th, and the first feedback period was N − 1 ring periods. The transistor divider gives a full N. In the tt run the first feedback period was 3919 ps on transistors against 3669 ps in the model, so the model's error fell from 420 to 89 ps in one cycle while the transistors' fell from 424 to 343 ps, and that one cycle set model_err_pct (cycle 1 at every corner). Reset now holds the model's count at N/2, so its first fb edge comes N/2 ring edges after the release and every period is N. Against the five records above the model then stays within 2.68 to 7.04% of the step, worst at cycles 3 to 6, where the transistor loop's first correction is a few percent larger than the model's.
