@@ -108,7 +108,7 @@ With the start from the reset run of the PFD and the dividers (see Starting stat
 | ff_cold | 4 | 23 | 395.02 | 128.02 | -4.288 | 5.301 | 2.44 | 261,497 | 1309 | 1845 |
 | ff_hot | 5 | 39 | 281.97 | 112.02 | 2.414 | 6.989 | 5.07 | 209,078 | 1098 | 1406 |
 
-Lock rose at cycle 67 with no drop at every corner. The offsets moved by up to 0.63 ps against the runs above, with the initial error, which follows the ring's phase at the release.
+Lock rose at cycle 67 with no drop at every corner. The offsets moved by 0.11 to 1.39 ps (ss_hot) against the runs above, with the initial error, which follows the ring's phase at the release.
 
 ### Model comparison
 
