@@ -272,16 +272,23 @@ def check_model(model):
     return model
 
 
-def read_model(path):
+def read_json(path):
+    """A JSON file that holds one table."""
     try:
         text = open(path).read()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasurementError(f"{path}: cannot read ({error})") from None
     try:
-        model = json.loads(text)
+        value = json.loads(text)
     except json.JSONDecodeError as error:
         raise MeasurementError(f"{path}: not JSON ({error})") from None
-    return check_model(model)
+    if not isinstance(value, dict):
+        raise MeasurementError(f"{path}: not a table")
+    return value
+
+
+def read_model(path):
+    return check_model(read_json(path))
 
 
 def _real(value):

@@ -2,7 +2,6 @@
 """Jitter budget at the lock point: phase noise by source, estimated from simulated sensitivities and device noise."""
 
 import argparse
-import json
 import math
 import sys
 from pathlib import Path
@@ -39,20 +38,6 @@ NOT_ESTIMATED = {"pfd": "the PFD's edge noise needs a .noise at the switching po
 
 # inputs
 
-def read_json(path):
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot read ({error})") from None
-    try:
-        value = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise MeasurementError(f"{path}: not JSON ({error})") from None
-    if not isinstance(value, dict):
-        raise MeasurementError(f"{path}: not a table")
-    return value
-
-
 def field(table, name, where, check=checks.number):
     if name not in table:
         raise MeasurementError(f"{where} lacks {name}")
@@ -73,9 +58,9 @@ def read_inputs(folder):
     """The fitted loop, the ratio-16 lock point, the ring's noise figures and the noise runs, checked."""
     folder = Path(folder)
     model = fit.read_model(folder / FILES["model"])
-    lock = read_json(folder / FILES["lock"])
-    ring = read_json(folder / FILES["ring"])
-    noise = read_json(folder / FILES["noise"])
+    lock = fit.read_json(folder / FILES["lock"])
+    ring = fit.read_json(folder / FILES["ring"])
+    noise = fit.read_json(folder / FILES["noise"])
 
     where = FILES["lock"]
     if field(lock, "ratio", where) != RATIO:
