@@ -60,6 +60,8 @@ The jitter rows are estimates from simulated sensitivities and device noise, bec
 
 ![Phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
 
+Every bench has also run at every corner with every wire load doubled, top level included (`make wire-loads`, then the benches changed since run again one at a time), and `doc/wire_loads_doubled.md` gives each row's figure and margin beside those of the CI run. Every row keeps its state: the least margins move most in the reference spur (-54.91 to -53.85 dBc), the static offset (-4.29 to -4.42 ps at ss_cold) and the regulator's least-load margin (58.77 to 58.70 deg), and the jitter rises by at most 0.01 ps. That run found three failures, all fixed and noted: the lock bench's start latched a pump side, and the fit's precharge run and two spur runs stopped on NaNs of the device model (design review W1 and W2).
+
 The model's bandwidth figures are for the nominal pump. The pump's matching budgets are not met. Over 16 mismatch seeds the pump current is 16.6 to 21.8% rms off code x vmid/Rp and its up/dn mismatch is 23.9 to 31.8% rms, against 3.3% and 1.7% (cp_match, same run). The bias cell contributes 0.5 to 1.1% rms of that, and the weak-inversion output copies of the pump the rest (`doc/notes/cp.md`). The nominal current at code 1 is 5.4% high at ff_hot, against 5%. These rows stay in `signoff/pending`, and the calibration through the pump that is to absorb the spread is not built yet.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
