@@ -81,7 +81,7 @@ built yet, the row names the entry of ``signoff/pending`` that keeps it open.
      - costs margin
      - R1 = 1.25 kohm, C1 = 53 pF, C2 = 2.65 pF, pump step 4 uA.
      - lpf cell; the model bench's jitter budget at every corner (``jitter``, ``jitter_stretch``) prints
-       R1's share beside the other sources: 0.82 to 1.79 ps in its development runs, over the 1.4 ps share
+       R1's share beside the other sources: 0.82 to 1.79 ps in the CI run of fb813e3, over the 1.4 ps share
        at ss_cold only (``r1_jitter_share`` in ``signoff/pending``), with totals of 1.13 to 2.45 ps.
    * - 9
      - A lock run at 200 steps a cycle over 1.3 us is about 1 M time points, over 20 minutes a corner.
@@ -533,8 +533,8 @@ Jitter budget and doubled wire loads
 ------------------------------------
 
 The jitter budget and the rerun of every bench with the wire loads doubled raised these points. The
-figures are from development runs named in ``doc/notes/isf.md``, ``doc/notes/jitter.md`` and
-``doc/wire_loads_doubled.md``; the README gives the clean-clone CI run's.
+figures are those of the clean-clone CI run of fb813e3 and of the runs that ``doc/wire_loads_doubled.md``
+names; the shared-source flicker figure comes from the development runs of ``doc/notes/isf.md``.
 
 .. list-table::
    :header-rows: 1
@@ -557,7 +557,7 @@ figures are from development runs named in ``doc/notes/isf.md``, ``doc/notes/jit
        also budgeted by its FoM_N.
      - The isf bench at tt (``jitter_method``): white rail noise at three seeded levels tracks the
        prediction within 0.36 dB. The model bench at every corner prints ``jitter_regulator_ps``
-       (0.67 to 1.53 ps against the plan's 2.0 ps share) and FoM_N 153.8 to 158.2 dB against 144.8 to
+       (0.66 to 1.53 ps against the plan's 2.0 ps share) and FoM_N 153.8 to 158.2 dB against 144.7 to
        155.3 dB needed for that share.
    * - J2
      - The ring's flicker corner read 0.09 to 3.8 kHz with each node's devices taken as one source that
