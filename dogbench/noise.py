@@ -130,11 +130,8 @@ def read_spectrum(path):
 
 
 def run_regulator(corner, includes, band, vctrl, frequency, effort):
-    # The ldo bench knows the ring only at its two load bands, so this private copy of it is told where the
-    # lock point's ring runs. Half of that bounds the record length from below.
-    ldo.GUESS[band] = frequency
-    ldo.SLOWEST[band] = frequency / 2
-    load = ldo.measure_load(corner, includes, band, vctrl, effort)
+    # the ldo bench knows the ring only at its two load bands; half the lock frequency bounds the record
+    load = ldo.measure_load(corner, includes, band, vctrl, effort, expected=frequency, slowest=frequency / 2)
     capacitance = ldo.measure_tones(corner, includes, load, effort)[3]
     name = f"noise_vreg_b{band}"
     text = ngspice.run(regulator_deck(corner, includes, load, capacitance, f"{name}.txt"), corner.folder, name)

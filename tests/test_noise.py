@@ -114,3 +114,21 @@ def test_noise_runs_count_ngspice_analysis_time():
     assert "rusage time" in noise.pump_deck(Corner(name="tt", process="tt", vdd=0.7, temp=25, kr=1.0, kc=1.0,
                                                    cwire=1.5e-16, sigvt=0.025, header=Path("h"), netlist=Path("n"),
                                                    folder=Path(".")), "* cells", 26, 0.462, "noise.txt")
+
+
+def test_the_load_run_is_told_the_lock_frequency_and_leaves_the_ldo_bench_alone(tmp_path, monkeypatch):
+    seen = {}
+
+    class Stop(Exception):
+        pass
+
+    def measure_load(corner, includes, band, vctrl, effort, expected=None, slowest=None):
+        seen.update(band=band, expected=expected, slowest=slowest)
+        raise Stop
+
+    guesses, slowest = dict(noise.ldo.GUESS), dict(noise.ldo.SLOWEST)
+    monkeypatch.setattr(noise.ldo, "measure_load", measure_load)
+    with pytest.raises(Stop):
+        noise.run_regulator(corner(tmp_path), "", 3, 0.462, 4.0e9, noise.Effort())
+    assert seen == {"band": 3, "expected": 4.0e9, "slowest": 2.0e9}
+    assert noise.ldo.GUESS == guesses and noise.ldo.SLOWEST == slowest and 3 not in noise.ldo.GUESS

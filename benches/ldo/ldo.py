@@ -244,13 +244,17 @@ def window_figures(wave, marks, start, stop):
     }
 
 
-def measure_load(corner, includes, band, vctrl, effort):
-    """The ring's mean current, rail and frequency, and dI/dvreg from vctrl moved by NUDGE."""
-    record = max(RECORD, RECORD_CYCLES / SLOWEST[band])
+def measure_load(corner, includes, band, vctrl, effort, expected=None, slowest=None):
+    """The ring's mean current, rail and frequency, and dI/dvreg from vctrl moved by NUDGE.
+
+    expected and slowest (Hz) default to the bench's own figures for its two load bands.
+    """
+    slowest = SLOWEST[band] if slowest is None else slowest
+    record = max(RECORD, RECORD_CYCLES / slowest)
     nudge_at = SETTLE + record
     stop = nudge_at + NUDGE_RAMP + NUDGE_SETTLE + record
     vectors = ["v(clk_out)", "v(vreg)", "i(vload)", "i(vfloor)"]
-    frequency = GUESS[band]
+    frequency = GUESS[band] if expected is None else expected
     for _ in range(ATTEMPTS):
         def body():
             source = pwl([(0, vctrl), (nudge_at, vctrl), (nudge_at + NUDGE_RAMP, vctrl + NUDGE)])

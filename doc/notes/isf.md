@@ -66,7 +66,7 @@ One record puts some 35 independent bins of rail noise in the read band, so the 
 
 ## Results
 
-Development run of `signoff sim signoff/dogpll.toml isf --corner tt --out /work/runs/isf2/tt` on 24 December 2026, schematic. All phase noise figures are estimates from simulated sensitivities and device noise.
+Development run of `signoff sim signoff/dogpll.toml isf --corner tt --out DIR` on 24 December 2026, schematic. All phase noise figures are estimates from simulated sensitivities and device noise.
 
 | Level | Rail (nV/√Hz) | Rail rms (mV) | Band density vs nominal (dB) | Measured at 100 MHz (dBc/Hz) | Predicted (dBc/Hz) | Gap (dB) | Gap, nominal density (dB) | Above floor (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -92,7 +92,7 @@ track_db is 0.36 dB (2.11 dB against the nominal density). The rail is 459.48 mV
 
 The node ISF mean is 3.4% of its rms, because the three-stage ring's nodes are in transition most of the cycle and the rising and falling halves nearly cancel. A node's devices taken as one source would therefore put the flicker corner of the phase noise far below that of the node current noise, which is several hundred kHz. Each device alone sees only its own part of the cycle, so the corner with independent devices is over a hundred times higher, though still far under the loop bandwidth.
 
-`ring_noise` alone at the five corners, at each corner's band and vctrl for ratio 16 from the last clean-clone CI's model bench, with the rail at that vctrl. At tt the regulator holds vreg 2.5 mV below vctrl, so the ring alone runs about 1% fast here. Each run's folder is /work/runs/isf2/corner_CORNER.
+`ring_noise` alone at the five corners, at each corner's band and vctrl for ratio 16 from the last clean-clone CI's model bench, with the rail at that vctrl. At tt the regulator holds vreg 2.5 mV below vctrl, so the ring alone runs about 1% fast here.
 
 | Corner | Band | Rail (mV) | f (GHz) | I (mA) | K_rail, ISF / free runs (GHz/V) | Gamma rms, mean | thermal_a (Hz) | flicker_b (Hz²) | flicker_b_shared (Hz²) | Flicker corner (kHz) | Flicker corner, shared (kHz) | L at 1 MHz (dBc/Hz) | L at 1 MHz, shared (dBc/Hz) | PMOS share of flicker_b | CPU (s) | Wall (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -102,7 +102,7 @@ The node ISF mean is 3.4% of its rms, because the three-stage ring's nodes are i
 | ff_cold | 4 | 466.07 | 4.079 | 6.491 | 20.15 / 20.19 | 1.032, −0.064 | 115.0 | 1.13e7 | 1.82e5 | 98.1 | 1.58 | −98.99 | −99.39 | 0.41 | 87.0 | 46.0 |
 | ff_hot | 5 | 496.94 | 4.013 | 8.394 | 11.73 / 11.61 | 1.117, −0.129 | 124.2 | 8.38e6 | 4.71e5 | 67.4 | 3.79 | −98.77 | −99.04 | 0.33 | 78.4 | 40.9 |
 
-These are development runs of `ring_noise` on 24 December 2026, schematic, through a copy of the driver that reads the corner headers of that CI run and the netlists of the working tree. The CPU is ngspice's own analysis time on a shared machine, and the wall time is the call's. Every call took 117,158 to 117,222 time points. The ISF's rail gain agrees with the free runs within 1.0% everywhere, and the worst settled spread is 8.9e-4 rad (ff_cold). The noise of one or two bias points was run again nearer mid-rail at tt, ss_cold and ff_cold. The rest of the flicker comes from the NMOS, and the band bank and obuf add under 0.01%. The same call at tt with one run at a time (/work/runs/isf2/corner_tt_serial) gave every figure of its JSON identical except the CPU, in 83.7 s of wall time against 43.8 s.
+These are development runs of `ring_noise` on 24 December 2026, schematic, through a copy of the driver that reads the corner headers of that CI run and the netlists of the working tree. The CPU is ngspice's own analysis time on a shared machine, and the wall time is the call's. Every call took 117,158 to 117,222 time points. The ISF's rail gain agrees with the free runs within 1.0% everywhere, and the worst settled spread is 8.9e-4 rad (ff_cold). The noise of one or two bias points was run again nearer mid-rail at tt, ss_cold and ff_cold. The rest of the flicker comes from the NMOS, and the band bank and obuf add under 0.01%. The same call at tt with one run at a time gave every figure of its JSON identical except the CPU, in 83.7 s of wall time against 43.8 s.
 
 With the devices as independent sources the flicker corner is 67 to 98 kHz at the five corners, 18 to 850 times what the shared figure gave, and still two decades under the loop bandwidth of about 11 MHz. At 1 MHz it adds 0.3 to 0.4 dB over the shared figure.
 

@@ -87,7 +87,7 @@ The ISF run took 123 to 221 CPU seconds and the lock-point noise runs about 47 s
 
 ## Design notes
 
-The first lock-point run stopped with a KeyError in the ldo bench's load measurement, which knows the ring's frequency only at its two load bands (0 and 7). `dogbench/noise.py` now loads its own copy of the ldo bench and gives it the lock point's frequency (16 fref) as the guess for the lock band, with half of it as the slowest, which sets the record length.
+The first lock-point run stopped with a KeyError in the ldo bench's load measurement, which knows the ring's frequency only at its two load bands (0 and 7). The load measurement now takes the expected frequency and the slowest one as arguments, and `dogbench/noise.py` gives it the lock point's frequency (16 fref) and half of it, which sets the record length.
 
 The first model bench run at ff_hot failed in the ISF run, whose phase was still moving after a node kick (2.9e-2 rad against steps of 1.1e-2 rad rms). The noise runs had finished, and the failure failed the bench as it should. After a later change to the ISF run, ff_hot ran through, and the other corners run again with that change gave the same jitter figures to the last digit.
 
