@@ -610,3 +610,9 @@ names; the shared-source flicker figure comes from the development runs of ``doc
      - costs margin
      - None in the cells yet; the lock bench forces the reset state in its reset run.
      - ``divider_reset_state`` in ``signoff/pending``.
+   * - T1
+     - Band and trim are held after calibration, so a loop run far from its calibration temperature
+       can leave the bandwidth row.
+     - costs margin
+     - Software writes restart after a large temperature change.
+     - The ctrl notes.

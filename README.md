@@ -1,6 +1,6 @@
 # dogpll
 
-dogpll is a 3.0 to 5.0 GHz integer-N charge-pump PLL on ASAP7 low-threshold FinFETs at 0.7 V, the forwarded-clock source of a die-to-die link. It multiplies a 250 MHz reference by 12, 16 or 20. The loop filter voltage `vctrl` is the reference of a capacitor-less LDO whose rail `vreg` supplies a three-stage inverter ring, so the ring is tuned through its own supply and shielded from VDD. The regulator's error amplifier is self-biased: its tail current is a mirror of the pass device's current, so its pole follows the ring current from band to band, and a floor current from the bias cell lets it start. A 3-bit MOS-capacitor bank sets the band, and a 6-bit pump trim with a 2 uA unit holds the loop bandwidth. The unit current is the drop across the top of the bias cell's tap string forced across a resistor of R1's kind, so it equals vmid/(222.5 kohm x kr) and Icp x R1 follows vmid. The bias cell precharges the filter to one of three taps (vlow, vmid, vhigh) through one class-AB buffer, so that calibration can measure the oscillator's gain.
+dogpll is a 3.0 to 5.0 GHz integer-N charge-pump PLL on ASAP7 low-threshold FinFETs at 0.7 V, the forwarded-clock source of a die-to-die link. It multiplies a 250 MHz reference by 12, 16 or 20. The loop filter voltage `vctrl` is the reference of a capacitor-less LDO whose rail `vreg` supplies a three-stage inverter ring, so the ring is tuned through its own supply and shielded from VDD. The regulator's error amplifier is self-biased: its tail current is a mirror of the pass device's current, so its pole follows the ring current from band to band, and a floor current from the bias cell lets it start. A 3-bit MOS-capacitor bank sets the band, and a 6-bit pump trim with a 2 uA unit, set once by calibration, holds the loop bandwidth at the temperature where the loop calibrated. The unit current is the drop across the top of the bias cell's tap string forced across a resistor of R1's kind, so it equals vmid/(222.5 kohm x kr) and Icp x R1 follows vmid. The bias cell precharges the filter to one of three taps (vlow, vmid, vhigh) through one class-AB buffer, so that calibration can measure the oscillator's gain.
 
 ```
  ref ──► pfd ──up/upb/dn/dnb──► cp ──► vctrl ──┬──► ldo ──► vreg ──► ring ◄── bandcap (band2:0)
@@ -27,9 +27,9 @@ This is a pre-layout design. Every figure below comes from the schematic netlist
 | Output range, highest (range_high) | at least 5.0 GHz | 7.81 GHz (worst, ss_hot) | all five | vco bench, schematic |
 | Band overlap (band_overlap) | at least 10 % | 76.7 % (worst, ss_hot) | all five | vco bench, schematic |
 | Divider at the rail (divider_at_rail, the project's own row) | 0 wrong periods | 0 | all five | rail bench, schematic |
-| Loop bandwidth after trim, least (bandwidth_low) | at least 8 MHz | 10.96 MHz (worst, tt) | all five | model bench, model fitted from the schematic at each corner |
-| Loop bandwidth after trim, greatest (bandwidth_high) | at most 14 MHz | 12.27 MHz (worst, ff_hot) | all five | model bench, as above |
-| Phase margin after trim (phase_margin) | at least 55 deg | 62.70 deg (worst, ff_cold) | all five | model bench, as above |
+| Loop bandwidth after trim at the same corner, least (bandwidth_low) | at least 8 MHz | 10.96 MHz (worst, tt) | all five | model bench, model fitted from the schematic at each corner |
+| Loop bandwidth after trim at the same corner, greatest (bandwidth_high) | at most 14 MHz | 12.27 MHz (worst, ff_hot) | all five | model bench, as above |
+| Phase margin after trim at the same corner (phase_margin) | at least 55 deg | 62.70 deg (worst, ff_cold) | all five | model bench, as above |
 | Jitter, 1 to 125 MHz at 4 GHz (jitter) | at most 5 ps rms | 2.45 ps (worst, ss_cold) | all five | model bench: estimate from simulated sensitivities and device noise through the fitted loop |
 | Jitter, stretch (jitter_stretch) | at most 4 ps rms | 2.45 ps (worst, ss_cold), printed only | all five | model bench, as above |
 | ISF prediction against transient phase noise (jitter_method) | within 3 dB | 0.36 dB (worst of three rail noise levels) | tt | isf bench, schematic ring alone |

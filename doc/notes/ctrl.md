@@ -74,6 +74,8 @@ The division is a restoring divider with eight quotient bits, unrolled into one 
 
 On cal_fail the state holds (SEARCH or TRIM) with pre on at vmid and trim 0, so the loop stays open until a restart.
 
+Calibration runs once, after reset, a restart or an auto relock, and the band and trim are then held. They do not follow temperature, so a loop calibrated at one end of the temperature range and run at the other can leave the specification's 8 to 14 MHz bandwidth. Software should write restart (CTRL[6]) after a large change of temperature.
+
 ### Manual band, manual trim and close
 
 Manual band (CTRL[4]) puts BAND on the band output in every state, so the search and the fourth count run on that band and the search result is not used. Manual trim (CTRL[5]) puts TRIM on the trim output in TRACK and LOCKED, and also in IDLE. Neither bit skips a state or the cal_fail checks.
