@@ -612,7 +612,7 @@ names; the shared-source flicker figure comes from the development runs of ``doc
      - ``divider_reset_state`` in ``signoff/pending``.
    * - T1
      - Band and trim are held after calibration, so a loop run far from its calibration temperature
-       can leave the bandwidth row.
+       can leave 8 to 14 MHz.
      - costs margin
      - Software writes restart after a large temperature change.
      - The ctrl notes.
